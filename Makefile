@@ -1,0 +1,46 @@
+# Gielo: receive-clock PLL on sky130A.  Every figure comes from these targets or from `signoff run`.
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := pfd cp lf ldo vco pkdet bias div2q div2 fbbuf tspc8 outbuf
+CORNER ?= tt
+TEMP ?=
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+
+.PHONY: all netlist loop blocks test plots clean check-kit
+all: netlist
+
+check-kit:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set; Gielo needs the sky130A kit" >&2; exit 1; }
+	@test -f "$(XSCHEMRC)" || { echo "error: no sky130A kit under PDK_ROOT=$(PDK_ROOT) ($(XSCHEMRC) missing)" >&2; exit 1; }
+
+# Leaf cells: xschem in batch, top level as a .subckt, into build/xschem (not committed).
+netlist: check-kit $(NETLISTS)
+build/xschem/%.spice: xschem/%.sch | check-kit
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@cd build/xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o . ../../$< > $*.xschem.log 2>&1 \
+	  || { cat $*.xschem.log; echo "error: xschem could not netlist $<" >&2; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; exit 1; }
+	@echo "netlisted $< -> $@"
+
+# One corner: CORNER=tt|ss|ff with TEMP (27; 105 or -40), or a corner's name (tt, ss_hot, ss_cold, ff_cold,
+# ff_hot).  Runs and waveforms go to build/loop/<corner> and build/blocks/<corner>.
+loop: netlist
+	$(PYTHON) sim/loop.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(FREF),--fref $(FREF))
+
+blocks: netlist
+	$(PYTHON) sim/blocks.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
+
+# The project's test: the sign-off at every corner, then the list of what is not met yet.
+test: netlist
+	signoff run signoff/gielo.toml
+	@echo "--- signoff/pending: not met or not built yet ---"
+	@cat signoff/pending
+
+# The committed plots in docs/ (each names its run): from a `make loop` and `make blocks` at tt.
+plots:
+	$(PYTHON) docs/plots.py
+
+clean:
+	rm -rf build

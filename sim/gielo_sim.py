@@ -1,0 +1,255 @@
+"""Shared plumbing of Gielo's benches: corners, model header, cell netlist and ngspice runs.
+
+Inside `signoff run` / `signoff sim` the header and the cell netlist come from signoff
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_CORNER).  Outside it (the Makefile's
+targets) this module writes the same header for a corner of the locked limits file and joins the
+netlists that `make netlist` wrote into build/xschem.  Every failure is an exception that the
+caller turns into a clear message and a non-zero exit; no figure comes from a failed run.
+"""
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "gielo.limits.toml"
+CELLS = ["pfd", "cp", "lf", "ldo", "vco", "pkdet", "bias", "div2q", "div2", "fbbuf", "tspc8", "outbuf"]
+SPICE_LEVELS = ["coil", "lane_load", "routes", "gielo_pll"]
+
+
+class BenchError(Exception):
+    """A bench that cannot give a figure: bad input, a missing kit or file, a failed simulation."""
+
+
+def corners():
+    with open(LIMITS, "rb") as f:
+        return {c["name"]: c for c in tomllib.load(f)["corner"]}
+
+
+def corner_from_make(name, temp):
+    """Map the Makefile's CORNER (process or corner name) and TEMP to one locked corner."""
+    table = corners()
+    valid = ", ".join(f"CORNER={c['process']} TEMP={c['temp']}" for c in table.values())
+    if name in table and (temp in (None, "") or _num(temp) == float(table[name]["temp"])):
+        return table[name]
+    hits = [c for c in table.values() if c["process"] == name
+            and (temp in (None, "") or _num(temp) == float(c["temp"]))]
+    if temp in (None, "") and len(hits) > 1:
+        raise BenchError(f"CORNER={name} needs TEMP; valid: {valid}")
+    if len(hits) != 1:
+        raise BenchError(f"unknown corner CORNER={name} TEMP={temp}; valid: {valid}"
+                         f" (or a name: {', '.join(table)})")
+    return hits[0]
+
+
+def _num(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"TEMP={text} is not a number")
+
+
+def kit_dir():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set: Gielo needs the sky130A kit under $PDK_ROOT")
+    combined = Path(pdk) / "sky130A" / "libs.tech" / "combined"
+    if not (combined / "sky130.lib.spice").is_file():
+        raise BenchError(f"no sky130A kit at {pdk}: {combined}/sky130.lib.spice is missing")
+    return combined
+
+
+def write_header(corner, path):
+    """The same model header that signoff writes for this corner."""
+    k = kit_dir()
+    p = corner["process"]
+    res = {"high": "high", "low": "low"}.get(corner.get("res"), "nom")
+    cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "nom")
+    rc = {"nom": "typical"}
+    rfile = f"res_{rc.get(res, res)}__cap_{rc.get(cap, cap)}"
+    lines = [f"* {corner['name']}",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {k}/continuous/parameters_fet_{p}.spice",
+             f".include {k}/continuous/parameters_res_{res}.spice",
+             f".include {k}/continuous/parameters_cap_{cap}.spice"]
+    lines += [f".include {k}/continuous/models_{m}.spice"
+              for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {k}/corners/{p}.spice",
+              f".include {k}/corners/{p}/specialized_cells.spice",
+              f".include {k}/rescap/{rfile}.spice",
+              f".include {k}/rescap/{rfile}__lin.spice",
+              ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def kit_cells(text):
+    """The subcircuits of sky130_fd_sc_hd that a netlist instantiates, from the kit's own SPICE."""
+    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*$", text, re.M))
+    if not used:
+        return ""
+    lib = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not lib.is_file():
+        raise BenchError(f"{lib} is missing: the kit's standard cells are needed")
+    out, keep = [], False
+    for line in lib.read_text().splitlines():
+        low = line.lower()
+        if low.startswith(".subckt"):
+            keep = line.split()[1] in used
+        if keep:
+            out.append(line)
+        if low.startswith(".ends"):
+            keep = False
+    missing = used - {l.split()[1] for l in out if l.lower().startswith(".subckt")}
+    if missing:
+        raise BenchError(f"kit cells not found in {lib}: {sorted(missing)}")
+    return "\n".join(out)
+
+
+def write_netlist(path, cells=CELLS):
+    """Join the xschem netlists of the leaf cells (made by `make netlist`) and the kit cells they use."""
+    parts = ["* Gielo leaf cells, netlisted from xschem/ by make netlist"]
+    for c in cells:
+        f = ROOT / "build" / "xschem" / f"{c}.spice"
+        if not f.is_file():
+            raise BenchError(f"{f} is missing: run make netlist")
+        parts.append(f.read_text())
+    parts.append(kit_cells("\n".join(parts)))
+    Path(path).write_text("\n".join(parts) + "\n")
+
+
+class Setup:
+    """Where a bench runs and what it includes, inside signoff or from the Makefile."""
+
+    def __init__(self, folder=None, corner=None):
+        if os.environ.get("SIGNOFF_DIR"):
+            self.dir = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            name = os.environ.get("SIGNOFF_CORNER", "")
+            self.corner = corners().get(name)
+            if self.corner is None:
+                raise BenchError(f"SIGNOFF_CORNER={name} is no corner of the limits file")
+        else:
+            if corner is None:
+                raise BenchError("no corner given")
+            self.corner = corner
+            self.dir = Path(folder or ROOT / "build" / "runs" / corner["name"])
+            self.dir.mkdir(parents=True, exist_ok=True)
+            self.header = self.dir / "header.spice"
+            self.netlist = self.dir / "cells.spice"
+            write_header(corner, self.header)
+            write_netlist(self.netlist)
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.vdd = float(self.corner["vdd"])
+        self.name = self.corner["name"]
+
+    def provision(self, folder):
+        """A run folder with the corner's header, the cells and the SPICE levels, by the names decks include."""
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        for name, src in (("header.spice", self.header), ("cells.spice", self.netlist)):
+            dst = folder / name
+            if dst.resolve() != Path(src).resolve():
+                dst.unlink(missing_ok=True)
+                dst.symlink_to(Path(src).resolve())
+        for lvl in SPICE_LEVELS:
+            src = ROOT / "spice" / f"{lvl}.spice"
+            if not src.is_file():
+                raise BenchError(f"{src} is missing")
+            dst = folder / f"{lvl}.spice"
+            dst.unlink(missing_ok=True)
+            dst.symlink_to(src)
+        return folder
+
+
+def deck(name, **params):
+    """A bench deck of sim/ with its `.param NAME=value` lines set (each named parameter must be there)."""
+    path = ROOT / "sim" / name
+    if not path.is_file():
+        raise BenchError(f"no deck {path}")
+    text = path.read_text()
+    for k, v in params.items():
+        pat = re.compile(rf"^\.param\s+{k}\s*=.*$", re.M | re.I)
+        if not pat.search(text):
+            raise BenchError(f"{path} has no line '.param {k}=...'")
+        text = pat.sub(f".param {k}={v}", text, count=1)
+    return text
+
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s.*)?$")
+BAD = re.compile(r"(error|cannot|could not|failed|aborted|singular|timestep too small|"
+                 r"no convergence|unknown|undefined)", re.I)
+
+
+def run_ngspice(deck_text, folder, name, timeout=3000, allow_failed_meas=()):
+    """Run one deck in its own folder, one thread; return {figure: value} of its 'name = number' lines.
+
+    Raises BenchError on any ngspice error, a failed measure, a missing log or a time-out."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not (folder / ".spiceinit").is_file():
+        (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck}: ngspice ran past {timeout} s")
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH")
+    log.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+    text = proc.stdout + proc.stderr
+    errs = []
+    for line in text.splitlines():
+        low = line.lower()
+        if "meas" in low and "failed" in low:
+            if not any(a in low for a in allow_failed_meas):
+                errs.append(line)
+        elif low.startswith("error") or " error" in low[:12] or "fatal" in low \
+                or "timestep too small" in low or "could not find" in low:
+            errs.append(line)
+    if proc.returncode != 0:
+        errs.append(f"ngspice exit code {proc.returncode}")
+    if errs:
+        raise BenchError(f"{deck} failed (log {log}):\n  " + "\n  ".join(errs[:8]))
+    figs = {}
+    for line in proc.stdout.splitlines():
+        m = FIG.match(line)
+        if m:
+            figs[m.group(1).lower()] = float(m.group(2))
+    return figs
+
+
+def main_guard(fn):
+    """Run a bench's main; turn any failure into one clear line and exit code 1.
+
+    Under signoff the run folder also gets bench.status ('ok' or the error), which .ci/run reads so that a
+    failed simulation fails CI even where its row is still pending."""
+    status = Path(os.environ["SIGNOFF_DIR"]) / "bench.status" if os.environ.get("SIGNOFF_DIR") else None
+    try:
+        fn()
+    except BenchError as e:
+        msg = f"error: {e}"
+    except Exception as e:          # a crash is a failed bench too, never a figure
+        msg = f"error: {type(e).__name__}: {e}"
+    else:
+        if status:
+            status.write_text("ok\n")
+        return
+    print(msg, file=sys.stderr)
+    if status:
+        status.write_text(msg + "\n")
+    sys.exit(1)

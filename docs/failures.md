@@ -1,0 +1,114 @@
+# Design failures
+
+Each failure met while building Gielo: what failed, its cause, its fix (or that it is still open, with its row in
+`signoff/pending`). Figures name the run that showed them; "block bench" means the cell's own deck in `sim/`,
+run with `python3 sim/run_deck.py sim/<deck> --corner <c> --cells <cells>`.
+
+## Issue 2: first-cut transistors, loop at tt
+
+### lf
+- **R1 came out 7.9 kΩ, not 20 kΩ.** Cause: res_high_po_0p35 sized from an assumed 2 kΩ/sq; the kit's is about
+  1 kΩ per µm of length at 0.35 µm width (contacts included). Fix: L = 19.1 µm, measured 18.6 kΩ at 17.7 µm and
+  7.9 kΩ at 7 µm at tt, so 20 kΩ at 19.1 µm.
+
+### vco
+- **First cut at 6.8 GHz with 0.3 V of swing.** Cause: a core too small for the plan's capacitance and current.
+  Fix: larger core; the plan trimmed with the bank unit.
+- **Band 15 did not oscillate.** Cause: too little current for the low tank resistance at the low end. Fix:
+  larger core, lower tail resistance.
+- **The tail code barely changed the current** (about the 0.25 power of the conductance). Cause: on 1.44 V the weak
+  low-Vt pfets, not the tail resistors, set the current. Fix: larger pfets, R0 raised, legs at 0.5x and 2x R0's
+  conductance.
+- **ss_hot band 15 at code 3 gave 0.54 V.** Cause: too little current and the bank switches' on-resistance at ss.
+  Fix: more current, unit switches W 6 to 16 µm: 0.845 V, still under the 0.89 V the plan wants (open).
+- **ff_hot band 0 topped out at 5.007 GHz** with tt tuned to the plan's 4.45 to 5.40 GHz. Cause: the corners move
+  the centre by -8 % (ff_hot) to +12 % (ss_cold), not the plan's ±6 %. Fix: a 39 fF fixed MIM removed, lifting
+  the plan 2 % (4.549 to 5.570 GHz at tt); ff_hot now reaches 5.091 GHz.
+- **A tail step pulls the frequency by more than a band step:** 81, 38 and 32 MHz for codes 0 to 3 at tt band 8,
+  up to 210 MHz over codes 0 to 3 at ss_cold, against the 10 to 30 MHz that DR-9 assumed. Cause: the large,
+  non-linear capacitance of the core devices, mostly the 180 µm low-Vt pfets. Open: the one-band correction of
+  DR-9 may not be enough (logic and model issues).
+- **Kvco about 125 MHz/V at vmid on the bands in use** (162 at ss_cold), against 100. Cause: the tank swing smears
+  the three varactor sections into one bump, so their spacing barely shapes the curve. Open.
+
+### bias
+- **The netlist did not simulate.** Cause: a sink nfet at W 0.40 µm, under the models' smallest width. Fix: W ≥ 0.42.
+- **Ratios 2 to 3 % low, and vmid sagged 0.1 V during start-up.** Cause: the replica current left vmid as the
+  difference of two mirrored currents, whose mismatch and start-up order pulled vmid down. Fix: the replica's
+  source is vmidr, a second string, so vmid carries no bias current.
+- **icp_ref and the vbv chain did not start within 1 µs.** Cause: a 10 µA master slewed a 10 pF filter cap.
+  Fix: a 40 µA master, a 4:1 mirror, 3 pF and 8 MΩ filters.
+- **icp_ref 35 % low at ff_hot.** Cause: leakage of a minimum pull-up pfet into the 8 MΩ gate filter. Fix: hvt,
+  W 0.42, L 1.
+- **Taps 0.7 % low.** Cause: switch drop shared with other branches, and resistor end resistance. Fix: separate
+  switches, top resistor trimmed in simulation.
+- **Start-up still short of DR-6 (open):** at 1.5 µs after enable vbv0 is 5.2 % low at tt and 24.8 % at ss_cold,
+  vref_ldo 0.6 % and 1.9 %. Cause: the vbv chain's 3 pF filters charge only from what its current sink leaves;
+  the taps are held off their DC values when `fast` falls. Row: pending `startup`.
+
+### ldo
+- **Noise 44 nV/√Hz at ss_hot.** Cause: too little gm in the input pair on 40 µA. Fix: 60 µA: 40.45 nV/√Hz, still
+  just over 40 (open).
+- **The bench's start-up drove vdd_vco to -45 V.** Cause: an ideal 3 mA load kept pulling while the regulator was
+  off. Fix (bench): the load falls to zero near 0 V.
+
+### pkdet
+- **56 µA of supply current, pair in the wrong region.** Cause: res_high_po assumed 2 kΩ/sq (it is about
+  0.3 kΩ/sq at that width). Fix: resistor lengths about 6x.
+- **Pair idled at 8 nA; the tail rose 0.16 V at 0.82 V and settled in 258 ns.** Cause: the idle gate bias
+  (0.27 vdd18) was under the pair's Vth with body effect. Fix: W/L 8 and idle bias 0.37 vdd18.
+- **amp_ok low with +4.8 mV of margin.** Cause: a single five-transistor stage idles far below the inverter's
+  threshold: tens of mV of built-in offset. Fix: an nfet gain stage ratioed to the mirror.
+- **Ramp trip 40 mV late.** Cause: large mirror and gain devices loaded the first stage. Fix: W 1 L 1 mirror,
+  W 2 L 1 gain stage: trip 0.815 V at tt.
+- **amp_ok pulses for about 150 ns after en.** Cause: the cell starting up. Open for the logic: the sequencer must
+  not read amp_ok in the first 150 ns after vco_en (the plan holds each code 24 cycles, 320 ns).
+- **ff_hot never trips; ss_cold trips at 0.744 V (open).** Cause: the divider fixes the pair's gate-source bias,
+  so at low Vth the pair wants more than the tail sinks give and the replica loop saturates; at ss_cold the
+  replica loop is not settled. Row: pending `swing_min`, `swing_max`, `pkdet_sigma`.
+
+### pfd
+- **perr stuck high after one error cycle.** Cause: the sticky flag's clear pulse was a runt that fell only to
+  1.65 V. Fix: the clear pulse's delay is a dlygate4sd3_1 (about 0.4 ns).
+- **perr high at every offset, zero included.** Cause: a delay copy of about 0.23 ns, shorter than the 0.26 ns UP
+  pulse at zero offset. Fix: dlygate4sd3_1 + dlygate4sd1_1. Still flags ±0.3 ns at the four extreme corners:
+  the copy does not track the reset pulse (open, pending `perr_quiet`).
+- **Reset pulse 264 ps at tt, 370 at ss_hot, against 120 to 250 ps (open).** Cause: the kit dfrtp_1's reset to Q
+  alone is 215 ps at tt, 280 at ss_cold.
+- **The bench took 10 minutes a corner.** Cause: a 2 ps step on nine PFD instances. Fix: 10 ps.
+
+### cp
+- **Hold settles vctrl to vmid in 1.54 µs from 0 V and 1.64 µs from 1.4 V, against 1 µs (open).** Cause: vmid's
+  5 kΩ with the filter's 20 kΩ and 23 pF (about 590 ns). Pending `startup`.
+
+### div2q, div2
+- **The first div2 never toggled.** Cause: DC fed from CML, data and clock pairs sat at one common mode; with body
+  effect the clock pair was in triode and the cross pair's loop gain about 1. Fix: low-Vt data and cross pairs over
+  a standard clock pair.
+- **The first div2q did not divide.** Cause: its tail mirror in triode, and a clock at 0.71 of the tank swing could
+  not switch a pair at 110 µA/µm. Fix: low-Vt clock pair biased at 0.73 vdd18, 1.5 mA a latch, 340 Ω loads.
+- **div2 free-ran at ss_hot.** Cause: too little loop gain with 800 Ω loads. Fix: 880 Ω.
+- **A working ring showed no division in simulation.** Cause: a perfectly symmetric CML ring rests at its balanced
+  point. Fix: benches set the divider outputs with .ic (or kick them once).
+
+### fbbuf, outbuf
+- **fbbuf duty 39 to 41 %, delay 340 to 420 ps.** Cause: non-linear loads gave a lopsided first-stage swing. Fix:
+  resistor loads, then a MIM cap into a self-biased inverter.
+- **outbuf delay σ 2.3 ps at tt.** Cause: small inverters after the converter and the 0.35 µm res_high_po loads.
+  Fix: I1's pfet 24 µm, inverter 1 10/20 µm, 1.41 µm loads: 0.62 ps at tt (30 seeds).
+- **A duty-correction loop chattered at ss_cold, and a cross-coupled converter stopped at ss_cold** (not adopted).
+  Open: duty 45.0 to 54.8 % over corners (50.1 % at tt), delay σ 1.24 ps at ss_cold.
+
+### Benches and the loop
+- **A VCO operating point took over 12 minutes.** Cause: a ±0.3 V `.ic` kick on the tank; ngspice crawled with a
+  tiny step (and a larger one stopped with "timestep too small"). Fix: a 10 fC differential current kick.
+- **The VCO's frequency drifted 30 MHz between 12 and 20 ns of a run.** Cause: the `.ic` forced the tank's common
+  mode to 0.72 V, away from its own; the step coupled through the varactor MIMs into the gates and into vbv's
+  high-impedance filtered node, which then relaxed slowly. Fix: the slice kicks with a differential current and
+  keeps its own operating point; the lock deck takes the tank's common mode from an operating point first. Left:
+  about 4 MHz of slow drift after 20 ns, from vbv's 8 MΩ filter; the lock run therefore pre-rolls 40 ns with the
+  pump off and starts at the vctrl a probe run finds.
+- **Measurements on `v(a,b)` and node names with brackets failed in control blocks.** Cause: ngspice's vector
+  syntax. Fix: decks use `let vd = v(a) - v(b)` and plain node names for bus bits.
+- **A later `.option seed` did not change the mismatch draw.** Cause: the header's seed wins. Open for the
+  mismatch benches (quad, detector): they take the seed from signoff's header.
