@@ -33,7 +33,7 @@ def tuning(setup):
     tails = vco_sweep.sweep(setup, [(8, t, vmid) for t in range(4)], share=2)
     tail = next((r["tail"] for r in tails if r["swing_v"] >= TRIP_V and r["freq_ghz"] == r["freq_ghz"]), None)
     if tail is None:
-        raise g.BenchError(f"no tail code reaches {TRIP_V} V at band 8: swings "
+        raise g.DesignMiss(f"no tail code reaches {TRIP_V} V at band 8: swings "
                            + ", ".join(f"{r['swing_v']:.3f}" for r in tails))
     vs = vco_sweep.VCTRL if setup.name == "tt" else [0.30, vmid, 1.40]
     rows = vco_sweep.sweep(setup, [(b, tail, v) for b in range(16) for v in vs], share=2)
@@ -193,9 +193,12 @@ def main():
     setup = g.Setup(corner=corner, folder=None if corner is None else
                     g.ROOT / "build" / "blocks" / corner["name"])
     print(f"# blocks bench at corner {setup.name}")
-    out = report_tuning(setup, *tuning(setup))
-    for k, val in out.items():
-        print(f"{k} = {val:.5g}")
+    try:
+        out = report_tuning(setup, *tuning(setup))
+        for k, val in out.items():
+            print(f"{k} = {val:.5g}")
+    except g.DesignMiss as e:          # the tuning rows stay unmeasured; the other decks still run
+        print(f"# tuning not measured, a design miss: {e}", flush=True)
     startup(setup)
     block_decks(setup)
 

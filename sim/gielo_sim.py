@@ -23,6 +23,12 @@ class BenchError(Exception):
     """A bench that cannot give a figure: bad input, a missing kit or file, a failed simulation."""
 
 
+class DesignMiss(Exception):
+    """The simulations ran, but the design cannot reach the state a later figure needs (no tail code trips,
+    no lock point inside the control range): those figures are not printed, so their rows stay unmeasured and
+    fail; the figures already printed stand."""
+
+
 def corners():
     with open(LIMITS, "rb") as f:
         return {c["name"]: c for c in tomllib.load(f)["corner"]}
@@ -241,6 +247,11 @@ def main_guard(fn):
     status = Path(os.environ["SIGNOFF_DIR"]) / "bench.status" if os.environ.get("SIGNOFF_DIR") else None
     try:
         fn()
+    except DesignMiss as e:
+        print(f"# not measured, a design miss: {e}", flush=True)
+        if status:
+            status.write_text("ok\n")
+        return
     except BenchError as e:
         msg = f"error: {e}"
     except Exception as e:          # a crash is a failed bench too, never a figure

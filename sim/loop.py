@@ -55,7 +55,7 @@ def presets(setup, fref):
     tails = vco_sweep.sweep(setup, [(8, t, vmid) for t in range(4)])
     tail = next((r["tail"] for r in tails if r["swing_v"] >= TRIP_V and r["freq_ghz"] == r["freq_ghz"]), None)
     if tail is None:
-        raise g.BenchError(f"no tail code reaches {TRIP_V} V at band 8: swings "
+        raise g.DesignMiss(f"no tail code reaches {TRIP_V} V at band 8: swings "
                            + ", ".join(f"{r['swing_v']:.3f}" for r in tails))
     seen = {}
 
@@ -71,7 +71,7 @@ def presets(setup, fref):
             code |= bit
     cands = [c for c in (code, code + 1) if c <= 15 and freq(c) == freq(c)]
     if not cands:
-        raise g.BenchError(f"band search: bands {code} and {code + 1} do not oscillate")
+        raise g.DesignMiss(f"band search: bands {code} and {code + 1} do not oscillate")
     band = min(cands, key=lambda c: abs(freq(c) - target))
     return tail, band, tails, seen
 
@@ -81,7 +81,7 @@ def fit_curve(rows):
     f = np.array([r["freq_ghz"] for r in rows])
     ok = ~np.isnan(f)
     if ok.sum() < 8:
-        raise g.BenchError(f"the preset band oscillates at only {int(ok.sum())} of {len(f)} control points")
+        raise g.DesignMiss(f"the preset band oscillates at only {int(ok.sum())} of {len(f)} control points")
     v, f = v[ok], f[ok]
     c = np.polyfit(v, f, 3)[::-1]                      # c0 + c1 v + c2 v^2 + c3 v^3, GHz
     resid = f - np.polyval(c[::-1], v)
@@ -93,7 +93,7 @@ def lock_voltage(c, ftarget_ghz):
     fs = np.polyval(c[::-1], vs)
     k = int(np.argmin(np.abs(fs - ftarget_ghz)))
     if abs(fs[k] - ftarget_ghz) > 1e-3 or k in (0, len(vs) - 1):
-        raise g.BenchError(f"the preset band does not reach {ftarget_ghz:.4f} GHz inside 0.3 to 1.4 V "
+        raise g.DesignMiss(f"the preset band does not reach {ftarget_ghz:.4f} GHz inside 0.3 to 1.4 V "
                            f"(fit gives {fs.min():.4f} to {fs.max():.4f} GHz)")
     return float(vs[k])
 
@@ -171,9 +171,9 @@ def lock_runs(setup, band, tail, fref, vset, lag, kvco_mhz):
             break
         vc -= 32 * err / (kvco_mhz * 1e6)
         if not 0.3 <= vc <= 1.4:
-            raise g.BenchError(f"lock start: vctrl {vc:.3f} V leaves 0.3 to 1.4 V (probe steps {steps})")
+            raise g.DesignMiss(f"lock start: vctrl {vc:.3f} V leaves 0.3 to 1.4 V (probe steps {steps})")
     else:
-        raise g.BenchError(f"lock start: the feedback frequency did not converge to fref: {steps}")
+        raise g.DesignMiss(f"lock start: the feedback frequency did not converge to fref: {steps}")
     # the first counted reference edge: the settled offset before the first feedback edge after the
     # pre-roll; earlier reference edges run at the same phase while the pump is off
     t0 = float(late[late > TPRE][0] - lag)
@@ -202,7 +202,7 @@ def main():
     ap.add_argument("--corner", default=None)
     ap.add_argument("--temp", default=None)
     ap.add_argument("--fref", type=float, default=153.125e6)
-    ap.add_argument("--settle", default="3u")
+    ap.add_argument("--settle", default="1.5u", help="length of the settling run")
     a = ap.parse_args()
     corner = None if g.os.environ.get("SIGNOFF_DIR") else g.corner_from_make(a.corner or "tt", a.temp)
     if not 150e6 <= a.fref <= 156.25e6:

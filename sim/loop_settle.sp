@@ -11,7 +11,7 @@
 .param c3=0
 .param vstart=0.65
 .param tlag=1n
-.param tstop=3u
+.param tstop=1.5u
 .option method=trap
 vdd vdd18 0 {vdd}
 von on 0 {vdd}

@@ -3,8 +3,8 @@
 * tank voltage once settled: ta, tb), swing_v (vpk, peak of v(tank_p) - v(tank_n)), ivco_ma (iavg, the LDO's
 * output current).  A point that does not oscillate has no ta, tb: the script records it as dead.
 * The script sets the .param lines; vctrl is forced by a source, the pump and filter are absent.  The run
-* length tstop: 20 ns for the loop's fit; 12 ns for the blocks' sweep, which then reads about 5 MHz low (the
-* varactor gates' bias settles slowly after start-up: docs/failures.md).
+* length tstop: 20 ns for the loop's fit; 10 ns for the blocks' sweep and the presets, which then read about
+* 6 MHz high (the varactor gates' bias settles slowly after start-up: docs/failures.md).
 .include header.spice
 .include cells.spice
 .include coil.spice

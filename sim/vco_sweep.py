@@ -22,7 +22,7 @@ def bits(code, n):
     return {f"{k}": (code >> k) & 1 for k in range(n)}
 
 
-def point(setup, band, tail, vctrl, tstop="12n"):
+def point(setup, band, tail, vctrl, tstop="10n"):
     b, t = bits(band, 4), bits(tail, 2)
     text = g.deck("vco_slice.sp", band3=b["3"], band2=b["2"], band1=b["1"], band0=b["0"],
                   tail1=t["1"], tail0=t["0"], vctrl=vctrl, tstop=tstop)
@@ -41,7 +41,7 @@ def point(setup, band, tail, vctrl, tstop="12n"):
     return out
 
 
-def sweep(setup, points, share=4, tstop="12n"):
+def sweep(setup, points, share=4, tstop="10n"):
     """points: list of (band, tail, vctrl); returns the results in the same order."""
     with ThreadPoolExecutor(max_workers=workers(share)) as ex:
         futs = [ex.submit(point, setup, b, t, v, tstop) for (b, t, v) in points]

@@ -38,16 +38,16 @@ C {devices/lab_pin.sym} 2320 80 0 0 {name=l10 lab=up}
 C {devices/lab_pin.sym} 2320 120 0 0 {name=l11 lab=run}
 C {devices/lab_pin.sym} 2440 100 0 0 {name=l12 lab=gpon}
 T {UP switch to vctrl (pfet, low = on): one stage from up} 2300 145 0 0 0.15 0.15 {}
-C {sky130_stdcells/nor2_1.sym} 2900 100 0 0 {name=xgpoff VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor2_4.sym} 2900 100 0 0 {name=xgpoff VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2840 80 0 0 {name=l13 lab=upb}
 C {devices/lab_pin.sym} 2840 120 0 0 {name=l14 lab=stop}
 C {devices/lab_pin.sym} 2960 100 0 0 {name=l15 lab=gpoff}
-T {UP switch to dummy: one stage from upb, so both UP gates move together} 2820 145 0 0 0.15 0.15 {}
-C {sky130_stdcells/nor2_1.sym} 300 360 0 0 {name=xgnon VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+T {UP switch to dummy: one stage from upb, so both UP gates move together; nor2_4, as strong rising as the nand2 falls (nor2_1 switched UP and DN at unequal times: about 50 ps more static phase offset in the settling run)} 2820 145 0 0 0.15 0.15 {}
+C {sky130_stdcells/nor2_4.sym} 300 360 0 0 {name=xgnon VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 240 340 0 0 {name=l16 lab=dnb}
 C {devices/lab_pin.sym} 240 380 0 0 {name=l17 lab=stop}
 C {devices/lab_pin.sym} 360 360 0 0 {name=l18 lab=gnon}
-T {DN switch to vctrl (nfet, high = on)} 220 405 0 0 0.15 0.15 {}
+T {DN switch to vctrl (nfet, high = on); nor2_4 for a rising edge as fast as the nand2s fall} 220 405 0 0 0.15 0.15 {}
 C {sky130_stdcells/nand2_1.sym} 820 360 0 0 {name=xgnoff VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 760 340 0 0 {name=l19 lab=dn}
 C {devices/lab_pin.sym} 760 380 0 0 {name=l20 lab=run}
@@ -710,7 +710,7 @@ C {devices/lab_pin.sym} 800 1920 0 0 {name=l162 lab=vss}
 T {nulling resistor 15 kOhm > 1/gm of the replica pfet: the RHP zero moves left} 740 1965 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 1920 0 0 {name=MT2N
 L=2
-W=8
+W=32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -726,7 +726,7 @@ C {devices/lab_pin.sym} 1360 1890 0 0 {name=l163 lab=tn2}
 C {devices/lab_pin.sym} 1320 1920 0 0 {name=l164 lab=icp_ref}
 C {devices/lab_pin.sym} 1360 1950 0 0 {name=l165 lab=vss}
 C {devices/lab_pin.sym} 1360 1920 0 0 {name=l166 lab=vss}
-T {OTA2 nfet-pair tail from the unit mirror: 10 uA per pair, the dummy node's drive} 1260 1965 0 0 0.15 0.15 {}
+T {OTA2 nfet-pair tail, 4 units: 40 uA per pair, so the dummy node follows vctrl at the loop's MHz rates (10 uA let it lag, and the charge shared at each switching made the loop ring)} 1260 1965 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 1920 0 0 {name=M2NA
 L=0.5
 W=4
@@ -881,7 +881,7 @@ C {devices/lab_pin.sym} 2400 2180 0 0 {name=l198 lab=vss}
 T {OTA2: (-) nfet current sunk from the output} 2300 2225 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 2180 0 0 {name=MT2P
 L=1
-W=16
+W=64
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -897,7 +897,7 @@ C {devices/lab_pin.sym} 2920 2210 0 0 {name=l199 lab=tp2}
 C {devices/lab_pin.sym} 2880 2180 0 0 {name=l200 lab=vbpt}
 C {devices/lab_pin.sym} 2920 2150 0 0 {name=l201 lab=vdd18}
 C {devices/lab_pin.sym} 2920 2180 0 0 {name=l202 lab=vdd18}
-T {OTA2 pfet-pair tail from the PMOS tail bias: 10 uA per pair, the dummy node's drive} 2820 2225 0 0 0.15 0.15 {}
+T {OTA2 pfet-pair tail, 4 units: 40 uA per pair, as the nfet pair's} 2820 2225 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2440 0 0 {name=M2PA
 L=0.5
 W=8
@@ -1050,10 +1050,10 @@ C {devices/lab_pin.sym} 800 2700 0 0 {name=l232 lab=xp2}
 C {devices/lab_pin.sym} 840 2670 0 0 {name=l233 lab=vdd18}
 C {devices/lab_pin.sym} 840 2700 0 0 {name=l234 lab=vdd18}
 T {OTA2: (-) pfet current sourced into the output} 740 2745 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 2700 0 0 {name=CDUM model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 2700 0 0 {name=CDUM model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 2670 0 0 {name=l235 lab=vdum}
 C {devices/lab_pin.sym} 1340 2730 0 0 {name=l236 lab=vss}
-T {2 pF on the dummy node: holds it through a lone UP or DN pulse} 1260 2745 0 0 0.15 0.15 {}
+T {8 pF on the dummy node: a lone UP or DN pulse moves it under 2 mV, so it stays on vctrl (2 pF rang the loop)} 1260 2745 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 2700 0 0 {name=MNH
 L=0.15
 W=4
