@@ -38,7 +38,7 @@ test: netlist
 	@echo "--- signoff/pending: not met or not built yet ---"
 	@cat signoff/pending
 
-# The committed plots in docs/ (each names its run): from a `make loop` and `make blocks` at tt.
+# The committed plots in docs/ (each names its run): from the tt benches of the last `make test`.
 plots:
 	$(PYTHON) docs/plots.py
 

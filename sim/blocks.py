@@ -36,7 +36,9 @@ def tuning(setup):
         raise g.DesignMiss(f"no tail code reaches {TRIP_V} V at band 8: swings "
                            + ", ".join(f"{r['swing_v']:.3f}" for r in tails))
     vs = vco_sweep.VCTRL if setup.name == "tt" else [0.30, vmid, 1.40]
-    rows = vco_sweep.sweep(setup, [(b, tail, v) for b in range(16) for v in vs], share=2)
+    # the full sweep at tt is the longest run of the sign-off: it takes every core, the others a half
+    rows = vco_sweep.sweep(setup, [(b, tail, v) for b in range(16) for v in vs],
+                           share=1 if len(vs) > 3 else 2)
     f = np.array([r["freq_ghz"] for r in rows]).reshape(16, len(vs))
     sw = np.array([r["swing_v"] for r in rows]).reshape(16, len(vs))
     return tail, tails, f, sw, vmid, np.array(vs)

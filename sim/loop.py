@@ -150,8 +150,8 @@ def probe(setup, common, vc, tag):
     tf = edges(t, vf, setup.vdd / 2)
     late = tf[tf > TPRE - 12e-9]
     if len(late) < 3:
-        raise g.BenchError(f"{folder}: {len(tf)} feedback edges, too few after the pre-roll "
-                           "(VCO or divider chain dead)")
+        raise g.DesignMiss(f"{folder}: {len(tf)} feedback edges in the probe run, too few after the "
+                           "pre-roll: the transistor oscillator or divider chain does not run")
     return late, float(np.mean(np.diff(late)))
 
 

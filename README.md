@@ -39,8 +39,9 @@ divider come in later issues; what is not met or not built yet is listed in `sig
 
 ## Set-up and the two commands
 
-Gielo needs the sky130A kit under `$PDK_ROOT`, and on `PATH`: ngspice, xschem, GNU make, Python 3.11 with numpy,
-and `signoff`, the machine's sign-off command. `signoff` is the project's sign-off: only a last line
+Gielo needs the sky130A kit under `$PDK_ROOT`, and on `PATH`: ngspice, xschem, GNU make, Python 3.11 with numpy
+(matplotlib for `make plots`), and `signoff`, the machine's sign-off command, a tool the project needs and does not
+carry. `signoff` is the project's sign-off: only a last line
 `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every miss is on the pending list).
 
 - The main job, the closed loop at one corner: `make loop CORNER=tt TEMP=27` (also `CORNER=ss TEMP=105`,

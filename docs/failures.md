@@ -79,7 +79,18 @@ run with `python3 sim/run_deck.py sim/<deck> --corner <c> --cells <cells>`.
 
 ### cp
 - **Hold settles vctrl to vmid in 1.54 µs from 0 V and 1.64 µs from 1.4 V, against 1 µs (open).** Cause: vmid's
-  5 kΩ with the filter's 20 kΩ and 23 pF (about 590 ns). Pending `startup`.
+  5 kΩ with the filter's 20 kΩ and 23 pF (about 590 ns). Rows hold_from_0v and hold_from_1v4 (pending).
+- **The loop rang: the settling run still swung ±100 ps at 2 µs, about 2.4 MHz with a damping near 0.12, where
+  the linear loop (Icp 138 µA, R 20 kΩ, C1 23 pF, Kvco 130 MHz/V) has a damping near 1.** Found by settling runs
+  of sim/loop_settle.sp at tt with the pump's netlist altered one way at a time: with an ideal pump (two B
+  sources) the loop settled cleanly to -30 ps; a replica amplifier eight times faster did not help; with the
+  dummy node held to vctrl by an ideal source it settled cleanly. Cause: the dummy-node buffer (10 µA a pair,
+  2 pF) lagged vctrl, and every switching shared charge in proportion to that lag, a delayed feedback inside the
+  loop. Fix: its tails four times larger (40 µA a pair) and 8 pF on the dummy node; the settling run then
+  converges to -28 ps without ringing.
+- **About 50 ps more static phase offset than the ideal pump.** Cause: the nor2_1 drivers of the DN switch and of
+  the UP-to-dummy switch rise much slower than the nand2_1 drivers fall, so UP and DN switched at unequal
+  times. Fix: nor2_4 drivers.
 
 ### div2q, div2
 - **The first div2 never toggled.** Cause: DC fed from CML, data and clock pairs sat at one common mode; with body
