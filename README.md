@@ -55,7 +55,39 @@ comes from a failed run.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the sign-off, `signoff run signoff/gielo.toml` as `.ci/run` runs it on a clean clone (the run of
+commit f806288, 2026-12-22; the figures of later commits' runs are the same simulations). "—" is not measured;
+every row not met stands in `signoff/pending` with its reason.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| vco_fmin (lowest band, vctrl 0.3 V) | ≤ 4.80 GHz | 4.579 | 4.383 | 4.783 | 4.613 | 4.375 | met |
+| vco_fmax (highest band, vctrl 1.4 V) | ≥ 5.00 GHz | 5.608 | 5.451 | 6.242 | 5.504 | 5.109 | met |
+| band_overlap (least of 15 pairs) | ≥ 30 % | 41.3 | 29.6 | 36.1 | 48.1 | 44.2 | unmet at ss_hot |
+| lock_typical (last 5 of 10 all-transistor cycles) | ≤ 100 ps | 38.3 | | | | | **met** |
+| lock (every corner) | ≤ 100 ps | 38.3 | 44.5 | — | 41.0 | — | unmeasured at ss_cold, ff_hot |
+| settle (end of the 1.5 µs settling run) | ≤ 30 ps | 40.8 | 17.1 | 58.6 | 7.4 | 1.6 | unmet at tt, ss_cold |
+| power (whole loop, four lane loads) | ≤ 60 mW at tt | 30.9 | | | | | met |
+| vbv2_headroom (own row, second review case 3) | ≥ 0.1 V | 0.285 | 0.251 | 0.147 | 0.328 | 0.435 | met |
+| perr_caught (own row, case 4) | ≥ 0.5 | 1 | 1 | 1 | 1 | 1 | met |
+| perr_quiet (own row, DR-4) | ≤ 0.5 | 0 | 1 | 1 | 1 | 1 | unmet at four corners |
+| startup_refs (own row, DR-6) | ≤ 0.5 % | 5.5 | 9.1 | 17.8 | 2.9 | 3.3 | unmet |
+| startup_vdd_vco (own row, DR-6) | ≤ 1 % | 5.1 | 8.5 | 7.7 | 2.7 | 3.3 | unmet |
+| hold_from_0v / hold_from_1v4 (own rows, DR-6) | ≤ 1000 ns | 1623 / 1694 | 2113 / 2295 | 1952 / 2190 | 1229 / 1216 | 1335 / 1324 | unmet |
+| swing, loop bandwidth, phase margin, jitter, spur, cold start, quadrature, detector σ, model check, logic, flow | | | | | | | not built yet |
+
+Other figures of the same run at tt: the calibration stand-in picks tail code 0 and the band search band 9; the
+loop locks at vctrl 0.527 V with Kvco 129 MHz/V (81.9 to 150.5 MHz/V over vmid ± 0.35 V on the bands in use, a
+1.84 : 1 spread); the cubic fit of the VCO leaves 1.3 MHz; the all-transistor start needed a 29.5 mV correction
+of vctrl over the behavioural one. Blocks at tt: pump UP/DN mismatch 0.50 % over 0.3 to 1.4 V, pump 0.50 mW;
+PFD reset pulse 264 ps (plan 120 to 250 ps), PFD 93 µW; LDO 1.448 V at 3 mA, phase margin 88°, 31.9 nV/√Hz at
+1 MHz (40.5 at ss_hot, over the plan's 40).
+
+The lock at tt, and the tuning curves, from the same run (`make plots`):
+
+![lock](docs/lock_tt.png)
+![tuning](docs/tuning_tt.png)
+
 
 ## Documents
 

@@ -93,6 +93,9 @@ run with `python3 sim/run_deck.py sim/<deck> --corner <c> --cells <cells>`.
   times. Fix: nor2_4 drivers.
 
 ### div2q, div2
+- **div2 does not divide inside the loop at ff_hot (open).** In the lock deck's probe run at ff_hot the tank and
+  div2q's I outputs swing fully, but div2's outputs move only 50 mV, so fbbuf and the TSPC divider never toggle
+  and fb stays low. Its own bench ran at tt, ss_hot and ff_cold only. Row lock unmeasured at ff_hot (pending).
 - **The first div2 never toggled.** Cause: DC fed from CML, data and clock pairs sat at one common mode; with body
   effect the clock pair was in triode and the cross pair's loop gain about 1. Fix: low-Vt data and cross pairs over
   a standard clock pair.
@@ -119,6 +122,14 @@ run with `python3 sim/run_deck.py sim/<deck> --corner <c> --cells <cells>`.
   keeps its own operating point; the lock deck takes the tank's common mode from an operating point first. Left:
   about 4 MHz of slow drift after 20 ns, from vbv's 8 MΩ filter; the lock run therefore pre-rolls 40 ns with the
   pump off and starts at the vctrl a probe run finds.
+- **The all-transistor loop at ss_cold runs 28 MHz slower than the fitted slice at the settled vctrl (open).**
+  The Newton start of the lock deck walks vctrl to 1.52 V, past the control range, on band 14, where the curve
+  flattens above 1 V (Kvco 101 MHz/V at the fitted lock point). Cause, most likely: the slow settling of vbv after
+  the oscillator starts (the slice reads at 20 ns, the probe at 30 to 65 ns), largest at ss_cold. Row lock
+  unmeasured at ss_cold (pending); at tt the same start needed 29.5 mV, at ss_hot 55 mV.
+- **The settling run ends 40.8 ps (tt) and 58.6 ps (ss_cold) off, against 30 ps (open).** Cause: a static offset
+  near -28 ps (an ideal pump with the same PFD gives -30 ps: the PFD's UP and DN outputs are not symmetric, UPB
+  switches 38 ps before UP) plus the slow tail of a loop whose zero sits at 346 kHz, in 1.5 µs of run.
 - **Measurements on `v(a,b)` and node names with brackets failed in control blocks.** Cause: ngspice's vector
   syntax. Fix: decks use `let vd = v(a) - v(b)` and plain node names for bus bits.
 - **A later `.option seed` did not change the mismatch draw.** Cause: the header's seed wins. Open for the

@@ -25,7 +25,7 @@ Each case was read against the circuits as built; where a short simulation shows
 
 | case | held for the plan? | what was run or done | status |
 |---|---|---|---|
-| 1 Frozen codes and temperature drift | held: nothing in the plan tests a lock made at one temperature extreme and kept to the other | not run yet: needs the logic's frozen codes and a temperature sweep of the locked loop | still open: `drift` in signoff/pending with the rule (calibrate at each extreme, freeze, sweep to the other; vctrl and swing must stay in range) |
+| 1 Frozen codes and temperature drift | held, and worse than the case says: at band 8, tail 1, vmid the VCO reads 5.333 GHz at ss_cold and 4.876 GHz at ss_hot (4.891 and 4.634 GHz at ff), several band spans apart (blocks, `freq_band8_tail1_vmid_ghz`, in the sign-off run) | the point is printed at every corner; the bench that locks at one extreme, freezes and sweeps to the other needs the logic | still open: `drift` in signoff/pending with the rule (calibrate at each extreme, freeze, sweep to the other; vctrl and swing must stay in range); the VCO's temperature coefficient is the design work |
 | 2 Lock needs amp_ok, which can fall after calibration | held: swing moves with vctrl and band after calibration, and a code just over the trip can read low later | rule for the logic (next issue): lock and loss of lock do not use amp_ok; amp_ok is read only during amplitude calibration | not built yet: `logic` in signoff/pending carries the rule |
-| 3 vbv2 above the supply | held: with vmid 0.85 V, vbv2 needed about 1.9 V at ss_cold | vmid lowered to 0.36 vdd18 (0.65 V at tt), vbv spaced ±0.25 V (xschem/bias.sch); blocks prints `vbv2_v` and `vbv2_headroom_v` at every corner, own row vbv2_headroom ≥ 0.1 V | fixed (see the README's results for the measured headroom) |
-| 4 perr cleared before the ref/2 logic reads it | held: a flag cleared every reference cycle hides one direction from a reader at every other edge | perr is now sticky: set by an UP or DN pulse longer than its delay copy, sampled at refclk falling into two flip-flops, perr = either, so it stays high two whole reference cycles; blocks runs sim/pfd_tb.sp: a one-cycle error in each direction is read at both following rising edges (own row perr_caught), ±0.3 ns must not flag (own row perr_quiet) | fixed for both directions; perr_quiet misses at four corners (pending) |
+| 3 vbv2 above the supply | held: with vmid 0.85 V, vbv2 needed about 1.9 V at ss_cold | vmid lowered to 0.36 vdd18 (0.65 V at tt), vbv spaced ±0.25 V (xschem/bias.sch); blocks prints `vbv2_v` and `vbv2_headroom_v` at every corner, own row vbv2_headroom ≥ 0.1 V: 0.147 V at ss_cold, 0.285 V at tt in the sign-off run | fixed |
+| 4 perr cleared before the ref/2 logic reads it | held: a flag cleared every reference cycle hides one direction from a reader at every other edge | perr is now sticky: set by an UP or DN pulse longer than its delay copy, sampled at refclk falling into two flip-flops, perr = either, so it stays high two whole reference cycles; blocks runs sim/pfd_tb.sp: a one-cycle error in each direction is read at both following rising edges (own row perr_caught), ±0.3 ns must not flag (own row perr_quiet) | fixed for both directions (perr_caught met at every corner); perr_quiet misses at four corners (pending) |
