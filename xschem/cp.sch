@@ -1053,7 +1053,7 @@ T {OTA2: (-) pfet current sourced into the output} 740 2745 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 2700 0 0 {name=CDUM model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 2670 0 0 {name=l235 lab=vdum}
 C {devices/lab_pin.sym} 1340 2730 0 0 {name=l236 lab=vss}
-T {8 pF on the dummy node: a lone UP or DN pulse moves it under 2 mV, so it stays on vctrl (2 pF rang the loop)} 1260 2745 0 0 0.15 0.15 {}
+T {8 pF on the dummy node: a 100 ps UP or DN pulse moves it under 2 mV (138 uA x 100 ps / 8 pF), so it stays near vctrl; 2 pF let the loop ring} 1260 2745 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 2700 0 0 {name=MNH
 L=0.15
 W=4
