@@ -7,7 +7,7 @@ CORNER ?= tt
 TEMP ?=
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist loop blocks test plots clean check-kit
+.PHONY: all netlist loop blocks drift budget model-check logic test plots clean check-kit
 all: netlist
 
 check-kit:
@@ -24,13 +24,32 @@ build/xschem/%.spice: xschem/%.sch | check-kit
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; exit 1; }
 	@echo "netlisted $< -> $@"
 
-# One corner: CORNER=tt|ss|ff with TEMP (27; 105 or -40), or a corner's name (tt, ss_hot, ss_cold, ff_cold,
-# ff_hot).  Runs and waveforms go to build/loop/<corner> and build/blocks/<corner>.
+# One corner or both of a process: CORNER=tt|ss|ff with TEMP (27; 105 or -40), a process alone (CORNER=ff: both
+# ff corners), or a corner's name (tt, ss_hot, ss_cold, ff_cold, ff_hot).  Runs go to build/<target>/<corner>.
+CORNERS = $(shell $(PYTHON) sim/gielo_sim.py corners $(CORNER) $(TEMP) || echo BAD)
+define each_corner
+	@test "$(CORNERS)" != "BAD" || { $(PYTHON) sim/gielo_sim.py corners $(CORNER) $(TEMP); exit 1; }
+	@set -e; for c in $(CORNERS); do echo "== $(1) at $$c"; $(PYTHON) $(2) --corner $$c; done
+endef
+
 loop: netlist
-	$(PYTHON) sim/loop.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(FREF),--fref $(FREF))
+	$(call each_corner,loop,sim/loop.py $(if $(FREF),--fref $(FREF)))
 
 blocks: netlist
-	$(PYTHON) sim/blocks.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
+	$(call each_corner,blocks,sim/blocks.py)
+
+drift: netlist
+	$(call each_corner,drift,sim/drift.py)
+
+budget: netlist
+	$(call each_corner,budget,model/budget.py)
+
+model-check: netlist
+	$(call each_corner,model-check,model/rnm/check.py)
+
+# The logic's self-checking bench (Verilator), no corners.
+logic:
+	$(PYTHON) sim/logic.py
 
 # The project's test: the sign-off at every corner, then the list of what is not met yet.
 test: netlist

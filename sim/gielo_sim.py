@@ -50,6 +50,18 @@ def corner_from_make(name, temp):
     return hits[0]
 
 
+def expand(name, temp):
+    """The Makefile's CORNER and TEMP as a list of corners: a process given without TEMP (CORNER=ff) means both
+    of that process's corners of the locked limits file; a corner's name or a process with TEMP means one."""
+    table = corners()
+    if name in table and temp in (None, ""):
+        return [table[name]]
+    hits = [c for c in table.values() if c["process"] == name]
+    if temp in (None, "") and hits:
+        return hits
+    return [corner_from_make(name, temp)]
+
+
 def _num(text):
     try:
         return float(text)
@@ -264,3 +276,17 @@ def main_guard(fn):
     if status:
         status.write_text(msg + "\n")
     sys.exit(1)
+
+
+if __name__ == "__main__":
+    # `python3 sim/gielo_sim.py corners CORNER [TEMP]`: the corner names the Makefile's targets run, one a line
+    if len(sys.argv) >= 3 and sys.argv[1] == "corners":
+        try:
+            for c in expand(sys.argv[2], sys.argv[3] if len(sys.argv) > 3 else None):
+                print(c["name"])
+        except BenchError as e:
+            print(f"error: {e}", file=sys.stderr)
+            sys.exit(1)
+    else:
+        print("usage: gielo_sim.py corners CORNER [TEMP]", file=sys.stderr)
+        sys.exit(2)
