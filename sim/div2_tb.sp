@@ -1,51 +1,83 @@
-* div2 bench: the CML divide-by-two alone, clocked by ideal CML sines (vdd18 - 0.2 V common mode,
-* 0.2 V peak a side, i.e. 0.4 V differential peak, as div2q's I output gives), loaded by fbbuf inputs.
-* Prints fout_ghz, the output swing a side and common mode, supply current and power.
+* div2 bench: the CML divide-by-two driven as in the loop (Gielo architecture, div2 row): div2q clocked by ideal
+* tank sines (0.82 V differential peak, common mode 0.4 vdd18), its four outputs through spice/routes.spice's
+* iq_route, div2 on I with fbbuf and tspc8 behind it, an identical dummy div2 and fbbuf on Q, and the four
+* outbufs with their lane loads on the routes' far ends.  vbn: an ideal 50 uA into a kit diode nfet 2/0.5, as
+* the bias cell's vbn_cml at tt.  Tank 4.2, 4.8, 5.2 and 5.7 GHz: div2q's outputs at 2.1 to 2.85 GHz, the
+* range the band search visits over corners.  For each input frequency X (div2q's output, in MHz)
+* it prints div2_ok_fX (1: div2's output period is two input periods to 0.5 %, over four output periods
+* from 6 ns, and its single-ended swing exceeds 0.2 V), div2_ratio_, div2_swing_v_ and div2_pair_mw_ (div2 and
+* its dummy, on their own supply); then div2_ok_min, 0 if any frequency failed.
 .include header.spice
 .include cells.spice
+.include routes.spice
+.include lane_load.spice
 .option method=trap
-.param fin=2.45e9
-.param acm=0.2
-.param tstop=12n
-.param tmeas=6n
-
+.param amp=0.82
+.param fin=4.9e9
 Vdd vdd18 0 {vdd}
-Vss vss 0 0
-* vbn from an ideal 50 uA into a kit diode nfet 2/0.5 (the bias cell's vbn_cml)
-Ibn vdd18 vbn 50u
-XMbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 mult=1 m=1
-* clock: ideal CML sines
-Vckp ck_p 0 sin({vdd-0.2} {acm} {fin} 0 0 0)
-Vckn ck_n 0 sin({vdd-0.2} {acm} {fin} 0 0 180)
-Vfin pfin 0 {fin}
-Vdv pvdd 0 {vdd}
-* the divider under test
-Xdut ck_p ck_n o_p o_n vbn vdd18 vss div2
-* fbbuf input, ~15 fF a wire
-Cfp o_p 0 15f
-Cfn o_n 0 15f
-* start-up kick: the symmetric ring otherwise rests at its balanced point in simulation
-Ikick xdut.a_p 0 pulse(0 200u 50p 10p 10p 100p 1)
-
-.tran 4p {tstop} 0 4p
-
+Vd2 vdd2 0 {vdd}
+Vdb vddb 0 {vdd}
+Ibn vddb vbn 50u
+XMbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 mult=1 m=1
+Vckp ck_p 0 sin({0.4*vdd} {amp/2} {fin} 0 0 0)
+Vckn ck_n 0 sin({0.4*vdd} {amp/2} {fin} 0 0 180)
+Vf pf 0 {fin}
+xdq ck_p ck_n i_p i_n q_p q_n vbn vdd18 0 div2q
+xri_p i_p ri_p 0 iq_route
+xri_n i_n ri_n 0 iq_route
+xrq_p q_p rq_p 0 iq_route
+xrq_n q_n rq_n 0 iq_route
+* the dividers under test on their own supply, so that their power is measured alone
+xd2 ri_p ri_n o_p o_n vbn vdd2 0 div2
+xd2q rq_p rq_n od_p od_n vbn vdd2 0 div2
+xfbb o_p o_n fbck vbn vdd18 0 fbbuf
+xdfb od_p od_n fbck_dummy vbn vdd18 0 fbbuf
+xts fbck fb vdd18 0 tspc8
+xob_i ri_p ri_n ph_i vbn vdd18 0 outbuf
+xob_ib ri_n ri_p ph_ib vbn vdd18 0 outbuf
+xob_q rq_p rq_n ph_q vbn vdd18 0 outbuf
+xob_qb rq_n rq_p ph_qb vbn vdd18 0 outbuf
+xll_i ph_i 0 lane_load
+xll_ib ph_ib 0 lane_load
+xll_q ph_q 0 lane_load
+xll_qb ph_qb 0 lane_load
+* start-up kicks: a symmetric CML ring otherwise rests at its balanced point in simulation
+Ikq q_p 0 pulse(0 1m 20p 10p 10p 60p 1)
+Ik2 xd2.a_p 0 pulse(0 200u 50p 10p 10p 100p 1)
+Ik2q xd2q.a_p 0 pulse(0 200u 50p 10p 10p 100p 1)
+.tran 1p 10n 0 1p
 .control
-run
-let f = v(pfin)[0]
-let vod = v(o_p) - v(o_n)
-meas tran tr1 when vod=0 rise=6
-meas tran tr2 when vod=0 rise=9
-let fout_ghz = 3/(tr2-tr1)/1e9
-let ratio = f/1e9/fout_ghz
-meas tran vmax max v(o_p) from=tr1 to=tr2
-meas tran vmin min v(o_p) from=tr1 to=tr2
-let swing_v = vmax - vmin
-let cm_v = (vmax + vmin)/2
-let cm_below_vdd_v = v(pvdd)[0] - cm_v
-meas tran iavg avg vdd#branch from=tr1 to=tr2
-let ibn = 50e-6
-let supply_ma = (-iavg - ibn)*1e3
-let power_mw = supply_ma*v(pvdd)[0]
-print fout_ghz ratio swing_v cm_v cm_below_vdd_v supply_ma power_mw
+set okmin = 1
+foreach ftank 4.2e9 4.8e9 5.2e9 5.7e9
+  alterparam fin = $ftank
+  reset
+  run
+  let fo = v(pf)[0]/2
+  let vo = v(o_p) - v(o_n)
+  let tw = 6e-9
+  meas tran t1 when vo=0 rise=1 td=$&tw
+  meas tran t2 when vo=0 rise=5 td=$&tw
+  meas tran omax max v(o_p) from=$&tw to=10n
+  meas tran omin min v(o_p) from=$&tw to=10n
+  let ratio = fo*(t2-t1)/4
+  let sw = omax - omin
+  let ok = 0
+  if abs(ratio - 2) < 0.01
+    if sw > 0.2
+      let ok = 1
+    end
+  end
+  if ok < 0.5
+    set okmin = 0
+  end
+  meas tran id2 avg i(vd2) from=$&tw to=10n
+  let pw = -id2*v(vdd2)[0]*1e3
+  let tag = floor(fo/1e6 + 0.5)
+  echo "div2_ratio_f$&tag = $&ratio"
+  echo "div2_swing_v_f$&tag = $&sw"
+  echo "div2_pair_mw_f$&tag = $&pw"
+  echo "div2_ok_f$&tag = $&ok"
+end
+echo "div2_ok_min = $okmin"
 .endc
 .end

@@ -1,17 +1,24 @@
-* fbbuf bench: ideal CML sines at fin (each side vdd - 0.2 V common mode, 0.4 V peak to peak, DC coupled),
-* fbbuf driving tspc8's clock input (tspc8 on its own supply, so power_mw is fbbuf's alone).
+* fbbuf bench: ideal CML sines at fin (each side vdd - 0.28 V common mode, 0.36 V peak to peak, DC coupled: the
+* least that div2 gives, at ff_hot and 2.85 GHz in; 0.64 V at ss_cold),
+* fbbuf driving tspc8's clock input (tspc8 on its own supply, so power_mw is fbbuf's alone), at 1.45 GHz, the
+* top of the feedback path's range (Gielo architecture, fbbuf row).  vbn: an ideal ibn into a kit diode nfet
+* 2/0.5, as the bias cell's vbn_cml (50 uA at tt); the diode is on its own supply.
 * Prints duty_pct and delay_ps at out, rise/fall times (20-80 %), power_mw.
 .include header.spice
 .include cells.spice
-.param fin=1.25e9
-.param vcm='vdd-0.2'
-.param va=0.2
+.param fin=1.45e9
+.param ibn=50u
+.param vcm='vdd-0.28'
+.param va=0.18
 .option method=trap
 vdd vdd18 0 {vdd}
 vdd2 vdd2 0 {vdd}
+vdb vddb 0 {vdd}
+ibn vddb vbn {ibn}
+xmbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 mult=1 m=1
 vp in_p 0 sin({vcm} {va} {fin} 0 0 0)
 vn in_n 0 sin({vcm} {va} {fin} 0 0 180)
-x1 in_p in_n out vdd18 0 fbbuf
+x1 in_p in_n out vbn vdd18 0 fbbuf
 * the real load: tspc8's first stage clock pins
 x2 out fb vdd2 0 tspc8
 .tran {1/fin/200} {48/fin}

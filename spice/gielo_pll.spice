@@ -24,14 +24,14 @@ xrq_n q_n rq_n vss iq_route
 * feedback divider on I, identical dummy on Q
 xd2 ri_p ri_n o_p o_n vbn_cml vdd18 vss div2
 xd2q rq_p rq_n od_p od_n vbn_cml vdd18 vss div2
-xfbb o_p o_n fbck vdd18 vss fbbuf
-xdfb od_p od_n fbck_dummy vdd18 vss fbbuf
+xfbb o_p o_n fbck vbn_cml vdd18 vss fbbuf
+xdfb od_p od_n fbck_dummy vbn_cml vdd18 vss fbbuf
 xts fbck fb vdd18 vss tspc8
 * lane buffers and their loads
-xob_i ri_p ri_n ph_i vdd18 vss outbuf
-xob_ib ri_n ri_p ph_ib vdd18 vss outbuf
-xob_q rq_p rq_n ph_q vdd18 vss outbuf
-xob_qb rq_n rq_p ph_qb vdd18 vss outbuf
+xob_i ri_p ri_n ph_i vbn_cml vdd18 vss outbuf
+xob_ib ri_n ri_p ph_ib vbn_cml vdd18 vss outbuf
+xob_q rq_p rq_n ph_q vbn_cml vdd18 vss outbuf
+xob_qb rq_n rq_p ph_qb vbn_cml vdd18 vss outbuf
 xll_i ph_i vss lane_load
 xll_ib ph_ib vss lane_load
 xll_q ph_q vss lane_load

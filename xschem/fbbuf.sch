@@ -7,10 +7,11 @@ E {}
 T {fbbuf: CML to CMOS: resistor-loaded NMOS pair, AC-coupled self-biased inverter I1, inverters} -200 -400 0 0 0.3 0.3 {}
 T {out follows in_p. Stage 1 is linear (resistor loads), so its swing is symmetric about its mean;} -200 -370 0 0 0.2 0.2 {}
 T {C1 and RF centre that swing on I1's own trip point: the edge falls at the swing's mean, duty near 50 %.} -200 -350 0 0 0.2 0.2 {}
-T {No bias pin: the tail is an nfet with its gate at vdd18. The other pair output carries an equal dummy load.} -200 -330 0 0 0.2 0.2 {}
+T {Tail mirrored from vbn (the bias cell's vbn_cml), never gated by vdd18 (LR-4). The other pair output carries an equal dummy load.} -200 -330 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=in_p}
 C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=in_n}
 C {devices/opin.sym} -200 80 0 0 {name=p3 lab=out}
+C {devices/ipin.sym} -200 100 0 0 {name=p6 lab=vbn}
 C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=vdd18}
 C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1
@@ -53,9 +54,9 @@ C {devices/lab_pin.sym} 820 0 0 1 {name=l8 lab=vss}
 T {M2: input pair: ~5 fF a wire measured; mismatch does not matter at the TSPC input} 880 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MT
 L=0.5
-W=1.2
+W=2.0
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -66,21 +67,21 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l9 lab=tail}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l10 lab=vdd18}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l12 lab=vss}
-T {MT: tail, gate at vdd18 (no bias pin): a triode resistor setting the first-stage current} 1480 -10 0 0 0.15 0.15 {}
+T {MT: tail mirror, 2 units of the bias diode 2/0.5: 100 uA at tt, follows the bias, not vdd18} 1480 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 0 0 0 {name=R1
-L=7.0
+L=10.0
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l13 lab=vdd18}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l14 lab=o1n}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l15 lab=vss}
-T {R1: load: ~0.5 V single-ended swing about ~1.05 V; linear, so the swing is symmetric about its mean and the pair stays saturated} 2080 -10 0 0 0.15 0.15 {}
+T {R1: load ~10 kOhm (L 10; 7 before): 0.44 V of swing at ss_cold on div2's least output, so I1 switches fully at 1.45 GHz} 2080 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 200 0 0 {name=R2
-L=7.0
+L=10.0
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -94,7 +95,7 @@ C {devices/lab_pin.sym} 800 230 0 0 {name=l20 lab=o1p}
 T {C1: MIM coupling, ~2 fF/um2: 7 to 12 times the input of I1, so the swing reaches a almost whole} 880 190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MI1
 L=0.15
-W=0.84
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -110,10 +111,10 @@ C {devices/lab_pin.sym} 1420 170 0 1 {name=l21 lab=o2}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l22 lab=a}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l24 lab=vss}
-T {MI1: I1, self-biased inverter: input held at its own trip point by RF, so the coupled swing crosses it at its mean} 1480 190 0 0 0.15 0.15 {}
+T {MI1: I1, self-biased at its own trip point by RF; 1.5 um (0.84 gave 0.35 V of output swing at ss_cold, 1.45 GHz)} 1480 190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=PI1
 L=0.15
-W=1.68
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -129,7 +130,7 @@ C {devices/lab_pin.sym} 2020 170 0 1 {name=l25 lab=vdd18}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l26 lab=a}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l27 lab=o2}
 C {devices/lab_pin.sym} 2020 200 0 1 {name=l28 lab=vdd18}
-T {PI1: I1 PMOS, 2x NMOS} 2080 190 0 0 0.15 0.15 {}
+T {PI1: I1 PMOS, 2x NMOS, the output inverter's ratio, so both trip at one level} 2080 190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 400 0 0 {name=RF
 L=15.0
 model=res_high_po_0p35

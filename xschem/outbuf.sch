@@ -5,19 +5,20 @@ V {}
 S {}
 E {}
 T {outbuf: CML to CMOS: resistor-loaded NMOS pair, AC-coupled self-biased inverter I1, inverters} -200 -400 0 0 0.3 0.3 {}
-T {out follows in_p. Stage 1 is linear (resistor loads), so its swing is symmetric about its mean;} -200 -370 0 0 0.2 0.2 {}
-T {C1 and RF centre that swing on I1's own trip point: a stage-1 offset and I1's threshold do not move the edge.} -200 -350 0 0 0.2 0.2 {}
-T {Delay mismatch: I1's PMOS, inverter 1's NMOS and the final PMOS carry the rising edge: sized for ~0.3 ps each.} -200 -330 0 0 0.2 0.2 {}
-T {No bias pin: the tail is an nfet with its gate at vdd18. The other pair output carries an equal dummy load.} -200 -310 0 0 0.2 0.2 {}
+T {out follows in_p. Stage 1 switches its 800 uA fully; its swing is AC coupled (C1) onto I1, self-biased by RF,} -200 -370 0 0 0.2 0.2 {}
+T {so most of a stage-1 offset and of I1's threshold mismatch does not reach the edge.} -200 -350 0 0 0.2 0.2 {}
+T {Delay per mV of Vt offset, ss_cold: PI1 0.15, MP2 0.10, MN1 0.10, pair 0.09, tail 0.08, MI1 0.04 ps; sigma 0.69 ps over 30 samples.} -200 -330 0 0 0.2 0.2 {}
+T {Tail mirrored from vbn (the bias cell's vbn_cml, a 2/0.5 diode at 50 uA), never gated by vdd18 (LR-4). The other pair output carries an equal dummy load.} -200 -310 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=in_p}
 C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=in_n}
 C {devices/opin.sym} -200 80 0 0 {name=p3 lab=out}
+C {devices/ipin.sym} -200 100 0 0 {name=p6 lab=vbn}
 C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=vdd18}
 C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1
-L=0.5
-W=6.0
-nf=2
+L=0.25
+W=12
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -32,11 +33,11 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 lab=o1n}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=in_p}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {M1: input pair: W L = 3 um2 for delay sigma (sigma Vt ~2.2 mV a device); 21 fF a wire measured} 280 -10 0 0 0.15 0.15 {}
+T {M1: input pair 12/0.25: W L = 3 um2, the input load div2q was designed for; short L so it steers 800 uA fully on div2q's 0.45 V swing} 280 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M2
-L=0.5
-W=6.0
-nf=2
+L=0.25
+W=12
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,12 +52,12 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l5 lab=o1p}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l6 lab=in_n}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l8 lab=vss}
-T {M2: input pair: W L = 3 um2 for delay sigma (sigma Vt ~2.2 mV a device); 21 fF a wire measured} 880 -10 0 0 0.15 0.15 {}
+T {M2: input pair, as M1} 880 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MT
-L=0.5
-W=4.0
+L=2.0
+W=5.0
 nf=1
-mult=1
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -67,21 +68,21 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l9 lab=tail}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l10 lab=vdd18}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l12 lab=vss}
-T {MT: tail, gate at vdd18 (no bias pin): a triode resistor setting the first-stage current} 1480 -10 0 0 0.15 0.15 {}
+T {MT: tail mirror from vbn, 16 units of 5/2 (each 0.94 to 1.07 of the bias diode 2/0.5 over corners): 800 uA at tt; 100 um2 a unit: with 2/0.5 units the tail's own mismatch moved the edge ~0.6 ps at ss_cold} 1480 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2000 0 0 0 {name=R1
-L=10.0
+L=5.0
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l13 lab=vdd18}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l14 lab=o1n}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l15 lab=vss}
-T {R1: load: ~0.5 V single-ended swing about ~1.05 V; linear, so the swing is symmetric about its mean and the pair stays saturated} 2080 -10 0 0 0.15 0.15 {}
+T {R1: load ~1.2 kOhm: low enough for fast o1n edges into C1 and I1 (1.9 kOhm gave 0.79 ps sigma at ss_cold), ~0.9 V of swing at 800 uA} 2080 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 200 200 0 0 {name=R2
-L=10.0
+L=5.0
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -95,7 +96,7 @@ C {devices/lab_pin.sym} 800 230 0 0 {name=l20 lab=o1n}
 T {C1: MIM coupling, ~2 fF/um2: 7 to 12 times the input of I1, so the swing reaches a almost whole} 880 190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MI1
 L=0.15
-W=6.0
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -111,10 +112,10 @@ C {devices/lab_pin.sym} 1420 170 0 1 {name=l21 lab=o2}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l22 lab=a}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l24 lab=vss}
-T {MI1: I1, self-biased inverter: input held at its own trip point by RF, so the coupled swing crosses it at its mean} 1480 190 0 0 0.15 0.15 {}
+T {MI1: I1 nfet, self-biased inverter held at its own trip point by RF; P/N 2.5 as inverter 1, so both trip at one level} 1480 190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=PI1
 L=0.15
-W=24.0
+W=25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -130,7 +131,7 @@ C {devices/lab_pin.sym} 2020 170 0 1 {name=l25 lab=vdd18}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l26 lab=a}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l27 lab=o2}
 C {devices/lab_pin.sym} 2020 200 0 1 {name=l28 lab=vdd18}
-T {PI1: I1 PMOS, 4x NMOS: area on the device that carries the rising output edge (sigma Vt ~4.3 mV)} 2080 190 0 0 0.15 0.15 {}
+T {PI1: I1 pfet, 2.5x MI1, the ratio of inverter 1: equal trip points, so inverter 1 switches at the middle of o2's swing} 2080 190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 400 0 0 {name=RF
 L=40.0
 model=res_high_po_0p35
@@ -146,7 +147,7 @@ C {devices/lab_pin.sym} 800 430 0 0 {name=l33 lab=vss}
 T {C2: dummy load on the other pair output, ~40 fF: about what C1 in series with I1 puts on the coupled side} 880 390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MN1
 L=0.15
-W=10.0
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -162,10 +163,10 @@ C {devices/lab_pin.sym} 1420 370 0 1 {name=l34 lab=o3}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l35 lab=o2}
 C {devices/lab_pin.sym} 1420 430 0 1 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 1420 400 0 1 {name=l37 lab=vss}
-T {MN1: inverter 1: fan-out 1.7; W L large enough for ~0.3 ps of delay mismatch} 1480 390 0 0 0.15 0.15 {}
+T {MN1: inverter 1, 1.5x I1, P/N 2.5 as I1} 1480 390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MP1
 L=0.15
-W=20.0
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -181,10 +182,10 @@ C {devices/lab_pin.sym} 2020 370 0 1 {name=l38 lab=vdd18}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l39 lab=o2}
 C {devices/lab_pin.sym} 2020 430 0 1 {name=l40 lab=o3}
 C {devices/lab_pin.sym} 2020 400 0 1 {name=l41 lab=vdd18}
-T {MP1: inverter 1: fan-out 1.7; W L large enough for ~0.3 ps of delay mismatch} 2080 390 0 0 0.15 0.15 {}
+T {MP1: inverter 1, P/N 2.5 as I1} 2080 390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MN2
 L=0.15
-W=14.0
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -200,10 +201,10 @@ C {devices/lab_pin.sym} 220 570 0 1 {name=l42 lab=out}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l43 lab=o3}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l45 lab=vss}
-T {MN2: final: drives 100 ohm + 270 fF of lane load; P/N ratio trims the duty} 280 590 0 0 0.15 0.15 {}
+T {MN2: final, 16 um: full swing into 100 ohm + 270 fF of lane load at ss_cold, 2.45 GHz; 22 um cost 0.4 mW more for the same sigma, 12 um raised sigma to 0.72 ps} 280 590 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MP2
 L=0.15
-W=31.0
+W=51
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -219,4 +220,4 @@ C {devices/lab_pin.sym} 820 570 0 1 {name=l46 lab=vdd18}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l47 lab=o3}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l48 lab=out}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l49 lab=vdd18}
-T {MP2: final: drives 100 ohm + 270 fF of lane load; P/N ratio trims the duty} 880 590 0 0 0.15 0.15 {}
+T {MP2: final, 3.2x MN2: at 2.5x the far end's duty was 44.6 % at ss_cold; 3.2x gives 46.7 (ss_cold) to 53.3 % (ff_hot)} 880 590 0 0 0.15 0.15 {}
