@@ -134,3 +134,38 @@ run with `python3 sim/run_deck.py sim/<deck> --corner <c> --cells <cells>`.
   syntax. Fix: decks use `let vd = v(a) - v(b)` and plain node names for bus bits.
 - **A later `.option seed` did not change the mismatch draw.** Cause: the header's seed wins. Open for the
   mismatch benches (quad, detector): they take the seed from signoff's header.
+
+## Issue 6: logic, model and corners, and the repairs of the first-cut loop's review
+
+Figures here come from each block's own deck run at the corner named (`python3 sim/run_deck.py sim/<deck>
+--corner <c> --cells <cells>`) or from `signoff sim` of the named bench, while designing; the sign-off's figures
+are in the README.
+
+### outbuf, fbbuf (LR-4)
+- **outbuf stopped toggling at ss_cold once its tail was mirrored and it was driven like div2q.** Cause: I1 (P/N 4)
+  and inverter 1 (P/N 2) tripped at different levels; I1 holds its output at its own trip point, which sat above
+  inverter 1's. Fix: the same P/N (2.5) for both.
+- **Delay sigma 3.1 ps, then 1.25 ps, at ss_cold.** Cause: a slow o1n node (1.9 to 2.3 kOhm into about 90 fF of
+  C1, I1 and its Miller capacitance), and a tail mirror whose mismatch changed the swing, moving the edge 0.47 ps
+  per mV (found with offset sources at each gate). Fix: input pair 12/0.25 (same area), a tail of 16 units of 5/2,
+  loads 1.2 kOhm: 0.69 ps at ss_cold, 0.43 ps at tt (outbuf_mc, 30 samples).
+- **A second, complementary path with a cross-coupled latch** did not lower sigma (1.38 ps) and cost 2.7 mW. Not
+  adopted.
+- **Duty 46.7 to 53.3 % over corners, against 50 +- 0.5 % (open).** Cause: the final inverter's rise and fall
+  into the lane load move with temperature (its input is 50.0 % at ss_cold and 50.8 % at ff_hot). P/N changes of
+  inverter 1 and a larger inverter did not narrow it. Fix still to come: a duty-correction loop, whose own offset
+  must stay out of the delay sigma.
+- **outbuf 5.6 mW at tt, over the plan's 5 mW.** Cause: the 750 uA first stage that the sigma needs (a 500 uA
+  stage drew 5.26 mW and gave 0.79 ps at ss_cold). The power row (60 mW for the loop) absorbs it.
+- **fbbuf swung only 0.34 to 1.22 V at ss_cold, 1.45 GHz.** Cause: I1 at 0.84/1.68 um had too little gain. Fix:
+  10 kOhm loads and I1 at 1.5/3.0 um.
+- **Both buffers still follow the supply:** 137 ps/V (outbuf) and 198 ps/V (fbbuf) at tt, set by the inverters,
+  not the tail: about 2.7 ps for 20 mV of ripple on the lanes (the stretch row supply_jitter, still to build).
+
+### div2
+- **div2 stalled inside the loop at ff_hot (20 mV of output), reproduced with div2q driving it.** Causes: the
+  DC-coupled clock pair went into triode at ff_hot (with only the loads fixed it toggled at the wrong ratio, 1.35),
+  and the latches could not hold at ff_hot with 880 Ohm loads (driven alone by an ideal clock it failed at 0.4 V
+  peak to peak). Fix: the clock AC coupled through 200 fF MIMs onto 0.65 vdd18, the clock pair 4 to 8 um, loads
+  1.2 kOhm; a 4 um clock pair still failed at ff_hot above 2.6 GHz. div2_tb now drives it from div2q through the
+  routes with its outbuf loads: it divides 2.1 to 2.85 GHz at all five corners.
