@@ -7,7 +7,7 @@ CORNER ?= tt
 TEMP ?=
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist loop blocks drift budget model-check logic test plots clean check-kit
+.PHONY: all netlist loop blocks drift budget model-check model-test logic test plots clean check-kit
 all: netlist
 
 check-kit:
@@ -45,14 +45,18 @@ budget: netlist
 	$(call each_corner,budget,model/budget.py)
 
 model-check: netlist
-	$(call each_corner,model-check,model/rnm/check.py)
+	$(call each_corner,model-check,sim/loop.py --model-check-only)
+
+# The linear loop model's own test (DR-7's closed-form case, the search's c / c+1 rule).
+model-test:
+	$(PYTHON) model/test_pll.py
 
 # The logic's self-checking bench (Verilator), no corners.
 logic:
 	$(PYTHON) sim/logic.py
 
-# The project's test: the sign-off at every corner, then the list of what is not met yet.
-test: netlist
+# The project's test: the model's own test, the sign-off at every corner, then the list of what is not met yet.
+test: netlist model-test
 	signoff run signoff/gielo.toml
 	@echo "--- signoff/pending: not met or not built yet ---"
 	@cat signoff/pending

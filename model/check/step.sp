@@ -1,0 +1,48 @@
+* step: the model check's transistor side (specification, model_check).  A copy of the settling run
+* (sim/loop_settle.sp): transistor PFD, pump, loop filter and bias; the oscillator and divide-by-32 behavioural,
+* f_vco the cubic fitted to the transistor VCO at this corner, band and tail code.  Start in lock: vctrl and the
+* filter's inner node at the fit's lock voltage, fb's first edge on the reference's (tlag = 0).  The reference
+* steps from fref to fref2 (0.5 %) at its edge kstep (tstep), edges continuous.
+* model/check/run.py runs the real-number loop from the same state on the same step and compares vctrl.
+.include header.spice
+.include cells.spice
+.param fref=153.125e6
+.param fref2=153.890625e6
+.param t0=2n
+.param kstep=77
+.param c0=4.9
+.param c1=0.1
+.param c2=0
+.param c3=0
+.param vstart=0.65
+.param tlag=0
+.param tstop=3u
+.param tstep={t0 + kstep/fref}
+.option method=trap
+vdd vdd18 0 {vdd}
+von on 0 {vdd}
+voff off 0 0
+* reference: two pulse sources, fref up to the step's edge and fref2 from it on, joined half a period before
+* that edge where both are low (pulse sources give ngspice its breakpoints, so the edges are exact)
+vra ra 0 pulse(0 {vdd} {t0} 30p 30p {0.5/fref-30p} {1/fref})
+vrb rb 0 pulse(0 {vdd} {tstep} 30p 30p {0.5/fref2-30p} {1/fref2})
+bref refclk 0 v={time < tstep - 0.5/fref ? v(ra) : v(rb)}
+xbias on off vdd18 vref_ldo vref_pk icp_ref vbv0 vbv1 vbv2 vmid vbn_cml 0 bias
+xpfd refclk fb up upb dn dnb perr vdd18 0 pfd
+xcp up upb dn dnb on off vmid icp_ref vctrl vdd18 0 cp
+xlf vctrl 0 lf
+* behavioural oscillator and divide-by-32 (fitted), a kit-cell input load on fb is the PFD's own
+bph 0 ph i={(c0 + c1*v(vctrl) + c2*v(vctrl)^2 + c3*v(vctrl)^3)*1e9/32 - fref}
+cph ph 0 1
+rph ph 0 1e12
+bfb fbi 0 v={vdd*0.5*(1+tanh(30*sin(2*pi*(fref*time + v(ph)))))}
+* 20 ps of RC on fb: the edge becomes a node that ngspice's step control sees, so it needs no small max step
+rfb fbi fb 1k
+cfb fb 0 20f
+.ic v(ph)={-fref*(t0+tlag)} v(vctrl)={vstart} v(xlf.nz)={vstart} v(up)=0 v(dn)=0
+.tran 10p {tstop} 0 100p
+.control
+run
+wrdata step_wave.txt v(refclk) v(fb) v(vctrl) v(xlf.nz)
+.endc
+.end

@@ -169,3 +169,31 @@ are in the README.
   peak to peak). Fix: the clock AC coupled through 200 fF MIMs onto 0.65 vdd18, the clock pair 4 to 8 um, loads
   1.2 kOhm; a 4 um clock pair still failed at ff_hot above 2.6 GHz. div2_tb now drives it from div2q through the
   routes with its outbuf loads: it divides 2.1 to 2.85 GHz at all five corners.
+
+### model (model/pll.py, model/rnm, model/check)
+- **The real-number loop drove vctrl to -0.8 V when hold released.** Cause: an ideal pump current with 3.6 ns DN
+  pulses. Fix: each side of the model's pump fades to zero within 0.2 V of its rail (an assumption: the pump
+  bench checks matching over 0.3 to 1.4 V only).
+- **The real-number loop flagged lock at vctrl 0.215 V**, below the table's range, where the curve is held flat.
+  Fix: a lock outside 0.30 to 1.40 V counts as no lock.
+- **The model check's reference jittered by +-30 ps.** Cause: a B-source edge gives ngspice no breakpoints. Fix:
+  two pulse sources joined where both are low.
+- **Sampling vctrl just before each edge biased the comparison by 9 %** (even on a 0.05 % step). Cause: the
+  pump's ripple on C2. Fix: vctrl averaged over each reference period on both sides.
+- **The second calibration can read a stale amp_ok (open).** The logic blanks 12 ref/2 cycles after a tail change,
+  then needs four highs, so it reads amp_ok 140 to 185 ns after the change, while the plan lets the detector
+  settle in 200 ns. In a what-if on the tt table (every band calibrated to code 1) 61 of 64 cold starts ended on
+  code 0 and 15 never locked; with a 100 ns detector all 64 locked (24.8 us). The plan's 150 ns blank and 200 ns
+  settling do not agree.
+- **The check window can move a band on +-1 count of read noise (open).** On the synthetic table at 155.6 MHz a
+  true offset of about 1.1 counts read as 2, the band moved, and the lock point fell out of reach.
+- **The search reads the VCO fast after a quick first calibration (LR-1, open).** With the first-cut bias cell's
+  knock (vbv 0.149 V low, 0.51 us with `fast`), 16 ref/2 cycles after the calibration leave vbv about 0.15 V low,
+  and the logic picked band + 1 in 9 of 64 references at tt.
+- **Model check 22.3 % at tt against 10 % (LR-6, open).** The transistor loop peaks at 241 mV at 0.18 us after a
+  0.5 % reference step, the real-number loop at 215 mV at 0.33 us (the linear loop 219 mV at 0.32 us; the two
+  models agree within 2.2 %, so the difference lies in the transistor blocks). In the step run the pump delivers
+  1.3 to 1.45 times the charge per cycle that a pump-charge bench gives at 250 to 320 ps offsets, and zero net
+  charge at -37 ps against +10 ps on the bench; the extra charge appears only with the filter cell on vctrl
+  (31.9 fC against 28.5 fC with an ideal source at 200 ps): vctrl's jump during the pulse. Fed the measured
+  charge table, the model's error falls to 16 %.
