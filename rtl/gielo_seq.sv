@@ -1,0 +1,243 @@
+// The ref/2 domain: start-up sequencer, amplitude calibration, band search with its check window, lock and
+// loss of lock (Gielo architecture, Logic, with LR-1, DR-1, DR-4, DR-5 and DR-9).  Cycle counts are ref/2
+// cycles of 12.8 to 13.3 ns.  Inputs from other domains arrive here through the synchronisers listed in
+// gielo_logic.sv; every output is a flop.
+module gielo_seq #(
+  parameter int P_BIAS    = 38,   // bias_en with bias_fast before ldo_en: 0.5 us
+  parameter int P_LDO     = 75,   // LDO soft start before vco_en: 1.0 us (1.5 us in all); hold settles vctrl
+  parameter int P_CODE    = 24,   // cycles each tail code is held while amp_ok does not read 1
+  parameter int P_BLANK   = 12,   // amp_ok not read for 12 cycles (>= 150 ns at 78.125 MHz) after a change
+  parameter int P_OKRUN   = 4,    // successive amp_ok readings of 1 that pass a code
+  parameter int P_REL     = 16,   // bias_fast low this long before a window opens (LR-1)
+  parameter int P_SETTLE  = 16,   // after each band step, before its window
+  parameter int W_LOG2    = 8,    // window of 256 cycles; a count of 256 is on target
+  parameter int CHECK_TOL = 1,    // check window: off by more than this many counts (half a band step,
+                                  // 28 MHz = 1.5 counts) moves the band one code, once (DR-9)
+  parameter int P_LOCK    = 64,   // successive cycles with perr low and fb alive for lock
+  parameter int LOL_HITS  = 4,    // loss of lock: perr in 4 ...
+  parameter int LOL_WIN   = 16,   // ... of the last 16 cycles
+  parameter int SUM_LIM   = 2,    // or the running sum of (count - 256) leaving +-2
+  parameter int P_ALIVE   = 16    // fb alive: its activity bit changed within 16 cycles
+) (
+  input  logic        clk,          // ref/2
+  input  logic        rst_n,        // synchronised release
+  input  logic        amp_ok_s, perr_s, fb_act_s, ref_lost_s,   // through two flops each
+  input  logic [11:0] snap,         // fb/2 snapshot, read only after its ack
+  input  logic        meas_ack_s,
+  input  logic [11:0] ctl,          // control bundle from the registers (see gielo_logic.sv)
+  output logic        meas_req, ref_act, ref_ack,
+  output logic        bias_en, bias_fast, ldo_en, vco_en, cp_en, hold, lock,
+  output logic [3:0]  band,
+  output logic [1:0]  tail,
+  output logic [25:0] status        // to the registers
+);
+  typedef enum logic [3:0] {
+    S_BIAS = 4'd1, S_LDO = 4'd2, S_AMP = 4'd3, S_REL = 4'd4, S_SSET = 4'd5, S_SWIN = 4'd6,
+    S_CHKW = 4'd7, S_RUN = 4'd8, S_FAIL = 4'd9, S_REFW = 4'd10
+  } state_t;
+  localparam logic [11:0] TARGET = 12'd1 << W_LOG2;
+
+  // control bundle fields
+  logic       c_restart, c_rol, c_band_en, c_tail_en, c_hold_en, c_hold;
+  logic [3:0] c_band;
+  logic [1:0] c_tail;
+  assign {c_restart, c_rol, c_band_en, c_band, c_tail_en, c_tail, c_hold_en, c_hold} = ctl;
+
+  state_t      state;
+  logic [7:0]  tmr;
+  logic [2:0]  okrun;
+  logic        pass2;
+  logic [3:0]  code, bitm, band_s;
+  logic [1:0]  tail_s;
+  logic        hold_s, cp_en_s;
+  logic [11:0] cnt_fast, cnt_slow, last_count;
+  logic        have_fast, have_slow;
+  logic        amp_fail, fb_dead, loss, ref_seen;
+  logic        restart_d, ref_lost_d, fba_d;
+  logic [4:0]  alive_tmr;
+  logic        fb_alive;
+  logic [6:0]  lk_cnt;
+  logic [LOL_WIN-2:0] perr_hist;     // the last 15 readings; with perr_s, 16
+  logic signed [13:0] sum, sum_next;
+  localparam logic signed [13:0] LIM = 14'(SUM_LIM);
+  logic [1:0]  rc;
+  logic        m_start, m_valid, m_dead;
+  logic [11:0] m_count;
+  logic        closed, lock_active, lol_perr, lol_sum, lol;
+
+  gielo_meter #(.W_LOG2(W_LOG2)) u_meter (
+    .clk(clk), .rst_n(rst_n), .start(m_start), .snap(snap), .ack_s(meas_ack_s),
+    .req(meas_req), .valid(m_valid), .dead(m_dead), .count(m_count));
+
+  // fb alive: its activity bit changed within P_ALIVE cycles
+  assign fb_alive = alive_tmr < 5'(P_ALIVE);
+  // the loop is closed when the pump runs and is not held (by the sequencer or by the override)
+  assign closed = cp_en && !hold;
+  // lock and loss of lock never read amp_ok (an amplitude that moves after calibration must not drop a loop
+  // that stays in phase): perr, fb alive and the count only
+  assign lock_active = closed && fb_alive && state != S_FAIL && state != S_REFW;
+  assign lol_perr = $countones({perr_hist[LOL_WIN-2:0], perr_s}) >= LOL_HITS;
+  assign sum_next = sum + $signed({2'b00, m_count}) - $signed({2'b00, TARGET});
+  assign lol_sum  = m_valid && (sum_next > LIM || sum_next < -LIM);
+  assign lol      = lock && (lol_perr || lol_sum);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state <= S_BIAS; tmr <= '0; okrun <= '0; pass2 <= 1'b0;
+      code <= '0; bitm <= 4'b1000; band_s <= 4'b1000; tail_s <= '0; hold_s <= 1'b0; cp_en_s <= 1'b0;
+      cnt_fast <= '0; cnt_slow <= '0; last_count <= '0; have_fast <= 1'b0; have_slow <= 1'b0;
+      amp_fail <= 1'b0; fb_dead <= 1'b0; loss <= 1'b0; ref_seen <= 1'b0;
+      restart_d <= 1'b0; ref_lost_d <= 1'b0; fba_d <= 1'b0; alive_tmr <= 5'd31;
+      lk_cnt <= '0; perr_hist <= '0; sum <= '0; rc <= '0; m_start <= 1'b0;
+      bias_en <= 1'b0; bias_fast <= 1'b0; ldo_en <= 1'b0; vco_en <= 1'b0;
+      cp_en <= 1'b0; hold <= 1'b0; lock <= 1'b0; band <= 4'b1000; tail <= '0; ref_ack <= 1'b0;
+    end else begin
+      rc         <= rc + 2'd1;
+      restart_d  <= c_restart;
+      ref_lost_d <= ref_lost_s;
+      ref_ack    <= ref_lost_s;                 // four-phase answer to the fb/2 watchdog
+      fba_d      <= fb_act_s;
+      if (fb_act_s != fba_d) alive_tmr <= '0;
+      else if (alive_tmr != 5'd31) alive_tmr <= alive_tmr + 5'd1;
+      m_start    <= 1'b0;
+      tmr        <= tmr + 8'd1;
+      if (m_valid) last_count <= m_count;
+
+      // ---- lock and loss of lock (wherever the loop is closed) ----
+      perr_hist <= {perr_hist[LOL_WIN-3:0], perr_s};
+      if (!lock_active) begin
+        lock   <= 1'b0;
+        lk_cnt <= '0;
+      end else if (!lock) begin
+        lk_cnt <= perr_s ? '0 : lk_cnt + 7'd1;
+        if (!perr_s && lk_cnt == 7'(P_LOCK - 1)) begin
+          lock      <= 1'b1;
+          sum       <= '0;
+          perr_hist <= '0;
+        end
+      end else begin
+        if (m_valid) sum <= sum_next;
+        if (lol) begin
+          lock   <= 1'b0;
+          loss   <= 1'b1;
+          lk_cnt <= '0;
+        end
+      end
+
+      // ---- sequencer ----
+      case (state)
+        S_BIAS: begin
+          bias_en <= 1'b1; bias_fast <= 1'b1;
+          if (tmr == 8'(P_BIAS - 1)) begin
+            state <= S_LDO; tmr <= '0;
+            ldo_en <= 1'b1; cp_en_s <= 1'b1; hold_s <= 1'b1;    // hold brings vctrl to vmid
+          end
+        end
+        S_LDO:
+          if (tmr == 8'(P_LDO - 1)) begin
+            state <= S_AMP; tmr <= '0; okrun <= '0; tail_s <= '0;
+            vco_en <= 1'b1;                                        // bias_fast still high (LR-1)
+          end
+        S_AMP: begin
+          bias_fast <= 1'b1;
+          // the synchronised reading at tmr is amp_ok as it was tmr - 1 cycles after the change
+          if (tmr >= 8'(P_BLANK + 1)) okrun <= amp_ok_s ? okrun + 3'd1 : '0;
+          if (tmr >= 8'(P_BLANK + 1) && amp_ok_s && okrun == 3'(P_OKRUN - 1)) begin
+            state <= S_REL; tmr <= '0; bias_fast <= 1'b0;      // this code trips: keep it
+          end else if (tmr == 8'(P_CODE - 1)) begin
+            if (tail_s == 2'd3) begin
+              state <= S_FAIL; amp_fail <= 1'b1;               // code 3 never trips
+            end else begin
+              tail_s <= tail_s + 2'd1; tmr <= '0; okrun <= '0;
+            end
+          end
+        end
+        S_REL:
+          if (tmr == 8'(P_REL - 1)) begin
+            tmr <= '0;
+            if (pass2) begin
+              state <= S_CHKW; m_start <= 1'b1;
+            end else begin
+              state <= S_SSET; code <= '0; bitm <= 4'b1000; band_s <= 4'b1000;
+              have_fast <= 1'b0; have_slow <= 1'b0;
+            end
+          end
+        S_SSET:
+          if (tmr == 8'(P_SETTLE - 1)) begin
+            state <= S_SWIN; m_start <= 1'b1;
+          end
+        S_SWIN:
+          if (m_dead) begin
+            state <= S_FAIL; fb_dead <= 1'b1;
+          end else if (m_valid) begin
+            // a count above 256 reads fast: more capacitance, keep the bit
+            if (m_count > TARGET) begin
+              code <= code | bitm; cnt_fast <= m_count; have_fast <= 1'b1;
+            end else begin
+              cnt_slow <= m_count; have_slow <= 1'b1;
+            end
+            tmr <= '0;
+            if (bitm == 4'b0001) begin
+              // c is the last band that read fast, c + 1 the last that read slow: keep the nearer (DR-1)
+              state <= S_AMP; pass2 <= 1'b1; okrun <= '0; tail_s <= '0; bias_fast <= 1'b1;
+              if (m_count > TARGET) begin
+                band_s <= code | bitm;                              // c = 15 or c + 1 read slow earlier
+                if (have_slow && (TARGET - cnt_slow) < (m_count - TARGET)) band_s <= (code | bitm) + 4'd1;
+              end else begin
+                band_s <= code;                                     // c + 1 = code | 1 read slow just now
+                if (have_fast && (TARGET - m_count) < (cnt_fast - TARGET)) band_s <= code | bitm;
+              end
+            end else begin
+              state <= S_SSET; bitm <= bitm >> 1;
+              band_s <= (m_count > TARGET ? (code | bitm) : code) | (bitm >> 1);
+            end
+          end
+        S_CHKW:
+          if (m_dead) begin
+            state <= S_FAIL; fb_dead <= 1'b1;
+          end else if (m_valid) begin
+            // one check window on the chosen band after the second calibration (DR-9)
+            if (m_count > TARGET + 12'(CHECK_TOL) && band_s != 4'd15) band_s <= band_s + 4'd1;
+            else if (m_count < TARGET - 12'(CHECK_TOL) && band_s != 4'd0) band_s <= band_s - 4'd1;
+            state <= S_RUN; hold_s <= 1'b0; m_start <= 1'b1; tmr <= '0;
+          end
+        S_RUN:
+          if (m_dead) begin
+            state <= S_FAIL; fb_dead <= 1'b1;
+          end else if (lol && c_rol) begin
+            state <= S_REL; hold_s <= 1'b1; pass2 <= 1'b0; tmr <= '0;   // restart the search
+          end
+        S_REFW: begin
+          hold_s <= 1'b1;
+          if (!ref_lost_s && !ref_lost_d) begin
+            state <= S_REL; pass2 <= 1'b0; tmr <= '0;                     // search again
+          end
+        end
+        S_FAIL: begin                                                    // until a restart
+          hold_s <= 1'b1; bias_fast <= 1'b0;
+        end
+        default: state <= S_FAIL;
+      endcase
+
+      // a reference that was lost and came back: search again (the fb/2 watchdog already cleared lock)
+      if (ref_lost_s && !ref_lost_d && state != S_FAIL && state != S_BIAS && state != S_LDO) begin
+        state <= S_REFW; hold_s <= 1'b1; ref_seen <= 1'b1; bias_fast <= 1'b0; tmr <= '0;
+      end
+      // a restart from the registers: the whole sequence again, flags cleared
+      if (c_restart != restart_d) begin
+        state <= S_BIAS; tmr <= '0; pass2 <= 1'b0; band_s <= 4'b1000; tail_s <= '0;
+        hold_s <= 1'b0; cp_en_s <= 1'b0; ldo_en <= 1'b0; vco_en <= 1'b0; bias_fast <= 1'b1;
+        amp_fail <= 1'b0; fb_dead <= 1'b0; loss <= 1'b0; ref_seen <= 1'b0;
+        lock <= 1'b0; lk_cnt <= '0;
+      end
+
+      // outputs, with the register overrides
+      cp_en <= cp_en_s || c_hold_en;
+      hold  <= c_hold_en ? c_hold : hold_s;
+      band  <= c_band_en ? c_band : band_s;
+      tail  <= c_tail_en ? c_tail : tail_s;
+    end
+
+  assign ref_act = rc[1];
+  assign status  = {loss, amp_fail, fb_dead, ref_seen, state, band, tail, last_count};
+endmodule

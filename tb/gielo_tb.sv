@@ -1,0 +1,593 @@
+// Self-checking bench of the Gielo logic (rtl/gielo_logic.sv), for Verilator with --timing.
+//
+// Around the logic, behavioural models stand in for the analog loop:
+//   reference   refclk at fref (150.00 to 156.25 MHz), which a scenario may step or stop;
+//   oscillator  f = fband[band] + TAIL_PULL * tail + KV * (vz - VMID) + f_off, zero while vco_en is low; its
+//               amplitude rises with the tail code (amp_base * 1.25^code), and the detector trips at 0.82 V;
+//   detector    amp_ok reads the amplitude 140 ns after vco_en or a tail change, and pulses high from 20 to
+//               110 ns after it, as the transistor detector does at start-up (so a reading in the blanking
+//               time picks a wrong code);
+//   dividers    fb = f / 32 by a phase accumulator (edges placed exactly), or stuck, or free-running at a
+//               fixed frequency and deaf to vctrl (a dead tank);
+//   PFD         tri-state on ref and on fb delayed by pfd_fb_dly; perr rises after any UP or DN pulse longer
+//               than 0.4 ns and reads high at the two reference rising edges that follow it (it falls at the
+//               third), as the PFD's row perr_caught asks;
+//   pump        Icp 140 uA into R 20 kOhm and C1 23 pF: each pulse of d seconds steps vz by Icp d / C1 and
+//               advances fb by KV (v_pulse - vz) d / 32 cycles, v_pulse = vz +- Icp R held inside the rails (at a
+//               rail the pulse moves nothing); vz stays in 0 to 1.3 V; hold pulls vz to VMID (0.3 us) and
+//               idles the pump; the pump acts only with cp_en high and hold low.
+// The logic sees refclk and fb through fixed delays of 0.30 and 0.45 ns (real clock delays).
+// Each scenario resets the logic and the models, runs, and checks its own expectations; it prints one line
+// "RESULT <name> PASS" or "RESULT <name> FAIL <first reason>".  The bench ends with "DONE <n> <failed>".
+`timescale 1ns / 1fs
+
+module gielo_tb;
+  // ---- the logic ----
+  logic       refclk = 1'b0, fb = 1'b0, rst_n = 1'b0, amp_ok = 1'b0, perr = 1'b0;
+  logic       reg_clk = 1'b0, reg_we = 1'b0;
+  logic [3:0] reg_addr = 4'd0;
+  logic [7:0] reg_wdata = 8'd0;
+  wire  [7:0] reg_rdata;
+  wire        bias_en, bias_fast, ldo_en, vco_en, cp_en, hold, lock;
+  wire  [3:0] band;
+  wire  [1:0] tail;
+  logic       ref_d = 1'b0, fb_d = 1'b0, fb_p = 1'b0;
+
+  gielo_logic dut (
+    .refclk(ref_d), .fb(fb_d), .rst_n(rst_n), .amp_ok(amp_ok), .perr(perr),
+    .reg_clk(reg_clk), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+    .bias_en(bias_en), .bias_fast(bias_fast), .ldo_en(ldo_en), .vco_en(vco_en), .cp_en(cp_en),
+    .hold(hold), .lock(lock), .band(band), .tail(tail));
+
+  // ---- model constants ----
+  localparam real FC0       = 5.37e9;   // band 0 at vmid, Hz
+  localparam real STEP      = 56e6;     // band step (plan: about 56 MHz)
+  localparam real KV        = 100e6;    // Hz/V (plan: 100 MHz/V at the lock point)
+  localparam real VMID      = 0.65;
+  localparam real VMAX      = 1.3;      // vctrl rails at 0 and 1.3 V: +-65 MHz
+  localparam real TAIL_PULL = -8e6;     // Hz per tail code
+  localparam real TRIP      = 0.82;     // detector trip, V
+  localparam real ICP       = 140e-6;
+  localparam real RLF       = 20e3;
+  localparam real C1        = 23e-12;
+  localparam real TAU_HOLD  = 300.0;    // ns
+  localparam real DLY_REF   = 0.30;     // ns, refclk to the logic
+  localparam real DLY_FB    = 0.45;     // ns, fb to the logic
+
+  // ---- model state, set by the scenarios ----
+  real    fref = 150e6;
+  bit     ref_on = 1'b1;
+  real    fband[16];
+  real    amp_base = 0.70;
+  int     fb_mode = 0;          // 0 oscillator / 32, 1 stuck low, 2 free-running at f_free
+  real    f_free = 0.0;
+  real    f_off = 0.0;
+  bit     perr_dead = 1'b0;     // the PFD's flag tied low
+  bit     amp_force0 = 1'b0;    // the tank's amplitude drops after calibration
+  real    pfd_fb_dly = 0.0;     // ns, extra delay of fb at the PFD
+  real    vz = 0.0;             // filter voltage (vctrl without the pump's pulses)
+  real    ph = 0.0;             // fb phase, cycles
+  real    kick = 0.0;           // pending fb phase advance from the pump's proportional path, cycles
+  longint nh = 0;               // fb half cycles done
+  real    t_chg = 0.0;          // last vco_en rise or tail change
+  real    last_pulse = 0.0;     // ns, signed, the PFD's last UP (+) or DN (-) pulse
+  bit     up_on = 1'b0, dn_on = 1'b0;
+  real    t_pulse = 0.0;
+  int     perr_cnt = 0;
+
+  // ---- bookkeeping ----
+  int     errs = 0, n_run = 0, n_fail = 0;
+  string  first_err = "";
+  real    t_rel = 0.0;          // reset release
+  real    t_fast_fell = -1.0;   // last fall of bias_fast
+  int     band_cal2 = -1;       // band as the second calibration starts
+  int     tail_cal1 = -1;       // tail as the first calibration ends
+  int     n_windows = 0;        // search and check windows opened
+  bit     mon_on = 1'b0;
+
+  function automatic real fosc();
+    if (!vco_en) return 0.0;
+    return fband[band] + TAIL_PULL * real'(tail) + KV * (vz - VMID) + f_off;
+  endfunction
+
+  function automatic real amplitude(int code);
+    return amp_base * (1.25 ** code);
+  endfunction
+
+  task automatic fail(string msg);
+    errs++;
+    if (first_err == "") first_err = msg;
+    $display("  check failed at %0.1f us: %s", $realtime / 1000.0, msg);
+  endtask
+
+  // ---- clocks ----
+  always #10 reg_clk = ~reg_clk;                       // 50 MHz register clock
+
+  initial forever begin
+    if (ref_on) begin
+      refclk = 1'b1; #(0.5e9 / fref);
+      refclk = 1'b0; #(0.5e9 / fref);
+    end else #1;
+  end
+
+  // delay lines: one delayed assignment for each edge
+  always @(posedge refclk) ref_d <= #(DLY_REF) 1'b1;
+  always @(negedge refclk) ref_d <= #(DLY_REF) 1'b0;
+  always @(posedge fb) fb_d <= #(DLY_FB) 1'b1;
+  always @(negedge fb) fb_d <= #(DLY_FB) 1'b0;
+  always @(posedge fb) fb_p <= #(0.01 + pfd_fb_dly) 1'b1;
+  always @(negedge fb) fb_p <= #(0.01 + pfd_fb_dly) 1'b0;
+
+  // ---- oscillator, dividers and hold: a phase accumulator woken at each fb edge or every 1 ns ----
+  initial begin
+    real t_prev, f, dt, now;
+    t_prev = 0.0;
+    forever begin
+      now = $realtime;
+      dt = now - t_prev;
+      t_prev = now;
+      if (hold) vz = vz + (VMID - vz) * (1.0 - $exp(-dt / TAU_HOLD));
+      if (vz < 0.0) vz = 0.0;
+      if (vz > VMAX) vz = VMAX;
+      case (fb_mode)
+        0: f = fosc() / 32.0;
+        2: f = f_free;
+        default: f = 0.0;
+      endcase
+      ph = ph + f * dt * 1e-9 + kick;
+      kick = 0.0;
+      while (ph >= real'(nh + 1) * 0.5 - 1e-9) begin
+        nh++;
+        fb = nh[0];
+      end
+      dt = 1.0;
+      if (f > 0.0 && (real'(nh + 1) * 0.5 - ph) / f * 1e9 < dt) dt = (real'(nh + 1) * 0.5 - ph) / f * 1e9;
+      if (dt < 1e-3) dt = 1e-3;
+      #(dt);
+    end
+  end
+
+  // ---- PFD and pump ----
+  task automatic pfd_close(real d);     // d in ns: + UP (fb late), - DN (fb early)
+    real vpulse;
+    up_on = 1'b0;
+    dn_on = 1'b0;
+    last_pulse = d;
+    if ((d > 0.4 || d < -0.4) && !perr_dead) begin
+      perr_cnt = 3;
+      perr = 1'b1;
+    end
+    if (cp_en && !hold) begin
+      // the pulse lifts vctrl by Icp R for its length, inside the rails: at a rail it moves nothing
+      vpulse = vz + (d > 0.0 ? ICP * RLF : -ICP * RLF);
+      if (vpulse < 0.0) vpulse = 0.0;
+      if (vpulse > VMAX) vpulse = VMAX;
+      kick = kick + KV * (vpulse - vz) * (d > 0.0 ? d : -d) * 1e-9 / 32.0;
+      vz = vz + ICP * d * 1e-9 / C1;
+      if (vz < 0.0) vz = 0.0;
+      if (vz > VMAX) vz = VMAX;
+    end
+  endtask
+
+  always @(posedge refclk) begin
+    if (perr_cnt > 0) perr_cnt--;
+    if (perr_cnt == 0) perr = 1'b0;
+    if (dn_on) pfd_close(-($realtime - t_pulse));
+    else if (!up_on) begin
+      up_on = 1'b1;
+      t_pulse = $realtime;
+    end
+  end
+
+  always @(posedge fb_p) begin
+    if (up_on) pfd_close($realtime - t_pulse);
+    else if (!dn_on) begin
+      dn_on = 1'b1;
+      t_pulse = $realtime;
+    end
+  end
+
+  // ---- peak detector ----
+  always @(posedge vco_en) t_chg = $realtime;
+  always @(tail) t_chg = $realtime;
+  initial forever begin
+    real since;
+    since = $realtime - t_chg;
+    if (!vco_en)          amp_ok = 1'b0;
+    else if (since < 20)  amp_ok = 1'b0;
+    else if (since < 110) amp_ok = 1'b1;        // the detector's start-up pulse
+    else if (since < 140) amp_ok = 1'b0;
+    else                  amp_ok = !amp_force0 && amplitude(int'(tail)) >= TRIP;
+    #5;
+  end
+
+  // ---- monitors, in every scenario (LR-1 and the plan's order) ----
+  always @(posedge vco_en) if (mon_on) begin
+    if (!bias_fast) fail("vco_en rose with bias_fast low (LR-1)");
+    if (!bias_en || !ldo_en) fail("vco_en rose before bias_en and ldo_en");
+  end
+  always @(negedge bias_fast) t_fast_fell = $realtime;
+  always @(tail) if (mon_on && vco_en && !bias_fast && dut.u_seq.state == 4'd3)
+    fail("a tail code changed during calibration with bias_fast low (LR-1)");
+  always @(posedge dut.ref2) if (mon_on) begin
+    if (dut.u_seq.state == 4'd3 && !bias_fast) fail("amplitude calibration with bias_fast low (LR-1)");
+    if ((dut.u_seq.state == 4'd6 || dut.u_seq.state == 4'd7) && bias_fast)
+      fail("a count window with bias_fast high (LR-1)");
+  end
+  always @(dut.u_seq.state) if (mon_on) begin
+    if (dut.u_seq.state == 4'd6 || dut.u_seq.state == 4'd7) begin
+      n_windows++;
+      if (bias_fast || $realtime - t_fast_fell < 150.0)
+        fail($sformatf("a window opened %0.0f ns after bias_fast fell (LR-1: a settling time first)",
+                       $realtime - t_fast_fell));
+    end
+    if (dut.u_seq.state == 4'd4 && tail_cal1 < 0) tail_cal1 = int'(tail);
+  end
+
+  // the band as the second calibration runs (two ref/2 cycles after its start, once the output follows)
+  always @(dut.u_seq.state) if (mon_on && dut.u_seq.state == 4'd3 && dut.u_seq.pass2 && band_cal2 < 0) begin
+    #30;
+    band_cal2 = int'(band);
+  end
+
+  // ---- register port ----
+  task automatic reg_wr(input logic [3:0] a, input logic [7:0] d);
+    @(negedge reg_clk);
+    reg_addr = a; reg_wdata = d; reg_we = 1'b1;
+    @(negedge reg_clk);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic reg_rd(input logic [3:0] a, output logic [7:0] d);
+    @(negedge reg_clk);
+    reg_addr = a;
+    #1;
+    d = reg_rdata;
+  endtask
+
+  // ---- scenario helpers ----
+  function automatic real target();
+    return 32.0 * fref;
+  endfunction
+
+  function automatic int expected_tail();
+    for (int c = 0; c < 4; c++) if (amplitude(c) >= TRIP) return c;
+    return -1;
+  endfunction
+
+  task automatic start(string name, real f, real ab);
+    $display("scenario %s: fref %0.3f MHz", name, f / 1e6);
+    mon_on = 1'b0;
+    rst_n = 1'b0;
+    errs = 0; first_err = ""; band_cal2 = -1; tail_cal1 = -1; n_windows = 0;
+    fref = f; ref_on = 1'b1; amp_base = ab; fb_mode = 0; f_free = 0.0; f_off = 0.0;
+    perr_dead = 1'b0; amp_force0 = 1'b0; pfd_fb_dly = 0.0; vz = 0.0;
+    for (int b = 0; b < 16; b++) fband[b] = FC0 - STEP * real'(b);
+    #200;
+    mon_on = 1'b1;
+    rst_n = 1'b1;
+    t_rel = $realtime;
+    #100;                     // the register port leaves reset through its synchroniser
+  endtask
+
+  task automatic finish(string name);
+    n_run++;
+    if (errs == 0) $display("RESULT %s PASS", name);
+    else begin
+      n_fail++;
+      $display("RESULT %s FAIL %s", name, first_err);
+    end
+    mon_on = 1'b0;
+  endtask
+
+  // wait up to tmax ns for lock to equal v; returns the time waited, or -1
+  task automatic wait_lock(input bit v, input real tmax, output real t);
+    real t0;
+    t0 = $realtime;
+    t = -1.0;
+    while ($realtime - t0 < tmax) begin
+      if (lock == v) begin
+        t = $realtime - t0;
+        break;
+      end
+      #5;
+    end
+  endtask
+
+  // lock stays at v for tdur ns
+  task automatic hold_lock(input bit v, input real tdur, input string what);
+    real t0;
+    t0 = $realtime;
+    while ($realtime - t0 < tdur) begin
+      if (lock != v) begin
+        fail($sformatf("%s: lock went %0d after %0.2f us", what, lock, ($realtime - t0) / 1000.0));
+        break;
+      end
+      #5;
+    end
+  endtask
+
+  // the search kept a band within half a step and one count of the target (DR-1)
+  task automatic check_band(string what);
+    real err;
+    err = fband[band] + TAIL_PULL * real'(tail) - target();
+    if (err < 0) err = -err;
+    if (err > STEP / 2.0 + target() / 256.0)
+      fail($sformatf("%s: band %0d lies %0.1f MHz from the target at vmid", what, band, err / 1e6));
+  endtask
+
+  // cold start from reset release: lock within 30 us, the expected tail code, a good band, status registers
+  task automatic cold_lock(string what, output real tl);
+    logic [7:0] r;
+    wait_lock(1'b1, 30000.0 - ($realtime - t_rel), tl);
+    if (tl < 0) begin
+      fail($sformatf("%s: no lock within 30 us of reset release (state %0d)", what, dut.u_seq.state));
+      return;
+    end
+    tl = $realtime - t_rel;
+    $display("  %s: lock at %0.2f us, band %0d, tail %0d, vctrl %0.3f V, %0d windows", what, tl / 1000.0,
+             band, tail, vz, n_windows);
+    if (tail_cal1 != expected_tail())
+      fail($sformatf("%s: first calibration kept tail %0d, the first code that trips is %0d", what,
+                     tail_cal1, expected_tail()));
+    check_band(what);
+    #300;                     // the status crosses to reg_clk through its handshake
+    reg_rd(4'h4, r);
+    if (r[0] !== 1'b1 || r[2] || r[3]) fail($sformatf("%s: STATUS reads %02h in lock", what, r));
+    reg_rd(4'h5, r);
+    if (r[3:0] != 4'd8) fail($sformatf("%s: STATE reads %0d in lock, 8 expected", what, r[3:0]));
+    reg_rd(4'h6, r);
+    if (r[3:0] != band || r[5:4] != tail) fail($sformatf("%s: CODES reads %02h", what, r));
+  endtask
+
+  // ---- scenarios ----
+  task automatic sc_cold(string name, real f, real ab);
+    real tl;
+    logic [7:0] r;
+    start(name, f, ab);
+    cold_lock(name, tl);
+    if (tl >= 0) begin
+      hold_lock(1'b1, 20000.0, "20 us in lock");
+      reg_rd(4'h4, r);
+      if (r[1]) fail("loss of lock flagged in steady lock");
+      if (last_pulse > 0.2 || last_pulse < -0.2)
+        fail($sformatf("phase error %0.3f ns after 20 us of lock", last_pulse));
+      if (vz < 0.2 || vz > 1.1) fail($sformatf("vctrl %0.3f V at lock", vz));
+    end
+    finish(name);
+  endtask
+
+  task automatic sc_dead_tank(string name, int mode);
+    real t0;
+    logic [7:0] r;
+    start(name, 153.125e6, 0.0);
+    fb_mode = mode;
+    f_free = 0.99 * fref;
+    t0 = $realtime;
+    while ($realtime - t0 < 40000.0) begin
+      if (lock) begin
+        fail("lock with a dead tank");
+        break;
+      end
+      #10;
+    end
+    reg_rd(4'h4, r);
+    if (!r[2]) fail($sformatf("STATUS %02h: amp_fail not set", r));
+    if (r[0]) fail("STATUS reads lock");
+    reg_rd(4'h5, r);
+    if (r[3:0] != 4'd9) fail($sformatf("STATE %0d, FAIL (9) expected", r[3:0]));
+    if (!hold) fail("hold low in FAIL");
+    if (n_windows != 0) fail($sformatf("%0d count windows after amp_fail (no search expected)", n_windows));
+    finish(name);
+  endtask
+
+  task automatic sc_fb_dead(string name);
+    real t0, t;
+    logic [7:0] r;
+    start(name, 153.125e6, 0.70);
+    fb_mode = 1;
+    t0 = $realtime;
+    while ($realtime - t0 < 20000.0) begin
+      if (lock) begin
+        fail("lock with fb stuck");
+        break;
+      end
+      #10;
+    end
+    reg_rd(4'h4, r);
+    if (!r[3]) fail($sformatf("STATUS %02h: fb_dead not set", r));
+    reg_rd(4'h5, r);
+    if (r[3:0] != 4'd9) fail($sformatf("STATE %0d, FAIL (9) expected", r[3:0]));
+    if (!hold) fail("hold low in FAIL");
+    // the divider mended, FAIL holds until a restart from the register port, which then locks
+    fb_mode = 0;
+    hold_lock(1'b0, 5000.0, "FAIL without a restart");
+    reg_wr(4'h0, 8'h03);      // restart, restart-on-loss kept
+    t_rel = $realtime;
+    cold_lock("after the restart", t);
+    reg_rd(4'h4, r);
+    if (r[3]) fail($sformatf("STATUS %02h: fb_dead still set after the restart", r));
+    finish(name);
+  endtask
+
+  task automatic sc_ref_stop(string name);
+    real tl, t, t_stop;
+    logic [7:0] r;
+    start(name, 153.125e6, 0.70);
+    cold_lock(name, tl);
+    if (tl >= 0) begin
+      #1000;
+      ref_on = 1'b0;
+      t_stop = $realtime;
+      wait_lock(1'b0, 1000.0, t);
+      if (t < 0) fail("lock still high 1 us after the reference stopped");
+      else $display("  lock fell %0.0f ns after the reference stopped", t);
+      #1000;
+      if (!hold) fail("hold low while the reference is stopped");
+      reg_rd(4'h4, r);        // the registers answer without a reference
+      if (!r[4] || r[0]) fail($sformatf("STATUS %02h while the reference is stopped: ref_lost 1, lock 0 expected", r));
+      #(5000.0 - ($realtime - t_stop));     // stopped for 5 us in all
+      ref_on = 1'b1;
+      t_rel = $realtime;      // the relock counts from the reference's return
+      wait_lock(1'b1, 30000.0, t);
+      if (t < 0) fail("no relock within 30 us of the reference's return");
+      else begin
+        $display("  relock %0.2f us after the reference returned, band %0d", t / 1000.0, band);
+        check_band("after the reference returned");
+        hold_lock(1'b1, 5000.0, "5 us after relock");
+        reg_rd(4'h4, r);
+        if (r[4] || !r[5]) fail($sformatf("STATUS %02h after return: ref_lost 0, ref_seen 1 expected", r));
+      end
+    end
+    finish(name);
+  endtask
+
+  task automatic sc_ref_step(string name);
+    real tl, t;
+    logic [7:0] r;
+    start(name, 150e6, 0.70);
+    cold_lock(name, tl);
+    for (int k = 0; k < 2 && tl >= 0; k++) begin
+      #2000;
+      fref = (k == 0) ? 156.25e6 : 150e6;
+      wait_lock(1'b0, 2000.0, t);
+      if (t < 0) begin
+        fail($sformatf("lock held 2 us after the step to %0.2f MHz", fref / 1e6));
+        break;
+      end
+      #300;
+      reg_rd(4'h4, r);
+      if (!r[1]) fail("loss of lock not flagged after the reference step");
+      wait_lock(1'b1, 30000.0, t);
+      if (t < 0) begin
+        fail($sformatf("no relock within 30 us at %0.2f MHz (state %0d)", fref / 1e6, dut.u_seq.state));
+        break;
+      end
+      $display("  relock at %0.2f MHz after %0.2f us, band %0d", fref / 1e6, t / 1000.0, band);
+      check_band("after the step");
+      hold_lock(1'b1, 5000.0, "5 us after relock");
+    end
+    finish(name);
+  endtask
+
+  // the oscillator railed 5 MHz fast: vctrl at its lowest, still 5 MHz above 32 fref
+  task automatic sc_railed(string name, bit quiet);
+    real tl, t;
+    logic [7:0] r;
+    start(name, 153.125e6, 0.70);
+    reg_wr(4'h0, 8'h00);      // no restart on loss: the loop stays railed
+    cold_lock(name, tl);
+    if (tl >= 0) begin
+      #2000;
+      perr_dead = quiet;
+      f_off = target() + 5e6 - (fband[band] + TAIL_PULL * real'(tail) + KV * (0.0 - VMID));
+      wait_lock(1'b0, quiet ? 60000.0 : 5000.0, t);
+      if (t < 0) fail("lock held with the oscillator railed 5 MHz fast");
+      else $display("  lock fell %0.2f us after the oscillator railed", t / 1000.0);
+      #300;
+      reg_rd(4'h4, r);
+      if (!r[1]) fail("loss of lock not flagged");
+      if (!quiet) hold_lock(1'b0, 20000.0, "railed");
+    end
+    finish(name);
+  endtask
+
+  task automatic sc_band_ovr(string name);
+    real tl, t;
+    int b0;
+    start(name, 153.125e6, 0.70);
+    cold_lock(name, tl);
+    for (int k = 0; k < 2 && tl >= 0; k++) begin
+      #2000;
+      b0 = int'(band);
+      reg_wr(4'h1, 8'h80 | 8'((k == 0) ? b0 + 1 : b0 - 1));
+      wait_lock(1'b0, 512.0e9 / fref, t);       // one window: 256 ref/2 cycles
+      if (t < 0) fail($sformatf("lock held a whole window after the band override %0d -> %0d", b0, band));
+      else $display("  override band %0d -> %0d: lock fell after %0.0f ns", b0, band, t);
+      #1000;
+      reg_wr(4'h1, 8'h00);
+      wait_lock(1'b1, 30000.0, t);
+      if (t < 0) begin
+        fail("no relock within 30 us after the override was released");
+        break;
+      end
+      check_band("after the override");
+    end
+    finish(name);
+  endtask
+
+  // DR-1: the target lies 5 MHz above band c + 1 (at vmid and the calibrated tail): the search keeps c + 1
+  task automatic sc_dr1(string name);
+    real tl;
+    int k;
+    start(name, 153.125e6, 0.70);
+    k = 9;
+    for (int b = 0; b < 16; b++)
+      fband[b] = target() - 5e6 + STEP * real'(k - b) - TAIL_PULL * real'(expected_tail());
+    cold_lock(name, tl);
+    $display("  band at the second calibration %0d (c + 1 = %0d expected)", band_cal2, k);
+    if (band_cal2 != k) fail($sformatf("the search kept band %0d, c + 1 = %0d expected (DR-1)", band_cal2, k));
+    if (tl >= 0 && int'(band) != k) fail($sformatf("locked on band %0d, %0d expected", band, k));
+    finish(name);
+  endtask
+
+  // perr in each direction: the PFD's fb delayed by 1.5 ns (UP pulses), then back (DN); a 0.2 ns step is quiet
+  task automatic sc_perr_dirs(string name);
+    real tl, t;
+    start(name, 153.125e6, 0.70);
+    reg_wr(4'h0, 8'h00);      // no restart on loss: lock falls and returns on the same band
+    cold_lock(name, tl);
+    if (tl >= 0) begin
+      #2000;
+      pfd_fb_dly = 0.2;
+      hold_lock(1'b1, 3000.0, "after a 0.2 ns step");
+      for (int k = 0; k < 2; k++) begin
+        pfd_fb_dly = (k == 0) ? 1.7 : 0.2;
+        wait_lock(1'b0, 2000.0, t);
+        if (t < 0) fail($sformatf("lock held after a %s step of 1.5 ns", k == 0 ? "late (UP)" : "early (DN)"));
+        else $display("  %s step: lock fell after %0.0f ns", k == 0 ? "UP" : "DN", t);
+        wait_lock(1'b1, 10000.0, t);
+        if (t < 0) fail("no relock within 10 us after the step");
+        #2000;
+      end
+    end
+    finish(name);
+  endtask
+
+  // amp_ok falls after calibration while the loop stays in phase: lock holds
+  task automatic sc_amp_drop(string name);
+    real tl;
+    logic [7:0] r;
+    start(name, 153.125e6, 0.70);
+    cold_lock(name, tl);
+    if (tl >= 0) begin
+      #2000;
+      amp_force0 = 1'b1;
+      hold_lock(1'b1, 20000.0, "amp_ok low in phase");
+      reg_rd(4'h4, r);
+      if (r[1]) fail("loss of lock flagged with amp_ok low in phase");
+    end
+    finish(name);
+  endtask
+
+  initial begin
+    string only;
+    if (!$value$plusargs("only=%s", only)) only = "";
+    #100;
+    if (only == "" || only == "cold_150")       sc_cold("cold_150", 150e6, 0.70);
+    if (only == "" || only == "cold_156")       sc_cold("cold_156", 156.25e6, 0.60);
+    if (only == "" || only == "dead_fb_stuck")  sc_dead_tank("dead_fb_stuck", 1);
+    if (only == "" || only == "dead_fb_free")   sc_dead_tank("dead_fb_free", 2);
+    if (only == "" || only == "fb_dead")        sc_fb_dead("fb_dead");
+    if (only == "" || only == "ref_stop")       sc_ref_stop("ref_stop");
+    if (only == "" || only == "ref_step")       sc_ref_step("ref_step");
+    if (only == "" || only == "railed_fast")    sc_railed("railed_fast", 1'b0);
+    if (only == "" || only == "railed_quiet")   sc_railed("railed_quiet", 1'b1);
+    if (only == "" || only == "band_override")  sc_band_ovr("band_override");
+    if (only == "" || only == "dr1_c_plus_1")   sc_dr1("dr1_c_plus_1");
+    if (only == "" || only == "perr_dirs")      sc_perr_dirs("perr_dirs");
+    if (only == "" || only == "amp_drop")       sc_amp_drop("amp_drop");
+    $display("DONE %0d %0d", n_run, n_fail);
+    $finish;
+  end
+endmodule
