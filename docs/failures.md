@@ -197,3 +197,26 @@ are in the README.
   charge at -37 ps against +10 ps on the bench; the extra charge appears only with the filter cell on vctrl
   (31.9 fC against 28.5 fC with an ideal source at 200 ps): vctrl's jump during the pulse. Fed the measured
   charge table, the model's error falls to 16 %.
+
+### logic (rtl/, tb/) and the co-simulated settling run
+- **A railed oscillator stayed locked in the bench.** Cause: the bench model's proportional pump kick still slowed
+  the oscillator with vctrl at 0 V. Fix (bench): the pulse's vctrl is limited to the rails.
+- **The planted fault "search keeps c" passed.** Cause: the bench read the band output on the edge the second
+  calibration began, one cycle before the output flop. Fix (bench): read it 30 ns later.
+- **Register writes straight after reset release were lost.** Cause: the register port leaves reset two reg_clk
+  edges later. Fix (bench): wait 100 ns.
+- **STATUS read at the lock edge gave 0.** Cause: status crosses to reg_clk by a four-phase handshake. Fix (bench):
+  wait 300 ns.
+- **In the settling run, the pump enabled by the logic at 0.18 us pulled vctrl from 0.53 to 0.17 V in 0.3 us.**
+  Cause: with en low the pump ties icp_ref to vss and holds its UP source off; icp_ref recovers in about 120 ns,
+  but vctrl was still falling 0.3 us after en rose. Fix (deck): the pump's en is the logic's cp_en OR a
+  pre-enable high until 0.4 us, standing for the sequencer's LDO state, which turns the pump on at least 1 us
+  before hold releases; the deck stops with an error if cp_en has not risen by 390 ns. Open for the pump: how long
+  it needs after en rises.
+- **A 200 MHz d_osc reg_clk slowed the run** (55 s against 35 s for 0.3 us). Fix: reg_clk comes from the d_source
+  for the first 400 ns only.
+- **vlnggen names its library after the first .v file; an ngspice `shell` line with a `>` redirect fails.** Fix:
+  the wrapper is a .v file; sim/cosim/build.py writes its own log.
+- **The settling figure depended on the time step:** the first-cut deck's 100 ps maximum step ended 40.8 ps off at
+  tt, 18.9 ps at 20 ps and 13.4 ps at 10 ps (undershoot -321, -245, -242 ps). The co-simulated run, whose bridges
+  put a breakpoint at every edge, ends at -13.2 ps. Part of LR-6's "twice the undershoot" was this step error.
