@@ -21,13 +21,19 @@ at every lock point (s = j 2 pi f, Kvco in Hz/V, phases in rad, one-sided densit
              Kvdd (Hz/V, a 20 mV step of vdd_vco in the transistor VCO, sim/vco_isf.sp):
              S_phi = |E|^2 (Kvdd / f)^2 S_vdd
   VCO        the ISF Gamma(x) [rad/C] from 24 charge kicks in one transient (sim/vco_isf.sp) and the sources'
-             densities S(x, f) at 16 bias points of the cycle (sim/noise_vco.sp), Hajimiri-Lee:
+             densities S(x, f) at 16 bias points of the cycle (sim/noise_vco.sp: the tank, and an AC-coupled
+             core's gates, held at the clean run's voltages; tank_p's and tank_n's sources taken as
+             uncorrelated), Hajimiri-Lee:
                white    S_phi = 2 mean_x(Gamma^2 S_w(x)) / (2 pi f)^2 + the coil's loss the same way
                flicker  S_phi = 2 [mean_x(Gamma sqrt(S_fl(x, f)))]^2 / (2 pi f)^2
              (the factor 2: tank_n is tank_p half a cycle later), and the varactor gates' bias noise, which
              moves the frequency as vctrl does: S_phi = Kvco^2 S_vg / f^2; all times |E|^2.
   reference  L = -130 dBc/Hz at 10 kHz falling 10 dB a decade to a -150 dBc/Hz floor (Gielo specification,
              jitter row), S_phi = 2 L N^2 |H|^2.
+
+Lock points: a table gives every lock point of fref 150 to 156.25 MHz (the model's band search); the default
+table is build/blocks/<corner>/vco_table.json when `make blocks` has written it; --lock gives one; else the lock
+point at --fref is measured on the VCO slice (sim/spur.py's lock_point, through sim/loop.py's presets).
 
 Jitter: sigma_t^2 = integral of S_phi,out over 10 kHz to 75 MHz / (2 pi 32 fref)^2 (the same in time at the
 lane clock).  The dividers, fbbuf, the PFD and the lane buffers are left out of jitter_rms_ps (no periodic
@@ -405,16 +411,19 @@ def evaluate(m, loops, temp_c):
     return max(rows, key=lambda r: r[0])
 
 
-def run(setup, loop, table, pump_on_s=None, say=None):
+def run(setup, loop, table, pump_on_s=None, say=None, points=None):
     """The lead's call.  loop: a pll.Loop (its Icp, R, C1, C2; its Kvco and fref stand for the lock point if
     table is None); table: a pll.Table (every lock point of fref 150 to 156.25 MHz in 0.1 MHz steps, from the
     model's band search), or None.  The transistor runs take the lock point of the lowest Kvco (the VCO's
     noise, the largest share, is least suppressed there); the loop shaping is evaluated at every lock point and
-    the worst is reported.  pump_on_s: the pump's on-time in lock (e.g. the spur bench's), else measured here."""
+    the worst is reported.  pump_on_s: the pump's on-time in lock (e.g. the spur bench's), else measured here.
+    points: the lock points themselves (dicts of fref, band, tail, vctrl, kvco_hz_per_v, as pll.figures gives
+    them on the bands the logic picked), instead of the table's own band search."""
     say = say or (lambda *a: None)
-    if table is not None:
-        pts = [p for p in pll.lock_points(table, pll.fref_sweep()) if p["vctrl"] is not None
-               and p["kvco_hz_per_v"] and p["kvco_hz_per_v"] > 0]
+    if table is not None or points is not None:
+        src = points if points is not None else pll.lock_points(table, pll.fref_sweep())
+        pts = [p for p in src if p.get("vctrl") is not None
+               and p.get("kvco_hz_per_v") and p["kvco_hz_per_v"] > 0]
         if not pts:
             raise g.DesignMiss("no lock point in the table: no jitter figure")
         lp = min(pts, key=lambda p: p["kvco_hz_per_v"])
@@ -537,7 +546,13 @@ def main():
         if not k.startswith("_"):
             print(f"{k} = {v:.5g}")
     if a.plot:
-        plot(a.plot, res, setup.name, "model/budget.py " + " ".join(sys.argv[1:]))
+        args, skip = [], False
+        for x in sys.argv[1:]:                 # the run folder does not change the figures
+            if skip or x == "--dir" or x.startswith("--dir="):
+                skip = x == "--dir"
+                continue
+            args.append(x)
+        plot(a.plot, res, setup.name, "model/budget.py " + " ".join(args))
         print(f"# plot: {a.plot}")
     print(f"budget_wall_s = {time.time() - t0:.4g}")
 

@@ -220,3 +220,18 @@ are in the README.
 - **The settling figure depended on the time step:** the first-cut deck's 100 ps maximum step ended 40.8 ps off at
   tt, 18.9 ps at 20 ps and 13.4 ps at 10 ps (undershoot -321, -245, -242 ps). The co-simulated run, whose bridges
   put a breakpoint at every edge, ends at -13.2 ps. Part of LR-6's "twice the undershoot" was this step error.
+
+### noise budget and reference spur (model/budget.py, sim/spur.py)
+- **The spur bench took 2 min 18 s for 200 ns, and its ripple read 560 uV instead of 61 uV.** Cause: a fixed 5 ps
+  step on the default solver, and vctrl drifting at zero offset (-1.8 fC a cycle). Fix: KLU; the static offset
+  from the pump charge integrated over each cycle in two 8-cycle runs side by side; one 10-cycle 5 ps run at it.
+- **The impulse-sensitivity deck stopped with "timestep too small" exactly at tstop and at the supply step.**
+  Cause: breakpoints at round times with 2 ps steps. Fix: every time in the deck a fraction of a ps off the grid.
+- **`.noise` aborted ("Too many iterations without convergence") after a converged op.** Cause: the noise input
+  source had no AC value. Fix: `ac 1` on each input source.
+- **The pump first read 0.92 ps.** Cause: its on-state noise at 1 MHz (56 pA/sqrt(Hz), still flicker) weighted by
+  the duty as if white. Fix: the spectrum folded with the reset-pulse train: 0.28 ps with the first-cut VCO.
+- **With the first-cut VCO the LDO share was 0.78 ps at tt and 1.01 ps at ss_hot, against the plan's 0.4 ps.**
+  Cause: supply pushing of -799 and -832 MHz/V. Fix: the reworked VCO (LR-2) pushes about -230 MHz/V.
+- **The noise deck held only the tank nodes, so an AC-coupled core's gates sat at their DC bias.** Fix: the
+  budget reads the core's gate nodes from the VCO netlist and holds them at the clean run's values too.
