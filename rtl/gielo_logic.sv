@@ -26,7 +26,8 @@
 // Clock-domain crossings (every one; domains refclk, ref/2, fb, fb/2, reg_clk):
 //   signal                     from -> to          scheme
 //   rst_n                      pad  -> each domain async assert, release through two flops of that domain
-//   amp_ok                     pad  -> ref/2       two flops; read only 150 ns after vco_en or a tail change
+//   amp_ok                     pad  -> ref/2       two flops; read in the last 4 cycles of each 24-cycle code
+//                                                  (230 to 280 ns after vco_en or a tail change; >= 150 ns)
 //   perr                       PFD  -> ref/2       two flops; the PFD holds it two reference cycles
 //   meas_req (toggle)          ref/2 -> fb/2       two flops; snapshot request
 //   meas_ack (toggle)          fb/2 -> ref/2       two flops; snap[11:0] held from the ack to the next request
@@ -45,10 +46,13 @@ module gielo_logic #(
   parameter int P_LDO     = 75,
   parameter int P_CODE    = 24,
   parameter int P_BLANK   = 12,
+  parameter int P_OKRUN   = 4,
+  parameter int P_FAST    = 96,
   parameter int P_REL     = 16,
   parameter int P_SETTLE  = 16,
   parameter int W_LOG2    = 8,
-  parameter int CHECK_TOL = 1,
+  parameter int CHECK_WIN = 2,
+  parameter int CHECK_TOL = 3,
   parameter int P_LOCK    = 64,
   parameter int P_WD      = 32
 ) (
@@ -84,8 +88,9 @@ module gielo_logic #(
     .fb(fb), .arst_n(rst_n), .meas_req(meas_req), .ref_act(ref_act), .ref_ack(ref_ack),
     .snap(snap), .meas_ack(meas_ack), .fb_act(fb_act), .ref_lost(ref_lost));
 
-  gielo_seq #(.P_BIAS(P_BIAS), .P_LDO(P_LDO), .P_CODE(P_CODE), .P_BLANK(P_BLANK), .P_REL(P_REL),
-              .P_SETTLE(P_SETTLE), .W_LOG2(W_LOG2), .CHECK_TOL(CHECK_TOL), .P_LOCK(P_LOCK)) u_seq (
+  gielo_seq #(.P_BIAS(P_BIAS), .P_LDO(P_LDO), .P_CODE(P_CODE), .P_BLANK(P_BLANK), .P_OKRUN(P_OKRUN),
+              .P_FAST(P_FAST), .P_REL(P_REL), .P_SETTLE(P_SETTLE), .W_LOG2(W_LOG2),
+              .CHECK_WIN(CHECK_WIN), .CHECK_TOL(CHECK_TOL), .P_LOCK(P_LOCK)) u_seq (
     .clk(ref2), .rst_n(rst_s_n), .amp_ok_s(amp_ok_s), .perr_s(perr_s), .fb_act_s(fb_act_s),
     .ref_lost_s(ref_lost_s), .snap(snap), .meas_ack_s(meas_ack_s), .ctl(ctl_s),
     .meas_req(meas_req), .ref_act(ref_act), .ref_ack(ref_ack),

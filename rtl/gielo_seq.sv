@@ -5,14 +5,23 @@
 module gielo_seq #(
   parameter int P_BIAS    = 38,   // bias_en with bias_fast before ldo_en: 0.5 us
   parameter int P_LDO     = 75,   // LDO soft start before vco_en: 1.0 us (1.5 us in all); hold settles vctrl
-  parameter int P_CODE    = 24,   // cycles each tail code is held while amp_ok does not read 1
-  parameter int P_BLANK   = 12,   // amp_ok not read for 12 cycles (>= 150 ns at 78.125 MHz) after a change
-  parameter int P_OKRUN   = 4,    // successive amp_ok readings of 1 that pass a code
-  parameter int P_REL     = 16,   // bias_fast low this long before a window opens (LR-1)
+  parameter int P_CODE    = 24,   // cycles each tail code is held (about 320 ns)
+  parameter int P_BLANK   = 12,   // amp_ok never read in the first 12 cycles (>= 150 ns at 78.125 MHz) after
+                                  // vco_en or a tail change: a minimum; the verdict reads come later still
+  parameter int P_OKRUN   = 4,    // a code passes on amp_ok reading 1 in each of the last 4 cycles of its hold:
+                                  // amp_ok as it was 18 to 21 cycles (230 to 280 ns) after the tail change, so a
+                                  // detector that settles in 200 ns is read settled (Gielo architecture, pkdet)
+  parameter int P_FAST    = 96,   // bias_fast high at least 96 cycles (1.23 to 1.28 us, 2.4 time constants)
+                                  // after vco_en: the start's knock on vbv (0.149 V at tt, LR-1) relaxes with
+                                  // fast's 0.51 us to 8 % before fast falls (without fast it takes 29 us); 96
+                                  // is the longest calibration (four codes), so the worst start is not longer
+  parameter int P_REL     = 16,   // bias_fast low this long before a window opens: the release step (LR-1)
   parameter int P_SETTLE  = 16,   // after each band step, before its window
   parameter int W_LOG2    = 8,    // window of 256 cycles; a count of 256 is on target
-  parameter int CHECK_TOL = 1,    // check window: off by more than this many counts (half a band step,
-                                  // 28 MHz = 1.5 counts) moves the band one code, once (DR-9)
+  parameter int CHECK_WIN = 2,    // the check reads up to two contiguous windows (512 cycles, +-1 in 512)
+  parameter int CHECK_TOL = 3,    // and moves the band one code, once, if their sum is off 512 by more than 3,
+                                  // i.e. by more than 1.5 counts of 256 (28.7 MHz at 4.9 GHz, half a band
+                                  // step); a true 1.1 counts reads 2 or 3 and never moves it (DR-9)
   parameter int P_LOCK    = 64,   // successive cycles with perr low and fb alive for lock
   parameter int LOL_HITS  = 4,    // loss of lock: perr in 4 ...
   parameter int LOL_WIN   = 16,   // ... of the last 16 cycles
@@ -36,6 +45,15 @@ module gielo_seq #(
     S_CHKW = 4'd7, S_RUN = 4'd8, S_FAIL = 4'd9, S_REFW = 4'd10
   } state_t;
   localparam logic [11:0] TARGET = 12'd1 << W_LOG2;
+  // the verdict reads: the last P_OKRUN cycles of each hold, never before the P_BLANK minimum
+  localparam int P_RD = (P_CODE - P_OKRUN > P_BLANK + 1) ? P_CODE - P_OKRUN : P_BLANK + 1;
+  localparam logic signed [14:0] CHK_TGT = 15'(CHECK_WIN) * 15'(1 << W_LOG2);
+  localparam logic signed [14:0] CHK_TOL = 15'(CHECK_TOL);
+  // the first check window alone decides when the whole reading could not: a true offset x (counts of 256) reads
+  // d1 in (x - 1, x + 1) there and CHECK_WIN x +- 1 in all, so |d1| >= CHK_MOVE1 always moves and |d1| <=
+  // CHK_KEEP1 never does (3 and 0 for two windows and 3 counts); the other readings wait for the second window
+  localparam logic signed [14:0] CHK_MOVE1 = 15'((CHECK_TOL + CHECK_WIN) / CHECK_WIN + 1);
+  localparam logic signed [14:0] CHK_KEEP1 = 15'((CHECK_TOL - CHECK_WIN) / CHECK_WIN);
 
   // control bundle fields
   logic       c_restart, c_rol, c_band_en, c_tail_en, c_hold_en, c_hold;
@@ -44,7 +62,11 @@ module gielo_seq #(
   assign {c_restart, c_rol, c_band_en, c_band, c_tail_en, c_tail, c_hold_en, c_hold} = ctl;
 
   state_t      state;
-  logic [7:0]  tmr;
+  logic [7:0]  tmr, ftmr;           // ftmr: cycles since vco_en, while bias_fast settles vbv
+  logic        cal_ok;              // this calibration has its code; bias_fast still settling
+  logic [1:0]  chk_n;               // check windows read
+  logic signed [14:0] chk_sum;      // their counts, summed
+  logic signed [14:0] d1;           // the first check window's count - 256
   logic [2:0]  okrun;
   logic        pass2;
   logic [3:0]  code, bitm, band_s;
@@ -80,10 +102,12 @@ module gielo_seq #(
   assign sum_next = sum + $signed({2'b00, m_count}) - $signed({2'b00, TARGET});
   assign lol_sum  = m_valid && (sum_next > LIM || sum_next < -LIM);
   assign lol      = lock && (lol_perr || lol_sum);
+  assign d1       = $signed({3'b000, m_count}) - $signed({3'b000, TARGET});
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state <= S_BIAS; tmr <= '0; okrun <= '0; pass2 <= 1'b0;
+      state <= S_BIAS; tmr <= '0; ftmr <= '0; cal_ok <= 1'b0; okrun <= '0; pass2 <= 1'b0;
+      chk_n <= '0; chk_sum <= '0;
       code <= '0; bitm <= 4'b1000; band_s <= 4'b1000; tail_s <= '0; hold_s <= 1'b0; cp_en_s <= 1'b0;
       cnt_fast <= '0; cnt_slow <= '0; last_count <= '0; have_fast <= 1'b0; have_slow <= 1'b0;
       amp_fail <= 1'b0; fb_dead <= 1'b0; loss <= 1'b0; ref_seen <= 1'b0;
@@ -135,20 +159,32 @@ module gielo_seq #(
         end
         S_LDO:
           if (tmr == 8'(P_LDO - 1)) begin
-            state <= S_AMP; tmr <= '0; okrun <= '0; tail_s <= '0;
+            state <= S_AMP; tmr <= '0; ftmr <= '0; cal_ok <= 1'b0; okrun <= '0; tail_s <= '0;
             vco_en <= 1'b1;                                        // bias_fast still high (LR-1)
           end
         S_AMP: begin
           bias_fast <= 1'b1;
-          // the synchronised reading at tmr is amp_ok as it was tmr - 1 cycles after the change
-          if (tmr >= 8'(P_BLANK + 1)) okrun <= amp_ok_s ? okrun + 3'd1 : '0;
-          if (tmr >= 8'(P_BLANK + 1) && amp_ok_s && okrun == 3'(P_OKRUN - 1)) begin
-            state <= S_REL; tmr <= '0; bias_fast <= 1'b0;      // this code trips: keep it
-          end else if (tmr == 8'(P_CODE - 1)) begin
-            if (tail_s == 2'd3) begin
-              state <= S_FAIL; amp_fail <= 1'b1;               // code 3 never trips
-            end else begin
-              tail_s <= tail_s + 2'd1; tmr <= '0; okrun <= '0;
+          if (ftmr != 8'hff) ftmr <= ftmr + 8'd1;
+          if (cal_ok) begin
+            // the code is kept; bias_fast stays high until vbv has had P_FAST cycles since vco_en (LR-1)
+            if (ftmr >= 8'(P_FAST - 1)) begin
+              state <= S_REL; tmr <= '0; bias_fast <= 1'b0;
+            end
+          end else begin
+            // the synchronised reading at tmr is amp_ok as it was tmr - 2 cycles after the tail output
+            // changed (tmr - 1 after vco_en); only the last P_OKRUN readings of the hold count
+            if (tmr >= 8'(P_RD)) okrun <= amp_ok_s ? okrun + 3'd1 : '0;
+            if (tmr == 8'(P_CODE - 1)) begin
+              if (amp_ok_s && okrun == 3'(P_OKRUN - 1)) begin
+                // this code trips: keep it
+                if (ftmr >= 8'(P_FAST - 1)) begin
+                  state <= S_REL; tmr <= '0; bias_fast <= 1'b0;
+                end else cal_ok <= 1'b1;
+              end else if (tail_s == 2'd3) begin
+                state <= S_FAIL; amp_fail <= 1'b1;             // code 3 never trips
+              end else begin
+                tail_s <= tail_s + 2'd1; tmr <= '0; okrun <= '0;
+              end
             end
           end
         end
@@ -156,7 +192,7 @@ module gielo_seq #(
           if (tmr == 8'(P_REL - 1)) begin
             tmr <= '0;
             if (pass2) begin
-              state <= S_CHKW; m_start <= 1'b1;
+              state <= S_CHKW; m_start <= 1'b1; chk_n <= '0; chk_sum <= '0;
             end else begin
               state <= S_SSET; code <= '0; bitm <= 4'b1000; band_s <= 4'b1000;
               have_fast <= 1'b0; have_slow <= 1'b0;
@@ -180,6 +216,7 @@ module gielo_seq #(
             if (bitm == 4'b0001) begin
               // c is the last band that read fast, c + 1 the last that read slow: keep the nearer (DR-1)
               state <= S_AMP; pass2 <= 1'b1; okrun <= '0; tail_s <= '0; bias_fast <= 1'b1;
+              cal_ok <= 1'b0; ftmr <= 8'hff;                        // no vco_en knock: no wait (LR-1)
               if (m_count > TARGET) begin
                 band_s <= code | bitm;                              // c = 15 or c + 1 read slow earlier
                 if (have_slow && (TARGET - cnt_slow) < (m_count - TARGET)) band_s <= (code | bitm) + 4'd1;
@@ -196,10 +233,24 @@ module gielo_seq #(
           if (m_dead) begin
             state <= S_FAIL; fb_dead <= 1'b1;
           end else if (m_valid) begin
-            // one check window on the chosen band after the second calibration (DR-9)
-            if (m_count > TARGET + 12'(CHECK_TOL) && band_s != 4'd15) band_s <= band_s + 4'd1;
-            else if (m_count < TARGET - 12'(CHECK_TOL) && band_s != 4'd0) band_s <= band_s - 4'd1;
-            state <= S_RUN; hold_s <= 1'b0; m_start <= 1'b1; tmr <= '0;
+            // the check on the chosen band after the second calibration (DR-9): CHECK_WIN contiguous
+            // windows summed, so the reading's +-1 count is +-1 in 256 CHECK_WIN; the same verdict is taken
+            // after the first window where that window already fixes it
+            chk_sum <= chk_sum + $signed({3'b000, m_count});
+            chk_n   <= chk_n + 2'd1;
+            if (chk_n == '0 && CHECK_WIN > 1 && CHK_KEEP1 >= 0 && d1 <= CHK_KEEP1 && d1 >= -CHK_KEEP1) begin
+              state <= S_RUN; hold_s <= 1'b0; m_start <= 1'b1; tmr <= '0;        // on target: keep
+            end else if (chk_n == '0 && CHECK_WIN > 1 && (d1 >= CHK_MOVE1 || d1 <= -CHK_MOVE1)) begin
+              if (d1 > 0 && band_s != 4'd15) band_s <= band_s + 4'd1;             // far off: move now
+              else if (d1 < 0 && band_s != 4'd0) band_s <= band_s - 4'd1;
+              state <= S_RUN; hold_s <= 1'b0; m_start <= 1'b1; tmr <= '0;
+            end else if (chk_n == 2'(CHECK_WIN - 1)) begin
+              if (chk_sum + $signed({3'b000, m_count}) > CHK_TGT + CHK_TOL && band_s != 4'd15)
+                band_s <= band_s + 4'd1;
+              else if (chk_sum + $signed({3'b000, m_count}) < CHK_TGT - CHK_TOL && band_s != 4'd0)
+                band_s <= band_s - 4'd1;
+              state <= S_RUN; hold_s <= 1'b0; m_start <= 1'b1; tmr <= '0;
+            end
           end
         S_RUN:
           if (m_dead) begin

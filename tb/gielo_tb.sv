@@ -6,7 +6,12 @@
 //               amplitude rises with the tail code (amp_base * 1.25^code), and the detector trips at 0.82 V;
 //   detector    amp_ok reads the amplitude 140 ns after vco_en or a tail change, and pulses high from 20 to
 //               110 ns after it, as the transistor detector does at start-up (so a reading in the blanking
-//               time picks a wrong code);
+//               time picks a wrong code); or (pk_slow) as the plan's slowest detector: it keeps the previous
+//               code's verdict until the new code has held 200 ns, and pulses high for 150 ns after vco_en
+//               (the real-number loop's detector);
+//   vbv         (vbv_on) the varactor bias: it starts 1.27 V low at bias_en and relaxes with 0.51 us while
+//               bias_fast is high, 29 us while it is low; vco_en knocks it 0.149 V low; a low vbv raises f by
+//               129 MHz/V (LR-1's tt figures, the real-number loop's defaults);
 //   dividers    fb = f / 32 by a phase accumulator (edges placed exactly), or stuck, or free-running at a
 //               fixed frequency and deaf to vctrl (a dead tank);
 //   PFD         tri-state on ref and on fb delayed by pfd_fb_dly; perr rises after any UP or DN pulse longer
@@ -53,6 +58,13 @@ module gielo_tb;
   localparam real TAU_HOLD  = 300.0;    // ns
   localparam real DLY_REF   = 0.30;     // ns, refclk to the logic
   localparam real DLY_FB    = 0.45;     // ns, fb to the logic
+  localparam real PK_SETTLE = 200.0;    // ns, the plan's slowest detector (Gielo architecture, pkdet)
+  localparam real PK_PULSE  = 150.0;    // ns, its start-up pulse
+  localparam real VBV_FINAL = 1.27;     // V, vbv1 at tt (LR-1)
+  localparam real VBV_KNOCK = 0.149;    // V, vco_en's knock (LR-1)
+  localparam real TAU_FAST  = 507.0;    // ns, vbv with bias_fast
+  localparam real TAU_SLOW  = 29000.0;  // ns, vbv without (LR-1)
+  localparam real K_VBV     = 129e6;    // Hz/V, the tt lock point's gain (LR-1)
 
   // ---- model state, set by the scenarios ----
   real    fref = 150e6;
@@ -65,6 +77,14 @@ module gielo_tb;
   bit     perr_dead = 1'b0;     // the PFD's flag tied low
   bit     amp_force0 = 1'b0;    // the tank's amplitude drops after calibration
   real    pfd_fb_dly = 0.0;     // ns, extra delay of fb at the PFD
+  bit     pk_slow = 1'b0;       // the 200 ns detector that holds its last verdict while it settles
+  bit     amp_held = 1'b0;      // its verdict
+  real    t_en = 0.0;           // last vco_en rise
+  bit     en_last = 1'b0;       // vco_en and tail as last polled
+  logic [1:0] tail_last = 2'd0;
+  bit     vbv_on = 1'b0;        // the varactor bias model
+  real    vbv_err = 0.0;        // vbv below its final value, V (negative = low)
+  real    vbv_err_win = 0.0;    // its frequency error at the first search window, Hz
   real    vz = 0.0;             // filter voltage (vctrl without the pump's pulses)
   real    ph = 0.0;             // fb phase, cycles
   real    kick = 0.0;           // pending fb phase advance from the pump's proportional path, cycles
@@ -87,7 +107,7 @@ module gielo_tb;
 
   function automatic real fosc();
     if (!vco_en) return 0.0;
-    return fband[band] + TAIL_PULL * real'(tail) + KV * (vz - VMID) + f_off;
+    return fband[band] + TAIL_PULL * real'(tail) + KV * (vz - VMID) + f_off - K_VBV * vbv_err;
   endfunction
 
   function automatic real amplitude(int code);
@@ -127,6 +147,9 @@ module gielo_tb;
       dt = now - t_prev;
       t_prev = now;
       if (hold) vz = vz + (VMID - vz) * (1.0 - $exp(-dt / TAU_HOLD));
+      if (!vbv_on) vbv_err = 0.0;
+      else if (!bias_en) vbv_err = -VBV_FINAL;
+      else vbv_err = vbv_err * $exp(-dt / (bias_fast ? TAU_FAST : TAU_SLOW));
       if (vz < 0.0) vz = 0.0;
       if (vz > VMAX) vz = VMAX;
       case (fb_mode)
@@ -188,17 +211,30 @@ module gielo_tb;
   end
 
   // ---- peak detector ----
-  always @(posedge vco_en) t_chg = $realtime;
-  always @(tail) t_chg = $realtime;
+  // vco_en and the tail code are polled every nanosecond (an event control on the logic's outputs alone
+  // missed changes in Verilator's scheduling)
   initial forever begin
     real since;
+    if (vco_en && !en_last) begin
+      t_chg = $realtime;
+      t_en = $realtime;
+      if (vbv_on) vbv_err = vbv_err - VBV_KNOCK;
+    end
+    if (tail != tail_last) t_chg = $realtime;
+    en_last = vco_en;
+    tail_last = tail;
     since = $realtime - t_chg;
-    if (!vco_en)          amp_ok = 1'b0;
+    if (pk_slow) begin
+      if (!vco_en) amp_held = 1'b0;
+      else if (since >= PK_SETTLE) amp_held = !amp_force0 && amplitude(int'(tail)) >= TRIP;
+      amp_ok = amp_held || (vco_en && $realtime - t_en < PK_PULSE);
+    end
+    else if (!vco_en)     amp_ok = 1'b0;
     else if (since < 20)  amp_ok = 1'b0;
     else if (since < 110) amp_ok = 1'b1;        // the detector's start-up pulse
     else if (since < 140) amp_ok = 1'b0;
     else                  amp_ok = !amp_force0 && amplitude(int'(tail)) >= TRIP;
-    #5;
+    #1;
   end
 
   // ---- monitors, in every scenario (LR-1 and the plan's order) ----
@@ -217,6 +253,7 @@ module gielo_tb;
   always @(dut.u_seq.state) if (mon_on) begin
     if (dut.u_seq.state == 4'd6 || dut.u_seq.state == 4'd7) begin
       n_windows++;
+      if (n_windows == 1) vbv_err_win = -K_VBV * vbv_err;
       if (bias_fast || $realtime - t_fast_fell < 150.0)
         fail($sformatf("a window opened %0.0f ns after bias_fast fell (LR-1: a settling time first)",
                        $realtime - t_fast_fell));
@@ -255,13 +292,18 @@ module gielo_tb;
     return -1;
   endfunction
 
-  task automatic start(string name, real f, real ab);
+  task automatic start(string name, real f, real ab, bit keep_errs = 1'b0);
     $display("scenario %s: fref %0.3f MHz", name, f / 1e6);
     mon_on = 1'b0;
     rst_n = 1'b0;
-    errs = 0; first_err = ""; band_cal2 = -1; tail_cal1 = -1; n_windows = 0;
+    if (!keep_errs) begin
+      errs = 0;
+      first_err = "";
+    end
+    band_cal2 = -1; tail_cal1 = -1; n_windows = 0;
     fref = f; ref_on = 1'b1; amp_base = ab; fb_mode = 0; f_free = 0.0; f_off = 0.0;
     perr_dead = 1'b0; amp_force0 = 1'b0; pfd_fb_dly = 0.0; vz = 0.0;
+    pk_slow = 1'b0; amp_held = 1'b0; vbv_on = 1'b0; vbv_err = 0.0; vbv_err_win = 0.0;
     for (int b = 0; b < 16; b++) fband[b] = FC0 - STEP * real'(b);
     #200;
     mon_on = 1'b1;
@@ -570,6 +612,71 @@ module gielo_tb;
     finish(name);
   endtask
 
+  // the plan's slowest detector (200 ns, holding the last code's verdict while it settles): both calibrations
+  // keep the first code that trips; the second, which starts again from code 0 after a code that tripped,
+  // must not pass code 0 on the stale verdict.  At 156.25 MHz the reads come earliest in ns.
+  task automatic sc_amp_slow(string name, real f, real ab);
+    real tl;
+    start(name, f, ab);
+    pk_slow = 1'b1;
+    cold_lock(name, tl);
+    if (tl >= 0 && int'(tail) != expected_tail())
+      fail($sformatf("locked on tail %0d after the second calibration, %0d expected (a stale amp_ok read)",
+                     tail, expected_tail()));
+    finish(name);
+  endtask
+
+  // DR-9's check: band k on target at vmid during the search; as the second calibration starts, the oscillator
+  // moves off by `off` counts of a 256 window (a stand-in for a tail code's pull).  Within half a band step
+  // (1.47 counts) the check keeps k whatever its reading's phase (1.1 and 1.4 counts, at ten references, so the
+  // phase varies); beyond it (here 2.2 and 3.5 counts) it moves one code.  On target (0) and 3.5 counts off, the
+  // first window decides alone.
+  task automatic sc_check(string name);
+    real offs[14] = '{1.1, -1.1, 1.4, -1.4, 1.4, -1.4, 1.4, -1.4, 1.4, -1.4, 2.2, -2.2, 0.0, -3.5};
+    real frs[14]  = '{150.3e6, 151.7e6, 153.125e6, 154.6e6, 150.9e6, 151.2e6, 152.7e6, 153.9e6, 155.3e6,
+                      156.1e6, 155.9e6, 152.4e6, 154.0e6, 150.6e6};
+    int k, want;
+    real t0;
+    for (int i = 0; i < 14; i++) begin
+      start(name, frs[i], 0.70, i != 0);
+      k = 8;
+      for (int b = 0; b < 16; b++)
+        fband[b] = target() + STEP * real'(k - b) - TAIL_PULL * real'(expected_tail());
+      t0 = $realtime;
+      while (!(dut.u_seq.state == 4'd3 && dut.u_seq.pass2) && $realtime - t0 < 30000.0) #5;
+      f_off = offs[i] * target() / 256.0;
+      while (dut.u_seq.state != 4'd8 && $realtime - t0 < 40000.0) #5;
+      #30;
+      want = (offs[i] > 1.5) ? k + 1 : ((offs[i] < -1.5) ? k - 1 : k);
+      $display("  fref %0.3f MHz, off %0.1f counts (%0.1f MHz): search band %0d, then %0d (%0d expected), %0d %s",
+               fref / 1e6, offs[i], f_off / 1e6, band_cal2, band, want, dut.u_seq.chk_n,
+               dut.u_seq.chk_n == 2'd1 ? "window" : "windows");
+      if (dut.u_seq.state != 4'd8) fail($sformatf("off %0.1f counts: no run state within 40 us", offs[i]));
+      else if (band_cal2 != k) fail($sformatf("off %0.1f counts: the search kept band %0d, %0d expected",
+                                              offs[i], band_cal2, k));
+      else if (int'(band) != want) fail($sformatf("off %0.1f counts: the check left band %0d, %0d expected",
+                                                  offs[i], band, want));
+      else if ((offs[i] == 0.0 || offs[i] > 3.0 || offs[i] < -3.0) && dut.u_seq.chk_n != 2'd1)
+        fail($sformatf("off %0.1f counts: the check read %0d windows, the first decides", offs[i], dut.u_seq.chk_n));
+    end
+    finish(name);
+  endtask
+
+  // LR-1: the varactor bias knocked by vco_en relaxes with bias_fast's 0.51 us and, once fast falls, with 29 us:
+  // at the first search window the oscillator lies within 5 MHz of its settled frequency (LR-1's test), after
+  // the quickest first calibration (code 0) and a usual one (code 1); the loop then locks on a good band
+  task automatic sc_vbv(string name, real ab);
+    real tl;
+    start(name, 151.3e6, ab);
+    vbv_on = 1'b1;
+    cold_lock(name, tl);
+    $display("  tail %0d: vbv error at the first search window %0.2f MHz", tail_cal1, vbv_err_win / 1e6);
+    if (vbv_err_win > 5e6 || vbv_err_win < -5e6)
+      fail($sformatf("the oscillator lies %0.2f MHz off its settled frequency at the first search window (LR-1)",
+                     vbv_err_win / 1e6));
+    finish(name);
+  endtask
+
   initial begin
     string only;
     if (!$value$plusargs("only=%s", only)) only = "";
@@ -587,6 +694,10 @@ module gielo_tb;
     if (only == "" || only == "dr1_c_plus_1")   sc_dr1("dr1_c_plus_1");
     if (only == "" || only == "perr_dirs")      sc_perr_dirs("perr_dirs");
     if (only == "" || only == "amp_drop")       sc_amp_drop("amp_drop");
+    if (only == "" || only == "amp_slow_200")   sc_amp_slow("amp_slow_200", 156.25e6, 0.60);
+    if (only == "" || only == "check_noise")    sc_check("check_noise");
+    if (only == "" || only == "vbv_code0")      sc_vbv("vbv_code0", 0.85);
+    if (only == "" || only == "vbv_code1")      sc_vbv("vbv_code1", 0.70);
     $display("DONE %0d %0d", n_run, n_fail);
     $finish;
   end

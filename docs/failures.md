@@ -180,16 +180,24 @@ are in the README.
   two pulse sources joined where both are low.
 - **Sampling vctrl just before each edge biased the comparison by 9 %** (even on a 0.05 % step). Cause: the
   pump's ripple on C2. Fix: vctrl averaged over each reference period on both sides.
-- **The second calibration can read a stale amp_ok (open).** The logic blanks 12 ref/2 cycles after a tail change,
+- **The second calibration read a stale amp_ok.** The logic blanks 12 ref/2 cycles after a tail change,
   then needs four highs, so it reads amp_ok 140 to 185 ns after the change, while the plan lets the detector
   settle in 200 ns. In a what-if on the tt table (every band calibrated to code 1) 61 of 64 cold starts ended on
   code 0 and 15 never locked; with a 100 ns detector all 64 locked (24.8 us). The plan's 150 ns blank and 200 ns
-  settling do not agree.
-- **The check window can move a band on +-1 count of read noise (open).** On the synthetic table at 155.6 MHz a
-  true offset of about 1.1 counts read as 2, the band moved, and the lock point fell out of reach.
-- **The search reads the VCO fast after a quick first calibration (LR-1, open).** With the first-cut bias cell's
-  knock (vbv 0.149 V low, 0.51 us with `fast`), 16 ref/2 cycles after the calibration leave vbv about 0.15 V low,
-  and the logic picked band + 1 in 9 of 64 references at tt.
+  settling do not agree. Fix (logic): each code, still held 24 cycles, is judged on amp_ok in its last 4 cycles
+  (230 to 280 ns after the change); nothing is read in the first 12. The what-if then locks at all 64 references,
+  all on code 1 (logic bench scenario amp_slow_200).
+- **The check window moved a band on +-1 count of read noise.** On the synthetic table at 155.6 MHz a true offset
+  of about 1.1 counts read as 2, the band moved, and the lock point fell out of reach. Fix (logic): the check sums
+  two back-to-back 256-cycle windows and moves the band only beyond 3 counts of 512 (more than 1.5 counts of 256,
+  28.7 MHz, half a band step); a first window that already decides (exactly 256, or 3 or more off) stops there
+  (scenario check_noise). Cost: up to 3.4 us more cold start.
+- **The search read the VCO fast after a quick first calibration (LR-1).** With the first-cut bias cell's knock
+  (vbv 0.149 V low, 0.51 us with `fast`), bias_fast fell about 41 cycles after vco_en and the logic picked band + 1
+  in 9 of 64 references at tt. Fix (logic): bias_fast stays high at least 96 cycles after vco_en, then falls 16
+  cycles before the first window; against a settled bias the picks now differ at 7 references, both ways, where
+  two bands read about equally near (scenarios vbv_code0, vbv_code1). The real-number cold start at tt went from
+  23.65 to 29.13 us worst (150.8 MHz), 0.87 us inside the 30 us row.
 - **Model check 22.3 % at tt against 10 % (LR-6, open).** The transistor loop peaks at 241 mV at 0.18 us after a
   0.5 % reference step, the real-number loop at 215 mV at 0.33 us (the linear loop 219 mV at 0.32 us; the two
   models agree within 2.2 %, so the difference lies in the transistor blocks). In the step run the pump delivers
@@ -199,6 +207,10 @@ are in the README.
   charge table, the model's error falls to 16 %.
 
 ### logic (rtl/, tb/) and the co-simulated settling run
+- **Bench: a Verilator event control missed a tail change** (`always @(tail)`; a debug `$display` changed the
+  result). Fix: the bench's detector polls vco_en and tail every 1 ns.
+- **Bench: the first check-window scenario passed on the old logic** (four references whose +-1 reading landed the
+  safe way). Fix: ten references at 1.1 and 1.4 counts.
 - **A railed oscillator stayed locked in the bench.** Cause: the bench model's proportional pump kick still slowed
   the oscillator with vctrl at 0 V. Fix (bench): the pulse's vctrl is limited to the rails.
 - **The planted fault "search keeps c" passed.** Cause: the bench read the band output on the edge the second

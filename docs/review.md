@@ -1,23 +1,25 @@
 # Gielo review table
 
-For each finding of the design review ("Gielo design review", DR-1 to DR-9) and each case of the second review
-of the plan (issue 4), the test or run that covers it, or the issue that will build it. "blocks" and "loop" are
-the benches of `signoff run signoff/gielo.toml` (sim/blocks.py, sim/loop.py), run at every corner in CI; a
-figure named here is printed by that bench. Rows not met or not built stand in `signoff/pending`.
+For each finding of the design review ("Gielo design review", DR-1 to DR-9), each case of the second review
+of the plan (issue 4) and each finding of the review of the first-cut loop (LR-1 to LR-6), the test or run that
+covers it, or the issue that will build it. "blocks", "loop" and "drift" are
+the command benches of `signoff run signoff/gielo.toml` (sim/blocks.py, sim/loop.py, sim/drift.py), run at every
+corner in CI; "logic" is the Verilator bench (sim/logic.py, no corners); "outbuf_mc" and "detector" are deck
+benches with 30 mismatch samples; a figure named here is printed by that bench. Rows not met or not built stand in `signoff/pending`.
 
 ## First review (DR-1 to DR-9)
 
 | finding | what guards it now | still to build |
 |---|---|---|
-| DR-1 band search ends one band fast | loop: the preset band is chosen by the plan's binary search with the c / c+1 rule (`search_band*_ghz`, `preset_band`), and the lock point must lie inside 0.3 to 1.4 V or the bench fails | the real-number cold start over fref 150 to 156.25 MHz at every corner (row cold_start), the logic-bench scenario "target 5 MHz above band c+1" (logic issue) |
+| DR-1 band search ends one band fast | the logic keeps the nearer of c and c+1 (rtl/gielo_seq.sv); logic bench scenario `dr1_c_plus_1` (target 5 MHz above band c+1 expects c+1) and the planted fault `search_keeps_c`, which must fail it; blocks: the real-number cold start with the RTL over fref 150 to 156.25 MHz in 0.1 MHz steps (row cold_start) and the linear loop on the bands it picked (rows loop_bw_*, phase_margin); loop: the band search on the transistor slice (`search_band*`, `preset_band`) | — |
 | DR-2 varactor bias from the tank | the varactor gates are AC coupled and biased from vbv0..2 (xschem/vco.sch); blocks sweeps every band over 0.30 to 1.40 V in 50 mV steps at tt and prints `kvco_lock_min/max_mhz_per_v`, `kvco_lock_spread`, `kvco_peak_vctrl_v`, `band*_monotonic`; rows vco_fmin, vco_fmax, band_overlap at every corner | the 50 mV sweep at the four other corners (there: 0.30 V, vmid, 1.40 V per band, for CI time) |
 | DR-3 band plan without margin | blocks prints `pair*_step_mhz`, `pair*_overlap_pct` for all 15 pairs and `fmin_margin_mhz`, `fmax_margin_mhz` at every corner | — |
-| DR-4 lock coarser than a band | perr in xschem/pfd.sch; blocks runs sim/pfd_tb.sp at every corner (perr at ±0.3, ±0.5, ±1 ns; rows perr_caught and perr_quiet) | the logic-bench scenarios (VCO railed 5 MHz fast, reference step with restart, band override while locked): logic issue |
-| DR-5 stopped reference, dead tank | — | logic-bench scenarios (reference stops 5 µs, dead tank with fb stuck, dead tank with fb free-running): logic issue |
-| DR-6 filtered references in a 30 µs start | blocks runs sim/startup.sp at every corner: each reference and vdd_vco 1.5 µs after enable against its settled value (`startup_*_err_pct`), and the pump's hold settling vctrl to vmid from 0 V and 1.4 V (`hold_settle_ns_from_*`) | the real-number model's start from the fitted reference ramp (model issue); the misses are in pending |
-| DR-7 loop bandwidth 2.33 MHz, not 2.0 | — | `model/pll.py` and its test of the closed-form case (model issue) |
-| DR-8 quadrature budget per buffer | — | the quad deck with buffer delay σ and I-to-Q skew at every corner (quad issue) |
-| DR-9 second calibration moves the band | loop: the band search stand-in runs at the tail code already chosen; the VCO bench measured the pull of a tail step (docs/failures.md) | the real-number model with frequency per band and tail code, and the check window (model and logic issues) |
+| DR-4 lock coarser than a band | perr in xschem/pfd.sch; blocks runs sim/pfd_tb.sp at every corner (perr at ±0.3, ±0.5, ±1 ns; rows perr_caught and perr_quiet); logic bench scenarios `railed_fast` (VCO 5 MHz fast: no lock, loss of lock), `railed_quiet`, `ref_step` (150 → 156.25 → 150 MHz with restart), `band_override` (±1 while locked), `perr_dirs` (perr in each direction with real clock delays), `amp_drop` (amp_ok falls after calibration while in phase: lock holds); planted fault `loss_ignores_count` | — |
+| DR-5 stopped reference, dead tank | logic bench scenarios `ref_stop` (5 µs, lock falls, registers answer on reg_clk, relock), `dead_fb_stuck` (fb stuck: FAIL, amp_fail), `dead_fb_free` (fb free-running at 0.99 × 32 fref, deaf to vctrl), `fb_dead` (FAIL, restart from the register port) | — |
+| DR-6 filtered references in a 30 µs start | blocks runs sim/startup.sp at every corner: each reference and vdd_vco 1.5 µs after enable against its settled value (`startup_*_err_pct`), and the pump's hold settling vctrl to vmid from 0 V and 1.4 V (`hold_settle_ns_from_*`); the real-number cold start takes its references' time constants from these figures at each corner | — |
+| DR-7 loop bandwidth 2.33 MHz, not 2.0 | `model/test_pll.py` (`make model-test`, run by `make test` in CI) reproduces the closed-form case (unity gain 1.52 MHz, −3 dB 2.33 MHz) and the plan's (2.03 MHz, 63.5°, 1.6 dB); blocks: rows loop_bw_min, loop_bw_max, phase_margin over every lock point at every corner | — |
+| DR-8 quadrature budget per buffer | outbuf_mc: one buffer's delay σ over 30 mismatch samples at each of the five corners (own row outbuf_sigma ≤ 0.8 ps) | the quad deck on the extracted divider with I-to-Q skew (issue 7) |
+| DR-9 second calibration moves the band | the logic's check window after the second calibration (rtl/gielo_seq.sv); loop: the second calibration and check window on the transistor slice (`check_window_moved`); blocks: the pull of each tail step (`tail_pull_mhz_*`) and the real-number cold start, whose VCO takes frequency per band and tail code from the VCO table | — |
 
 ## Second review of the plan (issue 4)
 
@@ -25,7 +27,18 @@ Each case was read against the circuits as built; where a short simulation shows
 
 | case | held for the plan? | what was run or done | status |
 |---|---|---|---|
-| 1 Frozen codes and temperature drift | held, and worse than the case says: at band 8, tail 1, vmid the VCO reads 5.333 GHz at ss_cold and 4.876 GHz at ss_hot (4.891 and 4.634 GHz at ff), several band spans apart (blocks, `freq_band8_tail1_vmid_ghz`, in the sign-off run) | the point is printed at every corner; the bench that locks at one extreme, freezes and sweeps to the other needs the logic | still open: `drift` in signoff/pending with the rule (calibrate at each extreme, freeze, sweep to the other; vctrl and swing must stay in range); the VCO's temperature coefficient is the design work |
+| 1 Frozen codes and temperature drift (with LR-2) | held, and worse than the case says: at band 8, tail 1, vmid the VCO reads 5.333 GHz at ss_cold and 4.876 GHz at ss_hot (4.891 and 4.634 GHz at ff), several band spans apart (blocks, `freq_band8_tail1_vmid_ghz`, in the sign-off run) | the point is printed at every corner; the bench that locks at one extreme, freezes and sweeps to the other needs the logic | still open: `drift` in signoff/pending with the rule (calibrate at each extreme, freeze, sweep to the other; vctrl and swing must stay in range); the VCO's temperature coefficient is the design work |
 | 2 Lock needs amp_ok, which can fall after calibration | held: swing moves with vctrl and band after calibration, and a code just over the trip can read low later | rule for the logic (next issue): lock and loss of lock do not use amp_ok; amp_ok is read only during amplitude calibration | not built yet: `logic` in signoff/pending carries the rule |
 | 3 vbv2 above the supply | held: with vmid 0.85 V, vbv2 needed about 1.9 V at ss_cold | vmid lowered to 0.36 vdd18 (0.65 V at tt), vbv spaced ±0.25 V (xschem/bias.sch); blocks prints `vbv2_v` and `vbv2_headroom_v` at every corner, own row vbv2_headroom ≥ 0.1 V: 0.147 V at ss_cold, 0.285 V at tt in the sign-off run | fixed |
 | 4 perr cleared before the ref/2 logic reads it | held: a flag cleared every reference cycle hides one direction from a reader at every other edge | perr is now sticky: set by an UP or DN pulse longer than its delay copy, sampled at refclk falling into two flip-flops, perr = either, so it stays high two whole reference cycles; blocks runs sim/pfd_tb.sp: a one-cycle error in each direction is read at both following rising edges (own row perr_caught), ±0.3 ns must not flag (own row perr_quiet) | fixed for both directions (perr_caught met at every corner); perr_quiet misses at four corners (pending) |
+
+## Review of the first-cut loop (LR-1 to LR-6)
+
+| finding | what guards it now | status |
+|---|---|---|
+| LR-1 the VCO's start knocks vbv | the sequencer holds bias_fast through LDO start, vco_en and each amplitude calibration and drops it a settling time before the first search window (rtl/gielo_seq.sv); logic bench checks the order in every scenario and the planted fault `bias_fast_early` must fail it; blocks runs sim/startup_vco.sp (bias, LDO and the VCO on vbv in the sequencer's order) at every corner: own row startup_vco_freq (frequency at the first search window within 5 MHz of the settled one) | see the README's results and `signoff/pending` |
+| LR-2 tuning reserve | the VCO and bias reworked (xschem/vco.sch, xschem/bias.sch, docs/failures.md); blocks prints `reserve_below_min_mhz`, `reserve_above_min_mhz` (usable tuning with Kvco ≥ 60 MHz/V each side of the worst lock point) and `tail_pull_mhz_*` at every corner; the drift bench (sim/drift.py) calibrates at each temperature extreme, freezes band and tail, moves to the other extreme and to vdd18 ±5 %: own rows drift_kvco, drift_swing_min, drift_swing_max | see the README's results and `signoff/pending` |
+| LR-3 unsettled VCO points | every VCO point is read from its last two 5 ns windows and counts only when frequency moved under 1 MHz and swing under 1 % (sim/vco_sweep.py); a point still unsettled after its run-on gives no figure; blocks prints the change per point in vco_table.json and the tail code is the one the transistor detector trips on when stepped as the sequencer steps it (`vco_sweep.calibrate`) | built |
+| LR-4 outbuf and fbbuf tails on vdd18 | tails mirrored from vbn_cml (xschem/outbuf.sch, xschem/fbbuf.sch); outbuf_mc, 30 samples at each corner: own row outbuf_sigma ≤ 0.8 ps | see the README |
+| LR-5 CI time | each bench prints its wall time (`*_wall_s`); the tuning curves are swept transients (one run for several bands and controls, sim/vco_sweep.py `curves`), mismatch rows on short decks of their own (outbuf_mc, detector); the README lists each bench's wall time from the clean-clone run | see the README |
+| LR-6 the transistor loop faster than its linear loop | loop: the model check on a 0.5 % reference step (row model_check, model/check/run.py: the real-number loop against the transistor PFD, pump, filter and bias), which also prints the linear loop's error; cause and fix in docs/failures.md | see the README and `signoff/pending` |
