@@ -1,4 +1,5 @@
-* bias: DC values of every output, vmid Thevenin, supply current; start-up from en with fast for 1 us
+* bias: DC values of every output, vref_ldo against vdd18 +-5 % (vref_ldo_supply_pct), vmid Thevenin, supply
+* current; start-up from en with fast for 1 us
 .include header.spice
 .include cells.spice
 .option method=trap
@@ -44,6 +45,20 @@ let idd_ua = -i(vdd)*1e6
 let power_mw = idd_ua*vdd_v*1e-3
 print vref_ldo_dc vref_pk_dc vmid_dc vbv0_dc vbv1_dc vbv2_dc vbn_cml_dc icp_ref_ua
 print vref_ldo_ratio vref_pk_ratio vmid_ratio vgs_replica vbv2_step vbv0_step vbv2_headroom idd_ua power_mw
+* vref_ldo against the supply (LR-2: +-5 % on vdd18 must move it under 0.5 %); vdd18 back to nominal after
+let vdd_hi = vdd_v*1.05
+let vdd_lo = vdd_v*0.95
+alter vdd dc = $&vdd_hi
+op
+let vref_hi = v(vref_ldo)
+setplot op1
+alter vdd dc = $&vdd_lo
+op
+let vref_lo = v(vref_ldo)
+let vref_ldo_supply_pct = 100*(op2.vref_hi - op3.vref_lo)/2/op1.vref_ldo_dc
+print vref_ldo_supply_pct
+setplot op1
+alter vdd dc = $&vdd_v
 * vmid Thevenin: 10 uA pushed into vmid
 alter itest dc=10u
 op

@@ -2,7 +2,8 @@
 .include header.spice
 .include cells.spice
 .option method=trap
-.param vref0={0.4*vdd}
+* vref from the bias cell's bandgap: 0.74 V at tt (0.70 to 0.76 V over corners), whatever vdd18
+.param vref0=0.74
 vdd vdd18 0 {vdd}
 vr vref 0 dc {vref0} ac 1
 ven en 0 dc {vdd} pwl(0 0 10n 0 10.1n {vdd})

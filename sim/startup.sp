@@ -1,5 +1,7 @@
-* startup: finding DR-6.  Bias, LDO, detector, and the pump in hold on the loop filter, from enable: bias_en at
-* 10 ns with bias_fast for its first 1 us, ldo_en at 1.01 us (the sequencer's order), hold from the start.
+* startup: finding DR-6 with the sequencer of finding LR-1.  Bias, LDO, detector, and the pump in hold on the loop
+* filter, from enable: bias_en at 10 ns with bias_fast, ldo_en at 1.01 us, and bias_fast held high through LDO start,
+* vco_en (1.5 us) and the amplitude calibration (four tail codes of 320 ns), falling at 2.8 us, about 1 us before
+* the first search window (Gielo architecture, Logic); hold from the start.
 * Prints each reference and vdd_vco at 1.5 us after enable (at1u5_*) and, at the operating point of the same
 * deck with everything enabled from the start (en0=1), their settled values (op_*); writes vctrl and vmid.
 .include header.spice
@@ -10,7 +12,7 @@
 .option method=trap
 vdd vdd18 0 {vdd}
 ven en 0 pwl(0 {en0*vdd} 10n {en0*vdd} 10.05n {vdd})
-vfast fast 0 pwl(0 0 10n 0 10.05n {(1-en0)*vdd} 1.01u {(1-en0)*vdd} 1.0105u 0)
+vfast fast 0 pwl(0 0 10n 0 10.05n {(1-en0)*vdd} 2.8u {(1-en0)*vdd} 2.8005u 0)
 vlen len 0 pwl(0 {en0*vdd} 1.01u {en0*vdd} 1.0105u {vdd})
 von on 0 {vdd}
 voff off 0 0
@@ -21,7 +23,7 @@ xldo len vref_ldo vdd18 vdd_vco 0 ldo
 rvco vdd_vco 0 720
 xpk tank tank len vref_pk amp_ok vdd18 0 pkdet
 xcp off vdd18 off vdd18 on on vmid icp_ref vctrl vdd18 0 cp
-xlf vctrl 0 lf
+xlf vctrl on 0 lf
 .ic v(vctrl)={vstart} v(xlf.nz)={vstart}
 .tran 1n {tstop} 0 5n
 .control

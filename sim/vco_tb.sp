@@ -18,8 +18,9 @@
 .param dv1=0
 .param dv2=0.25
 .param irep=1.2u
-* ---- supplies and controls: vdd_vco from the LDO is 0.8 vdd18; CMOS controls at vdd18 levels ----
-Vvdd  vdd_vco 0 {0.8*vdd}
+* ---- supplies and controls: vdd_vco from the LDO is 2 x the bias cell's bandgap, 1.48 V at tt (1.42 to 1.52 V
+* over corners, whatever vdd18); CMOS controls at vdd18 levels ----
+Vvdd  vdd_vco 0 1.48
 Vctl  vctrl 0 {vctrl}
 Ven   en 0 {vdd*en}
 Vb3 b3 0 {vdd*floor(band/8)}

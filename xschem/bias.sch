@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {bias: vdd18 string of res_high_po, icp_ref = 0.2 vdd18 / Ricp, vbv chain on a replica, filters with fast bypass} 0 -400 0 0 0.4 0.4 {}
-T {String 18.5 k: vref_ldo 0.40, vmid 0.36 unfiltered, vref_pk 0.30, 0.20 for the icp reference.} 0 -360 0 0 0.2 0.2 {}
+T {String 18.5 k: vmid 0.36 unfiltered, vref_pk 0.30, 0.20 for the icp reference (the 0.40 tap is no longer used).  vref_ldo comes from the bandgap below (LR-2: supply-independent).} 0 -360 0 0 0.2 0.2 {}
 T {vbv1 = vmid + Vgs(MR), MR sourced at vmidr, a copy of vmid from a second string, vbv2 and vbv0 = vbv1 +- 0.25 V by mirror currents in RC1, RC2 (same poly as Ricp).} 0 -335 0 0 0.2 0.2 {}
 T {en = 0: MSW opens the string and the OTA tail, MP5 and MP6 pull the mirror gates up, MA5 holds MF off.} 0 -310 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=en}
@@ -211,23 +211,23 @@ C {devices/lab_pin.sym} 900 1570 0 0 {name=l121 lab=vmidr}
 C {devices/lab_pin.sym} 900 1630 0 0 {name=l122 lab=vss}
 C {devices/lab_pin.sym} 880 1600 0 0 {name=l123 lab=vss}
 T {RM2: replica source string, 12.6 k: vmidr = 0.36 vdd18 like vmid, 8 k Thevenin; keeps the replica current and its start-up off vmid and the reference taps} 840 1645 0 0 0.12 0.12 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 1600 0 0 {name=RF0 L=162.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1570 0 0 {name=l124 lab=t40}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 1600 0 0 {name=RF0 L=325 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1570 0 0 {name=l124 lab=vbg}
 C {devices/lab_pin.sym} 1200 1630 0 0 {name=l125 lab=vref_ldo}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=l126 lab=vss}
-T {RF0: 1.2 M of xhigh_po with 20 pF: pole 6.6 kHz, below 10 kHz} 1140 1645 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1600 0 0 {name=CF0 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+T {RF0: 2.4 M of xhigh_po with 10 pF: pole 6.6 kHz, below 10 kHz; fed from the bandgap's vbg (4.8 M with 5 pF made the DC operating point fail in larger decks)} 1140 1645 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1600 0 0 {name=CF0 model=cap_mim_m3_1 W=71 L=71 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1570 0 0 {name=l127 lab=vref_ldo}
 C {devices/lab_pin.sym} 1500 1630 0 0 {name=l128 lab=vss}
-T {CF0: 20 pF filter cap} 1440 1645 0 0 0.12 0.12 {}
+T {CF0: 10 pF filter cap: small, so that the bandgap's 15 k output charges it through the fast switches within 0.2 us} 1440 1645 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1900 0 0 {name=MT0n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1870 0 0 {name=l129 lab=t40}
+C {devices/lab_pin.sym} 20 1870 0 0 {name=l129 lab=vbg}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l130 lab=fast}
 C {devices/lab_pin.sym} 20 1930 0 0 {name=l131 lab=vref_ldo}
 C {devices/lab_pin.sym} 20 1900 0 0 {name=l132 lab=vss}
 T {MT0n: fast bypass switch, a few k: settles the cap in 1 us} -60 1945 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1900 0 0 {name=MT0p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1930 0 0 {name=l133 lab=t40}
+C {devices/lab_pin.sym} 320 1930 0 0 {name=l133 lab=vbg}
 C {devices/lab_pin.sym} 280 1900 0 0 {name=l134 lab=fastb}
 C {devices/lab_pin.sym} 320 1870 0 0 {name=l135 lab=vref_ldo}
 C {devices/lab_pin.sym} 320 1900 0 0 {name=l136 lab=vdd18}
@@ -337,3 +337,170 @@ C {devices/lab_pin.sym} 880 2800 0 0 {name=l199 lab=fastb}
 C {devices/lab_pin.sym} 920 2770 0 0 {name=l200 lab=pgf}
 C {devices/lab_pin.sym} 920 2800 0 0 {name=l201 lab=vdd18}
 T {MT5p: fast bypass switch, pfet half for the high nodes} 840 2845 0 0 0.12 0.12 {}
+T {Bandgap for vref_ldo (LR-2): current-mode (sum of a PTAT and a Vbe current) in a pfet mirror; the OTA holds va = vb; vbg = 8 I R4.  ±5 % on vdd18 moves vbg under 0.3 %; its process spread is about ±2 % and it falls about 0.27 mV/K, so vdd_vco = 2 vbg is a little higher when cold.} -200 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=MB1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3170 0 0 {name=l_MB1_t lab=vdd18}
+C {devices/lab_pin.sym} 20 3230 0 0 {name=l_MB1_b lab=va}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l_MB1_g lab=pgb}
+C {devices/lab_pin.sym} 20 3200 0 0 {name=l_MB1_k lab=vdd18}
+T {MB1: mirror, W 8 L 1: strong enough that the OTA stays out of its rails at ss_cold} -60 3245 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 3200 0 0 {name=MB2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 3170 0 0 {name=l_MB2_t lab=vdd18}
+C {devices/lab_pin.sym} 320 3230 0 0 {name=l_MB2_b lab=vb}
+C {devices/lab_pin.sym} 280 3200 0 0 {name=l_MB2_g lab=pgb}
+C {devices/lab_pin.sym} 320 3200 0 0 {name=l_MB2_k lab=vdd18}
+T {MB2: mirror, as MB1} 240 3245 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3200 0 0 {name=MB3 L=1 W=8 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3170 0 0 {name=l_MB3_t lab=vdd18}
+C {devices/lab_pin.sym} 620 3230 0 0 {name=l_MB3_b lab=vbg}
+C {devices/lab_pin.sym} 580 3200 0 0 {name=l_MB3_g lab=pgb}
+C {devices/lab_pin.sym} 620 3200 0 0 {name=l_MB3_k lab=vdd18}
+T {MB3: output mirror, 8 units: 8 I into R4, so vbg has a low output resistance for the fast switches} 540 3245 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 3200 0 0 {name=MB4 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 3170 0 0 {name=l_MB4_t lab=vdd18}
+C {devices/lab_pin.sym} 920 3230 0 0 {name=l_MB4_b lab=sd}
+C {devices/lab_pin.sym} 880 3200 0 0 {name=l_MB4_g lab=pgb}
+C {devices/lab_pin.sym} 920 3200 0 0 {name=l_MB4_k lab=vdd18}
+T {MB4: copy of I for the OTA tail and the start-up sense} 840 3245 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3200 0 0 {name=MBOFF L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3170 0 0 {name=l_MBOFF_t lab=vdd18}
+C {devices/lab_pin.sym} 1220 3230 0 0 {name=l_MBOFF_b lab=pgb}
+C {devices/lab_pin.sym} 1180 3200 0 0 {name=l_MBOFF_g lab=en}
+C {devices/lab_pin.sym} 1220 3200 0 0 {name=l_MBOFF_k lab=vdd18}
+T {MBOFF: holds the mirror off when en = 0} 1140 3245 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pnp_05v5.sym} 0 3500 0 0 {name=QA model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3470 0 0 {name=l_QA_e lab=va}
+C {devices/lab_pin.sym} 20 3530 0 0 {name=l_QA_c lab=vss}
+C {devices/lab_pin.sym} -20 3500 0 0 {name=l_QA_b lab=vss}
+T {QA: one pnp_05v5 W3p40L3p40} -60 3545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 3500 0 0 {name=R1 L=2.9 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 3470 0 0 {name=l_R1_a lab=vb}
+C {devices/lab_pin.sym} 300 3530 0 0 {name=l_R1_b lab=vq}
+C {devices/lab_pin.sym} 280 3500 0 0 {name=l_R1_k lab=vss}
+T {R1: xhigh_po L 2.9, about 21 k: the PTAT current VT ln8 / R1, about 2.5 uA} 240 3545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pnp_05v5.sym} 600 3500 0 0 {name=QB model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3470 0 0 {name=l_QB_e lab=vq}
+C {devices/lab_pin.sym} 620 3530 0 0 {name=l_QB_c lab=vss}
+C {devices/lab_pin.sym} 580 3500 0 0 {name=l_QB_b lab=vss}
+T {QB: eight pnp in parallel} 540 3545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 3500 0 0 {name=R3A L=29 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 3470 0 0 {name=l_R3A_a lab=va}
+C {devices/lab_pin.sym} 900 3530 0 0 {name=l_R3A_b lab=vss}
+C {devices/lab_pin.sym} 880 3500 0 0 {name=l_R3A_k lab=vss}
+T {R3A: xhigh_po L 29, about 215 k: the Vbe current Vbe / R3, about 3 uA; same poly as R1 and R4, so vbg holds across res corners} 840 3545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 3500 0 0 {name=R3B L=26.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 3470 0 0 {name=l_R3B_a lab=vb}
+C {devices/lab_pin.sym} 1200 3530 0 0 {name=l_R3B_b lab=vss}
+C {devices/lab_pin.sym} 1180 3500 0 0 {name=l_R3B_k lab=vss}
+T {R3B: 0.9 of R3A: at low current, with the pnps off, vb sits below va, so the OTA always drives the current up: no false zero state (DC operating point unique at every corner); it also tilts vbg slightly negative with temperature} 1140 3545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1500 3500 0 0 {name=R4 L=2.15 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 3470 0 0 {name=l_R4_a lab=vbg}
+C {devices/lab_pin.sym} 1500 3530 0 0 {name=l_R4_b lab=vss}
+C {devices/lab_pin.sym} 1480 3500 0 0 {name=l_R4_k lab=vss}
+T {R4: xhigh_po L 2.15, about 15 k: vbg 0.74 V at tt (trimmed in simulation), vdd_vco = 2 vbg = 1.48 V} 1440 3545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3800 0 0 {name=MOA L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3770 0 0 {name=l_MOA_t lab=pgb}
+C {devices/lab_pin.sym} 20 3830 0 0 {name=l_MOA_b lab=tln}
+C {devices/lab_pin.sym} -20 3800 0 0 {name=l_MOA_g lab=va}
+C {devices/lab_pin.sym} 20 3800 0 0 {name=l_MOA_k lab=vss}
+T {MOA: OTA pair (inverting side), lvt: input common mode is a Vbe, 0.6 to 0.85 V} -60 3845 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 3800 0 0 {name=MOB L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 3770 0 0 {name=l_MOB_t lab=ob}
+C {devices/lab_pin.sym} 320 3830 0 0 {name=l_MOB_b lab=tln}
+C {devices/lab_pin.sym} 280 3800 0 0 {name=l_MOB_g lab=vb}
+C {devices/lab_pin.sym} 320 3800 0 0 {name=l_MOB_k lab=vss}
+T {MOB: OTA pair, as MOA} 240 3845 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 3800 0 0 {name=MLB L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 3770 0 0 {name=l_MLB_t lab=vdd18}
+C {devices/lab_pin.sym} 620 3830 0 0 {name=l_MLB_b lab=ob}
+C {devices/lab_pin.sym} 580 3800 0 0 {name=l_MLB_g lab=ob}
+C {devices/lab_pin.sym} 620 3800 0 0 {name=l_MLB_k lab=vdd18}
+T {MLB: OTA load diode, lvt: the pair stays in saturation at ss_cold; referred to vdd18 like the mirror, so the output sits where the mirror gate sits and the offset does not follow the supply} 540 3845 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 3800 0 0 {name=MLA L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 3770 0 0 {name=l_MLA_t lab=vdd18}
+C {devices/lab_pin.sym} 920 3830 0 0 {name=l_MLA_b lab=pgb}
+C {devices/lab_pin.sym} 880 3800 0 0 {name=l_MLA_g lab=ob}
+C {devices/lab_pin.sym} 920 3800 0 0 {name=l_MLA_k lab=vdd18}
+T {MLA: OTA load, output pgb} 840 3845 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3800 0 0 {name=MT L=1 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3770 0 0 {name=l_MT_t lab=tln}
+C {devices/lab_pin.sym} 1220 3830 0 0 {name=l_MT_b lab=vss}
+C {devices/lab_pin.sym} 1180 3800 0 0 {name=l_MT_g lab=sd}
+C {devices/lab_pin.sym} 1220 3800 0 0 {name=l_MT_k lab=vss}
+T {MT: OTA tail, two units of MD's current} 1140 3845 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 3800 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 3770 0 0 {name=l_CC_a lab=pgb}
+C {devices/lab_pin.sym} 1500 3830 0 0 {name=l_CC_b lab=vdd18}
+T {CC: 0.8 pF on the mirror gate: the loop's dominant pole} 1440 3845 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4100 0 0 {name=MD L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 4070 0 0 {name=l_MD_t lab=sd}
+C {devices/lab_pin.sym} 20 4130 0 0 {name=l_MD_b lab=vss}
+C {devices/lab_pin.sym} -20 4100 0 0 {name=l_MD_g lab=sd}
+C {devices/lab_pin.sym} 20 4100 0 0 {name=l_MD_k lab=vss}
+T {MD: diode of MB4's copy of I} -60 4145 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 4100 0 0 {name=MSU2 L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 4070 0 0 {name=l_MSU2_t lab=su}
+C {devices/lab_pin.sym} 320 4130 0 0 {name=l_MSU2_b lab=vss}
+C {devices/lab_pin.sym} 280 4100 0 0 {name=l_MSU2_g lab=sd}
+C {devices/lab_pin.sym} 320 4100 0 0 {name=l_MSU2_k lab=vss}
+T {MSU2: start-up sense, 3 x I: pulls su down once the bandgap runs} 240 4145 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 4100 0 0 {name=RSU L=27 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 4070 0 0 {name=l_RSU_a lab=vdd18}
+C {devices/lab_pin.sym} 600 4130 0 0 {name=l_RSU_b lab=su}
+C {devices/lab_pin.sym} 580 4100 0 0 {name=l_RSU_k lab=vss}
+T {RSU: start-up pull-up, about 200 k (8 uA): su stays high until I passes about 2.7 uA} 540 4145 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 4100 0 0 {name=MSU3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 4070 0 0 {name=l_MSU3_t lab=pgb}
+C {devices/lab_pin.sym} 920 4130 0 0 {name=l_MSU3_b lab=sx}
+C {devices/lab_pin.sym} 880 4100 0 0 {name=l_MSU3_g lab=su}
+C {devices/lab_pin.sym} 920 4100 0 0 {name=l_MSU3_k lab=vss}
+T {MSU3: start-up, pulls the mirror gate down while su is high; strong, so that the DC operating point finds the running state at every corner} 840 4145 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 4100 0 0 {name=MSU4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 4070 0 0 {name=l_MSU4_t lab=sx}
+C {devices/lab_pin.sym} 1220 4130 0 0 {name=l_MSU4_b lab=vss}
+C {devices/lab_pin.sym} 1180 4100 0 0 {name=l_MSU4_g lab=en}
+C {devices/lab_pin.sym} 1220 4100 0 0 {name=l_MSU4_k lab=vss}
+T {MSU4: no start-up current when en = 0} 1140 4145 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1500 4100 0 0 {name=RLK L=1350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 4070 0 0 {name=l_RLK_a lab=pgb}
+C {devices/lab_pin.sym} 1500 4130 0 0 {name=l_RLK_b lab=vss}
+C {devices/lab_pin.sym} 1480 4100 0 0 {name=l_RLK_k lab=vss}
+T {RLK: 10 M leak on the mirror gate (0.1 uA): the zero-current state is no DC solution, so the operating point converges in large decks at every corner (without it ngspice failed at ss_cold); shifts vbg 0.4 %, trimmed in R4, and moves it 0.1 % for 5 % of vdd18} 1440 4145 0 0 0.12 0.12 {}
+T {Start-up booster (DR-6): while fast is high, four copies of the string in parallel hold vmid at a fifth of its Thevenin resistance (0.4 mA while fast is high) against the pump's hold (the taps below vmid follow it), which charges the loop filter from vmid.  Same resistors (mult 4) and switch width (mult 4), so the ratio is the string's; both ends open when fast falls, so it then carries no current and loads nothing.} -200 4350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 4500 0 0 {name=MSWF L=0.15 W=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 4470 0 0 {name=l_MSWF_t lab=vdd18}
+C {devices/lab_pin.sym} 20 4530 0 0 {name=l_MSWF_b lab=vswf}
+C {devices/lab_pin.sym} -20 4500 0 0 {name=l_MSWF_g lab=fastb}
+C {devices/lab_pin.sym} 20 4500 0 0 {name=l_MSWF_k lab=vdd18}
+T {MSWF: booster switch, four of MSW's width; hvt: a standard pfet of this width leaked enough at ff_hot, with fast low, to lift vmid 1.5 %} -60 4545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 300 4500 0 0 {name=RSF1 L=191.7 model=res_high_po_5p73 spiceprefix=X mult=4}
+C {devices/lab_pin.sym} 300 4470 0 0 {name=l_RSF1_a lab=vswf}
+C {devices/lab_pin.sym} 300 4530 0 0 {name=l_RSF1_b lab=t40f}
+C {devices/lab_pin.sym} 280 4500 0 0 {name=l_RSF1_k lab=vss}
+T {RSF1: four of RS1} 240 4545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 600 4500 0 0 {name=RSF2 L=11.78 model=res_high_po_5p73 spiceprefix=X mult=4}
+C {devices/lab_pin.sym} 600 4470 0 0 {name=l_RSF2_a lab=t40f}
+C {devices/lab_pin.sym} 600 4530 0 0 {name=l_RSF2_b lab=vmid}
+C {devices/lab_pin.sym} 580 4500 0 0 {name=l_RSF2_k lab=vss}
+T {RSF2: four of RS2} 540 4545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 900 4500 0 0 {name=RSF3 L=18.32 model=res_high_po_5p73 spiceprefix=X mult=4}
+C {devices/lab_pin.sym} 900 4470 0 0 {name=l_RSF3_a lab=vmid}
+C {devices/lab_pin.sym} 900 4530 0 0 {name=l_RSF3_b lab=t30f}
+C {devices/lab_pin.sym} 880 4500 0 0 {name=l_RSF3_k lab=vss}
+T {RSF3: four of RS3} 840 4545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1200 4500 0 0 {name=RSF4 L=31.4 model=res_high_po_5p73 spiceprefix=X mult=4}
+C {devices/lab_pin.sym} 1200 4470 0 0 {name=l_RSF4_a lab=t30f}
+C {devices/lab_pin.sym} 1200 4530 0 0 {name=l_RSF4_b lab=t20f}
+C {devices/lab_pin.sym} 1180 4500 0 0 {name=l_RSF4_k lab=vss}
+T {RSF4: four of RS4} 1140 4545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1500 4500 0 0 {name=RSF5 L=64.08 model=res_high_po_5p73 spiceprefix=X mult=4}
+C {devices/lab_pin.sym} 1500 4470 0 0 {name=l_RSF5_a lab=t20f}
+C {devices/lab_pin.sym} 1500 4530 0 0 {name=l_RSF5_b lab=vswfn}
+C {devices/lab_pin.sym} 1480 4500 0 0 {name=l_RSF5_k lab=vss}
+T {RSF5: four of RS5} 1440 4545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 4500 0 0 {name=MSWFN L=0.15 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 4470 0 0 {name=l_MSWFN_t lab=vswfn}
+C {devices/lab_pin.sym} 1820 4530 0 0 {name=l_MSWFN_b lab=vss}
+C {devices/lab_pin.sym} 1780 4500 0 0 {name=l_MSWFN_g lab=fast}
+C {devices/lab_pin.sym} 1820 4500 0 0 {name=l_MSWFN_k lab=vss}
+T {MSWFN: booster bottom switch: with both ends open the booster string carries no current and does not load vmid when fast is low} 1740 4545 0 0 0.12 0.12 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vco: complementary cross-coupled LC core on vdd_vco, 4-bit MIM bank, 3-section AC-coupled nfet varactor, switched resistor tail} 0 -400 0 0 0.3 0.3 {}
+T {vco: complementary cross-coupled LC core on vdd_vco (gates AC-coupled: nfet gates biased from vdd_vco, pfet gates from the tank common mode), 4-bit MIM bank, 3-section AC-coupled nfet varactor, switched resistor tail} 0 -400 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -300 0 0 {name=p1 lab=tank_p}
 C {devices/iopin.sym} 0 -260 0 0 {name=p2 lab=tank_n}
 C {devices/ipin.sym} 0 -220 0 0 {name=p3 lab=vctrl}
@@ -16,45 +16,21 @@ C {devices/ipin.sym} 0 -20 0 0 {name=p8 lab=vbv2}
 C {devices/ipin.sym} 0 20 0 0 {name=p9 lab=en}
 C {devices/iopin.sym} 0 60 0 0 {name=p10 lab=vdd_vco}
 C {devices/iopin.sym} 0 100 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MP1 L=0.35 W=180 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 -330 0 0 {name=l1 lab=vdd_vco}
-C {devices/lab_pin.sym} 320 -270 0 0 {name=l2 lab=tank_p}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l3 lab=tank_n}
-C {devices/lab_pin.sym} 320 -300 0 0 {name=l4 lab=vdd_vco}
-T {MP1: pfet half of the negative resistance; L 0.35 is the lvt minimum; W 180 so that code 3 still swings 0.85 V at ss_hot band 15 (the pfet limits the current on 1.37 V)} 360 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MP2 L=0.35 W=180 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 -330 0 0 {name=l5 lab=vdd_vco}
-C {devices/lab_pin.sym} 820 -270 0 0 {name=l6 lab=tank_n}
-C {devices/lab_pin.sym} 780 -300 0 0 {name=l7 lab=tank_p}
-C {devices/lab_pin.sym} 820 -300 0 0 {name=l8 lab=vdd_vco}
-T {MP2: as MP1} 860 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -100 0 0 {name=MN1 L=0.15 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 -130 0 0 {name=l9 lab=tank_p}
-C {devices/lab_pin.sym} 320 -70 0 0 {name=l10 lab=ns}
-C {devices/lab_pin.sym} 280 -100 0 0 {name=l11 lab=tank_n}
-C {devices/lab_pin.sym} 320 -100 0 0 {name=l12 lab=vss}
-T {MN1: nfet half, low Vt for headroom on 1.44 V; W 50 carries 2.2 mA at code 3 with the tail taking about 0.2 V} 360 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=MN2 L=0.15 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 -130 0 0 {name=l13 lab=tank_n}
-C {devices/lab_pin.sym} 820 -70 0 0 {name=l14 lab=ns}
-C {devices/lab_pin.sym} 780 -100 0 0 {name=l15 lab=tank_p}
-C {devices/lab_pin.sym} 820 -100 0 0 {name=l16 lab=vss}
-T {MN2: as MN1} 860 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 300 150 0 0 {name=R0 L=1.86 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 300 150 0 0 {name=R0 L=2.6 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 120 0 0 {name=l17 lab=ns}
 C {devices/lab_pin.sym} 300 180 0 0 {name=l18 lab=nt}
 C {devices/lab_pin.sym} 280 150 0 0 {name=l19 lab=vss}
-T {R0: fixed tail R0, 178 Ohm: code 0, the least current, 1.67 mA at tt band 8} 320 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 600 150 0 0 {name=R1 L=5.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {R0: fixed tail R0, about 249 Ohm: code 0, the least current; with the nfet gates at a fixed bias the tail resistors set the current (source degeneration)} 320 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 600 150 0 0 {name=R1 L=8 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 120 0 0 {name=l20 lab=ns}
 C {devices/lab_pin.sym} 600 180 0 0 {name=l21 lab=nl1}
 C {devices/lab_pin.sym} 580 150 0 0 {name=l22 lab=vss}
-T {R1: leg of tail[0], 356 Ohm, half the conductance of R0: code 1 is 1.16x code 0 at tt} 620 190 0 0 0.2 0.2 {}
+T {R1: leg of tail[0], about 570 Ohm: a small first step, so that the pull of code 0 to 1 stays near half a band step} 620 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 900 150 0 0 {name=R2 L=1.86 model=res_high_po_5p73 spiceprefix=X mult=2}
 C {devices/lab_pin.sym} 900 120 0 0 {name=l23 lab=ns}
 C {devices/lab_pin.sym} 900 180 0 0 {name=l24 lab=nl2}
 C {devices/lab_pin.sym} 880 150 0 0 {name=l25 lab=vss}
-T {R2: leg of tail[1], two of 178 Ohm in parallel, twice the conductance of R0: codes 2 and 3 are 1.25x and 1.34x code 0 at tt (the devices compress the steps)} 920 190 0 0 0.2 0.2 {}
+T {R2: leg of tail[1], two of 178 Ohm in parallel: codes 2 and 3 (the devices compress the steps; figures in the datasheet)} 920 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MT1 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l26 lab=nl1}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l27 lab=nt}
@@ -221,12 +197,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -300 0 0 {name=CVP0 model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 2900 -330 0 0 {name=l126 lab=tank_p}
 C {devices/lab_pin.sym} 2900 -270 0 0 {name=l127 lab=gp0}
 T {CVP0: coupling MIM 527 fF, about 17x the section maximum (Cox W L plus overlap, about 30 fF)} 2920 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -180 0 0 {name=MVP0 L=0.5 W=6.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -180 0 0 {name=MVP0 L=0.5 W=8.7 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 -210 0 0 {name=l128 lab=vctrl}
 C {devices/lab_pin.sym} 3120 -150 0 0 {name=l129 lab=vctrl}
 C {devices/lab_pin.sym} 3080 -180 0 0 {name=l130 lab=gp0}
 C {devices/lab_pin.sym} 3120 -180 0 0 {name=l131 lab=vss}
-T {MVP0: varactor section 0, 12.4 um2 of gate: three sections give 87 to 147 MHz over 0.3 to 1.4 V at tt; gate biased from vbv0} 3160 -140 0 0 0.2 0.2 {}
+T {MVP0: varactor section 0, 4.35 um2 of gate (W 8.7, L 0.5): with the small core the three sections give about 115 to 200 MHz of span over 0.3 to 1.4 V at tt; gate biased from vbv0} 3160 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3350 -180 0 0 {name=RVP0 L=60.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3350 -210 0 0 {name=l132 lab=vbv0}
 C {devices/lab_pin.sym} 3350 -150 0 0 {name=l133 lab=gp0}
@@ -236,12 +212,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -300 0 0 {name=CVN0 model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 3700 -330 0 0 {name=l135 lab=tank_n}
 C {devices/lab_pin.sym} 3700 -270 0 0 {name=l136 lab=gn0}
 T {CVN0: coupling MIM 527 fF, about 17x the section maximum (Cox W L plus overlap, about 30 fF)} 3720 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 -180 0 0 {name=MVN0 L=0.5 W=6.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -180 0 0 {name=MVN0 L=0.5 W=8.7 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3920 -210 0 0 {name=l137 lab=vctrl}
 C {devices/lab_pin.sym} 3920 -150 0 0 {name=l138 lab=vctrl}
 C {devices/lab_pin.sym} 3880 -180 0 0 {name=l139 lab=gn0}
 C {devices/lab_pin.sym} 3920 -180 0 0 {name=l140 lab=vss}
-T {MVN0: varactor section 0, 12.4 um2 of gate: three sections give 87 to 147 MHz over 0.3 to 1.4 V at tt; gate biased from vbv0} 3960 -140 0 0 0.2 0.2 {}
+T {MVN0: varactor section 0, 4.35 um2 of gate (W 8.7, L 0.5): with the small core the three sections give about 115 to 200 MHz of span over 0.3 to 1.4 V at tt; gate biased from vbv0} 3960 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4150 -180 0 0 {name=RVN0 L=60.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4150 -210 0 0 {name=l141 lab=vbv0}
 C {devices/lab_pin.sym} 4150 -150 0 0 {name=l142 lab=gn0}
@@ -251,12 +227,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 100 0 0 {name=CVP1 model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 2900 70 0 0 {name=l144 lab=tank_p}
 C {devices/lab_pin.sym} 2900 130 0 0 {name=l145 lab=gp1}
 T {CVP1: coupling MIM 527 fF, about 17x the section maximum (Cox W L plus overlap, about 30 fF)} 2920 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 220 0 0 {name=MVP1 L=0.5 W=6.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 220 0 0 {name=MVP1 L=0.5 W=8.7 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 190 0 0 {name=l146 lab=vctrl}
 C {devices/lab_pin.sym} 3120 250 0 0 {name=l147 lab=vctrl}
 C {devices/lab_pin.sym} 3080 220 0 0 {name=l148 lab=gp1}
 C {devices/lab_pin.sym} 3120 220 0 0 {name=l149 lab=vss}
-T {MVP1: varactor section 1, 12.4 um2 of gate: three sections give 87 to 147 MHz over 0.3 to 1.4 V at tt; gate biased from vbv1} 3160 260 0 0 0.2 0.2 {}
+T {MVP1: varactor section 1, 4.35 um2 of gate (W 8.7, L 0.5): with the small core the three sections give about 115 to 200 MHz of span over 0.3 to 1.4 V at tt; gate biased from vbv1} 3160 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3350 220 0 0 {name=RVP1 L=60.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3350 190 0 0 {name=l150 lab=vbv1}
 C {devices/lab_pin.sym} 3350 250 0 0 {name=l151 lab=gp1}
@@ -266,12 +242,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 100 0 0 {name=CVN1 model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 3700 70 0 0 {name=l153 lab=tank_n}
 C {devices/lab_pin.sym} 3700 130 0 0 {name=l154 lab=gn1}
 T {CVN1: coupling MIM 527 fF, about 17x the section maximum (Cox W L plus overlap, about 30 fF)} 3720 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 220 0 0 {name=MVN1 L=0.5 W=6.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 220 0 0 {name=MVN1 L=0.5 W=8.7 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3920 190 0 0 {name=l155 lab=vctrl}
 C {devices/lab_pin.sym} 3920 250 0 0 {name=l156 lab=vctrl}
 C {devices/lab_pin.sym} 3880 220 0 0 {name=l157 lab=gn1}
 C {devices/lab_pin.sym} 3920 220 0 0 {name=l158 lab=vss}
-T {MVN1: varactor section 1, 12.4 um2 of gate: three sections give 87 to 147 MHz over 0.3 to 1.4 V at tt; gate biased from vbv1} 3960 260 0 0 0.2 0.2 {}
+T {MVN1: varactor section 1, 4.35 um2 of gate (W 8.7, L 0.5): with the small core the three sections give about 115 to 200 MHz of span over 0.3 to 1.4 V at tt; gate biased from vbv1} 3960 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4150 220 0 0 {name=RVN1 L=60.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4150 190 0 0 {name=l159 lab=vbv1}
 C {devices/lab_pin.sym} 4150 250 0 0 {name=l160 lab=gn1}
@@ -281,12 +257,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 500 0 0 {name=CVP2 model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 2900 470 0 0 {name=l162 lab=tank_p}
 C {devices/lab_pin.sym} 2900 530 0 0 {name=l163 lab=gp2}
 T {CVP2: coupling MIM 527 fF, about 17x the section maximum (Cox W L plus overlap, about 30 fF)} 2920 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 620 0 0 {name=MVP2 L=0.5 W=6.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 620 0 0 {name=MVP2 L=0.5 W=8.7 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 590 0 0 {name=l164 lab=vctrl}
 C {devices/lab_pin.sym} 3120 650 0 0 {name=l165 lab=vctrl}
 C {devices/lab_pin.sym} 3080 620 0 0 {name=l166 lab=gp2}
 C {devices/lab_pin.sym} 3120 620 0 0 {name=l167 lab=vss}
-T {MVP2: varactor section 2, 12.4 um2 of gate: three sections give 87 to 147 MHz over 0.3 to 1.4 V at tt; gate biased from vbv2} 3160 660 0 0 0.2 0.2 {}
+T {MVP2: varactor section 2, 4.35 um2 of gate (W 8.7, L 0.5): with the small core the three sections give about 115 to 200 MHz of span over 0.3 to 1.4 V at tt; gate biased from vbv2} 3160 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3350 620 0 0 {name=RVP2 L=60.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3350 590 0 0 {name=l168 lab=vbv2}
 C {devices/lab_pin.sym} 3350 650 0 0 {name=l169 lab=gp2}
@@ -296,14 +272,115 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 500 0 0 {name=CVN2 model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 3700 470 0 0 {name=l171 lab=tank_n}
 C {devices/lab_pin.sym} 3700 530 0 0 {name=l172 lab=gn2}
 T {CVN2: coupling MIM 527 fF, about 17x the section maximum (Cox W L plus overlap, about 30 fF)} 3720 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 620 0 0 {name=MVN2 L=0.5 W=6.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 620 0 0 {name=MVN2 L=0.5 W=8.7 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3920 590 0 0 {name=l173 lab=vctrl}
 C {devices/lab_pin.sym} 3920 650 0 0 {name=l174 lab=vctrl}
 C {devices/lab_pin.sym} 3880 620 0 0 {name=l175 lab=gn2}
 C {devices/lab_pin.sym} 3920 620 0 0 {name=l176 lab=vss}
-T {MVN2: varactor section 2, 12.4 um2 of gate: three sections give 87 to 147 MHz over 0.3 to 1.4 V at tt; gate biased from vbv2} 3960 660 0 0 0.2 0.2 {}
+T {MVN2: varactor section 2, 4.35 um2 of gate (W 8.7, L 0.5): with the small core the three sections give about 115 to 200 MHz of span over 0.3 to 1.4 V at tt; gate biased from vbv2} 3960 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4150 620 0 0 {name=RVN2 L=60.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4150 590 0 0 {name=l177 lab=vbv2}
 C {devices/lab_pin.sym} 4150 650 0 0 {name=l178 lab=gn2}
 C {devices/lab_pin.sym} 4130 620 0 0 {name=l179 lab=vss}
 T {RVN2: gate bias resistor, 61 kOhm: loss small against the tank, time constant about 30 ns} 4170 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1600 0 0 {name=MP1 L=0.35 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 -1630 0 0 {name=l_MP1_t lab=vdd_vco}
+C {devices/lab_pin.sym} 320 -1570 0 0 {name=l_MP1_b lab=tank_p}
+C {devices/lab_pin.sym} 280 -1600 0 0 {name=l_MP1_g lab=gpa}
+C {devices/lab_pin.sym} 320 -1600 0 0 {name=l_MP1_k lab=vdd_vco}
+T {MP1: pfet half, W 60 L 0.35 (lvt minimum): a third of the first cut's 180 um, so that its gate capacitance, which grew with temperature at the first cut's low current density (LR-2), is a small share of the tank; its gate is AC-coupled and biased at 0.8 of the common mode, so it runs at about 0.9 V of V_SG, well above threshold} 360 -1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1600 0 0 {name=MP2 L=0.35 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -1630 0 0 {name=l_MP2_t lab=vdd_vco}
+C {devices/lab_pin.sym} 820 -1570 0 0 {name=l_MP2_b lab=tank_n}
+C {devices/lab_pin.sym} 780 -1600 0 0 {name=l_MP2_g lab=gpb}
+C {devices/lab_pin.sym} 820 -1600 0 0 {name=l_MP2_k lab=vdd_vco}
+T {MP2: as MP1} 860 -1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -1300 0 0 {name=MN1 L=0.15 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 -1330 0 0 {name=l_MN1_t lab=tank_p}
+C {devices/lab_pin.sym} 320 -1270 0 0 {name=l_MN1_b lab=ns}
+C {devices/lab_pin.sym} 280 -1300 0 0 {name=l_MN1_g lab=gna}
+C {devices/lab_pin.sym} 320 -1300 0 0 {name=l_MN1_k lab=vss}
+T {MN1: nfet half, low Vt, W 50: its gate is AC-coupled and biased at vgn, so the tail resistors set the current by source degeneration} 360 -1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -1300 0 0 {name=MN2 L=0.15 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -1330 0 0 {name=l_MN2_t lab=tank_n}
+C {devices/lab_pin.sym} 820 -1270 0 0 {name=l_MN2_b lab=ns}
+C {devices/lab_pin.sym} 780 -1300 0 0 {name=l_MN2_g lab=gnb}
+C {devices/lab_pin.sym} 820 -1300 0 0 {name=l_MN2_k lab=vss}
+T {MN2: as MN1} 860 -1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -1600 0 0 {name=CPA model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -1630 0 0 {name=l_CPA_a lab=tank_n}
+C {devices/lab_pin.sym} 1400 -1570 0 0 {name=l_CPA_b lab=gpa}
+T {CPA: couples tank_n to MP1's gate, 19 um square (about 0.72 pF): about 4x the pfet's gate capacitance, so the gate sees most of the swing} 1420 -1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -1600 0 0 {name=CPB model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -1630 0 0 {name=l_CPB_a lab=tank_p}
+C {devices/lab_pin.sym} 1700 -1570 0 0 {name=l_CPB_b lab=gpb}
+T {CPB: as CPA, tank_p to MP2's gate} 1720 -1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -1600 0 0 {name=CNA model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -1630 0 0 {name=l_CNA_a lab=tank_n}
+C {devices/lab_pin.sym} 2000 -1570 0 0 {name=l_CNA_b lab=gna}
+T {CNA: couples tank_n to MN1's gate, 14 um square (about 0.39 pF), several times the nfet's gate capacitance} 2020 -1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -1600 0 0 {name=CNB model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -1630 0 0 {name=l_CNB_a lab=tank_p}
+C {devices/lab_pin.sym} 2300 -1570 0 0 {name=l_CNB_b lab=gnb}
+T {CNB: as CNA, tank_p to MN2's gate} 2320 -1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -1300 0 0 {name=RPA L=80 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -1330 0 0 {name=l_RPA_a lab=gpa}
+C {devices/lab_pin.sym} 1400 -1270 0 0 {name=l_RPA_b lab=cms}
+C {devices/lab_pin.sym} 1380 -1300 0 0 {name=l_RPA_k lab=vss}
+T {RPA: MP1's gate bias from cms, about 80 kOhm: small loss against the tank} 1420 -1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 -1300 0 0 {name=RPB L=80 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -1330 0 0 {name=l_RPB_a lab=gpb}
+C {devices/lab_pin.sym} 1700 -1270 0 0 {name=l_RPB_b lab=cms}
+C {devices/lab_pin.sym} 1680 -1300 0 0 {name=l_RPB_k lab=vss}
+T {RPB: as RPA} 1720 -1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -1300 0 0 {name=RNA L=80 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -1330 0 0 {name=l_RNA_a lab=gna}
+C {devices/lab_pin.sym} 2000 -1270 0 0 {name=l_RNA_b lab=vgn}
+C {devices/lab_pin.sym} 1980 -1300 0 0 {name=l_RNA_k lab=vss}
+T {RNA: MN1's gate bias from vgn, about 80 kOhm} 2020 -1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2300 -1300 0 0 {name=RNB L=80 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -1330 0 0 {name=l_RNB_a lab=gnb}
+C {devices/lab_pin.sym} 2300 -1270 0 0 {name=l_RNB_b lab=vgn}
+C {devices/lab_pin.sym} 2280 -1300 0 0 {name=l_RNB_k lab=vss}
+T {RNB: as RNA} 2320 -1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -1000 0 0 {name=RS1 L=60 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -1030 0 0 {name=l_RS1_a lab=tank_p}
+C {devices/lab_pin.sym} 1400 -970 0 0 {name=l_RS1_b lab=cms}
+C {devices/lab_pin.sym} 1380 -1000 0 0 {name=l_RS1_k lab=vss}
+T {RS1: common-mode sense, about 60 kOhm from each tank node} 1420 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 -1000 0 0 {name=RS2 L=60 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -1030 0 0 {name=l_RS2_a lab=tank_n}
+C {devices/lab_pin.sym} 1700 -970 0 0 {name=l_RS2_b lab=cms}
+C {devices/lab_pin.sym} 1680 -1000 0 0 {name=l_RS2_k lab=vss}
+T {RS2: as RS1} 1720 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -1000 0 0 {name=RD L=120 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -1030 0 0 {name=l_RD_a lab=cms}
+C {devices/lab_pin.sym} 2000 -970 0 0 {name=l_RD_b lab=vss}
+C {devices/lab_pin.sym} 1980 -1000 0 0 {name=l_RD_k lab=vss}
+T {RD: about 120 kOhm to vss: the pfet gates sit at 0.80 of the tank's common mode, so a rising common mode turns the pfets down (common-mode feedback) and they run at about 0.9 V of V_SG} 2020 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -1000 0 0 {name=CCM model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -1030 0 0 {name=l_CCM_a lab=cms}
+C {devices/lab_pin.sym} 2300 -970 0 0 {name=l_CCM_b lab=vss}
+T {CCM: 10 um square, about 0.2 pF: keeps the second harmonic of the common mode off the pfet gates} 2320 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -700 0 0 {name=RG1 L=8 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -730 0 0 {name=l_RG1_a lab=vdd_vco}
+C {devices/lab_pin.sym} 1400 -670 0 0 {name=l_RG1_b lab=vgn}
+C {devices/lab_pin.sym} 1380 -700 0 0 {name=l_RG1_k lab=vss}
+T {RG1: vgn divider top, about 8 kOhm} 1420 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 -700 0 0 {name=RG2 L=40 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -730 0 0 {name=l_RG2_a lab=vgn}
+C {devices/lab_pin.sym} 1700 -670 0 0 {name=l_RG2_b lab=vss}
+C {devices/lab_pin.sym} 1680 -700 0 0 {name=l_RG2_k lab=vss}
+T {RG2: vgn divider bottom, about 40 kOhm: vgn = 0.83 vdd_vco, about 1.23 V at tt, so the nfets run well above threshold over the tail drop; 31 uA} 1720 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -700 0 0 {name=CG model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -730 0 0 {name=l_CG_a lab=vgn}
+C {devices/lab_pin.sym} 2000 -670 0 0 {name=l_CG_b lab=vss}
+T {CG: 10 um square, about 0.2 pF: quiet vgn} 2020 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -700 0 0 {name=CFX1 model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -730 0 0 {name=l_CFX1_a lab=tank_p}
+C {devices/lab_pin.sym} 2300 -670 0 0 {name=l_CFX1_b lab=tank_n}
+T {CFX1: fixed tank capacitance, 5.7 um square (about 72 fF), with CFX2 in the other orientation so each node sees the same bottom plate: replaces the capacitance the first cut's large core gave, so the plan stays centred} 2320 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -700 0 0 {name=CFX2 model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 -730 0 0 {name=l_CFX2_a lab=tank_n}
+C {devices/lab_pin.sym} 2600 -670 0 0 {name=l_CFX2_b lab=tank_p}
+T {CFX2: as CFX1, plates swapped} 2620 -660 0 0 0.2 0.2 {}

@@ -247,3 +247,36 @@ are in the README.
   Cause: supply pushing of -799 and -832 MHz/V. Fix: the reworked VCO (LR-2) pushes about -230 MHz/V.
 - **The noise deck held only the tank nodes, so an AC-coupled core's gates sat at their DC bias.** Fix: the
   budget reads the core's gate nodes from the VCO netlist and holds them at the clean run's values too.
+
+### vco, bias, ldo (LR-2, LR-1, DR-6)
+Figures from the designers' decks (VCO, coil, bias cell, 35 fF a tank node; band 8 at vmid unless stated).
+- **Band 8 drifted 371 MHz over temperature at ss at frozen codes** (first cut; the sign-off had shown 457 MHz).
+  Cause, found by swapping parts for ideal ones (ss_cold against ss_hot): a behavioural core drifts 7 MHz, fixed
+  22 fF in place of the varactors still 372 MHz, only the pfets as transistors 358 MHz, only the nfets 26 MHz: the
+  180 um weak-inversion low-Vt pfets, whose capacitance grows by about 0.12 pF a node when hot. Attempts: (1)
+  smaller DC-coupled pfets (W 90 or 60) on 1.40 V: the core starved at ss_cold (0.34 mA, 0.2 V of swing), the pfet
+  and nfet thresholds stacking to about 1.3 V; (2) a temperature-tilted vdd_vco (1.46 V cold, 1.33 V hot) on
+  DC-coupled cores: 231 MHz (first cut), 160 MHz (W 120), 128 MHz (W 90, hot swing 0.64 V); (3) adopted: both
+  pairs cross-coupled through MIMs, nfet gates biased from 0.83 vdd_vco so the tail resistors set the current,
+  pfet gates at 0.8 of the tank's common mode through 60 kOhm sense and 80 kOhm gate resistors, pfet lvt W 60
+  L 0.35, nfet lvt W 50 L 0.15, vdd_vco twice a new bandgap: drift 8 to 10 MHz at ss and 2 to 7 MHz at ff.
+- **Hot swing low in the AC-coupled core.** Cause: the tank's common mode rose with a pfet feedback ratio of
+  0.57. Fix: ratio 0.80, coupling MIM 19 um.
+- **The bandgap's output followed vdd18 by 2 to 18 % per 5 %.** Causes: a pmos-input amplifier whose output
+  offset followed the supply, pfet mirrors too weak at ss_cold, a start-up path that never released. Fix: nmos
+  lvt pair with a pfet-lvt load, W 8 L 1 mirrors, a 3x start-up sense: vref_ldo now moves 0.21 to 0.33 % for
+  +-5 % of vdd18 (bias_tb.sp, vref_ldo_supply_pct).
+- **The DC operating point found false states** (vref_ldo 0.16 to 0.4 V) at tt, ss_cold and ff_cold in larger
+  decks. Causes: the degenerate state of the bandgap, and Newton failing with the 4.8 MOhm filter. Fix: R3B =
+  0.9 R3A, a strong start-up nfet, a 10 MOhm leak on the mirror gate, RF0 2.4 MOhm with CF0 10 pF.
+- **The start-up booster for vmid changed vmid.** A booster string left on two taps pulled vmid 5 % low (fix: one
+  tap, both ends switched); a standard 240 um pfet switch leaked at ff_hot and lifted vmid 1.5 % (fix: a x4
+  copy with an hvt switch). Left: +0.5 % on vmid with fast high.
+- **LDO noise 40.45 nV/sqrt(Hz) at ss_hot.** Now 39.25 with the LDO cell unchanged, vref at the bandgap's 0.74 V.
+- **Open after the rework:** vdd18 +-5 % still moves the frozen band +6.1 / -8.3 MHz (goal 5), because vbv rides
+  on vmid, a fraction of vdd18 (referring vbv to the bandgap is the next step); a tail step pulls up to 36 MHz
+  (goal 28, about 130 MHz/mA); Kvco at vmid about 210 MHz/V with the curve flat above 1.15 V (the varactor's top
+  is held by the vbv2 headroom row); code 3 at ss_hot swings 0.875 V against the plan's 0.89; calibrated at
+  ss_cold (code 0) the band swings 0.671 V at ss_hot; startup_refs still misses at ss_hot and ss_cold (the
+  pump's hold loads vmid; vref_ldo starts slowly at ss_cold); bias 0.70 mW against 0.6; the LDO's dropout room
+  0.19 to 0.26 V against the plan's 0.3 V.
