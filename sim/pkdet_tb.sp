@@ -1,6 +1,9 @@
 * pkdet bench: tank sines at 4.9 GHz around 0.4*vdd, fixed amplitude (amp) then a slow ramp 0.65 -> 1.0 V
 * differential peak over 1.4 us; prints amp_ok's final level, the tail margin, the tank load, the supply
-* current and the trip amplitude trip_v (amplitude when amp_ok rises on the ramp).
+* current and the trip amplitude trip_v (amplitude when amp_ok rises on the ramp), with its error against
+* the nominal trip scaled with the supply: trip_err_pct = 100 (trip_v / (0.82 vdd/1.8) - 1), own row
+* |trip_err_pct| <= 3 (Gielo architecture, Blocks and ports: pkdet).  vref_pk is the bias cell's 0.30 vdd18
+* as an ideal fraction of the supply.
 .include header.spice
 .include cells.spice
 .param amp=0.82
@@ -27,7 +30,8 @@ set noaskquit
 tran 4p 300n 0 4p
 meas tran amp_ok_final AVG v(amp_ok) from=280n to=300n
 meas tran tail_end AVG v(xdut.tail) from=280n to=300n
-meas tran rtail_end AVG v(xdut.rtail) from=280n to=300n
+meas tran va_end AVG v(xdut.va) from=280n to=300n
+meas tran vb_end AVG v(xdut.vb) from=280n to=300n
 meas tran vref_end AVG v(vref_pk) from=280n to=300n
 meas tran idd AVG i(vdd) from=200n to=300n
 let margin_v = tail_end - vref_end
@@ -45,13 +49,15 @@ let rpar_kohm = -0.5*ampc/(2*ii_int/10n)/1e3
 * settling: first time the tail comes within 5 mV of its final level, after en at 5 ns
 meas tran t_settle WHEN v(xdut.tail)=tail_end-0.005 RISE=1
 let settle_ns = (t_settle-5n)*1e9
-print amp_ok_final margin_v tail_end rtail_end idd_ua p_uw cload_ff rpar_kohm settle_ns
+print amp_ok_final margin_v tail_end va_end vb_end idd_ua p_uw cload_ff rpar_kohm settle_ns
 * --- slow ramp ---
 alterparam sel=1
 reset
 tran 4p 1600n 0 4p
 meas tran t_trip WHEN v(amp_ok)=0.9 RISE=1 TD=150n
 meas tran trip_v FIND v(amp_c) AT=t_trip
-print trip_v
+let trip_err_pct = 100*(trip_v/(0.82*v(vdd18)[0]/1.8) - 1)
+let trip_err_abs_pct = abs(trip_err_pct)
+print trip_v trip_err_pct trip_err_abs_pct
 .endc
 .end

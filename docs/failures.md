@@ -280,3 +280,22 @@ Figures from the designers' decks (VCO, coil, bias cell, 35 fF a tank node; band
   ss_cold (code 0) the band swings 0.671 V at ss_hot; startup_refs still misses at ss_hot and ss_cold (the
   pump's hold loads vmid; vref_ldo starts slowly at ss_cold); bias 0.70 mW against 0.6; the LDO's dropout room
   0.19 to 0.26 V against the plan's 0.3 V.
+
+### pkdet
+- **ff_hot never tripped; ss_cold tripped at 0.744 V.** Cause as recorded above. Fix: the pair's gate bias from a
+  diode-connected replica fed a fixed 4 uA, with its sources on 0.15 vdd18, and a fixed mirrored tail: the trip
+  is now -0.13 % to +1.87 % of 0.82 V x vdd/1.8 over the five corners (pkdet_tb.sp).
+- **With equal current densities the tail rose about 20 mV more at -40 C than at 105 C for the same swing.**
+  Cause: the rectifier's loss against the peak grows with n Ut. Fix: the replica at 4x the pair's density.
+- **The first comparator lagged 5 to 10.6 mV of tail on a 0.12 mV/ns ramp.** Cause: a rail-to-rail output on a
+  tiny current difference, recovering from saturation. Fix: a current-mirror comparator with a 4 uA tail.
+- **Start-up took 228 ns at ss_cold.** Cause: switching the pfet sources knocked the bias 0.16 V. Fix: sources
+  always on, a switch steering the current: 138 ns; after upsizing for matching the ss corners settle in 237
+  and 242 ns against the plan's 200 ns (open; the logic judges each code 230 to 280 ns after a change).
+- **pkdet_sigma, three attempts:** (1) pair W4 L1, replica 4 x W4 L1, single-unit reference mirrors, comparator
+  W16 L2: 23.4 mV over 29 samples (tail 3.4 mV, comparator offset 2.0 mV); (2) pair W8 L1, reference x4,
+  comparator W32 L2 with one device left at W16 by an edit slip: every sample missed the ramp; (3) as (2) with
+  that device at W32: 8.20 mV over 30 samples (`signoff sim` of the detector deck at tt).
+- **The input load rose from 7.4 to about 21 fF a tank node** (the matched pair); the VCO benches include pkdet.
+- **The mismatch deck could not `.include header.spice` under signoff** (signoff follows includes). Fix: the deck
+  includes nothing; signoff supplies models and cells.
