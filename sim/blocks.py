@@ -1,120 +1,46 @@
 #!/usr/bin/env python3
-"""The blocks bench: what the transistor blocks show at one corner.
+"""The blocks bench: what the transistor blocks show at one corner, and the loop model built on them.
 
     python3 sim/blocks.py --corner tt --temp 27     (make blocks CORNER=tt TEMP=27)
     (under signoff: the bench `blocks`, corner from $SIGNOFF_CORNER)
 
-Now: the VCO slice (sim/vco_slice.sp: VCO, coil, the real div2q and pkdet loads, its LDO and bias) at the
-tail code that calibration stands in for (first code whose swing at band 8 and vmid reaches the detector's
-0.82 V trip), every band over vctrl 0.30 to 1.40 V in 50 mV steps: vco_fmin_ghz, vco_fmax_ghz,
-band_overlap_min_pct, each adjacent pair's step, span and overlap, the end margins and the Kvco spread over the
-lock region vmid +- 0.35 V (findings DR-2, DR-3); the start-up and hold deck of finding DR-6
-(sim/startup.sp); and the PFD, pump and LDO benches (sim/pfd_tb.sp, cp_tb.sp, ldo_tb.sp), with the second
-review's case 3 (vbv2 under the supply) and case 4 (perr seen in both directions by a ref/2 reader).  The other figures of the bench (swing rows, loop model, jitter, spur, cold start) are not
-built yet and are listed in signoff/pending.
+1. The VCO bench (sim/vco_bench.py): the tail code the transistor detector trips on, every band over vctrl 0.30
+   to 1.40 V in 50 mV steps at that code, settled points only (LR-3), the swing rows, band ends and overlap,
+   tail-step pulls, the tuning reserve (LR-2); it writes vco_table.json for the model.
+2. The start-up decks: DR-6 (sim/startup.sp: references, vdd_vco, the pump's hold) and LR-1
+   (sim/startup_vco.sp: the VCO on vbv in the sequencer's order).
+3. The block decks: PFD, pump, LDO, detector trip and the loop filter's R, C1, C2 at this corner.
+4. The model at this corner: the real-number loop with the logic's RTL (model/rnm/run.py, cold start over fref
+   150 to 156.25 MHz in 0.1 MHz steps, which also gives the bands the logic's search picks), the linear loop
+   over those lock points (model/pll.py: loop bandwidth and phase margin), the reference spur (sim/spur.py: the
+   transistor PFD, pump and filter in lock with the gain at the lock point) and the noise budget
+   (model/budget.py: the jitter row, an estimate).
+Each part prints its wall time (LR-5).  A design that cannot be calibrated or locked leaves the rows that need
+it unmeasured (a design miss, said plainly); a failed simulation fails the bench.
 """
 import argparse
+import json
+import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import gielo_sim as g
-import vco_sweep
-
-TRIP_V = 0.82
-
-
-def tuning(setup):
-    """At tt every band over 0.30 to 1.40 V in 50 mV steps; at the other corners each band at 0.30 V,
-    vmid and 1.40 V (the rows need the band ends; CI's time does not yet allow the full sweep there)."""
-    vmid = round(0.36 * setup.vdd, 3)
-    tails = vco_sweep.sweep(setup, [(8, t, vmid) for t in range(4)], share=2)
-    tail = next((r["tail"] for r in tails if r["swing_v"] >= TRIP_V and r["freq_ghz"] == r["freq_ghz"]), None)
-    if tail is None:
-        raise g.DesignMiss(f"no tail code reaches {TRIP_V} V at band 8: swings "
-                           + ", ".join(f"{r['swing_v']:.3f}" for r in tails))
-    vs = vco_sweep.VCTRL if setup.name == "tt" else [0.30, vmid, 1.40]
-    # the full sweep at tt is the longest run of the sign-off: it takes every core, the others a half
-    rows = vco_sweep.sweep(setup, [(b, tail, v) for b in range(16) for v in vs],
-                           share=1 if len(vs) > 3 else 2)
-    f = np.array([r["freq_ghz"] for r in rows]).reshape(16, len(vs))
-    sw = np.array([r["swing_v"] for r in rows]).reshape(16, len(vs))
-    return tail, tails, f, sw, vmid, np.array(vs)
+import vco_bench
+import spur
+import pll
+import budget
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model" / "rnm"))
+import run as rnm_run
 
 
-def report_tuning(setup, tail, tails, f, sw, vmid, v):
-    out = {}
-    for r in tails:
-        print(f"swing_band8_tail{r['tail']}_v = {r['swing_v']:.4g}")
-        # the same point at every corner: its spread over temperature is the second review's case 1
-        if r["freq_ghz"] == r["freq_ghz"]:
-            print(f"freq_band8_tail{r['tail']}_vmid_ghz = {r['freq_ghz']:.6g}")
-    print(f"calibrated_tail = {tail}")
-    dead = int(np.isnan(f).sum())
-    print(f"dead_points = {dead}")
-    live = ~np.isnan(f)
-    lo = np.array([f[b][live[b]].min() if live[b].any() else np.nan for b in range(16)])
-    hi = np.array([f[b][live[b]].max() if live[b].any() else np.nan for b in range(16)])
-    span = (hi - lo) * 1e3
-    for b in range(16):
-        ok = live[b]
-        print(f"band{b:02d}_dead_points = {int((~ok).sum())}")
-        if not ok.any():
-            continue
-        mono = bool(np.all(np.diff(f[b][ok]) > 0)) and ok.all()
-        print(f"band{b:02d}_fmin_ghz = {lo[b]:.5g}")
-        print(f"band{b:02d}_fmax_ghz = {hi[b]:.5g}")
-        print(f"band{b:02d}_span_mhz = {span[b]:.4g}")
-        print(f"band{b:02d}_monotonic = {int(mono)}")
-    ov = []
-    for b in range(15):
-        if not (live[b].all() and live[b + 1].all()):
-            continue
-        common = max(0.0, min(hi[b], hi[b + 1]) - max(lo[b], lo[b + 1])) * 1e3
-        pct = 100 * common / min(span[b], span[b + 1])
-        step = (f[b, :].mean() - f[b + 1, :].mean()) * 1e3
-        ov.append(pct)
-        print(f"pair{b:02d}_{b + 1:02d}_step_mhz = {step:.4g}")
-        print(f"pair{b:02d}_{b + 1:02d}_overlap_pct = {pct:.4g}")
-    # a dead end point leaves its row unmeasured (and pending), never a figure from a neighbour
-    fmin, fmax = float(f[15, 0]), float(f[0, -1])
-    if not np.isnan(fmin):
-        out["vco_fmin_ghz"] = fmin
-        print(f"fmin_margin_mhz = {(4.80 - fmin) * 1e3:.4g}")
-    if not np.isnan(fmax):
-        out["vco_fmax_ghz"] = fmax
-        print(f"fmax_margin_mhz = {(fmax - 5.00) * 1e3:.4g}")
-    if dead == 0:
-        out["band_overlap_min_pct"] = float(min(ov))
-    # Kvco over the lock region vmid +- 0.35 V, on the bands whose span reaches into 4.8 to 5.0 GHz
-    used = [b for b in range(16) if live[b].any() and hi[b] >= 4.80 and lo[b] <= 5.00]
-    print(f"bands_in_use = {len(used)}")
-    if used and len(v) > 3:
-        sel = (v >= vmid - 0.35 - 1e-9) & (v <= vmid + 0.35 + 1e-9)
-        ku = (np.gradient(f, v, axis=1)[:, sel] * 1e3)[used]
-        ku = ku[~np.isnan(ku).any(axis=1)]
-    if used and len(v) > 3 and len(ku):
-        kmin, kmax = float(ku.min()), float(ku.max())
-        b_at, v_at = np.unravel_index(int(np.argmax(ku)), ku.shape)
-        print(f"kvco_lock_min_mhz_per_v = {kmin:.4g}")
-        print(f"kvco_lock_max_mhz_per_v = {kmax:.4g}")
-        if kmin > 0:
-            print(f"kvco_lock_spread = {kmax / kmin:.4g}")
-        print(f"kvco_peak_vctrl_v = {v[sel][v_at]:.3g}")
-    elif used:
-        # three points a band: the two secant slopes only
-        ks = np.diff(f[used], axis=1) / np.diff(v) * 1e3
-        ks = ks[~np.isnan(ks).any(axis=1)]
-        if len(ks):
-            print(f"kvco_secant_min_mhz_per_v = {ks.min():.4g}")
-            print(f"kvco_secant_max_mhz_per_v = {ks.max():.4g}")
-    print(f"vmid_v = {vmid:.4g}")
-    print(f"swing_sweep_min_v = {np.nanmin(sw):.4g}")
-    print(f"swing_sweep_max_v = {np.nanmax(sw):.4g}")
-    np.savez(setup.dir / "tuning.npz", v=v, f=f, sw=sw, tail=tail)
-    return out
+def wall(name, t0):
+    print(f"{name}_wall_s = {time.time() - t0:.4g}", flush=True)
 
 
 OUTS = ["vref_ldo", "vref_pk", "vbv0", "vbv1", "vbv2", "vmid", "vbn_cml", "vdd_vco"]
@@ -122,10 +48,10 @@ OUTS = ["vref_ldo", "vref_pk", "vbv0", "vbv1", "vbv2", "vmid", "vbn_cml", "vdd_v
 
 def startup(setup):
     """Finding DR-6: references and vdd_vco 1.5 us after enable against their settled (DC) values, and the
-    pump's hold settling vctrl to vmid from 0 V and from 1.4 V."""
+    pump's hold settling vctrl to vmid from 0 V and from 1.4 V.  Returns the error figures (percent)."""
     folder = setup.provision(setup.dir / "startup_dc")
     dc = g.run_ngspice(g.deck("startup.sp", en0=1, vstart=0.0, tstop="1.6u"), folder, "startup")
-    worst = 0.0
+    worst, errs = 0.0, {}
     for start in (0.0, 1.4):
         folder = setup.provision(setup.dir / f"startup_{start:.1f}")
         f = g.run_ngspice(g.deck("startup.sp", en0=0, vstart=start, tstop="3u"), folder, "startup")
@@ -134,6 +60,7 @@ def startup(setup):
                 if f"at1u5_{k}" not in f or f"op_{k}" not in dc:
                     raise g.BenchError(f"startup deck gave no {k}")
                 err = 100 * abs(f[f"at1u5_{k}"] - dc[f"op_{k}"]) / abs(dc[f"op_{k}"])
+                errs[k] = err
                 worst = max(worst, err) if k != "vdd_vco" else worst
                 print(f"startup_{k}_err_pct = {err:.4g}")
             print(f"startup_ref_worst_err_pct = {worst:.4g}")
@@ -149,14 +76,37 @@ def startup(setup):
             continue
         tset = float(t[bad[-1] + 1]) if len(bad) else 0.0
         print(f"{name} = {(tset - 10e-9) * 1e9:.4g}")
+    return errs
 
 
-BLOCK_DECKS = {"pfd": "pfd_tb.sp", "cp": "cp_tb.sp", "ldo": "ldo_tb.sp"}
+FREF_MID = 153.125e6         # the middle of the reference range, for the sequencer's times
+
+
+def startup_vco(setup, ncode):
+    """LR-1: the VCO on vbv in the sequencer's order, as the logic times it (rtl/gielo_seq.sv: each tail code
+    held 24 ref/2 cycles up to the code the detector trips on at this corner, bias_fast high for 96 cycles after
+    vco_en, the first search window 16 cycles after it falls); its frequency at the first search window against
+    its settled frequency (sim/startup_vco.sp prints startup_vco_freq_err_mhz)."""
+    cyc = 2 / FREF_MID
+    tvco = 1e-9
+    folder = setup.provision(setup.dir / "startup_vco")
+    text = g.deck("startup_vco.sp", ncode=ncode, tstep=f"{24 * cyc:.6e}",
+                  tff=f"{tvco + max(96, 24 * (ncode + 1)) * cyc:.6e}",
+                  twin=f"{tvco + (max(96, 24 * (ncode + 1)) + 16) * cyc:.6e}")
+    t0 = time.time()
+    f = g.run_ngspice(text, folder, "startup_vco", timeout=3000)
+    if "startup_vco_freq_err_mhz" not in f:
+        raise g.BenchError(f"{folder}: startup_vco.sp printed no startup_vco_freq_err_mhz")
+    f["startup_vco_wall_s"] = time.time() - t0
+    return f
+
+
+BLOCK_DECKS = {"pfd": "pfd_tb.sp", "cp": "cp_tb.sp", "ldo": "ldo_tb.sp", "pkdet": "pkdet_tb.sp", "lf": "lf_tb.sp"}
 
 
 def block_decks(setup):
-    """The PFD, pump and LDO benches at this corner (the decks their designers wrote), figures prefixed by
-    the cell; and the second review's cases 3 and 4 as figures of their own."""
+    """The PFD, pump, LDO, detector and filter benches at this corner (the decks their designers wrote),
+    figures prefixed by the cell; and the second review's cases 3 and 4 as figures of their own."""
     got = {}
     for cell, name in BLOCK_DECKS.items():
         folder = setup.provision(setup.dir / Path(name).stem)
@@ -176,6 +126,72 @@ def block_decks(setup):
         raise g.BenchError(f"pfd_tb.sp gave no {miss}")
     print(f"perr_caught_min = {min(got[k] for k in need[:4]):.4g}")
     print(f"perr_quiet_max = {max(got[k] for k in need[4:]):.4g}")
+    return got
+
+
+def loop_params(blk, vmid):
+    """The loop's Icp, R, C1, C2 at this corner: the pump's up and down currents at vmid (cp_tb.sp measures at
+    0.65 V, the nearest point to vmid at every corner) averaged; the filter's values from lf_tb.sp."""
+    need = ["cp_icp_up_ua_0p65", "cp_icp_dn_ua_0p65", "lf_r_ohm", "lf_c1_f", "lf_c2_f"]
+    miss = [k for k in need if k not in blk]
+    if miss:
+        raise g.BenchError(f"the block decks gave no {miss}")
+    icp = 0.5 * (abs(blk["cp_icp_up_ua_0p65"]) + abs(blk["cp_icp_dn_ua_0p65"])) * 1e-6
+    return {"icp_a": icp, "r_ohm": blk["lf_r_ohm"], "c1_f": blk["lf_c1_f"], "c2_f": blk["lf_c2_f"]}
+
+
+def model(setup, table_path, params, startup_errs):
+    """Cold start (the real-number loop with the logic's RTL), the loop rows on the bands that loop's search
+    picked, the reference spur and the noise budget."""
+    params = dict(params)
+    params["rnm"] = rnm_run.rnm_from_startup(startup_errs["vbv0"], startup_errs["vref_ldo"])
+    ppath = setup.dir / "loop_params.json"
+    ppath.write_text(json.dumps(params, indent=1))
+    for k, v in (("loop_icp_ua", params["icp_a"] * 1e6), ("loop_r_kohm", params["r_ohm"] / 1e3),
+                 ("loop_c1_pf", params["c1_f"] * 1e12), ("loop_c2_pf", params["c2_f"] * 1e12)):
+        print(f"{k} = {v:.5g}")
+    # cold start: exit 2 is a design miss (some reference never locks), 1 an error
+    t0 = time.time()
+    rdir = setup.dir / "rnm"
+    proc = subprocess.run([sys.executable, str(g.ROOT / "model" / "rnm" / "run.py"), "--table", str(table_path),
+                           "--params", str(ppath), "--dir", str(rdir)], capture_output=True, text=True,
+                          timeout=3000)
+    (setup.dir / "rnm.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+    if proc.returncode not in (0, 2):
+        raise g.BenchError(f"model/rnm/run.py failed (exit {proc.returncode}, log {setup.dir / 'rnm.log'}):\n"
+                           + proc.stderr[-2000:])
+    print("\n".join(l for l in proc.stdout.splitlines() if g.FIG.match(l) or l.startswith("#")), flush=True)
+    wall("rnm", t0)
+    picks = None
+    pfile = rdir / "rnm_points.json"
+    if pfile.is_file():
+        picks = {k: (v["band"], v["tail"]) for k, v in json.loads(pfile.read_text()).items()
+                 if v.get("band") is not None}
+    # the loop rows over every lock point, on the bands the logic's search picked in the real-number loop
+    table = pll.Table.load(str(table_path))
+    res = pll.figures(table, params, pll.fref_sweep(), 1, picks)
+    if not pll.print_figures(res):
+        raise g.DesignMiss("the search's band does not reach 32 fref at fref "
+                           + ", ".join(f"{f / 1e6:.2f}" for f in res["no_lock"]) + " MHz: no loop, spur or "
+                           "jitter figure")
+    # the spur at the lock point of the largest gain (the largest spur)
+    t0 = time.time()
+    pts = [p for p in res["points"] if p.get("kvco_hz_per_v")]
+    worst = max(pts, key=lambda p: p["kvco_hz_per_v"])
+    sp = spur.run(setup, worst["kvco_hz_per_v"], worst["fref"], worst["vctrl"])
+    for k, v in sp.items():
+        print(f"{k} = {v:.5g}")
+    wall("spur", t0)
+    # the noise budget (an estimate): every lock point's loop, transistor sources at the least gain
+    t0 = time.time()
+    lo = pll.Loop(params["icp_a"], params["r_ohm"], params["c1_f"], params["c2_f"], worst["kvco_hz_per_v"],
+                  worst["fref"])
+    bj = budget.run(setup, lo, table, say=lambda *a: print(*a, flush=True), points=res["points"],
+                    pump_on_s=(sp["pump_up_on_ps"] + sp["pump_dn_on_ps"]) / 2e12)
+    for k, v in bj.items():
+        if isinstance(v, (int, float)):
+            print(f"{k} = {v:.5g}")
+    wall("budget", t0)
 
 
 def _wave(path):
@@ -194,15 +210,37 @@ def main():
     corner = None if g.os.environ.get("SIGNOFF_DIR") else g.corner_from_make(a.corner or "tt", a.temp)
     setup = g.Setup(corner=corner, folder=None if corner is None else
                     g.ROOT / "build" / "blocks" / corner["name"])
-    print(f"# blocks bench at corner {setup.name}")
+    print(f"# blocks bench at corner {setup.name}", flush=True)
+    tall = time.time()
+    table = None
     try:
-        out = report_tuning(setup, *tuning(setup))
-        for k, val in out.items():
-            print(f"{k} = {val:.5g}")
-    except g.DesignMiss as e:          # the tuning rows stay unmeasured; the other decks still run
-        print(f"# tuning not measured, a design miss: {e}", flush=True)
-    startup(setup)
-    block_decks(setup)
+        vco_bench.run(setup)
+        table = setup.dir / "vco_table.json"
+    except g.DesignMiss as e:          # the VCO rows stay unmeasured; the other decks still run
+        print(f"# VCO rows not measured, a design miss: {e}", flush=True)
+    t0 = time.time()
+    errs = startup(setup)
+    wall("startup", t0)
+    # the LR-1 deck is the longest single run: it goes side by side with the block decks and the model
+    ex = ThreadPoolExecutor(max_workers=1)
+    fut = None
+    if table is not None:
+        fut = ex.submit(startup_vco, setup, int(json.loads(table.read_text())["tail_cal"]))
+    else:
+        print("# startup_vco not measured: no calibrated tail code at this corner")
+    try:
+        t0 = time.time()
+        blk = block_decks(setup)
+        wall("block_decks", t0)
+        if table is None:
+            raise g.DesignMiss("no VCO table at this corner: no loop, cold-start, spur or jitter figure")
+        model(setup, table, loop_params(blk, round(0.36 * setup.vdd, 3)), errs)
+    finally:
+        if fut is not None:
+            for k, val in fut.result().items():
+                print(f"{k} = {val:.5g}", flush=True)
+        ex.shutdown()
+    wall("blocks", tall)
 
 
 if __name__ == "__main__":

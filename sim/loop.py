@@ -4,20 +4,29 @@
     python3 sim/loop.py --corner tt --temp 27        (make loop CORNER=tt TEMP=27)
     (under signoff run / signoff sim: the bench `loop`, corner from $SIGNOFF_CORNER)
 
-1. Presets, standing in for the logic (next issue): the tail code is the first code 0..3 whose swing at
-   band 8 and vmid reaches the detector's 0.82 V trip; the band is the one whose frequency at vmid lies nearest
-   32 x fref.
-2. The VCO's tuning curve at that band and tail code, vctrl 0.30 to 1.40 V in 100 mV steps (sim/vco_slice.sp,
-   20 ns runs), and a cubic fit of it: the behavioural oscillator.
-3. The settling run (sim/loop_settle.sp): transistor PFD, pump, filter and bias, the fitted oscillator and an
+1. The calibration and band search on the transistor VCO slice, in the sequencer's order (Gielo architecture,
+   Logic): the tail code the transistor detector trips on at band 8 (vco_sweep.calibrate, stepped as the
+   sequencer steps it), the binary band search at vmid with the c / c+1 rule (DR-1), the second calibration on
+   the chosen band and one check window there (DR-9).
+2. The VCO's tuning curve at that band and tail code, vctrl 0.30 to 1.40 V in 100 mV steps in one swept run
+   (settled points only, LR-3), and a cubic fit of it: the behavioural oscillator (fit.json).
+3. The settling run (sim/loop_settle.sp): transistor PFD, pump, filter and bias, the logic's RTL through d_cosim
+   (register overrides set the codes, the logic runs the pump and raises lock), the fitted oscillator and an
    ideal divide-by-32, from the fit's lock voltage with fb 1 ns late.
 4. A probe run of sim/loop_lock.sp with the reference held low gives the first feedback edge; the lock run
    then places the first reference edge the settled offset before it and runs ten reference cycles, the whole
    loop on transistors, all four phases on their lane loads.
-Prints settle_phase_error_ps, lock_phase_error_ps and power_mw as the specification defines them.
+5. The model check (model/check/run.py): the real-number loop against the transistor PFD, pump, filter and
+   bias with the fitted oscillator, on a 0.5 % reference step (the pump's current and the filter's R, C1, C2
+   measured at this corner by sim/cp_tb.sp and sim/lf_tb.sp).
+Prints settle_phase_error_ps, lock_phase_error_ps, power_mw and model_error_pct as the specification defines
+them, and each stage's wall time (LR-5).
 """
 import argparse
+import json
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -47,33 +56,47 @@ def read_wrdata(path, ncols):
 
 
 def presets(setup, fref):
-    """Stand-ins for the logic (next issue), on the transistor slice at vmid: the tail code is the first
-    code 0..3 whose swing at band 8 reaches the detector's trip; the band comes from the plan's binary
-    search (band 8 first; a band faster than 32 fref takes more capacitance), keeping whichever of the last
-    fast band c and c+1 lies nearer 32 fref (finding DR-1)."""
+    """The logic's calibration and search on the transistor slice at vmid (Gielo architecture, Logic): the tail
+    code the transistor detector trips on at band 8, the binary search (band 8 first; a band faster than
+    32 fref takes more capacitance) keeping whichever of the last fast band c and c+1 lies nearer 32 fref
+    (DR-1), the second calibration on the chosen band, then one check window: off by more than half a band
+    step, the band moves one code towards the target, once (DR-9)."""
     vmid = round(0.36 * setup.vdd, 3)
-    tails = vco_sweep.sweep(setup, [(8, t, vmid) for t in range(4)])
-    tail = next((r["tail"] for r in tails if r["swing_v"] >= TRIP_V and r["freq_ghz"] == r["freq_ghz"]), None)
-    if tail is None:
-        raise g.DesignMiss(f"no tail code reaches {TRIP_V} V at band 8: swings "
-                           + ", ".join(f"{r['swing_v']:.3f}" for r in tails))
+    cal8 = vco_sweep.calibrate(setup, 8, vmid, fref)
+    if cal8["code"] is None:
+        raise g.DesignMiss("the detector trips on no tail code at band 8: swings "
+                           + ", ".join(f"{r['swing_v']:.3f}" for _, r in sorted(cal8["per_code"].items())))
+    tail = cal8["code"]
     seen = {}
 
-    def freq(band):
-        if band not in seen:
-            seen[band] = vco_sweep.point(setup, band, tail, vmid)["freq_ghz"] * 1e9
-        return seen[band]
+    def freq(band, t):
+        if (band, t) not in seen:
+            seen[(band, t)] = vco_sweep.point(setup, band, t, vmid)["freq_ghz"] * 1e9
+        return seen[(band, t)]
 
     target = 32 * fref
     code = 0
     for bit in (8, 4, 2, 1):
-        if freq(code | bit) > target:          # a dead band (nan) reads as not fast
+        if freq(code | bit, tail) > target:          # a dead band (nan) reads as not fast
             code |= bit
-    cands = [c for c in (code, code + 1) if c <= 15 and freq(c) == freq(c)]
+    cands = [c for c in (code, code + 1) if c <= 15 and freq(c, tail) == freq(c, tail)]
     if not cands:
         raise g.DesignMiss(f"band search: bands {code} and {code + 1} do not oscillate")
-    band = min(cands, key=lambda c: abs(freq(c) - target))
-    return tail, band, tails, seen
+    band = min(cands, key=lambda c: abs(freq(c, tail) - target))
+    cal2 = vco_sweep.calibrate(setup, band, vmid, fref)
+    if cal2["code"] is None:
+        raise g.DesignMiss(f"the detector trips on no tail code at band {band}")
+    tail2 = cal2["code"]
+    f2 = freq(band, tail2)
+    # half a band step, from the neighbour on the target's side
+    nb = band + 1 if f2 > target else band - 1
+    moved = 0
+    if 0 <= nb <= 15:
+        step = abs(f2 - freq(nb, tail2))
+        if step == step and abs(f2 - target) > step / 2:
+            band, moved = nb, 1
+    return {"tail_band8": tail, "band": band, "tail": tail2, "moved": moved, "seen": seen,
+            "cal8": cal8, "cal2": cal2}
 
 
 def fit_curve(rows):
@@ -107,18 +130,18 @@ def pair_offsets(tr, tf):
     return np.array(out)
 
 
-def settle(setup, c, vstart, fref, tstop):
+def settle(setup, c, vstart, fref, tstop, band, tail):
     text = g.deck("loop_settle.sp", fref=fref, c0=c[0], c1=c[1], c2=c[2], c3=c[3], vstart=vstart,
-                  tlag="1n", tstop=tstop)
+                  tlag="1n", tstop=tstop, band=band, tail=tail)
     folder = setup.provision(setup.dir / "settle")
-    g.run_ngspice(text, folder, "loop_settle", timeout=3000)
+    figs = g.run_ngspice(text, folder, "loop_settle", timeout=3000)
     t, (vr, vf, vc, vz) = read_wrdata(folder / "settle_edges.txt", 4)
     half = setup.vdd / 2
     tr, tf = edges(t, vr, half), edges(t, vf, half)
     if len(tr) < 20 or len(tf) < 20:
         raise g.BenchError(f"settling run: too few edges (ref {len(tr)}, fb {len(tf)})")
     off = pair_offsets(tr[:-1], tf)
-    return {"offsets": off, "vctrl": float(vc[-1]), "vz": float(vz[-1]), "t": t, "vc": vc, "tr": tr}
+    return {"offsets": off, "vctrl": float(vc[-1]), "vz": float(vz[-1]), "t": t, "vc": vc, "tr": tr, "figs": figs}
 
 
 TPRE = 40e-9          # pre-roll with the pump off: oscillator, LDO and dividers settle
@@ -203,6 +226,8 @@ def main():
     ap.add_argument("--temp", default=None)
     ap.add_argument("--fref", type=float, default=153.125e6)
     ap.add_argument("--settle", default="1.5u", help="length of the settling run")
+    ap.add_argument("--model-check-only", action="store_true",
+                    help="calibration, curve and fit, then the model check alone (make model-check)")
     a = ap.parse_args()
     corner = None if g.os.environ.get("SIGNOFF_DIR") else g.corner_from_make(a.corner or "tt", a.temp)
     if not 150e6 <= a.fref <= 156.25e6:
@@ -212,26 +237,43 @@ def main():
     fref = a.fref
     say = lambda name, val, fmt=".5g": print(f"{name} = {val:{fmt}}", flush=True)
     print(f"# loop bench at corner {setup.name}, fref {fref / 1e6:.3f} MHz", flush=True)
-    tail, band, tails, seen = presets(setup, fref)
-    for r in tails:
-        say(f"preset_swing_tail{r['tail']}_v", r["swing_v"], ".4g")
-    for b, f in sorted(seen.items()):
+    t0 = time.time()
+    P = presets(setup, fref)
+    band, tail = P["band"], P["tail"]
+    for k, r in sorted(P["cal8"]["per_code"].items()):
+        say(f"cal_band08_tail{k}_swing_v", r["swing_v"], ".4g")
+    for (b, t), f in sorted(P["seen"].items()):
         if f == f:
-            say(f"search_band{b:02d}_ghz", f / 1e9, ".6g")
-    say("preset_tail", tail, "d")
+            say(f"search_band{b:02d}_tail{t}_ghz", f / 1e9, ".6g")
+    say("cal_tail_band08", P["tail_band8"], "d")
     say("preset_band", band, "d")
-    curve = vco_sweep.sweep(setup, [(band, tail, v) for v in vco_sweep.VCTRL_FIT], tstop="20n")
+    say("preset_tail", tail, "d")
+    say("check_window_moved", P["moved"], "d")
+    curve = vco_sweep.curve(setup, band, tail, vco_sweep.VCTRL_FIT)
     c, resid = fit_curve(curve)
     vlock = lock_voltage(c, 32 * fref / 1e9)
     kvco = (np.polyval(np.polyder(c[::-1]), vlock)) * 1e3           # MHz/V
     say("fit_residual_mhz", resid, ".4g")
     say("lock_vctrl_v", vlock)
     say("kvco_lock_mhz_per_v", kvco, ".4g")
-    s = settle(setup, c, vlock, fref, a.settle)
+    (setup.dir / "fit.json").write_text(json.dumps({"c": [float(x) for x in c], "vlock": vlock, "fref": fref,
+                                                     "band": band, "tail": tail}))
+    say("calibration_wall_s", time.time() - t0, ".4g")
+    t0 = time.time()
+    if a.model_check_only:
+        model_check(setup)
+        say("model_check_wall_s", time.time() - t0, ".4g")
+        return
+    s = settle(setup, c, vlock, fref, a.settle, band, tail)
     lag = float(np.mean(s["offsets"][-4:]))
     say("settle_start_phase_error_ps", abs(s["offsets"][0]) * 1e12, ".4g")
     say("settle_phase_error_ps", abs(s["offsets"][-1]) * 1e12, ".4g")
     say("settle_end_vctrl_v", s["vctrl"])
+    for k in ("settle_lock_ns", "pump_on_ns"):
+        if k in s["figs"]:
+            say(k, s["figs"][k], ".5g")
+    say("settle_wall_s", time.time() - t0, ".4g")
+    t0 = time.time()
     L = lock_runs(setup, band, tail, fref, s["vctrl"], lag, kvco)
     say("lock_start_vctrl_v", L["vstart"])
     say("lock_start_newton_steps", len(L["probe_steps"]), "d")
@@ -240,9 +282,56 @@ def main():
         say(f"lock_cycle{k}_offset_ps", o * 1e12, ".4g")
     say("lock_phase_error_ps", np.max(np.abs(L["offsets"][5:10])) * 1e12, ".4g")
     say("power_mw", L["power_mw"], ".4g")
+    say("lock_wall_s", time.time() - t0, ".4g")
     np.savez(setup.dir / "loop_result.npz", settle_t=s["t"], settle_vc=s["vc"], settle_off=s["offsets"],
              settle_tr=s["tr"], lock_t=L["t"], lock_vc=L["vc"], lock_off=L["offsets"],
              curve_v=[r["vctrl"] for r in curve], curve_f=[r["freq_ghz"] for r in curve])
+    t0 = time.time()
+    model_check(setup)
+    say("model_check_wall_s", time.time() - t0, ".4g")
+    if setup.name == "tt":
+        t0 = time.time()
+        top_check(setup)
+        say("top_wall_s", time.time() - t0, ".4g")
+
+
+def top_check(setup):
+    """The top level spice/gielo_pll.spice with the logic inside (d_cosim), at tt only (own row top_readback):
+    reset release, the first steps of the start-up and a register write read back (sim/top_tb.sp)."""
+    folder = setup.provision(setup.dir / "top")
+    f = g.run_ngspice((g.ROOT / "sim" / "top_tb.sp").read_text(), folder, "top_tb", timeout=3000)
+    for k in ("top_reg_readback_ok", "top_bias_en_ns", "top_ldo_en_ns"):
+        if k not in f:
+            raise g.BenchError(f"{folder}: top_tb.sp printed no {k}")
+    for k in ("top_reg_readback_ok", "top_bias_en_ns", "top_ldo_en_ns", "gap_cycles", "rel_cycles"):
+        if k in f:
+            print(f"{k} = {f[k]:.6g}", flush=True)
+
+
+def model_check(setup):
+    """The model check at this corner: the pump's current at vmid and the filter's R, C1, C2 from their decks,
+    then model/check/run.py (transistor step run and the real-number loop from the same state)."""
+    got = {}
+    for name in ("cp_tb.sp", "lf_tb.sp"):
+        folder = setup.provision(setup.dir / Path(name).stem)
+        got.update(g.run_ngspice((g.ROOT / "sim" / name).read_text(), folder, Path(name).stem))
+    need = ["icp_up_ua_0p65", "icp_dn_ua_0p65", "lf_r_ohm", "lf_c1_f", "lf_c2_f"]
+    miss = [k for k in need if k not in got]
+    if miss:
+        raise g.BenchError(f"the pump and filter decks gave no {miss}")
+    params = {"icp_a": 0.5 * (abs(got["icp_up_ua_0p65"]) + abs(got["icp_dn_ua_0p65"])) * 1e-6,
+              "r_ohm": got["lf_r_ohm"], "c1_f": got["lf_c1_f"], "c2_f": got["lf_c2_f"]}
+    ppath = setup.dir / "loop_params.json"
+    ppath.write_text(json.dumps(params, indent=1))
+    cdir = setup.dir / "model_check"
+    cmd = [sys.executable, str(g.ROOT / "model" / "check" / "run.py"), "--corner", setup.name,
+           "--fit", str(setup.dir / "fit.json"), "--params", str(ppath), "--dir", str(cdir)]
+    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=3000)
+    (setup.dir / "model_check.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+    if proc.returncode != 0:
+        raise g.BenchError(f"model/check/run.py failed (exit {proc.returncode}, log {setup.dir / 'model_check.log'}):"
+                           "\n" + proc.stderr[-2000:])
+    print("\n".join(l for l in proc.stdout.splitlines() if g.FIG.match(l) or l.startswith("#")), flush=True)
 
 
 if __name__ == "__main__":

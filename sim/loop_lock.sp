@@ -36,7 +36,7 @@ vt0 t0 0 {tail0*vdd}
 von on 0 {vdd}
 vcpen cpen 0 pwl(0 0 {ten} 0 {ten+50p} {vdd})
 voff off 0 0
-xtop vdd18 0 refclk ph_i ph_q ph_ib ph_qb perr amp_ok b3 b2 b1 b0 t1 t0 on off on on cpen off gielo_pll
+xtop vdd18 0 refclk ph_i ph_q ph_ib ph_qb perr amp_ok fb b3 b2 b1 b0 t1 t0 on off on on cpen off gielo_core
 .ic v(xtop.vctrl)={vc} v(xtop.xlf.nz)={vz}
 + v(xtop.i_p)={vdd} v(xtop.i_n)={vdd-0.4} v(xtop.o_p)={vdd} v(xtop.o_n)={vdd-0.4}
 + v(xtop.od_p)={vdd} v(xtop.od_n)={vdd-0.4} v(xtop.up)=0 v(xtop.dn)=0
@@ -44,6 +44,6 @@ xtop vdd18 0 refclk ph_i ph_q ph_ib ph_qb perr amp_ok b3 b2 b1 b0 t1 t0 on off o
 .tran 4p {tstop} 0 4p
 .control
 run
-wrdata lock_wave.txt v(refclk) v(xtop.fb) v(xtop.vctrl) i(vdd)
+wrdata lock_wave.txt v(refclk) v(fb) v(xtop.vctrl) i(vdd)
 .endc
 .end

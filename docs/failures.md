@@ -299,3 +299,18 @@ Figures from the designers' decks (VCO, coil, bias cell, 35 fF a tank node; band
 - **The input load rose from 7.4 to about 21 fF a tank node** (the matched pair); the VCO benches include pkdet.
 - **The mismatch deck could not `.include header.spice` under signoff** (signoff follows includes). Fix: the deck
   includes nothing; signoff supplies models and cells.
+
+### top level (spice/gielo_pll.spice)
+- **Bracketed bus names in XSPICE lines failed** ("Arrays of arrays not allowed": XSPICE reads `[` as a vector).
+  Fix: bus bits spelled reg_addr3 and so on inside gielo_pll.
+- **The logic had no fb:** the first cut's top did not bring fb out. Fix: an fb port on gielo_core.
+- **A missing logic library does not stop ngspice** (d_cosim prints "failed to load simulation binary" and runs
+  on). The deck still fails clearly, through its failed measures and the build's error line.
+- **The whole-chip start-up deck took 406 s for 570 ns.** Cause: div2 free-runs near 5.15 GHz with its clock
+  static once vbn_cml is up, which sets the time step; the default solver is slow on the whole chip. Fix,
+  partial: KLU, 273 s at tt.
+- **Seen in that deck (open):** vbn_cml takes about 300 ns after bias_en to rise; before it is up, fbbuf's output
+  sits near 0.95 V and tspc8 toggles fb at about 247 MHz with the oscillator off, so fb looks alive; div2
+  free-runs with no clock; vdd_vco dips to -0.086 V just after ldo_en. The logic reads fb only in its count
+  windows, after the VCO runs, but a dead tank can still look alive through a free-running divider (DR-5: the
+  bench's scenario dead_fb_free covers the logic's side).
