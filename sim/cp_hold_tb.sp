@@ -15,11 +15,11 @@ vhold hold 0 PULSE(0 {vdd} 10n 50p 50p 10u 20u)
 rma vm0 vma 5k
 ira vdd18 ira 10u
 x_a lo hi lo hi hi hold vma ira vca vdd18 0 cp
-x_lfa vca 0 lf
+x_lfa vca hold 0 lf
 rmb vm0 vmb 5k
 irb vdd18 irb 10u
 x_b lo hi lo hi hi hold vmb irb vcb vdd18 0 cp
-x_lfb vcb 0 lf
+x_lfb vcb hold 0 lf
 .ic v(vca)=0 v(x_lfa.nz)=0 v(vcb)=1.4 v(x_lfb.nz)=1.4
 .tran 1n 3u 0 2n
 .control

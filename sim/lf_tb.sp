@@ -10,7 +10,7 @@
 .include cells.spice
 .option method=trap
 iin 0 vctrl dc 0 ac 1
-x1 vctrl 0 lf
+x1 vctrl 0 0 lf
 .ac dec 20 1k 100meg
 .control
 run

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cp: current-steering charge pump, Icp = 14 x icp_ref; a replica branch and a rail-to-rail OTA set the PMOS gate so UP = DN at vctrl; a second OTA buffers vctrl onto the dummy node} 0 -400 0 0 0.35 0.35 {}
+T {cp: current-steering charge pump. ICP RATIO: Icp = 14 x icp_ref (10 uA from the bias cell), set by mult=14 on MNS (DN sink) and on MPS (UP source) alone; to rescale Icp with Kvco (Icp x Kvco holds) change both mult values together, nothing else. A replica branch and a rail-to-rail OTA set the PMOS gate so UP = DN at vctrl; a second OTA buffers vctrl onto the dummy node} 0 -400 0 0 0.35 0.35 {}
 C {devices/ipin.sym} 0 -300 0 0 {name=p1 lab=up}
 C {devices/ipin.sym} 0 -270 0 0 {name=p2 lab=upb}
 C {devices/ipin.sym} 0 -240 0 0 {name=p3 lab=dn}
@@ -182,10 +182,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1360 650 0 0 {name=l46 lab=nup}
-C {devices/lab_pin.sym} 1320 620 0 0 {name=l47 lab=vbp}
+C {devices/lab_pin.sym} 1320 620 0 0 {name=l47 lab=vbpm}
 C {devices/lab_pin.sym} 1360 590 0 0 {name=l48 lab=vdd18}
 C {devices/lab_pin.sym} 1360 620 0 0 {name=l49 lab=vdd18}
-T {UP source: 14 PMOS units = 140 uA; Vov ~0.15 V leaves headroom at vctrl 1.4 V} 1260 665 0 0 0.15 0.15 {}
+T {UP source, ICP RATIO: mult = 14 PMOS units = 140 uA (the replica MPR is one unit); keep equal to MNS's mult; Vov ~0.15 V leaves headroom at vctrl 1.4 V} 1260 665 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 620 0 0 {name=MPSW1
 L=0.15
 W=8.4
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 2920 590 0 0 {name=l58 lab=ndn}
 C {devices/lab_pin.sym} 2880 620 0 0 {name=l59 lab=icp_ref}
 C {devices/lab_pin.sym} 2920 650 0 0 {name=l60 lab=vss}
 C {devices/lab_pin.sym} 2920 620 0 0 {name=l61 lab=vss}
-T {DN sink: 14 units of MN0 = 140 uA} 2820 665 0 0 0.15 0.15 {}
+T {DN sink, ICP RATIO: mult = 14 units of MN0 = 14 x icp_ref = 140 uA; keep equal to MPS's mult} 2820 665 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 880 0 0 {name=MNSW1
 L=0.15
 W=6
@@ -1056,7 +1056,7 @@ C {devices/lab_pin.sym} 1340 2730 0 0 {name=l236 lab=vss}
 T {8 pF on the dummy node: a 100 ps UP or DN pulse moves it under 2 mV (138 uA x 100 ps / 8 pF), so it stays near vctrl; 2 pF let the loop ring} 1260 2745 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 2700 0 0 {name=MNH
 L=0.15
-W=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1072,7 +1072,7 @@ C {devices/lab_pin.sym} 1880 2670 0 0 {name=l237 lab=vctrl}
 C {devices/lab_pin.sym} 1840 2700 0 0 {name=l238 lab=hold}
 C {devices/lab_pin.sym} 1880 2730 0 0 {name=l239 lab=vmid}
 C {devices/lab_pin.sym} 1880 2700 0 0 {name=l240 lab=vss}
-T {hold transmission gate nfet: ~250 Ohm near vmid} 1780 2745 0 0 0.15 0.15 {}
+T {hold transmission gate nfet, W 16: near vmid at ss_cold the pfet is off and this nfet alone ties vctrl to vmid (W 4 left hold at 1073 ns from 1.4 V at ss_cold)} 1780 2745 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2380 2700 0 0 {name=MPH
 L=0.15
 W=8
@@ -1092,3 +1092,31 @@ C {devices/lab_pin.sym} 2360 2700 0 0 {name=l242 lab=holdb}
 C {devices/lab_pin.sym} 2400 2670 0 0 {name=l243 lab=vmid}
 C {devices/lab_pin.sym} 2400 2700 0 0 {name=l244 lab=vdd18}
 T {hold transmission gate pfet: covers vctrl near the top rail} 2300 2745 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1860 2960 0 0 {name=RF L=50 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1860 2930 0 0 {name=l245 lab=vbp}
+C {devices/lab_pin.sym} 1860 2990 0 0 {name=l246 lab=vbpm}
+C {devices/lab_pin.sym} 1840 2960 0 0 {name=l247 lab=vss}
+T {RF, UP source gate filter (about 0.3 MOhm, res_xhigh_po 0.35 x 50 um) with CF and MPS's own 1.9 pF: tau about 1.4 us, so the main UP source sees the replica loop's DC (UP = DN at the lock point's vctrl) but not its transients: the replica branch's current that moves vrep and the Miller cap along with vctrl, copied x14 into Icp, raised the UP current while vctrl rose and made the loop settle 1.8x faster with twice the undershoot (LR-6); with this filter the settling run follows the linear loop} 1780 3005 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 2960 0 0 {name=CF model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 2930 0 0 {name=l248 lab=vdd18}
+C {devices/lab_pin.sym} 2380 2990 0 0 {name=l249 lab=vbpm}
+T {CF, 3 pF to vdd18 (the UP source's source rail, so supply steps keep its V_GS): the filter's capacitor} 2300 3005 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2900 2960 0 0 {name=MPOFF3
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 2990 0 0 {name=l250 lab=vbpm}
+C {devices/lab_pin.sym} 2880 2960 0 0 {name=l251 lab=en}
+C {devices/lab_pin.sym} 2920 2930 0 0 {name=l252 lab=vdd18}
+C {devices/lab_pin.sym} 2920 2960 0 0 {name=l253 lab=vdd18}
+T {en = 0: the filtered UP source gate to vdd18 at once (the filter would hold it for microseconds); hvt, W/L 0.42/1: a minimum pfet leaked into RF's 0.3 MOhm at ff_hot and took 6 % off UP (mismatch 5.8 %)} 2820 3005 0 0 0.15 0.15 {}

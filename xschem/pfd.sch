@@ -4,125 +4,295 @@ K {}
 V {}
 S {}
 E {}
-T {pfd: tri-state PFD of two dfrtp flops, NAND reset through a delay cell; perr flags UP or DN pulses past ~0.4 ns of phase error and holds two reference cycles} 0 -400 0 0 0.35 0.35 {}
-C {devices/ipin.sym} 0 -300 0 0 {name=p1 lab=ref}
-C {devices/ipin.sym} 0 -270 0 0 {name=p2 lab=fb}
-C {devices/opin.sym} 0 -240 0 0 {name=p3 lab=up}
-C {devices/opin.sym} 0 -210 0 0 {name=p4 lab=upb}
-C {devices/opin.sym} 0 -180 0 0 {name=p5 lab=dn}
-C {devices/opin.sym} 0 -150 0 0 {name=p6 lab=dnb}
-C {devices/opin.sym} 0 -120 0 0 {name=p7 lab=perr}
-C {devices/iopin.sym} 0 -90 0 0 {name=p8 lab=vdd18}
-C {devices/iopin.sym} 0 -60 0 0 {name=p9 lab=vss}
-C {sky130_stdcells/dfrtp_1.sym} 300 100 0 0 {name=xfu VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 210 80 0 0 {name=l1 lab=ref}
-C {devices/lab_pin.sym} 210 100 0 0 {name=l2 lab=vdd18}
-C {devices/lab_pin.sym} 210 120 0 0 {name=l3 lab=rstb}
-C {devices/lab_pin.sym} 390 80 0 0 {name=l4 lab=qu}
-T {UP flop: kit dfrtp, D high, clocked by ref} 220 145 0 0 0.15 0.15 {}
-C {sky130_stdcells/dfrtp_1.sym} 820 100 0 0 {name=xfd VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 730 80 0 0 {name=l5 lab=fb}
-C {devices/lab_pin.sym} 730 100 0 0 {name=l6 lab=vdd18}
-C {devices/lab_pin.sym} 730 120 0 0 {name=l7 lab=rstb}
-C {devices/lab_pin.sym} 910 80 0 0 {name=l8 lab=qd}
-T {DN flop: identical to the UP flop, clocked by fb} 740 145 0 0 0.15 0.15 {}
-C {sky130_stdcells/nand2_1.sym} 1340 100 0 0 {name=xrn VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1280 80 0 0 {name=l9 lab=qu}
-C {devices/lab_pin.sym} 1280 120 0 0 {name=l10 lab=qd}
-C {devices/lab_pin.sym} 1400 100 0 0 {name=l11 lab=rsn}
-T {reset: both flops high -> low; size 1, light load on qu/qd} 1260 145 0 0 0.15 0.15 {}
-C {sky130_stdcells/buf_1.sym} 1860 100 0 0 {name=xrd VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1820 100 0 0 {name=l12 lab=rsn}
-C {devices/lab_pin.sym} 1900 100 0 0 {name=l13 lab=rstb}
-T {reset delay (buf_1, the smallest kit buffer): holds RESET_B long enough that both flops reset fully (no dead zone); overlap = nand + buf_1 + reset-to-Q} 1780 145 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 2380 100 0 0 {name=xu1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2340 100 0 0 {name=l14 lab=qu}
-C {devices/lab_pin.sym} 2420 100 0 0 {name=l15 lab=qun}
-T {UP path stage 1: small, so qu is lightly loaded} 2300 145 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 2900 100 0 0 {name=xu2 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2860 100 0 0 {name=l16 lab=qun}
-C {devices/lab_pin.sym} 2940 100 0 0 {name=l17 lab=up}
-T {UP path stage 2: twice the drive of the UPB stage so two stages cross with one} 2820 145 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 300 360 0 0 {name=xu3 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 260 360 0 0 {name=l18 lab=qu}
-C {devices/lab_pin.sym} 340 360 0 0 {name=l19 lab=upb}
-T {UPB: one inv_1 into the same load; its slower edge lands near UP's two-stage edge} 220 405 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 820 360 0 0 {name=xd1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 780 360 0 0 {name=l20 lab=qd}
-C {devices/lab_pin.sym} 860 360 0 0 {name=l21 lab=qdn}
-T {DN path stage 1, as UP} 740 405 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 1340 360 0 0 {name=xd2 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1300 360 0 0 {name=l22 lab=qdn}
-C {devices/lab_pin.sym} 1380 360 0 0 {name=l23 lab=dn}
-T {DN path stage 2, as UP} 1260 405 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 1860 360 0 0 {name=xd3 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1820 360 0 0 {name=l24 lab=qd}
-C {devices/lab_pin.sym} 1900 360 0 0 {name=l25 lab=dnb}
-T {DNB, as UPB} 1780 405 0 0 0.15 0.15 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 2380 360 0 0 {name=xpu0 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2340 360 0 0 {name=l26 lab=up}
-C {devices/lab_pin.sym} 2420 360 0 0 {name=l27 lab=upd0}
-T {UP copy delay 0 (dlygate4sd3_1): dlygate4sd3 + dlygate4sd1 ~ reset overlap + 0.4 ns, so the AND fires past ~0.4 ns of phase error} 2300 405 0 0 0.15 0.15 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 2900 360 0 0 {name=xpd0 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2860 360 0 0 {name=l28 lab=dn}
-C {devices/lab_pin.sym} 2940 360 0 0 {name=l29 lab=dnd0}
-T {DN copy delay 0 (dlygate4sd3_1): same chain as UP} 2820 405 0 0 0.15 0.15 {}
-C {sky130_stdcells/dlygate4sd1_1.sym} 300 620 0 0 {name=xpu1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 260 620 0 0 {name=l30 lab=upd0}
-C {devices/lab_pin.sym} 340 620 0 0 {name=l31 lab=upd}
-T {UP copy delay 1 (dlygate4sd1_1): dlygate4sd3 + dlygate4sd1 ~ reset overlap + 0.4 ns, so the AND fires past ~0.4 ns of phase error} 220 665 0 0 0.15 0.15 {}
-C {sky130_stdcells/dlygate4sd1_1.sym} 820 620 0 0 {name=xpd1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 780 620 0 0 {name=l32 lab=dnd0}
-C {devices/lab_pin.sym} 860 620 0 0 {name=l33 lab=dnd}
-T {DN copy delay 1 (dlygate4sd1_1): same chain as UP} 740 665 0 0 0.15 0.15 {}
-C {sky130_stdcells/and2_1.sym} 1340 620 0 0 {name=xau VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1280 600 0 0 {name=l34 lab=up}
-C {devices/lab_pin.sym} 1280 640 0 0 {name=l35 lab=upd}
-C {devices/lab_pin.sym} 1400 620 0 0 {name=l36 lab=eu}
-T {UP error: UP high past its delayed copy} 1260 665 0 0 0.15 0.15 {}
-C {sky130_stdcells/and2_1.sym} 1860 620 0 0 {name=xad VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1800 600 0 0 {name=l37 lab=dn}
-C {devices/lab_pin.sym} 1800 640 0 0 {name=l38 lab=dnd}
-C {devices/lab_pin.sym} 1920 620 0 0 {name=l39 lab=ed}
-T {DN error, as UP} 1780 665 0 0 0.15 0.15 {}
-C {sky130_stdcells/or2_1.sym} 2380 620 0 0 {name=xeo VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2320 600 0 0 {name=l40 lab=eu}
-C {devices/lab_pin.sym} 2320 640 0 0 {name=l41 lab=ed}
-C {devices/lab_pin.sym} 2440 620 0 0 {name=l42 lab=err}
-T {either direction} 2300 665 0 0 0.15 0.15 {}
-C {sky130_stdcells/dfrtp_1.sym} 2900 620 0 0 {name=xst VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2810 600 0 0 {name=l43 lab=err}
-C {devices/lab_pin.sym} 2810 620 0 0 {name=l44 lab=vdd18}
-C {devices/lab_pin.sym} 2810 640 0 0 {name=l45 lab=clrb}
-C {devices/lab_pin.sym} 2990 600 0 0 {name=l46 lab=stk}
-T {sticky flag: set by the error's rising edge, cleared just after each ref falling edge} 2820 665 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 300 880 0 0 {name=xri VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 260 880 0 0 {name=l47 lab=ref}
-C {devices/lab_pin.sym} 340 880 0 0 {name=l48 lab=refb}
-T {ref falling edge as a rising clock for the sampling flops} 220 925 0 0 0.15 0.15 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 820 880 0 0 {name=xrc VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 780 880 0 0 {name=l49 lab=ref}
-C {devices/lab_pin.sym} 860 880 0 0 {name=l50 lab=refd}
-T {clear pulse width (dlygate4sd3_1, ~0.4 ns): ref held past its fall; a buf_1 gave a runt that never cleared the flag} 740 925 0 0 0.15 0.15 {}
-C {sky130_stdcells/nand2_1.sym} 1340 880 0 0 {name=xcl VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1280 860 0 0 {name=l51 lab=refb}
-C {devices/lab_pin.sym} 1280 900 0 0 {name=l52 lab=refd}
-C {devices/lab_pin.sym} 1400 880 0 0 {name=l53 lab=clrb}
-T {low pulse just after ref falls: clears the sticky flag after F1 has sampled it} 1260 925 0 0 0.15 0.15 {}
-C {sky130_stdcells/dfrtp_1.sym} 1860 880 0 0 {name=xf1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1770 860 0 0 {name=l54 lab=refb}
-C {devices/lab_pin.sym} 1770 880 0 0 {name=l55 lab=stk}
-C {devices/lab_pin.sym} 1770 900 0 0 {name=l56 lab=vdd18}
-C {devices/lab_pin.sym} 1950 860 0 0 {name=l57 lab=p1}
-T {F1: samples the sticky flag at each ref falling edge} 1780 925 0 0 0.15 0.15 {}
-C {sky130_stdcells/dfrtp_1.sym} 2380 880 0 0 {name=xf2 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2290 860 0 0 {name=l58 lab=refb}
-C {devices/lab_pin.sym} 2290 880 0 0 {name=l59 lab=p1}
-C {devices/lab_pin.sym} 2290 900 0 0 {name=l60 lab=vdd18}
-C {devices/lab_pin.sym} 2470 860 0 0 {name=l61 lab=p2}
-T {F2: F1 one reference cycle later} 2300 925 0 0 0.15 0.15 {}
-C {sky130_stdcells/or2_1.sym} 2900 880 0 0 {name=xpo VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2840 860 0 0 {name=l62 lab=p1}
-C {devices/lab_pin.sym} 2840 900 0 0 {name=l63 lab=p2}
-C {devices/lab_pin.sym} 2960 880 0 0 {name=l64 lab=perr}
-T {perr = F1 or F2: high two whole reference cycles after any error} 2820 925 0 0 0.15 0.15 {}
+T {pfd: tri-state PFD of NAND latches (the nine-gate PFD), reset through four inverters; UP/UPB and DN/DNB two stages each from one node, the complement through a pass gate; perr flags UP without DN (or DN without UP) longer than a delay, so its threshold is the phase error itself, not the reset pulse plus a copy} 0 -330 0 0 0.35 0.35 {}
+C {devices/ipin.sym} 0 -270 0 0 {name=p1 lab=ref}
+C {devices/ipin.sym} 0 -240 0 0 {name=p2 lab=fb}
+C {devices/opin.sym} 0 -210 0 0 {name=p3 lab=up}
+C {devices/opin.sym} 0 -180 0 0 {name=p4 lab=upb}
+C {devices/opin.sym} 0 -150 0 0 {name=p5 lab=dn}
+C {devices/opin.sym} 0 -120 0 0 {name=p6 lab=dnb}
+C {devices/opin.sym} 0 -90 0 0 {name=p7 lab=perr}
+C {devices/iopin.sym} 0 -60 0 0 {name=p8 lab=vdd18}
+C {devices/iopin.sym} 0 -30 0 0 {name=p9 lab=vss}
+C {sky130_stdcells/inv_1.sym} 300 100 0 0 {name=xui VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 260 100 0 0 {name=l1 lab=ref}
+C {devices/lab_pin.sym} 340 100 0 0 {name=l2 lab=uin}
+T {UP input inverter: the latch acts on the input's rising edge; one inv_1 load on the input, as the other side} 220 145 0 0 0.15 0.15 {}
+C {sky130_stdcells/nand2_1.sym} 820 100 0 0 {name=xua VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 760 80 0 0 {name=l3 lab=uin}
+C {devices/lab_pin.sym} 760 120 0 0 {name=l4 lab=upbn}
+C {devices/lab_pin.sym} 880 100 0 0 {name=l5 lab=ua}
+T {UP input gate: low while the input is low and UP is off} 740 145 0 0 0.15 0.15 {}
+C {sky130_stdcells/nand2_1.sym} 1340 100 0 0 {name=xub VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1280 80 0 0 {name=l6 lab=ua}
+C {devices/lab_pin.sym} 1280 120 0 0 {name=l7 lab=uc}
+C {devices/lab_pin.sym} 1400 100 0 0 {name=l8 lab=ub}
+T {UP arm latch (with xuc): set while the input is low, cleared by reset} 1260 145 0 0 0.15 0.15 {}
+C {sky130_stdcells/nand2_1.sym} 1860 100 0 0 {name=xuc VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1800 80 0 0 {name=l9 lab=ub}
+C {devices/lab_pin.sym} 1800 120 0 0 {name=l10 lab=rstd}
+C {devices/lab_pin.sym} 1920 100 0 0 {name=l11 lab=uc}
+T {UP arm latch, reset side} 1780 145 0 0 0.15 0.15 {}
+C {sky130_stdcells/nand3_1.sym} 2380 100 0 0 {name=xuq VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2320 60 0 0 {name=l12 lab=ua}
+C {devices/lab_pin.sym} 2320 100 0 0 {name=l13 lab=ub}
+C {devices/lab_pin.sym} 2320 140 0 0 {name=l14 lab=rstd}
+C {devices/lab_pin.sym} 2440 100 0 0 {name=l15 lab=upbn}
+T {UP active low: input high and armed, until reset; nand3_1, minimum size keeps the loop fast} 2300 145 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 2900 100 0 0 {name=xdi VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2860 100 0 0 {name=l16 lab=fb}
+C {devices/lab_pin.sym} 2940 100 0 0 {name=l17 lab=din}
+T {DN input inverter: the latch acts on the input's rising edge; one inv_1 load on the input, as the other side} 2820 145 0 0 0.15 0.15 {}
+C {sky130_stdcells/nand2_1.sym} 300 360 0 0 {name=xda VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 240 340 0 0 {name=l18 lab=din}
+C {devices/lab_pin.sym} 240 380 0 0 {name=l19 lab=dnbn}
+C {devices/lab_pin.sym} 360 360 0 0 {name=l20 lab=da}
+T {DN input gate: low while the input is low and DN is off} 220 405 0 0 0.15 0.15 {}
+C {sky130_stdcells/nand2_1.sym} 820 360 0 0 {name=xdb VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 760 340 0 0 {name=l21 lab=da}
+C {devices/lab_pin.sym} 760 380 0 0 {name=l22 lab=dc}
+C {devices/lab_pin.sym} 880 360 0 0 {name=l23 lab=db}
+T {DN arm latch (with xdc): set while the input is low, cleared by reset} 740 405 0 0 0.15 0.15 {}
+C {sky130_stdcells/nand2_1.sym} 1340 360 0 0 {name=xdc VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1280 340 0 0 {name=l24 lab=db}
+C {devices/lab_pin.sym} 1280 380 0 0 {name=l25 lab=rstd}
+C {devices/lab_pin.sym} 1400 360 0 0 {name=l26 lab=dc}
+T {DN arm latch, reset side} 1260 405 0 0 0.15 0.15 {}
+C {sky130_stdcells/nand3_1.sym} 1860 360 0 0 {name=xdq VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1800 320 0 0 {name=l27 lab=da}
+C {devices/lab_pin.sym} 1800 360 0 0 {name=l28 lab=db}
+C {devices/lab_pin.sym} 1800 400 0 0 {name=l29 lab=rstd}
+C {devices/lab_pin.sym} 1920 360 0 0 {name=l30 lab=dnbn}
+T {DN active low: input high and armed, until reset; nand3_1, minimum size keeps the loop fast} 1780 405 0 0 0.15 0.15 {}
+C {sky130_stdcells/nand4_1.sym} 2380 360 0 0 {name=xr4 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2320 300 0 0 {name=l31 lab=ua}
+C {devices/lab_pin.sym} 2320 340 0 0 {name=l32 lab=ub}
+C {devices/lab_pin.sym} 2320 380 0 0 {name=l33 lab=da}
+C {devices/lab_pin.sym} 2320 420 0 0 {name=l34 lab=db}
+C {devices/lab_pin.sym} 2440 360 0 0 {name=l35 lab=rst}
+T {reset: low once both sides are on (both a and b high); nand4_1} 2300 405 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 2900 360 0 0 {name=xrd0 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2860 360 0 0 {name=l36 lab=rst}
+C {devices/lab_pin.sym} 2940 360 0 0 {name=l37 lab=rs1}
+T {reset delay, one of four inv_1: overlap = nand4 + four inv_1 + nand3 + output, about 175 ps at tt, 135 at ff_cold, 240 at ss_hot (plan 120 to 250); two gave 80 to 150, an RC spread wider (ss: high R and C)} 2820 405 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 300 620 0 0 {name=xrd1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 260 620 0 0 {name=l38 lab=rs1}
+C {devices/lab_pin.sym} 340 620 0 0 {name=l39 lab=rs2}
+T {reset delay, one of four inv_1: overlap = nand4 + four inv_1 + nand3 + output, about 175 ps at tt, 135 at ff_cold, 240 at ss_hot (plan 120 to 250); two gave 80 to 150, an RC spread wider (ss: high R and C)} 220 665 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 820 620 0 0 {name=xrd2 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 780 620 0 0 {name=l40 lab=rs2}
+C {devices/lab_pin.sym} 860 620 0 0 {name=l41 lab=rs3}
+T {reset delay, one of four inv_1: overlap = nand4 + four inv_1 + nand3 + output, about 175 ps at tt, 135 at ff_cold, 240 at ss_hot (plan 120 to 250); two gave 80 to 150, an RC spread wider (ss: high R and C)} 740 665 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 1340 620 0 0 {name=xrd3 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1300 620 0 0 {name=l42 lab=rs3}
+C {devices/lab_pin.sym} 1380 620 0 0 {name=l43 lab=rstd}
+T {reset delay, one of four inv_1: overlap = nand4 + four inv_1 + nand3 + output, about 175 ps at tt, 135 at ff_cold, 240 at ss_hot (plan 120 to 250); two gave 80 to 150, an RC spread wider (ss: high R and C)} 1260 665 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 1860 620 0 0 {name=xuo1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1820 620 0 0 {name=l44 lab=upbn}
+C {devices/lab_pin.sym} 1900 620 0 0 {name=l45 lab=un1}
+T {UP common node: one inv_1, then two equal-depth branches} 1780 665 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 2380 620 0 0 {name=xuo2 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2340 620 0 0 {name=l46 lab=un1}
+C {devices/lab_pin.sym} 2420 620 0 0 {name=l47 lab=un2}
+T {UP true branch, stage 1} 2300 665 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_2.sym} 2900 620 0 0 {name=xuo3 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2860 620 0 0 {name=l48 lab=un2}
+C {devices/lab_pin.sym} 2940 620 0 0 {name=l49 lab=up}
+T {UP true output: inv_2 into the pump gate and perr} 2820 665 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 880 0 0 {name=MUTN
+L=0.3
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 850 0 0 {name=l50 lab=un1}
+C {devices/lab_pin.sym} 280 880 0 0 {name=l51 lab=vdd18}
+C {devices/lab_pin.sym} 320 910 0 0 {name=l52 lab=un1t}
+C {devices/lab_pin.sym} 320 880 0 0 {name=l53 lab=vss}
+T {UP complement branch, pass gate nfet (always on) in place of an inverter: W/L 0.65/0.3 sets the complement's rise against the true fall (L 0.15 left it 13 ps early)} 220 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 880 0 0 {name=MUTP
+L=0.15
+W=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 910 0 0 {name=l54 lab=un1t}
+C {devices/lab_pin.sym} 800 880 0 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 840 850 0 0 {name=l56 lab=un1}
+C {devices/lab_pin.sym} 840 880 0 0 {name=l57 lab=vdd18}
+T {UP pass gate pfet, W/L 0.6/0.15: sets the complement's fall against the true rise (1.0 um left it 13 ps early, 0.42 um 11 ps late)} 740 925 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_2.sym} 1340 880 0 0 {name=xuo4 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1300 880 0 0 {name=l58 lab=un1t}
+C {devices/lab_pin.sym} 1380 880 0 0 {name=l59 lab=upb}
+T {UP complement output: inv_2, as the true output} 1260 925 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 1860 880 0 0 {name=xdo1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1820 880 0 0 {name=l60 lab=dnbn}
+C {devices/lab_pin.sym} 1900 880 0 0 {name=l61 lab=dn1}
+T {DN common node: one inv_1, then two equal-depth branches} 1780 925 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 2380 880 0 0 {name=xdo2 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2340 880 0 0 {name=l62 lab=dn1}
+C {devices/lab_pin.sym} 2420 880 0 0 {name=l63 lab=dn2}
+T {DN true branch, stage 1} 2300 925 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_2.sym} 2900 880 0 0 {name=xdo3 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2860 880 0 0 {name=l64 lab=dn2}
+C {devices/lab_pin.sym} 2940 880 0 0 {name=l65 lab=dn}
+T {DN true output: inv_2 into the pump gate and perr} 2820 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1140 0 0 {name=MDTN
+L=0.3
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1110 0 0 {name=l66 lab=dn1}
+C {devices/lab_pin.sym} 280 1140 0 0 {name=l67 lab=vdd18}
+C {devices/lab_pin.sym} 320 1170 0 0 {name=l68 lab=dn1t}
+C {devices/lab_pin.sym} 320 1140 0 0 {name=l69 lab=vss}
+T {DN complement branch, pass gate nfet (always on) in place of an inverter: W/L 0.65/0.3 sets the complement's rise against the true fall (L 0.15 left it 13 ps early)} 220 1185 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 1140 0 0 {name=MDTP
+L=0.15
+W=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 1170 0 0 {name=l70 lab=dn1t}
+C {devices/lab_pin.sym} 800 1140 0 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 840 1110 0 0 {name=l72 lab=dn1}
+C {devices/lab_pin.sym} 840 1140 0 0 {name=l73 lab=vdd18}
+T {DN pass gate pfet, W/L 0.6/0.15: sets the complement's fall against the true rise (1.0 um left it 13 ps early, 0.42 um 11 ps late)} 740 1185 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_2.sym} 1340 1140 0 0 {name=xdo4 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1300 1140 0 0 {name=l74 lab=dn1t}
+C {devices/lab_pin.sym} 1380 1140 0 0 {name=l75 lab=dnb}
+T {DN complement output: inv_2, as the true output} 1260 1185 0 0 0.15 0.15 {}
+C {sky130_stdcells/and2_1.sym} 1860 1140 0 0 {name=xue VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1800 1120 0 0 {name=l76 lab=up}
+C {devices/lab_pin.sym} 1800 1160 0 0 {name=l77 lab=dnb}
+C {devices/lab_pin.sym} 1920 1140 0 0 {name=l78 lab=eu}
+T {UP without the other: a pulse as long as the phase error alone (the reset overlap cancels), so the threshold needs no copy of the reset path} 1780 1185 0 0 0.15 0.15 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 2380 1140 0 0 {name=xum0 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2340 1140 0 0 {name=l79 lab=eu}
+C {devices/lab_pin.sym} 2420 1140 0 0 {name=l80 lab=eu0}
+T {UP error delay, part 1 of the flag's threshold (dlygate4sd3_1, fastest at ss_cold; alone, or with dlygate4sd2_1, it flagged 0.3 ns at ss_cold)} 2300 1185 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 2900 1140 0 0 {name=xum1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2860 1140 0 0 {name=l81 lab=eu0}
+C {devices/lab_pin.sym} 2940 1140 0 0 {name=l82 lab=eu1}
+T {UP error delay, part 2: inv_1 into a MIM, fastest at ff_cold, so the sum spreads less over corners than either part} 2820 1185 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1400 0 0 {name=CUM model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1370 0 0 {name=l83 lab=eu1}
+C {devices/lab_pin.sym} 300 1430 0 0 {name=l84 lab=vss}
+T {UP delay load, cap_mim_m3_1 4 x 4 um: threshold quiet at 0.3 ns and caught at 0.8 ns at all five corners (3 x 3 um also passed; 4 x 4 keeps more quiet margin)} 220 1445 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 820 1400 0 0 {name=xum2 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l85 lab=eu1}
+C {devices/lab_pin.sym} 860 1400 0 0 {name=l86 lab=eud}
+T {UP error delay, restores polarity} 740 1445 0 0 0.15 0.15 {}
+C {sky130_stdcells/and2_1.sym} 1340 1400 0 0 {name=xuf VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1280 1380 0 0 {name=l87 lab=eu}
+C {devices/lab_pin.sym} 1280 1420 0 0 {name=l88 lab=eud}
+C {devices/lab_pin.sym} 1400 1400 0 0 {name=l89 lab=fu}
+T {UP error past the threshold: the pulse outlasts its delayed copy} 1260 1445 0 0 0.15 0.15 {}
+C {sky130_stdcells/and2_1.sym} 1860 1400 0 0 {name=xde VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1800 1380 0 0 {name=l90 lab=dn}
+C {devices/lab_pin.sym} 1800 1420 0 0 {name=l91 lab=upb}
+C {devices/lab_pin.sym} 1920 1400 0 0 {name=l92 lab=ed}
+T {DN without the other: a pulse as long as the phase error alone (the reset overlap cancels), so the threshold needs no copy of the reset path} 1780 1445 0 0 0.15 0.15 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 2380 1400 0 0 {name=xdm0 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2340 1400 0 0 {name=l93 lab=ed}
+C {devices/lab_pin.sym} 2420 1400 0 0 {name=l94 lab=ed0}
+T {DN error delay, part 1 of the flag's threshold (dlygate4sd3_1, fastest at ss_cold; alone, or with dlygate4sd2_1, it flagged 0.3 ns at ss_cold)} 2300 1445 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 2900 1400 0 0 {name=xdm1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2860 1400 0 0 {name=l95 lab=ed0}
+C {devices/lab_pin.sym} 2940 1400 0 0 {name=l96 lab=ed1}
+T {DN error delay, part 2: inv_1 into a MIM, fastest at ff_cold, so the sum spreads less over corners than either part} 2820 1445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1660 0 0 {name=CDM model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1630 0 0 {name=l97 lab=ed1}
+C {devices/lab_pin.sym} 300 1690 0 0 {name=l98 lab=vss}
+T {DN delay load, cap_mim_m3_1 4 x 4 um: threshold quiet at 0.3 ns and caught at 0.8 ns at all five corners (3 x 3 um also passed; 4 x 4 keeps more quiet margin)} 220 1705 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 820 1660 0 0 {name=xdm2 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 780 1660 0 0 {name=l99 lab=ed1}
+C {devices/lab_pin.sym} 860 1660 0 0 {name=l100 lab=edd}
+T {DN error delay, restores polarity} 740 1705 0 0 0.15 0.15 {}
+C {sky130_stdcells/and2_1.sym} 1340 1660 0 0 {name=xdf VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1280 1640 0 0 {name=l101 lab=ed}
+C {devices/lab_pin.sym} 1280 1680 0 0 {name=l102 lab=edd}
+C {devices/lab_pin.sym} 1400 1660 0 0 {name=l103 lab=fd}
+T {DN error past the threshold: the pulse outlasts its delayed copy} 1260 1705 0 0 0.15 0.15 {}
+C {sky130_stdcells/or2_1.sym} 1860 1660 0 0 {name=xeo VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1800 1640 0 0 {name=l104 lab=fu}
+C {devices/lab_pin.sym} 1800 1680 0 0 {name=l105 lab=fd}
+C {devices/lab_pin.sym} 1920 1660 0 0 {name=l106 lab=err}
+T {either direction} 1780 1705 0 0 0.15 0.15 {}
+C {sky130_stdcells/dfrtp_1.sym} 2380 1660 0 0 {name=xst VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2290 1640 0 0 {name=l107 lab=err}
+C {devices/lab_pin.sym} 2290 1660 0 0 {name=l108 lab=vdd18}
+C {devices/lab_pin.sym} 2290 1680 0 0 {name=l109 lab=clrb}
+C {devices/lab_pin.sym} 2470 1640 0 0 {name=l110 lab=stk}
+T {sticky flag: set by the error's rising edge, cleared just after each ref falling edge} 2300 1705 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 2900 1660 0 0 {name=xrb VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2860 1660 0 0 {name=l111 lab=ref}
+C {devices/lab_pin.sym} 2940 1660 0 0 {name=l112 lab=refb}
+T {ref falling edge as a rising clock for the sampling flops} 2820 1705 0 0 0.15 0.15 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 300 1920 0 0 {name=xrcd VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 260 1920 0 0 {name=l113 lab=ref}
+C {devices/lab_pin.sym} 340 1920 0 0 {name=l114 lab=refd}
+T {clear pulse width (dlygate4sd3_1, about 0.4 ns): ref held past its fall; a buf_1 gave a runt that never cleared the flag} 220 1965 0 0 0.15 0.15 {}
+C {sky130_stdcells/nand2_1.sym} 820 1920 0 0 {name=xcl VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 760 1900 0 0 {name=l115 lab=refb}
+C {devices/lab_pin.sym} 760 1940 0 0 {name=l116 lab=refd}
+C {devices/lab_pin.sym} 880 1920 0 0 {name=l117 lab=clrb}
+T {low pulse just after ref falls: clears the sticky flag after F1 has sampled it} 740 1965 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 1340 1920 0 0 {name=xfbl1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1300 1920 0 0 {name=l118 lab=fb}
+C {devices/lab_pin.sym} 1380 1920 0 0 {name=l119 lab=fbx1}
+T {dummy load on fb: the same input load as ref's xrb, so ref and fb edges arrive equally late} 1260 1965 0 0 0.15 0.15 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1860 1920 0 0 {name=xfbl2 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1820 1920 0 0 {name=l120 lab=fb}
+C {devices/lab_pin.sym} 1900 1920 0 0 {name=l121 lab=fbx2}
+T {dummy load on fb, as ref's xrcd} 1780 1965 0 0 0.15 0.15 {}
+C {sky130_stdcells/dfrtp_1.sym} 2380 1920 0 0 {name=xf1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2290 1900 0 0 {name=l122 lab=refb}
+C {devices/lab_pin.sym} 2290 1920 0 0 {name=l123 lab=stk}
+C {devices/lab_pin.sym} 2290 1940 0 0 {name=l124 lab=vdd18}
+C {devices/lab_pin.sym} 2470 1900 0 0 {name=l125 lab=p1}
+T {F1: samples the sticky flag at each ref falling edge} 2300 1965 0 0 0.15 0.15 {}
+C {sky130_stdcells/dfrtp_1.sym} 2900 1920 0 0 {name=xf2 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2810 1900 0 0 {name=l126 lab=refb}
+C {devices/lab_pin.sym} 2810 1920 0 0 {name=l127 lab=p1}
+C {devices/lab_pin.sym} 2810 1940 0 0 {name=l128 lab=vdd18}
+C {devices/lab_pin.sym} 2990 1900 0 0 {name=l129 lab=p2}
+T {F2: F1 one reference cycle later} 2820 1965 0 0 0.15 0.15 {}
+C {sky130_stdcells/or2_1.sym} 300 2180 0 0 {name=xpo VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 240 2160 0 0 {name=l130 lab=p1}
+C {devices/lab_pin.sym} 240 2200 0 0 {name=l131 lab=p2}
+C {devices/lab_pin.sym} 360 2180 0 0 {name=l132 lab=perr}
+T {perr = F1 or F2: high two whole reference cycles after any error} 220 2225 0 0 0.15 0.15 {}

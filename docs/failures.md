@@ -314,3 +314,32 @@ Figures from the designers' decks (VCO, coil, bias cell, 35 fF a tank node; band
   free-runs with no clock; vdd_vco dips to -0.086 V just after ldo_en. The logic reads fb only in its count
   windows, after the VCO runs, but a dead tank can still look alive through a free-running divider (DR-5: the
   bench's scenario dead_fb_free covers the logic's side).
+
+### pfd, cp, lf (DR-4, DR-6, LR-6)
+- **Reset pulse over 250 ps with kit dfrtp flip-flops** (264 ps at tt, 370 ps at ss_hot). Fix: a nine-gate
+  NAND-latch PFD of kit nand2/3/4 with the reset through four inv_1: 128 to 231 ps over the corners. Tried first:
+  no reset delay (UP and DN never rose), two inv_1 (80 to 150 ps), an RC delay (a 2.05:1 spread, since ss has
+  both high R and high C).
+- **perr flagged a steady 0.3 ns error at four corners.** Cause: the delay copy did not track the reset path.
+  Fix: perr flags UP without DN (and DN without UP), a pulse that is the phase error alone; its threshold delay
+  (dlygate4sd3_1, then inv_1 into a MIM, then inv_1) is quiet at 0.3 ns and catches 0.8 ns at all five
+  corners; a dlygate alone flagged 0.3 ns at ss_cold, inv_1 into a MIM alone at ff_cold. The threshold lies
+  between 0.5 and 0.8 ns at tt, not the plan's 0.4 ns (open in the plan's text; rows perr_quiet and
+  perr_caught hold).
+- **The complement outputs were skewed** (a pass gate at L 0.15 put the complement 13 ps early; L 0.3 put the
+  falling one 23 ps late). Fix: nfet 0.65/0.3 and pfet 0.6/0.15: within 9 ps at tt, 18 ps at ss_cold. With it,
+  the static offset at the end of the tt settling run went from -40.8 ps to +4.4 ps.
+- **LR-6: the transistor loop crossed zero at 0.107 us and undershot to -321 ps, against 0.172 us and -146 ps
+  for the averaged linear loop.** Found by altering one thing at a time in the tt settling deck: an ideal PFD
+  and pump matched the linear loop, Kvco held constant changed nothing, an ideal pump gave 0.165 us / -184 ps,
+  freezing the replica loop (1 nF on vbp) gave 0.172 us / -205 ps, and shrinking the replica's Miller cap made
+  it worse. Cause: the main UP source (x14) shared its gate with the replica pfet; when vctrl moves, the replica
+  amplifier moves that gate, and the extra replica current is copied 14 times into Icp, so the UP current rose
+  with dvctrl/dt (vctrl reached 1.22 V at 50 ns against 0.85 V in the linear loop). No constant factor
+  reproduces it. Fix: an RC filter (res_xhigh_po, 3 pF, about 1.4 us) on the UP source's gate: the loop now
+  crosses at 0.191 us and undershoots to -113.5 ps, slightly slower than the linear loop.
+- **Pump mismatch 5.8 % at ff_hot after that filter.** Cause: a minimum-size off switch leaked into the
+  filter's 0.3 MOhm. Fix: hvt W/L 0.42/1: 0.15 %.
+- **Hold took 1.6 to 2.3 us.** Fix: a hold switch across the filter's R (lf gains a `hold` port) and a wider hold
+  nfet: 516 to 850 ns in the pump-and-filter deck at tt, ss_hot, ss_cold and ff_hot. Open: vmid still dips in
+  the first 0.4 us of hold (no vmid buffer in the pump).
