@@ -39,7 +39,7 @@ vref refclk 0 pulse(0 {vdd} {2n} 30p 30p {0.5/fref-30p} {1/fref})
 xbias on off vdd18 vref_ldo vref_pk icp_ref vbv0 vbv1 vbv2 vmid vbn_cml 0 bias
 xpfd refclk fb up upb dn dnb perr vdd18 0 pfd
 xcp up upb dn dnb pump_en hold vmid icp_ref vctrl vdd18 0 cp
-xlf vctrl 0 lf
+xlf vctrl hold 0 lf
 * behavioural oscillator and divide-by-32 (fitted), a kit-cell input load on fb is the PFD's own
 bph 0 ph i={(c0 + c1*v(vctrl) + c2*v(vctrl)^2 + c3*v(vctrl)^3)*1e9/32 - fref}
 cph ph 0 1
