@@ -47,7 +47,7 @@ def deck(vctrl, x, fref=153.125e6):
         "iref vdd18 ir 10u",
         "xcp up upb dn dnb on off vmid ir vo vdd18 0 cp",
         "vm vo vc 0",
-        "xlf vc 0 lf",
+        "xlf vc 0 0 lf",
         ".ic v(vc)={vst} v(xlf.nz)={vst} v(up)=0 v(dn)=0",
         f".tran 10p {tb + 1e-9:.4e} 0 20p", ".control", "run",
         f"meas tran pump_q_{k}ps integ i(vm) from={ta:.5e} to={tb:.5e}",
