@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cp: current-steering charge pump. ICP RATIO: Icp = 14 x icp_ref (10 uA from the bias cell), set by mult=14 on MNS (DN sink) and on MPS (UP source) alone; to rescale Icp with Kvco (Icp x Kvco holds) change both mult values together, nothing else. A replica branch and a rail-to-rail OTA set the PMOS gate so UP = DN at vctrl; a second OTA buffers vctrl onto the dummy node} 0 -400 0 0 0.35 0.35 {}
+T {cp: current-steering charge pump. ICP RATIO: Icp = 7 x icp_ref (10 uA from the bias cell), set by mult=7 on MNS (DN sink) and on MPS (UP source) alone (70 uA: the reworked VCO's Kvco at lock, about 180 to 216 MHz/V at tt, is about twice the plan's 100 MHz/V, so Icp is half its 140 uA and Icp x Kvco holds); to rescale Icp with Kvco (Icp x Kvco holds) change both mult values together, nothing else. A replica branch and a rail-to-rail OTA set the PMOS gate so UP = DN at vctrl; a second OTA buffers vctrl onto the dummy node} 0 -400 0 0 0.35 0.35 {}
 C {devices/ipin.sym} 0 -300 0 0 {name=p1 lab=up}
 C {devices/ipin.sym} 0 -270 0 0 {name=p2 lab=upb}
 C {devices/ipin.sym} 0 -240 0 0 {name=p3 lab=dn}
@@ -171,7 +171,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1340 620 0 0 {name=MPS
 L=1
 W=16
 nf=1
-mult=14
+mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 1360 650 0 0 {name=l46 lab=nup}
 C {devices/lab_pin.sym} 1320 620 0 0 {name=l47 lab=vbpm}
 C {devices/lab_pin.sym} 1360 590 0 0 {name=l48 lab=vdd18}
 C {devices/lab_pin.sym} 1360 620 0 0 {name=l49 lab=vdd18}
-T {UP source, ICP RATIO: mult = 14 PMOS units = 140 uA (the replica MPR is one unit); keep equal to MNS's mult; Vov ~0.15 V leaves headroom at vctrl 1.4 V} 1260 665 0 0 0.15 0.15 {}
+T {UP source, ICP RATIO: mult = 7 PMOS units = 70 uA (the replica MPR is one unit); keep equal to MNS's mult; Vov ~0.15 V leaves headroom at vctrl 1.4 V} 1260 665 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 620 0 0 {name=MPSW1
 L=0.15
 W=8.4
@@ -228,7 +228,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2900 620 0 0 {name=MNS
 L=2
 W=8
 nf=1
-mult=14
+mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 2920 590 0 0 {name=l58 lab=ndn}
 C {devices/lab_pin.sym} 2880 620 0 0 {name=l59 lab=icp_ref}
 C {devices/lab_pin.sym} 2920 650 0 0 {name=l60 lab=vss}
 C {devices/lab_pin.sym} 2920 620 0 0 {name=l61 lab=vss}
-T {DN sink, ICP RATIO: mult = 14 units of MN0 = 14 x icp_ref = 140 uA; keep equal to MPS's mult} 2820 665 0 0 0.15 0.15 {}
+T {DN sink, ICP RATIO: mult = 7 units of MN0 = 7 x icp_ref = 70 uA; keep equal to MPS's mult} 2820 665 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 880 0 0 {name=MNSW1
 L=0.15
 W=6
