@@ -1,38 +1,32 @@
-* vco_slice: the transistor VCO with its coil and the tank's real loads (div2q and pkdet inputs), on its own LDO
-* and bias, at one band, tail code and control voltage.  Figures: freq_ghz (from 10 periods of the differential
-* tank voltage once settled: ta, tb), swing_v (vpk, peak of v(tank_p) - v(tank_n)), ivco_ma (iavg, the LDO's
-* output current).  A point that does not oscillate has no ta, tb: the script records it as dead.
-* The script sets the .param lines; vctrl is forced by a source, the pump and filter are absent.  The run
-* length tstop: 20 ns for the loop's fit; 10 ns for the blocks' sweep and the presets, which then read about
-* 6 MHz high (the varactor gates' bias settles slowly after start-up: docs/failures.md).
+* vco_slice: the transistor VCO with its coil and the tank's real loads (div2q with its routes, div2 and its
+* dummy, the outbuf inputs, and pkdet), on its own LDO.  sim/vco_sweep.py writes two files
+* beside this deck and reads the waveform it leaves (vco_slice.txt: time, v(tank_p) - v(tank_n), the LDO's
+* output current, amp_ok):
+*   bias.spice  either the bias cell itself with the idle pump on its outputs (the operating-point run, which
+*               gives the bias outputs' DC values), or those DC values as sources (every transient).  In lock
+*               the filtered taps (vbv0..2, vref_ldo, vref_pk behind 8 MOhm and 3 pF) sit at their DC values;
+*               a transient from an operating point knocks them through the varactor MIMs and they take about
+*               30 us to come back (Gielo design review, LR-1), so a bench on the bias cell reads a drifting
+*               oscillator.  Sources at the DC values give the settled state at once; no DC current flows
+*               into a varactor gate, so those values are the bias cell's own.
+*   stim.spice  vctrl, the tail bits and the band bits as sources, constant or piecewise-linear: one level a
+*               point, or a staircase of levels (one run a tuning curve), or the tail stepped 0..3 as the
+*               sequencer steps it; and a 1 fC differential kick at each later level.
+* The start is a 10 fC differential current kick on the tank, so the operating point keeps the tank's own
+* common mode (a .ic on the tank forces it elsewhere and the oscillator then drifts for tens of ns).
+* trap, 4 ps steps: 50 a cycle at 5 GHz (Gielo architecture, Verification).
 .include header.spice
+.include override.spice
 .include cells.spice
 .include coil.spice
 .include routes.spice
-.param band3=1
-.param band2=0
-.param band1=0
-.param band0=0
-.param tail1=0
-.param tail0=1
-.param vctrl=0.65
 .param tstop=20n
-.csparam tstop={tstop}
 .option method=trap klu
 vdd vdd18 0 {vdd}
-vctl vctrl 0 {vctrl}
-vb3 b3 0 {band3*vdd}
-vb2 b2 0 {band2*vdd}
-vb1 b1 0 {band1*vdd}
-vb0 b0 0 {band0*vdd}
-vt1 t1 0 {tail1*vdd}
-vt0 t0 0 {tail0*vdd}
 von on 0 {vdd}
 voff off 0 0
-xbias on off vdd18 vref_ldo vref_pk icp_ref vbv0 vbv1 vbv2 vmid vbn_cml 0 bias
-* the pump's reference input, idle here: the pump cell itself with en and hold low
-xcp off vdd18 off vdd18 off off vmid icp_ref vcp vdd18 0 cp
-cvcp vcp 0 1p
+.include stim.spice
+.include bias.spice
 xldo on vref_ldo vdd18 vdd_vco_in 0 ldo
 vimeas vdd_vco_in vdd_vco 0
 xvco tank_p tank_n vctrl b3 b2 b1 b0 t1 t0 vbv0 vbv1 vbv2 on vdd_vco 0 vco
@@ -55,13 +49,11 @@ ikick tank_p tank_n pulse(0 100u 10p 10p 10p 100p 1)
 .ic v(i_p)={vdd} v(i_n)={vdd-0.4} v(o_p)={vdd} v(o_n)={vdd-0.4} v(od_p)={vdd} v(od_n)={vdd-0.4}
 .tran 4p {tstop} 0 4p
 .control
+set wr_singlescale
 run
 let vd = v(tank_p) - v(tank_n)
-let t1 = tstop - 3.5e-9
-let t2 = tstop - 2e-9
-meas tran ta when vd=0 rise=1 td=$&t1
-meas tran tb when vd=0 rise=11 td=$&t1
-meas tran vpk max vd from=$&t2 to=$&tstop
-meas tran iavg avg i(vimeas) from=$&t2 to=$&tstop
+let iv = i(vimeas)
+let ok = v(amp_ok)
+wrdata vco_slice.txt vd iv ok
 .endc
 .end

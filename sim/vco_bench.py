@@ -1,0 +1,363 @@
+#!/usr/bin/env python3
+"""The VCO's bench at one corner: tuning curves, calibration as the sequencer steps it, swing rows, tail pull,
+tuning reserve; writes vco_table.json for the loop model.
+
+    python3 sim/vco_bench.py --corner tt --temp 27          (a lone run while designing)
+    vco_bench.run(setup) -> {figure: value}                   (sim/blocks.py calls it)
+
+Every figure rests on sim/vco_slice.sp through sim/vco_sweep.py (the transistor VCO, its coil, its real tank
+loads, its LDO, the bias cell's DC outputs):
+1. The first amplitude calibration at band 8 and vmid (0.36 vdd18): the slice with the transistor pkdet, tail
+   stepped 0, 1, 2, 3 as the sequencer steps it (Gielo architecture, Logic); tail_cal is the first code whose
+   amp_ok reads high.  No code trips: gielo_sim.DesignMiss, with the swings.
+2. All 16 bands at tail_cal, vctrl 0.30 to 1.40 V in 50 mV steps, in swept transients (Gielo design review,
+   LR-5): one a worker, each starting once and going through its share of the bands in turn; every point read
+   once settled (LR-3) and its change between its last two windows printed.
+3. The tail code stepped at band 8 and vmid: tail_pull_mhz_<k> (DR-9, LR-2).
+4. The band search for every lock point (32 fref, fref 150 to 156.25 MHz in 0.1 MHz steps; binary from band 8,
+   each band read at vmid at tail_cal, then whichever of c and c+1 lies nearer: DR-1); the second calibration on
+   each band in use (searched, or whose span reaches into 4.8 to 5.0 GHz); the tuning curve again at that code
+   where it differs from tail_cal.
+5. The swing rows (specification, swing_min, swing_max): every band whose span reaches into 4.8 to 5.0 GHz, at its
+   own calibrated code, vctrl 0.30 and 1.40 V.
+6. The tuning reserve (Gielo architecture, Budgets, Tuning reserve): at each lock point, on the band the search
+   picks at its own code, the usable tuning (Kvco >= 60 MHz/V, inside 0.30 to 1.40 V, contiguous with the lock
+   point) below and above it; negative where the lock point lies outside that tuning.
+"""
+import argparse
+import json
+import math
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gielo_sim as g
+import vco_sweep as vs
+
+KVCO_USABLE = 60.0          # MHz/V (Gielo architecture, Budgets, Tuning reserve)
+F_LO, F_HI = 4.80, 5.00     # GHz, the band the clock must cover
+N_DIV = 32
+
+
+def lock_frefs():
+    """fref 150 to 156.25 MHz in 0.1 MHz steps, both ends included [Hz]."""
+    return [round(150.0 + 0.1 * k, 1) * 1e6 for k in range(63)] + [156.25e6]
+
+
+def search(fcal, target):
+    """The logic's band search on the readings at vmid (fcal[b], GHz; a dead band reads nan, not fast): binary
+    from band 8, a band faster than the target takes more capacitance (keeps its bit); then whichever of c and
+    c+1 lies nearer the target (DR-1; the end band at the end of the bank)."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        f = fcal[code | bit]
+        if f == f and f > target:
+            code |= bit
+    cands = [c for c in (code, code + 1) if c <= 15 and fcal[c] == fcal[c]]
+    if not cands:
+        return None
+    return min(cands, key=lambda c: abs(fcal[c] - target))
+
+
+def at_v(v, f, x):
+    """f (GHz, on the grid v) at x, linear between points; nan if a neighbour is nan."""
+    return float(np.interp(x, v, f)) if not np.isnan(np.interp(x, v, f)) else float("nan")
+
+
+def reserve(v, f, target):
+    """Usable tuning below and above the lock point (MHz) on one curve f(v) [GHz]: the contiguous run of 50 mV
+    segments whose slope is >= 60 MHz/V that holds the lock point (or, if the lock point lies outside every run,
+    the run nearest it); negative where the target lies outside that run.  Also the lock vctrl (nan if the
+    curve does not reach the target inside 0.30 to 1.40 V) and Kvco there (MHz/V)."""
+    slope = np.diff(f) / np.diff(v) * 1e3
+    good = np.where(np.isnan(slope), False, slope >= KVCO_USABLE)
+    runs, k = [], 0
+    while k < len(good):
+        if good[k]:
+            j = k
+            while j + 1 < len(good) and good[j + 1]:
+                j += 1
+            runs.append((k, j + 1))          # points k .. j+1
+            k = j + 1
+        k += 1
+    vlock, kl = float("nan"), float("nan")
+    for i in range(len(f) - 1):
+        a, b = f[i], f[i + 1]
+        if not (np.isnan(a) or np.isnan(b)) and min(a, b) <= target <= max(a, b) and a != b:
+            vlock = v[i] + (target - a) / (b - a) * (v[i + 1] - v[i])
+            kl = slope[i]
+            break
+    if not runs:
+        return float("nan"), float("nan"), vlock, kl
+    def dist(r):
+        lo, hi = f[r[0]], f[r[1]]
+        return 0.0 if lo <= target <= hi else min(abs(lo - target), abs(hi - target))
+    r = min(runs, key=dist)
+    return (target - f[r[0]]) * 1e3, (f[r[1]] - target) * 1e3, vlock, kl
+
+
+def _fmt(x, p=5):
+    return f"{x:.{p}g}"
+
+
+def run(setup, share=4):
+    t_wall = time.time()
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    out = {}
+
+    def say(name, val, p=5):
+        if val is None or (isinstance(val, float) and math.isnan(val)):
+            print(f"# {name}: no figure", flush=True)
+            return
+        out[name] = float(val)
+        print(f"{name} = {_fmt(float(val), p)}", flush=True)
+
+    vdd = setup.vdd
+    vmid = round(0.36 * vdd, 4)
+    v = np.array(vs.VCTRL)
+    nw = vs.workers(share)
+    print(f"# VCO bench at corner {setup.name}: vmid {vmid} V, {nw} ngspice runs side by side", flush=True)
+    bias = vs.bias_op(setup)
+    for k in ("vbv0", "vbv1", "vbv2", "vref_ldo", "vref_pk"):
+        say(f"vco_bias_{k}_v", bias[k], 5)
+
+    # 1. first calibration at band 8, with the tail steps at band 8 and the curves beside it
+    with ThreadPoolExecutor(max_workers=nw) as ex:
+        fut_cal8 = ex.submit(vs.calibrate, setup, 8, vmid)
+        fut_tails = ex.submit(vs.tail_steps, setup, 8, vmid)
+        cal8 = fut_cal8.result()
+        for k, r in sorted(cal8["per_code"].items()):
+            say(f"cal_band08_tail{k}_swing_v", r["swing_v"], 4)
+        if cal8["code"] is None:
+            fut_tails.cancel()
+            raise g.DesignMiss("no tail code trips the detector at band 8, vmid: swings "
+                               + ", ".join(f"code {k} {r['swing_v']:.3f} V"
+                                           for k, r in sorted(cal8["per_code"].items())))
+        tail_cal = cal8["code"]
+        say("tail_cal", tail_cal, 1)
+        tails8 = fut_tails.result()
+    curves = vs.curves(setup, [(b, tail_cal) for b in range(16)], vs.VCTRL, nw)
+
+    def arr(key, b, t):
+        return np.array([r[key] for r in curves[(b, t)]], dtype=float)
+
+    fcal = [at_v(v, arr("freq_ghz", b, tail_cal), vmid) for b in range(16)]
+
+    # 2. bands in use: searched for some lock point, or whose span reaches into 4.8 to 5.0 GHz
+    span_in = []
+    for b in range(16):
+        f = arr("freq_ghz", b, tail_cal)
+        if np.isnan(f).all():
+            continue
+        if np.nanmax(f) >= F_LO and np.nanmin(f) <= F_HI:
+            span_in.append(b)
+    picks = {fr: search(fcal, N_DIV * fr / 1e9) for fr in lock_frefs()}
+    in_use = sorted(set(span_in) | {b for b in picks.values() if b is not None})
+    print(f"# bands reaching into 4.8 to 5.0 GHz: {span_in}; searched: "
+          f"{sorted({b for b in picks.values() if b is not None})}", flush=True)
+    with ThreadPoolExecutor(max_workers=nw) as ex:
+        cals = dict(zip(in_use, ex.map(lambda b: vs.calibrate(setup, b, vmid), in_use)))
+    tail_per_band = {}
+    for b in in_use:
+        code = cals[b]["code"]
+        if code is None:
+            print(f"# band {b}: no tail code trips the detector (swings "
+                  + ", ".join(f"{r['swing_v']:.3f}" for _, r in sorted(cals[b]["per_code"].items())) + ")")
+            continue
+        tail_per_band[b] = code
+        say(f"tail_cal_band{b:02d}", code, 1)
+    need = sorted({(b, t) for b, t in tail_per_band.items() if t != tail_cal})
+    if need:
+        curves.update(vs.curves(setup, need, vs.VCTRL, nw))
+
+    # 3. every point's settling, and the tuning figures at tail_cal
+    worst_df, worst_dsw, n_dead, n_unset, n_rerun = 0.0, 0.0, 0, 0, 0
+    for (b, t), rows in sorted(curves.items()):
+        for r in rows:
+            tag = f"vco_b{b:02d}_t{t}_v{int(round(r['vctrl'] * 1000)):04d}"
+            if r["state"] == "ok":
+                print(f"{tag}_df_mhz = {r['df_mhz']:.3g}")
+                print(f"{tag}_dswing_pct = {r['dswing_pct']:.3g}")
+                worst_df = max(worst_df, r["df_mhz"])
+                worst_dsw = max(worst_dsw, r["dswing_pct"])
+            else:
+                print(f"# {tag}: {r['state']} (df {r['df_mhz']:.3g} MHz, dswing {r['dswing_pct']:.3g} %): "
+                      "no figure")
+            n_dead += r["state"] == "dead"
+            n_unset += r["state"] == "unsettled"
+            n_rerun += not r.get("swept", True)
+    say("settle_df_max_mhz", worst_df, 3)
+    say("settle_dswing_max_pct", worst_dsw, 3)
+    say("dead_points", n_dead, 3)
+    say("unsettled_points", n_unset, 3)
+    say("rerun_points", n_rerun, 3)
+
+    F = np.array([arr("freq_ghz", b, tail_cal) for b in range(16)])
+    live = ~np.isnan(F)
+    lo = np.array([F[b][live[b]].min() if live[b].any() else np.nan for b in range(16)])
+    hi = np.array([F[b][live[b]].max() if live[b].any() else np.nan for b in range(16)])
+    span = (hi - lo) * 1e3
+    for b in range(16):
+        if not live[b].any():
+            print(f"# band{b:02d}: no live point")
+            continue
+        say(f"band{b:02d}_fmin_ghz", lo[b], 6)
+        say(f"band{b:02d}_fmax_ghz", hi[b], 6)
+        say(f"band{b:02d}_span_mhz", span[b], 4)
+        say(f"band{b:02d}_monotonic", int(live[b].all() and bool(np.all(np.diff(F[b]) > 0))), 1)
+        say(f"band{b:02d}_vmid_ghz", fcal[b], 6)
+    ov = []
+    for b in range(15):
+        if not (live[b].all() and live[b + 1].all()):
+            print(f"# pair {b:02d}_{b + 1:02d}: a point failed or is dead, no figure")
+            continue
+        common = max(0.0, min(hi[b], hi[b + 1]) - max(lo[b], lo[b + 1])) * 1e3
+        pct = 100 * common / min(span[b], span[b + 1])
+        ov.append(pct)
+        say(f"pair{b:02d}_{b + 1:02d}_step_mhz", (F[b].mean() - F[b + 1].mean()) * 1e3, 4)
+        say(f"pair{b:02d}_{b + 1:02d}_overlap_pct", pct, 4)
+    if len(ov) == 15:
+        say("band_overlap_min_pct", min(ov), 4)
+    say("vco_fmin_ghz", F[15, 0], 6)
+    say("vco_fmax_ghz", F[0, -1], 6)
+    say("fmin_margin_mhz", (F_LO - F[15, 0]) * 1e3, 4)
+    say("fmax_margin_mhz", (F[0, -1] - F_HI) * 1e3, 4)
+    # Kvco over the lock region vmid +- 0.35 V on the bands reaching into 4.8 to 5.0 GHz (DR-2)
+    sel = (v >= vmid - 0.35 - 1e-9) & (v <= vmid + 0.35 + 1e-9)
+    ks = [np.gradient(F[b], v)[sel] * 1e3 for b in span_in if live[b][sel].all()]
+    if ks:
+        ks = np.array(ks)
+        say("kvco_region_min_mhz_per_v", ks.min(), 4)
+        say("kvco_region_max_mhz_per_v", ks.max(), 4)
+        if ks.min() > 0:
+            say("kvco_region_spread", ks.max() / ks.min(), 4)
+        say("kvco_region_peak_vctrl_v", v[sel][np.unravel_index(int(np.argmax(ks)), ks.shape)[1]], 3)
+
+    # 4. tail pull at band 8 and vmid (DR-9), and over the bands with two codes measured
+    tf = {8: [tails8[k]["freq_ghz"] for k in range(4)]}
+    for b in in_use:
+        if b in tail_per_band and tail_per_band[b] != tail_cal:
+            row = tf.get(b, [float("nan")] * 4)
+            row[tail_cal] = fcal[b]
+            row[tail_per_band[b]] = at_v(v, arr("freq_ghz", b, tail_per_band[b]), vmid)
+            tf[b] = row
+    for k in range(4):
+        say(f"band08_tail{k}_vmid_ghz", tf[8][k], 6)
+        say(f"band08_tail{k}_vmid_swing_v", tails8[k]["swing_v"], 4)
+    pulls = []
+    for k in range(1, 4):
+        p = (tf[8][k - 1] - tf[8][k]) * 1e3
+        say(f"tail_pull_mhz_{k}", p, 4)
+        pulls.append(abs(p))
+    for b, row in tf.items():
+        if b == 8:
+            continue
+        t0, t1 = sorted((tail_cal, tail_per_band[b]))
+        p = abs(row[t0] - row[t1]) * 1e3 / (t1 - t0)
+        say(f"tail_pull_band{b:02d}_mhz_per_code", p, 4)
+        pulls.append(p)
+    pulls = [p for p in pulls if p == p]
+    if pulls:
+        say("tail_pull_max_mhz", max(pulls), 4)
+        steps = [out[f"pair{b:02d}_{b + 1:02d}_step_mhz"] for b in range(15)
+                 if f"pair{b:02d}_{b + 1:02d}_step_mhz" in out]
+        if steps:
+            say("tail_pull_max_per_half_step", max(pulls) / (0.5 * float(np.mean(steps))), 4)
+
+    # 5. swing rows: bands reaching into 4.8 to 5.0 GHz, their own code, both ends of vctrl
+    sw_ok, sws = True, []
+    for b in span_in:
+        if b not in tail_per_band:
+            sw_ok = False
+            continue
+        rows = curves[(b, tail_per_band[b])]
+        for r in (rows[0], rows[-1]):
+            if r["state"] != "ok":
+                sw_ok = False
+                print(f"# swing band {b} vctrl {r['vctrl']}: {r['state']}, no figure")
+                continue
+            sws.append(r["swing_v"])
+            say(f"swing_b{b:02d}_v{int(round(r['vctrl'] * 1000)):04d}_v", r["swing_v"], 4)
+    if sw_ok and sws:
+        say("swing_min_v", min(sws), 4)
+        say("swing_max_v", max(sws), 4)
+
+    # 6. tuning reserve at every lock point
+    worst_b, worst_a, kl_all, no_lock = None, None, [], []
+    for fr, b in picks.items():
+        target = N_DIV * fr / 1e9
+        if b is None or b not in tail_per_band:
+            no_lock.append(fr)
+            continue
+        f = arr("freq_ghz", b, tail_per_band[b])
+        rb, ra, vl, kl = reserve(v, f, target)
+        if vl == vl:
+            kl_all.append(kl)
+        else:
+            no_lock.append(fr)
+        if rb == rb and (worst_b is None or rb < worst_b[0]):
+            worst_b = (rb, fr, b, vl)
+        if ra == ra and (worst_a is None or ra < worst_a[0]):
+            worst_a = (ra, fr, b, vl)
+    if no_lock:
+        print(f"# {len(no_lock)} lock points without a lock vctrl on their band inside 0.30 to 1.40 V: "
+              + ", ".join(f"{x / 1e6:.2f}" for x in no_lock[:10]) + (" ..." if len(no_lock) > 10 else ""))
+    say("lock_points_unreachable", len(no_lock), 3)
+    if worst_b and not no_lock:
+        say("reserve_below_min_mhz", worst_b[0], 4)
+        say("reserve_below_worst_fref_mhz", worst_b[1] / 1e6, 6)
+        say("reserve_below_worst_band", worst_b[2], 2)
+    if worst_a and not no_lock:
+        say("reserve_above_min_mhz", worst_a[0], 4)
+        say("reserve_above_worst_fref_mhz", worst_a[1] / 1e6, 6)
+        say("reserve_above_worst_band", worst_a[2], 2)
+    if kl_all:
+        say("kvco_lock_min_mhz_per_v", min(kl_all), 4)
+        say("kvco_lock_max_mhz_per_v", max(kl_all), 4)
+        if min(kl_all) > 0:
+            say("kvco_lock_spread", max(kl_all) / min(kl_all), 4)
+
+    # 7. the table for the loop model (model/pll.py Table): each band's row at its own calibrated code
+    row_tail = [tail_per_band.get(b, tail_cal) for b in range(16)]
+    def rows_of(key, tails):
+        return [[None if math.isnan(x) else round(float(x), 7) for x in arr(key, b, t)]
+                for b, t in zip(range(16), tails)]
+    table = {"corner": setup.name, "vdd": vdd, "temp": float(setup.corner["temp"]), "vmid": vmid,
+             "tail_cal": tail_cal, "tail_per_band": {str(b): t for b, t in tail_per_band.items()},
+             "vctrl": [float(x) for x in v],
+             "freq_ghz": rows_of("freq_ghz", row_tail), "swing_v": rows_of("swing_v", row_tail),
+             "ivco_ma": rows_of("ivco_ma", row_tail), "freq_tail": row_tail,
+             "freq_ghz_tail_cal": rows_of("freq_ghz", [tail_cal] * 16),
+             "swing_v_tail_cal": rows_of("swing_v", [tail_cal] * 16),
+             "ivco_ma_tail_cal": rows_of("ivco_ma", [tail_cal] * 16),
+             "tail_freq_ghz": {str(b): [None if x != x else round(x, 7) for x in row] for b, row in tf.items()},
+             "settle_df_mhz": rows_of("df_mhz", row_tail), "settle_dswing_pct": rows_of("dswing_pct", row_tail),
+             "search_band": {f"{fr / 1e6:.2f}": b for fr, b in picks.items()},
+             "bias": bias}
+    (setup.dir / "vco_table.json").write_text(json.dumps(table, indent=1))
+
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say("vco_bench_wall_s", time.time() - t_wall, 4)
+    say("vco_bench_core_min", ((ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)) / 60, 4)
+    return out
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--temp", default=None)
+    ap.add_argument("--dir", default=None, help="run folder (default build/vco/<corner>)")
+    a = ap.parse_args()
+    corner = None if g.os.environ.get("SIGNOFF_DIR") else g.corner_from_make(a.corner or "tt", a.temp)
+    setup = g.Setup(corner=corner, folder=None if corner is None else
+                    Path(a.dir) if a.dir else g.ROOT / "build" / "vco" / corner["name"])
+    run(setup)
+
+
+if __name__ == "__main__":
+    g.main_guard(main)

@@ -343,3 +343,17 @@ Figures from the designers' decks (VCO, coil, bias cell, 35 fF a tank node; band
 - **Hold took 1.6 to 2.3 us.** Fix: a hold switch across the filter's R (lf gains a `hold` port) and a wider hold
   nfet: 516 to 850 ns in the pump-and-filter deck at tt, ss_hot, ss_cold and ff_hot. Open: vmid still dips in
   the first 0.4 us of hold (no vmid buffer in the pump).
+
+### VCO bench (sim/vco_sweep.py, sim/vco_bench.py, sim/drift.py; LR-3, LR-5)
+- **The two-window settling test passed a point still 3 to 4 MHz off** (tt, band 8, 30 to 40 ns). Cause: after
+  the start the varactor gates, coupled through 0.5 pF and fed through 61 kOhm, relax with about 33 ns. Fix: a
+  100 ns lead-in before the first reading (0.45 MHz left at 100 ns).
+- **The slice drifted 4 MHz between 20 and 60 ns.** Cause: the bias cell's 8 MOhm-filtered outputs knocked at the
+  start recover slowly (LR-1). Fix: the bias outputs enter the slice as sources at their DC operating-point
+  values (in lock those filtered outputs sit there).
+- **A chained run stopped with "Timestep too small" at 2.032 us.** Cause: corners of two sources at the same
+  instant written as %.6e times. Fix: PWL times on a whole-picosecond grid, each kick 50 ps from the step.
+- **The calibration deck ran all four holds (6 minutes).** Cause: ngspice has no forward goto at the top level.
+  Fix: while loops with stop / resume, ending at the first high read.
+- **One swept run per band cost 29 core-minutes at tt** (CI time, LR-5). Fix: bands chained, one run a worker:
+  20.9 core-minutes for 16 bands x 23 controls, every point settled.
