@@ -7,9 +7,13 @@ the VCO's amplitude calibration: a peak detector on the tank sets a 2-bit tail r
 swing follow the corner instead of a worst-case bias. The VCO carries a published 65 nm low-power design ("A Low
 Power VCO for Bluetooth Frequency Synthesizer", M.Tech report, IIT Madras, 2016) to this kit.
 
-Where it stands: every analog block is a first-cut transistor circuit (xschem leaf cells), and the whole loop on
-transistors holds lock at the typical corner. The logic, the real-number model, the noise budget and the drawn
-divider come in later issues; what is not met or not built yet is listed in `signoff/pending`.
+Where it stands: every analog block is a transistor circuit (xschem leaf cells) reworked after the review of the
+first-cut loop (LR-1 to LR-6); the logic is SystemVerilog (sequencer, amplitude calibration, band search, lock and
+loss of lock, watchdog, registers) with a self-checking Verilator bench; the loop model (`model/pll.py`), the
+real-number loop with the logic's RTL (`model/rnm/`), the model check against transistors and the noise budget
+are built; the top level takes the plan's ports with the logic inside through d_cosim. The drawn divider, the
+quadrature deck, the logic's OpenROAD flow, the supply-ripple bench and the datasheet come in later issues; what
+is not met or not built yet is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -31,24 +35,40 @@ divider come in later issues; what is not met or not built yet is listed in `sig
 | folder | what |
 |---|---|
 | `xschem/` | the twelve leaf cells, one block a file, each device's size explained beside it |
-| `spice/` | the levels above: `gielo_pll.spice` (top), `coil.spice` (pi model, Q 10), `lane_load.spice`, `routes.spice` (equal I/Q wires) |
-| `sim/` | benches: plain ngspice decks (`*_tb.sp` of each block, `vco_slice.sp`, `loop_settle.sp`, `loop_lock.sp`, `startup.sp`) and the scripts that run them (`blocks.py`, `loop.py`) |
-| `signoff/` | `gielo.toml` (the configuration), `gielo.limits.toml` (the locked limits, an equal copy), `pending` |
-| `docs/` | `review.md` (each review finding and its test), `failures.md` (design failures: what, cause, fix), plots |
-| `build/` | everything generated (netlists, runs, waveforms); not committed |
+| `spice/` | the levels above: `gielo_pll.spice` (top: `gielo_pll` with the plan's ports and the logic through d_cosim, around `gielo_core`, the analog chain), `coil.spice` (pi model, Q 10), `lane_load.spice`, `routes.spice` (equal I/Q wires) |
+| `rtl/` | the logic, synthesisable SystemVerilog, one module a file; `rtl/gielo_logic.sv` gives the ports, the register map and every clock-domain crossing |
+| `tb/` | the logic's self-checking Verilator bench (`tb/gielo_tb.sv`, 17 scenarios) |
+| `tests/faults/` | planted faults: each a deliberate test bug that signoff applies to a copy; each must make the logic bench fail |
+| `model/` | `pll.py` (the linear loop and the logic's band search, read like their equations), `test_pll.py` (DR-7's closed form), `budget.py` (noise budget), `rnm/` (the real-number loop with the logic's RTL, cold start), `check/` (model check against transistors) |
+| `sim/` | benches: plain ngspice decks (`*_tb.sp` of each block, `vco_slice.sp`, `loop_settle.sp`, `loop_lock.sp`, `startup.sp`, `startup_vco.sp`, `top_tb.sp`, `spur_tb.sp`, the noise and mismatch decks) and the scripts that run them (`blocks.py`, `loop.py`, `drift.py`, `logic.py`, `vco_bench.py`, `vco_sweep.py`, `spur.py`); `sim/cosim/` builds the logic for d_cosim |
+| `signoff/` | `gielo.toml` (the configuration), `gielo.limits.toml` and `div2q.limits.toml` (the locked limits, equal copies), `pending` |
+| `docs/` | `review.md` (each review finding and its test), `failures.md` (design failures: what, cause, fix), plots and `plots.py`, their generator |
+| `build/` | everything generated (netlists, runs, waveforms, the logic's builds); not committed |
 
-## Set-up and the two commands
+## Set-up and the commands
 
-Gielo needs the sky130A kit under `$PDK_ROOT`, and on `PATH`: ngspice, xschem, GNU make, Python 3.11 with numpy
-(matplotlib for `make plots`), and `signoff`, the machine's sign-off command, a tool the project needs and does not
-carry. `signoff` is the project's sign-off: only a last line
-`SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every miss is on the pending list).
+Gielo needs the sky130A kit under `$PDK_ROOT`, and on `PATH`: ngspice (with XSPICE's d_cosim and vlnggen),
+xschem, Verilator 5, Yosys, g++, GNU make, Python 3.11 with numpy (matplotlib for the plots), and `signoff`, the
+machine's sign-off command, a tool the project needs and does not carry. `signoff` is the project's sign-off: only
+a last line `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every miss is on the pending list).
 
-- The main job, the closed loop at one corner: `make loop CORNER=tt TEMP=27` (also `CORNER=ss TEMP=105`,
-  `ss -40`, `ff -40`, `ff 105`, or a corner's name such as `CORNER=ss_cold`; `FREF=` picks the reference, default
-  153.125 MHz). `make blocks CORNER=tt TEMP=27` runs the block benches at one corner.
-- The tests, as CI runs them: `make test` (the netlists, `signoff run signoff/gielo.toml` at all five corners,
-  then the print of `signoff/pending`). `.ci/run` installs what it needs and calls it.
+A corner is `CORNER=tt|ss|ff` with `TEMP` (27; 105 or −40), a corner's name (`CORNER=ss_cold`), or a process alone
+(`CORNER=ff`: both ff corners).
+
+- `make loop CORNER=ss TEMP=105`: the closed loop at one corner: calibration and band search on the transistor
+  VCO slice in the sequencer's order, the tuning curve and its fit, the settling run (transistor PFD, pump, filter
+  and bias, the logic co-simulated through d_cosim and Verilator, fitted oscillator and dividers) from preset
+  codes with a 1 ns phase error, then ten reference cycles of the whole loop on transistors started in lock, and
+  the model check (`FREF=` picks the reference, default 153.125 MHz).
+- `make blocks CORNER=…`: the VCO bench (every band, settled points, the detector's calibration), start-up,
+  block decks, and the model at that corner (cold start, loop bandwidth and phase margin, spur, jitter).
+- `make budget CORNER=…`: the noise budget (`.noise` on the pump, filter and LDO, the VCO's impulse sensitivity
+  from charge kicks): jitter, an estimate. `make model-check CORNER=ff`: the real-number loop against transistors
+  on a 0.5 % reference step, at both ff corners. `make drift CORNER=…`: frozen codes across temperature and
+  supply. `make logic`: the logic's bench. `make model-test`: the linear model's own test.
+- The tests, as CI runs them: `make test` (the netlists, the model's test, `signoff run signoff/gielo.toml` at all
+  five corners with the planted faults, then the print of `signoff/pending`). `.ci/run` installs what it needs
+  and calls it.
 
 A wrong corner, a missing kit or a failed simulation stops with a clear error and a non-zero exit; no figure
 comes from a failed run.
