@@ -39,6 +39,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model" / "rnm")
 import run as rnm_run
 
 
+def vco_sweep_workers():
+    import vco_sweep
+    return vco_sweep.workers()
+
+
 def wall(name, t0):
     print(f"{name}_wall_s = {time.time() - t0:.4g}", flush=True)
 
@@ -108,11 +113,18 @@ def block_decks(setup):
     """The PFD, pump, LDO, detector and filter benches at this corner (the decks their designers wrote),
     figures prefixed by the cell; and the second review's cases 3 and 4 as figures of their own."""
     got = {}
-    for cell, name in BLOCK_DECKS.items():
+
+    def one(name):
         folder = setup.provision(setup.dir / Path(name).stem)
         f = g.run_ngspice((g.ROOT / "sim" / name).read_text(), folder, Path(name).stem)
         if not f:
             raise g.BenchError(f"{folder}: {name} printed no figure")
+        return f
+
+    # the five decks are independent: side by side, a run folder each, figures printed in a fixed order
+    with ThreadPoolExecutor(max_workers=vco_sweep_workers()) as ex:
+        results = list(ex.map(one, BLOCK_DECKS.values()))
+    for cell, f in zip(BLOCK_DECKS, results):
         for k, val in f.items():
             key = k if k.startswith(cell + "_") else f"{cell}_{k}"
             got[key] = val

@@ -257,6 +257,13 @@ def main_guard(fn):
     Under signoff the run folder also gets bench.status ('ok' or the error), which .ci/run reads so that a
     failed simulation fails CI even where its row is still pending."""
     status = Path(os.environ["SIGNOFF_DIR"]) / "bench.status" if os.environ.get("SIGNOFF_DIR") else None
+    # the status is the bench's own: a script that the bench runs as a child (the logic's build, the model check,
+    # the real-number loop) inherits GIELO_BENCH_OWNER and leaves the file to its parent, which alone knows
+    # whether the whole bench finished
+    if os.environ.get("GIELO_BENCH_OWNER"):
+        status = None
+    else:
+        os.environ["GIELO_BENCH_OWNER"] = str(os.getpid())
     try:
         fn()
     except DesignMiss as e:

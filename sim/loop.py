@@ -27,6 +27,7 @@ import json
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -261,51 +262,58 @@ def main():
     say("calibration_wall_s", time.time() - t0, ".4g")
     t0 = time.time()
     if a.model_check_only:
-        model_check(setup)
+        print(model_check(setup), flush=True)
         say("model_check_wall_s", time.time() - t0, ".4g")
         return
-    s = settle(setup, c, vlock, fref, a.settle, band, tail)
-    lag = float(np.mean(s["offsets"][-4:]))
-    say("settle_start_phase_error_ps", abs(s["offsets"][0]) * 1e12, ".4g")
-    say("settle_phase_error_ps", abs(s["offsets"][-1]) * 1e12, ".4g")
-    say("settle_end_vctrl_v", s["vctrl"])
-    for k in ("settle_lock_ns", "pump_on_ns"):
-        if k in s["figs"]:
-            say(k, s["figs"][k], ".5g")
-    say("settle_wall_s", time.time() - t0, ".4g")
-    t0 = time.time()
-    L = lock_runs(setup, band, tail, fref, s["vctrl"], lag, kvco)
-    say("lock_start_vctrl_v", L["vstart"])
-    say("lock_start_newton_steps", len(L["probe_steps"]), "d")
-    say("lock_start_correction_mv", (L["vstart"] - s["vctrl"]) * 1e3, ".4g")
-    for k, o in enumerate(L["offsets"]):
-        say(f"lock_cycle{k}_offset_ps", o * 1e12, ".4g")
-    say("lock_phase_error_ps", np.max(np.abs(L["offsets"][5:10])) * 1e12, ".4g")
-    say("power_mw", L["power_mw"], ".4g")
-    say("lock_wall_s", time.time() - t0, ".4g")
-    np.savez(setup.dir / "loop_result.npz", settle_t=s["t"], settle_vc=s["vc"], settle_off=s["offsets"],
-             settle_tr=s["tr"], lock_t=L["t"], lock_vc=L["vc"], lock_off=L["offsets"],
-             curve_v=[r["vctrl"] for r in curve], curve_f=[r["freq_ghz"] for r in curve])
-    t0 = time.time()
-    model_check(setup)
-    say("model_check_wall_s", time.time() - t0, ".4g")
-    if setup.name == "tt":
+    # the model check needs only the fit and the corner, the top deck (tt) nothing of this run: both go beside
+    # the settling and lock runs, and their figures are printed after them, whatever those runs give
+    ex = ThreadPoolExecutor(max_workers=2)
+    tmc = time.time()
+    fut_mc = ex.submit(model_check, setup)
+    fut_top = ex.submit(top_check, setup) if setup.name == "tt" else None
+    try:
+        s = settle(setup, c, vlock, fref, a.settle, band, tail)
+        lag = float(np.mean(s["offsets"][-4:]))
+        say("settle_start_phase_error_ps", abs(s["offsets"][0]) * 1e12, ".4g")
+        say("settle_phase_error_ps", abs(s["offsets"][-1]) * 1e12, ".4g")
+        say("settle_end_vctrl_v", s["vctrl"])
+        for k in ("settle_lock_ns", "pump_on_ns"):
+            if k in s["figs"]:
+                say(k, s["figs"][k], ".5g")
+        say("settle_wall_s", time.time() - t0, ".4g")
         t0 = time.time()
-        top_check(setup)
-        say("top_wall_s", time.time() - t0, ".4g")
+        L = lock_runs(setup, band, tail, fref, s["vctrl"], lag, kvco)
+        say("lock_start_vctrl_v", L["vstart"])
+        say("lock_start_newton_steps", len(L["probe_steps"]), "d")
+        say("lock_start_correction_mv", (L["vstart"] - s["vctrl"]) * 1e3, ".4g")
+        for k, o in enumerate(L["offsets"]):
+            say(f"lock_cycle{k}_offset_ps", o * 1e12, ".4g")
+        say("lock_phase_error_ps", np.max(np.abs(L["offsets"][5:10])) * 1e12, ".4g")
+        say("power_mw", L["power_mw"], ".4g")
+        say("lock_wall_s", time.time() - t0, ".4g")
+        np.savez(setup.dir / "loop_result.npz", settle_t=s["t"], settle_vc=s["vc"], settle_off=s["offsets"],
+                 settle_tr=s["tr"], lock_t=L["t"], lock_vc=L["vc"], lock_off=L["offsets"],
+                 curve_v=[r["vctrl"] for r in curve], curve_f=[r["freq_ghz"] for r in curve])
+    finally:
+        print(fut_mc.result(), flush=True)
+        say("model_check_wall_s", time.time() - tmc, ".4g")
+        if fut_top is not None:
+            print(fut_top.result(), flush=True)
+            say("top_wall_s", time.time() - tmc, ".4g")
+        ex.shutdown()
 
 
 def top_check(setup):
     """The top level spice/gielo_pll.spice with the logic inside (d_cosim), at tt only (own row top_readback):
-    reset release, the first steps of the start-up and a register write read back (sim/top_tb.sp)."""
+    reset release, the first steps of the start-up and a register write read back (sim/top_tb.sp).  Returns
+    its figure lines."""
     folder = setup.provision(setup.dir / "top")
     f = g.run_ngspice((g.ROOT / "sim" / "top_tb.sp").read_text(), folder, "top_tb", timeout=3000)
     for k in ("top_reg_readback_ok", "top_bias_en_ns", "top_ldo_en_ns"):
         if k not in f:
             raise g.BenchError(f"{folder}: top_tb.sp printed no {k}")
-    for k in ("top_reg_readback_ok", "top_bias_en_ns", "top_ldo_en_ns", "gap_cycles", "rel_cycles"):
-        if k in f:
-            print(f"{k} = {f[k]:.6g}", flush=True)
+    return "\n".join(f"{k} = {f[k]:.6g}" for k in ("top_reg_readback_ok", "top_bias_en_ns", "top_ldo_en_ns",
+                                                   "gap_cycles", "rel_cycles") if k in f)
 
 
 def model_check(setup):
@@ -331,7 +339,7 @@ def model_check(setup):
     if proc.returncode != 0:
         raise g.BenchError(f"model/check/run.py failed (exit {proc.returncode}, log {setup.dir / 'model_check.log'}):"
                            "\n" + proc.stderr[-2000:])
-    print("\n".join(l for l in proc.stdout.splitlines() if g.FIG.match(l) or l.startswith("#")), flush=True)
+    return "\n".join(l for l in proc.stdout.splitlines() if g.FIG.match(l) or l.startswith("#"))
 
 
 if __name__ == "__main__":
