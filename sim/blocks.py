@@ -48,6 +48,7 @@ def wall(name, t0):
     print(f"{name}_wall_s = {time.time() - t0:.4g}", flush=True)
 
 
+T_FAST_FALL = 2.8e-6          # sim/startup.sp: bias_fast falls here (the sequencer's order, LR-1)
 OUTS = ["vref_ldo", "vref_pk", "vbv0", "vbv1", "vbv2", "vmid", "vbn_cml", "vdd_vco"]
 
 
@@ -73,6 +74,10 @@ def startup(setup):
             print(f"vbv2_v = {dc['op_vbv2']:.4g}")
             print(f"vbv2_headroom_v = {setup.vdd - dc['op_vbv2']:.4g}")
         t, (vc, vm) = _wave(folder / "startup_hold.txt")
+        # the hold's own window: from enable until bias_fast falls at 2.8 us (sim/startup.sp), whose step on
+        # the references is a later event, not the hold settling
+        keep = t < T_FAST_FALL
+        t, vc = t[keep], vc[keep]
         # against vmid's settled value: while vmid itself sags under the filter's load, vctrl follows it
         bad = np.nonzero(np.abs(vc - dc["op_vmid"]) > 0.010)[0]
         name = f"hold_settle_ns_from_{str(start).replace('.', 'v')}"

@@ -357,3 +357,14 @@ Figures from the designers' decks (VCO, coil, bias cell, 35 fF a tank node; band
   Fix: while loops with stop / resume, ending at the first high read.
 - **One swept run per band cost 29 core-minutes at tt** (CI time, LR-5). Fix: bands chained, one run a worker:
   20.9 core-minutes for 16 bands x 23 controls, every point settled.
+
+### benches, seen in the clean-clone sign-off
+- **hold_from_0v and hold_from_1v4 read 2795 ns at ff_hot** in the clean-clone sign-off of commit 0869868,
+  while vctrl sat within 10 mV of vmid from about 0.5 us. Cause: the start-up deck now drops bias_fast at
+  2.8 us (the sequencer's order of LR-1), and that step moved vmid by just over 10 mV at ff_hot for a moment;
+  the bench took the last excursion of the whole 3 us run as the hold's settling. Fix (bench): the hold is read
+  from enable until bias_fast falls; from the same run's waveforms that gives about 318 and 375 ns at ff_hot,
+  and the other corners' figures do not move (their last excursion lies before 1 us).
+- **bench.status read ok while the loop bench was still running** (written at 06:53 by the logic's build
+  script, a child of the settling run's deck). Cause: every script's main guard wrote the run folder's status.
+  Fix: only the bench's own process writes it.
