@@ -75,39 +75,47 @@ comes from a failed run.
 
 ## Results
 
-Figures of the sign-off, `signoff run signoff/gielo.toml` as `.ci/run` runs it on a clean clone (the run of
-commit f806288, 2026-12-22; the figures of later commits' runs are the same simulations). "—" is not measured;
-every row not met stands in `signoff/pending` with its reason.
+Figures of the sign-off, `signoff run signoff/gielo.toml` as `.ci/run` runs it on a clean clone with CI=true and
+an empty HOME (commit 0869868, 2026-12-22: 70 minutes on 8 cores; verdict FAIL only because four misses were
+not yet listed; the pending list now lists them). hold_from_* at ff_hot read 2795 ns there from a bench fault
+(the bias_fast step at 2.8 us counted as hold settling, docs/failures.md); the bench now reads the hold until
+that step, which gives about 318 and 375 ns from the same waveforms; the next sign-off's figure stands.
+Table assembled by reading each bench's command log of that run; a row marked unmet stands in `signoff/pending`.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| vco_fmin (lowest band, vctrl 0.3 V) | ≤ 4.80 GHz | 4.579 | 4.383 | 4.783 | 4.613 | 4.375 | met |
-| vco_fmax (highest band, vctrl 1.4 V) | ≥ 5.00 GHz | 5.608 | 5.451 | 6.242 | 5.504 | 5.109 | met |
-| band_overlap (least of 15 pairs) | ≥ 30 % | 41.3 | 29.6 | 36.1 | 48.1 | 44.2 | unmet at ss_hot |
-| lock_typical (last 5 of 10 all-transistor cycles) | ≤ 100 ps | 38.3 | | | | | **met** |
-| lock (every corner) | ≤ 100 ps | 38.3 | 44.5 | — | 41.0 | — | unmeasured at ss_cold, ff_hot |
-| settle (end of the 1.5 µs settling run) | ≤ 30 ps | 40.8 | 17.1 | 58.6 | 7.4 | 1.6 | unmet at tt, ss_cold |
-| power (whole loop, four lane loads) | ≤ 60 mW at tt | 30.9 | | | | | met |
-| vbv2_headroom (own row, second review case 3) | ≥ 0.1 V | 0.285 | 0.251 | 0.147 | 0.328 | 0.435 | met |
-| perr_caught (own row, case 4) | ≥ 0.5 | 1 | 1 | 1 | 1 | 1 | met |
-| perr_quiet (own row, DR-4) | ≤ 0.5 | 0 | 1 | 1 | 1 | 1 | unmet at four corners |
-| startup_refs (own row, DR-6) | ≤ 0.5 % | 5.5 | 9.1 | 17.8 | 2.9 | 3.3 | unmet |
-| startup_vdd_vco (own row, DR-6) | ≤ 1 % | 5.1 | 8.5 | 7.7 | 2.7 | 3.3 | unmet |
-| hold_from_0v / hold_from_1v4 (own rows, DR-6) | ≤ 1000 ns | 1623 / 1694 | 2113 / 2295 | 1952 / 2190 | 1229 / 1216 | 1335 / 1324 | unmet |
-| swing, loop bandwidth, phase margin, jitter, spur, cold start, quadrature, detector σ, model check, logic, flow | | | | | | | not built yet |
+| vco_fmin (GHz) | ≤ 4.80 | 4.491 | 4.276 | 4.316 | 4.694 | 4.670 | met |
+| vco_fmax (GHz) | ≥ 5.00 | 5.610 | 5.419 | 5.548 | 5.774 | 5.710 | met |
+| band_overlap (%) | ≥ 30 | 57.5 | 49.7 | 51.6 | 64.4 | 63.0 | met |
+| swing_min / swing_max (V) | 0.7 to 1.2 | 0.847 / 0.926 | 0.764 / 0.854 | 0.876 / 0.953 | 0.992 / 1.053 | 0.860 / 0.937 | met |
+| loop_bw_min / _max (MHz) | 1.2 to 3.5 | 1.77 / 2.22 | 1.87 / 2.54 | 1.72 / 2.59 | 1.56 / 1.90 | 1.53 / 1.92 | met |
+| phase_margin (°) | ≥ 55 | 62.6 | 62.2 | 62.4 | 58.6 | 59.5 | met |
+| jitter (ps rms, estimate) | ≤ 1.5 | 0.425 | 0.479 | 0.412 | 0.388 | 0.404 | met |
+| ref_spur (dBc) | ≤ −40 | −96.3 | −92.8 | −90.1 | −90.5 | −103.2 | met |
+| cold_start (µs) | ≤ 30 | 28.15 | 28.87 | 28.16 | 27.45 | 28.13 | met |
+| settle (ps) | ≤ 30 | 13.8 | 18.4 | 17.8 | 9.9 | 16.1 | met |
+| lock (ps) | ≤ 100 | 36.3 | 35.3 | 59.8 | 34.8 | 39.5 | met |
+| power (mW) | ≤ 60 at tt | 35.7 | | | | | met |
+| model_check (%) | ≤ 10 | 8.0 | 15.0 | 21.7 | 17.1 | 11.1 | unmet at four corners |
+| pkdet_sigma (V, 30 samples) | ≤ 0.010 | 0.0082 | | | | | met |
+| logic_failures / scenarios | 0 / ≥ 6 | 0 / 17 | | | | | met (four planted faults caught) |
+| quadrature, logic_power, flow_* | | | | | | | not built (issues 7, 8) |
+| own: outbuf_sigma (ps, 30 samples a corner) | ≤ 0.8 | met at every corner | | | | | met |
+| own: pkdet_trip (%) | ≤ 3 | 0.23 | 0.04 | 0.13 | 0.77 | 1.87 | met |
+| own: startup_vco_freq (MHz, LR-1) | ≤ 5 | 3.33 | 1.09 | 1.79 | 2.44 | 3.30 | met |
+| own: startup_refs (%) | ≤ 0.5 | 0.476 | 0.493 | 0.582 | 0.439 | 0.502 | unmet at ss_cold, ff_hot |
+| own: startup_vdd_vco (%) | ≤ 1 | 0.05 | 0.31 | 0.63 | 0.01 | 0.01 | met |
+| own: hold_from_0v / 1v4 (ns) | ≤ 1000 | 386 / 528 | 518 / 780 | 468 / 786 | 284 / 347 | see above | met at four corners |
+| own: perr_caught / perr_quiet | ≥ 0.5 / ≤ 0.5 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | met |
+| own: vbv2_headroom (V) | ≥ 0.1 | 0.285 | 0.251 | 0.147 | 0.328 | 0.435 | met |
+| own: ldo_noise (nV/√Hz) | ≤ 40 | 31.8 | 39.3 | 28.5 | 24.7 | 35.0 | met |
+| own: drift_kvco (MHz/V, LR-2) | ≥ 60 | 141 | 158 | 93 | 171 | 169 | met |
+| own: drift_swing_min / max (V) | 0.7 to 1.2 | 0.729 / 1.099 | 0.816 / 1.046 | 0.688 / 0.951 | 0.747 / 1.031 | 0.856 / 1.215 | unmet at ss_cold, ff_hot |
+| own: top_readback | 1 | 1 | | | | | met |
 
-Other figures of the same run at tt: the calibration stand-in picks tail code 0 and the band search band 9; the
-loop locks at vctrl 0.527 V with Kvco 129 MHz/V (81.9 to 150.5 MHz/V over vmid ± 0.35 V on the bands in use, a
-1.84 : 1 spread); the cubic fit of the VCO leaves 1.3 MHz; the all-transistor start needed a 29.5 mV correction
-of vctrl over the behavioural one. Blocks at tt: pump UP/DN mismatch 0.50 % over 0.3 to 1.4 V, pump 0.50 mW;
-PFD reset pulse 264 ps (plan 120 to 250 ps), PFD 93 µW; LDO 1.448 V at 3 mA, phase margin 88°, 31.9 nV/√Hz at
-1 MHz (40.5 at ss_hot, over the plan's 40).
-
-The lock at tt, and the tuning curves, from the same run (`make plots`):
-
-![lock](docs/lock_tt.png)
-![tuning](docs/tuning_tt.png)
-
+Wall time of each bench run in that sign-off (LR-5; several run side by side): blocks 37 to 51 min a corner,
+loop's lock stage 10 to 17 min, drift 6 to 15 min, logic under 1 min; the whole `.ci/run` 70 min. Since then the
+block decks, the model check and the top deck run side by side inside their benches (same simulations).
 
 ## Documents
 
