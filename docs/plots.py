@@ -23,7 +23,7 @@ def need(path):
 
 
 MAKE = "--make" in sys.argv
-RUN = "make blocks / make loop CORNER=tt TEMP=27" if MAKE else "signoff run signoff/gielo.toml, benches blocks and loop at tt"
+RUN = "make blocks / make loop CORNER=tt TEMP=27" if MAKE else "signoff run signoff/gielo.toml (clean clone), benches blocks and loop at tt"
 
 
 # --build DIR: the build folder of another checkout (a clean clone's CI run), else this one's
