@@ -21,16 +21,16 @@ benches with 30 mismatch samples; a figure named here is printed by that bench. 
 | DR-8 quadrature budget per buffer | outbuf_mc: one buffer's delay σ over 30 mismatch samples at each of the five corners (own row outbuf_sigma ≤ 0.8 ps) | the quad deck on the extracted divider with I-to-Q skew (issue 7) |
 | DR-9 second calibration moves the band | the logic's check window after the second calibration, two windows summed so that ±1 count of read noise cannot move the band (rtl/gielo_seq.sv; logic bench scenario `check_noise`); loop: the second calibration and check window on the transistor slice (`check_window_moved`); blocks: the pull of each tail step (`tail_pull_mhz_*`) and the real-number cold start, whose VCO takes frequency per band and tail code from the VCO table | — |
 
-## Second review of the plan (issue 4)
+## Second review of the plan (cases 1 to 4)
 
 Each case was read against the circuits as built; where a short simulation shows it, it is named.
 
 | case | held for the plan? | what was run or done | status |
 |---|---|---|---|
-| 1 Frozen codes and temperature drift (with LR-2) | held, and worse than the case says: at band 8, tail 1, vmid the VCO reads 5.333 GHz at ss_cold and 4.876 GHz at ss_hot (4.891 and 4.634 GHz at ff), several band spans apart (blocks, `freq_band8_tail1_vmid_ghz`, in the sign-off run) | the point is printed at every corner; the bench that locks at one extreme, freezes and sweeps to the other needs the logic | still open: `drift` in signoff/pending with the rule (calibrate at each extreme, freeze, sweep to the other; vctrl and swing must stay in range); the VCO's temperature coefficient is the design work |
-| 2 Lock needs amp_ok, which can fall after calibration | held: swing moves with vctrl and band after calibration, and a code just over the trip can read low later | rule for the logic (next issue): lock and loss of lock do not use amp_ok; amp_ok is read only during amplitude calibration | not built yet: `logic` in signoff/pending carries the rule |
+| 1 Frozen codes and temperature drift (with LR-2) | held, and worse than the case says in the first cut: at band 8, tail 1, vmid the VCO read 5.333 GHz at ss_cold and 4.876 GHz at ss_hot | the VCO and bias reworked (LR-2, docs/failures.md); the drift bench (sim/drift.py, bench `drift`) calibrates as the sequencer does at one temperature extreme, freezes band and tail, moves to the other extreme and to vdd18 ±5 %, and reads the lock point on each frozen band: own rows drift_kvco (Kvco at lock ≥ 60 MHz/V), drift_swing_min and drift_swing_max (0.7 to 1.2 V) at every corner | drift_kvco met at every corner; the swing rows: see the README's results and `signoff/pending` |
+| 2 Lock needs amp_ok, which can fall after calibration | held: swing moves with vctrl and band after calibration, and a code just over the trip can read low later | the logic reads amp_ok only in amplitude calibration (each code judged in its last 4 cycles); lock and loss of lock use the count and perr alone (rtl/); logic bench scenario `amp_drop` (amp_ok falls after calibration while in phase: lock holds), planted fault `lock_needs_amp_ok` must fail the bench | built: logic_failures 0 of 17 scenarios, the fault caught |
 | 3 vbv2 above the supply | held: with vmid 0.85 V, vbv2 needed about 1.9 V at ss_cold | vmid lowered to 0.36 vdd18 (0.65 V at tt), vbv spaced ±0.25 V (xschem/bias.sch); blocks prints `vbv2_v` and `vbv2_headroom_v` at every corner, own row vbv2_headroom ≥ 0.1 V: 0.147 V at ss_cold, 0.285 V at tt in the sign-off run | fixed |
-| 4 perr cleared before the ref/2 logic reads it | held: a flag cleared every reference cycle hides one direction from a reader at every other edge | perr is now sticky: set by an UP or DN pulse longer than its delay copy, sampled at refclk falling into two flip-flops, perr = either, so it stays high two whole reference cycles; blocks runs sim/pfd_tb.sp: a one-cycle error in each direction is read at both following rising edges (own row perr_caught), ±0.3 ns must not flag (own row perr_quiet) | fixed for both directions (perr_caught met at every corner); perr_quiet misses at four corners (pending) |
+| 4 perr cleared before the ref/2 logic reads it | held: a flag cleared every reference cycle hides one direction from a reader at every other edge | perr is sticky and flags UP without DN or DN without UP (a pulse that is the phase error alone), held two reference cycles (xschem/pfd.sch); blocks runs sim/pfd_tb.sp: a one-cycle error in each direction is read at both following edges (own row perr_caught), ±0.3 ns must not flag (own row perr_quiet); the logic reads it as held: scenario `perr_dirs` (perr raised in each direction with real clock delays) | fixed: perr_caught and perr_quiet met at every corner |
 
 ## Review of the first-cut loop (LR-1 to LR-6)
 
