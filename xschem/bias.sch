@@ -44,12 +44,12 @@ C {devices/lab_pin.sym} 880 100 0 0 {name=l14 lab=fast}
 C {devices/lab_pin.sym} 920 130 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 920 100 0 0 {name=l16 lab=vss}
 T {MI4: fast inverter, minimum size} 840 145 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=MSW L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 100 0 0 {name=MSW L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l17 lab=vsw}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l18 lab=enb}
 C {devices/lab_pin.sym} 1220 70 0 0 {name=l19 lab=vdd18}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l20 lab=vdd18}
-T {MSW: string switch, about 60 Ohm: 0.3 % of the 18.5 k string, taken off Rs1} 1140 145 0 0 0.12 0.12 {}
+T {MSW: string top switch, hvt W 20 (about 1.2 % of vdd18; RS1 and RS5 trimmed with both switches in): the same device as the booster's MSWF, so both strings drop the same fraction at every corner (a standard pfet here against the booster's four hvt units dropped 1.0 % against 0.3 % and lifted vmid 0.5 % while fast was high, docs/failures.md)} 1140 145 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=MSW2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 130 0 0 {name=l21 lab=vsw2}
 C {devices/lab_pin.sym} 1480 100 0 0 {name=l22 lab=enb}
@@ -76,11 +76,17 @@ C {devices/lab_pin.sym} 900 370 0 0 {name=l34 lab=t30}
 C {devices/lab_pin.sym} 900 430 0 0 {name=l35 lab=t20}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l36 lab=vss}
 T {RS4: 0.10: tap 0.30 to 0.20} 840 445 0 0 0.12 0.12 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1200 400 0 0 {name=RS5 L=64.08 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1200 400 0 0 {name=RS5 L=63.59 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l37 lab=t20}
-C {devices/lab_pin.sym} 1200 430 0 0 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 1200 430 0 0 {name=l38 lab=vswn}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l39 lab=vss}
-T {RS5: 0.20: bottom; 18.5 k total keeps vmid at most 5 k Thevenin} 1140 445 0 0 0.12 0.12 {}
+T {RS5: 0.20: bottom, less MSWN's drop (trimmed in simulation: vmid 0.3598 vdd18 at tt, as before the bottom switch); 18.5 k total keeps vmid at most 5 k Thevenin} 1140 445 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MSWN L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 370 0 0 {name=l_MSWN_t lab=vswn}
+C {devices/lab_pin.sym} 1820 430 0 0 {name=l_MSWN_b lab=vss}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l_MSWN_g lab=en}
+C {devices/lab_pin.sym} 1820 400 0 0 {name=l_MSWN_k lab=vss}
+T {MSWN: string bottom switch, nfet W 20: the same device as the booster's MSWFN, so both strings drop the same fraction at the bottom too} 1740 445 0 0 0.12 0.12 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1500 400 0 0 {name=RT1 L=9.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 370 0 0 {name=l40 lab=vsw2}
 C {devices/lab_pin.sym} 1500 430 0 0 {name=l41 lab=tail}
@@ -466,41 +472,41 @@ C {devices/lab_pin.sym} 1500 4070 0 0 {name=l_RLK_a lab=pgb}
 C {devices/lab_pin.sym} 1500 4130 0 0 {name=l_RLK_b lab=vss}
 C {devices/lab_pin.sym} 1480 4100 0 0 {name=l_RLK_k lab=vss}
 T {RLK: 10 M leak on the mirror gate (0.1 uA): the zero-current state is no DC solution, so the operating point converges in large decks at every corner (without it ngspice failed at ss_cold); shifts vbg 0.4 %, trimmed in R4, and moves it 0.1 % for 5 % of vdd18} 1440 4145 0 0 0.12 0.12 {}
-T {Start-up booster (DR-6): while fast is high, four copies of the string in parallel hold vmid at a fifth of its Thevenin resistance (0.4 mA while fast is high) against the pump's hold (the taps below vmid follow it), which charges the loop filter from vmid.  Same resistors (mult 4) and switch width (mult 4), so the ratio is the string's; both ends open when fast falls, so it then carries no current and loads nothing.} -200 4350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 4500 0 0 {name=MSWF L=0.15 W=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {Start-up booster (DR-6): while fast is high, a copy of the string in parallel halves vmid's Thevenin resistance (0.1 mA more while fast is high) against the pump's hold (the taps below vmid follow it), which charges the loop filter from vmid.  The same resistors and the same switch devices at both ends, at the same current, so its ratio is the string's at every corner; both ends open when fast falls, so it then carries no current and loads nothing.  (It was drawn as four copies with mult 4, but ngspice ignores m on the kit's resistor instances: a mult 4 res_high_po measured the same 3.70 k as one, so it was one copy with four switch units, whose smaller drops lifted vmid 0.5 % while fast was high.)} -200 4350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 4500 0 0 {name=MSWF L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 4470 0 0 {name=l_MSWF_t lab=vdd18}
 C {devices/lab_pin.sym} 20 4530 0 0 {name=l_MSWF_b lab=vswf}
 C {devices/lab_pin.sym} -20 4500 0 0 {name=l_MSWF_g lab=fastb}
 C {devices/lab_pin.sym} 20 4500 0 0 {name=l_MSWF_k lab=vdd18}
-T {MSWF: booster switch, four of MSW's width; hvt: a standard pfet of this width leaked enough at ff_hot, with fast low, to lift vmid 1.5 %} -60 4545 0 0 0.12 0.12 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 300 4500 0 0 {name=RSF1 L=191.7 model=res_high_po_5p73 spiceprefix=X mult=4}
+T {MSWF: booster top switch, the same device as MSW (hvt W 20): hvt, since a standard pfet four times this width leaked enough at ff_hot, with fast low, to lift vmid 1.5 %} -60 4545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 300 4500 0 0 {name=RSF1 L=191.7 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 4470 0 0 {name=l_RSF1_a lab=vswf}
 C {devices/lab_pin.sym} 300 4530 0 0 {name=l_RSF1_b lab=t40f}
 C {devices/lab_pin.sym} 280 4500 0 0 {name=l_RSF1_k lab=vss}
-T {RSF1: four of RS1} 240 4545 0 0 0.12 0.12 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 600 4500 0 0 {name=RSF2 L=11.78 model=res_high_po_5p73 spiceprefix=X mult=4}
+T {RSF1: as RS1} 240 4545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 600 4500 0 0 {name=RSF2 L=11.78 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 4470 0 0 {name=l_RSF2_a lab=t40f}
 C {devices/lab_pin.sym} 600 4530 0 0 {name=l_RSF2_b lab=vmid}
 C {devices/lab_pin.sym} 580 4500 0 0 {name=l_RSF2_k lab=vss}
-T {RSF2: four of RS2} 540 4545 0 0 0.12 0.12 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 900 4500 0 0 {name=RSF3 L=18.32 model=res_high_po_5p73 spiceprefix=X mult=4}
+T {RSF2: as RS2} 540 4545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 900 4500 0 0 {name=RSF3 L=18.32 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 4470 0 0 {name=l_RSF3_a lab=vmid}
 C {devices/lab_pin.sym} 900 4530 0 0 {name=l_RSF3_b lab=t30f}
 C {devices/lab_pin.sym} 880 4500 0 0 {name=l_RSF3_k lab=vss}
-T {RSF3: four of RS3} 840 4545 0 0 0.12 0.12 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1200 4500 0 0 {name=RSF4 L=31.4 model=res_high_po_5p73 spiceprefix=X mult=4}
+T {RSF3: as RS3} 840 4545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1200 4500 0 0 {name=RSF4 L=31.4 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 4470 0 0 {name=l_RSF4_a lab=t30f}
 C {devices/lab_pin.sym} 1200 4530 0 0 {name=l_RSF4_b lab=t20f}
 C {devices/lab_pin.sym} 1180 4500 0 0 {name=l_RSF4_k lab=vss}
-T {RSF4: four of RS4} 1140 4545 0 0 0.12 0.12 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1500 4500 0 0 {name=RSF5 L=64.08 model=res_high_po_5p73 spiceprefix=X mult=4}
+T {RSF4: as RS4} 1140 4545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1500 4500 0 0 {name=RSF5 L=63.59 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 4470 0 0 {name=l_RSF5_a lab=t20f}
 C {devices/lab_pin.sym} 1500 4530 0 0 {name=l_RSF5_b lab=vswfn}
 C {devices/lab_pin.sym} 1480 4500 0 0 {name=l_RSF5_k lab=vss}
-T {RSF5: four of RS5} 1440 4545 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 4500 0 0 {name=MSWFN L=0.15 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {RSF5: as RS5} 1440 4545 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 4500 0 0 {name=MSWFN L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 4470 0 0 {name=l_MSWFN_t lab=vswfn}
 C {devices/lab_pin.sym} 1820 4530 0 0 {name=l_MSWFN_b lab=vss}
 C {devices/lab_pin.sym} 1780 4500 0 0 {name=l_MSWFN_g lab=fast}
 C {devices/lab_pin.sym} 1820 4500 0 0 {name=l_MSWFN_k lab=vss}
-T {MSWFN: booster bottom switch: with both ends open the booster string carries no current and does not load vmid when fast is low} 1740 4545 0 0 0.12 0.12 {}
+T {MSWFN: booster bottom switch, the same device as MSWN: with both ends open the booster string carries no current and does not load vmid when fast is low} 1740 4545 0 0 0.12 0.12 {}
