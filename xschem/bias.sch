@@ -226,12 +226,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1600 0 0 {name=CF0 model=cap_mim_m3_1 W=7
 C {devices/lab_pin.sym} 1500 1570 0 0 {name=l127 lab=vref_ldo}
 C {devices/lab_pin.sym} 1500 1630 0 0 {name=l128 lab=vss}
 T {CF0: 10 pF filter cap: small, so that the bandgap's 15 k output charges it through the fast switches within 0.2 us} 1440 1645 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1900 0 0 {name=MT0n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1900 0 0 {name=MT0n L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1870 0 0 {name=l129 lab=vbg}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l130 lab=fast}
 C {devices/lab_pin.sym} 20 1930 0 0 {name=l131 lab=vref_ldo}
 C {devices/lab_pin.sym} 20 1900 0 0 {name=l132 lab=vss}
-T {MT0n: fast bypass switch, a few k: settles the cap in 1 us} -60 1945 0 0 0.12 0.12 {}
+T {MT0n: fast bypass switch, lvt W 4: vref_ldo sits at 0.70 to 0.76 V, where a standard W 1 nfet (gate at vdd18, 0.75 V of body bias) and the pfet half are both nearly off at ss_cold: CF0 then charged with about 0.38 us and vref_ldo was 0.57 % low at 1.5 us; about 1 k now, so R4 sets it.  Off, its gate sits 0.7 V below its source: no leak into RF0} -60 1945 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1900 0 0 {name=MT0p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1930 0 0 {name=l133 lab=vbg}
 C {devices/lab_pin.sym} 280 1900 0 0 {name=l134 lab=fastb}
@@ -274,12 +274,12 @@ C {devices/lab_pin.sym} 580 2200 0 0 {name=l156 lab=fast}
 C {devices/lab_pin.sym} 620 2230 0 0 {name=l157 lab=vbv0}
 C {devices/lab_pin.sym} 620 2200 0 0 {name=l158 lab=vss}
 T {MT2n: fast bypass switch, a few k: settles the cap in 1 us} 540 2245 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2200 0 0 {name=MT2p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2200 0 0 {name=MT2p L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 2230 0 0 {name=l159 lab=n0}
 C {devices/lab_pin.sym} 880 2200 0 0 {name=l160 lab=fastb}
 C {devices/lab_pin.sym} 920 2170 0 0 {name=l161 lab=vbv0}
 C {devices/lab_pin.sym} 920 2200 0 0 {name=l162 lab=vdd18}
-T {MT2p: fast bypass switch, pfet half for the high nodes} 840 2245 0 0 0.12 0.12 {}
+T {MT2p: fast bypass switch, pfet lvt W 4 L 0.35 (the lvt minimum length): vbv0 sits near 1.1 V, where the standard W 2 pfet (0.6 V of body bias) and the nfet half were both nearly off at ss_cold and vbv0 lagged n0 by about 0.3 us.  Off, its gate sits 0.6 V above its source: no leak into RF2} 840 2245 0 0 0.12 0.12 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 2200 0 0 {name=RF3 L=1084.9 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 2170 0 0 {name=l163 lab=n1}
 C {devices/lab_pin.sym} 1200 2230 0 0 {name=l164 lab=vbv1}

@@ -272,14 +272,34 @@ Figures from the designers' decks (VCO, coil, bias cell, 35 fF a tank node; band
 - **The start-up booster for vmid changed vmid.** A booster string left on two taps pulled vmid 5 % low (fix: one
   tap, both ends switched); a standard 240 um pfet switch leaked at ff_hot and lifted vmid 1.5 % (fix: a x4
   copy with an hvt switch). Left: +0.5 % on vmid with fast high.
+- **startup_refs 0.58 % at ss_cold and 0.50 % at ff_hot (DR-6), with vmid and vref_pk 0.44 to 0.50 % high at every
+  corner 1.5 us after enable.** Not the hold's load: a probe of the start-up deck showed vmid, its taps and vctrl
+  flat at +0.46 % from 1.2 to 2.79 us, falling back only when bias_fast fell, and the settled value is read with
+  fast low. Cause: the booster was one copy of the string, not four: ngspice ignores m on the kit's resistor
+  instances (a res_high_po_5p73 with mult 4 reads the same 3.70 k as one; MIM caps with MF do scale), so its four
+  switch units dropped 0.29 % of vdd18 against the string's own standard pfet's 1.0 %, and its taps sat high.
+  Fix: both strings switched at both ends by the same devices (hvt pfet W 20 on top, a new nfet W 20 at the
+  string's bottom, one unit each), the booster drawn as the one copy it is, RS5 trimmed for the bottom switch
+  (vmid 0.3598 vdd18 at tt as before): vmid and vref_pk within 0.02 % at 1.5 us at every corner. (The VCO's R2
+  has mult 2 too.)
+- **vref_ldo 0.57 % and vbv0 0.58 % low at ss_cold 1.5 us after enable.** Cause: the fast bypass switches sit
+  in their dead zone there: vref_ldo at 0.755 V (the W 1 nfet with 0.75 V of body bias and 0.95 V of gate drive,
+  the pfet with 0.755 V) and vbv0 at 1.13 V (the W 2 pfet with 0.58 V of body bias); the bandgap's core was
+  settled by 0.4 us, but CF0 charged with about 0.38 us and vbv0 lagged n0 by about 0.3 us. Fix: MT0n lvt W 4,
+  MT2p pfet lvt W 4 L 0.35 (off, their gates sit 0.6 V or more beyond their sources: the LDO's noise is
+  unchanged to 0.01 nV/sqrt(Hz)): startup_refs 0.016 / 0.076 / 0.080 / 0.004 / 0.003 % (tt, ss_hot, ss_cold,
+  ff_cold, ff_hot), startup_vdd_vco at most 0.10 %. Cost: when bias_fast falls, their charge moves vbv0 up
+  0.05 to 0.13 % and vref_ldo down 0.03 to 0.06 % (before: under 0.01 %), which the 24 us filters hold through
+  the search; with both fixes LR-1's startup_vco_freq (sim/startup_vco.sp at the sign-off's tail codes) reads
+  1.55 / 1.64 / 2.47 / 1.28 / 2.79 MHz against 3.33 / 1.09 / 1.79 / 2.44 / 3.30 before (limit 5): the vmid offset
+  of the fast-high reference is gone, and the switches' charge now shows at the ss corners.
 - **LDO noise 40.45 nV/sqrt(Hz) at ss_hot.** Now 39.25 with the LDO cell unchanged, vref at the bandgap's 0.74 V.
 - **Open after the rework:** vdd18 +-5 % still moves the frozen band +6.1 / -8.3 MHz (goal 5), because vbv rides
   on vmid, a fraction of vdd18 (referring vbv to the bandgap is the next step); a tail step pulls up to 36 MHz
   (goal 28, about 130 MHz/mA); Kvco at vmid about 210 MHz/V with the curve flat above 1.15 V (the varactor's top
   is held by the vbv2 headroom row); code 3 at ss_hot swings 0.875 V against the plan's 0.89; calibrated at
-  ss_cold (code 0) the band swings 0.671 V at ss_hot; startup_refs still misses at ss_hot and ss_cold (the
-  pump's hold loads vmid; vref_ldo starts slowly at ss_cold); bias 0.70 mW against 0.6; the LDO's dropout room
-  0.19 to 0.26 V against the plan's 0.3 V.
+  ss_cold (code 0) the band swings 0.671 V at ss_hot; startup_refs (fixed: the two entries above); bias 0.70 mW
+  against 0.6; the LDO's dropout room 0.19 to 0.26 V against the plan's 0.3 V.
 
 ### pkdet
 - **ff_hot never tripped; ss_cold tripped at 0.744 V.** Cause as recorded above. Fix: the pair's gate bias from a
