@@ -17,8 +17,8 @@
    then places the first reference edge the settled offset before it and runs ten reference cycles, the whole
    loop on transistors, all four phases on their lane loads.
 5. The model check (model/check/run.py): the real-number loop against the transistor PFD, pump, filter and
-   bias with the fitted oscillator, on a 0.5 % reference step (the pump's current and the filter's R, C1, C2
-   measured at this corner by sim/cp_tb.sp and sim/lf_tb.sp).
+   bias with the fitted oscillator, on a 0.5 % reference step (the pump's current fed by the bias cell and the
+   filter's R, C1, C2, measured at this corner by sim/cp_tb.sp and sim/lf_tb.sp).
 Prints settle_phase_error_ps, lock_phase_error_ps, power_mw and model_error_pct as the specification defines
 them, and each stage's wall time (LR-5).
 """
@@ -318,16 +318,19 @@ def top_check(setup):
 
 def model_check(setup):
     """The model check at this corner: the pump's current at vmid and the filter's R, C1, C2 from their decks,
-    then model/check/run.py (transistor step run and the real-number loop from the same state)."""
+    then model/check/run.py (transistor step run and the real-number loop from the same state).  Icp is the
+    pump's current with the bias cell's icp_ref, as the step run (and the loop) biases it: icp_ref = 0.2 vdd18 /
+    Ricp moves with the resistor corner and the supply by design, -14 % at ss_cold, +19 % at ff_cold against the
+    ideal 10 uA of the pump's matching instances (LR-6)."""
     got = {}
     for name in ("cp_tb.sp", "lf_tb.sp"):
         folder = setup.provision(setup.dir / Path(name).stem)
         got.update(g.run_ngspice((g.ROOT / "sim" / name).read_text(), folder, Path(name).stem))
-    need = ["icp_up_ua_0p65", "icp_dn_ua_0p65", "lf_r_ohm", "lf_c1_f", "lf_c2_f"]
+    need = ["icp_up_bias_ua_0p65", "icp_dn_bias_ua_0p65", "lf_r_ohm", "lf_c1_f", "lf_c2_f"]
     miss = [k for k in need if k not in got]
     if miss:
         raise g.BenchError(f"the pump and filter decks gave no {miss}")
-    params = {"icp_a": 0.5 * (abs(got["icp_up_ua_0p65"]) + abs(got["icp_dn_ua_0p65"])) * 1e-6,
+    params = {"icp_a": 0.5 * (abs(got["icp_up_bias_ua_0p65"]) + abs(got["icp_dn_bias_ua_0p65"])) * 1e-6,
               "r_ohm": got["lf_r_ohm"], "c1_f": got["lf_c1_f"], "c2_f": got["lf_c2_f"]}
     ppath = setup.dir / "loop_params.json"
     ppath.write_text(json.dumps(params, indent=1))

@@ -36,11 +36,15 @@ bph 0 ph i={(c0 + c1*v(vctrl) + c2*v(vctrl)^2 + c3*v(vctrl)^3)*1e9/32 - fref}
 cph ph 0 1
 rph ph 0 1e12
 bfb fbi 0 v={vdd*0.5*(1+tanh(30*sin(2*pi*(fref*time + v(ph)))))}
-* 20 ps of RC on fb: the edge becomes a node that ngspice's step control sees, so it needs no small max step
+* 20 ps of RC on fb: the edge becomes a node that ngspice's step control sees (the PFD and pump edges still
+* need the small maximum step below)
 rfb fbi fb 1k
 cfb fb 0 20f
 .ic v(ph)={-fref*(t0+tlag)} v(vctrl)={vstart} v(xlf.nz)={vstart} v(up)=0 v(dn)=0
-.tran 10p {tstop} 0 100p
+* maximum step 25 ps: with 100 ps ngspice stepped straight through the PFD's and the pump's edges (UP 0.38 to
+* 1.59 V in one 92 ps step at ss_cold), the charge per cycle jumped from cycle to cycle and the response carried
+* 15 to 33 mV steps (LR-6, docs/failures.md)
+.tran 10p {tstop} 0 25p
 .control
 run
 wrdata step_wave.txt v(refclk) v(fb) v(vctrl) v(xlf.nz)

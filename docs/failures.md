@@ -205,6 +205,20 @@ are in the README.
   charge at -37 ps against +10 ps on the bench; the extra charge appears only with the filter cell on vctrl
   (31.9 fC against 28.5 fC with an ideal source at 200 ps): vctrl's jump during the pulse. Fed the measured
   charge table, the model's error falls to 16 %.
+- **Model check 15.0 / 21.7 / 17.1 / 11.1 % at ss_hot / ss_cold / ff_cold / ff_hot after the UP gate filter
+  (LR-6).** Two causes, found in the step run with a 0 V meter on the pump and cycle-by-cycle charge (the pump gave
+  42 to 50 uA x offset a cycle at ss_cold, 80 to 90 uA at ff_cold). (1) The model's Icp came from cp_tb.sp's
+  ideal 10 uA reference, while the step run and the loop feed the pump from the bias cell, whose icp_ref = 0.2
+  vdd18 / Ricp follows the filter's poly and the supply by design: 56.4 (ss_hot), 60.0 (ss_cold), 83.6
+  (ff_cold), 78.0 uA (ff_hot), 68.6 at tt, against 69 to 70. Fix: cp_tb.sp measures UP and DN fed by the bias
+  cell (icp_up_bias_ua_0p65, icp_dn_bias_ua_0p65) and sim/loop.py's model check takes them: 6.8 / 20.3 / 13.6 /
+  8.1 %, tt 8.0 %. (2) Bench: step.sp's 100 ps maximum step let ngspice cross the PFD's and pump's edges in one
+  step (UP 0.38 to 1.59 V in 92 ps at ss_cold); pulse widths read as multiples of 100 ps and the response carried
+  15 to 33 mV jumps in single periods, the late, high "peaks" away from tt. Fix: 25 ps maximum step (transistor
+  run about 8 min instead of 4): 3.7 / 10.6 / 3.9 / 3.4 %, tt 3.6 %. Tried and not kept: the model fed a
+  pump-charge table from model/check/pump_charge.py --bias (ss_cold 10.9 %, ff_cold 4.5 %). Open at ss_cold:
+  the transistor loop leads by 9 to 14 mV in the first 0.1 us after the step (small offsets, where the pump's
+  charge per cycle is not Icp x), and sim/loop_settle.sp still runs with a 100 ps maximum step.
 
 ### logic (rtl/, tb/) and the co-simulated settling run
 - **Bench: a Verilator event control missed a tail change** (`always @(tail)`; a debug `$display` changed the
