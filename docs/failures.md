@@ -214,8 +214,9 @@ are in the README.
   cell (icp_up_bias_ua_0p65, icp_dn_bias_ua_0p65) and sim/loop.py's model check takes them: 6.8 / 20.3 / 13.6 /
   8.1 %, tt 8.0 %. (2) Bench: step.sp's 100 ps maximum step let ngspice cross the PFD's and pump's edges in one
   step (UP 0.38 to 1.59 V in 92 ps at ss_cold); pulse widths read as multiples of 100 ps and the response carried
-  15 to 33 mV jumps in single periods, the late, high "peaks" away from tt. Fix: 25 ps maximum step (transistor
-  run about 8 min instead of 4): 3.7 / 10.6 / 3.9 / 3.4 %, tt 3.6 %. Tried and not kept: the model fed a
+  15 to 33 mV jumps in single periods, the late, high "peaks" away from tt. With a 25 ps maximum step: 3.7 / 10.6
+  / 3.9 / 3.4 %, tt 3.6 %; ss_cold with 10 ps: 9.6 %. Fix: 10 ps maximum step (the transistor run takes about
+  21 min instead of 4). Tried and not kept: the model fed a
   pump-charge table from model/check/pump_charge.py --bias (ss_cold 10.9 %, ff_cold 4.5 %). Open at ss_cold:
   the transistor loop leads by 9 to 14 mV in the first 0.1 us after the step (small offsets, where the pump's
   charge per cycle is not Icp x), and sim/loop_settle.sp still runs with a 100 ps maximum step.
