@@ -148,12 +148,14 @@ def block_decks(setup):
 
 def loop_params(blk, vmid):
     """The loop's Icp, R, C1, C2 at this corner: the pump's up and down currents at vmid (cp_tb.sp measures at
-    0.65 V, the nearest point to vmid at every corner) averaged; the filter's values from lf_tb.sp."""
-    need = ["cp_icp_up_ua_0p65", "cp_icp_dn_ua_0p65", "lf_r_ohm", "lf_c1_f", "lf_c2_f"]
+    0.65 V, the nearest point to vmid at every corner) with the bias cell's icp_ref, as the loop biases it
+    (icp_ref = 0.2 vdd18 / Ricp follows the resistor corner and the supply by design; the model check takes the
+    same currents, LR-6), averaged; the filter's values from lf_tb.sp."""
+    need = ["cp_icp_up_bias_ua_0p65", "cp_icp_dn_bias_ua_0p65", "lf_r_ohm", "lf_c1_f", "lf_c2_f"]
     miss = [k for k in need if k not in blk]
     if miss:
         raise g.BenchError(f"the block decks gave no {miss}")
-    icp = 0.5 * (abs(blk["cp_icp_up_ua_0p65"]) + abs(blk["cp_icp_dn_ua_0p65"])) * 1e-6
+    icp = 0.5 * (abs(blk["cp_icp_up_bias_ua_0p65"]) + abs(blk["cp_icp_dn_bias_ua_0p65"])) * 1e-6
     return {"icp_a": icp, "r_ohm": blk["lf_r_ohm"], "c1_f": blk["lf_c1_f"], "c2_f": blk["lf_c2_f"]}
 
 
