@@ -26,11 +26,11 @@ C {devices/lab_pin.sym} 600 120 0 0 {name=l20 lab=ns}
 C {devices/lab_pin.sym} 600 180 0 0 {name=l21 lab=nl1}
 C {devices/lab_pin.sym} 580 150 0 0 {name=l22 lab=vss}
 T {R1: leg of tail[0], about 570 Ohm: a small first step, so that the pull of code 0 to 1 stays near half a band step} 620 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 900 150 0 0 {name=R2 L=1.86 model=res_high_po_5p73 spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po_5p73.sym} 900 150 0 0 {name=R2 L=1.86 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 120 0 0 {name=l23 lab=ns}
 C {devices/lab_pin.sym} 900 180 0 0 {name=l24 lab=nl2}
 C {devices/lab_pin.sym} 880 150 0 0 {name=l25 lab=vss}
-T {R2: leg of tail[1], two of 178 Ohm in parallel: codes 2 and 3 (the devices compress the steps; figures in the datasheet)} 920 190 0 0 0.2 0.2 {}
+T {R2: leg of tail[1], one of 178 Ohm (the design was simulated with one: ngspice ignores m on the kit's resistor subcircuits): codes 2 and 3 (the devices compress the steps; figures in the datasheet)} 920 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MT1 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l26 lab=nl1}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l27 lab=nt}
