@@ -52,6 +52,26 @@ run with `python3 sim/run_deck.py sim/<deck> --corner <c> --cells <cells>`.
 - **The bench's start-up drove vdd_vco to -45 V.** Cause: an ideal 3 mA load kept pulling while the regulator was
   off. Fix (bench): the load falls to zero near 0 V.
 
+- **ngspice ignores m on the kit's resistor subcircuits** (a res_high_po_5p73 with mult 2 or 4 reads the value
+  of one; transistors and MIMs with MF do scale; checked with a three-resistor deck at tt). The VCO's R2, drawn
+  as two of 178 Ohm in parallel, was simulated as one; the design is what was simulated, so R2 is now one
+  resistor (mult 1) and its comment says so. The bias cell's booster string (mult 4): see startup_refs above.
+- **drift_swing_min 0.688 V at ss_cold and drift_swing_max 1.215 V at ff_hot (LR-2, case 1): the swing at a
+  frozen tail code moves about 20 % over -40 to 105 C.** Cause, from the VCO deck at band 8, code 0 with parts
+  held ideal one at a time: not the tail current (it rises 10 to 11 % when hot) and hardly the tank (555 to 534
+  Ohm without the core); the core is voltage-limited at ss and ff, between the pfets' triode top near 1.20 V and
+  the tail node, and hot both the tail node (+86 mV) and the tank's common mode (+71 mV) rise, so the window
+  shrinks. Of the nfet gate bias, a pfet common-mode offset, a tail capacitor, the core's widths and a MOS leg in
+  the tail, only the tail resistance moves the hot swing (250, 200, 160, 120 Ohm: 0.69, 0.75, 0.82, 0.89 V at
+  ss_hot); a flat swing needs it to fall about 40 % over the range, and no resistor of the kit's ngspice models
+  does (res_high_po +5.6 %; res_xhigh_po's card states -1.47e-3/K but ngspice gives it about 0). Attempts, each
+  run with `python3 sim/drift.py --corner C` (the drift bench): (1) tails in res_xhigh_po with code 0 5 %
+  stronger: ss_cold 0.717 V, but drift_kvco fell to 50.1 MHz/V (band 8 pushed up its flat end) and at ff_hot
+  band 13 did not start on code 0, so its case dropped out: backed out; (2) tails in res_xhigh_po at the first
+  cut's values: ss_cold 0.7013 / 0.942 V, ff_hot 0.852 / 1.174 V, ff_cold 0.765 / 1.029 V, all six cases each,
+  but at ss_hot two of six cases at -40 C no longer reach lock (band 4 calibrates on code 0 and runs 7 MHz above
+  5.000 GHz; band 5 4 MHz above 4.900 GHz), where the first cut reaches all six: not merged.
+
 ### pkdet
 - **56 µA of supply current, pair in the wrong region.** Cause: res_high_po assumed 2 kΩ/sq (it is about
   0.3 kΩ/sq at that width). Fix: resistor lengths about 6x.
@@ -220,6 +240,8 @@ are in the README.
   pump-charge table from model/check/pump_charge.py --bias (ss_cold 10.9 %, ff_cold 4.5 %). Open at ss_cold:
   the transistor loop leads by 9 to 14 mV in the first 0.1 us after the step (small offsets, where the pump's
   charge per cycle is not Icp x), and sim/loop_settle.sp still runs with a 100 ps maximum step.
+- **The blocks bench's loop rows (loop bandwidth, phase margin, jitter, spur, cold start) took the same
+  ideal-reference Icp.** Fix: sim/blocks.py takes the bias-fed currents too; the sign-off after it gives the rows.
 
 ### logic (rtl/, tb/) and the co-simulated settling run
 - **Bench: a Verilator event control missed a tail change** (`always @(tail)`; a debug `$display` changed the
