@@ -337,6 +337,26 @@ Figures from the designers' decks (VCO, coil, bias cell, 35 fF a tank node; band
   is held by the vbv2 headroom row); code 3 at ss_hot swings 0.875 V against the plan's 0.89; calibrated at
   ss_cold (code 0) the band swings 0.671 V at ss_hot; startup_refs (fixed: the two entries above); bias 0.70 mW
   against 0.6; the LDO's dropout room 0.19 to 0.26 V against the plan's 0.3 V.
+- **A res_xhigh_po tail of 1.16 um units let the operating point at ff_hot converge to a false state** (drift
+  bench, band 8, 105 C: tail node at 20.7 V, 24 V across R0, vdd_vco 1.16 V; the calibration then read no swing
+  at any code and the corner gave no case). Cause: the kit's body resistance falls with the voltage across it,
+  rbody (1.1228 - 0.1228 sqrt(1 + (1.304 |V| Efac)^2)) with Efac about 1/leff, and turns negative near 10 V
+  for a 1.1 um body. Fix: units of 2.4 to 2.9 um as xschem instance arrays (about 19 V); longer units cost
+  swing through the poly's capacitance on the tail node (4.9 um: 1.2 % at tt).
+- **drift_swing_min / max at ss_cold and ff_hot (LR-2, case 1), attempt 3: xhigh_po tail (attempt 2's values)
+  and varactor sections W 11 (was 8.7), CFX 5.5 um.** Attempt 2's tail met both rows but lost two ss_hot cases
+  at -40 C: a band frozen hot runs tens of MHz faster cold, only 0.35 V of vctrl lies below vmid, and a flatter
+  swing lowers the hot frequency against the cold one. A supply that rises with temperature was probed and not
+  taken (vco_tb at ss_hot: +0.51 V of swing but -240 MHz per V of vdd_vco, four times a tail step's frequency
+  cost per volt of swing). The larger varactor gives the room (Kvco at tt about +24 %; tt band 8 codes 0 to 3
+  within 0.06 % in frequency, 0.15 % in swing, 0.45 % in current). Drift bench (`python3 sim/drift.py
+  --corner C`): ff_hot 0.850 / 1.173 V, six cases; ss_hot six of six cases (band 4 locks cold at 0.310 V),
+  0.771 / 1.020 V; ff_cold 0.763 / 1.029 V, six cases; ss_cold 0.6994 / 0.941 V, six cases, Kvco at lock >= 177.6
+  MHz/V (attempt 2: 77.8): drift_swing_min unmet by 0.6 mV (band 8, code 0, at 105 C; with attempt 2's short
+  units it read 0.7007 V, so the longer units' capacitance took the margin). Not merged. Next: R0 one or two
+  per cent stronger, which attempt 1 could not afford at ss_cold's hot lock and this Kvco now can (it moves tt
+  code 0's current by about as much and ff_hot's 1.173 V up). Open: the loop rows (bandwidth, phase margin,
+  jitter) with the higher Kvco, and the VCO rows of the blocks bench, were not rerun.
 
 ### pkdet
 - **ff_hot never tripped; ss_cold tripped at 0.744 V.** Cause as recorded above. Fix: the pair's gate bias from a
