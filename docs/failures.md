@@ -52,26 +52,6 @@ run with `python3 sim/run_deck.py sim/<deck> --corner <c> --cells <cells>`.
 - **The bench's start-up drove vdd_vco to -45 V.** Cause: an ideal 3 mA load kept pulling while the regulator was
   off. Fix (bench): the load falls to zero near 0 V.
 
-- **ngspice ignores m on the kit's resistor subcircuits** (a res_high_po_5p73 with mult 2 or 4 reads the value
-  of one; transistors and MIMs with MF do scale; checked with a three-resistor deck at tt). The VCO's R2, drawn
-  as two of 178 Ohm in parallel, was simulated as one; the design is what was simulated, so R2 is now one
-  resistor (mult 1) and its comment says so. The bias cell's booster string (mult 4): see startup_refs above.
-- **drift_swing_min 0.688 V at ss_cold and drift_swing_max 1.215 V at ff_hot (LR-2, case 1): the swing at a
-  frozen tail code moves about 20 % over -40 to 105 C.** Cause, from the VCO deck at band 8, code 0 with parts
-  held ideal one at a time: not the tail current (it rises 10 to 11 % when hot) and hardly the tank (555 to 534
-  Ohm without the core); the core is voltage-limited at ss and ff, between the pfets' triode top near 1.20 V and
-  the tail node, and hot both the tail node (+86 mV) and the tank's common mode (+71 mV) rise, so the window
-  shrinks. Of the nfet gate bias, a pfet common-mode offset, a tail capacitor, the core's widths and a MOS leg in
-  the tail, only the tail resistance moves the hot swing (250, 200, 160, 120 Ohm: 0.69, 0.75, 0.82, 0.89 V at
-  ss_hot); a flat swing needs it to fall about 40 % over the range, and no resistor of the kit's ngspice models
-  does (res_high_po +5.6 %; res_xhigh_po's card states -1.47e-3/K but ngspice gives it about 0). Attempts, each
-  run with `python3 sim/drift.py --corner C` (the drift bench): (1) tails in res_xhigh_po with code 0 5 %
-  stronger: ss_cold 0.717 V, but drift_kvco fell to 50.1 MHz/V (band 8 pushed up its flat end) and at ff_hot
-  band 13 did not start on code 0, so its case dropped out: backed out; (2) tails in res_xhigh_po at the first
-  cut's values: ss_cold 0.7013 / 0.942 V, ff_hot 0.852 / 1.174 V, ff_cold 0.765 / 1.029 V, all six cases each,
-  but at ss_hot two of six cases at -40 C no longer reach lock (band 4 calibrates on code 0 and runs 7 MHz above
-  5.000 GHz; band 5 4 MHz above 4.900 GHz), where the first cut reaches all six: not merged.
-
 ### pkdet
 - **56 µA of supply current, pair in the wrong region.** Cause: res_high_po assumed 2 kΩ/sq (it is about
   0.3 kΩ/sq at that width). Fix: resistor lengths about 6x.
@@ -337,6 +317,25 @@ Figures from the designers' decks (VCO, coil, bias cell, 35 fF a tank node; band
   is held by the vbv2 headroom row); code 3 at ss_hot swings 0.875 V against the plan's 0.89; calibrated at
   ss_cold (code 0) the band swings 0.671 V at ss_hot; startup_refs (fixed: the two entries above); bias 0.70 mW
   against 0.6; the LDO's dropout room 0.19 to 0.26 V against the plan's 0.3 V.
+- **ngspice ignores m on the kit's resistor subcircuits** (a res_high_po_5p73 with mult 2 or 4 reads the value
+  of one; transistors and MIMs with MF do scale; checked with a three-resistor deck at tt). The VCO's R2, drawn
+  as two of 178 Ohm in parallel, was simulated as one; the design is what was simulated, so R2 is now one
+  resistor (mult 1) and its comment says so. The bias cell's booster string (mult 4): see startup_refs above.
+- **drift_swing_min 0.688 V at ss_cold and drift_swing_max 1.215 V at ff_hot (LR-2, case 1): the swing at a
+  frozen tail code moves about 20 % over -40 to 105 C.** Cause, from the VCO deck at band 8, code 0 with parts
+  held ideal one at a time: not the tail current (it rises 10 to 11 % when hot) and hardly the tank (555 to 534
+  Ohm without the core); the core is voltage-limited at ss and ff, between the pfets' triode top near 1.20 V and
+  the tail node, and hot both the tail node (+86 mV) and the tank's common mode (+71 mV) rise, so the window
+  shrinks. Of the nfet gate bias, a pfet common-mode offset, a tail capacitor, the core's widths and a MOS leg in
+  the tail, only the tail resistance moves the hot swing (250, 200, 160, 120 Ohm: 0.69, 0.75, 0.82, 0.89 V at
+  ss_hot); a flat swing needs it to fall about 40 % over the range, and no resistor of the kit's ngspice models
+  does (res_high_po +5.6 %; res_xhigh_po's card states -1.47e-3/K but ngspice gives it about 0). Attempts, each
+  run with `python3 sim/drift.py --corner C` (the drift bench): (1) tails in res_xhigh_po with code 0 5 %
+  stronger: ss_cold 0.717 V, but drift_kvco fell to 50.1 MHz/V (band 8 pushed up its flat end) and at ff_hot
+  band 13 did not start on code 0, so its case dropped out: backed out; (2) tails in res_xhigh_po at the first
+  cut's values: ss_cold 0.7013 / 0.942 V, ff_hot 0.852 / 1.174 V, ff_cold 0.765 / 1.029 V, all six cases each,
+  but at ss_hot two of six cases at -40 C no longer reach lock (band 4 calibrates on code 0 and runs 7 MHz above
+  5.000 GHz; band 5 4 MHz above 4.900 GHz), where the first cut reaches all six: not merged.
 - **A res_xhigh_po tail of 1.16 um units let the operating point at ff_hot converge to a false state** (drift
   bench, band 8, 105 C: tail node at 20.7 V, 24 V across R0, vdd_vco 1.16 V; the calibration then read no swing
   at any code and the corner gave no case). Cause: the kit's body resistance falls with the voltage across it,
