@@ -425,3 +425,24 @@ Figures from the designers' decks (VCO, coil, bias cell, 35 fF a tank node; band
 - **bench.status read ok while the loop bench was still running** (written at 06:53 by the logic's build
   script, a child of the settling run's deck). Cause: every script's main guard wrote the run folder's status.
   Fix: only the bench's own process writes it.
+
+## Issue 7: the drawn divider (div2q)
+
+Figures from `signoff run signoff/div2q.toml --only drc,lvs,pex` after each change of layout/div2q.tcl, and from
+`signoff sim signoff/div2q.toml divider --corner C` (extracted; `--schematic` for the schematic).
+
+### layout/div2q.tcl
+- **The second draw doubled every device (851 Magic DRC errors, "Can't place a cell on an exact copy of
+  itself").** Cause: `load div2q` read the .mag saved by the first run, and the script placed its devices again
+  on top. Fix: the script deletes build/layout before it draws, so the block comes from the script alone, as in
+  a new clone.
+- **Metal 2 spacing (met2.2) at the tail and clock tracks.** Cause: a via1 and a via2 side by side on a 0.3 um
+  track: each via's metal 2 sticks out 0.03 to 0.04 um beyond the track, and the two tongues stand 0.115 um
+  apart. Fix: tracks 0.4 um wide, which enclose both vias' metal 2.
+- **capm.11 (Magic, 1.34 um) and capm.2b (KLayout, 1.2 um) beside CB.** Cause: the metal 3 island of the vbck
+  via stack stood 0.7 um above CB's plate, and the plate's vss straps left notches near it. Fix: CB flipped so
+  that its top plate reaches right; the vbck stack sits 2.7 um clear of the plate and joins the top plate on
+  metal 4; the bottom plate rises to the vss rail as one metal 3 sheet over its whole width.
+- **Q's outputs carried 5.7 fF between q_p and q_n, I's 3.1 fF** (first extraction): the four output lines lay
+  side by side (i_p, q_p, q_n, i_n), so the inner pair coupled to each other and the outer pair to the shields.
+  Fix: a vss shield between every two output lines, so each line has the same length and two vss neighbours.
