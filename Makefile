@@ -27,15 +27,16 @@ build/xschem/%.spice: xschem/%.sch | check-kit
 # The drawn divider (issue 7): layout/div2q.tcl draws div2q from the kit's device generators into build/layout,
 # signoff extract leaves its extracted netlist in build/extracted/div2q.spice (where the loop's benches take it),
 # and signoff/div2q.toml signs it off: DRC in both decks, LVS, extraction and the divider bench at its corners.
+# JOBS=N limits the sign-off to N cores.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 divider: check-kit build/xschem/div2q.spice build/xschem/div2.spice
 	@mkdir -p build
-	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/div2q.tcl > build/div2q_magic.log 2>&1 \
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/div2q.tcl < /dev/null > build/div2q_magic.log 2>&1 \
 	  || { tail -20 build/div2q_magic.log; echo "error: magic could not draw layout/div2q.tcl" >&2; exit 1; }
 	@grep '^div2q:' build/div2q_magic.log
 	@test -f build/layout/div2q.gds || { echo "error: no build/layout/div2q.gds" >&2; exit 1; }
 	signoff extract signoff/div2q.toml
-	signoff run signoff/div2q.toml
+	signoff run signoff/div2q.toml $(if $(JOBS),-j $(JOBS))
 
 # One corner or both of a process: CORNER=tt|ss|ff with TEMP (27; 105 or -40), a process alone (CORNER=ff: both
 # ff corners), or a corner's name (tt, ss_hot, ss_cold, ff_cold, ff_hot).  Runs go to build/<target>/<corner>.
