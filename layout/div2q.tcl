@@ -15,9 +15,10 @@
 #   gate net (ckp_g, ckn_g) rises on metal 3 at its own side and runs one metal 2 line under both clock pairs.
 #   Each line feeds one inner and one outer clock device (ckp_g: master data side, slave hold side; ckn_g the
 #   mirror), so both nets have the same length and load, and the pair's centroid is the axis.
-# - The four outputs run as four equal metal 2 lines across the whole block (i_p, q_p, q_n, i_n), with a vss
-#   line outside each outer one, so every output wire has the same length and two neighbours.  The ring's
-#   links (I into the slave, Q back into the master) are taps on these lines, not separate wires.
+# - The four outputs run as four equal metal 2 lines across the whole block (i_p, q_p, q_n, i_n), each between
+#   two vss shields, so every output wire has the same length and the same neighbours (side by side, q_p and
+#   q_n coupled 5.7 fF to each other against 3.1 fF for i_p and i_n).  The ring's links (I into the slave, Q
+#   back into the master) are taps on these lines, not separate wires; so are the loads and the ports.
 # - The clock bias (RD1, RD2, RBp, RBn, all 0.35 um poly) lies flat under the 20x20 CB, whose vss bottom
 #   plate shields the 20 kOhm bias resistors from the outputs and the clock lines.
 # - The substrate is tapped only to vss (one substrate ground), on the bottom rail and the mid rail.
