@@ -105,7 +105,7 @@ set CBc [devcell sky130_fd_pr__cap_mim_m3_1 w 20 l 20]
 
 # ---- rows (y of each row's centre) -------------------------------------------------------------------------
 set yT1 2.45 ; set yT2 6.05          ;# tails
-set yCKP 8.1 ; set yCKN 8.9          ;# clock gate lines (metal 2)
+set yCKL 8.1 ; set yCKU 8.9          ;# clock gate lines (metal 2): lower, upper
 set yC 12.5                          ;# clock pairs
 set yMID 16.05                       ;# mid substrate-tap rail
 set yD 19.0                          ;# data and cross pairs
@@ -125,7 +125,7 @@ set XE 18.3                          ;# half width of the block
 
 # ---- one latch, drawn at +u (s = 1, slave) or mirrored at -u (s = -1, master) ------------------------------
 proc latch {s nets} {
-    global N3 N2 N15 RL yT1 yT2 yCKP yCKN yC yD yL yV yline
+    global N3 N2 N15 RL yT1 yT2 yCKL yCKU yC yD yL yV yline
     array set n $nets
     set o [expr {$s > 0 ? 0 : "h"}]
     set p [expr {$s > 0 ? "s" : "m"}]
@@ -164,7 +164,8 @@ proc latch {s nets} {
         H m2 [expr {$yC + 0.6}] [X [expr {$u - 0.7}]] [X [expr {$u + 0.7}]] 0.4
         # gate strap: the two fingers' contacts (bottom of finger 1, top of finger 2) joined by a C of metal 1
         # on the axis side, run down to its clock line
-        set yline_ck [expr {$ck eq "ckp_g" ? $yCKP : $yCKN}]
+        # the inner pair's gate net runs on the lower line on this side, the outer pair's on the upper one
+        set yline_ck [expr {$dev eq "CT" ? $yCKL : $yCKU}]
         V m1 [X [expr {$u - 1.01}]] $yline_ck [expr {$yC + 2.89}]
         R m1 [X [expr {$u - 1.16}]] [expr {$yC + 2.66}] [X [expr {$u + 0.385}]] [expr {$yC + 2.89}]
         R m1 [X [expr {$u - 1.16}]] [expr {$yC - 2.89}] [X [expr {$u - 0.095}]] [expr {$yC - 2.66}]
@@ -185,7 +186,7 @@ proc latch {s nets} {
         via1 [X [expr {$u + 0.72}]] $tr($str)
         # gate strap: contacts of fingers 1 and 3 (bottom) and 2 (top) joined by a C of metal 1 on the axis
         # side, run up to the gate's output line
-        V m1 [X [expr {$u - 1.21}]] [expr {$yD - 2.39}] $yline($gnet)
+        V m1 [X [expr {$u - 1.21}]] [expr {$yD - 2.39}] $yline(sh4)
         R m1 [X [expr {$u - 1.36}]] [expr {$yD + 2.16}] [X [expr {$u + 0.145}]] [expr {$yD + 2.39}]
         R m1 [X [expr {$u - 1.36}]] [expr {$yD - 2.39}] [X [expr {$u + 0.625}]] [expr {$yD - 2.16}]
         via1 [X [expr {$u - 1.21}]] $yline($gnet)
@@ -201,11 +202,14 @@ proc latch {s nets} {
     V m3 [X 9.3] [expr {$yC + 0.6}] $tr(sh) 0.38
     via2 [X 9.3] [expr {$yC + 0.6}]
     via2 [X 9.3] $tr(sh)
-    # outputs up to their lines
-    V m3 [X 6.3] $tr(on) $yline($n(on)) 0.38
+    # outputs up to their lines.  Every wire that taps the output channel (these risers, the gate straps and the
+    # load drops) crosses the whole channel, whichever line it taps, so that each output net has the same length
+    # of riser and the same crossings whatever the height of its line (with each wire ending at its own line,
+    # i_n, the top line, had 1.4 fF more than i_p, and the four I/Q spacings differed by up to 0.3 ps)
+    V m3 [X 6.3] $tr(on) $yline(sh4) 0.38
     via2 [X 6.3] $tr(on)
     via2 [X 6.3] $yline($n(on))
-    V m3 [X 7.1] $tr(op) $yline($n(op)) 0.38
+    V m3 [X 7.1] $tr(op) $yline(sh4) 0.38
     via2 [X 7.1] $tr(op)
     via2 [X 7.1] $yline($n(op))
 
@@ -213,9 +217,9 @@ proc latch {s nets} {
     place $RL RL${p}n [X 4.3] $yL $o
     place $RL RL${p}p [X 11.5] $yL $o
     foreach u {4.3 11.5} { R m1 [X [expr {$u - 2.845}]] [expr {$yL + 4.3}] [X [expr {$u + 2.845}]] [expr {$yV - 0.3}] }
-    V m1 [X 3.0]  [expr {$yL - 4.3}] $yline($n(on))
+    V m1 [X 3.0]  [expr {$yL - 4.3}] $yline(sh0)
     via1 [X 3.0] $yline($n(on))
-    V m1 [X 12.5] [expr {$yL - 4.3}] $yline($n(op))
+    V m1 [X 12.5] [expr {$yL - 4.3}] $yline(sh0)
     via1 [X 12.5] $yline($n(op))
 }
 
@@ -227,8 +231,20 @@ latch  1 {op q_p on q_n in1 i_p in2 i_n ckT ckn_g ckH ckp_g}
 foreach yt [list $yT1 $yT2] { R m1 -13.285 [expr {$yt + 1.16}] 13.285 [expr {$yt + 1.39}] }
 V m1 0 [expr {$yT1 + 1.16}] [expr {$yT2 + 1.39}]
 # clock gate lines: ckp_g from the left riser to the slave's outer pair, ckn_g its mirror
-H m2 $yCKP -16.5 8.6 0.4
-H m2 $yCKN -8.6 16.5 0.4
+# clock gate lines, twisted at the axis so that ckn_g is the exact mirror of ckp_g: ckp_g runs lower on the
+# master side and upper on the slave side, ckn_g the reverse (ckp_g crosses on metal 3, ckn_g on metal 2).
+# Drawn without the twist (ckp_g lower on both sides), ckp_g lay beside the tails' vbn bar and took 0.4 fF
+# more from it than ckn_g did.
+H m2 $yCKL -16.5 -0.4 0.4
+via2 -0.6 $yCKL
+R m3 -0.79 [expr {$yCKL - 0.19}] -0.41 8.69
+R m3 -0.79 8.31 0.79 8.69
+R m3 0.41 8.31 0.79 [expr {$yCKU + 0.19}]
+via2 0.6 $yCKU
+H m2 $yCKU 0.4 8.6 0.4
+H m2 $yCKU -8.6 0.15 0.4
+V m2 0.0 $yCKL $yCKU 0.3
+H m2 $yCKL -0.15 16.5 0.4
 # output lines and their vss shields
 foreach k {i_p q_p q_n i_n} { H m2 $yline($k) -15.0 15.0 0.4 }
 foreach k {sh0 sh1 sh2 sh3 sh4} {
@@ -298,8 +314,8 @@ place $CC CCp -8.0 -27.0 h
 place $CC CCn  8.0 -27.0
 foreach s {-1 1} {
     set xr [expr {16.2*$s}]
-    V m3 $xr -27.3 [expr {$s < 0 ? $yCKP : $yCKN}] 0.38
-    via2 $xr [expr {$s < 0 ? $yCKP : $yCKN}]
+    V m3 $xr -27.3 $yCKL 0.38
+    via2 $xr $yCKL
     R m3 [expr {11.8*$s}] -27.3 [expr {16.3*$s}] -26.7
     # top plate down to the block's edge on metal 4
     V m4 [expr {7.27*$s}] -31.0 -29.5 1.0
