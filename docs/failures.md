@@ -446,3 +446,20 @@ Figures from `signoff run signoff/div2q.toml --only drc,lvs,pex` after each chan
 - **Q's outputs carried 5.7 fF between q_p and q_n, I's 3.1 fF** (first extraction): the four output lines lay
   side by side (i_p, q_p, q_n, i_n), so the inner pair coupled to each other and the outer pair to the shields.
   Fix: a vss shield between every two output lines, so each line has the same length and two vss neighbours.
+
+### divider bench (sim/divider_tb.sp) on the extracted block
+- **The drawn divider's four I/Q spacings differ by up to 0.31 ps (ss_hot), against 0.07 ps on the schematic**
+  (row iq_error met: at most 1 ps). Spacing 2 (Q crossing to I fall) is long and spacing 4 short at every
+  corner. Cause: coupling, not ground capacitance: with every extracted coupling capacitor split to vss the
+  same bench gives 0.078 ps at tt. The unequal couplings are those that break the ring's quarter-period
+  symmetry (i_p to q_p to i_n to q_n): wires of the two latches facing each other across the axis (inner loads
+  and the data pairs' gate straps: i_n-q_n 1.89 fF against i_p-q_p 1.40 fF), and the data row's tracks (o_n
+  beside st, o_p beside sh). Attempt 1, kept: every tap of the output channel crosses the whole channel, and
+  the clock gate lines are twisted at the axis (ckn_g the mirror of ckp_g): tt 0.243 to 0.220 ps, ss_hot 0.313
+  to 0.279. Attempt 2, backed out: a vss shield on the axis made it worse (tt 0.239, ss_hot 0.300), since it
+  loads in1 and o_n, which are different outputs in the two latches. Left: latches each symmetric between
+  their p and n halves (order X1 D1 D2 X2), if the quad row's mismatch budget ever needs the 0.2 ps.
+- **No self-oscillation figure for the ring.** With the clock at its DC level the ring only rings down from
+  the start kick (0.05 V of swing on the schematic at tt, 5 mV at ff_cold), so the drawn ring's speed is
+  given as the highest input at which it still divides: 9.0 GHz extracted against 10.75 GHz on the schematic
+  at tt (0.84), 7.25 against 8.75 GHz at ss_hot (0.83).
