@@ -13,8 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "div2q.gds"
 PNG = ROOT / "docs" / "div2q_layout.png"
 LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-CAPTION = ("div2q on sky130A: layout/div2q.tcl (Magic, the kit's device generators), "
-           "build/layout/div2q.gds; plot by docs/div2q_layout.py")
+CAPTION = ["div2q on sky130A, drawn by layout/div2q.tcl",
+           "(Magic, the kit's device generators)",
+           "plot: docs/div2q_layout.py from build/layout/div2q.gds"]
 
 
 def main():
@@ -26,15 +27,17 @@ def main():
         view.load_layer_props(str(LYP))
     layout = view.cellview(0).layout()
     top = layout.top_cell()
-    # the caption as polygons on a layer of its own, under the block
+    # the caption as polygons on a layer of its own, under the block, one line at a time
     box = top.dbbox()
-    mag = box.width() / 70.0
-    text = db.TextGenerator.default_generator().text(CAPTION, layout.dbu, mag)
-    tb = text.bbox()
-    shift = db.Trans(int(round(box.left / layout.dbu)) - tb.left,
-                     int(round((box.bottom - 2.0) / layout.dbu)) - tb.top)
+    mag = box.width() / 45.0
     li = layout.layer(db.LayerInfo(1000, 0, "caption"))
-    top.shapes(li).insert(text.transformed(shift))
+    y = box.bottom - 1.5
+    for line in CAPTION:
+        text = db.TextGenerator.default_generator().text(line, layout.dbu, mag)
+        tb = text.bbox()
+        shift = db.Trans(int(round(box.left / layout.dbu)) - tb.left, int(round(y / layout.dbu)) - tb.top)
+        top.shapes(li).insert(text.transformed(shift))
+        y -= tb.height() * layout.dbu * 1.6
     props = lay.LayerPropertiesNode()
     props.source = "1000/0@1"
     props.fill_color = 0x000000
@@ -45,7 +48,7 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
-    view.save_image(str(PNG), 900, 1500)
+    view.save_image(str(PNG), 640, 1100)
     print(f"wrote {PNG}")
 
 
