@@ -444,3 +444,41 @@ Figures from the designers' decks (VCO, coil, bias cell, 35 fF a tank node; band
 - **bench.status read ok while the loop bench was still running** (written at 06:53 by the logic's build
   script, a child of the settling run's deck). Cause: every script's main guard wrote the run folder's status.
   Fix: only the bench's own process writes it.
+
+## Issue 7: the drawn divider (div2q)
+
+Figures from `signoff run signoff/div2q.toml --only drc,lvs,pex` after each change of layout/div2q.tcl, and from
+`signoff sim signoff/div2q.toml divider --corner C` (extracted; `--schematic` for the schematic).
+
+### layout/div2q.tcl
+- **The second draw doubled every device (851 Magic DRC errors, "Can't place a cell on an exact copy of
+  itself").** Cause: `load div2q` read the .mag saved by the first run, and the script placed its devices again
+  on top. Fix: the script deletes build/layout before it draws, so the block comes from the script alone, as in
+  a new clone.
+- **Metal 2 spacing (met2.2) at the tail and clock tracks.** Cause: a via1 and a via2 side by side on a 0.3 um
+  track: each via's metal 2 sticks out 0.03 to 0.04 um beyond the track, and the two tongues stand 0.115 um
+  apart. Fix: tracks 0.4 um wide, which enclose both vias' metal 2.
+- **capm.11 (Magic, 1.34 um) and capm.2b (KLayout, 1.2 um) beside CB.** Cause: the metal 3 island of the vbck
+  via stack stood 0.7 um above CB's plate, and the plate's vss straps left notches near it. Fix: CB flipped so
+  that its top plate reaches right; the vbck stack sits 2.7 um clear of the plate and joins the top plate on
+  metal 4; the bottom plate rises to the vss rail as one metal 3 sheet over its whole width.
+- **Q's outputs carried 5.7 fF between q_p and q_n, I's 3.1 fF** (first extraction): the four output lines lay
+  side by side (i_p, q_p, q_n, i_n), so the inner pair coupled to each other and the outer pair to the shields.
+  Fix: a vss shield between every two output lines, so each line has the same length and two vss neighbours.
+
+### divider bench (sim/divider_tb.sp) on the extracted block
+- **The drawn divider's four I/Q spacings differ by up to 0.31 ps (ss_hot), against 0.07 ps on the schematic**
+  (row iq_error met: at most 1 ps). Spacing 2 (Q crossing to I fall) is long and spacing 4 short at every
+  corner. Cause: coupling, not ground capacitance: with every extracted coupling capacitor split to vss the
+  same bench gives 0.078 ps at tt. The unequal couplings are those that break the ring's quarter-period
+  symmetry (i_p to q_p to i_n to q_n): wires of the two latches facing each other across the axis (inner loads
+  and the data pairs' gate straps: i_n-q_n 1.89 fF against i_p-q_p 1.40 fF), and the data row's tracks (o_n
+  beside st, o_p beside sh). Attempt 1, kept: every tap of the output channel crosses the whole channel, and
+  the clock gate lines are twisted at the axis (ckn_g the mirror of ckp_g): tt 0.243 to 0.220 ps, ss_hot 0.313
+  to 0.279. Attempt 2, backed out: a vss shield on the axis made it worse (tt 0.239, ss_hot 0.300), since it
+  loads in1 and o_n, which are different outputs in the two latches. Left: latches each symmetric between
+  their p and n halves (order X1 D1 D2 X2), if the quad row's mismatch budget ever needs the 0.2 ps.
+- **No self-oscillation figure for the ring.** With the clock at its DC level the ring only rings down from
+  the start kick (0.05 V of swing on the schematic at tt, 5 mV at ff_cold), so the drawn ring's speed is
+  given as the highest input at which it still divides: 9.0 GHz extracted against 10.75 GHz on the schematic
+  at tt (0.84), 7.25 against 8.75 GHz at ss_hot (0.83).
