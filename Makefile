@@ -69,8 +69,9 @@ model-test:
 logic:
 	$(PYTHON) sim/logic.py
 
-# The project's test: the model's own test, the sign-off at every corner, then the list of what is not met yet.
-test: netlist model-test
+# The project's test: the model's own test, the drawn divider (drawn from layout/div2q.tcl, then its own
+# sign-off), the loop's sign-off at every corner, then the list of what is not met yet.
+test: netlist model-test divider
 	signoff run signoff/gielo.toml
 	@echo "--- signoff/pending: not met or not built yet ---"
 	@cat signoff/pending
