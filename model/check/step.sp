@@ -41,10 +41,14 @@ bfb fbi 0 v={vdd*0.5*(1+tanh(30*sin(2*pi*(fref*time + v(ph)))))}
 rfb fbi fb 1k
 cfb fb 0 20f
 .ic v(ph)={-fref*(t0+tlag)} v(vctrl)={vstart} v(xlf.nz)={vstart} v(up)=0 v(dn)=0
-* maximum step 10 ps: with 100 ps ngspice stepped straight through the PFD's and the pump's edges (UP 0.38 to
-* 1.59 V in one 92 ps step at ss_cold), the charge per cycle jumped from cycle to cycle and the response carried
-* 15 to 33 mV steps; 25 ps still moved ss_cold's figure by 0.9 points against 10 ps (LR-6, docs/failures.md)
-.tran 5p {tstop} 0 10p
+* maximum step 25 ps with trtol 1: with 100 ps ngspice stepped straight through the PFD's and the pump's edges
+* (UP 0.38 to 1.59 V in one 92 ps step at ss_cold), the charge per cycle jumped from cycle to cycle and the
+* response carried 15 to 33 mV steps; 25 ps alone still moved ss_cold's figure by 0.9 points against 10 ps, and
+* 10 ps took about 21 minutes.  trtol 1 makes the step control itself shorten the step at those edges: at
+* ss_cold 25 ps with it gives 9.53 % against 9.65 % at 10 ps, 100 ps with it 8.40 % (not converged) (LR-6, LR-5,
+* docs/failures.md)
+.option trtol=1
+.tran 5p {tstop} 0 25p
 .control
 run
 wrdata step_wave.txt v(refclk) v(fb) v(vctrl) v(xlf.nz)
