@@ -11,9 +11,10 @@ Where it stands: every analog block is a transistor circuit (xschem leaf cells) 
 first-cut loop (LR-1 to LR-6); the logic is SystemVerilog (sequencer, amplitude calibration, band search, lock and
 loss of lock, watchdog, registers) with a self-checking Verilator bench; the loop model (`model/pll.py`), the
 real-number loop with the logic's RTL (`model/rnm/`), the model check against transistors and the noise budget
-are built; the top level takes the plan's ports with the logic inside through d_cosim. The drawn divider, the
-quadrature deck, the logic's OpenROAD flow, the supply-ripple bench and the datasheet come in later issues; what
-is not met or not built yet is listed in `signoff/pending`.
+are built; the top level takes the plan's ports with the logic inside through d_cosim. The quadrature divider
+div2q is drawn (`layout/div2q.tcl`), checked and extracted, and signed off on its own; putting the extracted block
+into the loop's benches, the quadrature deck, the logic's OpenROAD flow, the supply-ripple bench and the datasheet
+come next; what is not met or not built yet is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -38,17 +39,18 @@ is not met or not built yet is listed in `signoff/pending`.
 | `spice/` | the levels above: `gielo_pll.spice` (top: `gielo_pll` with the plan's ports and the logic through d_cosim, around `gielo_core`, the analog chain), `coil.spice` (pi model, Q 10), `lane_load.spice`, `routes.spice` (equal I/Q wires) |
 | `rtl/` | the logic, synthesisable SystemVerilog, one module a file; `rtl/gielo_logic.sv` gives the ports, the register map and every clock-domain crossing |
 | `tb/` | the logic's self-checking Verilator bench (`tb/gielo_tb.sv`, 17 scenarios) |
+| `layout/` | `div2q.tcl`: the one drawn block, a Magic Tcl script that draws div2q from the kit's devices and paints its wiring (the floorplan's reasons in its comments) |
 | `tests/faults/` | planted faults: each a deliberate test bug that signoff applies to a copy; each must make the logic bench fail |
 | `model/` | `pll.py` (the linear loop and the logic's band search, read like their equations), `test_pll.py` (DR-7's closed form), `budget.py` (noise budget), `rnm/` (the real-number loop with the logic's RTL, cold start), `check/` (model check against transistors) |
-| `sim/` | benches: plain ngspice decks (`*_tb.sp` of each block, `vco_slice.sp`, `loop_settle.sp`, `loop_lock.sp`, `startup.sp`, `startup_vco.sp`, `top_tb.sp`, `spur_tb.sp`, the noise and mismatch decks) and the scripts that run them (`blocks.py`, `loop.py`, `drift.py`, `logic.py`, `vco_bench.py`, `vco_sweep.py`, `spur.py`); `sim/cosim/` builds the logic for d_cosim |
-| `signoff/` | `gielo.toml` (the configuration), `gielo.limits.toml` and `div2q.limits.toml` (the locked limits, equal copies), `pending` |
-| `docs/` | `review.md` (each review finding and its test), `failures.md` (design failures: what, cause, fix), plots and `plots.py`, their generator |
+| `sim/` | benches: plain ngspice decks (`*_tb.sp` of each block, `vco_slice.sp`, `loop_settle.sp`, `loop_lock.sp`, `startup.sp`, `startup_vco.sp`, `top_tb.sp`, `spur_tb.sp`, `divider_tb.sp` (the drawn divider), the noise and mismatch decks) and the scripts that run them (`blocks.py`, `loop.py`, `drift.py`, `logic.py`, `vco_bench.py`, `vco_sweep.py`, `spur.py`); `sim/cosim/` builds the logic for d_cosim |
+| `signoff/` | `gielo.toml` (the loop's configuration), `div2q.toml` (the drawn divider's, kind analog), `gielo.limits.toml` and `div2q.limits.toml` (the locked limits, equal copies), `pending` |
+| `docs/` | `review.md` (each review finding and its test), `failures.md` (design failures: what, cause, fix), plots and their generators (`plots.py`; `div2q_layout.py` for `div2q_layout.png`, from the GDS) |
 | `build/` | everything generated (netlists, runs, waveforms, the logic's builds); not committed |
 
 ## Set-up and the commands
 
 Gielo needs the sky130A kit under `$PDK_ROOT`, and on `PATH`: ngspice (with XSPICE's d_cosim and vlnggen),
-xschem, Verilator 5, Yosys, g++, GNU make, Python 3.11 with numpy (matplotlib for the plots), and `signoff`, the
+xschem, Verilator 5, Yosys, Magic, Netgen and KLayout (the drawn divider), g++, GNU make, Python 3.11 with numpy (matplotlib for the plots), and `signoff`, the
 machine's sign-off command, a tool the project needs and does not carry. `signoff` is the project's sign-off: only
 a last line `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every miss is on the pending list).
 
@@ -66,8 +68,12 @@ A corner is `CORNER=tt|ss|ff` with `TEMP` (27; 105 or −40), a corner's name (`
   from charge kicks): jitter, an estimate. `make model-check CORNER=ff`: the real-number loop against transistors
   on a 0.5 % reference step, at both ff corners. `make drift CORNER=…`: frozen codes across temperature and
   supply. `make logic`: the logic's bench. `make model-test`: the linear model's own test.
-- The tests, as CI runs them: `make test` (the netlists, the model's test, `signoff run signoff/gielo.toml` at all
-  five corners with the planted faults, then the print of `signoff/pending`). `.ci/run` installs what it needs
+- `make divider`: draws div2q from `layout/div2q.tcl` into `build/layout/` (GDS, never committed), extracts it
+  (`build/extracted/div2q.spice`) and runs `signoff run signoff/div2q.toml`: DRC in the KLayout and Magic decks,
+  LVS, extraction and the `divider` bench (the extracted block with the loads it drives, clocked at 4.2, 4.9 and
+  5.7 GHz at tt, ss_hot and ff_cold). `JOBS=N` limits it to N cores.
+- The tests, as CI runs them: `make test` (the netlists, the model's test, `make divider`, `signoff run
+  signoff/gielo.toml` at all five corners with the planted faults, then the print of `signoff/pending`). `.ci/run` installs what it needs
   and calls it.
 
 A wrong corner, a missing kit or a failed simulation stops with a clear error and a non-zero exit; no figure

@@ -18,7 +18,7 @@ benches with 30 mismatch samples; a figure named here is printed by that bench. 
 | DR-5 stopped reference, dead tank | logic bench scenarios `ref_stop` (5 µs, lock falls, registers answer on reg_clk, relock), `dead_fb_stuck` (fb stuck: FAIL, amp_fail), `dead_fb_free` (fb free-running at 0.99 × 32 fref, deaf to vctrl), `fb_dead` (FAIL, restart from the register port) | — |
 | DR-6 filtered references in a 30 µs start | blocks runs sim/startup.sp at every corner: each reference and vdd_vco 1.5 µs after enable against its settled value (`startup_*_err_pct`), and the pump's hold settling vctrl to vmid from 0 V and 1.4 V (`hold_settle_ns_from_*`); the real-number cold start takes its references' time constants from these figures at each corner | — |
 | DR-7 loop bandwidth 2.33 MHz, not 2.0 | `model/test_pll.py` (`make model-test`, run by `make test` in CI) reproduces the closed-form case (unity gain 1.52 MHz, −3 dB 2.33 MHz) and the plan's (2.03 MHz, 63.5°, 1.6 dB); blocks: rows loop_bw_min, loop_bw_max, phase_margin over every lock point at every corner | — |
-| DR-8 quadrature budget per buffer | outbuf_mc: one buffer's delay σ over 30 mismatch samples at each of the five corners (own row outbuf_sigma ≤ 0.8 ps) | the quad deck on the extracted divider with I-to-Q skew (issue 7) |
+| DR-8 quadrature budget per buffer | outbuf_mc: one buffer's delay σ over 30 mismatch samples at each of the five corners (own row outbuf_sigma ≤ 0.8 ps); the drawn divider's own systematic share: `signoff/div2q.toml`'s bench `divider` (sim/divider_tb.sp: the extracted div2q with div2, its dummy, outbuf inputs and routes, clocked at 4.2, 4.9 and 5.7 GHz; row iq_error ≤ 1 ps at tt, ss_hot, ff_cold), run by `make divider` in `make test` | the quad deck on the extracted divider with 30 mismatch samples a corner and the I-to-Q skew (issue 7, still to come) |
 | DR-9 second calibration moves the band | the logic's check window after the second calibration, two windows summed so that ±1 count of read noise cannot move the band (rtl/gielo_seq.sv; logic bench scenario `check_noise`); loop: the second calibration and check window on the transistor slice (`check_window_moved`); blocks: the pull of each tail step (`tail_pull_mhz_*`) and the real-number cold start, whose VCO takes frequency per band and tail code from the VCO table | — |
 
 ## Second review of the plan (cases 1 to 4)
