@@ -123,6 +123,26 @@ Wall time of each bench run in that sign-off (LR-5; several run side by side): b
 loop's lock stage 10 to 17 min, drift 6 to 15 min, logic under 1 min; the whole `.ci/run` 70 min. Since then the
 block decks, the model check and the top deck run side by side inside their benches (same simulations).
 
+## The drawn divider (div2q)
+
+`make divider` (run by `make test`) draws div2q from `layout/div2q.tcl`: the master (I) and slave (Q) latches
+mirrored about the I/Q axis, each a column of tails, clock pair, data and cross pairs and loads; the tank enters
+at the bottom through mirrored couplers, the clock gate lines cross at the axis, and the four outputs leave as
+equal metal 2 lines with a vss shield between each two (`docs/div2q_layout.png`, drawn from the GDS by
+`docs/div2q_layout.py`). Figures of `signoff run signoff/div2q.toml` in the clean-clone `.ci/run` of commit
+377ea4f (2026-12-22): DRC clean in the KLayout and Magic decks, LVS 25 devices and 9 ports matched, area
+2576.6 µm², 254.2 fF of extracted wiring (capacitance only), and the row iq_error (the extracted block with the
+loads it drives, worst of 4.2, 4.9 and 5.7 GHz): 0.220 ps at tt, 0.279 ps at ss_hot, 0.174 ps at ff_cold against
+1 ps (SIGNOFF PASS div2q). On the schematic the same bench gives 0.053 / 0.074 / 0.032 ps: the drawn block's
+extra error is coupling between the latches' wires (docs/failures.md, issue 7).
+
+The drawn ring is slower than its schematic: the highest input at which the extracted div2q still divides is
+9.0 GHz at tt and 7.25 GHz at ss_hot, against 10.75 and 8.75 GHz on the schematic (about 0.84 and 0.83 of the
+schematic's speed; 10.5 against 11.5 GHz at ff_cold, stepped by 1 GHz there), from the divider bench run by
+`signoff sim signoff/div2q.toml divider` with the input stepped, during design (not part of the sign-off). It still
+divides with 27 % margin over the bench's top input of 5.7 GHz at ss_hot. The loop's benches still simulate
+div2q's schematic with wire loads; the extracted block enters them with the quadrature deck (`signoff/pending`).
+
 ## Documents
 
 The requirement is the specification ("Gielo specification"), the plan the architecture ("Gielo architecture"),
