@@ -133,7 +133,7 @@ equal metal 2 lines with a vss shield between each two (`docs/div2q_layout.png`,
 377ea4f (2026-12-22): DRC clean in the KLayout and Magic decks, LVS 25 devices and 9 ports matched, area
 2576.6 µm², 254.2 fF of extracted wiring (capacitance only), and the row iq_error (the extracted block with the
 loads it drives, worst of 4.2, 4.9 and 5.7 GHz): 0.220 ps at tt, 0.279 ps at ss_hot, 0.174 ps at ff_cold against
-1 ps (SIGNOFF PASS div2q). On the schematic the same bench gives 0.053 / 0.074 / 0.032 ps: the drawn block's
+1 ps (SIGNOFF PASS div2q). On the schematic the same bench gives 0.053 / 0.074 / 0.032 ps (`signoff sim signoff/div2q.toml divider --schematic`, during design): the drawn block's
 extra error is coupling between the latches' wires (docs/failures.md, issue 7).
 
 The drawn ring is slower than its schematic: the highest input at which the extracted div2q still divides is
