@@ -82,46 +82,59 @@ comes from a failed run.
 ## Results
 
 Figures of the sign-off, `signoff run signoff/gielo.toml` as `.ci/run` runs it on a clean clone with CI=true and
-an empty HOME (commit 0869868, 2026-12-22: 70 minutes on 8 cores; verdict FAIL only because four misses were
-not yet listed; the pending list now lists them). hold_from_* at ff_hot read 2795 ns there from a bench fault
-(the bias_fast step at 2.8 us counted as hold settling, docs/failures.md); the bench now reads the hold until
-that step, which gives about 318 and 375 ns from the same waveforms; the next sign-off's figure stands.
-Table assembled by reading each bench's command log of that run; a row marked unmet stands in `signoff/pending`.
+an empty HOME (commit 377ea4f, 2026-12-22: the whole `.ci/run` 72 minutes on 8 cores, signoff's verdict FAIL only because the pending row drift_swing_max had nothing under it (ff_hot now 1.186 V after the bias fixes); that row is removed since, and every other miss is a listed pending row).
+Table generated from that run's bench logs (each corner's `command.log`; for the mismatch rows the σ of the 30
+samples' figures) by a short script run for this README (not committed), each figure line against the limits; a row marked unmet stands in `signoff/pending`; "not built" rows belong to issues
+7 and 8. power, lock_typical, pkdet_sigma, the logic and top_readback rows are judged at tt only; the loop bench
+prints power and lock at every corner.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| vco_fmin (GHz) | ≤ 4.80 | 4.491 | 4.276 | 4.316 | 4.694 | 4.670 | met |
-| vco_fmax (GHz) | ≥ 5.00 | 5.610 | 5.419 | 5.548 | 5.774 | 5.710 | met |
-| band_overlap (%) | ≥ 30 | 57.5 | 49.7 | 51.6 | 64.4 | 63.0 | met |
-| swing_min / swing_max (V) | 0.7 to 1.2 | 0.847 / 0.926 | 0.764 / 0.854 | 0.876 / 0.953 | 0.992 / 1.053 | 0.860 / 0.937 | met |
-| loop_bw_min / _max (MHz) | 1.2 to 3.5 | 1.77 / 2.22 | 1.87 / 2.54 | 1.72 / 2.59 | 1.56 / 1.90 | 1.53 / 1.92 | met |
-| phase_margin (°) | ≥ 55 | 62.6 | 62.2 | 62.4 | 58.6 | 59.5 | met |
-| jitter (ps rms, estimate) | ≤ 1.5 | 0.425 | 0.479 | 0.412 | 0.388 | 0.404 | met |
-| ref_spur (dBc) | ≤ −40 | −96.3 | −92.8 | −90.1 | −90.5 | −103.2 | met |
-| cold_start (µs) | ≤ 30 | 28.15 | 28.87 | 28.16 | 27.45 | 28.13 | met |
-| settle (ps) | ≤ 30 | 13.8 | 18.4 | 17.8 | 9.9 | 16.1 | met |
-| lock (ps) | ≤ 100 | 36.3 | 35.3 | 59.8 | 34.8 | 39.5 | met |
-| power (mW) | ≤ 60 at tt | 35.7 | | | | | met |
-| model_check (%) | ≤ 10 | 8.0 | 15.0 | 21.7 | 17.1 | 11.1 | unmet at four corners |
-| pkdet_sigma (V, 30 samples) | ≤ 0.010 | 0.0082 | | | | | met |
-| logic_failures / scenarios | 0 / ≥ 6 | 0 / 17 | | | | | met (four planted faults caught) |
-| quadrature, logic_power, flow_* | | | | | | | not built (issues 7, 8) |
-| own: outbuf_sigma (ps, 30 samples a corner) | ≤ 0.8 | met at every corner | | | | | met |
-| own: pkdet_trip (%) | ≤ 3 | 0.23 | 0.04 | 0.13 | 0.77 | 1.87 | met |
-| own: startup_vco_freq (MHz, LR-1) | ≤ 5 | 3.33 | 1.09 | 1.79 | 2.44 | 3.30 | met |
-| own: startup_refs (%) | ≤ 0.5 | 0.476 | 0.493 | 0.582 | 0.439 | 0.502 | unmet at ss_cold, ff_hot |
-| own: startup_vdd_vco (%) | ≤ 1 | 0.05 | 0.31 | 0.63 | 0.01 | 0.01 | met |
-| own: hold_from_0v / 1v4 (ns) | ≤ 1000 | 386 / 528 | 518 / 780 | 468 / 786 | 284 / 347 | see above | met at four corners |
-| own: perr_caught / perr_quiet | ≥ 0.5 / ≤ 0.5 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | met |
-| own: vbv2_headroom (V) | ≥ 0.1 | 0.285 | 0.251 | 0.147 | 0.328 | 0.435 | met |
-| own: ldo_noise (nV/√Hz) | ≤ 40 | 31.8 | 39.3 | 28.5 | 24.7 | 35.0 | met |
-| own: drift_kvco (MHz/V, LR-2) | ≥ 60 | 141 | 158 | 93 | 171 | 169 | met |
-| own: drift_swing_min / max (V) | 0.7 to 1.2 | 0.729 / 1.099 | 0.816 / 1.046 | 0.688 / 0.951 | 0.747 / 1.031 | 0.856 / 1.215 | unmet at ss_cold, ff_hot |
-| own: top_readback | 1 | 1 | | | | | met |
+| vco_fmin (GHz) | ≤ 4.8 | 4.491 | 4.276 | 4.316 | 4.694 | 4.671 | met |
+| vco_fmax (GHz) | ≥ 5.0 | 5.611 | 5.419 | 5.549 | 5.775 | 5.711 | met |
+| band_overlap (%) | ≥ 30 | 57.53 | 49.65 | 51.62 | 64.33 | 62.99 | met |
+| swing_min (V) | ≥ 0.7 | 0.8466 | 0.7642 | 0.876 | 0.9925 | 0.8599 | met |
+| swing_max (V) | ≤ 1.2 | 0.9261 | 0.8545 | 0.9533 | 1.054 | 0.9194 | met |
+| loop_bw_min (MHz) | ≥ 1.2 | 1.746 | 1.526 | 1.698 | 1.838 | 1.724 | met |
+| loop_bw_max (MHz) | ≤ 3.5 | 2.183 | 2.039 | 2.232 | 2.249 | 2.1 | met |
+| phase_margin (deg) | ≥ 55 | 62.52 | 63.22 | 63.1 | 60.52 | 60.72 | met |
+| jitter (ps) | ≤ 1.5 | 0.4272 | 0.5212 | 0.4589 | 0.3554 | 0.3897 | met |
+| ref_spur (dBc) | ≤ -40 | -96.91 | -92.83 | -91.28 | -90.76 | -106.3 | met |
+| quadrature (ps) | ≤ 6 |  |  |  |  |  | not built |
+| power (mW) | ≤ 60 | 35.72 | 29.8 | 29.93 | 42.89 | 45.83 | met |
+| cold_start (us) | ≤ 30 | 28.23 | 29.06 | 27.82 | 27.62 | 28.03 | met |
+| supply_jitter (ps) | ≤ 1.0 |  |  |  |  |  | not built |
+| pkdet_sigma (V) | ≤ 0.01 | 0.008203 (σ of 30) |  |  |  |  | met |
+| settle (ps) | ≤ 30 | 13.89 | 19.3 | 17.47 | 9.945 | 15.94 | met |
+| lock (ps) | ≤ 100 | 36.06 | 36.03 | 59.33 | 34.21 | 44.08 | met |
+| lock_typical (ps) | ≤ 100 | 36.06 | 36.03 | 59.33 | 34.21 | 44.08 | met |
+| model_check (%) | ≤ 10 | 3.151 | 3.342 | 9.528 | 4.416 | 1.888 | met |
+| logic_failures () | ≤ 0 | 0 |  |  |  |  | met |
+| logic_scenarios () | ≥ 6 | 17 |  |  |  |  | met |
+| logic_power (mW) | ≤ 2 |  |  |  |  |  | not built |
+| flow_setup (ns) | ≥ 0 |  |  |  |  |  | not built |
+| flow_hold (ns) | ≥ 0 |  |  |  |  |  | not built |
+| flow_drc () | ≤ 0 |  |  |  |  |  | not built |
+| flow_lvs () | ≤ 0 |  |  |  |  |  | not built |
+| flow_antenna () | ≤ 0 |  |  |  |  |  | not built |
+| own: vbv2_headroom (V) | ≥ 0.1 | 0.2847 | 0.2503 | 0.1473 | 0.3285 | 0.4334 | met |
+| own: perr_caught () | ≥ 0.5 | 1 | 1 | 1 | 1 | 1 | met |
+| own: perr_quiet () | ≤ 0.5 | 9.597e-06 | 1.095e-05 | 5.727e-06 | 1.37e-05 | 1.665e-05 | met |
+| own: startup_refs (%) | ≤ 0.5 | 0.01627 | 0.07596 | 0.08048 | 0.004045 | 0.002904 | met |
+| own: startup_vdd_vco (%) | ≤ 1.0 | 0.01916 | 0.09813 | 0.1 | 0.004702 | 0.003723 | met |
+| own: hold_from_0v (ns) | ≤ 1000 | 415.1 | 559.6 | 500.1 | 300.6 | 337.4 | met |
+| own: hold_from_1v4 (ns) | ≤ 1000 | 563 | 805.5 | 895.4 | 378.3 | 398 | met |
+| own: outbuf_sigma (ps) | ≤ 0.8 | 0.4299 (σ of 30) | 0.5292 (σ of 30) | 0.6868 (σ of 30) | 0.3602 (σ of 30) | 0.3324 (σ of 30) | met |
+| own: pkdet_trip (%) | ≤ 3 | 0.2275 | 0.04046 | 0.1345 | 0.7734 | 1.866 | met |
+| own: startup_vco_freq (MHz) | ≤ 5 | 1.547 | 1.639 | 2.466 | 1.283 | 2.791 | met |
+| own: ldo_noise (nV/rtHz) | ≤ 40 | 31.79 | 39.25 | 28.45 | 24.73 | 35.02 | met |
+| own: top_readback () | ≥ 1 | 1 |  |  |  |  | met |
+| own: drift_kvco (MHz/V) | ≥ 60 | 141.4 | 158.2 | 92.61 | 170.5 | 171.4 | met |
+| own: drift_swing_min (V) | ≥ 0.7 | 0.7295 | 0.8161 | 0.6883 | 0.7468 | 0.8556 | unmet at ss_cold |
+| own: drift_swing_max (V) | ≤ 1.2 | 1.099 | 1.046 | 0.9513 | 1.031 | 1.186 | met |
 
-Wall time of each bench run in that sign-off (LR-5; several run side by side): blocks 37 to 51 min a corner,
-loop's lock stage 10 to 17 min, drift 6 to 15 min, logic under 1 min; the whole `.ci/run` 70 min. Since then the
-block decks, the model check and the top deck run side by side inside their benches (same simulations).
+Wall time of the benches in that run (LR-5; the benches of all corners run side by side, so each is slowed by the
+others): blocks.block_decks_wall_s 9 to 19 min; blocks.blocks_wall_s 42 to 56 min; blocks.budget_wall_s 4 to 6 min; blocks.rnm_wall_s 1 to 1 min; blocks.spur_wall_s 2 to 3 min; blocks.startup_vco_wall_s 5 to 8 min; blocks.transistor_wall_s 4 to 6 min; blocks.vco_bench_wall_s 19 to 40 min; drift.drift_wall_s 7 to 16 min; loop.calibration_wall_s 5 to 12 min; loop.lock_wall_s 8 to 20 min; loop.model_check_wall_s 16 to 36 min; loop.settle_wall_s 5 to 12 min; loop.top_wall_s 36 to 36 min.
 
 ## The drawn divider (div2q)
 
