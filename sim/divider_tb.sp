@@ -1,5 +1,5 @@
 * divider bench (signoff/div2q.toml, row iq_error): the drawn div2q alone, extracted, with the loads it drives.
-* The form of sim/div2q_tb.sp on the extracted block: ideal tank sines (0.82 V differential peak, common mode
+* Replaces the first cut's schematic-only div2q deck (its schematic figures: `signoff sim ... divider --schematic`): ideal tank sines (0.82 V differential peak, common mode
 * 0.4 vdd18) at 4.2, 4.9 and 5.7 GHz; each output through spice/routes.spice's iq_route (the wire outside the
 * block) to div2 (I) or its identical dummy (Q), each div2 output on 15 fF (fbbuf's input), and two outbuf inputs
 * of 15 fF on the far end of every wire.  vbn: an ideal 50 uA into a kit diode nfet 2/0.5 (the bias cell's
