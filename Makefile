@@ -7,7 +7,7 @@ CORNER ?= tt
 TEMP ?=
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist divider loop blocks drift budget model-check model-test logic test plots clean check-kit
+.PHONY: all netlist extracted divider loop blocks drift budget model-check model-test logic test plots clean check-kit
 all: netlist
 
 check-kit:
@@ -25,17 +25,21 @@ build/xschem/%.spice: xschem/%.sch | check-kit
 	@echo "netlisted $< -> $@"
 
 # The drawn divider (issue 7): layout/div2q.tcl draws div2q from the kit's device generators into build/layout,
-# signoff extract leaves its extracted netlist in build/extracted/div2q.spice (where the loop's benches take it),
-# and signoff/div2q.toml signs it off: DRC in both decks, LVS, extraction and the divider bench at its corners.
+# and signoff extract leaves its extracted netlist in build/extracted/div2q.spice, where the loop's benches take
+# it (`make extracted`; signoff/gielo.toml's layout key does the same inside signoff).  `make divider` then signs
+# the block off with signoff/div2q.toml: DRC in both decks, LVS, extraction and the divider bench at its corners.
 # JOBS=N limits the sign-off to N cores.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-divider: check-kit build/xschem/div2q.spice build/xschem/div2.spice
+extracted: build/extracted/div2q.spice
+build/extracted/div2q.spice: layout/div2q.tcl build/xschem/div2q.spice build/xschem/div2.spice | check-kit
 	@mkdir -p build
 	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/div2q.tcl < /dev/null > build/div2q_magic.log 2>&1 \
 	  || { tail -20 build/div2q_magic.log; echo "error: magic could not draw layout/div2q.tcl" >&2; exit 1; }
 	@grep '^div2q:' build/div2q_magic.log
 	@test -f build/layout/div2q.gds || { echo "error: no build/layout/div2q.gds" >&2; exit 1; }
 	signoff extract signoff/div2q.toml
+	@test -f $@ || { echo "error: signoff extract wrote no $@" >&2; exit 1; }
+divider: check-kit build/extracted/div2q.spice
 	signoff run signoff/div2q.toml $(if $(JOBS),-j $(JOBS))
 
 # One corner or both of a process: CORNER=tt|ss|ff with TEMP (27; 105 or -40), a process alone (CORNER=ff: both
@@ -46,19 +50,19 @@ define each_corner
 	@set -e; for c in $(CORNERS); do echo "== $(1) at $$c"; $(PYTHON) $(2) --corner $$c; done
 endef
 
-loop: netlist
+loop: netlist extracted
 	$(call each_corner,loop,sim/loop.py $(if $(FREF),--fref $(FREF)))
 
-blocks: netlist
+blocks: netlist extracted
 	$(call each_corner,blocks,sim/blocks.py)
 
-drift: netlist
+drift: netlist extracted
 	$(call each_corner,drift,sim/drift.py)
 
-budget: netlist
+budget: netlist extracted
 	$(call each_corner,budget,model/budget.py)
 
-model-check: netlist
+model-check: netlist extracted
 	$(call each_corner,model-check,sim/loop.py --model-check-only)
 
 # The linear loop model's own test (DR-7's closed-form case, the search's c / c+1 rule).

@@ -16,6 +16,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "gielo.limits.toml"
 CELLS = ["pfd", "cp", "lf", "ldo", "vco", "pkdet", "bias", "div2q", "div2", "fbbuf", "tspc8", "outbuf"]
+# cells with a layout: simulated from build/extracted (signoff/gielo.toml, [[cell]] layout keys)
+DRAWN = ["div2q"]
 SPICE_LEVELS = ["coil", "lane_load", "routes", "gielo_pll"]
 
 
@@ -128,10 +130,15 @@ def kit_cells(text):
 
 def write_netlist(path, cells=CELLS):
     """Join the xschem netlists of the leaf cells (made by `make netlist`) and the kit cells they use."""
-    parts = ["* Gielo leaf cells, netlisted from xschem/ by make netlist"]
+    parts = ["* Gielo leaf cells, netlisted from xschem/ by make netlist; div2q extracted from its layout"]
     for c in cells:
         f = ROOT / "build" / "xschem" / f"{c}.spice"
-        if not f.is_file():
+        if c in DRAWN:
+            # a drawn block is simulated from its layout, as signoff/gielo.toml's layout key makes signoff do
+            f = ROOT / "build" / "extracted" / f"{c}.spice"
+            if not f.is_file():
+                raise BenchError(f"{f} is missing: run make divider (draws and extracts {c})")
+        elif not f.is_file():
             raise BenchError(f"{f} is missing: run make netlist")
         parts.append(f.read_text())
     parts.append(kit_cells("\n".join(parts)))

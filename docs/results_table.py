@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Write the README's results table from a sign-off run of signoff/gielo.toml.
+
+    python3 docs/results_table.py [RUN] [--readme README.md]
+
+RUN is the run's folder (default build/signoff/gielo).  The rows and limits come from signoff/gielo.limits.toml
+and signoff/gielo.toml; the figures from signoff's own RUN/spec/values.csv, one column a corner: for a row with
+samples and no statistic the worst sample, for a sigma row its sigma; the status from those figures, "not built"
+for a row with no figure that signoff/pending lists as not built.  The benches' wall times (figures *_wall_s)
+come from each corner's RUN/spec/BENCH/CORNER/command.log.  With --readme the table and the wall-time line
+replace what stands between the README's two marker lines; otherwise they are printed.
+"""
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+BEGIN = "<!-- results table: written by docs/results_table.py from the run named above -->"
+END = "<!-- end of results table -->"
+
+
+def rows():
+    locked = tomllib.loads((ROOT / "signoff/gielo.limits.toml").read_text()).get("spec", [])
+    own = tomllib.loads((ROOT / "signoff/gielo.toml").read_text()).get("spec", [])
+    return [(s, False) for s in locked] + [(s, True) for s in own]
+
+
+def values(run):
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        sys.exit(f"error: {path} is missing: no sign-off run of signoff/gielo.toml there")
+    out = {}
+    with path.open() as f:
+        for r in csv.DictReader(f):
+            corner = r["where"].split(",")[0].split(" sample")[0].strip()
+            if corner not in CORNERS:
+                sys.exit(f"error: {path}: unknown corner in '{r['where']}'")
+            out.setdefault((r["row"], corner), []).append((r["where"], float(r["value"])))
+    return out
+
+
+def cell(spec, found):
+    """One corner's figure of a row: its sigma, its worst sample, or its one value."""
+    if not found:
+        return None, ""
+    if spec.get("statistic"):
+        where, v = found[0]
+        n = re.search(r"of (\d+) samples", where)
+        return v, f"{v:.4g} ({spec['statistic']} of {n.group(1) if n else '?'})"
+    vals = [v for _, v in found]
+    v = max(vals) if "max" in spec else min(vals)
+    return v, f"{v:.4g}" + (f" (worst of {len(vals)})" if len(vals) > 1 else "")
+
+
+def table(run):
+    got = values(run)
+    pending = (ROOT / "signoff/pending").read_text()
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " | status |", "|---" * (len(CORNERS) + 3) + "|"]
+    for spec, own in rows():
+        name = spec["name"]
+        lim = " ".join(x for x in (f"≥ {spec['min']}" if "min" in spec else "",
+                                   f"≤ {spec['max']}" if "max" in spec else "") if x)
+        texts, bad, any_value = [], [], False
+        for c in CORNERS:
+            v, text = cell(spec, got.get((name, c)))
+            texts.append(text)
+            if v is None:
+                continue
+            any_value = True
+            if ("min" in spec and v < spec["min"]) or ("max" in spec and v > spec["max"]):
+                bad.append(c)
+        if not any_value:
+            listed = re.search(rf"^gielo:spec:{name}\s+not built", pending, re.M)
+            status = "not built" if listed else "no figure"
+        else:
+            status = "met" if not bad else "unmet at " + ", ".join(bad)
+        unit = spec.get("unit", "")
+        label = ("own: " if own else "") + name + (f" ({unit})" if unit else "")
+        lines.append(f"| {label} | {lim} | " + " | ".join(texts) + f" | {status} |")
+    return "\n".join(lines)
+
+
+def wall_times(run):
+    spans = {}
+    for log in sorted((run / "spec").glob("*/*/command.log")):
+        bench = log.parent.parent.name
+        for line in log.read_text(errors="replace").splitlines():
+            m = re.match(r"^(\w+_wall_s)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if m:
+                spans.setdefault(f"{bench}.{m.group(1)}", []).append(float(m.group(2)) / 60)
+    if not spans:
+        sys.exit(f"error: no *_wall_s figure in {run}/spec/*/*/command.log")
+    return "Wall time of the command benches in that run, least to most over the corners: " + "; ".join(
+        f"{k} {min(v):.0f} to {max(v):.0f} min" for k, v in sorted(spans.items())) + "."
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("run", nargs="?", default=str(ROOT / "build/signoff/gielo"))
+    ap.add_argument("--readme", default=None)
+    a = ap.parse_args()
+    run = Path(a.run)
+    text = table(run) + "\n\n" + wall_times(run)
+    if not a.readme:
+        print(text)
+        return
+    readme = Path(a.readme)
+    body = readme.read_text()
+    if BEGIN not in body or END not in body:
+        sys.exit(f"error: {readme} lacks the marker lines of the results table")
+    head, rest = body.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    readme.write_text(head + BEGIN + "\n" + text + "\n" + END + tail)
+
+
+if __name__ == "__main__":
+    main()

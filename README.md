@@ -12,9 +12,9 @@ first-cut loop (LR-1 to LR-6); the logic is SystemVerilog (sequencer, amplitude 
 loss of lock, watchdog, registers) with a self-checking Verilator bench; the loop model (`model/pll.py`), the
 real-number loop with the logic's RTL (`model/rnm/`), the model check against transistors and the noise budget
 are built; the top level takes the plan's ports with the logic inside through d_cosim. The quadrature divider
-div2q is drawn (`layout/div2q.tcl`), checked and extracted, and signed off on its own; putting the extracted block
-into the loop's benches, the quadrature deck, the logic's OpenROAD flow, the supply-ripple bench and the datasheet
-come next; what is not met or not built yet is listed in `signoff/pending`.
+div2q is drawn (`layout/div2q.tcl`), checked, extracted and signed off on its own, and every bench of the loop's
+sign-off simulates its extracted layout, the quadrature deck included; the logic's OpenROAD flow, the supply-ripple
+bench and the datasheet come next; what is not met or not built yet is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -42,7 +42,7 @@ come next; what is not met or not built yet is listed in `signoff/pending`.
 | `layout/` | `div2q.tcl`: the one drawn block, a Magic Tcl script that draws div2q from the kit's devices and paints its wiring (the floorplan's reasons in its comments) |
 | `tests/faults/` | planted faults: each a deliberate test bug that signoff applies to a copy; each must make the logic bench fail |
 | `model/` | `pll.py` (the linear loop and the logic's band search, read like their equations), `test_pll.py` (DR-7's closed form), `budget.py` (noise budget), `rnm/` (the real-number loop with the logic's RTL, cold start), `check/` (model check against transistors) |
-| `sim/` | benches: plain ngspice decks (`*_tb.sp` of each block, `vco_slice.sp`, `loop_settle.sp`, `loop_lock.sp`, `startup.sp`, `startup_vco.sp`, `top_tb.sp`, `spur_tb.sp`, `divider_tb.sp` (the drawn divider), the noise and mismatch decks) and the scripts that run them (`blocks.py`, `loop.py`, `drift.py`, `logic.py`, `vco_bench.py`, `vco_sweep.py`, `spur.py`); `sim/cosim/` builds the logic for d_cosim |
+| `sim/` | benches: plain ngspice decks (`*_tb.sp` of each block, `vco_slice.sp`, `loop_settle.sp`, `loop_lock.sp`, `startup.sp`, `startup_vco.sp`, `top_tb.sp`, `spur_tb.sp`, `divider_tb.sp` (the drawn divider), `quad_tb.sp` (quadrature at the lane loads), the noise and mismatch decks) and the scripts that run them (`blocks.py`, `loop.py`, `drift.py`, `logic.py`, `vco_bench.py`, `vco_sweep.py`, `spur.py`); `sim/cosim/` builds the logic for d_cosim |
 | `signoff/` | `gielo.toml` (the loop's configuration), `div2q.toml` (the drawn divider's, kind analog), `gielo.limits.toml` and `div2q.limits.toml` (the locked limits, equal copies), `pending` |
 | `docs/` | `review.md` (each review finding and its test), `failures.md` (design failures: what, cause, fix), plots and their generators (`plots.py`; `div2q_layout.py` for `div2q_layout.png`, from the GDS) |
 | `build/` | everything generated (netlists, runs, waveforms, the logic's builds); not committed |
@@ -69,7 +69,8 @@ A corner is `CORNER=tt|ss|ff` with `TEMP` (27; 105 or −40), a corner's name (`
   on a 0.5 % reference step, at both ff corners. `make drift CORNER=…`: frozen codes across temperature and
   supply. `make logic`: the logic's bench. `make model-test`: the linear model's own test.
 - `make divider`: draws div2q from `layout/div2q.tcl` into `build/layout/` (GDS, never committed), extracts it
-  (`build/extracted/div2q.spice`) and runs `signoff run signoff/div2q.toml`: DRC in the KLayout and Magic decks,
+  (`build/extracted/div2q.spice`, which the Makefile's loop, blocks, drift, budget and model-check targets take;
+  `make extracted` stops there) and runs `signoff run signoff/div2q.toml`: DRC in the KLayout and Magic decks,
   LVS, extraction and the `divider` bench (the extracted block with the loads it drives, clocked at 4.2, 4.9 and
   5.7 GHz at tt, ss_hot and ff_cold). `JOBS=N` limits it to N cores.
 - The tests, as CI runs them: `make test` (the netlists, the model's test, `make divider`, `signoff run
@@ -88,6 +89,7 @@ samples' figures) by a short script run for this README (not committed), each fi
 7 and 8. power, lock_typical, pkdet_sigma, the logic and top_readback rows are judged at tt only; the loop bench
 prints power and lock at every corner.
 
+<!-- results table: written by docs/results_table.py from the run named above -->
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
 | vco_fmin (GHz) | ≤ 4.8 | 4.491 | 4.276 | 4.316 | 4.694 | 4.671 | met |
@@ -135,6 +137,7 @@ prints power and lock at every corner.
 
 Wall time of the benches in that run (LR-5; the benches of all corners run side by side, so each is slowed by the
 others): blocks.block_decks_wall_s 9 to 19 min; blocks.blocks_wall_s 42 to 56 min; blocks.budget_wall_s 4 to 6 min; blocks.rnm_wall_s 1 to 1 min; blocks.spur_wall_s 2 to 3 min; blocks.startup_vco_wall_s 5 to 8 min; blocks.transistor_wall_s 4 to 6 min; blocks.vco_bench_wall_s 19 to 40 min; drift.drift_wall_s 7 to 16 min; loop.calibration_wall_s 5 to 12 min; loop.lock_wall_s 8 to 20 min; loop.model_check_wall_s 16 to 36 min; loop.settle_wall_s 5 to 12 min; loop.top_wall_s 36 to 36 min.
+<!-- end of results table -->
 
 ## The drawn divider (div2q)
 
@@ -153,8 +156,11 @@ The drawn ring is slower than its schematic: the highest input at which the extr
 9.0 GHz at tt and 7.25 GHz at ss_hot, against 10.75 and 8.75 GHz on the schematic (about 0.84 and 0.83 of the
 schematic's speed; 10.5 against 11.5 GHz at ff_cold, stepped by 1 GHz there), from the divider bench run by
 `signoff sim signoff/div2q.toml divider` with the input stepped, during design (not part of the sign-off). It still
-divides with 27 % margin over the bench's top input of 5.7 GHz at ss_hot. The loop's benches still simulate
-div2q's schematic with wire loads; the extracted block enters them with the quadrature deck (`signoff/pending`).
+divides with 27 % margin over the bench's top input of 5.7 GHz at ss_hot.
+
+In the loop's sign-off div2q has its `layout` key (`signoff/gielo.toml`), so the blocks, loop, drift and quad benches
+simulate its extracted netlist; its schematic carried no wire loads of its own, and the routes from its ports to
+div2, the dummy and the outbufs (`spice/routes.spice`) stay as the top level's.
 
 ## Documents
 
