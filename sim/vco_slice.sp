@@ -48,6 +48,9 @@ cl4 rq_n 0 30f
 ikick tank_p tank_n pulse(0 100u 10p 10p 10p 100p 1)
 .ic v(i_p)={vdd} v(i_n)={vdd-0.4} v(o_p)={vdd} v(o_n)={vdd-0.4} v(od_p)={vdd} v(od_n)={vdd-0.4}
 .tran 4p {tstop} 0 4p
+* keep only what the sweep reads: with every node kept, a staircase run at 4 ps steps held about 3 GB, and ten
+* such runs side by side (two a corner) ran the machine out of memory once div2q was extracted
+.save v(tank_p) v(tank_n) i(vimeas) v(amp_ok)
 .control
 set wr_singlescale
 run
