@@ -6,7 +6,7 @@
 RUN is the run's folder (default build/signoff/gielo).  The rows and limits come from signoff/gielo.limits.toml
 and signoff/gielo.toml; the figures from signoff's own RUN/spec/values.csv, one column a corner: for a row with
 samples and no statistic the worst sample, for a sigma row its sigma; the status from those figures, "not built"
-for a row with no figure that signoff/pending lists as not built.  The benches' wall times (figures *_wall_s)
+for a row with no figure that signoff/pending lists as not built (or a stretch row with no figure).  The benches' wall times (figures *_wall_s)
 come from each corner's RUN/spec/BENCH/CORNER/command.log.  With --readme the table and the wall-time line
 replace what stands between the README's two marker lines; otherwise they are printed.
 """
@@ -75,7 +75,7 @@ def table(run):
                 bad.append(c)
         if not any_value:
             listed = re.search(rf"^gielo:spec:{name}\s+not built", pending, re.M)
-            status = "not built" if listed else "no figure"
+            status = "not built" if listed else ("not built (stretch row)" if spec.get("stretch") else "no figure")
         else:
             status = "met" if not bad else "unmet at " + ", ".join(bad)
         unit = spec.get("unit", "")

@@ -44,7 +44,7 @@ bench and the datasheet come next; what is not met or not built yet is listed in
 | `model/` | `pll.py` (the linear loop and the logic's band search, read like their equations), `test_pll.py` (DR-7's closed form), `budget.py` (noise budget), `rnm/` (the real-number loop with the logic's RTL, cold start), `check/` (model check against transistors) |
 | `sim/` | benches: plain ngspice decks (`*_tb.sp` of each block, `vco_slice.sp`, `loop_settle.sp`, `loop_lock.sp`, `startup.sp`, `startup_vco.sp`, `top_tb.sp`, `spur_tb.sp`, `divider_tb.sp` (the drawn divider), `quad_tb.sp` (quadrature at the lane loads), the noise and mismatch decks) and the scripts that run them (`blocks.py`, `loop.py`, `drift.py`, `logic.py`, `vco_bench.py`, `vco_sweep.py`, `spur.py`); `sim/cosim/` builds the logic for d_cosim |
 | `signoff/` | `gielo.toml` (the loop's configuration), `div2q.toml` (the drawn divider's, kind analog), `gielo.limits.toml` and `div2q.limits.toml` (the locked limits, equal copies), `pending` |
-| `docs/` | `review.md` (each review finding and its test), `failures.md` (design failures: what, cause, fix), plots and their generators (`plots.py`; `div2q_layout.py` for `div2q_layout.png`, from the GDS) |
+| `docs/` | `review.md` (each review finding and its test), `failures.md` (design failures: what, cause, fix), plots and their generators (`plots.py`; `div2q_layout.py` for `div2q_layout.png`, from the GDS), and `results_table.py`, which writes the README's results table from a sign-off run |
 | `build/` | everything generated (netlists, runs, waveforms, the logic's builds); not committed |
 
 ## Set-up and the commands
@@ -83,60 +83,69 @@ comes from a failed run.
 ## Results
 
 Figures of the sign-off, `signoff run signoff/gielo.toml` as `.ci/run` runs it on a clean clone with CI=true and
-an empty HOME (commit 377ea4f, 2026-12-22: the whole `.ci/run` 72 minutes on 8 cores, signoff's verdict FAIL only because the pending row drift_swing_max had nothing under it (ff_hot now 1.186 V after the bias fixes); that row is removed since, and every other miss is a listed pending row).
-Table generated from that run's bench logs (each corner's `command.log`; for the mismatch rows the σ of the 30
-samples' figures) by a short script run for this README (not committed), each figure line against the limits; a row marked unmet stands in `signoff/pending`; "not built" rows belong to issues
-7 and 8. power, lock_typical, pkdet_sigma, the logic and top_readback rows are judged at tt only; the loop bench
-prints power and lock at every corner.
+an empty HOME: commit 89c5c5a, 2026-12-22, the first with div2q's extracted layout in every bench of the loop and
+the quad bench. The whole `.ci/run` took 103 minutes on 8 cores, over the plan's 100 (LR-5; docs/failures.md,
+issue 7), and exited 2 with SIGNOFF FAIL for three reasons that the pending list did not yet hold: model_check and
+drift_kvco missed at ss_cold (both new with the extracted divider), and the pending row drift_swing_min had nothing
+under it (0.7049 V at ss_cold). The pending list now holds the first two and no longer the third; every other miss
+was a listed pending row; SIGNOFF PASS div2q; every command-bench run finished (bench.status ok).
+The table is written by `docs/results_table.py` from that run's `values.csv` (signoff's figures: for a row with
+samples its worst sample, for a sigma row its sigma), each figure against its limit; a row marked unmet stands in
+`signoff/pending`; "not built" rows belong to issue 8. power, lock_typical, pkdet_sigma, the logic and
+top_readback rows are judged at tt only.
 
 <!-- results table: written by docs/results_table.py from the run named above -->
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| vco_fmin (GHz) | ≤ 4.8 | 4.491 | 4.276 | 4.316 | 4.694 | 4.671 | met |
-| vco_fmax (GHz) | ≥ 5.0 | 5.611 | 5.419 | 5.549 | 5.775 | 5.711 | met |
-| band_overlap (%) | ≥ 30 | 57.53 | 49.65 | 51.62 | 64.33 | 62.99 | met |
-| swing_min (V) | ≥ 0.7 | 0.8466 | 0.7642 | 0.876 | 0.9925 | 0.8599 | met |
-| swing_max (V) | ≤ 1.2 | 0.9261 | 0.8545 | 0.9533 | 1.054 | 0.9194 | met |
-| loop_bw_min (MHz) | ≥ 1.2 | 1.746 | 1.526 | 1.698 | 1.838 | 1.724 | met |
-| loop_bw_max (MHz) | ≤ 3.5 | 2.183 | 2.039 | 2.232 | 2.249 | 2.1 | met |
-| phase_margin (deg) | ≥ 55 | 62.52 | 63.22 | 63.1 | 60.52 | 60.72 | met |
-| jitter (ps) | ≤ 1.5 | 0.4272 | 0.5212 | 0.4589 | 0.3554 | 0.3897 | met |
-| ref_spur (dBc) | ≤ -40 | -96.91 | -92.83 | -91.28 | -90.76 | -106.3 | met |
-| quadrature (ps) | ≤ 6 |  |  |  |  |  | not built |
-| power (mW) | ≤ 60 | 35.72 | 29.8 | 29.93 | 42.89 | 45.83 | met |
-| cold_start (us) | ≤ 30 | 28.23 | 29.06 | 27.82 | 27.62 | 28.03 | met |
-| supply_jitter (ps) | ≤ 1.0 |  |  |  |  |  | not built |
-| pkdet_sigma (V) | ≤ 0.01 | 0.008203 (σ of 30) |  |  |  |  | met |
-| settle (ps) | ≤ 30 | 13.89 | 19.3 | 17.47 | 9.945 | 15.94 | met |
-| lock (ps) | ≤ 100 | 36.06 | 36.03 | 59.33 | 34.21 | 44.08 | met |
-| lock_typical (ps) | ≤ 100 | 36.06 | 36.03 | 59.33 | 34.21 | 44.08 | met |
-| model_check (%) | ≤ 10 | 3.151 | 3.342 | 9.528 | 4.416 | 1.888 | met |
-| logic_failures () | ≤ 0 | 0 |  |  |  |  | met |
-| logic_scenarios () | ≥ 6 | 17 |  |  |  |  | met |
+| vco_fmin (GHz) | ≤ 4.8 | 4.475 | 4.261 | 4.301 | 4.677 | 4.654 | met |
+| vco_fmax (GHz) | ≥ 5.0 | 5.579 | 5.389 | 5.516 | 5.743 | 5.68 | met |
+| band_overlap (%) | ≥ 30 | 57.5 | 49.66 | 51.61 | 64.33 | 63.07 | met |
+| swing_min (V) | ≥ 0.7 | 0.8447 | 0.7615 | 0.8735 | 0.9909 | 0.8583 | met |
+| swing_max (V) | ≤ 1.2 | 0.9242 | 0.852 | 0.963 | 1.052 | 0.918 | met |
+| loop_bw_min (MHz) | ≥ 1.2 | 1.737 | 1.495 | 1.705 | 1.862 | 1.595 | met |
+| loop_bw_max (MHz) | ≤ 3.5 | 2.155 | 2.012 | 2.2 | 2.224 | 2.164 | met |
+| phase_margin (deg) | ≥ 55 | 62.49 | 63.24 | 63.14 | 60.62 | 59.9 | met |
+| jitter (ps) | ≤ 1.5 | 0.4274 | 0.5226 | 0.455 | 0.3523 | 0.3868 | met |
+| ref_spur (dBc) | ≤ -40 | -96.45 | -92.89 | -90.77 | -90.17 | -101.9 | met |
+| quadrature (ps) | ≤ 6 | 3.054 (worst of 30) | 3.135 (worst of 30) | 4.144 (worst of 30) | 2.839 (worst of 30) | 2.217 (worst of 30) | met |
+| power (mW) | ≤ 60 | 35.77 |  |  |  |  | met |
+| cold_start (us) | ≤ 30 | 28.11 | 28.15 | 28.04 | 27.71 | 28.11 | met |
+| supply_jitter (ps) | ≤ 1.0 |  |  |  |  |  | not built (stretch row) |
+| pkdet_sigma (V) | ≤ 0.01 | 0.008203 (sigma of 30) |  |  |  |  | met |
+| settle (ps) | ≤ 30 | 6.476 | 7.653 | 28.87 | 3.99 | 13.23 | met |
+| lock (ps) | ≤ 100 | 37.46 | 24.99 | 62.86 | 33.83 | 43.34 | met |
+| lock_typical (ps) | ≤ 100 | 37.46 |  |  |  |  | met |
+| model_check (%) | ≤ 10 | 3.08 | 3.497 | 12.19 | 6.474 | 3.017 | unmet at ss_cold |
+| logic_failures | ≤ 0 | 0 |  |  |  |  | met |
+| logic_scenarios | ≥ 6 | 17 |  |  |  |  | met |
 | logic_power (mW) | ≤ 2 |  |  |  |  |  | not built |
 | flow_setup (ns) | ≥ 0 |  |  |  |  |  | not built |
 | flow_hold (ns) | ≥ 0 |  |  |  |  |  | not built |
-| flow_drc () | ≤ 0 |  |  |  |  |  | not built |
-| flow_lvs () | ≤ 0 |  |  |  |  |  | not built |
-| flow_antenna () | ≤ 0 |  |  |  |  |  | not built |
+| flow_drc | ≤ 0 |  |  |  |  |  | not built |
+| flow_lvs | ≤ 0 |  |  |  |  |  | not built |
+| flow_antenna | ≤ 0 |  |  |  |  |  | not built |
 | own: vbv2_headroom (V) | ≥ 0.1 | 0.2847 | 0.2503 | 0.1473 | 0.3285 | 0.4334 | met |
-| own: perr_caught () | ≥ 0.5 | 1 | 1 | 1 | 1 | 1 | met |
-| own: perr_quiet () | ≤ 0.5 | 9.597e-06 | 1.095e-05 | 5.727e-06 | 1.37e-05 | 1.665e-05 | met |
+| own: perr_caught | ≥ 0.5 | 1 | 1 | 1 | 1 | 1 | met |
+| own: perr_quiet | ≤ 0.5 | 9.597e-06 | 1.095e-05 | 5.727e-06 | 1.37e-05 | 1.665e-05 | met |
 | own: startup_refs (%) | ≤ 0.5 | 0.01627 | 0.07596 | 0.08048 | 0.004045 | 0.002904 | met |
 | own: startup_vdd_vco (%) | ≤ 1.0 | 0.01916 | 0.09813 | 0.1 | 0.004702 | 0.003723 | met |
 | own: hold_from_0v (ns) | ≤ 1000 | 415.1 | 559.6 | 500.1 | 300.6 | 337.4 | met |
 | own: hold_from_1v4 (ns) | ≤ 1000 | 563 | 805.5 | 895.4 | 378.3 | 398 | met |
-| own: outbuf_sigma (ps) | ≤ 0.8 | 0.4299 (σ of 30) | 0.5292 (σ of 30) | 0.6868 (σ of 30) | 0.3602 (σ of 30) | 0.3324 (σ of 30) | met |
+| own: outbuf_sigma (ps) | ≤ 0.8 | 0.4299 (sigma of 30) | 0.5292 (sigma of 30) | 0.6868 (sigma of 30) | 0.3602 (sigma of 30) | 0.3324 (sigma of 30) | met |
+| own: iq_skew (ps) | ≤ 1.0 | 0.008125 | 0.009375 | 0.01375 | 0.006875 | 0.005625 | met |
+| own: quad_delay_sigma_i (ps) | ≤ 0.8 | 0.6389 (sigma of 30) | 0.8904 (sigma of 30) | 0.8633 (sigma of 30) | 0.4777 (sigma of 30) | 1.194 (sigma of 30) | unmet at ss_hot, ss_cold, ff_hot |
+| own: quad_delay_sigma_ib (ps) | ≤ 0.8 | 0.7877 (sigma of 30) | 1.273 (sigma of 30) | 0.8751 (sigma of 30) | 0.6425 (sigma of 30) | 1.888 (sigma of 30) | unmet at ss_hot, ss_cold, ff_hot |
+| own: quad_delay_sigma_q (ps) | ≤ 0.8 | 0.9612 (sigma of 30) | 1.35 (sigma of 30) | 1.176 (sigma of 30) | 0.7148 (sigma of 30) | 1.803 (sigma of 30) | unmet at tt, ss_hot, ss_cold, ff_hot |
+| own: quad_delay_sigma_qb (ps) | ≤ 0.8 | 0.7624 (sigma of 30) | 1.094 (sigma of 30) | 1.029 (sigma of 30) | 0.6048 (sigma of 30) | 1.582 (sigma of 30) | unmet at ss_hot, ss_cold, ff_hot |
 | own: pkdet_trip (%) | ≤ 3 | 0.2275 | 0.04046 | 0.1345 | 0.7734 | 1.866 | met |
 | own: startup_vco_freq (MHz) | ≤ 5 | 1.547 | 1.639 | 2.466 | 1.283 | 2.791 | met |
 | own: ldo_noise (nV/rtHz) | ≤ 40 | 31.79 | 39.25 | 28.45 | 24.73 | 35.02 | met |
-| own: top_readback () | ≥ 1 | 1 |  |  |  |  | met |
-| own: drift_kvco (MHz/V) | ≥ 60 | 141.4 | 158.2 | 92.61 | 170.5 | 171.4 | met |
-| own: drift_swing_min (V) | ≥ 0.7 | 0.7295 | 0.8161 | 0.6883 | 0.7468 | 0.8556 | unmet at ss_cold |
-| own: drift_swing_max (V) | ≤ 1.2 | 1.099 | 1.046 | 0.9513 | 1.031 | 1.186 | met |
+| own: top_readback | ≥ 1 | 1 |  |  |  |  | met |
+| own: drift_kvco (MHz/V) | ≥ 60 | 151.1 | 129.8 | 56.64 | 149.8 | 167.1 | unmet at ss_cold |
+| own: drift_swing_min (V) | ≥ 0.7 | 0.7307 | 0.7724 | 0.7049 | 0.7477 | 0.8565 | met |
+| own: drift_swing_max (V) | ≤ 1.2 | 1.1 | 1.031 | 0.9522 | 1.032 | 1.187 | met |
 
-Wall time of the benches in that run (LR-5; the benches of all corners run side by side, so each is slowed by the
-others): blocks.block_decks_wall_s 9 to 19 min; blocks.blocks_wall_s 42 to 56 min; blocks.budget_wall_s 4 to 6 min; blocks.rnm_wall_s 1 to 1 min; blocks.spur_wall_s 2 to 3 min; blocks.startup_vco_wall_s 5 to 8 min; blocks.transistor_wall_s 4 to 6 min; blocks.vco_bench_wall_s 19 to 40 min; drift.drift_wall_s 7 to 16 min; loop.calibration_wall_s 5 to 12 min; loop.lock_wall_s 8 to 20 min; loop.model_check_wall_s 16 to 36 min; loop.settle_wall_s 5 to 12 min; loop.top_wall_s 36 to 36 min.
+Wall time of the command benches in that run, least to most over the corners: blocks.block_decks_wall_s 7 to 16 min; blocks.blocks_wall_s 49 to 76 min; blocks.budget_wall_s 6 to 7 min; blocks.rnm_wall_s 1 to 1 min; blocks.spur_wall_s 2 to 3 min; blocks.startup_vco_wall_s 4 to 7 min; blocks.startup_wall_s 0 to 0 min; blocks.transistor_wall_s 6 to 7 min; blocks.vco_bench_wall_s 26 to 57 min; drift.drift_wall_s 14 to 34 min; loop.calibration_wall_s 6 to 21 min; loop.lock_wall_s 14 to 23 min; loop.model_check_wall_s 24 to 34 min; loop.settle_wall_s 7 to 8 min; loop.top_wall_s 29 to 29 min.
 <!-- end of results table -->
 
 ## The drawn divider (div2q)
@@ -146,7 +155,7 @@ mirrored about the I/Q axis, each a column of tails, clock pair, data and cross 
 at the bottom through mirrored couplers, the clock gate lines cross at the axis, and the four outputs leave as
 equal metal 2 lines with a vss shield between each two (`docs/div2q_layout.png`, drawn from the GDS by
 `docs/div2q_layout.py`). Figures of `signoff run signoff/div2q.toml` in the clean-clone `.ci/run` of commit
-377ea4f (2026-12-22): DRC clean in the KLayout and Magic decks, LVS 25 devices and 9 ports matched, area
+89c5c5a (2026-12-22; the same as in that of 377ea4f): DRC clean in the KLayout and Magic decks, LVS 25 devices and 9 ports matched, area
 2576.6 µm², 254.2 fF of extracted wiring (capacitance only), and the row iq_error (the extracted block with the
 loads it drives, worst of 4.2, 4.9 and 5.7 GHz): 0.220 ps at tt, 0.279 ps at ss_hot, 0.174 ps at ff_cold against
 1 ps (SIGNOFF PASS div2q). On the schematic the same bench gives 0.053 / 0.074 / 0.032 ps (`signoff sim signoff/div2q.toml divider --schematic`, during design): the drawn block's
@@ -161,6 +170,23 @@ divides with 27 % margin over the bench's top input of 5.7 GHz at ss_hot.
 In the loop's sign-off div2q has its `layout` key (`signoff/gielo.toml`), so the blocks, loop, drift and quad benches
 simulate its extracted netlist; its schematic carried no wire loads of its own, and the routes from its ports to
 div2, the dummy and the outbufs (`spice/routes.spice`) stay as the top level's.
+
+## Quadrature at the lane loads
+
+The quad bench (`sim/quad_tb.sp`, DR-8) takes the extracted div2q with div2 on I and its identical dummy on Q, the
+equal routes and the four lane buffers on their lane loads, and reads the four rising-edge spacings I→Q→Ib→Qb→I
+at the far ends of the loads, at 4.8 and 5.0 GHz in one run (the tank source steps phase-continuously between
+them), each window after 16 ns, once the buffers' AC-coupled stages have settled (docs/failures.md, issue 7). Each
+corner runs once with mismatch off and 30 times with it (fixed seeds): 155 runs of about 26 s. Figures of the
+clean-clone sign-off named in Results: the row quadrature (worst deviation from a quarter period over both inputs
+and the 30 samples) 3.05 ps at tt, 3.14 at ss_hot, 4.14 at ss_cold, 2.84 at ff_cold and 2.22 at ff_hot against
+6 ps; with mismatch off the I-to-Q skew (row iq_skew) is 0.006 to 0.014 ps and the worst spacing 0.05 to 0.16 ps.
+Each buffer's delay σ in place (rows quad_delay_sigma_*) reads 0.48 to 1.89 ps against the 0.8 ps of DR-8's
+budget and stands in `signoff/pending`: measured from the buffer's own input crossing, it counts the buffers'
+correction of div2q's duty error (a duty error of σ 2.5 ps at ff_hot, which the delay difference of the I and Ib
+buffers follows with correlation −0.96, from ngspice runs of the ff_hot sample decks with div2q's own crossings
+added, during design), so the I-to-Ib and Q-to-Qb spacings there keep a σ of 0.8 ps; on an ideal input the buffer's own σ is met at
+every corner (row outbuf_sigma).
 
 ## Documents
 
