@@ -7,12 +7,13 @@
 * Tank: ideal sines of 0.82 V differential peak at common mode 0.4 vdd18 (the VCO's calibrated swing on
 * vdd_vco/2), at 4.8 GHz and then, phase-continuous from 18.5 ns, at 5.0 GHz: the ends of the output range in one
 * run.  The lane buffers' AC coupling (C1 into the self-biased I1) starts from the operating point of a balanced
-* input, and under mismatch settles from there with a time constant of about 3 ns (ss_cold: an I-to-Ib spacing
-* 15 ps off at 3 ns, 0.26 ps off at 15 ns, 0.01 ps at 24 ns, in a design run of 30 ns); so the 4.8 GHz window
-* starts at 16 ns, and the 5.0 GHz window 4 ns after the step (the settled state hardly moves with frequency).  vbn: an ideal 1 mA into 20 kit diode nfets 2/0.5,
-* i.e. the bias cell's vbn_cml (one 2/0.5 diode at 50 uA) with its mismatch shrunk 4.5 times: the shared bias
-* moves all four buffers and both latches together, so its mismatch moves no spacing and stays out of the
-* buffers' own delay sigma (as in the outbuf deck).
+* input, and under mismatch settles from there with a time constant of about 3 ns (ss_cold, one sample, a design
+* run of 30 ns at 5.0 GHz: the I-to-Ib spacing -15.1 ps from T/2 at 3 ns, -3.4 at 9 ns, -1.82 at 15 ns, -1.58 at
+* 24 ns, -1.57 at 27 ns); so the 4.8 GHz window starts at 16 ns, and the 5.0 GHz window 4 ns after the step (the
+* settled state hardly moves with frequency).
+* vbn: an ideal 1 mA into 20 kit diode nfets 2/0.5, i.e. the bias cell's vbn_cml (one 2/0.5 diode at 50 uA)
+* with its mismatch shrunk 4.5 times: the shared bias moves all four buffers and both latches together, so its
+* mismatch moves no spacing and stays out of the buffers' own delay sigma (as in the outbuf deck).
 * Measured at the far end of each lane load, at vdd/2, over four output cycles in each window:
 *   spacing_error_ps   worst over both inputs of |spacing - T/4| for the four rising-edge spacings I->Q->Ib->Qb->I
 *                      (T the output period, each spacing the mean of four cycles): the row quadrature

@@ -486,15 +486,15 @@ Figures from `signoff run signoff/div2q.toml --only drc,lvs,pex` after each chan
 ### quad bench (sim/quad_tb.sp) on the extracted divider
 Figures from `signoff sim signoff/gielo.toml quad` (all five corners, 30 samples each) during design, and from
 ngspice runs of its sample decks with extra measures (the run folders' decks, signoff's start-up options).
-- **The first cut read 10.4 ps (ss_cold, sample 1) against 6 ps, and a buffer delay sigma of 2.6 ps in place
-  against 0.69 ps on the outbuf deck.** Cause: the deck measured at 4 ns, before the lane buffers had settled:
-  each outbuf couples its first stage through C1 into I1, which RF self-biases, and the run starts from the
-  operating point of a balanced input; under mismatch that point is not the switching one, and the coupled node
-  settles with a time constant of about 3 ns (sample 1 at ss_cold, one 30 ns run: the I-to-Ib spacing 15 ps off
-  at 3 ns, 3.4 at 9 ns, 0.26 at 15 ns, 0.01 at 24 ns). A finer step (0.25 ps) changed nothing. Fix: one run of
-  25.5 ns, 4.8 GHz until 18.5 ns and then 5.0 GHz phase-continuous (a behavioural source), windows at 16 ns and
-  22.5 ns: 26 s a run instead of two runs of 17 ns; the nominal spacing error at ss_cold fell from 2.1 to 0.16 ps
-  and the worst of the 150 samples to 4.14 ps (ss_cold).
+- **The first cut read 10.4 ps (ss_cold, sample 1) against 6 ps, and a buffer delay sigma of 2.6 ps in place against
+  0.69 ps on the outbuf deck.** Cause: the deck measured at 4 ns, before the lane buffers had settled: each outbuf
+  couples its first stage through C1 into I1, which RF self-biases, and the run starts from the operating point of a
+  balanced input; under mismatch that point is not the switching one, and the coupled node settles with a time
+  constant of about 3 ns (sample 1 at ss_cold, one 30 ns run at 5.0 GHz: the I-to-Ib spacing -15.1 ps from T/2 at 3
+  ns, -3.4 at 9 ns, -1.82 at 15 ns, -1.58 at 24 ns, -1.57 at 27 ns). A finer step (0.25 ps) changed nothing. Fix:
+  one run of 25.5 ns, 4.8 GHz until 18.5 ns and then 5.0 GHz phase-continuous (a behavioural source), windows at 16
+  ns and 22.5 ns: 26 s a run instead of two runs of 17 ns; the nominal spacing error at ss_cold fell from 2.1 to
+  0.16 ps and the worst of the 150 samples to 4.14 ps (ss_cold).
 - **Each buffer's delay sigma in place is 0.48 to 1.89 ps (rows quad_delay_sigma_*, limit 0.8, pending), while
   the spacings stay within 4.14 ps.** Cause, found by adding div2q's own crossings at the route ends to the ff_hot
   sample decks: div2q's mismatch gives its I and Q outputs a duty error of sigma 2.5 and 2.8 ps at ff_hot, and each
