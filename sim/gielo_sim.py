@@ -137,7 +137,7 @@ def write_netlist(path, cells=CELLS):
             # a drawn block is simulated from its layout, as signoff/gielo.toml's layout key makes signoff do
             f = ROOT / "build" / "extracted" / f"{c}.spice"
             if not f.is_file():
-                raise BenchError(f"{f} is missing: run make divider (draws and extracts {c})")
+                raise BenchError(f"{f} is missing: run make extracted (draws and extracts {c})")
         elif not f.is_file():
             raise BenchError(f"{f} is missing: run make netlist")
         parts.append(f.read_text())

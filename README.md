@@ -177,7 +177,8 @@ The quad bench (`sim/quad_tb.sp`, DR-8) takes the extracted div2q with div2 on I
 equal routes and the four lane buffers on their lane loads, and reads the four rising-edge spacings I→Q→Ib→Qb→I
 at the far ends of the loads, at 4.8 and 5.0 GHz in one run (the tank source steps phase-continuously between
 them), each window after 16 ns, once the buffers' AC-coupled stages have settled (docs/failures.md, issue 7). Each
-corner runs once with mismatch off and 30 times with it (fixed seeds): 155 runs of about 26 s. Figures of the
+corner runs once with mismatch off and 30 times with it (fixed seeds): 155 runs, each 26 s alone (ss_cold, `signoff sim`
+during design). Figures of the
 clean-clone sign-off named in Results: the row quadrature (worst deviation from a quarter period over both inputs
 and the 30 samples) 3.05 ps at tt, 3.14 at ss_hot, 4.14 at ss_cold, 2.84 at ff_cold and 2.22 at ff_hot against
 6 ps; with mismatch off the I-to-Q skew (row iq_skew) is 0.006 to 0.014 ps and the worst spacing 0.05 to 0.16 ps.

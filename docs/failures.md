@@ -502,6 +502,10 @@ ngspice runs of its sample decks with extra measures (the run folders' decks, si
   and Ib buffers follows the duty error with correlation -0.96 and the lane spacing keeps a sigma of 0.8 ps. The
   rows measure the delay from the buffer's own input crossing, so they count this correction as spread. Not
   fixed: a smaller duty error needs larger devices in div2q, a new layout and extraction; the rows stay listed.
+- **Reruns of signoff's sample decks by hand first gave other figures than signoff's own runs (2 ps apart in a
+  nominal delay, other samples' spacings).** Cause: the hand runs lacked signoff's start-up options (among them
+  `set ngbehavior=hsa`, under which the kit's mismatch parameters are read). Fix: each hand rerun folder gets the
+  same .spiceinit as sim/gielo_sim.py writes; with it a rerun reproduced signoff's figure to the last digit.
 
 ### benches, seen in the clean-clone sign-off (issue 7)
 - **The first clean-clone `.ci/run` with the extracted div2q lost three blocks runs (tt, ss_cold, ff_hot) to the
@@ -512,13 +516,14 @@ ngspice runs of its sample decks with extra measures (the run folders' decks, si
   (the tank's two nodes, the LDO's current, amp_ok): a 20 ns test of the same deck wrote the same waveform file to
   the byte, and its memory no longer grows with the run.
 - **The clean-clone `.ci/run` of 89c5c5a took 103 minutes, over the plan's 100 (LR-5).** Cause, from the benches'
-  wall times against those of 377ea4f (schematic div2q, no quad bench, 72 minutes): the VCO bench rose from 19-40
-  to 26-57 minutes a corner, blocks from 42-56 to 49-76 and drift from 7-16 to 14-34: every VCO run now carries the
-  extracted div2q, whose multi-finger and 30-unit devices come out as one instance a finger (92 transistors
-  against 16 lines of its schematic); and the quad bench adds 155 runs of about 26 s, which share the cores with
-  blocks in the first hour (a 2 ps step instead of 1 ps left a sample's run time as it was). Not fixed in this
-  issue's session: the next step is the VCO runs' cost with the extracted block, without dropping a corner or a
-  sample.
+  wall times against those of 377ea4f (schematic div2q, no quad bench, 72 minutes): the VCO bench rose from 19-40 to
+  26-57 minutes a corner, blocks from 42-56 to 49-76 and drift from 7-16 to 14-34: every VCO run now carries the
+  extracted div2q, whose multi-finger and 30-unit devices come out as one instance a finger (92 transistors against
+  16 lines of its schematic); and the quad bench adds 155 runs of about 26 s, which share the cores with blocks in
+  the first hour (a 2 ps step instead of 1 ps gave the same figures to 0.013 ps and 25.8 s for a sample's run,
+  against 25.6 s at 1 ps alone; one design run, made while the clean-clone CI loaded the machine, so a rough
+  comparison). Not fixed in this issue's session: the next step is the VCO runs' cost with the extracted block,
+  without dropping a corner or a sample.
 - **With div2q extracted, two loop rows missed at ss_cold that were met on its schematic**, in the same run:
   drift_kvco 56.64 MHz/V (92.6 before; limit 60): calibrated at -40 C for 156.25 MHz the search takes band 5, and
   at 105 C and 1.71 V the lock point climbs to 1.182 V, where the curve flattens; and model_check 12.19 % (9.53
