@@ -24,22 +24,25 @@ build/xschem/%.spice: xschem/%.sch | check-kit
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; exit 1; }
 	@echo "netlisted $< -> $@"
 
-# The drawn divider (issue 7): layout/div2q.tcl draws div2q from the kit's device generators into build/layout,
-# and signoff extract leaves its extracted netlist in build/extracted/div2q.spice, where the loop's benches take
-# it (`make extracted`; signoff/gielo.toml's layout key does the same inside signoff).  `make divider` then signs
-# the block off with signoff/div2q.toml: DRC in both decks, LVS, extraction and the divider bench at its corners.
-# JOBS=N limits the sign-off to N cores.
+# The drawn divider: layout/div2q.tcl draws div2q from the kit's device generators into build/layout, signoff
+# extract leaves Magic's netlist in build/extracted/div2q.spice, and layout/merge_parallel.py writes it with each
+# device's fingers as one instance to build/pex/div2q.spice, the netlist that the loop's benches and both
+# sign-offs simulate (`make extracted`).  `make divider` then signs the block off with signoff/div2q.toml: DRC in
+# both decks, LVS, extraction and the divider bench at its corners.  JOBS=N limits the sign-off to N cores.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-extracted: build/extracted/div2q.spice
+extracted: build/pex/div2q.spice
 build/extracted/div2q.spice: layout/div2q.tcl build/xschem/div2q.spice build/xschem/div2.spice | check-kit
 	@mkdir -p build
 	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/div2q.tcl < /dev/null > build/div2q_magic.log 2>&1 \
 	  || { tail -20 build/div2q_magic.log; echo "error: magic could not draw layout/div2q.tcl" >&2; exit 1; }
 	@grep '^div2q:' build/div2q_magic.log
 	@test -f build/layout/div2q.gds || { echo "error: no build/layout/div2q.gds" >&2; exit 1; }
-	signoff extract signoff/div2q.toml
+	signoff extract -D simulated= signoff/div2q.toml
 	@test -f $@ || { echo "error: signoff extract wrote no $@" >&2; exit 1; }
-divider: check-kit build/extracted/div2q.spice
+# the simulated netlist: Magic's, with each device's parallel fingers as one instance
+build/pex/div2q.spice: build/extracted/div2q.spice layout/merge_parallel.py
+	$(PYTHON) layout/merge_parallel.py $< $@
+divider: check-kit build/pex/div2q.spice
 	signoff run signoff/div2q.toml $(if $(JOBS),-j $(JOBS))
 
 # One corner or both of a process: CORNER=tt|ss|ff with TEMP (27; 105 or -40), a process alone (CORNER=ff: both

@@ -134,8 +134,8 @@ def write_netlist(path, cells=CELLS):
     for c in cells:
         f = ROOT / "build" / "xschem" / f"{c}.spice"
         if c in DRAWN:
-            # a drawn block is simulated from its layout, as signoff/gielo.toml's layout key makes signoff do
-            f = ROOT / "build" / "extracted" / f"{c}.spice"
+            # a drawn block is simulated from its extracted netlist, as signoff/gielo.toml's keys make signoff do
+            f = ROOT / "build" / "pex" / f"{c}.spice"
             if not f.is_file():
                 raise BenchError(f"{f} is missing: run make extracted (draws and extracts {c})")
         elif not f.is_file():

@@ -26,8 +26,8 @@ bench and the datasheet come next; what is not met or not built yet is listed in
       │fb    ▼            │                 │   └──▲──────▲────────▲────▲──────┘                  ▼
       │  ┌───────────────┴──────┐          │      │vdd_vco │band    │tail│vbv0..2         ┌──────┐ 1.2G ┌──────┐ ┌───────┐
       └──┤ logic  @ ref/2       │◄─ amp_ok ┴─┤pkdet│◄ tank  │        │    │                │ div2 ├─────►│fbbuf ├►│ tspc8 ├─► fb
-         │ (next issue: presets │            └─────┘        │        │    │                └──────┘      └──────┘ └───────┘
-         │  stand in for now)   ├── bias_en, bias_fast, ldo_en, vco_en, band, tail, cp_en, hold
+         │ sequencer, search,   │            └─────┘        │        │    │                └──────┘      └──────┘ └───────┘
+         │ lock, regs @ reg_clk ├── bias_en, bias_fast, ldo_en, vco_en, band, tail, cp_en, hold
          └──────────────────────┘    ldo: vdd18 ─► vdd_vco     bias: vref_ldo vref_pk icp_ref vbv0..2 (filtered), vmid, vbn_cml
 ```
 
@@ -159,7 +159,7 @@ equal metal 2 lines with a vss shield between each two (`docs/div2q_layout.png`,
 2576.6 µm², 254.2 fF of extracted wiring (capacitance only), and the row iq_error (the extracted block with the
 loads it drives, worst of 4.2, 4.9 and 5.7 GHz): 0.220 ps at tt, 0.279 ps at ss_hot, 0.174 ps at ff_cold against
 1 ps (SIGNOFF PASS div2q). On the schematic the same bench gives 0.053 / 0.074 / 0.032 ps (`signoff sim signoff/div2q.toml divider --schematic`, during design): the drawn block's
-extra error is coupling between the latches' wires (docs/failures.md, issue 7).
+extra error is coupling between the latches' wires (docs/failures.md, the drawn divider).
 
 The drawn ring is slower than its schematic: the highest input at which the extracted div2q still divides is
 9.0 GHz at tt and 7.25 GHz at ss_hot, against 10.75 and 8.75 GHz on the schematic (about 0.84 and 0.83 of the
@@ -167,16 +167,20 @@ schematic's speed; 10.5 against 11.5 GHz at ff_cold, stepped by 1 GHz there), fr
 `signoff sim signoff/div2q.toml divider` with the input stepped, during design (not part of the sign-off). It still
 divides with 27 % margin over the bench's top input of 5.7 GHz at ss_hot.
 
-In the loop's sign-off div2q has its `layout` key (`signoff/gielo.toml`), so the blocks, loop, drift and quad benches
-simulate its extracted netlist; its schematic carried no wire loads of its own, and the routes from its ports to
-div2, the dummy and the outbufs (`spice/routes.spice`) stay as the top level's.
+In the loop's sign-off div2q has its `layout` and `extracted` keys (`signoff/gielo.toml`), so the blocks, loop,
+drift and quad benches simulate its extracted netlist; its schematic carried no wire loads of its own, and the
+routes from its ports to div2, the dummy and the outbufs (`spice/routes.spice`) stay as the top level's. The
+netlist that both sign-offs simulate is Magic's with each device's parallel fingers as one instance
+(`build/pex/div2q.spice`, written by `layout/merge_parallel.py` in `make extracted`): Magic writes one transistor a
+finger, 92 where the schematic has 14, and the VCO runs that carry them took about 1.5 times as long for the same
+figures (docs/failures.md, the drawn divider).
 
 ## Quadrature at the lane loads
 
 The quad bench (`sim/quad_tb.sp`, DR-8) takes the extracted div2q with div2 on I and its identical dummy on Q, the
 equal routes and the four lane buffers on their lane loads, and reads the four rising-edge spacings I→Q→Ib→Qb→I
 at the far ends of the loads, at 4.8 and 5.0 GHz in one run (the tank source steps phase-continuously between
-them), each window after 16 ns, once the buffers' AC-coupled stages have settled (docs/failures.md, issue 7). Each
+them), each window after 16 ns, once the buffers' AC-coupled stages have settled (docs/failures.md, quad bench). Each
 corner runs once with mismatch off and 30 times with it (fixed seeds): 155 runs, each 26 s alone (ss_cold, `signoff sim`
 during design). Figures of the
 clean-clone sign-off named in Results: the row quadrature (worst deviation from a quarter period over both inputs

@@ -4,7 +4,7 @@ Each failure met while building Gielo: what failed, its cause, its fix (or that 
 `signoff/pending`). Figures name the run that showed them; "block bench" means the cell's own deck in `sim/`,
 run with `python3 sim/run_deck.py sim/<deck> --corner <c> --cells <cells>`.
 
-## Issue 2: first-cut transistors, loop at tt
+## First-cut transistors, loop at tt
 
 ### lf
 - **R1 came out 7.9 kΩ, not 20 kΩ.** Cause: res_high_po_0p35 sized from an assumed 2 kΩ/sq; the kit's is about
@@ -135,7 +135,7 @@ run with `python3 sim/run_deck.py sim/<deck> --corner <c> --cells <cells>`.
 - **A later `.option seed` did not change the mismatch draw.** Cause: the header's seed wins. Open for the
   mismatch benches (quad, detector): they take the seed from signoff's header.
 
-## Issue 6: logic, model and corners, and the repairs of the first-cut loop's review
+## Logic, model and corners, and the repairs of the first-cut loop's review
 
 Figures here come from each block's own deck run at the corner named (`python3 sim/run_deck.py sim/<deck>
 --corner <c> --cells <cells>`) or from `signoff sim` of the named bench, while designing; the sign-off's figures
@@ -445,7 +445,7 @@ Figures from the designers' decks (VCO, coil, bias cell, 35 fF a tank node; band
   script, a child of the settling run's deck). Cause: every script's main guard wrote the run folder's status.
   Fix: only the bench's own process writes it.
 
-## Issue 7: the drawn divider (div2q)
+## The drawn divider (div2q)
 
 Figures from `signoff run signoff/div2q.toml --only drc,lvs,pex` after each change of layout/div2q.tcl, and from
 `signoff sim signoff/div2q.toml divider --corner C` (extracted; `--schematic` for the schematic).
@@ -507,7 +507,7 @@ ngspice runs of its sample decks with extra measures (the run folders' decks, si
   `set ngbehavior=hsa`, under which the kit's mismatch parameters are read). Fix: each hand rerun folder gets the
   same .spiceinit as sim/gielo_sim.py writes; with it a rerun reproduced signoff's figure to the last digit.
 
-### benches, seen in the clean-clone sign-off (issue 7)
+### benches, seen in the clean-clone sign-off of the drawn divider
 - **The first clean-clone `.ci/run` with the extracted div2q lost three blocks runs (tt, ss_cold, ff_hot) to the
   kernel's out-of-memory killer ("ngspice exit code -9").** Cause: each VCO staircase run (sim/vco_slice.sp, 2 us
   at 4 ps steps) kept every node of the slice, about 3 GB a run, and the VCO bench runs two side by side at each
@@ -522,8 +522,7 @@ ngspice runs of its sample decks with extra measures (the run folders' decks, si
   16 lines of its schematic); and the quad bench adds 155 runs of about 26 s, which share the cores with blocks in
   the first hour (a 2 ps step instead of 1 ps gave the same figures to 0.013 ps and 25.8 s for a sample's run,
   against 25.6 s at 1 ps alone; one design run, made while the clean-clone CI loaded the machine, so a rough
-  comparison). Not fixed in this issue's session: the next step is the VCO runs' cost with the extracted block,
-  without dropping a corner or a sample.
+  comparison). Fixed by the next entry.
 - **With div2q extracted, two loop rows missed at ss_cold that were met on its schematic**, in the same run:
   drift_kvco 56.64 MHz/V (92.6 before; limit 60): calibrated at -40 C for 156.25 MHz the search takes band 5, and
   at 105 C and 1.71 V the lock point climbs to 1.182 V, where the curve flattens; and model_check 12.19 % (9.53
@@ -532,3 +531,20 @@ ngspice runs of its sample decks with extra measures (the run folders' decks, si
   pending row went. Cause not analysed yet: the extracted block's tank load moves the VCO's curves by a few MHz
   (vco_fmax at tt 5.611 to 5.579 GHz), enough to move these marginal cases to another band. Both rows are listed in
   signoff/pending.
+- **The extracted div2q made every run that carries it up to twice as slow as its schematic.** Cause: Magic writes
+  each finger as a transistor of its own, so div2q's two 30-unit tails, four three-finger data and cross pairs and
+  four two-finger clock devices came out as 92 BSIM4 instances where the schematic has 14. Fix: `make extracted`
+  writes build/pex/div2q.spice from Magic's netlist with each group of parallel fingers (same gate, bulk, model,
+  length and width, drain and source on the same two nets) as one instance with mult=N m=N, as xschem writes a
+  multiplied device, each junction's area and perimeter the fingers' mean, so that m gives the drawn total
+  (layout/merge_parallel.py); both sign-offs
+  simulate it through their `extracted` keys, and LVS still matches it against the schematic. The kit's only
+  mismatch term is the threshold's, scaled by 1/sqrt(l w mult), so the merged device's spread is that of its
+  fingers' mean. Before and after, design runs: one VCO slice point at tt (band 8, tail 1, 0.65 V, 100 ns) 34.1 s
+  to 23.4 s (20.4 s on the schematic), 4.872990 to 4.872997 GHz and 0.97766 V of swing both; `signoff sim
+  signoff/gielo.toml quad --corner ss_cold` (31 runs) 15.9 to 8.2 CPU minutes, the nominal run unchanged to the
+  last digit (spacing error 0.158 ps, iq_skew 0.014 ps, I delay 265.80 ps); the divider bench's iq_error unchanged
+  (0.220, 0.279, 0.174 ps). The 30 samples draw one threshold a merged device instead of one a finger, so each
+  sample is another draw from the same spread: at ss_cold the spacing error's sigma reads 0.77 against 0.84 ps and
+  the worst of 30 3.31 against 4.14 ps, the buffer delay sigmas 0.93, 0.87, 0.97, 0.99 against 0.86, 0.88, 1.18,
+  1.03 ps (I, Ib, Q, Qb).
