@@ -111,7 +111,8 @@ def startup_vco(setup, ncode):
     return f
 
 
-BLOCK_DECKS = {"pfd": "pfd_tb.sp", "cp": "cp_tb.sp", "ldo": "ldo_tb.sp", "pkdet": "pkdet_tb.sp", "lf": "lf_tb.sp"}
+BLOCK_DECKS = [("pfd", "pfd_tb.sp"), ("cp", "cp_tb.sp"), ("cp", "cp_bias_tb.sp"), ("ldo", "ldo_tb.sp"),
+               ("pkdet", "pkdet_tb.sp"), ("lf", "lf_tb.sp")]
 
 
 def block_decks(setup):
@@ -126,10 +127,10 @@ def block_decks(setup):
             raise g.BenchError(f"{folder}: {name} printed no figure")
         return f
 
-    # the five decks are independent: side by side, a run folder each, figures printed in a fixed order
+    # the decks are independent: side by side, a run folder each, figures printed in a fixed order
     with ThreadPoolExecutor(max_workers=vco_sweep_workers()) as ex:
-        results = list(ex.map(one, BLOCK_DECKS.values()))
-    for cell, f in zip(BLOCK_DECKS, results):
+        results = list(ex.map(one, [deck for _, deck in BLOCK_DECKS]))
+    for (cell, _), f in zip(BLOCK_DECKS, results):
         for k, val in f.items():
             key = k if k.startswith(cell + "_") else f"{cell}_{k}"
             got[key] = val
@@ -147,7 +148,7 @@ def block_decks(setup):
 
 
 def loop_params(blk, vmid):
-    """The loop's Icp, R, C1, C2 at this corner: the pump's up and down currents at vmid (cp_tb.sp measures at
+    """The loop's Icp, R, C1, C2 at this corner: the pump's up and down currents at vmid (cp_bias_tb.sp measures at
     0.65 V, the nearest point to vmid at every corner) with the bias cell's icp_ref, as the loop biases it
     (icp_ref = 0.2 vdd18 / Ricp follows the resistor corner and the supply by design; the model check takes the
     same currents, LR-6), averaged; the filter's values from lf_tb.sp."""

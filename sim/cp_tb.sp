@@ -1,10 +1,8 @@
 * cp_tb: Gielo charge pump, DC. Ideal 10 uA into icp_ref, ideal vmid = 0.36 vdd, vctrl forced by one
 * DC source swept 0.3 to 1.4 V through a 0 V meter per instance. Instances: UP on (x_u), DN on (x_d),
 * both off, en = 1 (x_o, own supply for the power figure), en = 0 with up and dn high (x_e).
-* UP on and DN on again, each fed by a bias cell of its own (x_ub, x_db: the pump as the loop biases it). The bias
-* cell sets icp_ref = 0.2 vdd18 / Ricp, Ricp of the loop filter's poly, so the loop's Icp follows the resistor
-* corner and the supply by design (Icp R holds): about -14 % at ss_cold and +19 % at ff_cold against the ideal
-* 10 uA. The loop model takes these currents (LR-6); matching and leakage stay on the ideal reference.
+* The pump as the loop biases it, from the bias cell, is sim/cp_bias_tb.sp: about -14 % at ss_cold and +19 %
+* at ff_cold against the ideal 10 uA. Matching and leakage stay on the ideal reference.
 .include header.spice
 .include cells.spice
 .option method=trap
@@ -29,12 +27,6 @@ vmo vcs vco 0
 ire vdd18 ire 10u
 x_e hi lo hi lo lo lo vmid ire vce vdd18 0 cp
 vme vcs vce 0
-xbu on lo vdd18 bu_ldo bu_pk bu_icp bu_v0 bu_v1 bu_v2 bu_mid bu_cml 0 bias
-x_ub hi lo lo hi hi lo bu_mid bu_icp vcub vdd18 0 cp
-vmub vcs vcub 0
-xbd on lo vdd18 bd_ldo bd_pk bd_icp bd_v0 bd_v1 bd_v2 bd_mid bd_cml 0 bias
-x_db lo hi hi lo hi lo bd_mid bd_icp vcdb vdd18 0 cp
-vmdb vcs vcdb 0
 .dc vc 0.3 1.4 0.01
 .control
 run
@@ -46,10 +38,6 @@ meas dc icp_up_ua_1p4 find iup at=1.4
 meas dc icp_dn_ua_0p3 find idn at=0.3
 meas dc icp_dn_ua_0p65 find idn at=0.65
 meas dc icp_dn_ua_1p4 find idn at=1.4
-let iupb = -i(vmub)*1e6
-let idnb = i(vmdb)*1e6
-meas dc icp_up_bias_ua_0p65 find iupb at=0.65
-meas dc icp_dn_bias_ua_0p65 find idnb at=0.65
 let mm = 100*abs(iup-idn)/((iup+idn)/2)
 let mismatch_pct = vecmax(mm)
 print mismatch_pct

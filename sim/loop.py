@@ -18,7 +18,7 @@
    loop on transistors, all four phases on their lane loads.
 5. The model check (model/check/run.py): the real-number loop against the transistor PFD, pump, filter and
    bias with the fitted oscillator, on a 0.5 % reference step (the pump's current fed by the bias cell and the
-   filter's R, C1, C2, measured at this corner by sim/cp_tb.sp and sim/lf_tb.sp).
+   filter's R, C1, C2, measured at this corner by sim/cp_bias_tb.sp and sim/lf_tb.sp).
 Prints settle_phase_error_ps, lock_phase_error_ps, power_mw and model_error_pct as the specification defines
 them, and each stage's wall time (LR-5).
 """
@@ -323,7 +323,7 @@ def model_check(setup):
     Ricp moves with the resistor corner and the supply by design, -14 % at ss_cold, +19 % at ff_cold against the
     ideal 10 uA of the pump's matching instances (LR-6)."""
     got = {}
-    for name in ("cp_tb.sp", "lf_tb.sp"):
+    for name in ("cp_bias_tb.sp", "lf_tb.sp"):
         folder = setup.provision(setup.dir / Path(name).stem)
         got.update(g.run_ngspice((g.ROOT / "sim" / name).read_text(), folder, Path(name).stem))
     need = ["icp_up_bias_ua_0p65", "icp_dn_bias_ua_0p65", "lf_r_ohm", "lf_c1_f", "lf_c2_f"]
