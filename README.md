@@ -39,7 +39,7 @@ bench and the datasheet come next; what is not met or not built yet is listed in
 | `spice/` | the levels above: `gielo_pll.spice` (top: `gielo_pll` with the plan's ports and the logic through d_cosim, around `gielo_core`, the analog chain), `coil.spice` (pi model, Q 10), `lane_load.spice`, `routes.spice` (equal I/Q wires) |
 | `rtl/` | the logic, synthesisable SystemVerilog, one module a file; `rtl/gielo_logic.sv` gives the ports, the register map and every clock-domain crossing |
 | `tb/` | the logic's self-checking Verilator bench (`tb/gielo_tb.sv`, 17 scenarios) |
-| `layout/` | `div2q.tcl`: the one drawn block, a Magic Tcl script that draws div2q from the kit's devices and paints its wiring (the floorplan's reasons in its comments) |
+| `layout/` | `div2q.tcl`: the one drawn block, a Magic Tcl script that draws div2q from the kit's devices and paints its wiring (the floorplan's reasons in its comments); `merge_parallel.py`, which writes the extracted netlist with each device's parallel fingers as one instance for simulation |
 | `tests/faults/` | planted faults: each a deliberate test bug that signoff applies to a copy; each must make the logic bench fail |
 | `model/` | `pll.py` (the linear loop and the logic's band search, read like their equations), `test_pll.py` (DR-7's closed form), `budget.py` (noise budget), `rnm/` (the real-number loop with the logic's RTL, cold start), `check/` (model check against transistors) |
 | `sim/` | benches: plain ngspice decks (`*_tb.sp` of each block, `vco_slice.sp`, `loop_settle.sp`, `loop_lock.sp`, `startup.sp`, `startup_vco.sp`, `top_tb.sp`, `spur_tb.sp`, `divider_tb.sp` (the drawn divider), `quad_tb.sp` (quadrature at the lane loads), the noise and mismatch decks) and the scripts that run them (`blocks.py`, `loop.py`, `drift.py`, `logic.py`, `vco_bench.py`, `vco_sweep.py`, `spur.py`); `sim/cosim/` builds the logic for d_cosim |
@@ -83,16 +83,22 @@ comes from a failed run.
 ## Results
 
 Figures of the sign-off, `signoff run signoff/gielo.toml` as `.ci/run` runs it on a clean clone with CI=true and
-an empty HOME: commit 89c5c5a, 2026-12-22, the first with div2q's extracted layout in every bench of the loop and
-the quad bench. The whole `.ci/run` took 103 minutes on 8 cores, over the plan's 100 (LR-5; docs/failures.md,
-issue 7), and exited 2 with SIGNOFF FAIL for three reasons that the pending list did not yet hold: model_check and
-drift_kvco missed at ss_cold (both new with the extracted divider), and the pending row drift_swing_min had nothing
-under it (0.7049 V at ss_cold). The pending list now holds the first two and no longer the third; every other miss
-was a listed pending row; SIGNOFF PASS div2q; every command-bench run finished (bench.status ok).
+an empty HOME: commit f500919, 2026-12-23. The whole `.ci/run` took 76 minutes on 8 cores (575 CPU minutes, from
+`time` around it) and exited 0 with SIGNOFF OPEN: every miss is a listed pending row, SIGNOFF PASS div2q, and
+every command-bench run finished (bench.status ok). The run of 89c5c5a took 103 minutes; the cut is div2q's
+netlist with its parallel fingers merged and the pump's bias-fed currents in a deck of their own
+(docs/failures.md, the drawn divider). Against that run the VCO, block and model rows are unchanged but
+for loop_bw_min at ff_cold (1.862 to 1.863 MHz); the transient rows moved by the runs' numerical noise (settle
+by up to 0.6 ps at ss_hot, lock by up to 0.8 ps at ss_hot, model_check by up to 0.23 % at ff_cold and 12.19 to
+12.21 % at ss_cold); and the mismatch rows took new draws, since the kit draws one threshold an instance
+(quadrature's worst at ss_cold 3.31 against 4.14 ps). An earlier
+clean-clone run of 7e74e5e, the merge alone, gave the same figures in 77 minutes. The plan's CI budget of 45
+minutes and 200 CPU minutes (CR-7) is not met yet.
 The table is written by `docs/results_table.py` from that run's `values.csv` (signoff's figures: for a row with
-samples its worst sample, for a sigma row its sigma), each figure against its limit; a row marked unmet stands in
-`signoff/pending`; "not built" rows belong to issue 8. power, lock_typical, pkdet_sigma, the logic and
-top_readback rows are judged at tt only.
+samples its worst sample, for a sigma row its sigma), each figure against its limit; a row marked unmet or not
+built stands in `signoff/pending`. power, lock_typical, pkdet_sigma, the logic, reset and top_readback rows are
+judged at tt only. jitter is an estimate from the noise budget (`make budget`), since ngspice has no periodic
+noise analysis.
 
 <!-- results table: written by docs/results_table.py from the run named above -->
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
@@ -102,22 +108,23 @@ top_readback rows are judged at tt only.
 | band_overlap (%) | ≥ 30 | 57.5 | 49.66 | 51.61 | 64.33 | 63.07 | met |
 | swing_min (V) | ≥ 0.7 | 0.8447 | 0.7615 | 0.8735 | 0.9909 | 0.8583 | met |
 | swing_max (V) | ≤ 1.2 | 0.9242 | 0.852 | 0.963 | 1.052 | 0.918 | met |
-| loop_bw_min (MHz) | ≥ 1.2 | 1.737 | 1.495 | 1.705 | 1.862 | 1.595 | met |
+| loop_bw_min (MHz) | ≥ 1.2 | 1.737 | 1.495 | 1.705 | 1.863 | 1.595 | met |
 | loop_bw_max (MHz) | ≤ 3.5 | 2.155 | 2.012 | 2.2 | 2.224 | 2.164 | met |
 | phase_margin (deg) | ≥ 55 | 62.49 | 63.24 | 63.14 | 60.62 | 59.9 | met |
 | jitter (ps) | ≤ 1.5 | 0.4274 | 0.5226 | 0.455 | 0.3523 | 0.3868 | met |
 | ref_spur (dBc) | ≤ -40 | -96.45 | -92.89 | -90.77 | -90.17 | -101.9 | met |
-| quadrature (ps) | ≤ 6 | 3.054 (worst of 30) | 3.135 (worst of 30) | 4.144 (worst of 30) | 2.839 (worst of 30) | 2.217 (worst of 30) | met |
+| quadrature (ps) | ≤ 6 | 2.416 (worst of 30) | 2.717 (worst of 30) | 3.308 (worst of 30) | 2.826 (worst of 30) | 2.541 (worst of 30) | met |
 | power (mW) | ≤ 60 | 35.77 |  |  |  |  | met |
 | cold_start (us) | ≤ 30 | 28.11 | 28.15 | 28.04 | 27.71 | 28.11 | met |
 | supply_jitter (ps) | ≤ 1.0 |  |  |  |  |  | not built (stretch row) |
 | pkdet_sigma (V) | ≤ 0.01 | 0.008203 (sigma of 30) |  |  |  |  | met |
-| settle (ps) | ≤ 30 | 6.476 | 7.653 | 28.87 | 3.99 | 13.23 | met |
-| lock (ps) | ≤ 100 | 37.46 | 24.99 | 62.86 | 33.83 | 43.34 | met |
-| lock_typical (ps) | ≤ 100 | 37.46 |  |  |  |  | met |
-| model_check (%) | ≤ 10 | 3.08 | 3.497 | 12.19 | 6.474 | 3.017 | unmet at ss_cold |
+| settle (ps) | ≤ 30 | 6.44 | 8.258 | 28.93 | 4.266 | 13.26 | met |
+| lock (ps) | ≤ 100 | 37.39 | 25.83 | 63.08 | 33.99 | 43.43 | met |
+| lock_typical (ps) | ≤ 100 | 37.39 |  |  |  |  | met |
+| model_check (%) | ≤ 10 | 3.076 | 3.711 | 12.21 | 6.707 | 2.996 | unmet at ss_cold |
 | logic_failures | ≤ 0 | 0 |  |  |  |  | met |
 | logic_scenarios | ≥ 6 | 17 |  |  |  |  | met |
+| reset_unknown | ≤ 0 |  |  |  |  |  | not built |
 | logic_power (mW) | ≤ 2 |  |  |  |  |  | not built |
 | flow_setup (ns) | ≥ 0 |  |  |  |  |  | not built |
 | flow_hold (ns) | ≥ 0 |  |  |  |  |  | not built |
@@ -133,10 +140,10 @@ top_readback rows are judged at tt only.
 | own: hold_from_1v4 (ns) | ≤ 1000 | 563 | 805.5 | 895.4 | 378.3 | 398 | met |
 | own: outbuf_sigma (ps) | ≤ 0.8 | 0.4299 (sigma of 30) | 0.5292 (sigma of 30) | 0.6868 (sigma of 30) | 0.3602 (sigma of 30) | 0.3324 (sigma of 30) | met |
 | own: iq_skew (ps) | ≤ 1.0 | 0.008125 | 0.009375 | 0.01375 | 0.006875 | 0.005625 | met |
-| own: quad_delay_sigma_i (ps) | ≤ 0.8 | 0.6389 (sigma of 30) | 0.8904 (sigma of 30) | 0.8633 (sigma of 30) | 0.4777 (sigma of 30) | 1.194 (sigma of 30) | unmet at ss_hot, ss_cold, ff_hot |
-| own: quad_delay_sigma_ib (ps) | ≤ 0.8 | 0.7877 (sigma of 30) | 1.273 (sigma of 30) | 0.8751 (sigma of 30) | 0.6425 (sigma of 30) | 1.888 (sigma of 30) | unmet at ss_hot, ss_cold, ff_hot |
-| own: quad_delay_sigma_q (ps) | ≤ 0.8 | 0.9612 (sigma of 30) | 1.35 (sigma of 30) | 1.176 (sigma of 30) | 0.7148 (sigma of 30) | 1.803 (sigma of 30) | unmet at tt, ss_hot, ss_cold, ff_hot |
-| own: quad_delay_sigma_qb (ps) | ≤ 0.8 | 0.7624 (sigma of 30) | 1.094 (sigma of 30) | 1.029 (sigma of 30) | 0.6048 (sigma of 30) | 1.582 (sigma of 30) | unmet at ss_hot, ss_cold, ff_hot |
+| own: quad_delay_sigma_i (ps) | ≤ 0.8 | 0.8033 (sigma of 30) | 1.158 (sigma of 30) | 0.9327 (sigma of 30) | 0.6567 (sigma of 30) | 1.382 (sigma of 30) | unmet at tt, ss_hot, ss_cold, ff_hot |
+| own: quad_delay_sigma_ib (ps) | ≤ 0.8 | 0.7539 (sigma of 30) | 1.044 (sigma of 30) | 0.8703 (sigma of 30) | 0.5958 (sigma of 30) | 1.601 (sigma of 30) | unmet at ss_hot, ss_cold, ff_hot |
+| own: quad_delay_sigma_q (ps) | ≤ 0.8 | 0.7756 (sigma of 30) | 0.9165 (sigma of 30) | 0.9744 (sigma of 30) | 0.6884 (sigma of 30) | 1.339 (sigma of 30) | unmet at ss_hot, ss_cold, ff_hot |
+| own: quad_delay_sigma_qb (ps) | ≤ 0.8 | 0.7553 (sigma of 30) | 1.116 (sigma of 30) | 0.9937 (sigma of 30) | 0.5639 (sigma of 30) | 1.445 (sigma of 30) | unmet at ss_hot, ss_cold, ff_hot |
 | own: pkdet_trip (%) | ≤ 3 | 0.2275 | 0.04046 | 0.1345 | 0.7734 | 1.866 | met |
 | own: startup_vco_freq (MHz) | ≤ 5 | 1.547 | 1.639 | 2.466 | 1.283 | 2.791 | met |
 | own: ldo_noise (nV/rtHz) | ≤ 40 | 31.79 | 39.25 | 28.45 | 24.73 | 35.02 | met |
@@ -145,7 +152,7 @@ top_readback rows are judged at tt only.
 | own: drift_swing_min (V) | ≥ 0.7 | 0.7307 | 0.7724 | 0.7049 | 0.7477 | 0.8565 | met |
 | own: drift_swing_max (V) | ≤ 1.2 | 1.1 | 1.031 | 0.9522 | 1.032 | 1.187 | met |
 
-Wall time of the command benches in that run, least to most over the corners: blocks.block_decks_wall_s 7 to 16 min; blocks.blocks_wall_s 49 to 76 min; blocks.budget_wall_s 6 to 7 min; blocks.rnm_wall_s 1 to 1 min; blocks.spur_wall_s 2 to 3 min; blocks.startup_vco_wall_s 4 to 7 min; blocks.startup_wall_s 0 to 0 min; blocks.transistor_wall_s 6 to 7 min; blocks.vco_bench_wall_s 26 to 57 min; drift.drift_wall_s 14 to 34 min; loop.calibration_wall_s 6 to 21 min; loop.lock_wall_s 14 to 23 min; loop.model_check_wall_s 24 to 34 min; loop.settle_wall_s 7 to 8 min; loop.top_wall_s 29 to 29 min.
+Wall time of the command benches in that run, least to most over the corners: blocks.block_decks_wall_s 6 to 8 min; blocks.blocks_wall_s 35 to 54 min; blocks.budget_wall_s 5 to 8 min; blocks.rnm_wall_s 1 to 1 min; blocks.spur_wall_s 2 to 3 min; blocks.startup_vco_wall_s 5 to 7 min; blocks.startup_wall_s 0 to 0 min; blocks.transistor_wall_s 5 to 8 min; blocks.vco_bench_wall_s 17 to 36 min; drift.drift_wall_s 10 to 25 min; loop.calibration_wall_s 6 to 14 min; loop.lock_wall_s 16 to 22 min; loop.model_check_wall_s 26 to 32 min; loop.settle_wall_s 9 to 12 min; loop.top_wall_s 31 to 31 min.
 <!-- end of results table -->
 
 ## The drawn divider (div2q)
@@ -155,7 +162,7 @@ mirrored about the I/Q axis, each a column of tails, clock pair, data and cross 
 at the bottom through mirrored couplers, the clock gate lines cross at the axis, and the four outputs leave as
 equal metal 2 lines with a vss shield between each two (`docs/div2q_layout.png`, drawn from the GDS by
 `docs/div2q_layout.py`). Figures of `signoff run signoff/div2q.toml` in the clean-clone `.ci/run` of commit
-89c5c5a (2026-12-22; the same as in that of 377ea4f): DRC clean in the KLayout and Magic decks, LVS 25 devices and 9 ports matched, area
+f500919 (2026-12-23; the same as in those of 89c5c5a and 377ea4f, before the fingers were merged): DRC clean in the KLayout and Magic decks, LVS 25 devices and 9 ports matched, area
 2576.6 µm², 254.2 fF of extracted wiring (capacitance only), and the row iq_error (the extracted block with the
 loads it drives, worst of 4.2, 4.9 and 5.7 GHz): 0.220 ps at tt, 0.279 ps at ss_hot, 0.174 ps at ff_cold against
 1 ps (SIGNOFF PASS div2q). On the schematic the same bench gives 0.053 / 0.074 / 0.032 ps (`signoff sim signoff/div2q.toml divider --schematic`, during design): the drawn block's
@@ -181,16 +188,16 @@ The quad bench (`sim/quad_tb.sp`, DR-8) takes the extracted div2q with div2 on I
 equal routes and the four lane buffers on their lane loads, and reads the four rising-edge spacings I→Q→Ib→Qb→I
 at the far ends of the loads, at 4.8 and 5.0 GHz in one run (the tank source steps phase-continuously between
 them), each window after 16 ns, once the buffers' AC-coupled stages have settled (docs/failures.md, quad bench). Each
-corner runs once with mismatch off and 30 times with it (fixed seeds): 155 runs, each 26 s alone (ss_cold, `signoff sim`
-during design). Figures of the
+corner runs once with mismatch off and 30 times with it (fixed seeds): 155 runs, each about 16 CPU seconds at
+ss_cold (31 runs in 8.2 CPU minutes, `signoff sim signoff/gielo.toml quad --corner ss_cold` during design). Figures of the
 clean-clone sign-off named in Results: the row quadrature (worst deviation from a quarter period over both inputs
-and the 30 samples) 3.05 ps at tt, 3.14 at ss_hot, 4.14 at ss_cold, 2.84 at ff_cold and 2.22 at ff_hot against
+and the 30 samples) 2.42 ps at tt, 2.72 at ss_hot, 3.31 at ss_cold, 2.83 at ff_cold and 2.54 at ff_hot against
 6 ps; with mismatch off the I-to-Q skew (row iq_skew) is 0.006 to 0.014 ps and the worst spacing 0.05 to 0.16 ps.
-Each buffer's delay σ in place (rows quad_delay_sigma_*) reads 0.48 to 1.89 ps against the 0.8 ps of DR-8's
+Each buffer's delay σ in place (rows quad_delay_sigma_*) reads 0.56 to 1.60 ps against the 0.8 ps of DR-8's
 budget and stands in `signoff/pending`: measured from the buffer's own input crossing, it counts the buffers'
 correction of div2q's duty error (a duty error of σ 2.5 ps at ff_hot, which the delay difference of the I and Ib
-buffers follows with correlation −0.96, from ngspice runs of the ff_hot sample decks with div2q's own crossings
-added, during design), so the I-to-Ib and Q-to-Qb spacings there keep a σ of 0.8 ps; on an ideal input the buffer's own σ is met at
+buffers follows with correlation −0.96, from ngspice runs of the ff_hot sample decks of 89c5c5a, before the
+fingers were merged, with div2q's own crossings added, during design), so the I-to-Ib and Q-to-Qb spacings there keep a σ of 0.8 ps; on an ideal input the buffer's own σ is met at
 every corner (row outbuf_sigma).
 
 ## Documents

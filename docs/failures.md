@@ -547,8 +547,11 @@ ngspice runs of its sample decks with extra measures (the run folders' decks, si
   (0.220, 0.279, 0.174 ps). The 30 samples draw one threshold a merged device instead of one a finger, so each
   sample is another draw from the same spread: at ss_cold the spacing error's sigma reads 0.77 against 0.84 ps and
   the worst of 30 3.31 against 4.14 ps, the buffer delay sigmas 0.93, 0.87, 0.97, 0.99 against 0.86, 0.88, 1.18,
-  1.03 ps (I, Ib, Q, Qb).
-- **The pump deck took 400 to 600 CPU seconds at every corner, twice.** Cause: sim/cp_tb.sp sweeps vctrl over 111
+  1.03 ps (I, Ib, Q, Qb). The clean-clone `.ci/run` of 7e74e5e, the first with the merged netlist, took 77 minutes
+  against 103 (the VCO bench 18 to 36 minutes a corner against 26 to 57), with the same sample figures as the
+  design runs above.
+- **The pump deck took over 400 CPU seconds at every corner, twice** (the running processes of the clean-clone
+  run of 7e74e5e). Cause: sim/cp_tb.sp sweeps vctrl over 111
   points with six pumps and two bias cells, and at every point Newton fails from the last point's solution and
   ngspice falls back on dynamic gmin stepping (both of the pump's high-gain loops, the replica amplifier and the
   dummy-node buffer, are in every instance; a larger iteration limit, itl2 = 500, did not help); and the loop
@@ -556,4 +559,6 @@ ngspice runs of its sample decks with extra measures (the run folders' decks, si
   bias-fed pair is a deck of its own, sim/cp_bias_tb.sp, an operating point at 0.65 V (1.2 s), which the blocks
   bench runs beside cp_tb.sp and the loop bench alone; cp_tb.sp keeps the ideal-reference sweep. At tt the
   operating point gives 68.66210 and 68.74002 uA, the sweep's figures at 0.65 V in the clean-clone sign-off of
-  7e74e5e to the last digit printed. The gmin stepping itself stays, since its cause lies in the pump's loops.
+  7e74e5e to the last digit printed. The gmin stepping itself stays, since its cause lies in the pump's loops. The
+  clean-clone `.ci/run` of f500919 with this deck took 76 minutes and gave every figure of that of 7e74e5e
+  unchanged (the blocks bench's decks 6 to 8 minutes a corner against 8 to 16).
