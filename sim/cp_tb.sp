@@ -12,7 +12,6 @@ vddo vddo 0 {vdd}
 vc vcs 0 0.65
 vmid vmid 0 {vmidv}
 vhi hi 0 {vdd}
-von on 0 {vdd}
 vlo lo 0 0
 * pump instance: up upb dn dnb en hold vmid icp_ref vctrl vdd18 vss
 iru vdd18 iru 10u

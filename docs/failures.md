@@ -531,14 +531,14 @@ ngspice runs of its sample decks with extra measures (the run folders' decks, si
   pending row went. Cause not analysed yet: the extracted block's tank load moves the VCO's curves by a few MHz
   (vco_fmax at tt 5.611 to 5.579 GHz), enough to move these marginal cases to another band. Both rows are listed in
   signoff/pending.
-- **The extracted div2q made every run that carries it up to twice as slow as its schematic.** Cause: Magic writes
+- **The extracted div2q made the VCO slice 1.7 times as slow as on div2q's schematic.** Cause: Magic writes
   each finger as a transistor of its own, so div2q's two 30-unit tails, four three-finger data and cross pairs and
   four two-finger clock devices came out as 92 BSIM4 instances where the schematic has 14. Fix: `make extracted`
   writes build/pex/div2q.spice from Magic's netlist with each group of parallel fingers (same gate, bulk, model,
   length and width, drain and source on the same two nets) as one instance with mult=N m=N, as xschem writes a
   multiplied device, each junction's area and perimeter the fingers' mean, so that m gives the drawn total
-  (layout/merge_parallel.py); both sign-offs
-  simulate it through their `extracted` keys, and LVS still matches it against the schematic. The kit's only
+  (layout/merge_parallel.py); both sign-offs simulate it through their `extracted` keys, while signoff's LVS
+  still matches Magic's own extraction against the schematic. The kit's only
   mismatch term is the threshold's, scaled by 1/sqrt(l w mult), so the merged device's spread is that of its
   fingers' mean. Before and after, design runs: one VCO slice point at tt (band 8, tail 1, 0.65 V, 100 ns) 34.1 s
   to 23.4 s (20.4 s on the schematic), 4.872990 to 4.872997 GHz and 0.97766 V of swing both; `signoff sim
@@ -548,8 +548,8 @@ ngspice runs of its sample decks with extra measures (the run folders' decks, si
   sample is another draw from the same spread: at ss_cold the spacing error's sigma reads 0.77 against 0.84 ps and
   the worst of 30 3.31 against 4.14 ps, the buffer delay sigmas 0.93, 0.87, 0.97, 0.99 against 0.86, 0.88, 1.18,
   1.03 ps (I, Ib, Q, Qb). The clean-clone `.ci/run` of 7e74e5e, the first with the merged netlist, took 77 minutes
-  against 103 (the VCO bench 18 to 36 minutes a corner against 26 to 57), with the same sample figures as the
-  design runs above.
+  against 103 (the VCO bench 18 to 36 minutes a corner against 26 to 57), with the same ss_cold sample figures as
+  the design run above.
 - **The pump deck took over 400 CPU seconds at every corner, twice** (the running processes of the clean-clone
   run of 7e74e5e). Cause: sim/cp_tb.sp sweeps vctrl over 111
   points with six pumps and two bias cells, and at every point Newton fails from the last point's solution and
@@ -562,3 +562,10 @@ ngspice runs of its sample decks with extra measures (the run folders' decks, si
   7e74e5e to the last digit printed. The gmin stepping itself stays, since its cause lies in the pump's loops. The
   clean-clone `.ci/run` of f500919 with this deck took 76 minutes and gave every figure of that of 7e74e5e
   unchanged (the blocks bench's decks 6 to 8 minutes a corner against 8 to 16).
+- **`signoff extract` refused to run once div2q.toml named the merged netlist** ("there is no file
+  build/pex/div2q.spice"), since that file is made from the extraction itself. Fix: the key reads a [vars] entry,
+  and `make extracted` runs `signoff extract -D simulated= signoff/div2q.toml`, which blanks it for Magic's own
+  netlist; the sign-off then reads the merged one.
+- **cp_tb.sp kept the `on` source of the bias cells it no longer holds.** Removed; the deck at tt (header and
+  cells of the clean-clone run of 56f09a7) prints the same figures, mismatch_pct 0.52034759174 against
+  0.52034759168 %.
