@@ -7,7 +7,7 @@ CORNER ?= tt
 TEMP ?=
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist extracted divider loop blocks drift budget model-check model-test logic test plots clean check-kit
+.PHONY: all netlist extracted divider loop blocks drift budget model-check model-test logic flow ripple test plots datasheet clean check-kit
 all: netlist
 
 check-kit:
@@ -62,6 +62,9 @@ blocks: netlist extracted
 drift: netlist extracted
 	$(call each_corner,drift,sim/drift.py)
 
+ripple: netlist extracted
+	$(call each_corner,ripple,sim/ripple.py)
+
 budget: netlist extracted
 	$(call each_corner,budget,model/budget.py)
 
@@ -76,6 +79,11 @@ model-test:
 logic:
 	$(PYTHON) sim/logic.py
 
+# The logic's OpenROAD flow on sky130hd (flow/config.mk) and its checks: timing at the slow and fast corners,
+# DRC, LVS, antennas and power, into build/flow/.
+flow:
+	$(PYTHON) flow/flow.py
+
 # The project's test: the model's own test, the drawn divider (drawn from layout/div2q.tcl, then its own
 # sign-off), the loop's sign-off at every corner, then the list of what is not met yet.
 test: netlist model-test divider
@@ -83,9 +91,14 @@ test: netlist model-test divider
 	@echo "--- signoff/pending: not met or not built yet ---"
 	@cat signoff/pending
 
-# The committed plots in docs/ (each names its run): from the tt benches of the last `make test`.
+# The committed plots in docs/ (each names its run): from the benches of the last `make test`, or of another
+# checkout's build folder with BUILD=DIR; RUN="..." names the run in each plot.
 plots:
-	$(PYTHON) docs/plots.py
+	$(PYTHON) docs/plots.py $(if $(BUILD),--build $(BUILD)) $(if $(RUN),--run "$(RUN)")
+
+# docs/datasheet.md from the same sign-off run as the plots.
+datasheet: plots
+	$(PYTHON) docs/datasheet.py $(if $(BUILD),--build $(BUILD)) $(if $(RUN),--run "$(RUN)")
 
 clean:
 	rm -rf build

@@ -5,8 +5,9 @@
 
 RUN is the run's folder (default build/signoff/gielo).  The rows and limits come from signoff/gielo.limits.toml
 and signoff/gielo.toml; the figures from signoff's own RUN/spec/values.csv, one column a corner: for a row with
-samples and no statistic the worst sample, for a sigma row its sigma; the status from those figures, "not built"
-for a row with no figure that signoff/pending lists as not built (or a stretch row with no figure).  The benches' wall times (figures *_wall_s)
+samples and no statistic the worst sample, for a sigma row its sigma; the margin, the worst corner's distance from
+the limit (as a share of the limit where that is a nonzero level in a linear unit); the status from those
+figures, "not built" for a row with no figure that signoff/pending lists as not built (or a stretch row with no figure).  The benches' wall times (figures *_wall_s)
 come from each corner's RUN/spec/BENCH/CORNER/command.log.  With --readme the table and the wall-time line
 replace what stands between the README's two marker lines; otherwise they are printed.
 """
@@ -56,21 +57,46 @@ def cell(spec, found):
     return v, f"{v:.4g}" + (f" (worst of {len(vals)})" if len(vals) > 1 else "")
 
 
+MARGIN = ("The margin column gives the distance of the worst corner's figure from its limit, positive inside "
+          "the limit, in the row's unit and, where the limit is a nonzero level in a linear unit, as a share of "
+          "the limit.")
+
+
+def margin(spec, figures):
+    """The worst corner's distance from the limit (positive inside it), as a table cell."""
+    if not figures:
+        return ""
+    dist = []
+    for corner, v in figures:
+        if "min" in spec:
+            dist.append((v - spec["min"], corner, spec["min"]))
+        if "max" in spec:
+            dist.append((spec["max"] - v, corner, spec["max"]))
+    d, corner, limit = min(dist, key=lambda x: x[0])
+    text = f"{d:.4g}" + (f" at {corner}" if len(figures) > 1 else "")
+    unit = spec.get("unit", "")
+    if limit != 0 and unit and "db" not in unit.lower():
+        text += f" ({100 * d / abs(limit):.0f} %)"
+    return text
+
+
 def table(run):
     got = values(run)
     pending = (ROOT / "signoff/pending").read_text()
-    lines = ["| row | limit | " + " | ".join(CORNERS) + " | status |", "|---" * (len(CORNERS) + 3) + "|"]
+    lines = [MARGIN, "", "| row | limit | " + " | ".join(CORNERS) + " | margin | status |",
+             "|---" * (len(CORNERS) + 4) + "|"]
     for spec, own in rows():
         name = spec["name"]
         lim = " ".join(x for x in (f"≥ {spec['min']}" if "min" in spec else "",
                                    f"≤ {spec['max']}" if "max" in spec else "") if x)
-        texts, bad, any_value = [], [], False
+        texts, bad, any_value, figures = [], [], False, []
         for c in CORNERS:
             v, text = cell(spec, got.get((name, c)))
             texts.append(text)
             if v is None:
                 continue
             any_value = True
+            figures.append((c, v))
             if ("min" in spec and v < spec["min"]) or ("max" in spec and v > spec["max"]):
                 bad.append(c)
         if not any_value:
@@ -80,7 +106,7 @@ def table(run):
             status = "met" if not bad else "unmet at " + ", ".join(bad)
         unit = spec.get("unit", "")
         label = ("own: " if own else "") + name + (f" ({unit})" if unit else "")
-        lines.append(f"| {label} | {lim} | " + " | ".join(texts) + f" | {status} |")
+        lines.append(f"| {label} | {lim} | " + " | ".join(texts) + f" | {margin(spec, figures)} | {status} |")
     return "\n".join(lines)
 
 

@@ -467,7 +467,24 @@ def run(setup, loop, table, pump_on_s=None, say=None, points=None):
         out[f"{k}_1mhz_dbc"] = float(10 * np.log10(fr1[k][0] / 2))
     out["transistor_wall_s"] = m["wall_s"]
     out["_plot"] = (lo, sp, m, fr, w0)
+    write_spectra(setup.dir / "phase_noise.json", out, lo, sp, fr)
     return out
+
+
+def write_spectra(path, res, lo, sp, fr):
+    """Each source's L(f) at the worst lock point, every tenth point of the grid, for the datasheet's plot."""
+    pick = slice(None, None, 10)
+    db = lambda s: [round(float(x), 2) for x in 10 * np.log10(s[pick] / 2)]
+    free = fr["vco_white"] + fr["vco_flicker"] + fr["vco_gate"]
+    path.write_text(json.dumps({
+        "offset_hz": [float(f"{x:.5g}") for x in GRID[pick]],
+        "l_dbc_hz": {**{k: db(sp[k]) for k in SOURCES}, "total": db(sum(sp.values())),
+                     "vco_free_running": db(free)},
+        "jitter_ps": {k: res[f"jitter_{k}_ps"] for k in SOURCES},
+        "jitter_rms_ps": res["jitter_rms_ps"],
+        "alloc_ps": ALLOC_PS,
+        "jitter_with_allocations_ps": res["jitter_with_allocations_ps"],
+        "fref_mhz": lo.fref / 1e6, "kvco_mhz_per_v": lo.kvco / 1e6}))
 
 
 def plot(path, res, corner, cmd):

@@ -20,7 +20,8 @@
    bias with the fitted oscillator, on a 0.5 % reference step (the pump's current fed by the bias cell and the
    filter's R, C1, C2, measured at this corner by sim/cp_bias_tb.sp and sim/lf_tb.sp).
 Prints settle_phase_error_ps, lock_phase_error_ps, power_mw and model_error_pct as the specification defines
-them, and each stage's wall time (LR-5).
+them, each block's share of power_mw over the same window (power_<block>_mw, through the 0 V source on its
+supply in gielo_core), and each stage's wall time (LR-5).
 """
 import argparse
 import json
@@ -37,6 +38,8 @@ import gielo_sim as g
 import vco_sweep
 
 TRIP_V = 0.82        # the detector's trip, architecture: pkdet
+BLOCKS = ["bias", "ldo", "pfd", "cp", "pkdet", "div2q", "div2", "fbbuf", "tspc8",
+          "outbuf_i", "outbuf_ib", "outbuf_q", "outbuf_qb"]
 
 
 def edges(t, v, level, rising=True):
@@ -204,9 +207,11 @@ def lock_runs(setup, band, tail, fref, vset, lag, kvco_mhz):
     tref1 = t0 - np.floor((t0 - 0.2e-9) * fref) / fref
     ten = t0 - 0.5 / fref
     tstop = t0 + 9.6 / fref
+    tpw = t0 + 5 / fref
     folder = setup.provision(setup.dir / "lock")
-    g.run_ngspice(lock_deck(tref1=f"{tref1:.6e}", ten=f"{ten:.6e}", vc=f"{vc:.6f}", vz=f"{vc:.6f}",
-                            tstop=f"{tstop:.6e}", **common), folder, "loop_lock", timeout=6000)
+    figs = g.run_ngspice(lock_deck(tref1=f"{tref1:.6e}", ten=f"{ten:.6e}", vc=f"{vc:.6f}", vz=f"{vc:.6f}",
+                                   tstop=f"{tstop:.6e}", tpw=f"{tpw:.6e}", **common),
+                         folder, "loop_lock", timeout=6000)
     t, (vr, vf, vcl, idd) = read_wrdata(folder / "lock_wave.txt", 4)
     half = setup.vdd / 2
     tr, tf = edges(t, vr, half), edges(t, vf, half)
@@ -217,8 +222,24 @@ def lock_runs(setup, band, tail, fref, vset, lag, kvco_mhz):
     t5, t10 = tr[5], tr[9] + 1 / fref
     sel = (t >= t5) & (t <= min(t10, t[-1]))
     power = float(-np.trapezoid(idd[sel], t[sel]) / (t[sel][-1] - t[sel][0]) * setup.vdd * 1e3)
-    return {"offsets": off, "power_mw": power, "t": t, "vc": vcl, "tr": tr, "vstart": vc,
-            "probe_steps": steps}
+    return {"offsets": off, "power_mw": power, "blocks_mw": block_power(setup, figs, power, tpw - t5),
+            "t": t, "vc": vcl, "tr": tr, "vstart": vc, "probe_steps": steps}
+
+
+def block_power(setup, figs, total, shift):
+    """Average supply power of each block over the lock run's power window (the deck's ipw_* measures)."""
+    if abs(shift) > 1e-12:
+        raise g.BenchError(f"lock run: the deck's power window starts {shift * 1e12:.3g} ps from the fifth "
+                           "counted reference edge")
+    missing = [b for b in BLOCKS if f"ipw_{b}" not in figs]
+    if missing:
+        raise g.BenchError(f"lock run: no supply current measured for {', '.join(missing)}")
+    out = {b: figs[f"ipw_{b}"] * setup.vdd * 1e3 for b in BLOCKS}
+
+    # every supply path of gielo_core runs through one of these sources
+    if abs(sum(out.values()) - total) > 0.005 * total:
+        raise g.BenchError(f"lock run: the blocks draw {sum(out.values()):.4g} mW, the supply {total:.4g} mW")
+    return out
 
 
 def main():
@@ -290,6 +311,8 @@ def main():
             say(f"lock_cycle{k}_offset_ps", o * 1e12, ".4g")
         say("lock_phase_error_ps", np.max(np.abs(L["offsets"][5:10])) * 1e12, ".4g")
         say("power_mw", L["power_mw"], ".4g")
+        for b, p in L["blocks_mw"].items():
+            say(f"power_{b}_mw", p, ".4g")
         say("lock_wall_s", time.time() - t0, ".4g")
         np.savez(setup.dir / "loop_result.npz", settle_t=s["t"], settle_vc=s["vc"], settle_off=s["offsets"],
                  settle_tr=s["tr"], lock_t=L["t"], lock_vc=L["vc"], lock_off=L["offsets"],

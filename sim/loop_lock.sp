@@ -22,6 +22,10 @@
 .param tail1=0
 .param tail0=1
 .param tstop=80n
+* start of the power window: the fifth counted reference edge
+.param tpw=0
+.csparam tpw={tpw}
+.csparam tstop={tstop}
 * the tank's own common mode at the operating point (from an op of this deck without the tank's .ic)
 .param tcm=0.75
 .option method=trap
@@ -45,5 +49,9 @@ xtop vdd18 0 refclk ph_i ph_q ph_ib ph_qb perr amp_ok fb b3 b2 b1 b0 t1 t0 on of
 .control
 run
 wrdata lock_wave.txt v(refclk) v(fb) v(xtop.vctrl) i(vdd)
+* supply current of each block over the power window
+foreach block bias ldo pfd cp pkdet div2q div2 fbbuf tspc8 outbuf_i outbuf_ib outbuf_q outbuf_qb
+meas tran ipw_$block avg i(v.xtop.vpw_$block) from=$&tpw to=$&tstop
+end
 .endc
 .end

@@ -11,31 +11,45 @@
 * driving a lane load.  pkdet watches the tank for the amplitude calibration.
 .subckt gielo_core vdd18 vss refclk ph_i ph_q ph_ib ph_qb perr amp_ok fb
 + band[3] band[2] band[1] band[0] tail[1] tail[0] bias_en bias_fast ldo_en vco_en cp_en hold
-xbias bias_en bias_fast vdd18 vref_ldo vref_pk icp_ref vbv0 vbv1 vbv2 vmid vbn_cml vss bias
-xldo ldo_en vref_ldo vdd18 vdd_vco vss ldo
-xpfd refclk fb up upb dn dnb perr vdd18 vss pfd
-xcp up upb dn dnb cp_en hold vmid icp_ref vctrl vdd18 vss cp
+* each block's supply through a 0 V source, read by the lock run as power by block (the vco is behind the ldo)
+vpw_bias vdd18 vdd_bias 0
+vpw_ldo vdd18 vdd_ldo 0
+vpw_pfd vdd18 vdd_pfd 0
+vpw_cp vdd18 vdd_cp 0
+vpw_pkdet vdd18 vdd_pkdet 0
+vpw_div2q vdd18 vdd_div2q 0
+vpw_div2 vdd18 vdd_div2 0
+vpw_fbbuf vdd18 vdd_fbbuf 0
+vpw_tspc8 vdd18 vdd_tspc8 0
+vpw_outbuf_i vdd18 vdd_outbuf_i 0
+vpw_outbuf_ib vdd18 vdd_outbuf_ib 0
+vpw_outbuf_q vdd18 vdd_outbuf_q 0
+vpw_outbuf_qb vdd18 vdd_outbuf_qb 0
+xbias bias_en bias_fast vdd_bias vref_ldo vref_pk icp_ref vbv0 vbv1 vbv2 vmid vbn_cml vss bias
+xldo ldo_en vref_ldo vdd_ldo vdd_vco vss ldo
+xpfd refclk fb up upb dn dnb perr vdd_pfd vss pfd
+xcp up upb dn dnb cp_en hold vmid icp_ref vctrl vdd_cp vss cp
 xlf vctrl hold vss lf
 xvco tank_p tank_n vctrl band[3] band[2] band[1] band[0] tail[1] tail[0] vbv0 vbv1 vbv2 vco_en vdd_vco vss vco
 xcoil tank_p tank_n vss coil
-xpk tank_p tank_n vco_en vref_pk amp_ok vdd18 vss pkdet
-xdq tank_p tank_n i_p i_n q_p q_n vbn_cml vdd18 vss div2q
+xpk tank_p tank_n vco_en vref_pk amp_ok vdd_pkdet vss pkdet
+xdq tank_p tank_n i_p i_n q_p q_n vbn_cml vdd_div2q vss div2q
 * equal routes on all four wires
 xri_p i_p ri_p vss iq_route
 xri_n i_n ri_n vss iq_route
 xrq_p q_p rq_p vss iq_route
 xrq_n q_n rq_n vss iq_route
 * feedback divider on I, identical dummy on Q
-xd2 ri_p ri_n o_p o_n vbn_cml vdd18 vss div2
-xd2q rq_p rq_n od_p od_n vbn_cml vdd18 vss div2
-xfbb o_p o_n fbck vbn_cml vdd18 vss fbbuf
-xdfb od_p od_n fbck_dummy vbn_cml vdd18 vss fbbuf
-xts fbck fb vdd18 vss tspc8
+xd2 ri_p ri_n o_p o_n vbn_cml vdd_div2 vss div2
+xd2q rq_p rq_n od_p od_n vbn_cml vdd_div2 vss div2
+xfbb o_p o_n fbck vbn_cml vdd_fbbuf vss fbbuf
+xdfb od_p od_n fbck_dummy vbn_cml vdd_fbbuf vss fbbuf
+xts fbck fb vdd_tspc8 vss tspc8
 * lane buffers and their loads
-xob_i ri_p ri_n ph_i vbn_cml vdd18 vss outbuf
-xob_ib ri_n ri_p ph_ib vbn_cml vdd18 vss outbuf
-xob_q rq_p rq_n ph_q vbn_cml vdd18 vss outbuf
-xob_qb rq_n rq_p ph_qb vbn_cml vdd18 vss outbuf
+xob_i ri_p ri_n ph_i vbn_cml vdd_outbuf_i vss outbuf
+xob_ib ri_n ri_p ph_ib vbn_cml vdd_outbuf_ib vss outbuf
+xob_q rq_p rq_n ph_q vbn_cml vdd_outbuf_q vss outbuf
+xob_qb rq_n rq_p ph_qb vbn_cml vdd_outbuf_qb vss outbuf
 xll_i ph_i vss lane_load
 xll_ib ph_ib vss lane_load
 xll_q ph_q vss lane_load

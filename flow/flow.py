@@ -1,0 +1,304 @@
+#!/usr/bin/env python3
+"""The logic's flow bench: rtl/ through OpenROAD-flow-scripts on sky130hd (flow/config.mk), then the routed
+block's timing at the slow and fast corners, DRC in KLayout and Magic, LVS in Magic and Netgen, antennas and
+power.
+
+    python3 flow/flow.py            (runs in build/flow/; under signoff, in $SIGNOFF_DIR)
+
+Power is read at the typical corner with the activity of flow/activity_tb.v: the routed netlist in Icarus
+through reset, amplitude calibration, band search, the check window and 12 us of lock, with refclk at
+156.25 MHz (ref/2 at 78.125 MHz), fb at the oscillator's frequency over 32 and reg_clk at 50 MHz reading the
+status registers.  The power is the mean over that whole run.
+"""
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sim"))
+import gielo_sim as g
+
+FLOW = ROOT / "flow"
+TOP = "gielo_logic"
+CORES = 2
+CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
+TYPICAL = "tt_025C_1v80"
+PHYSICAL = re.compile(r"sky130_\w+__(fill|tapvpwrvgnd|decap)_\w+")
+
+
+def cpu_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(cmd, cwd, log, timeout, env=None):
+    try:
+        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, env=env,
+                           stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise g.BenchError(f"{cmd[0]} ran past {timeout} s (log {log})")
+    except FileNotFoundError:
+        raise g.BenchError(f"{cmd[0]} is not on PATH")
+    log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    if p.returncode != 0:
+        tail = "\n  ".join((p.stdout + p.stderr).strip().splitlines()[-10:])
+        raise g.BenchError(f"{' '.join(str(c) for c in cmd[:3])} failed with exit code {p.returncode} "
+                           f"(log {log}):\n  {tail}")
+    return p.stdout
+
+
+def marker(text, name, log, kind=float):
+    found = re.findall(rf"^{name} (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise g.BenchError(f"{log}: expected one line '{name} <value>', found {len(found)}")
+    try:
+        return kind(found[0])
+    except ValueError:
+        raise g.BenchError(f"{log}: '{name} {found[0]}' is not a number")
+
+
+def openroad(script, folder, name, timeout=600):
+    path = folder / f"{name}.tcl"
+    path.write_text(script)
+    log = folder / f"{name}.log"
+    out = run(["openroad", "-no_init", "-no_splash", "-exit", str(path)], folder, log, timeout)
+    if "DONE" not in out.split():
+        raise g.BenchError(f"openroad stopped before the end of {path} (log {log})")
+    return out, log
+
+
+def magic(script, folder, name, timeout=900):
+    path = folder / f"{name}.tcl"
+    path.write_text(script + 'puts "DONE"\nquit -noprompt\n')
+    log = folder / f"{name}.log"
+    rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    out = run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(path)], folder, log, timeout)
+    if "DONE" not in out.split():
+        raise g.BenchError(f"magic stopped before the end of {path} (log {log})")
+    return out, log
+
+
+# ---- the flow
+
+def orfs(work):
+    flow_home = os.environ.get("FLOW_HOME", "")
+    if not flow_home or not (Path(flow_home) / "Makefile").is_file():
+        raise g.BenchError(f"FLOW_HOME={flow_home!r} holds no OpenROAD-flow-scripts Makefile")
+    work.mkdir(parents=True)
+    run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
+         f"NUM_CORES={CORES}", "TMPDIR=/tmp"], work, work / "orfs.log", 1800)
+    results = work / "results" / "sky130hd" / TOP / "base"
+    for name in ("6_final.odb", "6_final.gds", "6_final.v", "6_final.spef"):
+        if not (results / name).is_file():
+            raise g.BenchError(f"the flow finished without {results / name}")
+    return results
+
+
+def lib(corner):
+    return Path(os.environ["PDK_ROOT"]) / f"sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+
+
+def design_loader(results, corner):
+    # one corner a session, with the tree's latencies (the SDC reads ::clock_tree_built)
+    return f"""read_db {results / '6_final.odb'}
+read_liberty {lib(corner)}
+set ::clock_tree_built 1
+read_sdc {FLOW / 'constraint.sdc'}
+read_spef {results / '6_final.spef'}
+if {{[llength [all_clocks]] != 5}} {{ error "expected 5 clocks, found [llength [all_clocks]]" }}
+"""
+
+
+# ---- the checks
+
+def timing(results, folder, corner):
+    folder.mkdir()
+    script = design_loader(results, CORNERS[corner]) + """
+report_checks -path_delay max -group_path_count 5 -digits 4 > setup.rpt
+report_checks -path_delay min -group_path_count 5 -digits 4 > hold.rpt
+puts "SETUP [format %.4f [worst_slack -max]]"
+puts "HOLD [format %.4f [worst_slack -min]]"
+puts DONE
+"""
+    out, log = openroad(script, folder, f"sta_{corner}")
+    return marker(out, "SETUP", log), marker(out, "HOLD", log)
+
+
+def drc_klayout(results, folder):
+    folder.mkdir()
+    deck = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
+    report = folder / "klayout.lyrdb"
+    run(["klayout", "-b", "-r", str(deck), "-rd", f"input={results / '6_final.gds'}", "-rd", f"top_cell={TOP}",
+         "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=1"],
+        folder, folder / "klayout.log", 900)
+    try:
+        tree = ET.parse(report)
+    except (OSError, ET.ParseError) as e:
+        raise g.BenchError(f"KLayout's DRC report {report} can't be read: {e}")
+    rules = tree.findall("./categories/category")
+    if len(rules) < 100:
+        raise g.BenchError(f"KLayout's DRC report {report} names only {len(rules)} rules: the deck did not run whole")
+    return len(tree.findall("./items/item"))
+
+
+def drc_magic(results, folder):
+    folder.mkdir()
+    out, log = magic(f"""gds read {results / '6_final.gds'}
+load {TOP}
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set boxes 0
+foreach {{rule found}} [drc listall why] {{
+  puts "RULE [llength $found] $rule"
+  incr boxes [llength $found]
+}}
+puts "BOXES $boxes"
+""", folder, "drc")
+    return marker(out, "BOXES", log, int)
+
+
+def lvs(results, folder):
+    folder.mkdir()
+    openroad(f"""read_db {results / '6_final.odb'}
+write_verilog -include_pwr_gnd {folder / 'source.v'}
+puts DONE
+""", folder, "source")
+    magic(f"""gds read {results / '6_final.gds'}
+load {TOP}
+select top cell
+extract no all
+extract do aliases
+extract do local
+extract unique
+extract all
+ext2spice lvs
+ext2spice -o {folder / 'layout.spice'} {TOP}
+""", folder, "extract")
+    pdk = Path(os.environ["PDK_ROOT"]) / "sky130A"
+    script = folder / "lvs.tcl"
+    script.write_text(f"""set layout [readnet spice {folder / 'layout.spice'}]
+set source [readnet spice {pdk / 'libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'}]
+readnet verilog {folder / 'source.v'} $source
+lvs "$layout {TOP}" "$source {TOP}" {pdk / 'libs.tech/netgen/sky130A_setup.tcl'} {folder / 'lvs.report'}
+""")
+    run(["netgen", "-batch", "source", str(script)], folder, folder / "netgen.log", 600)
+    report = (folder / "lvs.report").read_text() if (folder / "lvs.report").is_file() else ""
+    final = re.findall(r"^Final result:\s*(.*)$", report, re.M)
+    if not final:
+        raise g.BenchError(f"Netgen's report {folder / 'lvs.report'} has no final result")
+    if final[-1].startswith("Circuits match uniquely") and "Property errors" not in report \
+            and "Cell pin lists are equivalent" in report:
+        return 0
+    devices = re.findall(r"Circuit 1 contains (\d+) devices, Circuit 2 contains (\d+) devices", report)
+    nets = re.findall(r"Circuit 1 contains (\d+) nets,\s+Circuit 2 contains (\d+) nets", report)
+    missed = sum(abs(int(a) - int(b)) for a, b in devices[-1:] + nets[-1:])
+    return max(missed, 1)
+
+
+def antennas_and_size(results, folder):
+    folder.mkdir()
+    out, log = openroad(f"""read_db {results / '6_final.odb'}
+check_antennas -report_file {folder / 'antenna.rpt'}
+set block [ord::get_db_block]
+set die [$block getDieArea]
+puts "DIE_UM2 [expr {{[ord::dbu_to_microns [$die dx]] * [ord::dbu_to_microns [$die dy]]}}]"
+set cells 0
+foreach inst [$block getInsts] {{
+  if {{![regexp {{{PHYSICAL.pattern}}} [[$inst getMaster] getName]]}} {{ incr cells }}
+}}
+puts "CELLS $cells"
+puts DONE
+""", folder, "antenna")
+    nets = re.findall(r"ANT-0002\] Found (\d+) net violations", out)
+    if len(nets) != 1:
+        raise g.BenchError(f"check_antennas printed no count of net violations (log {log})")
+    return int(nets[0]), marker(out, "CELLS", log, int), marker(out, "DIE_UM2", log)
+
+
+def power(results, folder):
+    folder.mkdir()
+    cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    # functional cell models with a 0.1 ns clock-to-output, so the flops' outputs never race their clocks
+    run(["iverilog", "-g2005", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-s", "activity_tb", "-o", "activity.vvp",
+         str(FLOW / "activity_tb.v"), str(results / "6_final.v"), str(cells / "primitives.v"),
+         str(cells / "sky130_fd_sc_hd.v")], folder, folder / "iverilog.log", 600)
+    out = run(["vvp", "-n", "activity.vvp"], folder, folder / "vvp.log", 600)
+    seen = re.search(r"^ACTIVITY band (\d+) tail (\d+) lock (\d+) lock_us (\S+)", out, re.M)
+    if not seen or seen.group(3) != "1":
+        raise g.BenchError(f"the activity run did not end in lock (log {folder / 'vvp.log'})")
+    out, log = openroad(design_loader(results, TYPICAL) + f"""
+read_vcd -scope activity_tb/dut {folder / 'activity.vcd'}
+report_activity_annotation
+report_power -digits 6
+puts DONE
+""", folder, "power")
+    annotated = re.search(r"^vcd\s+(\d+)\s*$", out, re.M)
+    missing = re.search(r"^unannotated\s+(\d+)\s*$", out, re.M)
+    if not annotated or not missing or int(missing.group(1)) > 0.02 * int(annotated.group(1)):
+        raise g.BenchError(f"the activity reached too few pins of the netlist (log {log})")
+    total = re.findall(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%", out, re.M)
+    if len(total) != 1:
+        raise g.BenchError(f"report_power printed no total (log {log})")
+    return float(total[0]) * 1e3, float(seen.group(4))
+
+
+def main():
+    t0 = time.time()
+    cpu0 = cpu_children()
+    if not os.environ.get("PDK_ROOT") or not (Path(os.environ["PDK_ROOT"]) / "sky130A").is_dir():
+        raise g.BenchError(f"no sky130A kit under PDK_ROOT={os.environ.get('PDK_ROOT', '')!r}")
+    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
+    folder.mkdir(parents=True, exist_ok=True)
+    os.environ["TMPDIR"] = "/tmp"
+    for name in ("orfs", "sta_slow", "sta_fast", "drc_klayout", "drc_magic", "lvs", "antenna", "power"):
+        shutil.rmtree(folder / name, ignore_errors=True)   # every run starts afresh: no results are kept
+
+    results = orfs(folder / "orfs")
+    flow_wall, flow_cpu = time.time() - t0, cpu_children() - cpu0
+
+    with ThreadPoolExecutor(max_workers=CORES) as pool:
+        jobs = {
+            "drc_klayout": pool.submit(drc_klayout, results, folder / "drc_klayout"),
+            "drc_magic": pool.submit(drc_magic, results, folder / "drc_magic"),
+            "lvs": pool.submit(lvs, results, folder / "lvs"),
+            "power": pool.submit(power, results, folder / "power"),
+            "sta_slow": pool.submit(timing, results, folder / "sta_slow", "slow"),
+            "sta_fast": pool.submit(timing, results, folder / "sta_fast", "fast"),
+            "antenna": pool.submit(antennas_and_size, results, folder / "antenna"),
+        }
+        found = {name: job.result() for name, job in jobs.items()}
+
+    setup = {corner: found[f"sta_{corner}"][0] for corner in CORNERS}
+    hold = {corner: found[f"sta_{corner}"][1] for corner in CORNERS}
+    antenna, cells, area = found["antenna"]
+    power_mw, lock_us = found["power"]
+    for corner, name in CORNERS.items():
+        print(f"# {corner} ({name}): setup slack {setup[corner]:.4f} ns, hold slack {hold[corner]:.4f} ns")
+    print(f"# activity run: lock at {lock_us:.2f} us")
+    print(f"setup_slack_ns = {min(setup.values()):.4f}")
+    print(f"hold_slack_ns = {min(hold.values()):.4f}")
+    print(f"drc_klayout = {found['drc_klayout']}")
+    print(f"drc_magic = {found['drc_magic']}")
+    print(f"drc_violations = {found['drc_klayout'] + found['drc_magic']}")
+    print(f"lvs_errors = {found['lvs']}")
+    print(f"antenna_violations = {antenna}")
+    print(f"power_mw = {power_mw:.4f}")
+    print(f"cells = {cells}")
+    print(f"area_um2 = {area:.1f}")
+    print(f"flow_wall_s = {flow_wall:.1f}")
+    print(f"flow_cpu_s = {flow_cpu:.1f}")
+    print(f"wall_s = {time.time() - t0:.1f}")
+    print(f"cpu_s = {cpu_children() - cpu0:.1f}")
+
+
+if __name__ == "__main__":
+    g.main_guard(main)

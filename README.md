@@ -101,58 +101,60 @@ judged at tt only. jitter is an estimate from the noise budget (`make budget`), 
 noise analysis.
 
 <!-- results table: written by docs/results_table.py from the run named above -->
-| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
-|---|---|---|---|---|---|---|---|
-| vco_fmin (GHz) | ≤ 4.8 | 4.475 | 4.261 | 4.301 | 4.677 | 4.654 | met |
-| vco_fmax (GHz) | ≥ 5.0 | 5.579 | 5.389 | 5.516 | 5.743 | 5.68 | met |
-| band_overlap (%) | ≥ 30 | 57.5 | 49.66 | 51.61 | 64.33 | 63.07 | met |
-| swing_min (V) | ≥ 0.7 | 0.8447 | 0.7615 | 0.8735 | 0.9909 | 0.8583 | met |
-| swing_max (V) | ≤ 1.2 | 0.9242 | 0.852 | 0.963 | 1.052 | 0.918 | met |
-| loop_bw_min (MHz) | ≥ 1.2 | 1.737 | 1.495 | 1.705 | 1.863 | 1.595 | met |
-| loop_bw_max (MHz) | ≤ 3.5 | 2.155 | 2.012 | 2.2 | 2.224 | 2.164 | met |
-| phase_margin (deg) | ≥ 55 | 62.49 | 63.24 | 63.14 | 60.62 | 59.9 | met |
-| jitter (ps) | ≤ 1.5 | 0.4274 | 0.5226 | 0.455 | 0.3523 | 0.3868 | met |
-| ref_spur (dBc) | ≤ -40 | -96.45 | -92.89 | -90.77 | -90.17 | -101.9 | met |
-| quadrature (ps) | ≤ 6 | 2.416 (worst of 30) | 2.717 (worst of 30) | 3.308 (worst of 30) | 2.826 (worst of 30) | 2.541 (worst of 30) | met |
-| power (mW) | ≤ 60 | 35.77 |  |  |  |  | met |
-| cold_start (us) | ≤ 30 | 28.11 | 28.15 | 28.04 | 27.71 | 28.11 | met |
-| supply_jitter (ps) | ≤ 1.0 |  |  |  |  |  | not built (stretch row) |
-| pkdet_sigma (V) | ≤ 0.01 | 0.008203 (sigma of 30) |  |  |  |  | met |
-| settle (ps) | ≤ 30 | 6.44 | 8.258 | 28.93 | 4.266 | 13.26 | met |
-| lock (ps) | ≤ 100 | 37.39 | 25.83 | 63.08 | 33.99 | 43.43 | met |
-| lock_typical (ps) | ≤ 100 | 37.39 |  |  |  |  | met |
-| model_check (%) | ≤ 10 | 3.076 | 3.711 | 12.21 | 6.707 | 2.996 | unmet at ss_cold |
-| logic_failures | ≤ 0 | 0 |  |  |  |  | met |
-| logic_scenarios | ≥ 6 | 17 |  |  |  |  | met |
-| reset_unknown | ≤ 0 |  |  |  |  |  | not built |
-| logic_power (mW) | ≤ 2 |  |  |  |  |  | not built |
-| flow_setup (ns) | ≥ 0 |  |  |  |  |  | not built |
-| flow_hold (ns) | ≥ 0 |  |  |  |  |  | not built |
-| flow_drc | ≤ 0 |  |  |  |  |  | not built |
-| flow_lvs | ≤ 0 |  |  |  |  |  | not built |
-| flow_antenna | ≤ 0 |  |  |  |  |  | not built |
-| own: vbv2_headroom (V) | ≥ 0.1 | 0.2847 | 0.2503 | 0.1473 | 0.3285 | 0.4334 | met |
-| own: perr_caught | ≥ 0.5 | 1 | 1 | 1 | 1 | 1 | met |
-| own: perr_quiet | ≤ 0.5 | 9.597e-06 | 1.095e-05 | 5.727e-06 | 1.37e-05 | 1.665e-05 | met |
-| own: startup_refs (%) | ≤ 0.5 | 0.01627 | 0.07596 | 0.08048 | 0.004045 | 0.002904 | met |
-| own: startup_vdd_vco (%) | ≤ 1.0 | 0.01916 | 0.09813 | 0.1 | 0.004702 | 0.003723 | met |
-| own: hold_from_0v (ns) | ≤ 1000 | 415.1 | 559.6 | 500.1 | 300.6 | 337.4 | met |
-| own: hold_from_1v4 (ns) | ≤ 1000 | 563 | 805.5 | 895.4 | 378.3 | 398 | met |
-| own: outbuf_sigma (ps) | ≤ 0.8 | 0.4299 (sigma of 30) | 0.5292 (sigma of 30) | 0.6868 (sigma of 30) | 0.3602 (sigma of 30) | 0.3324 (sigma of 30) | met |
-| own: iq_skew (ps) | ≤ 1.0 | 0.008125 | 0.009375 | 0.01375 | 0.006875 | 0.005625 | met |
-| own: quad_delay_sigma_i (ps) | ≤ 0.8 | 0.8033 (sigma of 30) | 1.158 (sigma of 30) | 0.9327 (sigma of 30) | 0.6567 (sigma of 30) | 1.382 (sigma of 30) | unmet at tt, ss_hot, ss_cold, ff_hot |
-| own: quad_delay_sigma_ib (ps) | ≤ 0.8 | 0.7539 (sigma of 30) | 1.044 (sigma of 30) | 0.8703 (sigma of 30) | 0.5958 (sigma of 30) | 1.601 (sigma of 30) | unmet at ss_hot, ss_cold, ff_hot |
-| own: quad_delay_sigma_q (ps) | ≤ 0.8 | 0.7756 (sigma of 30) | 0.9165 (sigma of 30) | 0.9744 (sigma of 30) | 0.6884 (sigma of 30) | 1.339 (sigma of 30) | unmet at ss_hot, ss_cold, ff_hot |
-| own: quad_delay_sigma_qb (ps) | ≤ 0.8 | 0.7553 (sigma of 30) | 1.116 (sigma of 30) | 0.9937 (sigma of 30) | 0.5639 (sigma of 30) | 1.445 (sigma of 30) | unmet at ss_hot, ss_cold, ff_hot |
-| own: pkdet_trip (%) | ≤ 3 | 0.2275 | 0.04046 | 0.1345 | 0.7734 | 1.866 | met |
-| own: startup_vco_freq (MHz) | ≤ 5 | 1.547 | 1.639 | 2.466 | 1.283 | 2.791 | met |
-| own: ldo_noise (nV/rtHz) | ≤ 40 | 31.79 | 39.25 | 28.45 | 24.73 | 35.02 | met |
-| own: top_readback | ≥ 1 | 1 |  |  |  |  | met |
-| own: drift_kvco (MHz/V) | ≥ 60 | 151.1 | 129.8 | 56.64 | 149.8 | 167.1 | unmet at ss_cold |
-| own: drift_swing_min (V) | ≥ 0.7 | 0.7307 | 0.7724 | 0.7049 | 0.7477 | 0.8565 | met |
-| own: drift_swing_max (V) | ≤ 1.2 | 1.1 | 1.031 | 0.9522 | 1.032 | 1.187 | met |
+The margin column gives the distance of the worst corner's figure from its limit, positive inside the limit, in the row's unit and, where the limit is a nonzero level in a linear unit, as a share of the limit.
 
-Wall time of the command benches in that run, least to most over the corners: blocks.block_decks_wall_s 6 to 8 min; blocks.blocks_wall_s 35 to 54 min; blocks.budget_wall_s 5 to 8 min; blocks.rnm_wall_s 1 to 1 min; blocks.spur_wall_s 2 to 3 min; blocks.startup_vco_wall_s 5 to 7 min; blocks.startup_wall_s 0 to 0 min; blocks.transistor_wall_s 5 to 8 min; blocks.vco_bench_wall_s 17 to 36 min; drift.drift_wall_s 10 to 25 min; loop.calibration_wall_s 6 to 14 min; loop.lock_wall_s 16 to 22 min; loop.model_check_wall_s 26 to 32 min; loop.settle_wall_s 9 to 12 min; loop.top_wall_s 31 to 31 min.
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | margin | status |
+|---|---|---|---|---|---|---|---|---|
+| vco_fmin (GHz) | ≤ 4.8 | 4.475 | 4.261 | 4.301 | 4.677 | 4.654 | 0.1228 at ff_cold (3 %) | met |
+| vco_fmax (GHz) | ≥ 5.0 | 5.579 | 5.389 | 5.516 | 5.743 | 5.68 | 0.3893 at ss_hot (8 %) | met |
+| band_overlap (%) | ≥ 30 | 57.5 | 49.66 | 51.61 | 64.33 | 63.07 | 19.66 at ss_hot (66 %) | met |
+| swing_min (V) | ≥ 0.7 | 0.8447 | 0.7615 | 0.8735 | 0.9909 | 0.8583 | 0.0615 at ss_hot (9 %) | met |
+| swing_max (V) | ≤ 1.2 | 0.9242 | 0.852 | 0.963 | 1.052 | 0.918 | 0.148 at ff_cold (12 %) | met |
+| loop_bw_min (MHz) | ≥ 1.2 | 1.737 | 1.495 | 1.705 | 1.863 | 1.595 | 0.2951 at ss_hot (25 %) | met |
+| loop_bw_max (MHz) | ≤ 3.5 | 2.155 | 2.012 | 2.2 | 2.224 | 2.164 | 1.276 at ff_cold (36 %) | met |
+| phase_margin (deg) | ≥ 55 | 62.49 | 63.24 | 63.14 | 60.62 | 59.9 | 4.902 at ff_hot (9 %) | met |
+| jitter (ps) | ≤ 1.5 | 0.4274 | 0.5226 | 0.455 | 0.3523 | 0.3868 | 0.9774 at ss_hot (65 %) | met |
+| ref_spur (dBc) | ≤ -40 | -96.45 | -92.89 | -90.77 | -90.17 | -101.9 | 50.17 at ff_cold | met |
+| quadrature (ps) | ≤ 6 | 2.416 (worst of 30) | 2.717 (worst of 30) | 3.308 (worst of 30) | 2.826 (worst of 30) | 2.541 (worst of 30) | 2.692 at ss_cold (45 %) | met |
+| power (mW) | ≤ 60 | 35.77 |  |  |  |  | 24.23 (40 %) | met |
+| cold_start (us) | ≤ 30 | 28.11 | 28.15 | 28.04 | 27.71 | 28.11 | 1.85 at ss_hot (6 %) | met |
+| supply_jitter (ps) | ≤ 1.0 |  |  |  |  |  |  | not built (stretch row) |
+| pkdet_sigma (V) | ≤ 0.01 | 0.008203 (sigma of 30) |  |  |  |  | 0.001797 (18 %) | met |
+| settle (ps) | ≤ 30 | 6.44 | 8.258 | 28.93 | 4.266 | 13.26 | 1.07 at ss_cold (4 %) | met |
+| lock (ps) | ≤ 100 | 37.39 | 25.83 | 63.08 | 33.99 | 43.43 | 36.92 at ss_cold (37 %) | met |
+| lock_typical (ps) | ≤ 100 | 37.39 |  |  |  |  | 62.61 (63 %) | met |
+| model_check (%) | ≤ 10 | 3.076 | 3.711 | 12.21 | 6.707 | 2.996 | -2.21 at ss_cold (-22 %) | unmet at ss_cold |
+| logic_failures | ≤ 0 | 0 |  |  |  |  | 0 | met |
+| logic_scenarios | ≥ 6 | 17 |  |  |  |  | 11 | met |
+| reset_unknown | ≤ 0 |  |  |  |  |  |  | not built |
+| logic_power (mW) | ≤ 2 |  |  |  |  |  |  | not built |
+| flow_setup (ns) | ≥ 0 |  |  |  |  |  |  | not built |
+| flow_hold (ns) | ≥ 0 |  |  |  |  |  |  | not built |
+| flow_drc | ≤ 0 |  |  |  |  |  |  | not built |
+| flow_lvs | ≤ 0 |  |  |  |  |  |  | not built |
+| flow_antenna | ≤ 0 |  |  |  |  |  |  | not built |
+| own: vbv2_headroom (V) | ≥ 0.1 | 0.2847 | 0.2503 | 0.1473 | 0.3285 | 0.4334 | 0.0473 at ss_cold (47 %) | met |
+| own: perr_caught | ≥ 0.5 | 1 | 1 | 1 | 1 | 1 | 0.5 at tt | met |
+| own: perr_quiet | ≤ 0.5 | 9.597e-06 | 1.095e-05 | 5.727e-06 | 1.37e-05 | 1.665e-05 | 0.5 at ff_hot | met |
+| own: startup_refs (%) | ≤ 0.5 | 0.01627 | 0.07596 | 0.08048 | 0.004045 | 0.002904 | 0.4195 at ss_cold (84 %) | met |
+| own: startup_vdd_vco (%) | ≤ 1.0 | 0.01916 | 0.09813 | 0.1 | 0.004702 | 0.003723 | 0.9 at ss_cold (90 %) | met |
+| own: hold_from_0v (ns) | ≤ 1000 | 415.1 | 559.6 | 500.1 | 300.6 | 337.4 | 440.4 at ss_hot (44 %) | met |
+| own: hold_from_1v4 (ns) | ≤ 1000 | 563 | 805.5 | 895.4 | 378.3 | 398 | 104.6 at ss_cold (10 %) | met |
+| own: outbuf_sigma (ps) | ≤ 0.8 | 0.4299 (sigma of 30) | 0.5292 (sigma of 30) | 0.6868 (sigma of 30) | 0.3602 (sigma of 30) | 0.3324 (sigma of 30) | 0.1132 at ss_cold (14 %) | met |
+| own: iq_skew (ps) | ≤ 1.0 | 0.008125 | 0.009375 | 0.01375 | 0.006875 | 0.005625 | 0.9862 at ss_cold (99 %) | met |
+| own: quad_delay_sigma_i (ps) | ≤ 0.8 | 0.8033 (sigma of 30) | 1.158 (sigma of 30) | 0.9327 (sigma of 30) | 0.6567 (sigma of 30) | 1.382 (sigma of 30) | -0.5818 at ff_hot (-73 %) | unmet at tt, ss_hot, ss_cold, ff_hot |
+| own: quad_delay_sigma_ib (ps) | ≤ 0.8 | 0.7539 (sigma of 30) | 1.044 (sigma of 30) | 0.8703 (sigma of 30) | 0.5958 (sigma of 30) | 1.601 (sigma of 30) | -0.8015 at ff_hot (-100 %) | unmet at ss_hot, ss_cold, ff_hot |
+| own: quad_delay_sigma_q (ps) | ≤ 0.8 | 0.7756 (sigma of 30) | 0.9165 (sigma of 30) | 0.9744 (sigma of 30) | 0.6884 (sigma of 30) | 1.339 (sigma of 30) | -0.5385 at ff_hot (-67 %) | unmet at ss_hot, ss_cold, ff_hot |
+| own: quad_delay_sigma_qb (ps) | ≤ 0.8 | 0.7553 (sigma of 30) | 1.116 (sigma of 30) | 0.9937 (sigma of 30) | 0.5639 (sigma of 30) | 1.445 (sigma of 30) | -0.6446 at ff_hot (-81 %) | unmet at ss_hot, ss_cold, ff_hot |
+| own: pkdet_trip (%) | ≤ 3 | 0.2275 | 0.04046 | 0.1345 | 0.7734 | 1.866 | 1.134 at ff_hot (38 %) | met |
+| own: startup_vco_freq (MHz) | ≤ 5 | 1.547 | 1.639 | 2.466 | 1.283 | 2.791 | 2.209 at ff_hot (44 %) | met |
+| own: ldo_noise (nV/rtHz) | ≤ 40 | 31.79 | 39.25 | 28.45 | 24.73 | 35.02 | 0.75 at ss_hot (2 %) | met |
+| own: top_readback | ≥ 1 | 1 |  |  |  |  | 0 | met |
+| own: drift_kvco (MHz/V) | ≥ 60 | 151.1 | 129.8 | 56.64 | 149.8 | 167.1 | -3.36 at ss_cold (-6 %) | unmet at ss_cold |
+| own: drift_swing_min (V) | ≥ 0.7 | 0.7307 | 0.7724 | 0.7049 | 0.7477 | 0.8565 | 0.0049 at ss_cold (1 %) | met |
+| own: drift_swing_max (V) | ≤ 1.2 | 1.1 | 1.031 | 0.9522 | 1.032 | 1.187 | 0.013 at ff_hot (1 %) | met |
+
+Wall time of the command benches in that run, least to most over the corners: blocks.block_decks_wall_s 5 to 9 min; blocks.blocks_wall_s 38 to 53 min; blocks.budget_wall_s 5 to 6 min; blocks.rnm_wall_s 1 to 1 min; blocks.spur_wall_s 2 to 4 min; blocks.startup_vco_wall_s 5 to 8 min; blocks.startup_wall_s 0 to 0 min; blocks.transistor_wall_s 5 to 6 min; blocks.vco_bench_wall_s 19 to 38 min; drift.drift_wall_s 9 to 22 min; loop.calibration_wall_s 6 to 13 min; loop.lock_wall_s 13 to 19 min; loop.model_check_wall_s 22 to 28 min; loop.settle_wall_s 8 to 9 min; loop.top_wall_s 26 to 26 min.
 <!-- end of results table -->
 
 ## The drawn divider (div2q)

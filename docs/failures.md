@@ -569,3 +569,155 @@ ngspice runs of its sample decks with extra measures (the run folders' decks, si
 - **cp_tb.sp kept the `on` source of the bias cells it no longer holds.** Removed; the deck at tt (header and
   cells of the clean-clone run of 56f09a7) prints the same figures, mismatch_pct 0.52034759174 against
   0.52034759168 %.
+
+## Datasheet and power by block
+
+- **With a 0 V source on each block's supply, the lock run no longer repeated the kept offsets to the printed
+  digits.** The lock deck of the clean-clone `.ci/run` of 56f09a7 (loop at tt), rerun by hand on 2026-12-23
+  with the new top level, gave power_mw 35.77 as before (35.766473 against 35.766506 mW), and its thirteen
+  blocks add up to the supply within 1 ppm. The ten offsets came out 0.03 to 0.11 ps lower, so
+  lock_phase_error_ps read 37.28 against 37.39. Cause: the sources add thirteen nodes and branches to the
+  matrix, so each step's Newton solution lands elsewhere inside the solver's tolerance. The time points stay
+  the same, but vctrl differs by 30 nV after 0.4 ns and by up to 30 µV later, and the loop's slow drift over
+  the ten cycles carries that into the offsets. The same deck on the old top level repeats the kept waveform bit
+  for bit, and the new deck's measures change nothing on the new one. Fix: none in the design. The move lies
+  inside the spread of the lock rows between sign-offs (up to 0.8 ps at ss_hot), and the next sign-off's lock
+  rows come from the new top level.
+- **The sign-off's run folders held no phase-noise spectra**, so the datasheet's plot by source could not be
+  drawn from the run. Cause: `model/budget.py` kept the spectra for its own `--plot` only. Fix: `budget.run`
+  writes `phase_noise.json` (each source's L(f) at the worst lock point, every tenth point of its grid) beside
+  its figures, which do not change. Until a sign-off carries the file, `docs/phase_noise_tt.png` comes from a
+  design run named in the plot.
+
+## Supply ripple
+
+The ripple bench (`sim/ripple.py`) takes the ripple as a 1 MHz sine of 20 mV amplitude on vdd18 (40 mV peak to
+peak), the stricter reading of "20 mV of ripple". Each path is measured on transistors at the corner, and the
+loop's transfer at 1 MHz comes from the linear loop of `model/pll.py`. Figures below are from `signoff sim
+signoff/gielo.toml ripple --corner tt` on 2026-12-23 (5 min 39 s wall, 6.6 CPU minutes); no other corner's run
+finished in this session unless named.
+
+- **supply_jitter misses its stretch limit by fifteen times: 14.88 ps peak to peak against 1 ps at tt.** The
+  shares, each in ps peak to peak at the lane loads:
+
+  | path | open loop | through the loop |
+  |---|---|---|
+  | feedback chain (div2q to fb), delay ripple | 20.93 | 22.87 (|H| = 1.093) |
+  | oscillator (LDO, bias taps, tank loads) | 13.30 | 10.64 (|1 − H| = 0.800) |
+  | lane buffers (div2q to each lane load) | 6.89 | 6.89 |
+  | pump path (PFD, pump, bias) | not measured | not measured |
+
+  The phasors partly cancel, so the four lanes read 14.88 ps each. Cause: the feedback chain's delay moves by
+  −10.5 ps for +20 mV (−0.52 ps/mV), and at 1 MHz, inside the loop bandwidth, the loop moves the oscillator to
+  cancel it, so the full delay ripple and a little more (the loop's peaking) reaches every lane. div2, fbbuf and
+  tspc8 run straight on vdd18, and vbn_cml carries 1.59 mV of the ripple (7.9 %), so the CML tails move too.
+  The lane path itself moves 3.45 ps for 20 mV on the same supply and bias. The oscillator's 205 kHz of
+  modulation comes mostly through the regulator: vdd_vco carries 1.12 mV for 20 mV (−25 dB at 1 MHz, the .ac
+  and the slice's transient agree within 1 %), while the filtered taps carry under 0.2 mV each. Fix (a block
+  change, not made here): the feedback chain needs about 25 times less supply sensitivity, for example div2,
+  fbbuf and tspc8 on a regulated supply of their own with vbn_cml filtered, and the lane buffers about 10 times
+  less, before the oscillator's share (10.6 ps, which needs the regulator's rejection near the 40 dB that CR-2
+  asks) decides the figure.
+- **The closed-loop transient is too slow for the bench.** sim/ripple_loop.sp (transistor bias, PFD, pump and
+  filter on the rippled vdd18, the behavioural oscillator and divider) took 610 CPU seconds for 3 µs at tt
+  (design run with a trial tuning fit), and each share needs its own run and one without ripple. The bench
+  therefore combines the transistor paths through the model's H at the corner, and runs the transient only
+  with `--closed-loop`. That run was not made in this session, so the model's transfer is not yet checked
+  against the transistor loop, and the pump path is not in the figure. The model takes the pump's DC current
+  (68.7 µA at tt), while the pump's gain near lock is two to three times that (Gielo design review, CR-1), so
+  the transistor loop is wider than the model's. At 1 MHz a wider loop moves |H| towards 1 and |1 − H| down,
+  which leaves the feedback share near its open-loop 20.9 ps.
+- **The delay decks take only the in-phase part of vbn_cml's ripple.** At 1 MHz vbn_cml lags the supply by 42°
+  (its quadrature part is 0.67 of its magnitude), and the quasi-static runs at +20 mV and −20 mV move it by its
+  real part only. The left-out part moves the CML tails a quarter period later, so the feedback and lane shares
+  are somewhat low.
+
+## The logic's flow
+
+Figures below come from design runs of `python3 flow/flow.py` on 2026-12-23, the last being `signoff sim
+signoff/gielo.toml flow`. That last run gave 1.713 mW, a worst setup slack of 0.350 ns (slow) and a worst hold
+slack of 0.124 ns (fast), with no DRC, LVS or antenna errors.
+
+- **The fb/2 snapshot's crossing missed its bound by 2.2 ns at the slow corner.** At first every crossing was
+  bounded to 6.4 ns, but snap reaches the meter's count through a 12-bit subtractor, 8.3 ns at ss_100C_1v60.
+  Cause: the bound was tighter than the handshake needs, because snap is held for two ref/2 cycles before it is
+  read. Fix: each crossing is bounded by one period of its destination's slower clock (12.8, 11.0 and 20 ns) in
+  flow/constraint.sdc.
+- **Magic's full DRC found 60 licon.8a errors in the first routed block, and KLayout found none.** Cause: the
+  errors lie inside sky130_fd_sc_hd__clkdlybuf4s15_1 (two each) and sky130_fd_sc_hd__a2111oi_0 (one) as Magic
+  reads them from the kit's GDS. The flow had used them as port buffers and in logic. Fix: both cells are
+  DONT_USE_CELLS in flow/config.mk. Every later run read 0 in both decks.
+- **The first routed block drew 2.67 mW against 2 mW.** Cause: the clock trees were 50 clkbuf_16 (1.25 mW) and
+  eight bufinv_16 dummy loads, beside the 369 flops' own 1.15 mW. Fix: CTS builds the trees from clkbuf_2 and
+  clkbuf_4 only, with no dummy loads and clusters of up to 30 sinks, and the core is placed at 55 %
+  utilisation and a density of 0.70 (from 40 % and 0.60), which shortens the clock nets. The power went to
+  2.18 mW with clkbuf_8 allowed (on an activity run of 32 µs, 40 µs from then on), 2.03 mW with clkbuf_2 and clkbuf_4, and then 1.71 mW, of which the clock
+  network is 0.50 mW and the flops 1.15 mW.
+- **The first ss_cold run stopped on its own state check:** the fb edges at +20 and −20 mV lay 69.9 ps apart,
+  above the 50 ps that the delay comparison allowed for one divider state. Cause: the bound was too tight, since
+  another state moves the edges by whole tank periods (204 ps) and the slow corner's delay ripple is larger.
+  Fix: the comparison accepts a shift under half a tank period whose spread over the read edges stays under
+  5 ps, and stops otherwise.
+- **At ss_cold the miss is 57.49 ps** (`signoff sim signoff/gielo.toml ripple --corner ss_cold`, 2026-12-23,
+  6 min 11 s wall, 7.2 CPU minutes, after the fix above): the feedback chain 69.88 ps open loop and 75.77 ps
+  through the loop, the oscillator 30.25 and 22.81 ps (466 kHz of modulation, vdd_vco carrying 1.61 mV), the
+  lane buffers 10.35 ps. The feedback chain dominates at both corners run.
+
+## Buffer delay sigma in place: attempts
+The rows quad_delay_sigma_i, _ib, _q and _qb (limit 0.8 ps, Gielo design review DR-8 and LR-4) missed at
+ff_hot with 1.38, 1.60, 1.34 and 1.44 ps on the drawn div2q of the sign-off of f500919, while the row quadrature read 2.54 ps
+there. A buffer that restores 50 % duty must move its rising edge by half its input's duty error, since the I and
+Ib buffers are the same cell on swapped inputs, so the cause has to be removed in div2q itself and not in the
+buffer. The figures below come from `signoff sim signoff/gielo.toml quad --corner ff_hot` (design runs,
+2026-12-23) and from hand reruns of its run folders with signoff's .spiceinit and a measure of the I and Q duty
+error at the route ends added (the mean of four cycles at 5.0 GHz).
+
+The sensitivity run shifted the threshold of one device of each of div2q's pairs at a time in the corner's own
+deck (mismatch off). Per 10 mV, the data pairs moved the I and Q duty by 1.8 to 2.3 ps, the cross pairs by 2.0
+to 2.4 ps, and the clock pairs and tails by less than 0.02 ps. A load resistor 1 % high moved both duties by 0.8
+ps. Over the 30 samples, hand runs with part of div2q's mismatch switched off gave these figures.
+
+| div2q mismatch | I duty sigma (ps) | buffer delay sigma, I / Ib / Q / Qb (ps) |
+|---|---|---|
+| all (the sign-off's draw) | 2.16 | 1.38 / 1.60 / 1.34 / 1.44 |
+| data and cross pairs only | 1.90 | 1.11 / 1.29 / 1.08 / 1.31 |
+| all but the data and cross pairs | 0.75 | 0.81 / 1.02 / 0.84 / 0.92 |
+| none | 0.02 | 0.51 / 0.48 / 0.60 / 0.56 |
+
+The data and cross pairs therefore set the duty error. At W 12 the 1500 uA tail is only just switched by the
+0.42 V swing, so a pair's offset shifts the held levels and the crossings. The remaining delay spread, common to
+all four buffers, follows the clock pairs (0.2 ps a sigma each), the shared vbn (0.25 ps) and the load resistors.
+
+1. **Data and cross pairs from W 12 to W 24 (3 fingers of 8 um), both latches.** The wider pair switches the
+   tail more fully and has half the threshold variance. A hand run with the pairs doubled in the old extraction
+   gave an I duty sigma of 0.90 ps and delay sigmas of 0.54 to 0.61 ps, so the schematic and layout/div2q.tcl
+   were changed. In the layout the pair row and everything above it move up 4 um, and the clock pairs, tails,
+   clock bias and couplers are unchanged. `make divider` passed with DRC clean, LVS matched, and
+   divider.iq_error at 0.213 ps. With the same tail current, the nominal buffer delay fell from 196.05 to
+   193.16 ps. At ff_hot the quad bench (31 runs, 2 min 17 s wall, 6 min 21 s CPU on 3 cores) gave the
+   following figures, with the other corners below.
+
+   | corner | I | Ib | Q | Qb | quadrature, worst of 30 | iq_skew |
+   |---|---|---|---|---|---|---|
+   | ff_hot, before | 1.38 | 1.60 | 1.34 | 1.44 | 2.54 | 0.006 |
+   | ff_hot | 0.518 | 0.588 | 0.740 | 0.557 | 2.26 | 0.006 |
+   | ss_hot | 0.862 | 0.821 | 0.883 | 0.794 | | 0.011 |
+   | ss_cold | 0.856 | 0.868 | 1.07 | 1.07 | 3.20 (of all four corners) | 0.009 |
+   | tt | 0.628 | 0.659 | 0.764 | 0.679 | | 0.009 |
+   | ff_cold | 0.560 | 0.545 | 0.673 | 0.548 | | 0.006 |
+
+   The other four corners (`--corner ss_cold,ss_hot,tt,ff_cold`, 124 runs, 8 min 48 s wall, 25 min 39 s CPU)
+   still miss at ss_hot and ss_cold. At ss_cold the Q and Qb rows read 1.07 ps against 0.97 and 0.99 ps in the
+   design run of the merged netlist, so the change is not a fix. It was backed out: it lowers every other corner
+   (ss_hot 1.16 to 0.88 ps, the worst row) and the quadrature's worst sample (3.31 to 3.20 ps), but it changes the
+   tank's load, which the blocks, loop and drift benches must judge in a full sign-off first, and none was run. The slow corners were not analysed. A likely cause is the clock pairs' share, which
+   is unchanged. The clock pins' load did not change in the schematic, since the clock pairs keep W 10. Only the
+   larger pairs' capacitance on st and sh reaches the pins, and that load was not measured. Best figure reached:
+   0.74 ps at ff_hot (all four rows met), 0.88 ps at ss_hot and 1.07 ps at ss_cold.
+   `signoff sim signoff/gielo.toml outbuf_mc --corner ff_hot` gave 0.332 ps. Its deck holds no div2q. The
+   changed cell enters the benches quad, blocks, loop and drift of the loop's sign-off and the divider bench, and
+   only quad and divider were run.
+2. Not made yet. A hand run that also widened the clock pairs to W 15 (old extraction,
+   ff_hot) gave delay sigmas of 0.53 to 0.60 ps and a quadrature worst of 2.50 ps. That change would load the tank
+   with about 6.5 fF more on each pin (the coupler in series with 1.5 times the gate).
+3. Not made.
