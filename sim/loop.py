@@ -339,12 +339,9 @@ def top_check(setup):
                                                    "gap_cycles", "rel_cycles") if k in f)
 
 
-def model_check(setup):
-    """The model check at this corner: the pump's current at vmid and the filter's R, C1, C2 from their decks,
-    then model/check/run.py (transistor step run and the real-number loop from the same state).  Icp is the
-    pump's current with the bias cell's icp_ref, as the step run (and the loop) biases it: icp_ref = 0.2 vdd18 /
-    Ricp moves with the resistor corner and the supply by design, -14 % at ss_cold, +19 % at ff_cold against the
-    ideal 10 uA of the pump's matching instances (LR-6)."""
+def pump_and_filter(setup):
+    """Icp (the bias-fed pump's up and down currents at 0.65 V, averaged) and the filter's R, C1, C2 at this
+    corner, from sim/cp_bias_tb.sp and sim/lf_tb.sp."""
     got = {}
     for name in ("cp_bias_tb.sp", "lf_tb.sp"):
         folder = setup.provision(setup.dir / Path(name).stem)
@@ -353,8 +350,17 @@ def model_check(setup):
     miss = [k for k in need if k not in got]
     if miss:
         raise g.BenchError(f"the pump and filter decks gave no {miss}")
-    params = {"icp_a": 0.5 * (abs(got["icp_up_bias_ua_0p65"]) + abs(got["icp_dn_bias_ua_0p65"])) * 1e-6,
-              "r_ohm": got["lf_r_ohm"], "c1_f": got["lf_c1_f"], "c2_f": got["lf_c2_f"]}
+    return {"icp_a": 0.5 * (abs(got["icp_up_bias_ua_0p65"]) + abs(got["icp_dn_bias_ua_0p65"])) * 1e-6,
+            "r_ohm": got["lf_r_ohm"], "c1_f": got["lf_c1_f"], "c2_f": got["lf_c2_f"]}
+
+
+def model_check(setup):
+    """The model check at this corner: the pump's current at vmid and the filter's R, C1, C2 from their decks,
+    then model/check/run.py (transistor step run and the real-number loop from the same state).  Icp is the
+    pump's current with the bias cell's icp_ref, as the step run (and the loop) biases it: icp_ref = 0.2 vdd18 /
+    Ricp moves with the resistor corner and the supply by design, -14 % at ss_cold, +19 % at ff_cold against the
+    ideal 10 uA of the pump's matching instances (LR-6)."""
+    params = pump_and_filter(setup)
     ppath = setup.dir / "loop_params.json"
     ppath.write_text(json.dumps(params, indent=1))
     cdir = setup.dir / "model_check"

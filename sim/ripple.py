@@ -45,7 +45,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gielo_sim as g
 import vco_sweep as vs
-from loop import presets, edges
+from loop import presets, edges, pump_and_filter
 
 sys.path.insert(0, str(g.ROOT / "model"))
 from pll import Loop
@@ -199,19 +199,6 @@ def delay_path(setup, vbn0, hvbn, nw):
     return out
 
 
-def model_params(setup):
-    got = {}
-    for name in ("cp_bias_tb.sp", "lf_tb.sp"):
-        folder = setup.provision(setup.dir / Path(name).stem)
-        got.update(g.run_ngspice((g.ROOT / "sim" / name).read_text(), folder, Path(name).stem))
-    need = ["icp_up_bias_ua_0p65", "icp_dn_bias_ua_0p65", "lf_r_ohm", "lf_c1_f", "lf_c2_f"]
-    miss = [k for k in need if k not in got]
-    if miss:
-        raise g.BenchError(f"the pump and filter decks gave no {miss}")
-    icp = 0.5 * (abs(got["icp_up_bias_ua_0p65"]) + abs(got["icp_dn_bias_ua_0p65"])) * 1e-6
-    return {"icp": icp, "r": got["lf_r_ohm"], "c1": got["lf_c1_f"], "c2": got["lf_c2_f"]}
-
-
 def loop_run(setup, name, lock, arip=0.0, aosc=0.0, posc=0.0, afb=0.0):
     c = lock["c"]
     folder = setup.provision(setup.dir / f"loop_{name}")
@@ -256,7 +243,7 @@ def run(setup, closed=False):
 
     def side():
         ripple, vbn0 = bias_ripple(setup)
-        return ripple, vbn0, delay_path(setup, vbn0, ripple["vbn_cml"], 1), model_params(setup)
+        return ripple, vbn0, delay_path(setup, vbn0, ripple["vbn_cml"], 1), pump_and_filter(setup)
 
     with ThreadPoolExecutor(max_workers=nw) as ex:
         f_lock, f_side = ex.submit(lock_point), ex.submit(side)
@@ -284,9 +271,9 @@ def run(setup, closed=False):
     say("osc_vdd_vco_ripple_mv", osc["vdd_vco_amp"] * 1e3, ".4g")
 
     # the loop's transfer at 1 MHz; a displacement a sin(wt) + b cos(wt) is the phasor a + jb
-    L = Loop(mp["icp"], mp["r"], mp["c1"], mp["c2"], lock["kvco_mhz"] * 1e6, FREF)
+    L = Loop(mp["icp_a"], mp["r_ohm"], mp["c1_f"], mp["c2_f"], lock["kvco_mhz"] * 1e6, FREF)
     e1, h1 = complex(L.E(FM)), complex(L.H(FM))
-    say("model_icp_ua", mp["icp"] * 1e6, ".4g")
+    say("model_icp_ua", mp["icp_a"] * 1e6, ".4g")
     say("model_e_1mhz", abs(e1), ".4g")
     say("model_h_1mhz", abs(h1), ".4g")
     x_osc = e1 * osc["x"]

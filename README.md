@@ -88,22 +88,21 @@ comes from a failed run.
 ## Results
 
 Figures of the sign-off, `signoff run signoff/gielo.toml` as `.ci/run` runs it on a clean clone with CI=true and
-an empty HOME: commit f500919, 2026-12-23. The whole `.ci/run` took 76 minutes on 8 cores (575 CPU minutes, from
-`time` around it) and exited 0 with SIGNOFF OPEN: every miss is a listed pending row, SIGNOFF PASS div2q, and
-every command-bench run finished (bench.status ok). The run of 89c5c5a took 103 minutes; the cut is div2q's
-netlist with its parallel fingers merged and the pump's bias-fed currents in a deck of their own
-(docs/failures.md, the drawn divider). Against that run the VCO, block and model rows are unchanged but
-for loop_bw_min at ff_cold (1.862 to 1.863 MHz); the transient rows moved by the runs' numerical noise (settle
-by up to 0.6 ps at ss_hot, lock by up to 0.8 ps at ss_hot, model_check by up to 0.23 % at ff_cold and 12.19 to
-12.21 % at ss_cold); and the mismatch rows took new draws, since the kit draws one threshold an instance
-(quadrature's worst at ss_cold 3.31 against 4.14 ps). An earlier
-clean-clone run of 7e74e5e, the merge alone, gave the same figures in 77 minutes. The plan's CI budget of 45
-minutes and 200 CPU minutes (CR-7) is not met yet.
-The table is written by `docs/results_table.py` from that run's `values.csv` (signoff's figures: for a row with
-samples its worst sample, for a sigma row its sigma), each figure against its limit; a row marked unmet or not
-built stands in `signoff/pending`. power, lock_typical, pkdet_sigma, the logic, reset and top_readback rows are
-judged at tt only. jitter is an estimate from the noise budget (`make budget`), since ngspice has no periodic
-noise analysis.
+an empty HOME: commit 8f16c35, 2026-12-23. The whole `.ci/run` took 64 minutes on 8 cores (492 CPU minutes, from
+`time` around it), every command-bench run finished (bench.status ok, 22 runs) and SIGNOFF PASS div2q, but the
+loop's verdict was SIGNOFF FAIL for one item: `signoff/pending` listed the stretch row supply_jitter under a key of
+signoff's own, which signoff refuses for a row that gates nothing. Commit ba66ab1 moves that row to a key of the
+project's own and changes nothing else, so every other miss is a listed pending row and the verdict becomes
+SIGNOFF OPEN; the clean-clone `.ci/run` of ba66ab1 had not finished when this was written. Against the run of
+f500919 the block, model and quadrature rows are unchanged; lock moved by up to 0.4 ps (ff_hot 43.43 to 43.03,
+ss_cold 63.08 to 63.30 ps), since the lock run's top level now carries one 0 V source a block for power by block
+(docs/failures.md, datasheet and power by block). The plan's CI budget of 45 minutes and 200 CPU minutes (CR-7) is
+not met yet. The table is written by `docs/results_table.py` from that run's `values.csv` (signoff's figures: for
+a row with samples its worst sample, for a sigma row its sigma), each figure against its limit; a row marked unmet
+or not built stands in `signoff/pending`. power, lock_typical, pkdet_sigma, the logic, flow, reset and
+top_readback rows are judged at tt only. jitter is an estimate from the noise budget (`make budget`), since ngspice
+has no periodic noise analysis. The goal total_power_mw, the loop's power and the logic's, reads 37.48 mW against
+60 mW.
 
 <!-- results table: written by docs/results_table.py from the run named above -->
 The margin column gives the distance of the worst corner's figure from its limit, positive inside the limit, in the row's unit and, where the limit is a nonzero level in a linear unit, as a share of the limit.
@@ -123,21 +122,21 @@ The margin column gives the distance of the worst corner's figure from its limit
 | quadrature (ps) | ≤ 6 | 2.416 (worst of 30) | 2.717 (worst of 30) | 3.308 (worst of 30) | 2.826 (worst of 30) | 2.541 (worst of 30) | 2.692 at ss_cold (45 %) | met |
 | power (mW) | ≤ 60 | 35.77 |  |  |  |  | 24.23 (40 %) | met |
 | cold_start (us) | ≤ 30 | 28.11 | 28.15 | 28.04 | 27.71 | 28.11 | 1.85 at ss_hot (6 %) | met |
-| supply_jitter (ps) | ≤ 1.0 |  |  |  |  |  |  | not built (stretch row) |
+| supply_jitter (ps) | ≤ 1.0 | 14.88 | 27.12 | 57.49 | 10.91 | 10.12 | -56.49 at ss_cold (-5649 %) | unmet at tt, ss_hot, ss_cold, ff_cold, ff_hot |
 | pkdet_sigma (V) | ≤ 0.01 | 0.008203 (sigma of 30) |  |  |  |  | 0.001797 (18 %) | met |
 | settle (ps) | ≤ 30 | 6.44 | 8.258 | 28.93 | 4.266 | 13.26 | 1.07 at ss_cold (4 %) | met |
-| lock (ps) | ≤ 100 | 37.39 | 25.83 | 63.08 | 33.99 | 43.43 | 36.92 at ss_cold (37 %) | met |
-| lock_typical (ps) | ≤ 100 | 37.39 |  |  |  |  | 62.61 (63 %) | met |
+| lock (ps) | ≤ 100 | 37.43 | 25.77 | 63.3 | 34.03 | 43.03 | 36.7 at ss_cold (37 %) | met |
+| lock_typical (ps) | ≤ 100 | 37.43 |  |  |  |  | 62.57 (63 %) | met |
 | model_check (%) | ≤ 10 | 3.076 | 3.711 | 12.21 | 6.707 | 2.996 | -2.21 at ss_cold (-22 %) | unmet at ss_cold |
 | logic_failures | ≤ 0 | 0 |  |  |  |  | 0 | met |
 | logic_scenarios | ≥ 6 | 17 |  |  |  |  | 11 | met |
 | reset_unknown | ≤ 0 |  |  |  |  |  |  | not built |
-| logic_power (mW) | ≤ 2 |  |  |  |  |  |  | not built |
-| flow_setup (ns) | ≥ 0 |  |  |  |  |  |  | not built |
-| flow_hold (ns) | ≥ 0 |  |  |  |  |  |  | not built |
-| flow_drc | ≤ 0 |  |  |  |  |  |  | not built |
-| flow_lvs | ≤ 0 |  |  |  |  |  |  | not built |
-| flow_antenna | ≤ 0 |  |  |  |  |  |  | not built |
+| logic_power (mW) | ≤ 2 | 1.713 |  |  |  |  | 0.2871 (14 %) | met |
+| flow_setup (ns) | ≥ 0 | 0.35 |  |  |  |  | 0.35 | met |
+| flow_hold (ns) | ≥ 0 | 0.1236 |  |  |  |  | 0.1236 | met |
+| flow_drc | ≤ 0 | 0 |  |  |  |  | 0 | met |
+| flow_lvs | ≤ 0 | 0 |  |  |  |  | 0 | met |
+| flow_antenna | ≤ 0 | 0 |  |  |  |  | 0 | met |
 | own: vbv2_headroom (V) | ≥ 0.1 | 0.2847 | 0.2503 | 0.1473 | 0.3285 | 0.4334 | 0.0473 at ss_cold (47 %) | met |
 | own: perr_caught | ≥ 0.5 | 1 | 1 | 1 | 1 | 1 | 0.5 at tt | met |
 | own: perr_quiet | ≤ 0.5 | 9.597e-06 | 1.095e-05 | 5.727e-06 | 1.37e-05 | 1.665e-05 | 0.5 at ff_hot | met |
@@ -159,7 +158,7 @@ The margin column gives the distance of the worst corner's figure from its limit
 | own: drift_swing_min (V) | ≥ 0.7 | 0.7307 | 0.7724 | 0.7049 | 0.7477 | 0.8565 | 0.0049 at ss_cold (1 %) | met |
 | own: drift_swing_max (V) | ≤ 1.2 | 1.1 | 1.031 | 0.9522 | 1.032 | 1.187 | 0.013 at ff_hot (1 %) | met |
 
-Wall time of the command benches in that run, least to most over the corners: blocks.block_decks_wall_s 5 to 9 min; blocks.blocks_wall_s 38 to 53 min; blocks.budget_wall_s 5 to 6 min; blocks.rnm_wall_s 1 to 1 min; blocks.spur_wall_s 2 to 4 min; blocks.startup_vco_wall_s 5 to 8 min; blocks.startup_wall_s 0 to 0 min; blocks.transistor_wall_s 5 to 6 min; blocks.vco_bench_wall_s 19 to 38 min; drift.drift_wall_s 9 to 22 min; loop.calibration_wall_s 6 to 13 min; loop.lock_wall_s 13 to 19 min; loop.model_check_wall_s 22 to 28 min; loop.settle_wall_s 8 to 9 min; loop.top_wall_s 26 to 26 min.
+Wall time of the command benches in that run, least to most over the corners: blocks.block_decks_wall_s 4 to 7 min; blocks.blocks_wall_s 30 to 41 min; blocks.budget_wall_s 3 to 5 min; blocks.rnm_wall_s 1 to 1 min; blocks.spur_wall_s 1 to 2 min; blocks.startup_vco_wall_s 4 to 6 min; blocks.startup_wall_s 0 to 0 min; blocks.transistor_wall_s 3 to 5 min; blocks.vco_bench_wall_s 15 to 32 min; drift.drift_wall_s 7 to 18 min; flow.flow_wall_s 6 to 6 min; loop.calibration_wall_s 4 to 9 min; loop.lock_wall_s 9 to 12 min; loop.model_check_wall_s 15 to 19 min; loop.settle_wall_s 6 to 7 min; loop.top_wall_s 17 to 17 min; ripple.lock_wall_s 5 to 9 min; ripple.ripple_wall_s 9 to 16 min.
 <!-- end of results table -->
 
 ## The drawn divider (div2q)
