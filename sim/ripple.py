@@ -6,8 +6,8 @@
 
 The ripple is a sine of 20 mV amplitude (40 mV peak to peak), the stricter reading of "20 mV of ripple".  A
 whole-transistor loop over a microsecond of ripple is out of reach (ten reference cycles of sim/loop_lock.sp
-take 16 to 22 minutes), so each path is measured on transistors at the corner and the loop is closed on the
-transistor PFD, pump, filter and bias:
+take 16 to 22 minutes), so each path is measured on transistors at the corner and the paths are combined
+through the loop's transfer at 1 MHz:
 1. The lock point at fref 153.125 MHz: the logic's calibration and band search on the transistor VCO slice
    (loop.presets), then four slice levels 67 mV apart around the expected lock voltage in one swept run, and a
    quadratic through them: the lock voltage and Kvco there.
