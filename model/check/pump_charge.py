@@ -1,97 +1,172 @@
 #!/usr/bin/env python3
-"""The transistor PFD and pump's charge per reference cycle against the fb - ref offset, for the loop model
-(finding LR-6: the transistor loop settles faster than its linear loop).
+"""The bias-fed PFD and pump's charge per reference cycle against the fb - ref offset (design review, CR-1).
 
-    python3 model/check/pump_charge.py --corner tt [--vctrl 0.53] [--bias] [--dir DIR] [--out pump_charge.json]
+    python3 model/check/pump_charge.py --corner tt --vctrl 0.62 [--dir DIR] [--out pump_charge.json]
 
-One short ngspice run a offset (one instance each: shared breakpoints made one deck of all offsets crawl):
-the transistor PFD, the pump (10 uA into icp_ref and vmid at
-0.36 vdd, as the pump bench has them) and the loop filter cell, vctrl and the filter's inner node started at
---vctrl; ref and fb pulse sources at fref, fb the offset later (positive: fb late, UP).  The charge is the pump's
-output current through a 0 V meter integrated over cycles 4 to 9, divided by 5.  --bias feeds the pump from the
-bias cell (icp_ref and vmid) as the loop and model/check/step.sp do: icp_ref = 0.2 vdd18 / Ricp moves with the
-resistor corner by design (LR-6).  Prints, per offset,
-pump_q_<offset>ps_fc and the effective current q / x; writes {"offset_s", "charge_c"} for params["pump_charge"]
-of model/rnm/run.py and model/check/run.py.
+One short run an offset: the bias cell feeding the pump, the PFD, the pump and the loop filter cell with vctrl and
+the filter's inner node started at --vctrl (the fit's lock voltage); ref and fb pulses at fref, fb the offset
+later (positive: fb late, UP).  The charge is the pump's output current through a 0 V meter over the second
+cycle.  A coarse grid out to +-500 ps finds the lock offset (where the charge crosses zero), then a 10 ps grid
+covers +-100 ps around it.  The step is checked at two offsets against half of it.
 """
 import argparse
 import json
 import os
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT / "sim"))
 import gielo_sim as g  # noqa: E402
 
-OFFSETS_PS = [-500, -400, -300, -200, -150, -100, -60, -30, -10, 10, 30, 60, 100, 150, 200, 300, 400, 450, 500]
+STEP_PS = 2.5         # maximum step, with trtol 1: at 5 ps the charge 50 ps from lock moved 1.8 % on halving
+WARM = 1              # cycles before the measured ones
+CYCLES = 1            # measured cycles
+COARSE_PS = [-500, -300, -200, -150, -100, -50, 0, 50, 100, 150, 200, 300, 500]
+DENSE_STEP_PS = 10
+CHECK_PS = [-60, 100]      # offsets rerun at half the step
+WINDOW_PS = 100
 
 
-def tag(x):
-    return ("p" if x > 0 else "m") + f"{abs(x):03d}"
+def tag(x, step):
+    return ("p" if x >= 0 else "m") + f"{abs(x):03d}" + ("" if step == STEP_PS else f"_s{step:g}".replace(".", "p"))
 
 
-def deck(vctrl, x, fref=153.125e6, bias=False):
-    T = 1 / fref
-    k = tag(x)
-    ta, tb = 2e-9 + 4 * T - 1e-9, 2e-9 + 9 * T - 1e-9
+def deck(vctrl, x, step, fref):
+    period = 1 / fref
+    ta = 2e-9 + WARM * period - 1e-9
+    tb = ta + CYCLES * period
     return "\n".join([
-        f"* pump_charge: the transistor PFD and pump's charge per reference cycle, fb {x} ps after ref",
-        "* (model/check/pump_charge.py writes this deck): pfd, cp (" +
-        ("icp_ref and vmid from the bias cell" if bias else "10 uA into icp_ref, vmid ideal at 0.36 vdd") + "),",
-        "* a 0 V meter, the lf cell; ref and fb pulses at fref.",
-        ".include header.spice", ".include cells.spice", ".option method=trap",
+        f"* pump_charge: bias-fed PFD and pump, fb {x} ps after ref, vctrl {vctrl:.4f} V",
+        ".include header.spice", ".include cells.spice",
+        ".option method=trap trtol=1",
         f".param fref={fref}", f".param vst={vctrl}",
         "vdd vdd18 0 {vdd}", "von on 0 {vdd}", "voff off 0 0",
-        ("xbias on off vdd18 vref_ldo vref_pk ir vbv0 vbv1 vbv2 vmid vbn_cml 0 bias" if bias
-         else "vmid vmid 0 {0.36*vdd}"),
+        "xbias on off vdd18 vref_ldo vref_pk ir vbv0 vbv1 vbv2 vmid vbn_cml 0 bias",
         "vref ref 0 pulse(0 {vdd} 2n 30p 30p {0.5/fref-30p} {1/fref})",
         f"vfb fb 0 pulse(0 {{vdd}} {{2n+({x}p)}} 30p 30p {{0.5/fref-30p}} {{1/fref}})",
         "xpfd ref fb up upb dn dnb perr vdd18 0 pfd",
-        "* the pump's reference: " + ("the bias cell" if bias else "ideal 10 uA"),
-        *([] if bias else ["iref vdd18 ir 10u"]),
         "xcp up upb dn dnb on off vmid ir vo vdd18 0 cp",
         "vm vo vc 0",
         "xlf vc 0 0 lf",
         ".ic v(vc)={vst} v(xlf.nz)={vst} v(up)=0 v(dn)=0",
-        f".tran 10p {tb + 1e-9:.4e} 0 20p", ".control", "run",
-        f"meas tran pump_q_{k}ps integ i(vm) from={ta:.5e} to={tb:.5e}",
+        "* charge into vctrl over whole cycles, each from 1 ns before its reference edge",
+        f".tran {step / 2:g}p {tb + 0.2e-9:.5e} 0 {step:g}p",
+        ".control", "run",
+        f"meas tran q integ i(vm) from={ta:.6e} to={tb:.6e}",
+        f"let pump_q_fc = q/{CYCLES}*1e15", "print pump_q_fc",
         ".endc", ".end"]) + "\n"
+
+
+def run_one(setup, folder, vctrl, fref, x, step):
+    name = f"q_{tag(x, step)}"
+    f = g.run_ngspice(deck(vctrl, x, step, fref), setup.provision(folder / name), name, timeout=1800)
+    if "pump_q_fc" not in f:
+        raise g.BenchError(f"{folder / name}: the pump-charge deck printed no pump_q_fc")
+    return f["pump_q_fc"] * 1e-15
+
+
+def icp_dc(setup, folder):
+    """The bias-fed pump's DC current, UP and DN averaged, at the operating point of sim/cp_bias_tb.sp."""
+    f = g.run_ngspice((ROOT / "sim" / "cp_bias_tb.sp").read_text(), setup.provision(folder / "cp_bias"), "cp_bias_tb")
+    for k in ("icp_up_bias_ua_0p65", "icp_dn_bias_ua_0p65"):
+        if k not in f:
+            raise g.BenchError(f"cp_bias_tb.sp printed no {k}")
+    return 0.5 * (abs(f["icp_up_bias_ua_0p65"]) + abs(f["icp_dn_bias_ua_0p65"])) * 1e-6
+
+
+def crossing(xs, qs):
+    """The one offset where the charge rises through zero."""
+    cross = [i for i in range(len(qs) - 1) if qs[i] < 0 <= qs[i + 1]]
+    if len(cross) != 1 or any(b <= a for a, b in zip(qs[:-1], qs[1:])):
+        raise g.DesignMiss("the pump charge is not monotonic with one zero between -500 and +500 ps: "
+                           + ", ".join(f"{x}: {q * 1e15:.3g} fC" for x, q in zip(xs, qs)))
+    i = cross[0]
+    return xs[i] - qs[i] * (xs[i + 1] - xs[i]) / (qs[i + 1] - qs[i])
+
+
+def slopes(xs, qs, x0):
+    """Slopes between neighbouring offsets within +-WINDOW_PS of x0, and the small-signal slope at x0."""
+    out = []
+    for a, b in zip(xs[:-1], xs[1:]):
+        mid = 0.5 * (a + b)
+        if abs(mid - x0) <= WINDOW_PS * 1e-12 and b - a <= 1.05e-12 * DENSE_STEP_PS:
+            out.append((mid, (qs[xs.index(b)] - qs[xs.index(a)]) / (b - a)))
+    i = int(np.searchsorted(xs, x0))
+    small = (qs[i] - qs[i - 1]) / (xs[i] - xs[i - 1])
+    return out, small
+
+
+def measure(setup, vctrl, fref, folder, workers=2, say=print):
+    """Charge table, lock offset and slopes at vctrl and fref.  Returns a dict (see the figures printed)."""
+    folder = Path(folder)
+    t0, c0 = time.time(), os.times()
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
+        def batch(jobs):
+            futs = {j: ex.submit(run_one, setup, folder, vctrl, fref, *j) for j in jobs}
+            return {j: f.result() for j, f in futs.items()}
+
+        # coarse grid and the step check, then 10 ps around the lock offset
+        got = batch([(x, STEP_PS) for x in COARSE_PS] + [(x, STEP_PS / 2) for x in CHECK_PS])
+        icp = icp_dc(setup, folder)
+        x0 = crossing(COARSE_PS, [got[(x, STEP_PS)] for x in COARSE_PS])
+        centre = DENSE_STEP_PS * round(x0 / DENSE_STEP_PS)
+        dense = [centre + k * DENSE_STEP_PS for k in range(-WINDOW_PS // DENSE_STEP_PS - 1,
+                                                             WINDOW_PS // DENSE_STEP_PS + 2)]
+        got.update(batch([(x, STEP_PS) for x in dense if (x, STEP_PS) not in got]))
+    offsets = sorted(x for x, step in got if step == STEP_PS)
+    xs = [x * 1e-12 for x in offsets]
+    qs = [got[(x, STEP_PS)] for x in offsets]
+    drift = max(abs(got[(x, STEP_PS / 2)] - got[(x, STEP_PS)]) / abs(got[(x, STEP_PS / 2)]) for x in CHECK_PS)
+    if drift > 0.01:
+        raise g.BenchError(f"the pump charge moved {100 * drift:.2f} % on halving the {STEP_PS:g} ps step: "
+                           "not converged")
+    x0 = crossing(xs, qs)
+    chords, small = slopes(xs, qs, x0)
+    ratios = [s / icp for _, s in chords]
+    worst = max(ratios, key=lambda r: abs(r - 1))
+    cpu = sum(os.times()[2:4]) - sum(c0[2:4])
+    res = {"offset_s": xs, "charge_c": qs, "vctrl": vctrl, "fref": fref, "icp_dc_a": icp,
+           "lock_offset_s": x0, "slope_a": small, "ratio_worst": worst,
+           "ratio_min": min(ratios), "ratio_max": max(ratios), "step_check": drift}
+    for x, q in zip(offsets, qs):
+        say(f"pump_q_{tag(x, STEP_PS)}ps_fc = {q * 1e15:.5g}")
+    for mid, s in chords:
+        say(f"# chord at {mid * 1e12:6.1f} ps: {s * 1e6:7.2f} uA, {s / icp:5.3f} of the DC current")
+    say(f"pump_icp_dc_ua = {icp * 1e6:.5g}")
+    say(f"pump_lock_offset_ps = {x0 * 1e12:.4g}")
+    say(f"pump_slope_ua = {small * 1e6:.5g}")
+    say(f"pump_slope_ratio = {worst:.4g}")
+    say(f"pump_slope_ratio_min = {min(ratios):.4g}")
+    say(f"pump_slope_ratio_max = {max(ratios):.4g}")
+    say(f"pump_step_check_pct = {100 * drift:.3g}")
+    say(f"pump_charge_wall_s = {time.time() - t0:.4g}")
+    say(f"pump_charge_cpu_s = {cpu:.4g}")
+    return res
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=None)
     ap.add_argument("--temp", default=None)
-    ap.add_argument("--vctrl", type=float, default=None, help="V (default 0.36 vdd, vmid)")
-    ap.add_argument("--bias", action="store_true", help="feed the pump from the bias cell, as the loop does")
+    ap.add_argument("--vctrl", type=float, required=True, help="V, the fit's lock voltage")
+    ap.add_argument("--fref", type=float, default=156.25e6)
+    ap.add_argument("--workers", type=int, default=2)
     ap.add_argument("--dir", default=None)
     ap.add_argument("--out", default=None)
     a = ap.parse_args()
     corner = None if os.environ.get("SIGNOFF_DIR") else g.corner_from_make(a.corner or "tt", a.temp)
     folder = Path(a.dir) if a.dir else ROOT / "build" / "pump_charge" / (corner["name"] if corner else "signoff")
     setup = g.Setup(corner=corner, folder=None if corner is None else folder)
-    vc = a.vctrl if a.vctrl is not None else 0.36 * setup.vdd
-    run = setup.provision(setup.dir / "pump_charge")
-    f = {}
-    for x in OFFSETS_PS:
-        f.update(g.run_ngspice(deck(vc, x, bias=a.bias), run, f"pump_charge_{tag(x)}", timeout=1800))
-    xs, qs = [], []
-    print(f"# pump charge per cycle at corner {setup.name}, vctrl {vc:.3f} V, "
-          f"reference {'the bias cell' if a.bias else 'ideal 10 uA'}")
-    for x in OFFSETS_PS:
-        key = f"pump_q_{tag(x)}ps"
-        if key not in f:
-            raise g.BenchError(f"the pump-charge deck gave no {key}")
-        q = f[key] / 5            # i(vm) flows from the pump into the filter: charge into vctrl
-        xs.append(x * 1e-12)
-        qs.append(q)
-        print(f"pump_q_{tag(x)}ps_fc = {q * 1e15:.4g}")
-        print(f"pump_ieff_{tag(x)}ps_ua = {q / (x * 1e-12) * 1e6:.4g}")
+    print(f"# pump charge at corner {setup.name}, vctrl {a.vctrl:.4f} V", flush=True)
+    res = measure(setup, a.vctrl, a.fref, setup.dir / "pump_charge", a.workers)
     out = Path(a.out) if a.out else setup.dir / "pump_charge.json"
-    out.write_text(json.dumps({"offset_s": xs, "charge_c": qs, "corner": setup.name, "vctrl": vc,
-                                "bias": a.bias}, indent=1))
+    out.write_text(json.dumps(res, indent=1))
     print(f"# written {out}")
 
 
