@@ -7,6 +7,7 @@ E {}
 T {cp: current-steering charge pump. ICP RATIO: Icp = 7 x icp_ref (10 uA from the bias cell), set by mult=7 on MNS (DN sink) and on MPS (UP source) alone (70 uA: the reworked VCO's Kvco at lock, about 180 to 216 MHz/V at tt, is about twice the plan's 100 MHz/V, so Icp is half its 140 uA and Icp x Kvco holds); to rescale Icp with Kvco (Icp x Kvco holds) change both mult values together, nothing else. A replica branch and a rail-to-rail OTA set the PMOS gate so UP = DN at vctrl; a second OTA buffers vctrl onto the dummy node} 0 -400 0 0 0.35 0.35 {}
 C {devices/ipin.sym} 0 -300 0 0 {name=p1 lab=up}
 C {devices/ipin.sym} 0 -270 0 0 {name=p2 lab=upb}
+T {upb and dnb are not connected: each switch pair is timed from up or dn alone} 60 -265 0 0 0.15 0.15 {}
 C {devices/ipin.sym} 0 -240 0 0 {name=p3 lab=dn}
 C {devices/ipin.sym} 0 -210 0 0 {name=p4 lab=dnb}
 C {devices/ipin.sym} 0 -180 0 0 {name=p5 lab=en}
@@ -29,30 +30,28 @@ C {devices/lab_pin.sym} 1280 80 0 0 {name=l5 lab=enb}
 C {devices/lab_pin.sym} 1280 120 0 0 {name=l6 lab=hold}
 C {devices/lab_pin.sym} 1400 100 0 0 {name=l7 lab=run}
 T {run = en and not hold} 1260 145 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 1860 100 0 0 {name=xstp VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1820 100 0 0 {name=l8 lab=run}
-C {devices/lab_pin.sym} 1900 100 0 0 {name=l9 lab=stop}
-T {stop = not run} 1780 145 0 0 0.15 0.15 {}
-C {sky130_stdcells/nand2_1.sym} 2380 100 0 0 {name=xgpon VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_4.sym} 1860 100 0 0 {name=xgdn VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1800 80 0 0 {name=l8 lab=dn}
+C {devices/lab_pin.sym} 1800 120 0 0 {name=l9 lab=run}
+C {devices/lab_pin.sym} 1920 100 0 0 {name=l13 lab=dnl}
+T {DN gate, the same nand2_4 as xgpon so up and dn see equal loads} 1780 145 0 0 0.15 0.15 {}
+C {sky130_stdcells/nand2_4.sym} 2380 100 0 0 {name=xgpon VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2320 80 0 0 {name=l10 lab=up}
 C {devices/lab_pin.sym} 2320 120 0 0 {name=l11 lab=run}
 C {devices/lab_pin.sym} 2440 100 0 0 {name=l12 lab=gpon}
-T {UP switch to vctrl (pfet, low = on): one stage from up} 2300 145 0 0 0.15 0.15 {}
-C {sky130_stdcells/nor2_4.sym} 2900 100 0 0 {name=xgpoff VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2840 80 0 0 {name=l13 lab=upb}
-C {devices/lab_pin.sym} 2840 120 0 0 {name=l14 lab=stop}
-C {devices/lab_pin.sym} 2960 100 0 0 {name=l15 lab=gpoff}
-T {UP switch to dummy: one stage from upb, so both UP gates move together; nor2_4, as strong rising as the nand2 falls (nor2_1 switched UP and DN at unequal times: about 50 ps more static phase offset in the settling run)} 2820 145 0 0 0.15 0.15 {}
-C {sky130_stdcells/nor2_4.sym} 300 360 0 0 {name=xgnon VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 240 340 0 0 {name=l16 lab=dnb}
-C {devices/lab_pin.sym} 240 380 0 0 {name=l17 lab=stop}
-C {devices/lab_pin.sym} 360 360 0 0 {name=l18 lab=gnon}
-T {DN switch to vctrl (nfet, high = on); nor2_4 for a rising edge as fast as the nand2s fall} 220 405 0 0 0.15 0.15 {}
-C {sky130_stdcells/nand2_1.sym} 820 360 0 0 {name=xgnoff VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 760 340 0 0 {name=l19 lab=dn}
-C {devices/lab_pin.sym} 760 380 0 0 {name=l20 lab=run}
-C {devices/lab_pin.sym} 880 360 0 0 {name=l21 lab=gnoff}
-T {DN switch to dummy} 740 405 0 0 0.15 0.15 {}
+T {UP switch to vctrl, low = on. nand2_4, because a nand2_1 rose in 220 ps at ss_cold and cut the shortest UP pulse short} 2300 145 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_4.sym} 2900 100 0 0 {name=xgpoff VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2860 100 0 0 {name=l14 lab=gpon}
+C {devices/lab_pin.sym} 2940 100 0 0 {name=l15 lab=gpoff}
+T {UP switch to dummy: gpon inverted, not upb. From upb it opened 120 ps after gpon at ss_cold, and on the shorter pulse near zero offset the UP current stayed split for most of the pulse} 2820 145 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_4.sym} 300 360 0 0 {name=xgnon VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 260 360 0 0 {name=l16 lab=dnl}
+C {devices/lab_pin.sym} 340 360 0 0 {name=l18 lab=gnon}
+T {DN switch to vctrl, high = on, from dn and not dnb (from dnb it got a runt pulse on the shorter DN pulse)} 220 405 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_4.sym} 820 360 0 0 {name=xgnoff VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 780 360 0 0 {name=l19 lab=gnon}
+C {devices/lab_pin.sym} 860 360 0 0 {name=l21 lab=gnoff}
+T {DN switch to dummy: gnon inverted, so both pairs change over in the same order, vctrl switch first} 740 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 360 0 0 {name=MN0
 L=2
 W=8
