@@ -726,3 +726,43 @@ all four buffers, follows the clock pairs (0.2 ps a sigma each), the shared vbn 
    ff_hot) gave delay sigmas of 0.53 to 0.60 ps and a quadrature worst of 2.50 ps. That change would load the tank
    with about 6.5 fF more on each pin (the coupler in series with 1.5 times the gate).
 3. Not made.
+
+## Pump charge against phase offset (design review CR-1)
+
+- **The loop's gain near lock was two to three times the pump's current.** The bias-fed PFD and pump
+  (`model/check/pump_charge.py`) gave a charge per reference cycle with chords of 166 to 210 µA within 50 ps of the
+  lock offset against a DC current of 60.1 µA at ss_cold (vctrl 0.62 V), and about 140 µA against 69 µA at tt. The
+  pump and the PFD were split in a copy of that deck. Driven (sim/cp_pulse_tb.sp) by ideal UP, UPB, DN and DNB
+  pulses with the PFD's edges (54 ps ramps) and widths x + 258 ps and 258 ps, the pump was linear, with chords of
+  52 to 64 µA over ±100 ps at ss_cold. Cause: the pump timed its UP dummy switch and its DN vctrl switch from upb
+  and dnb through nor2_4 gates. At ss_cold the PFD's complements fall 53 ps after up and dn rise and rise on time,
+  so the gates they drove (gpoff, gnon) moved about 115 ps after gpon and gnoff. At zero offset the UP pair was
+  both-on for 120 ps and the DN pair neither-on for 110 ps. The later pulse of each cycle also shrinks as the
+  offset grows (DN from 256 ps at zero to 230 ps at +100 ps). On that pulse the UP current stayed split between
+  vctrl and the dummy, and the DN vctrl switch got a runt. The later side's charge therefore fell steeply while the
+  earlier side's grew at Icp, as the probes of the switch currents show (table). The replica loop is not a cause.
+  Its filtered gate (vbpm) moved 0.14 mV peak to peak over a cycle, less than 0.2 µA on the UP source. Fix: each
+  pair is timed from up or dn alone. A nand2_4 drives each vctrl switch (gpon from up, dnl from dn), and an inv_4
+  of it drives the dummy switch. With that, both pairs change over in the same order, the vctrl switch first, and
+  upb and dnb are no longer connected. A nand2_1 and inv_2 in their place left the UP window about 90 ps shorter
+  than the DN window (-5.3 fC at zero offset, chords up to 1.39 of the DC current), and cross-coupled NOR and NAND
+  pairs with no neither-on state switched too slowly at ss_cold (chords up to 1.54 of the DC current).
+
+  | x (ps) | DN into vctrl, before (fC) | UP into vctrl, before (fC) | DN, ideal pulses (fC) | UP, ideal pulses (fC) |
+  |---|---|---|---|---|
+  | -100 | 19.2 | 6.7 | 19.9 | 12.6 |
+  | -40 | 14.7 | 7.4 | 16.5 | 12.6 |
+  | 0 | 9.9 | 9.0 | 14.1 | 12.5 |
+  | +40 | 4.8 | 11.3 | 14.3 | 15.2 |
+  | +100 | 0.5 | 14.7 | 14.5 | 18.9 |
+
+- **Still open: the PFD's own share.** The difference of the PFD's true output widths (up minus dn, loaded by the
+  pump) grows 1.19 to 1.22 times as fast as the offset within ±40 ps at ss_cold and at tt, and 1.10 to 1.13 times
+  beyond. The earlier output is reset up to 14 ps after the later one at ±100 ps, and at zero offset both are reset
+  together. With the fix the pump follows those widths. `pump_charge.py` gives a worst chord of 1.205 of the DC
+  current at ss_cold and 1.279 at tt, against 3.5 and about 2 before, so the ±15 % limit of CR-1 is not met until
+  the PFD resets both outputs at a time that does not depend on the offset. In the settling run (fit of this
+  branch's calibration, 153.125 MHz) the final offset went from 28.9 to 12.6 ps at ss_cold, and it was 1.9 ps at tt
+  (6.4 ps in the last sign-off). The reference spur bench at the same lock points moved from -92.8 to -80.3 dBc at
+  ss_cold and from -98.4 to -84.3 dBc at tt. The UP and DN windows no longer coincide, since the DN vctrl switch is
+  one inverter behind the UP switch.
