@@ -2,8 +2,11 @@
 .include header.spice
 .include cells.spice
 .option method=trap trtol=1
-.param fref=156.25e6 vst=0.62
-.param off=0 trst=258p tedge=54p
+.param fref=156.25e6
+.param vst=0.62
+.param off=0
+.param trst=258p
+.param tedge=54p
 .param tr0={2n+max(-off,0)} td0={2n+max(off,0)} tend={2n+abs(off)+trst}
 .param wup={tend-tr0-tedge} wdn={tend-td0-tedge}
 vdd vdd18 0 {vdd}
