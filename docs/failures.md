@@ -759,10 +759,19 @@ all four buffers, follows the clock pairs (0.2 ps a sigma each), the shared vbn 
 - **Still open: the PFD's own share.** The difference of the PFD's true output widths (up minus dn, loaded by the
   pump) grows 1.19 to 1.22 times as fast as the offset within ±40 ps at ss_cold and at tt, and 1.10 to 1.13 times
   beyond. The earlier output is reset up to 14 ps after the later one at ±100 ps, and at zero offset both are reset
-  together. With the fix the pump follows those widths. `pump_charge.py` gives a worst chord of 1.205 of the DC
-  current at ss_cold and 1.279 at tt, against 3.5 and about 2 before, so the ±15 % limit of CR-1 is not met until
-  the PFD resets both outputs at a time that does not depend on the offset. In the settling run (fit of this
-  branch's calibration, 153.125 MHz) the final offset went from 28.9 to 12.6 ps at ss_cold, and it was 1.9 ps at tt
-  (6.4 ps in the last sign-off). The reference spur bench at the same lock points moved from -92.8 to -80.3 dBc at
-  ss_cold and from -98.4 to -84.3 dBc at tt. The UP and DN windows no longer coincide, since the DN vctrl switch is
-  one inverter behind the UP switch.
+  together. With the fix the pump follows those widths. `pump_charge.py` gives worst chords of 1.21 to 1.38 of the
+  DC current over the corners, against 1.55 to 3.50 before (table), so the ±15 % limit of CR-1 is not met until the
+  PFD resets both outputs at a time that does not depend on the offset. At ff_hot the pump alone, from ideal pulses
+  of 150 ps, gave chords of 0.89 to 1.02. In the settling run (fit of this branch's calibration, 153.125 MHz) the
+  final offset went from 28.9 to 12.6 ps at ss_cold, and it was 1.9 ps at tt (6.4 ps in the last sign-off). The
+  lock run from that settled point read 48.9 ps at ss_cold (63.3 ps in the last sign-off). The reference spur bench
+  at the same lock points moved from -92.8 to -80.3 dBc at ss_cold and from -98.4 to -84.3 dBc at tt. The UP and DN
+  windows no longer coincide, since the DN vctrl switch is one inverter behind the UP switch.
+
+  | corner | vctrl (V) | DC current (µA) | worst chord, before | worst chord, after | lock offset, before (ps) | lock offset, after (ps) |
+  |---|---|---|---|---|---|---|
+  | tt | 0.62 | 68.7 | 2.02 | 1.28 | 29.2 | 19.7 |
+  | ss_hot | 0.65 | 56.6 | 2.08 | 1.30 | 40.2 | 23.0 |
+  | ss_cold | 0.62 | 60.1 | 3.50 | 1.21 | 5.1 | 18.6 |
+  | ff_cold | 0.65 | 83.4 | 1.77 | 1.33 | 22.2 | 15.1 |
+  | ff_hot | 0.65 | 78.4 | 1.55 | 1.38 | 26.4 | 20.4 |
