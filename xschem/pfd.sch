@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pfd: tri-state PFD of NAND latches (the nine-gate PFD), reset through four inverters; UP/UPB and DN/DNB two stages each from one node, the complement through a pass gate; perr flags UP without DN (or DN without UP) longer than a delay, so its threshold is the phase error itself, not the reset pulse plus a copy} 0 -330 0 0 0.35 0.35 {}
+T {pfd: tri-state PFD of NAND latches (the nine-gate PFD), reset through two inverters. UP and DN each drive three stages to the true output and two to the complement, every stage settled well inside the shortest pulse; perr flags UP without DN (or DN without UP) longer than a delay} 0 -330 0 0 0.35 0.35 {}
 C {devices/ipin.sym} 0 -270 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} 0 -240 0 0 {name=p2 lab=fb}
 C {devices/opin.sym} 0 -210 0 0 {name=p3 lab=up}
@@ -33,12 +33,12 @@ C {devices/lab_pin.sym} 1800 80 0 0 {name=l9 lab=ub}
 C {devices/lab_pin.sym} 1800 120 0 0 {name=l10 lab=rstd}
 C {devices/lab_pin.sym} 1920 100 0 0 {name=l11 lab=uc}
 T {UP arm latch, reset side} 1780 145 0 0 0.15 0.15 {}
-C {sky130_stdcells/nand3_1.sym} 2380 100 0 0 {name=xuq VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand3_2.sym} 2380 100 0 0 {name=xuq VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2320 60 0 0 {name=l12 lab=ua}
 C {devices/lab_pin.sym} 2320 100 0 0 {name=l13 lab=ub}
 C {devices/lab_pin.sym} 2320 140 0 0 {name=l14 lab=rstd}
 C {devices/lab_pin.sym} 2440 100 0 0 {name=l15 lab=upbn}
-T {UP active low: input high and armed, until reset; nand3_1, minimum size keeps the loop fast} 2300 145 0 0 0.15 0.15 {}
+T {UP active low, nand3_2: a minimum nand3 still moved its rising edge 3 to 5 ps with the pulse's own width at ss_cold} 2300 145 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_1.sym} 2900 100 0 0 {name=xdi VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2860 100 0 0 {name=l16 lab=fb}
 C {devices/lab_pin.sym} 2940 100 0 0 {name=l17 lab=din}
@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} 1280 340 0 0 {name=l24 lab=db}
 C {devices/lab_pin.sym} 1280 380 0 0 {name=l25 lab=rstd}
 C {devices/lab_pin.sym} 1400 360 0 0 {name=l26 lab=dc}
 T {DN arm latch, reset side} 1260 405 0 0 0.15 0.15 {}
-C {sky130_stdcells/nand3_1.sym} 1860 360 0 0 {name=xdq VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand3_2.sym} 1860 360 0 0 {name=xdq VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1800 320 0 0 {name=l27 lab=da}
 C {devices/lab_pin.sym} 1800 360 0 0 {name=l28 lab=db}
 C {devices/lab_pin.sym} 1800 400 0 0 {name=l29 lab=rstd}
 C {devices/lab_pin.sym} 1920 360 0 0 {name=l30 lab=dnbn}
-T {DN active low: input high and armed, until reset; nand3_1, minimum size keeps the loop fast} 1780 405 0 0 0.15 0.15 {}
+T {DN active low, nand3_2, as UP} 1780 405 0 0 0.15 0.15 {}
 C {sky130_stdcells/nand4_1.sym} 2380 360 0 0 {name=xr4 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2320 300 0 0 {name=l31 lab=ua}
 C {devices/lab_pin.sym} 2320 340 0 0 {name=l32 lab=ub}
@@ -74,127 +74,43 @@ T {reset: low once both sides are on (both a and b high); nand4_1} 2300 405 0 0 
 C {sky130_stdcells/inv_1.sym} 2900 360 0 0 {name=xrd0 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2860 360 0 0 {name=l36 lab=rst}
 C {devices/lab_pin.sym} 2940 360 0 0 {name=l37 lab=rs1}
-T {reset delay, one of four inv_1: overlap = nand4 + four inv_1 + nand3 + output, about 175 ps at tt, 135 at ff_cold, 240 at ss_hot (plan 120 to 250); two gave 80 to 150, an RC spread wider (ss: high R and C)} 2820 405 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 300 620 0 0 {name=xrd1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 260 620 0 0 {name=l38 lab=rs1}
-C {devices/lab_pin.sym} 340 620 0 0 {name=l39 lab=rs2}
-T {reset delay, one of four inv_1: overlap = nand4 + four inv_1 + nand3 + output, about 175 ps at tt, 135 at ff_cold, 240 at ss_hot (plan 120 to 250); two gave 80 to 150, an RC spread wider (ss: high R and C)} 220 665 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 820 620 0 0 {name=xrd2 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 780 620 0 0 {name=l40 lab=rs2}
-C {devices/lab_pin.sym} 860 620 0 0 {name=l41 lab=rs3}
-T {reset delay, one of four inv_1: overlap = nand4 + four inv_1 + nand3 + output, about 175 ps at tt, 135 at ff_cold, 240 at ss_hot (plan 120 to 250); two gave 80 to 150, an RC spread wider (ss: high R and C)} 740 665 0 0 0.15 0.15 {}
+T {reset delay, one of two inv_1: overlap 137 ps at ff_cold, 237 at ss_cold and 240 at ss_hot (plan 120 to 250)} 2820 405 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_1.sym} 1340 620 0 0 {name=xrd3 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1300 620 0 0 {name=l42 lab=rs3}
+C {devices/lab_pin.sym} 1300 620 0 0 {name=l42 lab=rs1}
 C {devices/lab_pin.sym} 1380 620 0 0 {name=l43 lab=rstd}
-T {reset delay, one of four inv_1: overlap = nand4 + four inv_1 + nand3 + output, about 175 ps at tt, 135 at ff_cold, 240 at ss_hot (plan 120 to 250); two gave 80 to 150, an RC spread wider (ss: high R and C)} 1260 665 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 1860 620 0 0 {name=xuo1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+T {reset delay, one of two inv_1: overlap 137 ps at ff_cold, 237 at ss_cold and 240 at ss_hot (plan 120 to 250)} 1260 665 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_2.sym} 1860 620 0 0 {name=xuo1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1820 620 0 0 {name=l44 lab=upbn}
 C {devices/lab_pin.sym} 1900 620 0 0 {name=l45 lab=un1}
-T {UP common node: one inv_1, then two equal-depth branches} 1780 665 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 2380 620 0 0 {name=xuo2 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+T {UP common node, inv_2: drives both branches} 1780 665 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_2.sym} 2380 620 0 0 {name=xuo2 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2340 620 0 0 {name=l46 lab=un1}
 C {devices/lab_pin.sym} 2420 620 0 0 {name=l47 lab=un2}
-T {UP true branch, stage 1} 2300 665 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 2900 620 0 0 {name=xuo3 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+T {UP true branch, inv_2} 2300 665 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_4.sym} 2900 620 0 0 {name=xuo3 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2860 620 0 0 {name=l48 lab=un2}
 C {devices/lab_pin.sym} 2940 620 0 0 {name=l49 lab=up}
-T {UP true output: inv_2 into the pump gate and perr} 2820 665 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 880 0 0 {name=MUTN
-L=0.3
-W=0.65
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 850 0 0 {name=l50 lab=un1}
-C {devices/lab_pin.sym} 280 880 0 0 {name=l51 lab=vdd18}
-C {devices/lab_pin.sym} 320 910 0 0 {name=l52 lab=un1t}
-C {devices/lab_pin.sym} 320 880 0 0 {name=l53 lab=vss}
-T {UP complement branch, pass gate nfet (always on) in place of an inverter: W/L 0.65/0.3 sets the complement's rise against the true fall (L 0.15 left it 13 ps early)} 220 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 880 0 0 {name=MUTP
-L=0.15
-W=0.6
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 840 910 0 0 {name=l54 lab=un1t}
-C {devices/lab_pin.sym} 800 880 0 0 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 840 850 0 0 {name=l56 lab=un1}
-C {devices/lab_pin.sym} 840 880 0 0 {name=l57 lab=vdd18}
-T {UP pass gate pfet, W/L 0.6/0.15: sets the complement's fall against the true rise (1.0 um left it 13 ps early, 0.42 um 11 ps late)} 740 925 0 0 0.15 0.15 {}
+T {UP true output, inv_4 into the pump gate and perr} 2820 665 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_2.sym} 1340 880 0 0 {name=xuo4 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1300 880 0 0 {name=l58 lab=un1t}
+C {devices/lab_pin.sym} 1300 880 0 0 {name=l58 lab=un1}
 C {devices/lab_pin.sym} 1380 880 0 0 {name=l59 lab=upb}
-T {UP complement output: inv_2, as the true output} 1260 925 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 1860 880 0 0 {name=xdo1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+T {UP complement, inv_2 from the common node into the pump's nor2_4. One stage fewer than the true side, so it leads by about 20 to 50 ps. A pass gate in place of the missing stage had matched the edges under a 10 fF load, but its node was still settling when a 230 ps pulse ended, so the late pulse lost up to 20 ps at ss_cold and the charge per cycle rose 2 to 3 times faster than Icp near lock} 1260 925 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_2.sym} 1860 880 0 0 {name=xdo1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1820 880 0 0 {name=l60 lab=dnbn}
 C {devices/lab_pin.sym} 1900 880 0 0 {name=l61 lab=dn1}
-T {DN common node: one inv_1, then two equal-depth branches} 1780 925 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 2380 880 0 0 {name=xdo2 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+T {DN common node, inv_2: drives both branches} 1780 925 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_2.sym} 2380 880 0 0 {name=xdo2 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2340 880 0 0 {name=l62 lab=dn1}
 C {devices/lab_pin.sym} 2420 880 0 0 {name=l63 lab=dn2}
-T {DN true branch, stage 1} 2300 925 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 2900 880 0 0 {name=xdo3 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+T {DN true branch, inv_2} 2300 925 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_4.sym} 2900 880 0 0 {name=xdo3 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2860 880 0 0 {name=l64 lab=dn2}
 C {devices/lab_pin.sym} 2940 880 0 0 {name=l65 lab=dn}
-T {DN true output: inv_2 into the pump gate and perr} 2820 925 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1140 0 0 {name=MDTN
-L=0.3
-W=0.65
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 1110 0 0 {name=l66 lab=dn1}
-C {devices/lab_pin.sym} 280 1140 0 0 {name=l67 lab=vdd18}
-C {devices/lab_pin.sym} 320 1170 0 0 {name=l68 lab=dn1t}
-C {devices/lab_pin.sym} 320 1140 0 0 {name=l69 lab=vss}
-T {DN complement branch, pass gate nfet (always on) in place of an inverter: W/L 0.65/0.3 sets the complement's rise against the true fall (L 0.15 left it 13 ps early)} 220 1185 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 1140 0 0 {name=MDTP
-L=0.15
-W=0.6
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 840 1170 0 0 {name=l70 lab=dn1t}
-C {devices/lab_pin.sym} 800 1140 0 0 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 840 1110 0 0 {name=l72 lab=dn1}
-C {devices/lab_pin.sym} 840 1140 0 0 {name=l73 lab=vdd18}
-T {DN pass gate pfet, W/L 0.6/0.15: sets the complement's fall against the true rise (1.0 um left it 13 ps early, 0.42 um 11 ps late)} 740 1185 0 0 0.15 0.15 {}
+T {DN true output, inv_4 into the pump gate and perr} 2820 925 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_2.sym} 1340 1140 0 0 {name=xdo4 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1300 1140 0 0 {name=l74 lab=dn1t}
+C {devices/lab_pin.sym} 1300 1140 0 0 {name=l74 lab=dn1}
 C {devices/lab_pin.sym} 1380 1140 0 0 {name=l75 lab=dnb}
-T {DN complement output: inv_2, as the true output} 1260 1185 0 0 0.15 0.15 {}
+T {DN complement, inv_2 from the common node, as UP} 1260 1185 0 0 0.15 0.15 {}
 C {sky130_stdcells/and2_1.sym} 1860 1140 0 0 {name=xue VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1800 1120 0 0 {name=l76 lab=up}
 C {devices/lab_pin.sym} 1800 1160 0 0 {name=l77 lab=dnb}
