@@ -91,10 +91,10 @@ C {sky130_stdcells/inv_4.sym} 2900 620 0 0 {name=xuo3 VGND=vss VNB=vss VPB=vdd18
 C {devices/lab_pin.sym} 2860 620 0 0 {name=l48 lab=un2}
 C {devices/lab_pin.sym} 2940 620 0 0 {name=l49 lab=up}
 T {UP true output, inv_4 into the pump gate and perr} 2820 665 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 1340 880 0 0 {name=xuo4 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_1.sym} 1340 880 0 0 {name=xuo4 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1300 880 0 0 {name=l58 lab=un1}
 C {devices/lab_pin.sym} 1380 880 0 0 {name=l59 lab=upb}
-T {UP complement, inv_2 from the common node into the pump's nor2_4. One stage fewer than the true side, so it leads by about 20 to 50 ps. A pass gate in place of the missing stage had matched the edges under a 10 fF load, but its node was still settling when a 230 ps pulse ended, so the late pulse lost up to 20 ps at ss_cold and the charge per cycle rose 2 to 3 times faster than Icp near lock} 1260 925 0 0 0.15 0.15 {}
+T {UP complement, inv_1 from the common node into the pump's nor2_4: one stage fewer than the true side, and weak, so its edges fall within about 20 ps of the true ones. A pass gate in place of the missing stage had matched the edges under a 10 fF load, but its node was still settling when a 230 ps pulse ended, so the late pulse lost up to 20 ps at ss_cold and the charge per cycle rose 2 to 3 times faster than Icp near lock. As inv_2 it led by 20 to 50 ps, and the ss_cold settling run ended 35 ps off} 1260 925 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_2.sym} 1860 880 0 0 {name=xdo1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1820 880 0 0 {name=l60 lab=dnbn}
 C {devices/lab_pin.sym} 1900 880 0 0 {name=l61 lab=dn1}
@@ -107,10 +107,10 @@ C {sky130_stdcells/inv_4.sym} 2900 880 0 0 {name=xdo3 VGND=vss VNB=vss VPB=vdd18
 C {devices/lab_pin.sym} 2860 880 0 0 {name=l64 lab=dn2}
 C {devices/lab_pin.sym} 2940 880 0 0 {name=l65 lab=dn}
 T {DN true output, inv_4 into the pump gate and perr} 2820 925 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 1340 1140 0 0 {name=xdo4 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_1.sym} 1340 1140 0 0 {name=xdo4 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1300 1140 0 0 {name=l74 lab=dn1}
 C {devices/lab_pin.sym} 1380 1140 0 0 {name=l75 lab=dnb}
-T {DN complement, inv_2 from the common node, as UP} 1260 1185 0 0 0.15 0.15 {}
+T {DN complement, inv_1 from the common node, as UP} 1260 1185 0 0 0.15 0.15 {}
 C {sky130_stdcells/and2_1.sym} 1860 1140 0 0 {name=xue VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1800 1120 0 0 {name=l76 lab=up}
 C {devices/lab_pin.sym} 1800 1160 0 0 {name=l77 lab=dnb}
