@@ -74,11 +74,11 @@ T {reset: low once both sides are on (both a and b high); nand4_1} 2300 405 0 0 
 C {sky130_stdcells/inv_1.sym} 2900 360 0 0 {name=xrd0 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2860 360 0 0 {name=l36 lab=rst}
 C {devices/lab_pin.sym} 2940 360 0 0 {name=l37 lab=rs1}
-T {reset delay, one of two inv_1: overlap 137 ps at ff_cold, 237 at ss_cold and 240 at ss_hot (plan 120 to 250)} 2820 405 0 0 0.15 0.15 {}
+T {reset delay, one of two inv_1: overlap 143 ps at ff_cold, 184 at tt, 247 at ss_cold and ss_hot (plan 120 to 250). Four inv_1 gave 290 at ss_cold with the stronger output stages} 2820 405 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_1.sym} 1340 620 0 0 {name=xrd3 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1300 620 0 0 {name=l42 lab=rs1}
 C {devices/lab_pin.sym} 1380 620 0 0 {name=l43 lab=rstd}
-T {reset delay, one of two inv_1: overlap 137 ps at ff_cold, 237 at ss_cold and 240 at ss_hot (plan 120 to 250)} 1260 665 0 0 0.15 0.15 {}
+T {reset delay, one of two inv_1: overlap 143 ps at ff_cold, 184 at tt, 247 at ss_cold and ss_hot (plan 120 to 250). Four inv_1 gave 290 at ss_cold with the stronger output stages} 1260 665 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_2.sym} 1860 620 0 0 {name=xuo1 VGND=vss VNB=vss VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1820 620 0 0 {name=l44 lab=upbn}
 C {devices/lab_pin.sym} 1900 620 0 0 {name=l45 lab=un1}

@@ -726,3 +726,49 @@ all four buffers, follows the clock pairs (0.2 ps a sigma each), the shared vbn 
    ff_hot) gave delay sigmas of 0.53 to 0.60 ps and a quadrature worst of 2.50 ps. That change would load the tank
    with about 6.5 fF more on each pin (the coupler in series with 1.5 times the gate).
 3. Not made.
+
+## Pump charge near lock: the PFD's share
+
+The bias-fed PFD and pump delivered a charge per reference cycle that rose two to three times faster than Icp
+within about 60 ps of lock (design review CR-1). The PFD's pulses were measured with the pump as their load, in
+the pump-charge deck with probes on the pump's switch gates (sim/pfd_pump_tb.sp, one offset a run, 2.5 ps step).
+
+**The late pulse ended early.** At ss_cold the UP minus DN width moved with slope 1.22 within 30 ps of zero, and
+the late pulse ended 18 to 22 ps before the early one at 300 ps offset (tt: slope 1.24, 17 to 20 ps). Cause: the
+complement came from the common output node through an always-on pass gate, and that node was still charging
+when the late pulse, only about 230 ps long at ss_cold, ended. The first output inverter then fell 55.7 ps after
+its input on a long pulse and 38.1 ps after it on the late one. The latch's minimum nand3 added 3 to 5 ps of the
+same kind.
+
+**The DN switch's gate pulse was a runt.** The pump turns DN on from dnb through its nor2_4. The pass-gate
+complement reached the pump's nor2_4 53 ps after the true output, because it had been matched under a 10 fF load.
+The gate pulse was then 118 ps wide at zero offset and 66 ps at +80 ps, against 300 ps for the UP gate. The DN
+switch's own charge fell from 9.9 fC to 0.3 fC between 0 and +80 ps, so the DN charge per unit of width was about
+six times Idn there, and that fall alone gave most of the excess slope. The pump's gate drivers add their own
+part: its nand2_1 widens the UP gate by about 40 ps and its nor2_4 narrows the DN gate by 80 to 100 ps at ss_cold.
+
+**The reset comes later when the edges are close.** The nand4 fell 97 ps after simultaneous inputs and 71 to 82
+ps after a single late one at ss_cold, so both pulses are 20 to 25 ps wider near zero offset. The difference of the
+widths is unchanged by this, but the pump turns it into charge wherever its charge is not linear in width.
+
+Fix: each complement is one inv_1 from the common node, the common node and the true branch are inv_2 into an inv_4,
+the latch outputs are nand3_2, and the reset goes through two inv_1 in place of four, which holds the overlap inside
+the plan. pfd_tb.sp still passes every perr row. Its width difference at plus and minus 1 ns now exceeds the offset
+by 7.8 and 1.8 ps at tt (23.6 and 22.7 before) and by 5.6 and 2.3 ps at ss_cold (33.1 and 28.5 before).
+
+| pump_charge.py | ss_cold | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| worst slope ratio, before | 3.50 | 2.02 | | | |
+| worst slope ratio, inv_2 complement (329c2a3) | 1.26 | 1.27 | 1.35 | 1.31 | 1.31 |
+| worst slope ratio, inv_1 complement | 1.205 | 1.217 | | | |
+| lock offset (ps), before | +5.1 | +29.2 | | | |
+| lock offset (ps), inv_2 complement | -3.7 | +5.9 | +11.3 | -0.8 | +5.1 |
+| lock offset (ps), inv_1 complement | +48.5 | +35.5 | | | |
+
+The ratio is still outside 0.85 to 1.15 at every corner, so the finding stays open in the pump. With the PFD fixed,
+the UP switch's charge per unit of width is about 1.3 Icp for UP pulses under 210 ps at tt (the DN switch's is
+0.97 Icp), because the pump's nand2_1 and nor2_4 turn its UP and DN switches on and off at different times within
+the reset overlap. The settling run at ss_cold ended 34.95 ps off with the inv_2 complement (28.93 ps before), and
+16.71 ps off with inv_1, and the lock run's worst offset there is 23.39 ps (74.58 ps with inv_2, 63.3 ps before). The
+overlap in pfd_tb.sp is 143 ps at ff_cold, 184 ps at tt and 247 ps at ss_cold and ss_hot. That deck's 100 ps step reads the offset about 33 ps more negative than the pump-charge
+measurement for all three PFDs, so the inv_1 complement passes the settle row with a larger true offset.
