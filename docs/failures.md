@@ -729,6 +729,8 @@ all four buffers, follows the clock pairs (0.2 ps a sigma each), the shared vbn 
 
 ## Pump charge against phase offset (design review CR-1)
 
+### The pump's share
+
 - **The loop's gain near lock was two to three times the pump's current.** The bias-fed PFD and pump
   (`model/check/pump_charge.py`) gave a charge per reference cycle with chords of 166 to 210 µA within 50 ps of the
   lock offset against a DC current of 60.1 µA at ss_cold (vctrl 0.62 V), and about 140 µA against 69 µA at tt. The
@@ -756,22 +758,57 @@ all four buffers, follows the clock pairs (0.2 ps a sigma each), the shared vbn 
   | +40 | 4.8 | 11.3 | 14.3 | 15.2 |
   | +100 | 0.5 | 14.7 | 14.5 | 18.9 |
 
-- **Still open: the PFD's own share.** The difference of the PFD's true output widths (up minus dn, loaded by the
-  pump) grows 1.19 to 1.22 times as fast as the offset within ±40 ps at ss_cold and at tt, and 1.10 to 1.13 times
-  beyond. The earlier output is reset up to 14 ps after the later one at ±100 ps, and at zero offset both are reset
-  together. With the fix the pump follows those widths. `pump_charge.py` gives worst chords of 1.21 to 1.38 of the
-  DC current over the corners, against 1.55 to 3.50 before (table), so the ±15 % limit of CR-1 is not met until the
-  PFD resets both outputs at a time that does not depend on the offset. At ff_hot the pump alone, from ideal pulses
-  of 150 ps, gave chords of 0.89 to 1.02. In the settling run (fit of this branch's calibration, 153.125 MHz) the
-  final offset went from 28.9 to 12.6 ps at ss_cold, and it was 1.9 ps at tt (6.4 ps in the last sign-off). The
-  lock run from that settled point read 48.9 ps at ss_cold (63.3 ps in the last sign-off). The reference spur bench
-  at the same lock points moved from -92.8 to -80.3 dBc at ss_cold and from -98.4 to -84.3 dBc at tt. The UP and DN
-  windows no longer coincide, since the DN vctrl switch is one inverter behind the UP switch.
+### The PFD's share
 
-  | corner | vctrl (V) | DC current (µA) | worst chord, before | worst chord, after | lock offset, before (ps) | lock offset, after (ps) |
-  |---|---|---|---|---|---|---|
-  | tt | 0.62 | 68.7 | 2.02 | 1.28 | 29.2 | 19.7 |
-  | ss_hot | 0.65 | 56.6 | 2.08 | 1.30 | 40.2 | 23.0 |
-  | ss_cold | 0.62 | 60.1 | 3.50 | 1.21 | 5.1 | 18.6 |
-  | ff_cold | 0.65 | 83.4 | 1.77 | 1.33 | 22.2 | 15.1 |
-  | ff_hot | 0.65 | 78.4 | 1.55 | 1.38 | 26.4 | 20.4 |
+The bias-fed PFD and pump delivered a charge per reference cycle that rose two to three times faster than Icp
+within about 60 ps of lock (design review CR-1). The PFD's pulses were measured with the pump as their load, in
+the pump-charge deck with probes on the pump's switch gates (sim/pfd_pump_tb.sp, one offset a run, 2.5 ps step).
+
+**The late pulse ended early.** At ss_cold the UP minus DN width moved with slope 1.22 within 30 ps of zero, and
+the late pulse ended 18 to 22 ps before the early one at 300 ps offset (tt: slope 1.24, 17 to 20 ps). Cause: the
+complement came from the common output node through an always-on pass gate, and that node was still charging
+when the late pulse, only about 230 ps long at ss_cold, ended. The first output inverter then fell 55.7 ps after
+its input on a long pulse and 38.1 ps after it on the late one. The latch's minimum nand3 added 3 to 5 ps of the
+same kind.
+
+**The DN switch's gate pulse was a runt.** The pump turns DN on from dnb through its nor2_4. The pass-gate
+complement reached the pump's nor2_4 53 ps after the true output, because it had been matched under a 10 fF load.
+The gate pulse was then 118 ps wide at zero offset and 66 ps at +80 ps, against 300 ps for the UP gate. The DN
+switch's own charge fell from 9.9 fC to 0.3 fC between 0 and +80 ps, so the DN charge per unit of width was about
+six times Idn there, and that fall alone gave most of the excess slope. The pump's gate drivers add their own
+part: its nand2_1 widens the UP gate by about 40 ps and its nor2_4 narrows the DN gate by 80 to 100 ps at ss_cold.
+
+**The reset comes later when the edges are close.** The nand4 fell 97 ps after simultaneous inputs and 71 to 82
+ps after a single late one at ss_cold, so both pulses are 20 to 25 ps wider near zero offset. The difference of the
+widths is unchanged by this, but the pump turns it into charge wherever its charge is not linear in width.
+
+Fix: each complement is one inv_1 from the common node, the common node and the true branch are inv_2 into an inv_4,
+the latch outputs are nand3_2, and the reset goes through two inv_1 in place of four, which holds the overlap inside
+the plan. pfd_tb.sp still passes every perr row. Its width difference at plus and minus 1 ns now exceeds the offset
+by 7.8 and 1.8 ps at tt (23.6 and 22.7 before) and by 5.6 and 2.3 ps at ss_cold (33.1 and 28.5 before).
+
+| pump_charge.py | ss_cold | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| worst slope ratio, before | 3.50 | 2.02 | | | |
+| worst slope ratio, inv_2 complement (329c2a3) | 1.26 | 1.27 | 1.35 | 1.31 | 1.31 |
+| worst slope ratio, inv_1 complement | 1.205 | 1.217 | | | |
+| lock offset (ps), before | +5.1 | +29.2 | | | |
+| lock offset (ps), inv_2 complement | -3.7 | +5.9 | +11.3 | -0.8 | +5.1 |
+| lock offset (ps), inv_1 complement | +48.5 | +35.5 | | | |
+
+### Both together
+
+Each fix alone left the worst chord at 1.2 to 1.4 of the DC current, since each cell carried part of the
+offset-dependent charge: the pump fixed with the old PFD gave 1.21 to 1.38 over the corners, the PFD fixed with the
+old pump 1.21 to 1.35 (tables above). Together (the pump's gates from up and dn alone, the PFD's complement two stages
+from the common node and the reset through two inverters) `pump_charge.py` gave worst chords of 0.90 to 1.14 of the
+DC current over +-100 ps of the lock offset at ss_cold, tt, ff_cold and ff_hot (design runs, vctrl 0.62 V at ss_cold
+and tt, 0.65 V at the others), and lock offsets of +15 to +21 ps. The sign-off's figures are in the README. With
+the new pump nothing reads upb and dnb, so the PFD's complement outputs drive no load.
+
+The settling deck's 100 ps maximum step reads the static offset about 33 ps more negative than the pump-charge
+measurement at 2.5 ps, for the old and the new PFD alike, so the settle row judges a figure that is not converged.
+With the old pump the inv_1 complement passed the settle row at ss_cold (16.71 ps) with a true offset of +48.5 ps,
+and the inv_2 complement failed it (34.95 ps) with a true offset of -3.7 ps. The overlap in pfd_tb.sp is 143 ps at
+ff_cold, 184 ps at tt and 247 ps at ss_cold and ss_hot, inside the plan's 120 to 250 ps with 3 ps to spare at the
+slow corners.
