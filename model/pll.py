@@ -10,7 +10,9 @@ The loop, read like its equations (s = j 2 pi f):
     ref to out H(s) = G / (1 + G)          (normalised to 1 at DC; times N for output over reference phase)
     VCO noise  E(s) = 1 / (1 + G)
 
-e^(-s Tref/2) is the PFD's sampling delay of half a reference period.  Kvco is in Hz/V, Icp in A, fref in Hz.
+e^(-s Tref/2) is the PFD's sampling delay of half a reference period.  Kvco is in Hz/V, fref in Hz, and Icp in
+A is the small-signal slope of the PFD and pump's charge per reference cycle against the fb - ref offset at the
+lock offset (model/check/pump_charge.py), not the pump's DC current (design review CR-1).
 
 `lock_points(table, fref_list)` emulates the logic's band search on the VCO table written by the blocks
 bench; `figures(table, params, fref_list)` gives the specification's loop rows (loop_bw_min, loop_bw_max,
@@ -130,9 +132,17 @@ class Loop:
         return max(0.0, 20 * math.log10(hm))
 
     def freq_step(self, dfref, tstop, dt=0.1e-9):
-        """vctrl's change [V] after a reference frequency step of dfref [Hz] at t = 0, the loop averaged:
-        pump current (Icp / 2 pi) theta_e(t - delay), theta_e = phi_ref - phi_vco / N, d phi_vco / dt =
-        2 pi Kvco vctrl, the filter solved exactly over each step.  Returns (t, dv)."""
+        """vctrl's change [V] after a reference frequency step of dfref [Hz] at t = 0.  Returns (t, dv)."""
+        return self.step(dfref, 0.0, tstop, dt)
+
+    def phase_step(self, tlead, tstop, dt=0.1e-9):
+        """vctrl's change [V] after the reference's edges come tlead [s] earlier from t = 0.  Returns (t, dv)."""
+        return self.step(0.0, tlead, tstop, dt)
+
+    def step(self, dfref, tlead, tstop, dt=0.1e-9):
+        """vctrl's change [V] after a reference step at t = 0, phi_ref = 2 pi (dfref t + fref tlead), the loop
+        averaged: pump current (Icp / 2 pi) theta_e(t - delay), theta_e = phi_ref - phi_vco / N,
+        d phi_vco / dt = 2 pi Kvco vctrl, the filter solved exactly over each step.  Returns (t, dv)."""
         n = int(round(tstop / dt)) + 1
         t = np.arange(n) * dt
         nd = int(round(self.delay / dt))
@@ -142,7 +152,7 @@ class Loop:
         hist = np.zeros(n)   # theta_e
         dv = np.zeros(n)
         for k in range(1, n):
-            te = 2 * np.pi * dfref * t[k - 1] - ph
+            te = 2 * np.pi * (dfref * t[k - 1] + self.fref * tlead) - ph
             hist[k - 1] = te
             i = self.icp / (2 * np.pi) * (hist[k - 1 - nd] if k - 1 - nd >= 0 else 0.0)
             v0 = (q + self.c1 * d) / (self.c1 + self.c2)

@@ -55,6 +55,12 @@ def closed_form():
     t, dv = b.freq_step(0.005 * FREF, 4e-6)
     check("frequency step settles at N dfref / Kvco (within 0.5 %)",
           abs(dv[-1] / (32 * 0.005 * FREF / 100e6) - 1) < 0.005, True)
+    # a phase step: vctrl returns to where it was, having moved the VCO's phase by N fref tlead cycles
+    t, dv = b.phase_step(20e-12, 6e-6)
+    moved = float(sum(0.5 * (dv[1:] + dv[:-1]) * (t[1] - t[0]))) * 100e6
+    check("phase step moves the VCO by N fref tlead cycles (within 0.5 %)",
+          abs(moved / (32 * FREF * 20e-12) - 1) < 0.005, True)
+    check("phase step returns to 1 % of its peak", abs(dv[-1]) < 0.01 * max(abs(dv)), True)
     check("margin = 180 + arg G(fu)", abs((180 + math.degrees(math.atan2(g.imag, g.real))) - b.phase_margin())
           < 1e-6, True)
 
