@@ -1,8 +1,8 @@
 // The model check's real-number side (specification, model_check): the loop of rnm_loop.sv without the
 // logic, closed from t = 0 (cp_en, no hold, band 0 and tail 0 of a table that holds the fitted curve), the
-// references and the detector settled (+settled=1), fb's first edge on the reference's first edge plus
-// +tlag= (s), the reference stepping to +fref2= at its edge +tstep= (s).  Writes t, vctrl every +every= steps
-// to +wave= and ends at +tstop= (s).
+// references and the detector settled (+settled=1), the VCO's start phase +ph0=, the reference stepping at
+// +tstep= (s) to +fref2= or by +tlead= (s, its edges earlier).  Writes t, vctrl and the last offset every
+// 100 ps to +wave= and ends at +tstop= (s).
 `timescale 1ps/1fs
 module check_tb;
   logic refclk, fb, perr, amp_ok;

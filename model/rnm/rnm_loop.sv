@@ -1,15 +1,17 @@
 // Gielo real-number loop: the analog half of the PLL as state equations, around the logic's RTL.
 // Gielo architecture, Blocks and ports, and Loop.  Time in seconds (real) inside; `timescale 1ps/1fs outside.
 //
-//   reference  refclk, rising edges every Tref (a step to fref2 at tstep for the model check)
+//   reference  refclk, rising edges every Tref; for the model check a step at tstep, to fref2 or, by tlead,
+//              of phase (every edge from then on tlead earlier)
 //   PFD        tri-state: ref sets UP, fb sets DN, both high resets both t_rst later; perr when one side
 //              stays high alone past perr_thr (held until 1.5 Tref after the next ref rising edge: the
 //              transistor PFD reads 1 at the next two ref rising edges, Gielo pfd bench)
 //   pump       i = Icp (UP - DN) while cp_en and not hold, each side fading linearly to zero within cp_vsat
 //              of its rail (vss for DN, vdd for UP: the pump's output headroom); hold pulls vctrl to vmid
-//              through r_hold.  Optionally, at each completed UP/DN pair of offset x = t_fb - t_ref, the
-//              extra charge Qt(x) - Icp x into vctrl, Qt a table of the transistor pump's charge per cycle
-//              against offset (LR-6)
+//              through r_hold.  With a measured charge table Qt (the transistor PFD and pump's charge per
+//              reference cycle against the offset x = t_fb - t_ref), Icp is the pump's DC current and each
+//              completed UP/DN pair adds Qt(x) - Icp x into vctrl, so a cycle delivers exactly Qt(x); past the
+//              table's ends Qt grows with the DC current (design review CR-1)
 //   filter     Q = C1 v1 + C2 v2 (dQ/dt = i);  d = v2 - v1:  dd/dt = i / C2 - d / tp,  tp = R C1 C2 / (C1 + C2)
 //              solved exactly over each stretch of constant current; vctrl = v2 = (Q + C1 d) / (C1 + C2)
 //   VCO        f = F[band][tail](vctrl - (vbv - its final value)) + kvdd (vdd_vco - its final value), table
@@ -21,7 +23,7 @@
 //   pkdet      amp_ok = (tail >= the band's calibrated code), after the target holds pk_settle; a pk_pulse
 //              high pulse after vco_en (the cell's start-up)
 `timescale 1ps/1fs
-module rnm_loop #(parameter int NV = 23, parameter int NB = 16) (
+module rnm_loop #(parameter int NV = 23, parameter int NB = 16, parameter int NQ = 128) (
     output logic       refclk,
     output logic       fb,
     output logic       perr,
@@ -31,14 +33,14 @@ module rnm_loop #(parameter int NV = 23, parameter int NB = 16) (
     input  logic [1:0] tail
 );
   // ---- parameters, read from the table file (+table=...) and plusargs
-  real fref, fref2, tstep, icp, r, c1, c2, vmid, t_rst, perr_thr, r_hold;
+  real fref, fref2, tstep, tlead, icp, r, c1, c2, vmid, t_rst, perr_thr, r_hold;
   real vbv_final, vbv_tau_fast, vbv_tau_slow, vbv_knock, ldo_tau, vdd_vco, kvdd;
   real pk_settle, pk_pulse, vco_start, dt, v0, cp_vsat, vdd, t0, ph0;
   int  settled;
   real vt [NV];
   int  nq;                              // points of the pump-charge table (0: none)
-  real qx [64];
-  real qc [64];
+  real qx [NQ];
+  real qc [NQ];
   real ft [NB][4][NV];
   int  tpb [NB];
 
@@ -83,6 +85,12 @@ module rnm_loop #(parameter int NV = 23, parameter int NB = 16) (
     return (te >= tstep) ? 1.0 / fref2 : 1.0 / fref;
   endfunction
 
+  function automatic real next_ref(input real te);
+    real tn;
+    tn = te + period(te);
+    return (te < tstep && tn >= tstep) ? tn - tlead : tn;
+  endfunction
+
   function automatic real clamp01(input real x);
     return (x < 0.0) ? 0.0 : ((x > 1.0) ? 1.0 : x);
   endfunction
@@ -124,7 +132,7 @@ module rnm_loop #(parameter int NV = 23, parameter int NB = 16) (
       for (int k = 0; k < 4; k++)
         for (int i = 0; i < NV; i++) rc += $fscanf(fd, "%f", ft[b][k][i]);
     rc += $fscanf(fd, "%d", nq);
-    if (nq < 0 || nq > 64) begin $display("ERROR %s: pump-charge table of %0d points", path, nq); $finish; end
+    if (nq < 0 || nq > NQ) begin $display("ERROR %s: pump-charge table of %0d points", path, nq); $finish; end
     for (int i = 0; i < nq; i++) rc += $fscanf(fd, "%f %f", qx[i], qc[i]);
     $fclose(fd);
     if (rc != 22 + NV + NB + NB * 4 * NV + 2 * nq) begin
@@ -133,6 +141,7 @@ module rnm_loop #(parameter int NV = 23, parameter int NB = 16) (
     if (!$value$plusargs("fref=%f", fref)) begin $display("ERROR no +fref="); $finish; end
     if (!$value$plusargs("fref2=%f", fref2)) fref2 = fref;
     if (!$value$plusargs("tstep=%f", tstep)) tstep = 1.0;
+    if (!$value$plusargs("tlead=%f", tlead)) tlead = 0.0;
     if (!$value$plusargs("v0=%f", v0)) v0 = 0.0;           // the filter's start voltage
     if (!$value$plusargs("t0=%f", t0)) t0 = 1.0e-9;        // the first reference edge
     if (!$value$plusargs("ph0=%f", ph0)) ph0 = 0.0;        // the VCO's start phase, cycles of 32
@@ -150,25 +159,21 @@ module rnm_loop #(parameter int NV = 23, parameter int NB = 16) (
       refclk = 1'b1;
       #(0.5 * period(t_clk_next) * 1.0e12);
       refclk = 1'b0;
-      t_clk_next = t_clk_next + period(t_clk_next);
+      t_clk_next = next_ref(t_clk_next);
     end
   end
 
   // ---- the analog step
-  // the transistor pump's charge per cycle beyond Icp x at offset x = t_fb - t_ref (x > 0: UP, charge into
-  // vctrl): table Qt, linear between its points, Qt proportional to x beyond its ends
+  // the measured charge per cycle beyond Icp x at offset x = t_fb - t_ref (x > 0: UP, charge into vctrl):
+  // linear between the table's points, constant past its ends
   function automatic real qextra(input real x);
     int i;
-    real qt;
     if (nq == 0) return 0.0;
-    if (x <= qx[0]) qt = qc[0] * x / qx[0];
-    else if (x >= qx[nq - 1]) qt = qc[nq - 1] * x / qx[nq - 1];
-    else begin
-      i = 0;
-      while (i < nq - 2 && x > qx[i + 1]) i++;
-      qt = qc[i] + (x - qx[i]) * (qc[i + 1] - qc[i]) / (qx[i + 1] - qx[i]);
-    end
-    return qt - icp * x;
+    if (x <= qx[0]) return qc[0] - icp * qx[0];
+    if (x >= qx[nq - 1]) return qc[nq - 1] - icp * qx[nq - 1];
+    i = 0;
+    while (i < nq - 2 && x > qx[i + 1]) i++;
+    return qc[i] + (x - qx[i]) * (qc[i + 1] - qc[i]) / (qx[i + 1] - qx[i]) - icp * x;
   endfunction
 
   task automatic pfd_reset_if_both(input real te);
@@ -233,7 +238,7 @@ module rnm_loop #(parameter int NV = 23, parameter int NB = 16) (
       if (t == t_ref_next) begin
         if (!up && t_rst_at < 0.0) begin up = 1'b1; t_up = t; if (!dn) one_side_flagged = 1'b0; end
         pfd_reset_if_both(t);
-        t_ref_next = t_ref_next + period(t_ref_next);
+        t_ref_next = next_ref(t_ref_next);
       end
       if (t == t_rst_at) begin up = 1'b0; dn = 1'b0; t_rst_at = -1.0; end
       if (t == t_perr_clr) begin perr = 1'b0; t_perr_clr = -1.0; end

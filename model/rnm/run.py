@@ -18,9 +18,10 @@ Exit 0 with figures; 2 when some reference never locks (a design miss: no lock_t
 
 params: JSON {icp_a, r_ohm, c1_f, c2_f} at the corner, and optionally "rnm": {name: value} overriding the
 start-up and detector numbers below (defaults are tt figures; their sources are given beside each), and
-"pump_charge": {"offset_s": [...], "charge_c": [...]}, the transistor pump's charge per reference cycle against
-the fb - ref offset (positive: fb late, charge into vctrl), measured on a bench of the PFD and pump; the loop
-then adds Qt(x) - Icp x at each cycle (LR-6).
+"pump_charge": {"offset_s": [...], "charge_c": [...]} with "icp_dc_a", the transistor PFD and pump's charge per
+reference cycle against the fb - ref offset (positive: fb late, charge into vctrl) as model/check/pump_charge.py
+measures it, and the pump's DC current.  With the table the pump drives its DC current while UP or DN is high
+and each cycle then delivers the table's charge; without it the pump drives icp_a (the small-signal slope).
 """
 import argparse
 import json
@@ -60,6 +61,7 @@ DEFAULTS = {
     # the analog step: events inside it are exact; the fb wire to the logic lags by at most one step
     "dt_s": 20e-12,
 }
+NQ = 128              # most points of a pump-charge table (rnm_loop.sv)
 
 
 def rnm_from_startup(vbv_err_pct, vref_ldo_err_pct, t_at=1.5e-6):
@@ -78,7 +80,14 @@ def rnm_from_startup(vbv_err_pct, vref_ldo_err_pct, t_at=1.5e-6):
 def table_text(table, params, rnm):
     """The flat text the SystemVerilog loop reads (order fixed by rnm_loop.sv read_params)."""
     t = table
-    nums = [params["icp_a"], params["r_ohm"], params["c1_f"], params["c2_f"], t.vmid,
+    pq = params.get("pump_charge") or {}
+    xs, qs = list(pq.get("offset_s", [])), list(pq.get("charge_c", []))
+    if len(xs) != len(qs) or len(xs) > NQ or any(b <= a for a, b in zip(xs, xs[1:])):
+        raise SystemExit(f"error: pump_charge needs offset_s (ascending) and charge_c of equal length <= {NQ}")
+    if xs and "icp_dc_a" not in params:
+        raise SystemExit("error: a pump_charge table needs the pump's DC current, icp_dc_a")
+    icp = params["icp_dc_a"] if xs else params["icp_a"]
+    nums = [icp, params["r_ohm"], params["c1_f"], params["c2_f"], t.vmid,
             rnm["t_rst_s"], rnm["perr_thr_s"], rnm["r_hold_ohm"],
             rnm["vbv_final_v"], rnm["vbv_tau_fast_s"], rnm["vbv_tau_slow_s"], rnm["vbv_knock_v"],
             rnm["ldo_tau_s"], rnm["vdd_vco_v"], rnm["kvdd_hz_per_v"],
@@ -93,10 +102,6 @@ def table_text(table, params, rnm):
             except ValueError:                  # no pull known at all: the band at its own code
                 c = t.f[b]
             lines.append(" ".join("-1" if x != x else f"{x:.6f}" for x in c))
-    pq = params.get("pump_charge") or {}
-    xs, qs = list(pq.get("offset_s", [])), list(pq.get("charge_c", []))
-    if len(xs) != len(qs) or len(xs) > 64 or any(b <= a for a, b in zip(xs, xs[1:])) or 0.0 in xs:
-        raise SystemExit("error: pump_charge needs offset_s (ascending, no zero) and charge_c of equal length <= 64")
     lines.append(str(len(xs)))
     lines += [f"{x:.6e} {q:.6e}" for x, q in zip(xs, qs)]
     return "\n".join(lines) + "\n"
