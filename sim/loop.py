@@ -16,15 +16,16 @@
 4. A probe run of sim/loop_lock.sp with the reference held low gives the first feedback edge; the lock run
    then places the first reference edge the settled offset before it and runs ten reference cycles, the whole
    loop on transistors, all four phases on their lane loads.
-5. The model check (model/check/run.py): the real-number loop against the transistor PFD, pump, filter and
-   bias with the fitted oscillator, on a 0.5 % reference step (the pump's current fed by the bias cell and the
-   filter's R, C1, C2, measured at this corner by sim/cp_bias_tb.sp and sim/lf_tb.sp).
+5. The model check (model/check/run.py): the bias-fed PFD and pump's charge per cycle at the fit's lock voltage,
+   then the real-number loop against the transistor PFD, pump, filter and bias with the fitted oscillator, on
+   a 0.5 % reference frequency step and on a 20 ps phase step (the filter's R, C1, C2 from sim/lf_tb.sp).
 Prints settle_phase_error_ps, lock_phase_error_ps, power_mw and model_error_pct as the specification defines
 them, each block's share of power_mw over the same window (power_<block>_mw, through the 0 V source on its
-supply in gielo_core), and each stage's wall time (LR-5).
+supply in gielo_core), each stage's wall time (LR-5) and the bench's wall and CPU time.
 """
 import argparse
 import json
+import os
 import subprocess
 import sys
 import time
@@ -259,6 +260,13 @@ def main():
     fref = a.fref
     say = lambda name, val, fmt=".5g": print(f"{name} = {val:{fmt}}", flush=True)
     print(f"# loop bench at corner {setup.name}, fref {fref / 1e6:.3f} MHz", flush=True)
+    tall, call = time.time(), os.times()
+    run(a, setup, fref, say)
+    say("loop_wall_s", time.time() - tall, ".4g")
+    say("loop_cpu_s", sum(os.times()[:4]) - sum(call[:4]), ".4g")
+
+
+def run(a, setup, fref, say):
     t0 = time.time()
     P = presets(setup, fref)
     band, tail = P["band"], P["tail"]
@@ -339,34 +347,41 @@ def top_check(setup):
                                                    "gap_cycles", "rel_cycles") if k in f)
 
 
-def pump_and_filter(setup):
-    """Icp (the bias-fed pump's up and down currents at 0.65 V, averaged) and the filter's R, C1, C2 at this
-    corner, from sim/cp_bias_tb.sp and sim/lf_tb.sp."""
-    got = {}
-    for name in ("cp_bias_tb.sp", "lf_tb.sp"):
-        folder = setup.provision(setup.dir / Path(name).stem)
-        got.update(g.run_ngspice((g.ROOT / "sim" / name).read_text(), folder, Path(name).stem))
-    need = ["icp_up_bias_ua_0p65", "icp_dn_bias_ua_0p65", "lf_r_ohm", "lf_c1_f", "lf_c2_f"]
-    miss = [k for k in need if k not in got]
+def filter_values(setup):
+    """The loop filter's R, C1, C2 at this corner (sim/lf_tb.sp)."""
+    folder = setup.provision(setup.dir / "lf_tb")
+    got = g.run_ngspice((g.ROOT / "sim" / "lf_tb.sp").read_text(), folder, "lf_tb")
+    miss = [k for k in ("lf_r_ohm", "lf_c1_f", "lf_c2_f") if k not in got]
     if miss:
-        raise g.BenchError(f"the pump and filter decks gave no {miss}")
-    return {"icp_a": 0.5 * (abs(got["icp_up_bias_ua_0p65"]) + abs(got["icp_dn_bias_ua_0p65"])) * 1e-6,
-            "r_ohm": got["lf_r_ohm"], "c1_f": got["lf_c1_f"], "c2_f": got["lf_c2_f"]}
+        raise g.BenchError(f"lf_tb.sp gave no {miss}")
+    return {"r_ohm": got["lf_r_ohm"], "c1_f": got["lf_c1_f"], "c2_f": got["lf_c2_f"]}
+
+
+def pump_and_filter(setup):
+    """Icp (the bias-fed pump's up and down currents at 0.65 V, averaged: its DC current, not the small-signal
+    slope of its charge per cycle that the model check measures) and the filter's R, C1, C2 at this corner,
+    from sim/cp_bias_tb.sp and sim/lf_tb.sp."""
+    folder = setup.provision(setup.dir / "cp_bias_tb")
+    got = g.run_ngspice((g.ROOT / "sim" / "cp_bias_tb.sp").read_text(), folder, "cp_bias_tb")
+    miss = [k for k in ("icp_up_bias_ua_0p65", "icp_dn_bias_ua_0p65") if k not in got]
+    if miss:
+        raise g.BenchError(f"cp_bias_tb.sp gave no {miss}")
+    icp = 0.5 * (abs(got["icp_up_bias_ua_0p65"]) + abs(got["icp_dn_bias_ua_0p65"])) * 1e-6
+    return dict(filter_values(setup), icp_a=icp, icp_dc_a=icp)
 
 
 def model_check(setup):
-    """The model check at this corner: the pump's current at vmid and the filter's R, C1, C2 from their decks,
-    then model/check/run.py (transistor step run and the real-number loop from the same state).  Icp is the
-    pump's current with the bias cell's icp_ref, as the step run (and the loop) biases it: icp_ref = 0.2 vdd18 /
-    Ricp moves with the resistor corner and the supply by design, -14 % at ss_cold, +19 % at ff_cold against the
-    ideal 10 uA of the pump's matching instances (LR-6)."""
-    params = pump_and_filter(setup)
+    """The model check at this corner: the filter's R, C1, C2 from its deck, then model/check/run.py, which
+    measures the bias-fed PFD and pump's charge per cycle at the fit's lock voltage (the real-number loop takes
+    the table, the linear loop its slope at the lock offset) and runs the transistor step runs and the
+    real-number loop from the same state, a frequency step and a phase step."""
+    params = filter_values(setup)
     ppath = setup.dir / "loop_params.json"
     ppath.write_text(json.dumps(params, indent=1))
     cdir = setup.dir / "model_check"
     cmd = [sys.executable, str(g.ROOT / "model" / "check" / "run.py"), "--corner", setup.name,
            "--fit", str(setup.dir / "fit.json"), "--params", str(ppath), "--dir", str(cdir)]
-    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=3000)
+    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=5400)
     (setup.dir / "model_check.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     if proc.returncode != 0:
         raise g.BenchError(f"model/check/run.py failed (exit {proc.returncode}, log {setup.dir / 'model_check.log'}):"

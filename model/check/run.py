@@ -1,21 +1,26 @@
 #!/usr/bin/env python3
 """Gielo's model check (specification, model_check): the real-number loop against transistors on a 0.5 %
-reference frequency step.
+reference frequency step, and beside it on a 20 ps reference phase step.
 
     python3 model/check/run.py --corner tt --fit fit.json --params loop.json [--dir build/model_check/tt]
     (under signoff the corner, header and netlist come from $SIGNOFF_*)
 
 fit.json: {"c": [c0, c1, c2, c3] (GHz, the cubic fitted to the transistor VCO's tuning curve at the band and
-tail code in use; sim/loop.py's fit), "vlock": the fit's lock voltage, "fref": Hz}.  loop.json: {icp_a,
-r_ohm, c1_f, c2_f} measured at the corner (the pump bench's current, sim/lf_tb.sp's filter).
+tail code in use; sim/loop.py's fit), "vlock": the fit's lock voltage, "fref": Hz}.  loop.json: {r_ohm, c1_f,
+c2_f}, the filter measured at the corner (sim/lf_tb.sp).
+
+The pump first: model/check/pump_charge.py measures the bias-fed PFD and pump's charge per reference cycle
+against the fb - ref offset at vlock and fref (figures pump_*).  The real-number loop takes that table as the
+pump's charge, the linear loop its small-signal slope at the lock offset as Icp (design review CR-1), and both
+sides start at the measured lock offset.
 
 Transistor side: model/check/step.sp, a copy of the settling run with the reference as a phase source (PFD,
-pump, filter and bias on transistors, the fitted oscillator).  Model side: model/rnm/rnm_loop.sv under
-model/rnm/check_tb.sv, the same cubic as its VCO table, the same start (vctrl and the filter's inner node at
-vlock, fb on the reference) and the same step at the same reference edge.  Both loops start in lock; the
-reference steps at edge kstep (about 0.5 us).  vctrl is averaged over each reference period on both sides (the
-pump's per-cycle ripple and glitches out), from the step's edge on, as the change from the period before.
-Figures:
+pump, filter and bias on transistors, the fitted oscillator), one run for each step, side by side.  Model side:
+model/rnm/rnm_loop.sv under model/rnm/check_tb.sv, the same cubic as its VCO table, the same start (vctrl and
+the filter's inner node at vlock, fb the lock offset after the reference) and the same step at the same
+reference edge.  The reference steps at edge kstep (about 0.5 us).  vctrl is averaged over each reference
+period on both sides (the pump's per-cycle ripple and glitches out), from the step's edge on, as the change
+from the period before.  Figures of the frequency step:
 
     model_error_pct   worst |model - transistor| over the response, as a share of the transistor's peak
     step_peak_mv      the transistor response's peak (and model_peak_mv, the model's)
@@ -25,6 +30,8 @@ Figures:
                       both miss the transistors, the difference lies in the transistor blocks (LR-6)
     model_linear_diff_pct  the real-number loop against the linear one, share of the model's peak (a check of
                       the real-number loop itself)
+
+The phase step's are the same, named phase_step_error_pct (the model's error) and phase_* for the others.
 """
 import argparse
 import json
@@ -33,6 +40,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -43,8 +51,10 @@ sys.path.insert(0, str(ROOT / "sim"))
 sys.path.insert(0, str(HERE.parent / "rnm"))
 import gielo_sim as g  # noqa: E402
 sys.path.insert(0, str(HERE.parent))
+sys.path.append(str(HERE))
 import pll  # noqa: E402
 import run as rnm_run  # noqa: E402
+import pump_charge  # noqa: E402
 
 
 def deck_text(**params):
@@ -66,22 +76,29 @@ def rising(t, v, level):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def transistor(setup, fit, fref2, kstep, tstop, folder):
-    text = deck_text(fref=f"{fit['fref']:.6f}", fref2=f"{fref2:.6f}", t0="2n", kstep=kstep,
+def transistor(setup, fit, case, kstep, lag, folder):
+    """One step run; returns t, the reference's rising edges and vctrl."""
+    text = deck_text(fref=f"{fit['fref']:.6f}", fref2=f"{case['fref2']:.6f}", t0="2n", kstep=kstep,
                      c0=fit["c"][0], c1=fit["c"][1], c2=fit["c"][2], c3=fit["c"][3],
-                     vstart=f"{fit['vlock']:.6f}", tlag=0, tstop=f"{tstop:.4e}")
+                     vstart=f"{fit['vlock']:.6f}", tlag=f"{lag:.4e}", tlead=f"{case['tlead']:.4e}",
+                     tstop=f"{case['tstop']:.4e}")
     folder = setup.provision(folder)
     g.run_ngspice(text, folder, "step", timeout=5400)
+    return read_wave(folder / "step_wave.txt", setup.vdd)
+
+
+def read_wave(path, vdd):
     try:
-        d = np.loadtxt(folder / "step_wave.txt")
+        d = np.loadtxt(path)
     except (OSError, ValueError) as e:
-        raise g.BenchError(f"cannot read {folder / 'step_wave.txt'}: {e}")
-    t, vr, vc = d[:, 0], d[:, 1], d[:, 5]
-    return t, rising(t, vr, setup.vdd / 2), vc
+        raise g.BenchError(f"cannot read {path}: {e}")
+    t = d[:, 0]
+    return t, rising(t, d[:, 1], vdd / 2), d[:, 5]
 
 
-def model(fit, params, fref2, kstep, tstop, folder, vdd):
-    """The real-number loop from the same state; returns t and vctrl every 100 ps."""
+def build_model(fit, params, folder, vdd):
+    """The check bench of the real-number loop, its VCO table the fitted cubic; returns the executable and its
+    table file."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     v = np.round(np.linspace(0.30, 1.40, 23), 3)
@@ -101,14 +118,22 @@ def model(fit, params, fref2, kstep, tstop, folder, vdd):
         r = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT)
     if r.returncode != 0 or not exe.is_file():
         raise g.BenchError(f"Verilator build of the check bench failed (log {folder / 'build.log'})")
+    return exe, tabfile
+
+
+def model(exe, tabfile, fit, case, kstep, lag, folder):
+    """The real-number loop from the transistor run's state, fb lag after the reference; returns t and vctrl
+    every 100 ps."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     fref = fit["fref"]
     t0 = 2e-9
     f0 = cubic(fit["c"], fit["vlock"]) * 1e9
-    ph0 = (32.0 - f0 * t0) % 32.0
-    tstep = t0 + (kstep - 0.5) / fref          # between edges kstep-1 and kstep: edge kstep on, fref2
-    args = [str(exe), f"+table={tabfile}", f"+fref={fref:.6f}", f"+fref2={fref2:.6f}", f"+tstep={tstep:.9e}",
-            f"+v0={fit['vlock']:.6f}", f"+t0={t0:.3e}", f"+ph0={ph0:.9f}", "+settled=1",
-            f"+tstop={tstop:.4e}", "+wave=rnm_wave.txt"]
+    ph0 = (32.0 - f0 * (t0 + lag)) % 32.0
+    tstep = t0 + (kstep - 0.5) / fref          # between edges kstep-1 and kstep: edge kstep on, the step
+    args = [str(exe), f"+table={tabfile}", f"+fref={fref:.6f}", f"+fref2={case['fref2']:.6f}",
+            f"+tstep={tstep:.9e}", f"+tlead={case['tlead']:.6e}", f"+v0={fit['vlock']:.6f}", f"+t0={t0:.3e}",
+            f"+ph0={ph0:.9f}", "+settled=1", f"+tstop={case['tstop']:.4e}", "+wave=rnm_wave.txt"]
     r = subprocess.run(args, cwd=folder, capture_output=True, text=True)
     if r.returncode != 0 or "ERROR" in r.stdout + r.stderr:
         raise g.BenchError(f"the real-number check run failed:\n{(r.stdout + r.stderr)[-2000:]}")
@@ -116,37 +141,24 @@ def model(fit, params, fref2, kstep, tstop, folder, vdd):
     return d[:, 0], d[:, 1]
 
 
-def pump_charge(t, edges, tfb, vc, vz, c1, c2, bins_ps=(20, 50, 80, 120, 160, 220, 300, 450)):
-    """The transistor pump's charge per reference cycle against the fb - ref offset, read from a run: the
-    filter's charge C1 v(nz) + C2 vctrl from 1 ns before a cycle's first edge to 1 ns before the next
-    reference edge; the median in each offset bin.  Returns {"offset_s", "charge_c", "count"}."""
-    q = c1 * vz + c2 * vc
-    rows = []
-    for k in range(len(edges) - 1):
-        j = int(np.argmin(np.abs(tfb - edges[k])))
-        x = tfb[j] - edges[k]
-        ta, tb = min(edges[k], tfb[j]) - 1e-9, edges[k + 1] - 1e-9
-        if ta < t[0] or tb > t[-1]:
-            continue
-        rows.append((x, np.interp(tb, t, q) - np.interp(ta, t, q)))
-    r = np.array(rows)
-    edges_ps = [-b for b in bins_ps[::-1]] + [0] + list(bins_ps)
-    xs, qs, ns = [], [], []
-    for lo, hi in zip(edges_ps[:-1], edges_ps[1:]):
-        m = (r[:, 0] * 1e12 >= lo) & (r[:, 0] * 1e12 < hi)
-        if m.sum() >= 3:
-            xm = float(np.median(r[m, 0]))
-            if xm != 0.0:
-                xs.append(xm); qs.append(float(np.median(r[m, 1]))); ns.append(int(m.sum()))
-    return {"offset_s": xs, "charge_c": qs, "count": ns}
-
-
-def linear(fit, params, fref, fref2, tstop):
-    c, v = fit["c"], fit["vlock"]
+def linear(fit, params, case, r):
+    """The averaged linear loop on the same step, averaged over the transistor run's periods (its time 0 is the
+    step's edge); adds linear_error_pct, model_linear_diff_pct, linear_peak_mv and linear_peak_us to r."""
+    c, v, fref = fit["c"], fit["vlock"], fit["fref"]
     kvco = (c[1] + 2 * c[2] * v + 3 * c[3] * v * v) * 1e9
     lp = pll.Loop(params["icp_a"], params["r_ohm"], params["c1_f"], params["c2_f"], kvco, fref)
-    t, dv = lp.freq_step(fref2 - fref, tstop)
-    return t, dv, lp
+    s, da, db = r["samples"]
+    tl, dl = lp.step(case["fref2"] - fref, case["tlead"], float(s[-1] - r["t_step"]) + 1e-8)
+    e = np.concatenate([[s[0] - 0.5 / fref], 0.5 * (s[1:] + s[:-1]), [s[-1] + 0.5 / case["fref2"]]]) - r["t_step"]
+    tl2 = np.concatenate([[-1e-6], tl])
+    dl2 = np.concatenate([[0.0], dl])
+    dl_s = cycle_mean(tl2, dl2, np.clip(e, -1e-6, tl[-1]))
+    r["linear_error_pct"] = 100 * float(np.max(np.abs(dl_s - da))) / abs(r["step_peak_mv"] * 1e-3)
+    r["model_linear_diff_pct"] = 100 * float(np.max(np.abs(db - dl_s))) / abs(r["model_peak_mv"] * 1e-3)
+    r["linear_peak_mv"] = 1e3 * float(dl_s[int(np.argmax(np.abs(dl_s)))])
+    r["linear_peak_us"] = 1e6 * float(s[int(np.argmax(np.abs(dl_s)))] - s[0])
+    r["linear"] = dl_s
+    return lp
 
 
 def cycle_mean(t, v, edges):
@@ -156,7 +168,7 @@ def cycle_mean(t, v, edges):
     return np.diff(at) / np.diff(edges)
 
 
-def compare(tt, edges, vt, tm, vm, fref, fref2, kstep):
+def compare(tt, edges, vt, tm, vm, fref, kstep):
     """Both responses averaged over each reference period from the step's edge on, as change from the period
     before the step; the transistor's reference edges set the periods for both."""
     t_step = 2e-9 + kstep / fref
@@ -182,6 +194,10 @@ def compare(tt, edges, vt, tm, vm, fref, fref2, kstep):
             "samples": (sample, da, db), "t_step": float(edges[ks])}
 
 
+FIGURES = ["step_peak_mv", "model_peak_mv", "step_peak_us", "model_peak_us", "step_final_mv", "model_final_mv",
+           "linear_peak_mv", "linear_peak_us", "linear_error_pct", "model_linear_diff_pct", "model_error_pct"]
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=None)
@@ -190,12 +206,12 @@ def main():
     ap.add_argument("--params", required=True)
     ap.add_argument("--dir", default=None)
     ap.add_argument("--step-pct", type=float, default=0.5)
+    ap.add_argument("--phase-ps", type=float, default=20.0, help="the phase step, ps of the reference's edges")
     ap.add_argument("--kstep", type=int, default=77, help="the reference edge of the step (about 0.5 us)")
     ap.add_argument("--tstop", type=float, default=3.0e-6)
-    ap.add_argument("--model-only", action="store_true", help="reuse the transistor run in --dir")
-    ap.add_argument("--charge-from-run", action="store_true",
-                    help="diagnostic: also run the model with the pump's charge per cycle read from this same "
-                         "transistor run (model_error_own_charge_pct; not the row's figure)")
+    ap.add_argument("--phase-tstop", type=float, default=2.0e-6)
+    ap.add_argument("--model-only", action="store_true",
+                    help="reuse the pump-charge table and the transistor runs in --dir")
     a = ap.parse_args()
     corner = None if os.environ.get("SIGNOFF_DIR") else g.corner_from_make(a.corner or "tt", a.temp)
     folder = Path(a.dir) if a.dir else (ROOT / "build" / "model_check" / (corner["name"] if corner else "signoff"))
@@ -203,50 +219,54 @@ def main():
     fit = json.loads(Path(a.fit).read_text())
     params = json.loads(Path(a.params).read_text())
     fref = float(fit["fref"])
-    fref2 = fref * (1 + a.step_pct / 100)
-    print(f"# model check at corner {setup.name}: fref {fref / 1e6:.4f} -> {fref2 / 1e6:.4f} MHz at edge "
-          f"{a.kstep}, vlock {fit['vlock']:.4f} V, Icp {params['icp_a'] * 1e6:.1f} uA", flush=True)
-    t1 = time.time()
-    tdir = setup.dir / "step"
-    if not (a.model_only and (tdir / "step_wave.txt").is_file()):
-        transistor(setup, fit, fref2, a.kstep, a.tstop, tdir)
-    d = np.loadtxt(tdir / "step_wave.txt")
-    tt, vt, vzt = d[:, 0], d[:, 5], d[:, 7]
-    edges = rising(tt, d[:, 1], setup.vdd / 2)
-    tfb = rising(tt, d[:, 3], setup.vdd / 2)
-    print(f"# transistor run {time.time() - t1:.0f} s", flush=True)
-    tm, vm = model(fit, params, fref2, a.kstep, a.tstop, setup.dir / "rnm", setup.vdd)
-    r = compare(tt, edges, vt, tm, vm, fref, fref2, a.kstep)
-    s, da, db = r["samples"]
-    # the averaged linear loop, averaged over the same periods (its time 0 is the step's edge)
-    tl, dl, lp = linear(fit, params, fref, fref2, float(s[-1] - r["t_step"]) + 1e-8)
-    e = np.concatenate([[s[0] - 0.5 / fref], 0.5 * (s[1:] + s[:-1]), [s[-1] + 0.5 / fref2]]) - r["t_step"]
-    tl2 = np.concatenate([[-1e-6], tl])
-    dl2 = np.concatenate([[0.0], dl])
-    dl_s = cycle_mean(tl2, dl2, np.clip(e, -1e-6, tl[-1]))
-    r["linear_error_pct"] = 100 * float(np.max(np.abs(dl_s - da))) / abs(r["step_peak_mv"] * 1e-3)
-    r["model_linear_diff_pct"] = 100 * float(np.max(np.abs(db - dl_s))) / abs(r["model_peak_mv"] * 1e-3)
-    r["linear_peak_mv"] = 1e3 * float(dl_s[int(np.argmax(np.abs(dl_s)))])
-    r["linear_peak_us"] = 1e6 * float(s[int(np.argmax(np.abs(dl_s)))] - s[0])
-    print(f"# linear loop at vlock: Kvco {lp.kvco / 1e6:.1f} MHz/V, -3 dB {lp.bw3db() / 1e6:.3f} MHz, "
-          f"margin {lp.phase_margin():.1f} deg")
-    for k in ("step_peak_mv", "model_peak_mv", "step_peak_us", "model_peak_us", "step_final_mv",
-              "model_final_mv", "linear_peak_mv", "linear_peak_us", "linear_error_pct", "model_linear_diff_pct",
-              "model_error_pct"):
-        print(f"{k} = {r[k]:.4g}")
-    if a.charge_from_run:
-        pq = pump_charge(tt, edges, tfb, vt, vzt, params["c1_f"], params["c2_f"])
-        for x, qv, n in zip(pq["offset_s"], pq["charge_c"], pq["count"]):
-            print(f"# pump charge at {x * 1e12:7.1f} ps: {qv * 1e15:8.2f} fC ({qv / x * 1e6:6.1f} uA), {n} cycles")
-        p2 = dict(params, pump_charge={"offset_s": pq["offset_s"], "charge_c": pq["charge_c"]})
-        (setup.dir / "pump_charge_from_run.json").write_text(json.dumps(p2["pump_charge"]))
-        tm2, vm2 = model(fit, p2, fref2, a.kstep, a.tstop, setup.dir / "rnm_charge", setup.vdd)
-        r2 = compare(tt, edges, vt, tm2, vm2, fref, fref2, a.kstep)
-        print(f"model_error_own_charge_pct = {r2['model_error_pct']:.4g}")
-        print(f"model_own_charge_peak_mv = {r2['model_peak_mv']:.4g}")
-        print(f"model_own_charge_peak_us = {r2['model_peak_us']:.4g}")
-    np.savetxt(setup.dir / "model_check.txt", np.column_stack([s, da, db, dl_s]),
-               header="t_s transistor_dvctrl_v model_dvctrl_v linear_dvctrl_v")
+    cases = {"step": {"fref2": fref * (1 + a.step_pct / 100), "tlead": 0.0, "tstop": a.tstop},
+             "phase": {"fref2": fref, "tlead": a.phase_ps * 1e-12, "tstop": a.phase_tstop}}
+    print(f"# model check at corner {setup.name}: fref {fref / 1e6:.4f} MHz, a {a.step_pct:g} % frequency step "
+          f"and a {a.phase_ps:g} ps phase step at edge {a.kstep}, vlock {fit['vlock']:.4f} V", flush=True)
+    t1, c1 = time.time(), os.times()
+
+    # the pump's charge per cycle at vlock
+    pfile = setup.dir / "pump_charge.json"
+    if a.model_only and pfile.is_file():
+        pc = json.loads(pfile.read_text())
+    else:
+        pc = pump_charge.measure(setup, fit["vlock"], fref, setup.dir / "pump_charge", workers=2,
+                                 say=lambda line: print(line, flush=True))
+        pfile.write_text(json.dumps(pc, indent=1))
+    params = dict(params, icp_a=pc["slope_a"], icp_dc_a=pc["icp_dc_a"],
+                  pump_charge={"offset_s": pc["offset_s"], "charge_c": pc["charge_c"]})
+    lag = pc["lock_offset_s"]
+
+    # transistor runs, side by side
+    def run(name):
+        tdir = setup.dir / name
+        if a.model_only and (tdir / "step_wave.txt").is_file():
+            return read_wave(tdir / "step_wave.txt", setup.vdd)
+        return transistor(setup, fit, cases[name], a.kstep, lag, tdir)
+
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        runs = dict(zip(cases, ex.map(run, cases)))
+    print(f"# transistor runs {time.time() - t1:.0f} s", flush=True)
+
+    exe, tabfile = build_model(fit, params, setup.dir / "rnm", setup.vdd)
+    out = {}
+    for name, case in cases.items():
+        tt, edges, vt = runs[name]
+        tm, vm = model(exe, tabfile, fit, case, a.kstep, lag, setup.dir / "rnm" / name)
+        r = compare(tt, edges, vt, tm, vm, fref, a.kstep)
+        lp = linear(fit, params, case, r)
+        out[name] = r
+        s, da, db = r["samples"]
+        np.savetxt(setup.dir / f"model_check_{name}.txt", np.column_stack([s, da, db, r["linear"]]),
+                   header="t_s transistor_dvctrl_v model_dvctrl_v linear_dvctrl_v")
+    print(f"# linear loop at vlock: Icp {lp.icp * 1e6:.1f} uA (the pump's slope at {lag * 1e12:.1f} ps), Kvco "
+          f"{lp.kvco / 1e6:.1f} MHz/V, -3 dB {lp.bw3db() / 1e6:.3f} MHz, margin {lp.phase_margin():.1f} deg")
+    for k in FIGURES:
+        print(f"{k} = {out['step'][k]:.4g}")
+    for k in FIGURES:
+        name = "phase_step_error_pct" if k == "model_error_pct" else "phase_" + k
+        print(f"{name} = {out['phase'][k]:.4g}")
+    print(f"model_check_cpu_s = {sum(os.times()[:4]) - sum(c1[:4]):.4g}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
 * step: the model check's transistor side (specification, model_check).  A copy of the settling run
 * (sim/loop_settle.sp): transistor PFD, pump, loop filter and bias; the oscillator and divide-by-32 behavioural,
 * f_vco the cubic fitted to the transistor VCO at this corner, band and tail code.  Start in lock: vctrl and the
-* filter's inner node at the fit's lock voltage, fb's first edge on the reference's (tlag = 0).  The reference
-* steps from fref to fref2 (0.5 %) at its edge kstep (tstep), edges continuous.
+* filter's inner node at the fit's lock voltage, fb's first edge tlag after the reference's (the pump's measured
+* lock offset).  At its edge kstep (tstep) the reference steps from fref to fref2 (0.5 %), or its edges come
+* tlead earlier from then on (a phase step).
 * model/check/run.py runs the real-number loop from the same state on the same step and compares vctrl.
 .include header.spice
 .include cells.spice
@@ -16,6 +17,7 @@
 .param c3=0
 .param vstart=0.65
 .param tlag=0
+.param tlead=0
 .param tstop=3u
 .param tstep={t0 + kstep/fref}
 .option method=trap
@@ -25,7 +27,7 @@ voff off 0 0
 * reference: two pulse sources, fref up to the step's edge and fref2 from it on, joined half a period before
 * that edge where both are low (pulse sources give ngspice its breakpoints, so the edges are exact)
 vra ra 0 pulse(0 {vdd} {t0} 30p 30p {0.5/fref-30p} {1/fref})
-vrb rb 0 pulse(0 {vdd} {tstep} 30p 30p {0.5/fref2-30p} {1/fref2})
+vrb rb 0 pulse(0 {vdd} {tstep-tlead} 30p 30p {0.5/fref2-30p} {1/fref2})
 bref refclk 0 v={time < tstep - 0.5/fref ? v(ra) : v(rb)}
 xbias on off vdd18 vref_ldo vref_pk icp_ref vbv0 vbv1 vbv2 vmid vbn_cml 0 bias
 xpfd refclk fb up upb dn dnb perr vdd18 0 pfd
