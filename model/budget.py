@@ -31,6 +31,9 @@ at every lock point (s = j 2 pi f, Kvco in Hz/V, phases in rad, one-sided densit
   reference  L = -130 dBc/Hz at 10 kHz falling 10 dB a decade to a -150 dBc/Hz floor (Gielo specification,
              jitter row), S_phi = 2 L N^2 |H|^2.
 
+The loop's Icp is the small-signal slope of the pump's charge per cycle at its lock offset (design review
+CR-1), which sets G, H and E; the pump's noise is its own density, measured at its DC bias as above.
+
 Lock points: a table gives every lock point of fref 150 to 156.25 MHz (the model's band search); the default
 table is build/blocks/<corner>/vco_table.json when `make blocks` has written it; --lock gives one; else the lock
 point at --fref is measured on the VCO slice (sim/spur.py's lock_point, through sim/loop.py's presets).
@@ -516,7 +519,8 @@ def main():
     ap.add_argument("--temp", default=None)
     ap.add_argument("--table", default=None, help="the blocks bench's vco_table.json (every lock point); "
                     "default build/blocks/<corner>/vco_table.json when `make blocks` has written it")
-    ap.add_argument("--params", default=None, help="JSON {icp_a, r_ohm, c1_f, c2_f}; else the plan's values")
+    ap.add_argument("--params", default=None, help="JSON {icp_a, r_ohm, c1_f, c2_f}, icp_a the pump's charge slope "
+                    "(the blocks bench's loop_params.json); else the plan's values")
     ap.add_argument("--fref", type=float, default=153.125e6, help="without a table: the one lock point's fref")
     ap.add_argument("--lock", default=None, metavar="BAND,TAIL,VCTRL,KVCO_MHZ",
                     help="without a table: the lock point, instead of measuring it on the VCO slice")

@@ -10,16 +10,22 @@
 2. The start-up decks: DR-6 (sim/startup.sp: references, vdd_vco, the pump's hold) and LR-1
    (sim/startup_vco.sp: the VCO on vbv in the sequencer's order).
 3. The block decks: PFD, pump, LDO, detector trip and the loop filter's R, C1, C2 at this corner.
-4. The model at this corner: the real-number loop with the logic's RTL (model/rnm/run.py, cold start over fref
+4. The pump's charge per reference cycle against the fb - ref offset (model/check/pump_charge.py: the bias-fed
+   PFD and pump at the lock voltage of 156.25 MHz on the band the search picks on this corner's VCO table),
+   beside the start-up and block decks.  Its small-signal slope at the lock offset is the loop's Icp, and its
+   table is the real-number loop's pump (design review CR-1).
+5. The model at this corner: the real-number loop with the logic's RTL (model/rnm/run.py, cold start over fref
    150 to 156.25 MHz in 0.1 MHz steps, which also gives the bands the logic's search picks), the linear loop
    over those lock points (model/pll.py: loop bandwidth and phase margin), the reference spur (sim/spur.py: the
    transistor PFD, pump and filter in lock with the gain at the lock point) and the noise budget
    (model/budget.py: the jitter row, an estimate).
-Each part prints its wall time (LR-5).  A design that cannot be calibrated or locked leaves the rows that need
-it unmeasured (a design miss, said plainly); a failed simulation fails the bench.
+Each part prints its wall time (LR-5), the bench its wall and CPU time.  A design that cannot be calibrated or
+locked leaves the rows that need it unmeasured (a design miss, said plainly); a failed simulation fails the
+bench.
 """
 import argparse
 import json
+import os
 import subprocess
 import sys
 import time
@@ -35,6 +41,8 @@ import vco_bench
 import spur
 import pll
 import budget
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model" / "check"))
+import pump_charge
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model" / "rnm"))
 import run as rnm_run
 
@@ -147,17 +155,37 @@ def block_decks(setup):
     return got
 
 
-def loop_params(blk, vmid):
-    """The loop's Icp, R, C1, C2 at this corner: the pump's up and down currents at vmid (cp_bias_tb.sp measures at
-    0.65 V, the nearest point to vmid at every corner) with the bias cell's icp_ref, as the loop biases it
-    (icp_ref = 0.2 vdd18 / Ricp follows the resistor corner and the supply by design; the model check takes the
-    same currents, LR-6), averaged; the filter's values from lf_tb.sp."""
-    need = ["cp_icp_up_bias_ua_0p65", "cp_icp_dn_bias_ua_0p65", "lf_r_ohm", "lf_c1_f", "lf_c2_f"]
+FREF_NOM = 156.25e6          # the nominal reference
+
+
+def pump_gain(setup, table_path):
+    """The bias-fed PFD and pump's charge per cycle at the lock voltage of 156.25 MHz, on the band and tail code
+    the search picks on this corner's VCO table."""
+    table = pll.Table.load(str(table_path))
+    band, tail, _ = pll.search(table, FREF_NOM)
+    lp = pll.lock_point(table, band, tail, pll.N_DIV * FREF_NOM)
+    if lp is None:
+        raise g.DesignMiss(f"band {band} does not reach {pll.N_DIV * FREF_NOM / 1e9:.3f} GHz: no lock voltage for "
+                           "the pump's charge, no loop figure")
+    t0 = time.time()
+    lines = [f"pump_charge_band = {band}", f"pump_charge_vctrl_v = {lp[0]:.4g}"]
+    res = pump_charge.measure(setup, lp[0], FREF_NOM, setup.dir / "pump_charge", workers=2, say=lines.append)
+    (setup.dir / "pump_charge.json").write_text(json.dumps(res, indent=1))
+    lines.append(f"pump_gain_wall_s = {time.time() - t0:.4g}")
+    return res, lines
+
+
+def loop_params(blk, pc):
+    """The loop's Icp, R, C1, C2 at this corner: Icp the small-signal slope of the pump's charge per cycle at
+    its lock offset, beside the pump's DC current (its up and down currents with the bias cell's icp_ref at
+    0.65 V, averaged) and the charge table itself; the filter's values from lf_tb.sp."""
+    need = ["lf_r_ohm", "lf_c1_f", "lf_c2_f"]
     miss = [k for k in need if k not in blk]
     if miss:
         raise g.BenchError(f"the block decks gave no {miss}")
-    icp = 0.5 * (abs(blk["cp_icp_up_bias_ua_0p65"]) + abs(blk["cp_icp_dn_bias_ua_0p65"])) * 1e-6
-    return {"icp_a": icp, "r_ohm": blk["lf_r_ohm"], "c1_f": blk["lf_c1_f"], "c2_f": blk["lf_c2_f"]}
+    return {"icp_a": pc["slope_a"], "icp_dc_a": pc["icp_dc_a"], "r_ohm": blk["lf_r_ohm"], "c1_f": blk["lf_c1_f"],
+            "c2_f": blk["lf_c2_f"], "pump_charge": {"offset_s": pc["offset_s"], "charge_c": pc["charge_c"]},
+            "pump_lock_offset_s": pc["lock_offset_s"]}
 
 
 def model(setup, table_path, params, startup_errs):
@@ -167,8 +195,9 @@ def model(setup, table_path, params, startup_errs):
     params["rnm"] = rnm_run.rnm_from_startup(startup_errs["vbv0"], startup_errs["vref_ldo"])
     ppath = setup.dir / "loop_params.json"
     ppath.write_text(json.dumps(params, indent=1))
-    for k, v in (("loop_icp_ua", params["icp_a"] * 1e6), ("loop_r_kohm", params["r_ohm"] / 1e3),
-                 ("loop_c1_pf", params["c1_f"] * 1e12), ("loop_c2_pf", params["c2_f"] * 1e12)):
+    for k, v in (("loop_icp_ua", params["icp_a"] * 1e6), ("loop_icp_dc_ua", params["icp_dc_a"] * 1e6),
+                 ("loop_r_kohm", params["r_ohm"] / 1e3), ("loop_c1_pf", params["c1_f"] * 1e12),
+                 ("loop_c2_pf", params["c2_f"] * 1e12)):
         print(f"{k} = {v:.5g}")
     # cold start: exit 2 is a design miss (some reference never locks), 1 an error
     t0 = time.time()
@@ -231,36 +260,41 @@ def main():
     setup = g.Setup(corner=corner, folder=None if corner is None else
                     g.ROOT / "build" / "blocks" / corner["name"])
     print(f"# blocks bench at corner {setup.name}", flush=True)
-    tall = time.time()
+    tall, call = time.time(), os.times()
     table = None
     try:
         vco_bench.run(setup)
         table = setup.dir / "vco_table.json"
     except g.DesignMiss as e:          # the VCO rows stay unmeasured; the other decks still run
         print(f"# VCO rows not measured, a design miss: {e}", flush=True)
-    t0 = time.time()
-    errs = startup(setup)
-    wall("startup", t0)
-    # the LR-1 deck is the longest single run: it goes side by side with the block decks and the model
-    ex = ThreadPoolExecutor(max_workers=1)
-    fut = None
+    # the pump's charge (about 35 short runs) and the LR-1 deck, the longest single run, go side by side with
+    # the start-up and block decks
+    ex = ThreadPoolExecutor(max_workers=2)
+    fut = fut_pump = None
     if table is not None:
+        fut_pump = ex.submit(pump_gain, setup, table)
         fut = ex.submit(startup_vco, setup, int(json.loads(table.read_text())["tail_cal"]))
     else:
-        print("# startup_vco not measured: no calibrated tail code at this corner")
+        print("# startup_vco and the pump's charge not measured: no calibrated tail code at this corner")
     try:
+        t0 = time.time()
+        errs = startup(setup)
+        wall("startup", t0)
         t0 = time.time()
         blk = block_decks(setup)
         wall("block_decks", t0)
         if table is None:
             raise g.DesignMiss("no VCO table at this corner: no loop, cold-start, spur or jitter figure")
-        model(setup, table, loop_params(blk, round(0.36 * setup.vdd, 3)), errs)
+        pc, lines = fut_pump.result()
+        print("\n".join(lines), flush=True)
+        model(setup, table, loop_params(blk, pc), errs)
     finally:
         if fut is not None:
             for k, val in fut.result().items():
                 print(f"{k} = {val:.5g}", flush=True)
         ex.shutdown()
     wall("blocks", tall)
+    print(f"blocks_cpu_s = {sum(os.times()[:4]) - sum(call[:4]):.4g}", flush=True)
 
 
 if __name__ == "__main__":
