@@ -184,8 +184,7 @@ def loop_params(blk, pc):
     if miss:
         raise g.BenchError(f"the block decks gave no {miss}")
     return {"icp_a": pc["slope_a"], "icp_dc_a": pc["icp_dc_a"], "r_ohm": blk["lf_r_ohm"], "c1_f": blk["lf_c1_f"],
-            "c2_f": blk["lf_c2_f"], "pump_charge": {"offset_s": pc["offset_s"], "charge_c": pc["charge_c"]},
-            "pump_lock_offset_s": pc["lock_offset_s"]}
+            "c2_f": blk["lf_c2_f"], "pump_charge": {"offset_s": pc["offset_s"], "charge_c": pc["charge_c"]}}
 
 
 def model(setup, table_path, params, startup_errs):
