@@ -12,8 +12,8 @@
 3. The block decks: PFD, pump, LDO, detector trip and the loop filter's R, C1, C2 at this corner.
 4. The pump's charge per reference cycle against the fb - ref offset (model/check/pump_charge.py: the bias-fed
    PFD and pump at the lock voltage of 156.25 MHz on the band the search picks on this corner's VCO table),
-   beside the start-up and block decks.  Its small-signal slope at the lock offset is the loop's Icp, and its
-   table is the real-number loop's pump (design review CR-1).
+   beside the LR-1 deck.  Its small-signal slope at the lock offset is the loop's Icp, and its table is the
+   real-number loop's pump (design review CR-1).
 5. The model at this corner: the real-number loop with the logic's RTL (model/rnm/run.py, cold start over fref
    150 to 156.25 MHz in 0.1 MHz steps, which also gives the bands the logic's search picks), the linear loop
    over those lock points (model/pll.py: loop bandwidth and phase margin), the reference spur (sim/spur.py: the
@@ -167,12 +167,11 @@ def pump_gain(setup, table_path):
     if lp is None:
         raise g.DesignMiss(f"band {band} does not reach {pll.N_DIV * FREF_NOM / 1e9:.3f} GHz: no lock voltage for "
                            "the pump's charge, no loop figure")
-    t0 = time.time()
-    lines = [f"pump_charge_band = {band}", f"pump_charge_vctrl_v = {lp[0]:.4g}"]
-    res = pump_charge.measure(setup, lp[0], FREF_NOM, setup.dir / "pump_charge", workers=2, say=lines.append)
+    print(f"pump_charge_band = {band}\npump_charge_vctrl_v = {lp[0]:.4g}", flush=True)
+    res = pump_charge.measure(setup, lp[0], FREF_NOM, setup.dir / "pump_charge", workers=min(2, vco_sweep_workers()),
+                              say=lambda line: print(line, flush=True))
     (setup.dir / "pump_charge.json").write_text(json.dumps(res, indent=1))
-    lines.append(f"pump_gain_wall_s = {time.time() - t0:.4g}")
-    return res, lines
+    return res
 
 
 def loop_params(blk, pc):
@@ -266,26 +265,24 @@ def main():
         table = setup.dir / "vco_table.json"
     except g.DesignMiss as e:          # the VCO rows stay unmeasured; the other decks still run
         print(f"# VCO rows not measured, a design miss: {e}", flush=True)
-    # the pump's charge (about 35 short runs) and the LR-1 deck, the longest single run, go side by side with
-    # the start-up and block decks
-    ex = ThreadPoolExecutor(max_workers=2)
-    fut = fut_pump = None
+    t0 = time.time()
+    errs = startup(setup)
+    wall("startup", t0)
+    # the LR-1 deck is the longest single run: it goes side by side with the block decks, then with the pump's
+    # charge (about 35 short runs)
+    ex = ThreadPoolExecutor(max_workers=1)
+    fut = None
     if table is not None:
-        fut_pump = ex.submit(pump_gain, setup, table)
         fut = ex.submit(startup_vco, setup, int(json.loads(table.read_text())["tail_cal"]))
     else:
-        print("# startup_vco and the pump's charge not measured: no calibrated tail code at this corner")
+        print("# startup_vco not measured: no calibrated tail code at this corner")
     try:
-        t0 = time.time()
-        errs = startup(setup)
-        wall("startup", t0)
         t0 = time.time()
         blk = block_decks(setup)
         wall("block_decks", t0)
         if table is None:
             raise g.DesignMiss("no VCO table at this corner: no loop, cold-start, spur or jitter figure")
-        pc, lines = fut_pump.result()
-        print("\n".join(lines), flush=True)
+        pc = pump_gain(setup, table)
         model(setup, table, loop_params(blk, pc), errs)
     finally:
         if fut is not None:
