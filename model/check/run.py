@@ -15,7 +15,8 @@ pump's charge, the linear loop its small-signal slope at the lock offset as Icp 
 sides start at the measured lock offset.
 
 Transistor side: model/check/step.sp, a copy of the settling run with the reference as a phase source (PFD,
-pump, filter and bias on transistors, the fitted oscillator), one run for each step, side by side.  Model side:
+pump, filter and bias on transistors, the fitted oscillator), one run for each step, side by side, the phase
+step's at a 5 ps maximum step (its offsets stay near lock, where 25 ps misreads the pump's charge).  Model side:
 model/rnm/rnm_loop.sv under model/rnm/check_tb.sv, the same cubic as its VCO table, the same start (vctrl and
 the filter's inner node at vlock, fb the lock offset after the reference) and the same step at the same
 reference edge.  The reference steps at edge kstep (about 0.5 us).  vctrl is averaged over each reference
@@ -81,7 +82,7 @@ def transistor(setup, fit, case, kstep, lag, folder):
     text = deck_text(fref=f"{fit['fref']:.6f}", fref2=f"{case['fref2']:.6f}", t0="2n", kstep=kstep,
                      c0=fit["c"][0], c1=fit["c"][1], c2=fit["c"][2], c3=fit["c"][3],
                      vstart=f"{fit['vlock']:.6f}", tlag=f"{lag:.4e}", tlead=f"{case['tlead']:.4e}",
-                     tstop=f"{case['tstop']:.4e}")
+                     tstop=f"{case['tstop']:.4e}", tmax=f"{case['tmax']:.3e}")
     folder = setup.provision(folder)
     g.run_ngspice(text, folder, "step", timeout=5400)
     return read_wave(folder / "step_wave.txt", setup.vdd)
@@ -209,7 +210,8 @@ def main():
     ap.add_argument("--phase-ps", type=float, default=20.0, help="the phase step, ps of the reference's edges")
     ap.add_argument("--kstep", type=int, default=77, help="the reference edge of the step (about 0.5 us)")
     ap.add_argument("--tstop", type=float, default=3.0e-6)
-    ap.add_argument("--phase-tstop", type=float, default=2.0e-6)
+    ap.add_argument("--phase-tstop", type=float, default=1.0e-6,
+                    help="0.5 us after the step, where the response is within 1 %% of its peak of zero")
     ap.add_argument("--model-only", action="store_true",
                     help="reuse the pump-charge table and the transistor runs in --dir")
     a = ap.parse_args()
@@ -219,8 +221,8 @@ def main():
     fit = json.loads(Path(a.fit).read_text())
     params = json.loads(Path(a.params).read_text())
     fref = float(fit["fref"])
-    cases = {"step": {"fref2": fref * (1 + a.step_pct / 100), "tlead": 0.0, "tstop": a.tstop},
-             "phase": {"fref2": fref, "tlead": a.phase_ps * 1e-12, "tstop": a.phase_tstop}}
+    cases = {"step": {"fref2": fref * (1 + a.step_pct / 100), "tlead": 0.0, "tstop": a.tstop, "tmax": 25e-12},
+             "phase": {"fref2": fref, "tlead": a.phase_ps * 1e-12, "tstop": a.phase_tstop, "tmax": 5e-12}}
     print(f"# model check at corner {setup.name}: fref {fref / 1e6:.4f} MHz, a {a.step_pct:g} % frequency step "
           f"and a {a.phase_ps:g} ps phase step at edge {a.kstep}, vlock {fit['vlock']:.4f} V", flush=True)
     t1, c1 = time.time(), os.times()
