@@ -7,7 +7,7 @@ One short run an offset: the bias cell feeding the pump, the PFD, the pump and t
 the filter's inner node started at --vctrl (the fit's lock voltage); ref and fb pulses at fref, fb the offset
 later (positive: fb late, UP).  The charge is the pump's output current through a 0 V meter over the second
 cycle.  A coarse grid out to +-500 ps finds the lock offset (where the charge crosses zero), then a 10 ps grid
-covers +-100 ps around it.  The step is checked at two offsets against half of it.
+(--dense-ps) covers +-100 ps around it.  The step is checked at two offsets against half of it.
 """
 import argparse
 import json
@@ -25,6 +25,7 @@ sys.path.insert(0, str(ROOT / "sim"))
 import gielo_sim as g  # noqa: E402
 
 STEP_PS = 2.5         # maximum step, with trtol 1: at 5 ps the charge 50 ps from lock moved 1.8 % on halving
+T0 = 0.7e-9           # the first reference edge, fb up to 500 ps before it
 WARM = 1              # cycles before the measured ones
 CYCLES = 1            # measured cycles
 COARSE_PS = [-500, -300, -200, -150, -100, -50, 0, 50, 100, 150, 200, 300, 500]
@@ -39,7 +40,7 @@ def tag(x, step):
 
 def deck(vctrl, x, step, fref):
     period = 1 / fref
-    ta = 2e-9 + WARM * period - 1e-9
+    ta = T0 + WARM * period - 1e-9
     tb = ta + CYCLES * period
     return "\n".join([
         f"* pump_charge: bias-fed PFD and pump, fb {x} ps after ref, vctrl {vctrl:.4f} V",
@@ -48,8 +49,8 @@ def deck(vctrl, x, step, fref):
         f".param fref={fref}", f".param vst={vctrl}",
         "vdd vdd18 0 {vdd}", "von on 0 {vdd}", "voff off 0 0",
         "xbias on off vdd18 vref_ldo vref_pk ir vbv0 vbv1 vbv2 vmid vbn_cml 0 bias",
-        "vref ref 0 pulse(0 {vdd} 2n 30p 30p {0.5/fref-30p} {1/fref})",
-        f"vfb fb 0 pulse(0 {{vdd}} {{2n+({x}p)}} 30p 30p {{0.5/fref-30p}} {{1/fref}})",
+        f"vref ref 0 pulse(0 {{vdd}} {T0:.4g} 30p 30p {{0.5/fref-30p}} {{1/fref}})",
+        f"vfb fb 0 pulse(0 {{vdd}} {{{T0:.4g}+({x}p)}} 30p 30p {{0.5/fref-30p}} {{1/fref}})",
         "xpfd ref fb up upb dn dnb perr vdd18 0 pfd",
         "xcp up upb dn dnb on off vmid ir vo vdd18 0 cp",
         "vm vo vc 0",
@@ -90,20 +91,21 @@ def crossing(xs, qs):
     return xs[i] - qs[i] * (xs[i + 1] - xs[i]) / (qs[i + 1] - qs[i])
 
 
-def slopes(xs, qs, x0):
+def slopes(xs, qs, x0, dense_step_ps=DENSE_STEP_PS):
     """Slopes between neighbouring offsets within +-WINDOW_PS of x0, and the small-signal slope at x0."""
     out = []
     for a, b in zip(xs[:-1], xs[1:]):
         mid = 0.5 * (a + b)
-        if abs(mid - x0) <= WINDOW_PS * 1e-12 and b - a <= 1.05e-12 * DENSE_STEP_PS:
+        if abs(mid - x0) <= WINDOW_PS * 1e-12 and b - a <= 1.05e-12 * dense_step_ps:
             out.append((mid, (qs[xs.index(b)] - qs[xs.index(a)]) / (b - a)))
     i = int(np.searchsorted(xs, x0))
     small = (qs[i] - qs[i - 1]) / (xs[i] - xs[i - 1])
     return out, small
 
 
-def measure(setup, vctrl, fref, folder, workers=2, say=print):
-    """Charge table, lock offset and slopes at vctrl and fref.  Returns a dict (see the figures printed)."""
+def measure(setup, vctrl, fref, folder, workers=2, say=print, dense_step_ps=DENSE_STEP_PS):
+    """Charge table, lock offset and slopes at vctrl and fref, dense_step_ps apart within +-WINDOW_PS of the lock
+    offset.  Returns a dict (see the figures printed)."""
     folder = Path(folder)
     t0, c0 = time.time(), os.times()
     with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
@@ -115,9 +117,9 @@ def measure(setup, vctrl, fref, folder, workers=2, say=print):
         got = batch([(x, STEP_PS) for x in COARSE_PS] + [(x, STEP_PS / 2) for x in CHECK_PS])
         icp = icp_dc(setup, folder)
         x0 = crossing(COARSE_PS, [got[(x, STEP_PS)] for x in COARSE_PS])
-        centre = DENSE_STEP_PS * round(x0 / DENSE_STEP_PS)
-        dense = [centre + k * DENSE_STEP_PS for k in range(-WINDOW_PS // DENSE_STEP_PS - 1,
-                                                             WINDOW_PS // DENSE_STEP_PS + 2)]
+        centre = dense_step_ps * round(x0 / dense_step_ps)
+        dense = [centre + k * dense_step_ps for k in range(-WINDOW_PS // dense_step_ps - 1,
+                                                             WINDOW_PS // dense_step_ps + 2)]
         got.update(batch([(x, STEP_PS) for x in dense if (x, STEP_PS) not in got]))
     offsets = sorted(x for x, step in got if step == STEP_PS)
     xs = [x * 1e-12 for x in offsets]
@@ -127,7 +129,7 @@ def measure(setup, vctrl, fref, folder, workers=2, say=print):
         raise g.BenchError(f"the pump charge moved {100 * drift:.2f} % on halving the {STEP_PS:g} ps step: "
                            "not converged")
     x0 = crossing(xs, qs)
-    chords, small = slopes(xs, qs, x0)
+    chords, small = slopes(xs, qs, x0, dense_step_ps)
     ratios = [s / icp for _, s in chords]
     worst = max(ratios, key=lambda r: abs(r - 1))
     cpu = sum(os.times()[2:4]) - sum(c0[2:4])
@@ -157,6 +159,7 @@ def main():
     ap.add_argument("--vctrl", type=float, required=True, help="V, the fit's lock voltage")
     ap.add_argument("--fref", type=float, default=156.25e6)
     ap.add_argument("--workers", type=int, default=2)
+    ap.add_argument("--dense-ps", type=int, default=DENSE_STEP_PS)
     ap.add_argument("--dir", default=None)
     ap.add_argument("--out", default=None)
     a = ap.parse_args()
@@ -164,7 +167,7 @@ def main():
     folder = Path(a.dir) if a.dir else ROOT / "build" / "pump_charge" / (corner["name"] if corner else "signoff")
     setup = g.Setup(corner=corner, folder=None if corner is None else folder)
     print(f"# pump charge at corner {setup.name}, vctrl {a.vctrl:.4f} V", flush=True)
-    res = measure(setup, a.vctrl, a.fref, setup.dir / "pump_charge", a.workers)
+    res = measure(setup, a.vctrl, a.fref, setup.dir / "pump_charge", a.workers, dense_step_ps=a.dense_ps)
     out = Path(a.out) if a.out else setup.dir / "pump_charge.json"
     out.write_text(json.dumps(res, indent=1))
     print(f"# written {out}")

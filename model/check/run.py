@@ -232,8 +232,9 @@ def main():
     if a.model_only and pfile.is_file():
         pc = json.loads(pfile.read_text())
     else:
+        # 20 ps apart near lock: the table feeds the loops, the 10 ps slope row is the blocks bench's
         pc = pump_charge.measure(setup, fit["vlock"], fref, setup.dir / "pump_charge", workers=2,
-                                 say=lambda line: print(line, flush=True))
+                                 say=lambda line: print(line, flush=True), dense_step_ps=20)
         pfile.write_text(json.dumps(pc, indent=1))
     params = dict(params, icp_a=pc["slope_a"], icp_dc_a=pc["icp_dc_a"],
                   pump_charge={"offset_s": pc["offset_s"], "charge_c": pc["charge_c"]})
