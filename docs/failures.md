@@ -812,3 +812,32 @@ With the old pump the inv_1 complement passed the settle row at ss_cold (16.71 p
 and the inv_2 complement failed it (34.95 ps) with a true offset of -3.7 ps. The overlap in pfd_tb.sp is 143 ps at
 ff_cold, 184 ps at tt and 247 ps at ss_cold and ss_hot, inside the plan's 120 to 250 ps with 3 ps to spare at the
 slow corners.
+
+### The model on the measured charge
+
+The model's rows took the pump's DC current (sim/cp_bias_tb.sp) as the loop's gain. They now take the small-signal
+slope of the charge per cycle at the lock offset, measured in the blocks bench at the lock voltage of 156.25 MHz on
+the band the search picks, and the real-number loop takes the measured table: while UP or DN is high the pump
+drives its DC current, and when the pair ends the rest of the table's charge for that offset is added, so each
+cycle delivers exactly the measured charge. On the old PFD and pump this showed the finding in the rows themselves
+(design runs at ss_cold, band 5, vctrl 0.761 V): a slope of 201 µA against 60 µA of DC current, loop_bw_max
+6.81 MHz and phase_margin 47.0°, against 2.2 MHz and 63° on the DC current. The model check on the same table and
+slope read 5.31 % at ss_cold (12.21 % on the DC current) and 4.44 % at tt, and the 20 ps phase step 7.7 % at
+ss_cold and 5.0 % at tt.
+
+The phase step's transistor run needs a 5 ps maximum step: at 25 ps its offsets, all within 30 ps of lock, moved the
+charge per cycle by up to 0.6 fC against the pump-charge runs at 2.5 ps, and ss_cold read 21.3 % against 7.7 %.
+The frequency step stays at 25 ps with trtol 1 (LR-6).
+
+Still open:
+- The step deck (model/check/step.sp) drives fb from a tanh edge through 20 ps of RC, the pump-charge runs from
+  30 ps ramps on both inputs. On the old design that edge moved the zero-charge offset to about -23 ps, so the
+  transistor side settles about 20 ps away from the measured lock offset at which both sides start, and it spends
+  part of the half microsecond before the step getting there. Both decks should share one edge.
+- The settling run's 100 ps maximum step reads the static offset about 33 ps more negative than the pump-charge
+  runs (above), so the row settle judges a figure that is not converged.
+- The ripple bench's loop transfer still takes the DC current (sim/loop.py pump_and_filter). With the slope now
+  within 15 % of it the difference is small, but it is not the measured gain.
+- One slope stands for every lock point of the loop rows. On the old design it was 201 µA at the blocks bench's
+  lock voltage and 179 µA at the loop bench's (0.664 V, ss_cold). The linear pump's slope against vctrl is not
+  yet measured beyond the two benches' lock voltages.

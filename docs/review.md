@@ -1,8 +1,8 @@
 # Gielo review table
 
 For each finding of the design review ("Gielo design review", DR-1 to DR-9), each case of the second review
-of the plan and each finding of the review of the first-cut loop (LR-1 to LR-6), the test or run that
-covers it, or the part still to be built. "blocks", "loop" and "drift" are
+of the plan, each finding of the review of the first-cut loop (LR-1 to LR-6) and of the review of the calibrated
+loop at five corners (CR-1 to CR-9), the test or run that covers it, or the part still to be built. "blocks", "loop" and "drift" are
 the command benches of `signoff run signoff/gielo.toml` (sim/blocks.py, sim/loop.py, sim/drift.py), run at every
 corner in CI; "logic" is the Verilator bench (sim/logic.py, no corners); "outbuf_mc", "quad" and "detector" are deck
 benches with 30 mismatch samples; a figure named here is printed by that bench. Rows not met or not built stand in `signoff/pending`.
@@ -42,3 +42,17 @@ Each case was read against the circuits as built; where a short simulation shows
 | LR-4 outbuf and fbbuf tails on vdd18 | tails mirrored from vbn_cml (xschem/outbuf.sch, xschem/fbbuf.sch); outbuf_mc, 30 samples at each corner: own row outbuf_sigma ≤ 0.8 ps; quad: the row quadrature on the extracted divider with the four buffers, 30 samples at each corner, and each buffer's σ in place (rows quad_delay_sigma_*); the supply path: the ripple bench (sim/ripple.py) prints the feedback chain's and the lane buffers' shares of supply_jitter at every corner | see the README |
 | LR-5 CI time | each bench prints its wall time (`*_wall_s`); the tuning curves are swept transients (one run for several bands and controls, sim/vco_sweep.py `curves`), mismatch rows on short decks of their own (outbuf_mc, detector); the README lists each bench's wall time from the clean-clone run | see the README |
 | LR-6 the transistor loop faster than its linear loop | loop: the model check on a 0.5 % reference step (row model_check, model/check/run.py: the real-number loop against the transistor PFD, pump, filter and bias), which also prints the linear loop's error; cause and fix in docs/failures.md | see the README and `signoff/pending` |
+
+## Review of the calibrated loop at five corners (CR-1 to CR-9)
+
+| finding | what guards it now | status |
+|---|---|---|
+| CR-1 the loop's gain near lock is two to three times the pump's DC current | the pump's switch pairs timed from up and dn alone (xschem/cp.sch), the PFD's outputs without the pass-gate complement and its reset through two inverters (xschem/pfd.sch), causes and runs in docs/failures.md (pump charge against phase offset); blocks: the bias-fed PFD and pump's charge per reference cycle at the lock voltage of 156.25 MHz, a converged step checked by halving it (model/check/pump_charge.py), own row pump_slope_ratio (0.85 to 1.15) at every corner; the loop rows, cold start and noise budget on the small-signal slope at the lock offset, the real-number loop on the measured table; loop: the model check on that table and slope from the measured lock offset, beside it a 20 ps phase step (`phase_step_error_pct`, printed, not a row) | see the README and `signoff/pending` |
+| CR-2 the oscillator's regulator has no dropout room | not yet covered | to build: the LDO and vbv from the bandgap |
+| CR-3 the varactor bias follows the supply, the search point ignores temperature | not yet covered; the row drift_kvco at ss_cold stands in `signoff/pending` | to build: vbv and the search point from the bandgap |
+| CR-4 a stale count window read as the first band | not yet covered | to build: a logic scenario |
+| CR-5 a loop that never locks is never retried | not yet covered | to build: a logic scenario |
+| CR-6 the plan asked lock to read amp_ok | the RTL leaves amp_ok out of lock and loss of lock; logic bench scenario `amp_drop` and the planted fault `lock_needs_amp_ok` (second review, case 2) | covered |
+| CR-7 the sign-off's CPU time | each bench prints its wall time and the blocks and loop benches their CPU time; the README gives the clean-clone run's wall and CPU time | not met: see the README |
+| CR-8 ideal sources stand in for blocks | the pump-charge runs and the model check feed the pump from the bias cell | to build: the bias cell in the VCO, LDO, quadrature and divider benches |
+| CR-9 what the specification names and the project lacks | `signoff/pending` lists each part not built (reset, fault_pump, fault_block, fault_layout, measure_tests, design_review) | to build |
