@@ -8,6 +8,10 @@ the filter's inner node started at --vctrl (the fit's lock voltage); ref and fb 
 later (positive: fb late, UP).  The charge is the pump's output current through a 0 V meter over the second
 cycle.  A coarse grid out to +-500 ps finds the lock offset (where the charge crosses zero), then a 10 ps grid
 (--dense-ps) covers +-100 ps around it.  The step is checked at two offsets against half of it.
+
+step_edge_offset(): the same deck with fb driven by the model check's own fb edge (model/check/step.sp's lines
+bfb, rfb and cfb, read from that deck, with the phase node held), where its charge per cycle crosses zero: the lock
+offset of the model check's transistor side, whose fb edge is slower than a 30 ps ramp.
 """
 import argparse
 import json
@@ -16,6 +20,8 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import re
 
 import numpy as np
 
@@ -38,7 +44,18 @@ def tag(x, step):
     return ("p" if x >= 0 else "m") + f"{abs(x):03d}" + ("" if step == STEP_PS else f"_s{step:g}".replace(".", "p"))
 
 
-def deck(vctrl, x, step, fref):
+def step_edge_lines():
+    """model/check/step.sp's fb edge: its lines bfb, rfb and cfb, verbatim."""
+    text = (HERE / "step.sp").read_text()
+    lines = [re.search(rf"^{k} .*$", text, re.M) for k in ("bfb", "rfb", "cfb")]
+    if not all(lines):
+        raise g.BenchError("model/check/step.sp has no lines bfb, rfb and cfb (its fb edge)")
+    return [m.group(0) for m in lines]
+
+
+def deck(vctrl, x, step, fref, edge="pulse"):
+    """edge 'pulse': fb a pulse with 30 ps ramps like ref; 'step': model/check/step.sp's fb edge, its phase
+    node ph held where that edge rises x after ref's pulse starts (step.sp's tlag = x)."""
     period = 1 / fref
     ta = T0 + WARM * period - 1e-9
     tb = ta + CYCLES * period
@@ -50,7 +67,8 @@ def deck(vctrl, x, step, fref):
         "vdd vdd18 0 {vdd}", "von on 0 {vdd}", "voff off 0 0",
         "xbias on off vdd18 vref_ldo vref_pk ir vbv0 vbv1 vbv2 vmid vbn_cml 0 bias",
         f"vref ref 0 pulse(0 {{vdd}} {T0:.4g} 30p 30p {{0.5/fref-30p}} {{1/fref}})",
-        f"vfb fb 0 pulse(0 {{vdd}} {{{T0:.4g}+({x}p)}} 30p 30p {{0.5/fref-30p}} {{1/fref}})",
+        *([f"vfb fb 0 pulse(0 {{vdd}} {{{T0:.4g}+({x}p)}} 30p 30p {{0.5/fref-30p}} {{1/fref}})"] if edge == "pulse"
+          else [f"vph ph 0 {{-fref*({T0:.4g}+({x}p))}}"] + step_edge_lines()),
         "xpfd ref fb up upb dn dnb perr vdd18 0 pfd",
         "xcp up upb dn dnb on off vmid ir vo vdd18 0 cp",
         "vm vo vc 0",
@@ -64,9 +82,9 @@ def deck(vctrl, x, step, fref):
         ".endc", ".end"]) + "\n"
 
 
-def run_one(setup, folder, vctrl, fref, x, step):
-    name = f"q_{tag(x, step)}"
-    f = g.run_ngspice(deck(vctrl, x, step, fref), setup.provision(folder / name), name, timeout=1800)
+def run_one(setup, folder, vctrl, fref, x, step, edge="pulse"):
+    name = f"q_{tag(x, step)}" + ("" if edge == "pulse" else "_stepedge")
+    f = g.run_ngspice(deck(vctrl, x, step, fref, edge), setup.provision(folder / name), name, timeout=1800)
     if "pump_q_fc" not in f:
         raise g.BenchError(f"{folder / name}: the pump-charge deck printed no pump_q_fc")
     return f["pump_q_fc"] * 1e-15
@@ -150,6 +168,33 @@ def measure(setup, vctrl, fref, folder, workers=2, say=print, dense_step_ps=DENS
     say(f"pump_charge_wall_s = {time.time() - t0:.4g}")
     say(f"pump_charge_cpu_s = {cpu:.4g}")
     return res
+
+
+def step_edge_offset(setup, vctrl, fref, x0, folder, workers=2, say=print):
+    """The lock offset for model/check/step.sp's fb edge [s]: that edge 30, 20, 10 and 0 ps before the pulse's
+    lock offset x0 [s], then further out 10 ps at a time until the charge changes sign; zero by interpolation."""
+    folder = Path(folder)
+    c = int(round(x0 * 1e12))
+    xs = [c - 30, c - 20, c - 10, c]
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
+        got = dict(zip(xs, ex.map(lambda x: run_one(setup, folder, vctrl, fref, x, STEP_PS, "step"), xs)))
+        for _ in range(8):
+            ks = sorted(got)
+            if any(got[a] < 0 <= got[b] for a, b in zip(ks[:-1], ks[1:])):
+                break
+            x = ks[0] - 10 if got[ks[0]] > 0 else ks[-1] + 10
+            got[x] = run_one(setup, folder, vctrl, fref, x, STEP_PS, "step")
+    ks = sorted(got)
+    pairs = [(a, b) for a, b in zip(ks[:-1], ks[1:]) if got[a] < 0 <= got[b]]
+    if len(pairs) != 1:
+        raise g.DesignMiss("the charge with the step deck's fb edge does not cross zero once near the lock offset: "
+                           + ", ".join(f"{x}: {got[x] * 1e15:.3g} fC" for x in ks))
+    a, b = pairs[0]
+    x = (a - got[a] * (b - a) / (got[b] - got[a])) * 1e-12
+    for k in ks:
+        say(f"# step-deck fb edge at {k:+d} ps: {got[k] * 1e15:.4g} fC")
+    say(f"pump_lock_offset_step_edge_ps = {x * 1e12:.4g}")
+    return x
 
 
 def main():

@@ -11,15 +11,18 @@ c2_f}, the filter measured at the corner (sim/lf_tb.sp).
 
 The pump first: model/check/pump_charge.py measures the bias-fed PFD and pump's charge per reference cycle
 against the fb - ref offset at vlock and fref (figures pump_*).  The real-number loop takes that table as the
-pump's charge, the linear loop its small-signal slope at the lock offset as Icp (design review CR-1), and both
-sides start at the measured lock offset.
+pump's charge, the linear loop its small-signal slope at the lock offset as Icp (design review CR-1).  Each side
+starts at its own lock offset: the real-number loop at the table's zero, the transistor side at the zero of the
+same deck with step.sp's own fb edge (pump_charge.step_edge_offset; a tanh through 20 ps of RC, slower than the
+table's 30 ps ramps).
 
 Transistor side: model/check/step.sp, a copy of the settling run with the reference as a phase source (PFD,
 pump, filter and bias on transistors, the fitted oscillator), one run for each step, side by side, the phase
 step's at a 5 ps maximum step (its offsets stay near lock, where 25 ps misreads the pump's charge).  Model side:
 model/rnm/rnm_loop.sv under model/rnm/check_tb.sv, the same cubic as its VCO table, the same start (vctrl and
-the filter's inner node at vlock, fb the lock offset after the reference) and the same step at the same
-reference edge.  The reference steps at edge kstep (about 0.5 us).  vctrl is averaged over each reference
+the filter's inner node at vlock, fb its lock offset after the reference) and the same step at the same
+reference edge.  The reference steps at edge kstep: 16 (0.1 us) for the frequency step and 40 (0.26 us) for the
+phase step, since both sides start settled at their own lock offsets.  vctrl is averaged over each reference
 period on both sides (the pump's per-cycle ripple and glitches out), from the step's edge on, as the change
 from the period before.  Figures of the frequency step:
 
@@ -208,10 +211,13 @@ def main():
     ap.add_argument("--dir", default=None)
     ap.add_argument("--step-pct", type=float, default=0.5)
     ap.add_argument("--phase-ps", type=float, default=20.0, help="the phase step, ps of the reference's edges")
-    ap.add_argument("--kstep", type=int, default=77, help="the reference edge of the step (about 0.5 us)")
-    ap.add_argument("--tstop", type=float, default=3.0e-6)
-    ap.add_argument("--phase-tstop", type=float, default=1.0e-6,
-                    help="0.5 us after the step, where the response is within 1 %% of its peak of zero")
+    ap.add_argument("--kstep", type=int, default=16, help="the reference edge of the frequency step")
+    ap.add_argument("--phase-kstep", type=int, default=40,
+                    help="the reference edge of the phase step (later: the transistor side's slow drift of 0.1 mV "
+                         "from its start is 3 %% of this step's peak and 0.1 %% of the frequency step's)")
+    ap.add_argument("--window", type=float, default=2.5e-6, help="s of response after the frequency step")
+    ap.add_argument("--phase-window", type=float, default=0.5e-6,
+                    help="s after the phase step, where the response is within 1 %% of its peak of zero")
     ap.add_argument("--model-only", action="store_true",
                     help="reuse the pump-charge table and the transistor runs in --dir")
     a = ap.parse_args()
@@ -221,31 +227,45 @@ def main():
     fit = json.loads(Path(a.fit).read_text())
     params = json.loads(Path(a.params).read_text())
     fref = float(fit["fref"])
-    cases = {"step": {"fref2": fref * (1 + a.step_pct / 100), "tlead": 0.0, "tstop": a.tstop, "tmax": 25e-12},
-             "phase": {"fref2": fref, "tlead": a.phase_ps * 1e-12, "tstop": a.phase_tstop, "tmax": 5e-12}}
+    cases = {"step": {"fref2": fref * (1 + a.step_pct / 100), "tlead": 0.0, "kstep": a.kstep,
+                      "tstop": 2e-9 + a.kstep / fref + a.window, "tmax": 25e-12},
+             "phase": {"fref2": fref, "tlead": a.phase_ps * 1e-12, "kstep": a.phase_kstep,
+                       "tstop": 2e-9 + a.phase_kstep / fref + a.phase_window, "tmax": 5e-12}}
     print(f"# model check at corner {setup.name}: fref {fref / 1e6:.4f} MHz, a {a.step_pct:g} % frequency step "
-          f"and a {a.phase_ps:g} ps phase step at edge {a.kstep}, vlock {fit['vlock']:.4f} V", flush=True)
+          f"at edge {a.kstep} and a {a.phase_ps:g} ps phase step at edge {a.phase_kstep}, "
+          f"vlock {fit['vlock']:.4f} V", flush=True)
     t1, c1 = time.time(), os.times()
 
     # the pump's charge per cycle at vlock
     pfile = setup.dir / "pump_charge.json"
     if a.model_only and pfile.is_file():
         pc = json.loads(pfile.read_text())
+        if "lock_offset_step_edge_s" not in pc:
+            pc["lock_offset_step_edge_s"] = pump_charge.step_edge_offset(
+                setup, fit["vlock"], fref, pc["lock_offset_s"], setup.dir / "pump_charge", workers=2,
+                say=lambda line: print(line, flush=True))
+            pfile.write_text(json.dumps(pc, indent=1))
     else:
         # 20 ps apart near lock: the table feeds the loops, the 10 ps slope row is the blocks bench's
         pc = pump_charge.measure(setup, fit["vlock"], fref, setup.dir / "pump_charge", workers=2,
                                  say=lambda line: print(line, flush=True), dense_step_ps=20)
+        # the transistor side's own lock offset: its fb edge (tanh through 20 ps of RC) is slower than the 30 ps
+        # ramp of the table's runs, and at tt its charge crosses zero about 20 ps earlier
+        pc["lock_offset_step_edge_s"] = pump_charge.step_edge_offset(
+            setup, fit["vlock"], fref, pc["lock_offset_s"], setup.dir / "pump_charge", workers=2,
+            say=lambda line: print(line, flush=True))
         pfile.write_text(json.dumps(pc, indent=1))
     params = dict(params, icp_a=pc["slope_a"], icp_dc_a=pc["icp_dc_a"],
                   pump_charge={"offset_s": pc["offset_s"], "charge_c": pc["charge_c"]})
-    lag = pc["lock_offset_s"]
+    lag = pc["lock_offset_s"]                   # the real-number loop's start (its table's zero)
+    lag_tr = pc["lock_offset_step_edge_s"]      # the transistor side's start (its own edge's zero)
 
     # transistor runs, side by side
     def run(name):
         tdir = setup.dir / name
         if a.model_only and (tdir / "step_wave.txt").is_file():
             return read_wave(tdir / "step_wave.txt", setup.vdd)
-        return transistor(setup, fit, cases[name], a.kstep, lag, tdir)
+        return transistor(setup, fit, cases[name], cases[name]["kstep"], lag_tr, tdir)
 
     with ThreadPoolExecutor(max_workers=2) as ex:
         runs = dict(zip(cases, ex.map(run, cases)))
@@ -255,8 +275,8 @@ def main():
     out = {}
     for name, case in cases.items():
         tt, edges, vt = runs[name]
-        tm, vm = model(exe, tabfile, fit, case, a.kstep, lag, setup.dir / "rnm" / name)
-        r = compare(tt, edges, vt, tm, vm, fref, a.kstep)
+        tm, vm = model(exe, tabfile, fit, case, case["kstep"], lag, setup.dir / "rnm" / name)
+        r = compare(tt, edges, vt, tm, vm, fref, case["kstep"])
         lp = linear(fit, params, case, r)
         out[name] = r
         s, da, db = r["samples"]

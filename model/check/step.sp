@@ -1,8 +1,9 @@
 * step: the model check's transistor side (specification, model_check).  A copy of the settling run
 * (sim/loop_settle.sp): transistor PFD, pump, loop filter and bias; the oscillator and divide-by-32 behavioural,
 * f_vco the cubic fitted to the transistor VCO at this corner, band and tail code.  Start in lock: vctrl and the
-* filter's inner node at the fit's lock voltage, fb's first edge tlag after the reference's (the pump's measured
-* lock offset).  At its edge kstep (tstep) the reference steps from fref to fref2 (0.5 %), or its edges come
+* filter's inner node at the fit's lock voltage, fb's first edge tlag after the reference's (the pump's lock
+* offset with this deck's own fb edge: model/check/pump_charge.py step_edge_offset reads the lines bfb, rfb and cfb
+* below).  At its edge kstep (tstep) the reference steps from fref to fref2 (0.5 %), or its edges come
 * tlead earlier from then on (a phase step).
 * model/check/run.py runs the real-number loop from the same state on the same step and compares vctrl.
 .include header.spice

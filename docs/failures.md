@@ -830,14 +830,39 @@ charge per cycle by up to 0.6 fC against the pump-charge runs at 2.5 ps, and ss_
 The frequency step stays at 25 ps with trtol 1 (LR-6).
 
 Still open:
-- The step deck (model/check/step.sp) drives fb from a tanh edge through 20 ps of RC, the pump-charge runs from
-  30 ps ramps on both inputs. On the old design that edge moved the zero-charge offset to about -23 ps, so the
-  transistor side settles about 20 ps away from the measured lock offset at which both sides start, and it spends
-  part of the half microsecond before the step getting there. Both decks should share one edge.
-- The settling run's 100 ps maximum step reads the static offset about 33 ps more negative than the pump-charge
-  runs (above), so the row settle judges a figure that is not converged.
+- The settling run reads the static offset about 33 ps more negative than the pump-charge runs (above). Its fb
+  edge is the step deck's, which accounts for about 21 ps of that (below). The rest is its 100 ps maximum step, so
+  the row settle judges a figure that is not converged.
 - The ripple bench's loop transfer still takes the DC current (sim/loop.py pump_and_filter). With the slope now
   within 15 % of it the difference is small, but it is not the measured gain.
 - One slope stands for every lock point of the loop rows. On the old design it was 201 µA at the blocks bench's
   lock voltage and 179 µA at the loop bench's (0.664 V, ss_cold). The linear pump's slope against vctrl is not
   yet measured beyond the two benches' lock voltages.
+
+### The model check's start
+
+Both sides of the model check started at the lock offset of the pump-charge table, but the two decks drive fb
+differently. The table's runs give fb a 30 ps ramp like ref, while the step deck (model/check/step.sp) drives fb
+from a tanh of the phase through 20 ps of RC, with 10 to 90 % in about 76 ps. Run without any step at tt (vlock
+0.654 V, tlag 19.5 ps), the transistor side walked from a crossing offset of 26.6 ps to 3.4 ps in 0.55 µs, and
+its period-averaged vctrl swung 3.7 mV on the way. That swing equals the whole response to the 20 ps phase step.
+The same pump-charge deck with the step deck's own fb edge crosses zero at -1.1 ps instead of +19.5 ps, so the edge
+accounts for 20.6 ps of the 23 ps walk.
+
+The transistor side now starts at the zero of its own edge. `pump_charge.step_edge_offset` runs the table's deck
+with the lines bfb, rfb and cfb read from step.sp, 10 ps apart until the charge changes sign. The real-number loop
+keeps the table's zero. Started at -1.06 ps, the no-step run held its crossing offset within 6.0 to 6.5 ps for
+0.55 µs, and vctrl drifted 0.16 mV. With a settled start the lead-in before each step is cut from 77 reference
+cycles to 16 for the frequency step and 40 for the phase step. The phase step keeps a longer lead-in because the
+slow 0.1 mV drift would be 3 % of its 3.5 mV peak. Design runs at tt (model/check/run.py, the same pump table)
+gave these figures. The CPU column is the check's own, less the table's runs, and the last two rows include the
+four runs of the step deck's edge (85 s).
+
+| start | model_error_pct | phase_step_error_pct | CPU beyond the table (s) |
+|---|---|---|---|
+| table's lock offset, 77 cycles before each step | 3.13 | 4.68 | 1987 |
+| own edge's lock offset, 77 cycles | 3.22 | 4.19 | 1877 |
+| own edge's lock offset, 16 and 40 cycles | 3.03 | 4.03 | 1608 |
+
+The sign-off's figures at every corner are in the README.
+

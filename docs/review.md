@@ -47,7 +47,7 @@ Each case was read against the circuits as built; where a short simulation shows
 
 | finding | what guards it now | status |
 |---|---|---|
-| CR-1 the loop's gain near lock is two to three times the pump's DC current | the pump's switch pairs timed from up and dn alone (xschem/cp.sch), the PFD's outputs without the pass-gate complement and its reset through two inverters (xschem/pfd.sch), causes and runs in docs/failures.md (pump charge against phase offset); blocks: the bias-fed PFD and pump's charge per reference cycle at the lock voltage of 156.25 MHz, a converged step checked by halving it (model/check/pump_charge.py), own row pump_slope_ratio (0.85 to 1.15) at every corner; the loop rows, cold start and noise budget on the small-signal slope at the lock offset, the real-number loop on the measured table; loop: the model check on that table and slope from the measured lock offset, beside it a 20 ps phase step (`phase_step_error_pct`, printed, not a row) | see the README and `signoff/pending` |
+| CR-1 the loop's gain near lock is two to three times the pump's DC current | the pump's switch pairs timed from up and dn alone (xschem/cp.sch), the PFD's outputs without the pass-gate complement and its reset through two inverters (xschem/pfd.sch), causes and runs in docs/failures.md (pump charge against phase offset); blocks: the bias-fed PFD and pump's charge per reference cycle at the lock voltage of 156.25 MHz, a converged step checked by halving it (model/check/pump_charge.py), own row pump_slope_ratio (0.85 to 1.15) at every corner; the loop rows, cold start and noise budget on the small-signal slope at the lock offset, the real-number loop on the measured table; loop: the model check on that table and slope, each side started at its own lock offset (the transistor side's with its own fb edge), beside it a 20 ps phase step (`phase_step_error_pct`, printed, not a row) | see the README and `signoff/pending` |
 | CR-2 the oscillator's regulator has no dropout room | not yet covered | to build: the LDO and vbv from the bandgap |
 | CR-3 the varactor bias follows the supply, the search point ignores temperature | not yet covered; the row drift_kvco at ss_cold stands in `signoff/pending` | to build: vbv and the search point from the bandgap |
 | CR-4 a stale count window read as the first band | not yet covered | to build: a logic scenario |
