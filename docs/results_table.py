@@ -7,8 +7,9 @@ RUN is the run's folder (default build/signoff/gielo).  The rows and limits come
 and signoff/gielo.toml; the figures from signoff's own RUN/spec/values.csv, one column a corner: for a row with
 samples and no statistic the worst sample, for a sigma row its sigma; the margin, the worst corner's distance from
 the limit (as a share of the limit where that is a nonzero level in a linear unit); the status from those
-figures, "not built" for a row with no figure that signoff/pending lists as not built (or a stretch row with no figure).  The benches' wall times (figures *_wall_s)
-come from each corner's RUN/spec/BENCH/CORNER/command.log.  With --readme the table and the wall-time line
+figures, "not built" for a row with no figure that signoff/pending lists as not built (or a stretch row with no
+figure).  The benches' wall times (figures *_wall_s) and CPU times (*_cpu_s) come from each corner's
+RUN/spec/BENCH/CORNER/command.log.  With --readme the table and the time lines
 replace what stands between the README's two marker lines; otherwise they are printed.
 """
 import argparse
@@ -111,17 +112,24 @@ def table(run):
 
 
 def wall_times(run):
-    spans = {}
+    spans, cpu = {}, {}
     for log in sorted((run / "spec").glob("*/*/command.log")):
         bench = log.parent.parent.name
         for line in log.read_text(errors="replace").splitlines():
-            m = re.match(r"^(\w+_wall_s)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            m = re.match(r"^(\w+_(wall_s|cpu_s|cpu_min|core_min))\s*=\s*([-+0-9.eE]+)\s*$", line)
             if m:
-                spans.setdefault(f"{bench}.{m.group(1)}", []).append(float(m.group(2)) / 60)
+                into = spans if m.group(2) == "wall_s" else cpu
+                scale = 1 if m.group(2).endswith("_min") else 1 / 60
+                into.setdefault(f"{bench}.{m.group(1)}", []).append(float(m.group(3)) * scale)
     if not spans:
         sys.exit(f"error: no *_wall_s figure in {run}/spec/*/*/command.log")
-    return "Wall time of the command benches in that run, least to most over the corners: " + "; ".join(
+    text = "Wall time of the command benches in that run, least to most over the corners: " + "; ".join(
         f"{k} {min(v):.0f} to {max(v):.0f} min" for k, v in sorted(spans.items())) + "."
+    if cpu:
+        text += ("\n\nCPU time of their simulations where a bench prints it, least to most over the corners and the "
+                 "sum: ") + "; ".join(f"{k} {min(v):.0f} to {max(v):.0f} min, {sum(v):.0f} in all"
+                                      for k, v in sorted(cpu.items())) + "."
+    return text
 
 
 def main():
