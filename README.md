@@ -90,21 +90,19 @@ comes from a failed run.
 ## Results
 
 Figures of the sign-off, `signoff run signoff/gielo.toml` as `.ci/run` runs it on a clean clone with CI=true and
-an empty HOME: commit 8f16c35, 2026-12-23. The whole `.ci/run` took 64 minutes on 8 cores (492 CPU minutes, from
-`time` around it), every command-bench run finished (bench.status ok, 22 runs) and SIGNOFF PASS div2q, but the
-loop's verdict was SIGNOFF FAIL for one item: `signoff/pending` listed the stretch row supply_jitter under a key of
-signoff's own, which signoff refuses for a row that gates nothing. Commit ba66ab1 moves that row to a key of the
-project's own and changes nothing else, so every other miss is a listed pending row and the verdict becomes
-SIGNOFF OPEN; the clean-clone `.ci/run` of ba66ab1 had not finished when this was written. Against the run of
-f500919 the block, model and quadrature rows are unchanged; lock moved by up to 0.4 ps (ff_hot 43.43 to 43.03,
-ss_cold 63.08 to 63.30 ps), since the lock run's top level now carries one 0 V source a block for power by block
-(docs/failures.md, datasheet and power by block). The plan's CI budget of 45 minutes and 200 CPU minutes (CR-7) is
-not met yet. The table is written by `docs/results_table.py` from that run's `values.csv` (signoff's figures: for
-a row with samples its worst sample, for a sigma row its sigma), each figure against its limit; a row marked unmet
-or not built stands in `signoff/pending`. power, lock_typical, pkdet_sigma, the logic, flow, reset and
-top_readback rows are judged at tt only. jitter is an estimate from the noise budget (`make budget`), since ngspice
-has no periodic noise analysis. The goal total_power_mw, the loop's power and the logic's, reads 37.48 mW against
-60 mW.
+an empty HOME: commit bebe1ed, 2026-12-23. Every command-bench run finished (bench.status ok, 22 runs), the drawn
+divider's verdict was SIGNOFF PASS div2q and the loop's SIGNOFF OPEN, every miss being a row of
+`signoff/pending`; `.ci/run` exited 0. The whole `.ci/run` took 119.7 minutes on 8 cores (928 CPU minutes of user
+time, from `time` around it). That is over the 100 minutes that a run may take and at the 120 at which CI stops,
+so the sign-off's time (design review CR-7, the plan's 45 minutes and 200 CPU minutes) is the next work; see
+"Sign-off time" below. Against the run of 8f16c35 the model rows moved with the loop's gain (the pump's gain
+below): loop_bw_max 2.22 to 2.44 MHz, phase_margin 59.9 to 60.98° at worst, model_check 12.21 to 3.79 % at
+ss_cold, and the spur −90.2 to −78.6 dBc at worst; no row that was met is missed. The table is written by
+`docs/results_table.py` from that run's `values.csv` (signoff's figures: for a row with samples its worst sample,
+for a sigma row its sigma), each figure against its limit; a row marked unmet or not built stands in
+`signoff/pending`. power, lock_typical, pkdet_sigma, the logic, flow, reset and top_readback rows are judged at tt
+only. jitter is an estimate from the noise budget (`make budget`), since ngspice has no periodic noise analysis.
+The goal total_power_mw, the loop's power and the logic's, reads 37.50 mW against 60 mW.
 
 <!-- results table: written by docs/results_table.py from the run named above -->
 The margin column gives the distance of the worst corner's figure from its limit, positive inside the limit, in the row's unit and, where the limit is a nonzero level in a linear unit, as a share of the limit.
@@ -116,20 +114,20 @@ The margin column gives the distance of the worst corner's figure from its limit
 | band_overlap (%) | ≥ 30 | 57.5 | 49.66 | 51.61 | 64.33 | 63.07 | 19.66 at ss_hot (66 %) | met |
 | swing_min (V) | ≥ 0.7 | 0.8447 | 0.7615 | 0.8735 | 0.9909 | 0.8583 | 0.0615 at ss_hot (9 %) | met |
 | swing_max (V) | ≤ 1.2 | 0.9242 | 0.852 | 0.963 | 1.052 | 0.918 | 0.148 at ff_cold (12 %) | met |
-| loop_bw_min (MHz) | ≥ 1.2 | 1.737 | 1.495 | 1.705 | 1.863 | 1.595 | 0.2951 at ss_hot (25 %) | met |
-| loop_bw_max (MHz) | ≤ 3.5 | 2.155 | 2.012 | 2.2 | 2.224 | 2.164 | 1.276 at ff_cold (36 %) | met |
-| phase_margin (deg) | ≥ 55 | 62.49 | 63.24 | 63.14 | 60.62 | 59.9 | 4.902 at ff_hot (9 %) | met |
-| jitter (ps) | ≤ 1.5 | 0.4274 | 0.5226 | 0.455 | 0.3523 | 0.3868 | 0.9774 at ss_hot (65 %) | met |
-| ref_spur (dBc) | ≤ -40 | -96.45 | -92.89 | -90.77 | -90.17 | -101.9 | 50.17 at ff_cold | met |
+| loop_bw_min (MHz) | ≥ 1.2 | 1.797 | 1.599 | 1.81 | 2.009 | 1.777 | 0.3993 at ss_hot (33 %) | met |
+| loop_bw_max (MHz) | ≤ 3.5 | 2.232 | 2.159 | 2.341 | 2.409 | 2.438 | 1.062 at ff_hot (30 %) | met |
+| phase_margin (deg) | ≥ 55 | 62.64 | 63.02 | 62.92 | 61.25 | 60.98 | 5.975 at ff_hot (11 %) | met |
+| jitter (ps) | ≤ 1.5 | 0.4173 | 0.4994 | 0.4367 | 0.3382 | 0.3665 | 1.001 at ss_hot (67 %) | met |
+| ref_spur (dBc) | ≤ -40 | -82.05 | -80.82 | -78.57 | -82.13 | -81.79 | 38.57 at ss_cold | met |
 | quadrature (ps) | ≤ 6 | 2.416 (worst of 30) | 2.717 (worst of 30) | 3.308 (worst of 30) | 2.826 (worst of 30) | 2.541 (worst of 30) | 2.692 at ss_cold (45 %) | met |
-| power (mW) | ≤ 60 | 35.77 |  |  |  |  | 24.23 (40 %) | met |
-| cold_start (us) | ≤ 30 | 28.11 | 28.15 | 28.04 | 27.71 | 28.11 | 1.85 at ss_hot (6 %) | met |
-| supply_jitter (ps) | ≤ 1.0 | 14.88 | 27.12 | 57.49 | 10.91 | 10.12 | -56.49 at ss_cold (-5649 %) | unmet at tt, ss_hot, ss_cold, ff_cold, ff_hot |
+| power (mW) | ≤ 60 | 35.79 |  |  |  |  | 24.21 (40 %) | met |
+| cold_start (us) | ≤ 30 | 28.18 | 28.26 | 28.1 | 27.72 | 28.13 | 1.74 at ss_hot (6 %) | met |
+| supply_jitter (ps) | ≤ 1.0 | 14.88 | 27.12 | 57.49 | 10.82 | 10.12 | -56.49 at ss_cold (-5649 %) | unmet at tt, ss_hot, ss_cold, ff_cold, ff_hot |
 | pkdet_sigma (V) | ≤ 0.01 | 0.008203 (sigma of 30) |  |  |  |  | 0.001797 (18 %) | met |
-| settle (ps) | ≤ 30 | 6.44 | 8.258 | 28.93 | 4.266 | 13.26 | 1.07 at ss_cold (4 %) | met |
-| lock (ps) | ≤ 100 | 37.43 | 25.77 | 63.3 | 34.03 | 43.03 | 36.7 at ss_cold (37 %) | met |
-| lock_typical (ps) | ≤ 100 | 37.43 |  |  |  |  | 62.57 (63 %) | met |
-| model_check (%) | ≤ 10 | 3.076 | 3.711 | 12.21 | 6.707 | 2.996 | -2.21 at ss_cold (-22 %) | unmet at ss_cold |
+| settle (ps) | ≤ 30 | 0.02393 | 9.924 | 12.1 | 5.699 | 10.73 | 17.9 at ss_cold (60 %) | met |
+| lock (ps) | ≤ 100 | 34.85 | 14.28 | 48.61 | 38.47 | 47.97 | 51.39 at ss_cold (51 %) | met |
+| lock_typical (ps) | ≤ 100 | 34.85 |  |  |  |  | 65.15 (65 %) | met |
+| model_check (%) | ≤ 10 | 3.029 | 2.758 | 3.788 | 2.848 | 2.561 | 6.212 at ss_cold (62 %) | met |
 | logic_failures | ≤ 0 | 0 |  |  |  |  | 0 | met |
 | logic_scenarios | ≥ 6 | 17 |  |  |  |  | 11 | met |
 | reset_unknown | ≤ 0 |  |  |  |  |  |  | not built |
@@ -141,11 +139,12 @@ The margin column gives the distance of the worst corner's figure from its limit
 | flow_antenna | ≤ 0 | 0 |  |  |  |  | 0 | met |
 | own: vbv2_headroom (V) | ≥ 0.1 | 0.2847 | 0.2503 | 0.1473 | 0.3285 | 0.4334 | 0.0473 at ss_cold (47 %) | met |
 | own: perr_caught | ≥ 0.5 | 1 | 1 | 1 | 1 | 1 | 0.5 at tt | met |
-| own: perr_quiet | ≤ 0.5 | 9.597e-06 | 1.095e-05 | 5.727e-06 | 1.37e-05 | 1.665e-05 | 0.5 at ff_hot | met |
+| own: perr_quiet | ≤ 0.5 | 9.6e-06 | 1.089e-05 | 5.687e-06 | 1.371e-05 | 1.666e-05 | 0.5 at ff_hot | met |
 | own: startup_refs (%) | ≤ 0.5 | 0.01627 | 0.07596 | 0.08048 | 0.004045 | 0.002904 | 0.4195 at ss_cold (84 %) | met |
 | own: startup_vdd_vco (%) | ≤ 1.0 | 0.01916 | 0.09813 | 0.1 | 0.004702 | 0.003723 | 0.9 at ss_cold (90 %) | met |
 | own: hold_from_0v (ns) | ≤ 1000 | 415.1 | 559.6 | 500.1 | 300.6 | 337.4 | 440.4 at ss_hot (44 %) | met |
-| own: hold_from_1v4 (ns) | ≤ 1000 | 563 | 805.5 | 895.4 | 378.3 | 398 | 104.6 at ss_cold (10 %) | met |
+| own: hold_from_1v4 (ns) | ≤ 1000 | 563 | 805.5 | 895.4 | 378.3 | 393.6 | 104.6 at ss_cold (10 %) | met |
+| own: pump_slope_ratio | ≥ 0.85 ≤ 1.15 | 0.8802 | 0.9209 | 0.9161 | 0.8971 | 1.128 | 0.022 at ff_hot | met |
 | own: outbuf_sigma (ps) | ≤ 0.8 | 0.4299 (sigma of 30) | 0.5292 (sigma of 30) | 0.6868 (sigma of 30) | 0.3602 (sigma of 30) | 0.3324 (sigma of 30) | 0.1132 at ss_cold (14 %) | met |
 | own: iq_skew (ps) | ≤ 1.0 | 0.008125 | 0.009375 | 0.01375 | 0.006875 | 0.005625 | 0.9862 at ss_cold (99 %) | met |
 | own: quad_delay_sigma_i (ps) | ≤ 0.8 | 0.8033 (sigma of 30) | 1.158 (sigma of 30) | 0.9327 (sigma of 30) | 0.6567 (sigma of 30) | 1.382 (sigma of 30) | -0.5818 at ff_hot (-73 %) | unmet at tt, ss_hot, ss_cold, ff_hot |
@@ -160,8 +159,45 @@ The margin column gives the distance of the worst corner's figure from its limit
 | own: drift_swing_min (V) | ≥ 0.7 | 0.7307 | 0.7724 | 0.7049 | 0.7477 | 0.8565 | 0.0049 at ss_cold (1 %) | met |
 | own: drift_swing_max (V) | ≤ 1.2 | 1.1 | 1.031 | 0.9522 | 1.032 | 1.187 | 0.013 at ff_hot (1 %) | met |
 
-Wall time of the command benches in that run, least to most over the corners: blocks.block_decks_wall_s 4 to 7 min; blocks.blocks_wall_s 30 to 41 min; blocks.budget_wall_s 3 to 5 min; blocks.rnm_wall_s 1 to 1 min; blocks.spur_wall_s 1 to 2 min; blocks.startup_vco_wall_s 4 to 6 min; blocks.startup_wall_s 0 to 0 min; blocks.transistor_wall_s 3 to 5 min; blocks.vco_bench_wall_s 15 to 32 min; drift.drift_wall_s 7 to 18 min; flow.flow_wall_s 6 to 6 min; loop.calibration_wall_s 4 to 9 min; loop.lock_wall_s 9 to 12 min; loop.model_check_wall_s 15 to 19 min; loop.settle_wall_s 6 to 7 min; loop.top_wall_s 17 to 17 min; ripple.lock_wall_s 5 to 9 min; ripple.ripple_wall_s 9 to 16 min.
+Wall time of the command benches in that run, least to most over the corners: blocks.block_decks_wall_s 8 to 11 min; blocks.blocks_wall_s 58 to 69 min; blocks.budget_wall_s 4 to 7 min; blocks.pump_charge_wall_s 14 to 24 min; blocks.rnm_wall_s 1 to 1 min; blocks.spur_wall_s 2 to 3 min; blocks.startup_vco_wall_s 6 to 8 min; blocks.startup_wall_s 0 to 0 min; blocks.transistor_wall_s 4 to 7 min; blocks.vco_bench_wall_s 17 to 40 min; drift.drift_wall_s 12 to 32 min; flow.flow_wall_s 9 to 9 min; loop.calibration_wall_s 5 to 13 min; loop.lock_wall_s 20 to 30 min; loop.loop_wall_s 49 to 55 min; loop.model_check_wall_s 41 to 48 min; loop.pump_charge_wall_s 16 to 20 min; loop.settle_wall_s 14 to 17 min; loop.top_wall_s 43 to 43 min; ripple.lock_wall_s 5 to 13 min; ripple.ripple_wall_s 15 to 24 min.
+
+CPU time of their simulations where a bench prints it, least to most over the corners and the sum: blocks.blocks_cpu_s 63 to 77 min, 341 in all; blocks.pump_charge_cpu_s 16 to 23 min, 104 in all; blocks.vco_bench_core_min 21 to 41 min, 135 in all; drift.drift_core_min 8 to 25 min, 72 in all; flow.flow_cpu_s 9 to 9 min, 9 in all; loop.loop_cpu_s 77 to 82 min, 397 in all; loop.model_check_cpu_s 48 to 53 min, 252 in all; loop.pump_charge_cpu_s 16 to 19 min, 88 in all; ripple.ripple_cpu_min 9 to 13 min, 56 in all.
 <!-- end of results table -->
+
+## The pump's gain
+
+The loop's gain is the slope of the charge that the PFD and pump deliver per reference cycle against the fb − ref
+offset, at the offset where the loop locks. `model/check/pump_charge.py` measures it on transistors, with the bias
+cell feeding the pump and the loop filter on its output, one two-cycle run an offset (the first cycle warms up the
+pump's nodes). The maximum step is 2.5 ps, and halving it moved the charge by 0.02 to 0.26 % in the sign-off.
+The offsets run out to ±500 ps, and 10 ps apart within ±100 ps of the lock offset. The blocks bench measures it
+at the lock voltage of 156.25 MHz on the band the search picks, and its slope at the lock offset is the Icp of every model row
+(loop_bw_*, phase_margin, jitter, cold_start and the noise budget). The real-number loop takes the whole table.
+The model check measures its own table at the loop's lock voltage and starts the transistor side at the zero of
+that deck with its own fb edge (docs/failures.md, the model check's start).
+
+The earlier pump gave two to three times its DC current near lock (design review CR-1). Its switch pairs are now
+timed from up and dn alone, and the PFD's outputs carry no pass-gate complement (docs/failures.md, pump charge
+against phase offset). Figures of the sign-off named in Results (blocks bench):
+
+| corner | vctrl (V) | DC current (µA) | slope at lock (µA) | lock offset (ps) | pump_slope_ratio, worst chord / DC |
+|---|---|---|---|---|---|
+| tt | 0.5465 | 68.70 | 71.13 | 22.15 | 0.880 |
+| ss_hot | 0.7014 | 56.57 | 60.52 | 22.11 | 0.921 |
+| ss_cold | 0.7606 | 60.06 | 63.73 | 13.28 | 0.916 |
+| ff_cold | 0.7549 | 83.44 | 90.54 | 13.46 | 0.897 |
+| ff_hot | 0.6510 | 78.35 | 88.35 | 19.63 | 1.128 |
+
+The loop bench's model check in the same run (0.5 % frequency step, the row model_check, and beside it a 20 ps
+phase step that is printed and not a row):
+
+| corner | model_error_pct | phase_step_error_pct | linear loop's error (%) | lock offset, table / own edge (ps) |
+|---|---|---|---|---|
+| tt | 3.03 | 4.03 | 4.30 | 19.55 / −1.07 |
+| ss_hot | 2.76 | 4.44 | 6.67 | 22.42 / −1.95 |
+| ss_cold | 3.79 | 4.10 | 4.09 | 18.80 / −6.51 |
+| ff_cold | 2.85 | 6.16 | 11.37 | 13.10 / −2.75 |
+| ff_hot | 2.56 | 4.71 | 9.45 | 18.42 / 2.32 |
 
 ## The drawn divider (div2q)
 
@@ -234,13 +270,24 @@ lane buffers, 14.9 ps in all after the phasors' partial cancellation; at ss_cold
 supply of their own with a filtered bias (docs/failures.md, supply ripple). The row is a stretch row and is listed
 in `signoff/pending`.
 
+## Sign-off time
+
+The clean-clone `.ci/run` named in Results took 119.7 minutes on 8 cores, for 928 CPU minutes. The benches' own
+CPU figures are in the line under the results table: blocks 341 CPU minutes over the five corners, the loop 397
+(its model check 252), drift 72 and ripple 56. The two pump-charge measurements take 192 of them (104 in blocks,
+88 in the model check). Under the full load each run took 1.2 to 1.6 times the CPU that it takes alone: the blocks
+bench at tt took 53 CPU minutes alone (`signoff sim signoff/gielo.toml blocks --corner tt`) and 64 in the
+sign-off. signoff starts the runs in the order of the rows in the locked limits. The loop's first row is judged at
+tt only, so the loop at the other four corners started 64 minutes into the run, after the blocks, quadrature,
+ripple and detector runs, and took 49 to 55 minutes from there. The cuts at the cause (each corner's VCO work done
+once, settled starts in place of lead-ins) are the next work (design review CR-7).
+
 ## Limits still missed
 
 Each row that the sign-off still misses, with its best figure and the attempts recorded in `docs/failures.md`:
 
 | row | best figure | attempts recorded | where the fix lies |
 |---|---|---|---|
-| model_check (≤ 10 %) | 12.19 % at ss_cold (9.53 % with div2q's schematic) | none yet | the pump's gain near lock is two to three times its DC current (design review CR-1); the linear pump and the model on the transistors' charge |
 | drift_kvco (≥ 60 MHz/V) | 56.64 MHz/V at ss_cold (92.6 with div2q's schematic) | none yet, beyond the three on the drift swing rows | the varactor bias follows vdd18 and the search point ignores temperature (CR-3); vbv and vmid from the bandgap |
 | quad_delay_sigma_* (≤ 0.8 ps) | attempt 1: 0.74 ps at ff_hot, 0.88 at ss_hot, 1.07 at ss_cold | 1 of 3: div2q's data and cross pairs doubled in width, backed out until a full sign-off judges its tank load | div2q's duty error, which each buffer's duty correction turns into delay spread |
 | supply_jitter (stretch, ≤ 1 ps) | 10.12 ps at ff_hot (14.88 at tt, 57.49 at ss_cold) | none yet | the feedback chain's supply sensitivity, then the regulator's rejection (CR-2) |

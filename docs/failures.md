@@ -866,3 +866,15 @@ four runs of the step deck's edge (85 s).
 
 The sign-off's figures at every corner are in the README.
 
+
+## Sign-off time (design review CR-7)
+
+- **The clean-clone `.ci/run` of bebe1ed took 119.7 minutes, against 64 for 8f16c35.** It used 928 CPU minutes
+  of user time against 492. Cause, from the benches' CPU figures (README, results): the pump-charge measurements
+  added 192 CPU minutes (104 in blocks, 88 in the model check), and the model check grew to 252 with its table and
+  the phase step's run at a 5 ps maximum step. Under the full load every run takes 1.2 to 1.6 times the CPU it
+  takes alone (blocks at tt 53 CPU minutes alone, 64 in the sign-off; its pump charge 14 against 23). signoff
+  starts the runs in the order of the locked rows, so the loop at four corners started 64 minutes in and ran 49
+  to 55 minutes. Fix so far: the model check's lead-ins cut once both sides start settled (the pump's gain, the
+  model check's start), 270 CPU seconds a corner at tt. The rest (each corner's VCO work once, settled starts in
+  the VCO, drift and loop benches) is still to do, so the run stays over the 100 minutes a run may take.
