@@ -16,12 +16,11 @@ offset of the model check's transistor side, whose fb edge is slower than a 30 p
 import argparse
 import json
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-
-import re
 
 import numpy as np
 
@@ -103,7 +102,7 @@ def crossing(xs, qs):
     """The one offset where the charge rises through zero."""
     cross = [i for i in range(len(qs) - 1) if qs[i] < 0 <= qs[i + 1]]
     if len(cross) != 1 or any(b <= a for a, b in zip(qs[:-1], qs[1:])):
-        raise g.DesignMiss("the pump charge is not monotonic with one zero between -500 and +500 ps: "
+        raise g.DesignMiss("the pump charge is not monotonic with one zero over the offsets run: "
                            + ", ".join(f"{x}: {q * 1e15:.3g} fC" for x, q in zip(xs, qs)))
     i = cross[0]
     return xs[i] - qs[i] * (xs[i + 1] - xs[i]) / (qs[i + 1] - qs[i])
@@ -185,12 +184,7 @@ def step_edge_offset(setup, vctrl, fref, x0, folder, workers=2, say=print):
             x = ks[0] - 10 if got[ks[0]] > 0 else ks[-1] + 10
             got[x] = run_one(setup, folder, vctrl, fref, x, STEP_PS, "step")
     ks = sorted(got)
-    pairs = [(a, b) for a, b in zip(ks[:-1], ks[1:]) if got[a] < 0 <= got[b]]
-    if len(pairs) != 1:
-        raise g.DesignMiss("the charge with the step deck's fb edge does not cross zero once near the lock offset: "
-                           + ", ".join(f"{x}: {got[x] * 1e15:.3g} fC" for x in ks))
-    a, b = pairs[0]
-    x = (a - got[a] * (b - a) / (got[b] - got[a])) * 1e-12
+    x = crossing([k * 1e-12 for k in ks], [got[k] for k in ks])
     for k in ks:
         say(f"# step-deck fb edge at {k:+d} ps: {got[k] * 1e15:.4g} fC")
     say(f"pump_lock_offset_step_edge_ps = {x * 1e12:.4g}")

@@ -171,8 +171,8 @@ offset, at the offset where the loop locks. `model/check/pump_charge.py` measure
 cell feeding the pump and the loop filter on its output, one two-cycle run an offset (the first cycle warms up the
 pump's nodes). The maximum step is 2.5 ps, and halving it moved the charge by 0.02 to 0.26 % in the sign-off.
 The offsets run out to ±500 ps, and 10 ps apart within ±100 ps of the lock offset. The blocks bench measures it
-at the lock voltage of 156.25 MHz on the band the search picks, and its slope at the lock offset is the Icp of every model row
-(loop_bw_*, phase_margin, jitter, cold_start and the noise budget). The real-number loop takes the whole table.
+at the lock voltage of 156.25 MHz on the band the search picks, and its slope at the lock offset is the Icp of
+every model row (loop_bw_*, phase_margin, jitter, cold_start and the noise budget). The real-number loop takes the whole table.
 The model check measures its own table at the loop's lock voltage and starts the transistor side at the zero of
 that deck with its own fb edge (docs/failures.md, the model check's start).
 
@@ -277,9 +277,11 @@ CPU figures are in the line under the results table: blocks 341 CPU minutes over
 (its model check 252), drift 72 and ripple 56. The two pump-charge measurements take 192 of them (104 in blocks,
 88 in the model check). Under the full load each run took 1.2 to 1.6 times the CPU that it takes alone: the blocks
 bench at tt took 53 CPU minutes alone (`signoff sim signoff/gielo.toml blocks --corner tt`) and 64 in the
-sign-off. signoff starts the runs in the order of the rows in the locked limits. The loop's first row is judged at
-tt only, so the loop at the other four corners started 64 minutes into the run, after the blocks, quadrature,
-ripple and detector runs, and took 49 to 55 minutes from there. The cuts at the cause (each corner's VCO work done
+sign-off. In that run signoff started the runs in the order of the rows in the locked limits, as the running
+processes showed. The loop's first row is judged at tt only, so the loop at the other four corners started 64
+minutes into the run, after the blocks, quadrature,
+ripple and detector runs, and took 49 to 55 minutes from there. The machine was busy throughout, so only less CPU shortens the run. The
+cuts at the cause (each corner's VCO work done
 once, settled starts in place of lead-ins) are the next work (design review CR-7).
 
 ## Limits still missed

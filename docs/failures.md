@@ -844,19 +844,23 @@ Still open:
 Both sides of the model check started at the lock offset of the pump-charge table, but the two decks drive fb
 differently. The table's runs give fb a 30 ps ramp like ref, while the step deck (model/check/step.sp) drives fb
 from a tanh of the phase through 20 ps of RC, with 10 to 90 % in about 76 ps. Run without any step at tt (vlock
-0.654 V, tlag 19.5 ps), the transistor side walked from a crossing offset of 26.6 ps to 3.4 ps in 0.55 µs, and
+0.654 V, tlag 19.5 ps; step.sp for 0.6 µs at 5 ps with fref2 = fref, started by hand through run.py's
+transistor(), not a Makefile target), the transistor side walked from a crossing offset of 26.6 ps to 3.4 ps in 0.55 µs, and
 its period-averaged vctrl swung 3.7 mV on the way. That swing equals the whole response to the 20 ps phase step.
 The same pump-charge deck with the step deck's own fb edge crosses zero at -1.1 ps instead of +19.5 ps, so the edge
-accounts for 20.6 ps of the 23 ps walk.
+accounts for 20.6 ps of the 23 ps walk. The sign-off of bebe1ed prints that zero at every corner
+(pump_lock_offset_step_edge_ps, -6.5 to +2.3 ps, against 13.1 to 22.4 ps for the table's ramps).
 
 The transistor side now starts at the zero of its own edge. `pump_charge.step_edge_offset` runs the table's deck
 with the lines bfb, rfb and cfb read from step.sp, 10 ps apart until the charge changes sign. The real-number loop
-keeps the table's zero. Started at -1.06 ps, the no-step run held its crossing offset within 6.0 to 6.5 ps for
+keeps the table's zero. Started at -1.06 ps, the same hand-started no-step run held its crossing offset within 6.0 to 6.5 ps for
 0.55 µs, and vctrl drifted 0.16 mV. With a settled start the lead-in before each step is cut from 77 reference
 cycles to 16 for the frequency step and 40 for the phase step. The phase step keeps a longer lead-in because the
-slow 0.1 mV drift would be 3 % of its 3.5 mV peak. Design runs at tt (model/check/run.py, the same pump table)
-gave these figures. The CPU column is the check's own, less the table's runs, and the last two rows include the
-four runs of the step deck's edge (85 s).
+slow 0.1 mV drift would be 3 % of its 3.5 mV peak. The figures at tt below come from `make model-check CORNER=tt`
+(first row) and from model/check/run.py called by hand on that run's pump table with --model-only and the lead-ins
+as flags (the other two). The last row's figures are the ones that the sign-off of bebe1ed printed at tt. The CPU
+column is the check's own, less the table's runs, and the last two rows include the four runs of the step deck's
+edge (85 s).
 
 | start | model_error_pct | phase_step_error_pct | CPU beyond the table (s) |
 |---|---|---|---|
@@ -873,8 +877,9 @@ The sign-off's figures at every corner are in the README.
   of user time against 492. Cause, from the benches' CPU figures (README, results): the pump-charge measurements
   added 192 CPU minutes (104 in blocks, 88 in the model check), and the model check grew to 252 with its table and
   the phase step's run at a 5 ps maximum step. Under the full load every run takes 1.2 to 1.6 times the CPU it
-  takes alone (blocks at tt 53 CPU minutes alone, 64 in the sign-off; its pump charge 14 against 23). signoff
-  starts the runs in the order of the locked rows, so the loop at four corners started 64 minutes in and ran 49
-  to 55 minutes. Fix so far: the model check's lead-ins cut once both sides start settled (the pump's gain, the
+  takes alone (blocks at tt 53 CPU minutes alone, 64 in the sign-off; its pump charge 14 against 23). In that run
+  signoff started the runs in the order of the locked rows, as the running processes showed, so the loop at four
+  corners started 64 minutes in and ran 49 to 55 minutes. The machine was busy throughout, so another order would
+  not have shortened the run. Fix so far: the model check's lead-ins cut once both sides start settled (the pump's gain, the
   model check's start), 270 CPU seconds a corner at tt. The rest (each corner's VCO work once, settled starts in
   the VCO, drift and loop benches) is still to do, so the run stays over the 100 minutes a run may take.
