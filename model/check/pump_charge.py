@@ -29,7 +29,10 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT / "sim"))
 import gielo_sim as g  # noqa: E402
 
-STEP_PS = 2.5         # maximum step, with trtol 1: at 5 ps the charge 50 ps from lock moved 1.8 % on halving
+STEP_PS = 2.5         # step near the edges, with trtol 1: at 5 ps the charge 50 ps from lock moved 1.8 % on halving
+QUIET_PS = 25         # maximum step elsewhere: at 50 ps the pump's settling after its pulses read 0.01 fC off
+PACE = 13.6           # period of the pacing sine, in steps near the edges
+EDGE_PS = (100, 800)  # edge window, from before the earlier edge to after the later one
 T0 = 0.7e-9           # the first reference edge, fb up to 500 ps before it
 WARM = 1              # cycles before the measured ones
 CYCLES = 1            # measured cycles
@@ -58,6 +61,9 @@ def deck(vctrl, x, step, fref, edge="pulse"):
     period = 1 / fref
     ta = T0 + WARM * period - 1e-9
     tb = ta + CYCLES * period
+    windows = "+".join(f"(1+tanh((time-{r + min(0, x) * 1e-12 - EDGE_PS[0] * 1e-12:.6e})/10p))"
+                       f"*(1-tanh((time-{r + max(0, x) * 1e-12 + EDGE_PS[1] * 1e-12:.6e})/10p))"
+                       for r in (T0 + k * period for k in range(WARM + CYCLES)))
     return "\n".join([
         f"* pump_charge: bias-fed PFD and pump, fb {x} ps after ref, vctrl {vctrl:.4f} V",
         ".include header.spice", ".include cells.spice",
@@ -73,8 +79,14 @@ def deck(vctrl, x, step, fref, edge="pulse"):
         "vm vo vc 0",
         "xlf vc 0 0 lf",
         ".ic v(vc)={vst} v(xlf.nz)={vst} v(up)=0 v(dn)=0",
+        # ngspice keeps one maximum step a run, so two 10 fF dummies driven by a sine and a cosine over each edge
+        # window hold the step there through their truncation error: 2.25 ps on average and 2.55 ps at most at
+        # STEP_PS 2.5 with trtol 1 and the default reltol and chgtol
+        "* step pacing over the edges",
+        f"bps ps 0 v={{0.25*({windows})*sin(2*pi*time/{PACE * step:g}p)}}", "cps ps 0 10f",
+        f"bpc pc 0 v={{0.25*({windows})*cos(2*pi*time/{PACE * step:g}p)}}", "cpc pc 0 10f",
         "* charge into vctrl over whole cycles, each from 1 ns before its reference edge",
-        f".tran {step / 2:g}p {tb + 0.2e-9:.5e} 0 {step:g}p",
+        f".tran {step / 2:g}p {tb + 0.2e-9:.5e} 0 {QUIET_PS * step / STEP_PS:g}p",
         ".control", "run",
         f"meas tran q integ i(vm) from={ta:.6e} to={tb:.6e}",
         f"let pump_q_fc = q/{CYCLES}*1e15", "print pump_q_fc",

@@ -883,3 +883,59 @@ The sign-off's figures at every corner are in the README.
   not have shortened the run. Fix so far: the model check's lead-ins cut once both sides start settled (the pump's gain, the
   model check's start), 270 CPU seconds a corner at tt. The rest (each corner's VCO work once, settled starts in
   the VCO, drift and loop benches) is still to do, so the run stays over the 100 minutes a run may take.
+
+### Pump-charge tables (model/check/pump_charge.py)
+
+- **Every offset's run stepped at 2.5 ps over the whole of its two cycles.** At tt one run took 23 s and 5137
+  time points, although the PFD's pulses and the pump's settling after them last about 1 ns of each 6.4 ns cycle.
+  Cause: ngspice keeps one maximum step a run, and the table's 2.5 ps, set for the edges, held everywhere. Fix:
+  the maximum step is 25 ps, and two 10 fF dummy capacitors, driven by a sine and a cosine of 34 ps period from
+  100 ps before the earlier edge to 800 ps after the later one, hold the step there at 2.25 ps on average and
+  2.55 ps at most through their truncation error. The halving check halves the period and the maximum step. At a
+  50 ps maximum step the pump's settling after its pulses moved the charge by up to 0.01 fC (+100 ps at tt:
+  5.127 fC against 5.132 fC at 25 ps and 10 ps). Each offset is still its own run from the operating point, since
+  one transient that steps the offset every cycle does not measure the same state (below).
+
+  The table below compares main's measure() (0711382) with the new one, called by hand through a driver outside the project
+  on the worktree's netlist, one ngspice run at a time, under the load of other jobs on the machine (blocks use at
+  tt with vctrl 0.5465 V and ff_hot with 0.6510 V at 156.25 MHz, the model check's use at tt with 0.58 V,
+  153.125 MHz, 20 ps dense grid and step_edge_offset). Every charge agrees within 0.021 fC and every lock offset
+  within 0.21 ps.
+
+  | figure | tt, old | tt, new | ff_hot, old | ff_hot, new | model check, old | model check, new |
+  |---|---|---|---|---|---|---|
+  | pump_charge_cpu_s | 1400 | 399.7 | 1329 | 440.6 | 1177 | 401.3 |
+  | time points, all runs | 184771 | 50157 | 184771 | 50154 | 151804 | 43516 |
+  | largest charge difference (fC) | | 0.018 | | 0.021 | | 0.012 |
+  | pump_lock_offset_ps | 22.15 | 22.05 | 19.63 | 19.84 | 21.26 | 21.41 |
+  | pump_slope_ua | 71.128 | 70.845 | 88.348 | 84.431 | 70.713 | 71.621 |
+  | pump_slope_ratio | 0.8802 | 0.8815 | 1.128 | 0.9046 | 0.9076 | 0.9005 |
+  | pump_slope_ratio_max | 1.038 | 1.036 | 1.128 | 1.090 | 1.036 | 1.042 |
+  | pump_step_check_pct | 0.0727 | 0.130 | 0.263 | 0.0584 | 0.111 | 0.144 |
+  | pump_lock_offset_step_edge_ps | | | | | 0.660 | 0.762 |
+  | step_edge_offset CPU (s) | | | | | 146.6 | 51.7 |
+
+- **The 10 ps chords carry step noise of several percent in both versions.** The old and new charges differ by
+  up to 0.02 fC in no order along the offset, and a 10 ps chord is about 0.7 fC, so the chords move by up to
+  0.05 of the DC current from one version to the other. At ff_hot the old worst chord, 1.128 between +10 and
+  +20 ps, is such an outlier. Rerun at half the step (1.25 ps, and the new one's period and maximum step halved),
+  both versions agree within 0.002 fC at 0, +10, +20 and +30 ps, and that chord is 1.085 (old) and 1.087 (new),
+  against 1.128 and 1.078 at the full step. pump_slope_ua is the same chord (85.0 µA at half the step, against
+  88.3 µA old and 84.4 µA new). The halving check compares two charges only, so it does not see this, and neither
+  version's slope rows meet the rule that halving moves a figure by less than a tenth of its margin (0.0022 for
+  pump_slope_ratio at ff_hot).
+
+  | ff_hot, charge (fC) | 0 ps | +10 ps | +20 ps | +30 ps |
+  |---|---|---|---|---|
+  | old, 2.5 ps | -1.6847 | -0.8510 | 0.0324 | 0.8775 |
+  | old, 1.25 ps | -1.6823 | -0.8334 | 0.0169 | 0.8617 |
+  | new, 2.5 ps | -1.6822 | -0.8304 | 0.0139 | 0.8677 |
+  | new, 1.25 ps | -1.6803 | -0.8332 | 0.0186 | 0.8632 |
+
+- **One warm-up cycle does not settle the pump.** Run for six cycles at +100 ps (tt, vctrl 0.5465 V, 2.5 ps),
+  the charge per cycle read 5.261, 5.133, 5.064, 5.034, 5.029 and 5.040 fC. At 0 ps it read -1.649, -1.565,
+  -1.544 and -1.534 fC. A start at vctrl 8 mV higher moved the second cycle by only 0.02 fC, so the drift is the
+  pump's own. Its replica loop (vbp rose 0.21, 0.16 and 0.11 mV in the first three cycles at 0 ps) and dummy buffer settle
+  over many cycles, so the table's second cycle reads up to 2 % above the settled charge. A chain of offsets in one
+  transient would read each offset in a different state of those loops, and its charges would not be comparable
+  with the table's, so it was not used.
