@@ -7,6 +7,9 @@
 1. The VCO bench (sim/vco_bench.py): the tail code the transistor detector trips on, every band over vctrl 0.30
    to 1.40 V in 50 mV steps at that code, settled points only (LR-3), the swing rows, band ends and overlap,
    tail-step pulls, the tuning reserve (LR-2); it writes vco_table.json for the model.
+   The drift cases follow (sim/drift.py: frozen codes at the other temperature extreme and at vdd18 +-5 %,
+   LR-2 and the second review's case 1), their figures prefixed drift_; a calibration at the corner's own
+   temperature and supply is the VCO bench's, not run again.
 2. The start-up decks: DR-6 (sim/startup.sp: references, vdd_vco, the pump's hold) and LR-1
    (sim/startup_vco.sp: the VCO on vbv in the sequencer's order).
 3. The block decks: PFD, pump, LDO, detector trip and the loop filter's R, C1, C2 at this corner.
@@ -37,6 +40,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import gielo_sim as g
+import drift
 import vco_bench
 import spur
 import pll
@@ -259,12 +263,16 @@ def main():
                     g.ROOT / "build" / "blocks" / corner["name"])
     print(f"# blocks bench at corner {setup.name}", flush=True)
     tall, call = time.time(), os.times()
-    table = None
+    table, cal = None, None
     try:
-        vco_bench.run(setup)
+        _, cal = vco_bench.run(setup)
         table = setup.dir / "vco_table.json"
     except g.DesignMiss as e:          # the VCO rows stay unmeasured; the other decks still run
         print(f"# VCO rows not measured, a design miss: {e}", flush=True)
+    try:
+        drift.run(setup, cal)
+    except g.DesignMiss as e:
+        print(f"# drift rows not measured, a design miss: {e}", flush=True)
     t0 = time.time()
     errs = startup(setup)
     wall("startup", t0)

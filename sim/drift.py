@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""The drift bench: the clock holds from -40 to 105 C and over vdd18 +-5 % at frozen codes.
+"""The drift cases: the clock holds from -40 to 105 C and over vdd18 +-5 % at frozen codes.
 
-    python3 sim/drift.py --corner ss --temp 105            (make drift CORNER=ss TEMP=105)
-    (under signoff: the bench `drift`, corner from $SIGNOFF_CORNER)
+    python3 sim/drift.py --corner ss_cold        (make drift CORNER=ss_cold: the VCO bench, then the drift cases)
+    drift.run(setup, cal)                        (sim/blocks.py, after its VCO bench)
 
 Gielo architecture, Verification (drift); Gielo design review, LR-2 and the second review's case 1.  At the
 corner's process (its header: models, res and cap corners), for each calibration temperature -40 and 105 C at
@@ -10,7 +10,10 @@ the corner's supply:
 1. calibrate as the sequencer does: the tail code on the transistor slice with pkdet at band 8 and vmid
    (sim/vco_sweep.py calibrate); every band read at vmid at that code (one swept run); the band search (binary
    from band 8, whichever of c and c+1 lies nearer: DR-1) for fref 150, 153.125 and 156.25 MHz; the second
-   calibration on each chosen band;
+   calibration on each chosen band.  Where the calibration temperature and supply are the corner's own, the
+   VCO bench has done this calibration already: its tail code, its vmid readings (its 50 mV curves
+   interpolated) and its code on each band in use are taken, and only a chosen band it did not calibrate is
+   calibrated here;
 2. freeze band and tail, and move: to the other temperature extreme (same supply), and to vdd18 = 1.71 and
    1.89 V (1.8 V +-5 %) at the calibration temperature, leaving out the one equal to the calibration supply;
 3. at each moved condition, one swept run of each frozen band over vctrl 0.30 to 1.40 V in eight levels 157 mV
@@ -19,11 +22,11 @@ the corner's supply:
    and the swing there (linear between levels).
 A hot or cold corner calibrates at its own temperature only: its process's other corner calibrates at the other
 extreme, so the two corners of a process cover both calibrations once (ss_hot and ss_cold share the process
-and the supply; the brief's "each extreme at each corner" would run every case twice).  tt calibrates at both
-extremes (GIELO_DRIFT_BOTH_TEMPS=1 makes every corner calibrate at both).
+and the supply).  tt calibrates at both extremes (GIELO_DRIFT_BOTH_TEMPS=1 makes every corner calibrate at both).
 A case whose frequency the frozen band does not reach inside 0.30 to 1.40 V gives no figure for it and is
 named (`# ... unreachable`), and counted in drift_unreachable_cases.  Figures, worst over the cases:
-lock_kvco_min_mhz_per_v, lock_vctrl_min_v, lock_vctrl_max_v, swing_min_v, swing_max_v; and drift_wall_s.
+drift_lock_kvco_min_mhz_per_v, drift_lock_vctrl_min_v, drift_lock_vctrl_max_v, drift_swing_min_v,
+drift_swing_max_v; and drift_wall_s, drift_core_min.
 The temperature and supply of a run are moved by lines after the header's (`.temp`, `.param vdd`): in
 ngspice 45 the later line wins (checked: a 1 kOhm resistor with tc1 = 0.01 gives 0.9607 mA at 1.71 V with
 `.temp 27`, `.param vdd=1.8` followed by `.temp 105`, `.param vdd=1.71`).
@@ -40,6 +43,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gielo_sim as g
+import vco_bench
 import vco_sweep as vs
 from vco_bench import N_DIV, search
 
@@ -51,25 +55,29 @@ T_SEARCH = 20e-9                        # each band after the first in the searc
 T_BAND = 30e-9                          # the first level after a band switch in a moved condition's run
 
 
-def calibrate_at(setup, temp, vdd, nw):
-    """The calibration at (temp, vdd): tail code at band 8, band search for FREFS, codes on those bands."""
+def calibrate_at(setup, temp, vdd, nw, own=None):
+    """The calibration at (temp, vdd): tail code at band 8, band search for FREFS, codes on those bands.
+    own: the VCO bench's calibration at this condition (tail, fcal, codes), used in place of new runs."""
     vmid = round(0.36 * vdd, 4)
-    cal8 = vs.calibrate(setup, 8, vmid, temp=temp, vdd=vdd)
-    if cal8["code"] is None:
-        return {"miss": "no tail code trips the detector at band 8: swings " + ", ".join(
-            f"{r['swing_v']:.3f}" for _, r in sorted(cal8["per_code"].items()))}
-    tail = cal8["code"]
-    levels = [{"band": b, "tail": tail, "vctrl": vmid} for b in range(16)]
-    holds = [vs.T_START] + [T_SEARCH] * 15
-    rows = vs.stair(setup, levels, holds, f"search_t{tail}", temp=temp, vdd=vdd)
-    fcal = [r["freq_ghz"] for r in rows]
+    if own is not None:
+        tail, fcal, codes = own["tail"], list(own["fcal"]), dict(own["codes"])
+    else:
+        cal8 = vs.calibrate(setup, 8, vmid, temp=temp, vdd=vdd)
+        if cal8["code"] is None:
+            return {"miss": "no tail code trips the detector at band 8: swings " + ", ".join(
+                f"{r['swing_v']:.3f}" for _, r in sorted(cal8["per_code"].items()))}
+        tail = cal8["code"]
+        levels = [{"band": b, "tail": tail, "vctrl": vmid} for b in range(16)]
+        holds = [vs.T_START] + [T_SEARCH] * 15
+        rows = vs.stair(setup, levels, holds, f"search_t{tail}", temp=temp, vdd=vdd)
+        fcal = [r["freq_ghz"] for r in rows]
+        codes = {}
     picks = {fr: search(fcal, N_DIV * fr / 1e9) for fr in FREFS}
-    bands = sorted({b for b in picks.values() if b is not None})
+    bands = sorted({b for b in picks.values() if b is not None and b not in codes})
     with ThreadPoolExecutor(max_workers=nw) as ex:
         cals = dict(zip(bands, ex.map(lambda b: vs.calibrate(setup, b, vmid, temp=temp, vdd=vdd), bands)))
-    codes = {b: cals[b]["code"] for b in bands}
-    return {"tail_cal": tail, "fcal": fcal, "picks": picks, "codes": codes, "vmid": vmid,
-            "search_rows": rows}
+    codes.update({b: cals[b]["code"] for b in bands})
+    return {"tail_cal": tail, "fcal": fcal, "picks": picks, "codes": codes, "vmid": vmid}
 
 
 def moved_run(setup, frozen, temp, vdd, tag):
@@ -110,7 +118,8 @@ def lock_at(rows, target):
     return None
 
 
-def run(setup, share=4):
+def run(setup, vco_cal=None, share=4):
+    """The drift cases at this corner; vco_cal is the VCO bench's calibration (vco_bench.run), or None."""
     t_wall = time.time()
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     nw = vs.workers(share)
@@ -127,9 +136,20 @@ def run(setup, share=4):
     both = g.os.environ.get("GIELO_DRIFT_BOTH_TEMPS") == "1"      # every corner calibrates at both extremes
     cal_temps = [own] if (own in TEMPS and not both) else list(TEMPS)
     print(f"# calibration at {', '.join(f'{T:g} C' for T in cal_temps)}", flush=True)
+
+    def mine(T):
+        c = vco_cal
+        if c is not None and abs(c["temp"] - T) < 1e-9 and abs(c["vdd"] - vdd_c) < 1e-9:
+            return c
+        return None
+
+    for T in cal_temps:
+        if mine(T):
+            print(f"# calibration at {T:g} C from the VCO bench: tail {vco_cal['tail']}, vmid readings "
+                  + " ".join(f"{x:.5f}" for x in vco_cal["fcal"]), flush=True)
     with ThreadPoolExecutor(max_workers=len(cal_temps)) as ex:
-        cals = dict(zip(cal_temps, ex.map(lambda T: calibrate_at(setup, T, vdd_c, max(1, nw // len(cal_temps))),
-                                          cal_temps)))
+        cals = dict(zip(cal_temps, ex.map(lambda T: calibrate_at(setup, T, vdd_c, max(1, nw // len(cal_temps)),
+                                                                 mine(T)), cal_temps)))
     jobs = []
     for T in cal_temps:
         c = cals[T]
@@ -191,12 +211,12 @@ def run(setup, share=4):
     say("drift_cases", ncase, 3)
     say("drift_unreachable_cases", unreachable, 3)
     if kv:
-        say("lock_kvco_min_mhz_per_v", min(kv), 4)
-        say("lock_vctrl_min_v", min(vl), 4)
-        say("lock_vctrl_max_v", max(vl), 4)
+        say("drift_lock_kvco_min_mhz_per_v", min(kv), 4)
+        say("drift_lock_vctrl_min_v", min(vl), 4)
+        say("drift_lock_vctrl_max_v", max(vl), 4)
     if sw:
-        say("swing_min_v", min(sw), 4)
-        say("swing_max_v", max(sw), 4)
+        say("drift_swing_min_v", min(sw), 4)
+        say("drift_swing_max_v", max(sw), 4)
     ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     say("drift_wall_s", time.time() - t_wall, 4)
     say("drift_core_min", ((ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)) / 60, 4)
@@ -214,7 +234,12 @@ def main():
     corner = None if g.os.environ.get("SIGNOFF_DIR") else g.corner_from_make(a.corner or "tt", a.temp)
     setup = g.Setup(corner=corner, folder=None if corner is None else
                     Path(a.dir) if a.dir else g.ROOT / "build" / "drift" / corner["name"])
-    run(setup)
+    cal = None
+    try:
+        _, cal = vco_bench.run(setup)
+    except g.DesignMiss as e:
+        print(f"# VCO rows not measured, a design miss: {e}", flush=True)
+    run(setup, cal)
 
 
 if __name__ == "__main__":

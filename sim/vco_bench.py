@@ -3,7 +3,7 @@
 tuning reserve; writes vco_table.json for the loop model.
 
     python3 sim/vco_bench.py --corner tt --temp 27          (a lone run while designing)
-    vco_bench.run(setup) -> {figure: value}                   (sim/blocks.py calls it)
+    vco_bench.run(setup) -> ({figure: value}, calibration)    (sim/blocks.py and sim/drift.py call it)
 
 Every figure rests on sim/vco_slice.sp through sim/vco_sweep.py (the transistor VCO, its coil, its real tank
 loads, its LDO, the bias cell's DC outputs):
@@ -23,6 +23,8 @@ loads, its LDO, the bias cell's DC outputs):
 6. The tuning reserve (Gielo architecture, Budgets, Tuning reserve): at each lock point, on the band the search
    picks at its own code, the usable tuning (Kvco >= 60 MHz/V, inside 0.30 to 1.40 V, contiguous with the lock
    point) below and above it; negative where the lock point lies outside that tuning.
+The calibration it returns beside the figures (tail code at band 8, every band's reading at vmid, the code on
+each band in use) is the drift cases' own-condition calibration (sim/drift.py).
 """
 import argparse
 import json
@@ -344,7 +346,9 @@ def run(setup, share=4):
     ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     say("vco_bench_wall_s", time.time() - t_wall, 4)
     say("vco_bench_core_min", ((ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)) / 60, 4)
-    return out
+    cal = {"temp": float(setup.corner["temp"]), "vdd": vdd, "vmid": vmid, "tail": tail_cal, "fcal": fcal,
+           "codes": {b: cals[b]["code"] for b in in_use}}
+    return out, cal
 
 
 def main():

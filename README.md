@@ -64,14 +64,15 @@ A corner is `CORNER=tt|ss|ff` with `TEMP` (27; 105 or −40), a corner's name (`
   and bias, the logic co-simulated through d_cosim and Verilator, fitted oscillator and dividers) from preset
   codes with a 1 ns phase error, then ten reference cycles of the whole loop on transistors started in lock, and
   the model check (`FREF=` picks the reference, default 153.125 MHz).
-- `make blocks CORNER=…`: the VCO bench (every band, settled points, the detector's calibration), start-up,
-  block decks, the pump's charge per cycle at the lock voltage (its slope is the loop's gain), and the model at
+- `make blocks CORNER=…`: the VCO bench (every band, settled points, the detector's calibration), the drift
+  cases, start-up, block decks, the pump's charge per cycle at the lock voltage (its slope is the loop's gain), and the model at
   that corner (cold start, loop bandwidth and phase margin, spur, jitter). `python3 model/check/pump_charge.py
   --corner ss_cold --vctrl 0.62`: the pump's charge alone.
 - `make budget CORNER=…`: the noise budget (`.noise` on the pump, filter and LDO, the VCO's impulse sensitivity
   from charge kicks): jitter, an estimate. `make model-check CORNER=ff`: the real-number loop against transistors
   on a 0.5 % reference step and a 20 ps phase step, at both ff corners. `make drift CORNER=…`: frozen codes across temperature and
-  supply. `make ripple CORNER=…`: the supply-ripple bench. `make logic`: the logic's bench. `make flow`: the
+  supply (the VCO bench, whose calibration at the corner's own condition the drift cases take, then the drift
+  cases that the blocks bench also runs). `make ripple CORNER=…`: the supply-ripple bench. `make logic`: the logic's bench. `make flow`: the
   logic through the OpenROAD flow and its checks (needs `FLOW_HOME`, OpenROAD-flow-scripts). `make model-test`:
   the linear model's own test. `make datasheet BUILD=DIR RUN="…"`: the plots and `docs/datasheet.md` from the
   sign-off run in DIR (matplotlib needed).
