@@ -130,7 +130,7 @@ def run(setup, vco_cal=None, share=4):
         out[name] = float(val)
         print(f"{name} = {float(val):.{p}g}", flush=True)
 
-    print(f"# drift bench at corner {setup.name} (process {setup.corner['process']}, supply {vdd_c} V), "
+    print(f"# drift cases at corner {setup.name} (process {setup.corner['process']}, supply {vdd_c} V), "
           f"{nw} ngspice runs side by side", flush=True)
     own = float(setup.corner["temp"])
     both = g.os.environ.get("GIELO_DRIFT_BOTH_TEMPS") == "1"      # every corner calibrates at both extremes

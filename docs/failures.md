@@ -883,3 +883,37 @@ The sign-off's figures at every corner are in the README.
   not have shortened the run. Fix so far: the model check's lead-ins cut once both sides start settled (the pump's gain, the
   model check's start), 270 CPU seconds a corner at tt. The rest (each corner's VCO work once, settled starts in
   the VCO, drift and loop benches) is still to do, so the run stays over the 100 minutes a run may take.
+
+### The drift cases inside the blocks bench
+- **The drift bench repeated the VCO bench's calibration at ss_hot, ss_cold, ff_cold and ff_hot.** There it
+  calibrates at the corner's own temperature and supply, the condition of the VCO bench, and as a bench of its
+  own it shared no result with it. Fix (9b09913): the drift cases run in the blocks bench after its VCO bench,
+  which returns its tail code at band 8, its readings at vmid (its 50 mV curves interpolated) and its code on
+  every band in use. The band search for the three references runs on those readings, so only the moved
+  conditions' swept runs are new there. tt still calibrates at −40 and 105 °C. `make drift` runs the VCO bench,
+  then the drift cases.
+- The picks and codes agree at ss_cold. The VCO bench's readings at vmid lie within 2.5 MHz of those of the
+  direct swept run at vmid, and the closest decision of the search (band 5 against band 4 for 156.25 MHz) is
+  6.5 MHz wide. Both take bands 7, 6 and 5 with tail code 0, so the moved runs are the same decks and give the
+  same figures.
+
+| ss_cold, `GIELO_WORKERS=2` | before (0711382) | after (9b09913) |
+|---|---|---|
+| drift_kvco (blocks.drift_lock_kvco_min_mhz_per_v), MHz/V | 56.64 | 56.64 |
+| drift_swing_min (blocks.drift_swing_min_v), V | 0.7049 | 0.7049 |
+| drift_swing_max (blocks.drift_swing_max_v), V | 0.9522 | 0.9522 |
+| drift_core_min | 10.21 | 3.377 |
+| vco_bench_core_min | 24.66 | 26.75 |
+| drift_wall_s | 493.5 | 116.7 |
+
+Before is `sim/drift.py` of 0711382 (its `run`, from a driver that also printed its readings at vmid) and
+`python3 sim/vco_bench.py --corner ss_cold`, as two processes. After is one process, `vco_bench.run` followed by
+`drift.run`. Every VCO bench figure is the same in both, and its CPU time differs only with the machine's load,
+which other runs shared. The VCO work at ss_cold fell from 34.87 to 30.13 CPU minutes, and the drift cases from
+10.21 to 3.38.
+- **With one worker the VCO bench stops at ss_cold** (`GIELO_WORKERS=1 signoff sim signoff/gielo.toml blocks
+  --corner ss_cold` on 9b09913): "Timestep too small" at 2.053 us in the single chain of all 16 bands. That is the
+  switch from band 7 to band 8, the one step where all four band bits move at once. With two workers the
+  bands 0 to 7 and 8 to 15 are separate chains and the step never occurs. Not fixed here. Under signoff a machine
+  of fewer than eight cores runs one worker, and one of twelve to fifteen three (bands 6 to 11 in one chain), so
+  both would meet that step.
