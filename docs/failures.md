@@ -911,6 +911,8 @@ Before is `sim/drift.py` of 0711382 (its `run`, from a driver that also printed 
 `drift.run`. Every VCO bench figure is the same in both, and its CPU time differs only with the machine's load,
 which other runs shared. The VCO work at ss_cold fell from 34.87 to 30.13 CPU minutes, and the drift cases from
 10.21 to 3.38.
+`GIELO_WORKERS=2 make drift CORNER=ss_cold` on c30d562 gave the same drift figures, with drift_core_min 3.656 and
+vco_bench_core_min 23.65.
 - **With one worker the VCO bench stops at ss_cold** (`GIELO_WORKERS=1 signoff sim signoff/gielo.toml blocks
   --corner ss_cold` on 9b09913): "Timestep too small" at 2.053 us in the single chain of all 16 bands. That is the
   switch from band 7 to band 8, the one step where all four band bits move at once. With two workers the
