@@ -105,18 +105,20 @@ def _tie_lf(setup, text):
     return text.replace("xlf vf 0 lf", "xlf " + " ".join(nets[p] for p in ports) + " lf")
 
 
-def run_pump(setup, vlock, fref):
+def run_pump(setup, vlock, fref, on_time=True):
     folder = setup.provision(setup.dir / "budget" / "noise_cp")
-    fig = g.run_ngspice(_tie_lf(setup, g.deck("noise_cp.sp", vlock=f"{vlock:.5f}", fref=fref)), folder,
-                        "noise_cp")
+    text = g.deck("noise_cp.sp", vlock=f"{vlock:.5f}", fref=fref, pfd_run=int(on_time))
+    fig = g.run_ngspice(_tie_lf(setup, text), folder, "noise_cp")
     f, s_on = _spectrum(folder / "cp_on_noise.txt")
     _, s_off = _spectrum(folder / "cp_off_noise.txt")
     fr, s_r = _spectrum(folder / "lf_noise.txt")
-    for k in ("up_on_s", "dn_on_s"):
-        if k not in fig:
-            raise g.BenchError(f"{folder}/noise_cp.log gave no {k}")
-    return {"f": f, "s_on": s_on, "s_off": s_off, "fr": fr, "s_r": s_r,
-            "on_s": 0.5 * (fig["up_on_s"] + fig["dn_on_s"])}
+    out = {"f": f, "s_on": s_on, "s_off": s_off, "fr": fr, "s_r": s_r, "on_s": None}
+    if on_time:
+        for k in ("up_on_s", "dn_on_s"):
+            if k not in fig:
+                raise g.BenchError(f"{folder}/noise_cp.log gave no {k}")
+        out["on_s"] = 0.5 * (fig["up_on_s"] + fig["dn_on_s"])
+    return out
 
 
 def run_ldo(setup, iload, tag):
@@ -156,10 +158,11 @@ def _run_isf(setup, tag, lp, vddv, qkick, dvdd, tsup, tstop, dtk, gates=()):
     folder = setup.provision(setup.dir / "budget" / f"isf_{tag}")
     text = g.deck("vco_isf.sp", vddv=f"{vddv:.5f}", qkick=f"{qkick:.4e}", tk0="15.0007n",
                   dtk=f"{dtk:.6e}", nk=NKICK, dvdd=dvdd, tsup=tsup, tstop=tstop, **_vco_params(lp))
-    line = "wrdata isf_wave.txt v(tank_p) v(tank_n) i(vimeas)"
-    if line not in text:
-        raise g.BenchError(f"sim/vco_isf.sp has no line '{line}'")
-    text = text.replace(line, line + "".join(f" v(xvco.{n})" for n in gates))
+    extra = "".join(f" v(xvco.{n})" for n in gates)
+    for line in ("wrdata isf_wave.txt v(tank_p) v(tank_n) i(vimeas)", ".save v(tank_p) v(tank_n) i(vimeas)"):
+        if line not in text:
+            raise g.BenchError(f"sim/vco_isf.sp has no line '{line}'")
+        text = text.replace(line, line + extra)
     g.run_ngspice(text, folder, "vco_isf", timeout=3000)
     try:
         d = np.loadtxt(folder / "isf_wave.txt")
@@ -299,7 +302,7 @@ def measure(setup, lp, fref, pump_on_s=None, say=print):
     t0 = time.time()
     vlock = lp["vctrl"]
     with ThreadPoolExecutor(max_workers=2) as ex:
-        fp = ex.submit(run_pump, setup, vlock, fref)
+        fp = ex.submit(run_pump, setup, vlock, fref, pump_on_s is None)
         fl = ex.submit(run_ldo, setup, 2e-3, "first")
         pump, ldo1 = fp.result(), fl.result()
     vddv = ldo1["vdd_vco"]

@@ -26,7 +26,8 @@ vmo vcs vco 0
 ire vdd18 ire 10u
 x_e hi lo hi lo lo lo vmid ire vce vdd18 0 cp
 vme vcs vce 0
-.dc vc 0.3 1.4 0.01
+* 50 mV steps, because every point of this sweep needs gmin stepping (over a second a point)
+.dc vc 0.3 1.4 0.05
 .control
 run
 let iup = -i(vmu)*1e6

@@ -7,12 +7,14 @@
 *    with the pulse train's harmonics (to 10 GHz: the noise near each harmonic of fref comes down).
 * 2. The filter alone: the open-circuit noise voltage at vctrl from its resistor (a noiseless 1 TOhm path to a
 *    0 V source gives the operating point).
-* 3. The PFD at zero offset with ideal clocks: the width of UP and DN (the pump's on-time in lock), unless the
-*    spur bench's own figure is passed to the budget.
+* 3. The PFD at zero offset with ideal clocks: the width of UP and DN (the pump's on-time in lock), run only
+*    with pfd_run=1, when the spur bench's own figure is not passed to the budget.
 .include header.spice
 .include cells.spice
 .param vlock=0.65
 .param fref=153.125e6
+.param pfd_run=1
+.csparam pfd_run={pfd_run}
 .option method=trap
 .csparam vddc={vdd}
 vdd vdd18 0 {vdd}
@@ -56,9 +58,11 @@ wrdata cp_off_noise.txt onoise_spectrum
 noise v(vf) vfin dec 10 1k 1g
 setplot noise5
 wrdata lf_noise.txt onoise_spectrum
-tran 5p 30n 0 5p
-let half = 0.5*v(vdd18)[0]
-meas tran up_on_s trig v(pu) val=$&half rise=3 targ v(pu) val=$&half fall=3
-meas tran dn_on_s trig v(pd) val=$&half rise=3 targ v(pd) val=$&half fall=3
+if pfd_run > 0
+  tran 5p 30n 0 5p
+  let half = 0.5*v(vdd18)[0]
+  meas tran up_on_s trig v(pu) val=$&half rise=3 targ v(pu) val=$&half fall=3
+  meas tran dn_on_s trig v(pd) val=$&half rise=3 targ v(pd) val=$&half fall=3
+end
 .endc
 .end

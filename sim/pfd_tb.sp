@@ -5,7 +5,7 @@
 * (perr must read 1 at the next two ref rising edges and 0 at the third).
 .include header.spice
 .include cells.spice
-.option method=trap
+.option method=trap klu
 .param tper=6.4n tedge=50p t0=2n
 .param off_z=0 off_p03=0.3n off_m03=-0.3n off_p05=0.5n off_m05=-0.5n off_p1=1n off_m1=-1n
 vdd vdd18 0 {vdd}
@@ -77,7 +77,10 @@ cdn_ed dn_ed 0 10f
 cdnb_ed dnb_ed 0 10f
 cperr_ed perr_ed 0 5f
 
-.tran 10p 56n 0 20p
+.save v(vdd18) i(vdz) v(up_z) v(upb_z) v(dn_z) v(up_p1) v(dn_p1) v(up_m1) v(dn_m1)
+.save v(perr_p03) v(perr_m03) v(perr_p05) v(perr_m05) v(perr_p1) v(perr_m1) v(perr_eu) v(perr_ed)
+* 40 ps steps at most: against 20 ps every perr figure reads the same, the pulse widths move up to 9 ps
+.tran 10p 56n 0 40p
 .control
 run
 let hv = v(vdd18)[0]/2

@@ -53,6 +53,8 @@ print amp_ok_final margin_v tail_end va_end vb_end idd_ua p_uw cload_ff rpar_koh
 * --- slow ramp ---
 alterparam sel=1
 reset
+* the ramp stops once amp_ok is high, after the start-up's own transient
+stop when time > 200n when v(amp_ok) > 1.5
 tran 4p 1600n 0 4p
 meas tran t_trip WHEN v(amp_ok)=0.9 RISE=1 TD=150n
 meas tran trip_v FIND v(amp_c) AT=t_trip

@@ -7,9 +7,9 @@
     from a bench:  spur.run(setup, kvco_hz_per_v, fref, vlock=None) -> dict
 
 1. The static offset.  refclk and fb are ideal clocks at fref; fb sits toff after refclk.  Two runs at toff = 0
-   and +30 ps (10 ps steps, eight cycles) give the pump's net charge per cycle (its output current integrated
+   and +30 ps (10 ps steps, six cycles) give the pump's net charge per cycle (its output current integrated
    over each reference cycle, cycles 2 to 5); the offset at which it is zero is their linear interpolation.
-2. The ripple.  One run at that offset (5 ps steps, ten cycles); over the last six whole cycles the net charge
+2. The ripple.  One run at that offset (10 ps steps, ten cycles); over the last six whole cycles the net charge
    per cycle (printed, it should be near zero) and vctrl's component at fref (a straight line fitted and
    removed first, then the Fourier coefficient over whole cycles): A, peak.
 3. Narrow-band FM: beta = Kvco A / fref, each sideband beta/2:  spur_dbc = 20 log10(Kvco A / (2 fref)).
@@ -94,7 +94,7 @@ def run(setup, kvco_hz_per_v, fref, vlock=None):
     vlock = round(0.36 * setup.vdd, 3) if vlock is None else float(vlock)
     # 1. static offset: net charge per cycle at two offsets, two runs side by side
     with ThreadPoolExecutor(max_workers=2) as ex:
-        futs = [ex.submit(_run, setup, f"search{k}", fref, o, vlock, "10p", 8) for k, o in enumerate(SEARCH)]
+        futs = [ex.submit(_run, setup, f"search{k}", fref, o, vlock, "10p", 6) for k, o in enumerate(SEARCH)]
         ws = [f.result() for f in futs]
     q = [float(np.mean(_charges(w, fref, range(2, 6)))) for w in ws]
     gain = (q[1] - q[0]) / (SEARCH[1] - SEARCH[0])            # C per s of offset, about Icp
@@ -103,8 +103,8 @@ def run(setup, kvco_hz_per_v, fref, vlock=None):
     toff = SEARCH[0] - q[0] / gain
     if abs(toff) > 300e-12:
         raise g.BenchError(f"spur search: static offset {toff * 1e12:.0f} ps, outside the search's reach")
-    # 2. the ripple at that offset, 5 ps steps
-    w = _run(setup, "lock", fref, toff, vlock, "5p", 10)
+    # 2. the ripple at that offset
+    w = _run(setup, "lock", fref, toff, vlock, "10p", 10)
     T = 1 / fref
     qres = _charges(w, fref, range(4, 10))
     t0 = T_START - 0.5e-9 + 4 * T

@@ -11,7 +11,7 @@
 .param toff=0
 .param vlock=0.648
 .param tstop=70n
-.param tmax=5p
+.param tmax=10p
 .csparam tstop={tstop}
 .option method=trap klu
 vdd vdd18 0 {vdd}
@@ -27,8 +27,8 @@ xcp up upb dn dnb on off vmid icp_ref vcp vdd18 0 cp
 vmeas vcp vctrl 0
 xlf vctrl 0 0 lf
 .ic v(vctrl)={vlock} v(xlf.nz)={vlock} v(up)=0 v(dn)=0
-* steps of tmax at most (5 ps: the reset pulse, about 260 ps, gets about 50 points; its charge is what sets the
-* static offset and the ripple)
+* steps of tmax at most (10 ps: the reset pulse, about 180 ps, gets about 20 points; at 5 ps the spur moved
+* 0.25 dB and the pump's on-times 0.2 ps)
 .tran {tmax} {tstop} 0 {tmax}
 .control
 run

@@ -55,6 +55,7 @@ cldp tank_p 0 35f
 cldn tank_n 0 35f
 * start-up kicks: 10 fC differential at vco_en (and at the settled run's start)
 ikick tank_p tank_n pulse(0 100u {tvco+1n} 10p 10p 100p 1)
+.save v(tank_p) v(tank_n) v(vbv1) v(vdd_vco) v(vmid)
 .control
 * the sequence
 tran $&tmax $&tstop 0 $&tmax

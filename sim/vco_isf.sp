@@ -9,7 +9,7 @@
 *   supply: no kicks, vdd_vco steps by dvdd at tsup: the frequency change against the clean run over the same
 *           windows is the pushing at offsets above the bias filters' corners (the varactor gates and vbv follow
 *           the tank's common mode through their MIMs at once, so a DC sweep would give the wrong figure).
-* 2 ps steps at most (about 100 a cycle: the kick of 5 ps and the zero crossings the phase rests on).
+* 4 ps steps at most (about 50 a cycle), with the kick's own breakpoints: at 2 ps the jitter moved 0.001 ps.
 .include header.spice
 .include cells.spice
 .include coil.spice
@@ -68,10 +68,11 @@ istart tank_p tank_n pulse(0 100u 10p 10p 10p 100p 1)
 * with qkick = 0 the source still sets the same breakpoints, so all three runs share the kicks' time points
 ikick 0 tank_p pulse(0 {qkick/5p} {tk0} 3p 3p 2p {dtk} {nk})
 .ic v(i_p)={vdd} v(i_n)={vdd-0.4} v(o_p)={vdd} v(o_n)={vdd-0.4} v(od_p)={vdd} v(od_n)={vdd-0.4}
-.tran 2p {tstop} 0 2p
+.save v(tank_p) v(tank_n) i(vimeas)
+.tran 4p {tstop} 0 4p
 .control
 run
-* the script appends the core's internal gates (an AC-coupled core) to this line
+* the script appends the core's internal gates (an AC-coupled core) to this line and to .save
 wrdata isf_wave.txt v(tank_p) v(tank_n) i(vimeas)
 .endc
 .end

@@ -883,3 +883,45 @@ The sign-off's figures at every corner are in the README.
   not have shortened the run. Fix so far: the model check's lead-ins cut once both sides start settled (the pump's gain, the
   model check's start), 270 CPU seconds a corner at tt. The rest (each corner's VCO work once, settled starts in
   the VCO, drift and loop benches) is still to do, so the run stays over the 100 minutes a run may take.
+
+### The blocks bench's short decks
+
+- **The start-up, block, spur and noise decks took 1361 CPU seconds at tt and 1245 at ss_cold.** The largest were
+  pfd_tb (314 s at tt), the noise budget (323 s, of which the three ISF runs 286), startup_vco (243 s), cp_tb
+  (164 s), the spur (149 s) and pkdet_tb (152 s). Causes, from ngspice's `rusage all` in each run: pfd_tb's nine
+  PFDs (12931 equations) were factored by the default sparse solver, 90 s of factor and solve; every point of
+  cp_tb's 10 mV sweep fell into gmin stepping (632 iterations a point, and so it did with a 1 mV step or an itl2
+  of 400); pkdet_tb ran its ramp 700 ns past the trip; the ISF
+  runs sat at their 2 ps maximum step, 100 steps a cycle; the spur's search ran two cycles past the last one it
+  reads and its lock run took 5 ps steps; noise_cp simulated the PFD's on-time that the blocks bench replaces with
+  the spur's own; startup_vco and vco_isf kept every node.
+- **Fix.** pfd_tb solves with KLU (figures unchanged) and takes 40 ps steps at most; cp_tb sweeps in 50 mV steps,
+  which hold every point its figures are read at; pkdet_tb's ramp stops once amp_ok is high; vco_isf takes 4 ps
+  steps; the spur's search runs six cycles and its lock run 10 ps steps; noise_cp runs its PFD only when the budget
+  is given no on-time (`pfd_run`); startup_vco and vco_isf save only the vectors they read. The LR-1 sequence and
+  its 12.5 ps step are unchanged: at 25 ps its figure moved from 1.547 to 2.160 MHz at tt for 12 % less CPU.
+- **Figures.** Design runs of each deck through the bench's own functions (`startup`, `startup_vco`,
+  `block_decks`, `spur.run`, `budget.run`) from a driver, at most two ngspice runs at a time on a shared machine, on
+  0711382 and on this change. The VCO table was not made, so the spur and the budget ran at a stand-in lock point
+  (band 8, tail 0, vctrl 0.36 vdd18, Kvco 210 MHz/V, fref 153.125 MHz) and LR-1 at the tail code the transistor
+  calibration gives (0 at both corners). CPU is ngspice's own, summed over the runs, and under that load varied
+  by up to 25 % between repeats of one deck.
+
+| deck | CPU tt (s) | CPU ss_cold (s) | figure a row reads, tt | ss_cold | a tenth of the margin |
+|---|---|---|---|---|---|
+| startup.sp, three runs | 11.9, unchanged | 11.2, unchanged | | | |
+| startup_vco.sp | 243 to 222 | 255 to 206 | startup_vco_freq 1.547 to 1.547 MHz | 2.466 to 2.466 | 0.22 |
+| pfd_tb.sp | 314 to 133 | 318 to 150 | perr_caught 1 to 1, perr_quiet 1.0e-5 to 2.0e-5 | 1, 5.7e-6 to 9.3e-6 | 0.05 |
+| cp_tb.sp | 164 to 25 | 112 to 19 | none (cp_mismatch_pct 0.520 to 0.519) | (1.287 to 1.287) | |
+| pkdet_tb.sp | 152 to 72 | 112 to 54 | pkdet_trip 0.2275 to 0.2275 % | 0.1345 to 0.1345 | 0.11 |
+| cp_bias, ldo, lf | 3.3 to 2.5 | 2.4 to 2.3 | ldo_noise 31.79 to 31.79 nV/rtHz | unchanged | 0.075 |
+| spur, three runs | 149 to 112 | 125 to 89 | ref_spur -82.28 to -82.04 dBc | -79.69 to -79.58 | 3.9 |
+| budget, seven runs | 323 to 156 | 309 to 170 | jitter 0.3257 to 0.3251 ps | 0.3109 to 0.3105 | 0.10 |
+| all | 1361 to 734 | 1245 to 701 | | | |
+
+  pfd_tb's 40 ps step leaves every perr figure at 0 or 1 within 2e-5 and moves the printed pulse widths by up to
+  9 ps (dn_width_p1ns 174.7 to 180.9 ps at tt) and the reset pulse by 0.5 ps. The spur's lock run at 10 ps against
+  5 ps moved the pump's on-times by 0.2 ps at tt and 0.3 ps at ss_cold. vco_isf at 4 ps against 2 ps moved the
+  VCO's frequency by 5 MHz and its supply pushing by 0.5 %. At ss_cold pkdet_tb at 8 ps moved the trip by 0.098 %,
+  too near its 0.11, so it keeps 4 ps. The decks come to 54 % of their CPU at tt and 56 % at ss_cold, short of
+  half. startup_vco is now the largest, and its 12.5 ps step was not checked against 6.25 ps.
