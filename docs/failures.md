@@ -924,4 +924,9 @@ The sign-off's figures at every corner are in the README.
   5 ps moved the pump's on-times by 0.2 ps at tt and 0.3 ps at ss_cold. vco_isf at 4 ps against 2 ps moved the
   VCO's frequency by 5 MHz and its supply pushing by 0.5 %. At ss_cold pkdet_tb at 8 ps moved the trip by 0.098 %,
   too near its 0.11, so it keeps 4 ps. The decks come to 54 % of their CPU at tt and 56 % at ss_cold, short of
-  half. startup_vco is now the largest, and its 12.5 ps step was not checked against 6.25 ps.
+  half. startup_vco is now the largest.
+- **LR-1's figure is not converged in its time step (open).** At tt startup_vco_freq reads 2.160, 1.547 and
+  1.091 MHz at 25, 12.5 and 6.25 ps (the last 385 CPU seconds), against a tenth of its margin of 0.22 MHz. From
+  12.5 to 6.25 ps both of its runs move about 45 MHz and their difference 0.46 MHz, so the step's error cancels
+  only to about 1 %, not fully as the deck assumes. The row is met at every step tried. The step stays at 12.5 ps
+  for now, since a finer one at least doubles the deck's CPU.
