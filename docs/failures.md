@@ -891,9 +891,8 @@ The sign-off's figures at every corner are in the README.
   (164 s), the spur (149 s) and pkdet_tb (152 s). Causes, from ngspice's `rusage all` in each run: pfd_tb's nine
   PFDs (12931 equations) were factored by the default sparse solver, 90 s of factor and solve; every point of
   cp_tb's 10 mV sweep fell into gmin stepping (632 iterations a point, and so it did with a 1 mV step or an itl2
-  of 400); pkdet_tb ran its ramp 700 ns past the trip; the ISF
-  runs sat at their 2 ps maximum step, 100 steps a cycle; the spur's search ran two cycles past the last one it
-  reads and its lock run took 5 ps steps; noise_cp simulated the PFD's on-time that the blocks bench replaces with
+  of 400); pkdet_tb ran its ramp 700 ns past the trip; the ISF runs sat at their 2 ps maximum step, 100 steps a
+  cycle; the spur's search ran two cycles past the last one it reads and its lock run took 5 ps steps; noise_cp simulated the PFD's on-time that the blocks bench replaces with
   the spur's own; startup_vco and vco_isf kept every node.
 - **Fix.** pfd_tb solves with KLU (figures unchanged) and takes 40 ps steps at most; cp_tb sweeps in 50 mV steps,
   which hold every point its figures are read at; pkdet_tb's ramp stops once amp_ok is high; vco_isf takes 4 ps
