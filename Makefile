@@ -7,7 +7,7 @@ CORNER ?= tt
 TEMP ?=
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist extracted divider loop blocks drift budget model-check model-test logic flow ripple test plots datasheet clean check-kit
+.PHONY: all netlist layout extracted divider loop blocks drift budget model-check model-test logic flow ripple test plots datasheet clean check-kit
 all: netlist
 
 check-kit:
@@ -31,12 +31,15 @@ build/xschem/%.spice: xschem/%.sch | check-kit
 # both decks, LVS, extraction and the divider bench at its corners.  JOBS=N limits the sign-off to N cores.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 extracted: build/pex/div2q.spice
-build/extracted/div2q.spice: layout/div2q.tcl build/xschem/div2q.spice build/xschem/div2.spice | check-kit
+layout: build/layout/div2q.gds
+build/layout/div2q.gds: layout/div2q.tcl | check-kit
 	@mkdir -p build
+	@rm -f $@
 	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/div2q.tcl < /dev/null > build/div2q_magic.log 2>&1 \
 	  || { tail -20 build/div2q_magic.log; echo "error: magic could not draw layout/div2q.tcl" >&2; exit 1; }
 	@grep '^div2q:' build/div2q_magic.log
-	@test -f build/layout/div2q.gds || { echo "error: no build/layout/div2q.gds" >&2; exit 1; }
+	@test -f $@ || { echo "error: magic wrote no $@" >&2; exit 1; }
+build/extracted/div2q.spice: build/layout/div2q.gds build/xschem/div2q.spice build/xschem/div2.spice | check-kit
 	signoff extract -D simulated= signoff/div2q.toml
 	@test -f $@ || { echo "error: signoff extract wrote no $@" >&2; exit 1; }
 # the simulated netlist: Magic's, with each device's parallel fingers as one instance
