@@ -1,6 +1,6 @@
 * divider bench (signoff/div2q.toml, row iq_error): the drawn div2q alone, extracted, with the loads it drives.
-* Replaces the first cut's schematic-only div2q deck (its schematic figures: `signoff sim ... divider --schematic`): ideal tank sines (0.82 V differential peak, common mode
-* 0.4 vdd18) at 4.2, 4.9 and 5.7 GHz; each output through spice/routes.spice's iq_route (the wire outside the
+* Replaces the first cut's schematic-only div2q deck (its schematic figures: `signoff sim ... divider --schematic`): the tank
+* (0.82 V differential peak, common mode 0.4 vdd18) at 4.2, 4.9 and 5.7 GHz through the coil's impedance; each output through spice/routes.spice's iq_route (the wire outside the
 * block) to div2 (I) or its identical dummy (Q), each div2 output on 15 fF (fbbuf's input), and two outbuf inputs
 * of 15 fF on the far end of every wire.  vbn: an ideal 50 uA into a kit diode nfet 2/0.5 (the bias cell's
 * vbn_cml).  A signoff deck: no include lines; signoff adds the corner's models, {vdd}, the extracted div2q, and
@@ -21,9 +21,19 @@ Vdd2 vdd2 0 {vdd}
 Vdb vddb 0 {vdd}
 Ibn vddb vbn 50u
 XMbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 mult=1 m=1
-* tank: common mode 0.4 vdd (vdd_vco/2), differential peak amp
-Vckp ck_p 0 sin({0.4*vdd} {amp/2} {fin} 0 0 0)
-Vckn ck_n 0 sin({0.4*vdd} {amp/2} {fin} 0 0 180)
+.csparam amp={amp}
+* tank: the coil's pi model (spice/coil.spice, from the configuration's spice include) tuned to fin by ctank,
+* common mode 0.4 vdd (vdd_vco/2) through 5 kOhm a side, driven by a differential sine current of iamp.  The
+* control block tunes ctank and sets iamp for a differential peak of amp from .ac runs at fin, so that div2q's
+* kickback on its clock meets the tank's impedance (design review CR-8)
+.param ctank=0.5p
+.param iamp=1.5m
+xcoil ck_p ck_n 0 coil
+ctk ck_p ck_n {ctank}
+rcmp ck_p cm 5k
+rcmn ck_n cm 5k
+vcm cm 0 {0.4*vdd}
+idrv ck_n ck_p dc 0 ac 1 sin(0 {iamp} {fin} 0 0 0)
 Vfin pfin 0 {fin}
 
 Xdut ck_p ck_n i_p i_n q_p q_n vbn vdd18 0 div2q
@@ -59,10 +69,30 @@ let ratios = vector(3)
 let swis = vector(3)
 let swqs = vector(3)
 let k = 0
+let cts = vector(3)
+let tsws = vector(3)
 foreach f 4.2e9 4.9e9 5.7e9
+  * tune the tank to f with div2q's input on it, then set the drive for a peak of amp; values cross the
+  * analyses' plots as variables
+  let w = 2*pi*$f
+  let ct0 = 1/(w*w*2e-9)
+  set ctv = "$&ct0"
   alterparam fin = $f
+  alterparam ctank = $ctv
+  reset
+  ac lin 1 $f $f
+  let yt = 1/(v(ck_p) - v(ck_n))
+  let ct1 = $ctv - imag(yt)/(2*pi*$f)
+  set ctv = "$&ct1"
+  alterparam ctank = $ctv
+  reset
+  ac lin 1 $f $f
+  let ia = amp/mag(v(ck_p) - v(ck_n))
+  set iav = "$&ia"
+  alterparam iamp = $iav
   reset
   run
+  let cts[k] = $ctv*1e12
   let fv = v(pfin)[0]
   let vi = v(i_p) - v(i_n)
   let vq = v(q_p) - v(q_n)
@@ -76,6 +106,9 @@ foreach f 4.2e9 4.9e9 5.7e9
   meas tran qmax max v(q_p) from=ta to=tb
   meas tran qmin min v(q_p) from=ta to=tb
   let swi = imax - imin
+  let vck = v(ck_p) - v(ck_n)
+  meas tran tkmax max vck from=ta to=tb
+  let tsws[k] = tkmax
   let swq = qmax - qmin
   * the four spacings, each summed over the 8 cycles
   let s1 = 0
@@ -144,6 +177,10 @@ foreach j 0 1 2
   let si = swis[$j]
   let sq = swqs[$j]
   let ok = oks[$j]
+  let ctp = cts[$j]
+  let tks = tsws[$j]
+  echo "tank_c_pf_$j = $&ctp"
+  echo "tank_swing_v_$j = $&tks"
   echo "fout_ghz_$j = $&fo"
   echo "ratio_$j = $&ra"
   echo "swing_i_v_$j = $&si"

@@ -4,9 +4,9 @@
 * models (with the sample's mismatch in the sample runs, none in the corner's own run), {vdd}, the extracted
 * div2q and the schematics of div2 and outbuf; the two .include lines below are the top level's own wires and
 * loads (signoff writes them into the deck).
-* Tank: ideal sines of 0.82 V differential peak at common mode 0.4 vdd18 (the VCO's calibrated swing on
-* vdd_vco/2), at 4.8 GHz and then, phase-continuous from 18.5 ns, at 5.0 GHz: the ends of the output range in one
-* run.  The lane buffers' AC coupling (C1 into the self-biased I1) starts from the operating point of a balanced
+* Tank: 0.82 V differential peak at common mode 0.4 vdd18 (the VCO's calibrated swing on vdd_vco/2) through the
+* coil's impedance, at 4.8 GHz and then, phase-continuous from 18.5 ns, at 5.0 GHz: the ends of the output range in
+* one run.  The lane buffers' AC coupling (C1 into the self-biased I1) starts from the operating point of a balanced
 * input, and under mismatch settles from there with a time constant of about 3 ns (ss_cold, one sample, a design
 * run of 30 ns at 5.0 GHz: the I-to-Ib spacing -15.1 ps from T/2 at 3 ns, -3.4 at 9 ns, -1.82 at 15 ns, -1.58 at
 * 24 ns, -1.57 at 27 ns); so the 4.8 GHz window starts at 16 ns, and the 5.0 GHz window 4 ns after the step (the
@@ -36,8 +36,23 @@ Vdd vdd18 0 {vdd}
 Vdb vddb 0 {vdd}
 Ibn vddb vbn 1m
 XMbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 mult=20 m=20
-Bckp ck_p 0 V = {0.4*vdd} + 0.41*sin(2*pi*(time < {tsw} ? {f1}*time : {f1*tsw} + {f2}*(time - {tsw})))
-Bckn ck_n 0 V = {0.4*vdd} - 0.41*sin(2*pi*(time < {tsw} ? {f1}*time : {f1*tsw} + {f2}*(time - {tsw})))
+* the tank: the coil's pi model tuned to 4.9 GHz by ctank, common mode 0.4 vdd through 5 kOhm a side, driven by
+* a differential sine current of i1 then i2; the control block tunes ctank and sets i1 and i2 for a differential
+* peak of amp at each input from .ac runs, so that div2q's kickback on its clock meets the tank's impedance
+* (design review CR-8)
+.include $ROOT/spice/coil.spice
+.param amp=0.82
+.csparam amp={amp}
+.param ctank=0.5p
+.param i1=1.5m
+.param i2=1.5m
+xcoil ck_p ck_n 0 coil
+ctk ck_p ck_n {ctank}
+rcmp ck_p cm 5k
+rcmn ck_n cm 5k
+vcm cm 0 {0.4*vdd}
+iac ck_n ck_p dc 0 ac 1
+Bdrv ck_n ck_p I = (time < {tsw} ? {i1} : {i2})*sin(2*pi*(time < {tsw} ? {f1}*time : {f1*tsw} + {f2}*(time - {tsw})))
 Vf1 pf1 0 {f1}
 Vf2 pf2 0 {f2}
 
@@ -71,6 +86,27 @@ Ik2q xd2q.a_p 0 pulse(0 200u 50p 10p 10p 100p 1)
 .tran 1p 25.5n 0 1p
 
 .control
+* tune the tank to 4.9 GHz with div2q's input on it, then the drive at each input; values cross the analyses'
+* plots as variables
+let ct0 = 1/((2*pi*4.9e9)^2*2e-9)
+set ctv = "$&ct0"
+alterparam ctank = $ctv
+reset
+ac lin 1 4.9e9 4.9e9
+let yt = 1/(v(ck_p) - v(ck_n))
+let ct1 = $ctv - imag(yt)/(2*pi*4.9e9)
+set ctv = "$&ct1"
+alterparam ctank = $ctv
+reset
+ac lin 1 4.8e9 4.8e9
+let ia = amp/mag(v(ck_p) - v(ck_n))
+set iav1 = "$&ia"
+ac lin 1 5.0e9 5.0e9
+let ia = amp/mag(v(ck_p) - v(ck_n))
+set iav2 = "$&ia"
+alterparam i1 = $iav1
+alterparam i2 = $iav2
+reset
 run
 let vh = v(vdd18)[0]/2
 let vi = v(ri_p) - v(ri_n)
@@ -84,10 +120,15 @@ let tws[1] = 22.5e-9
 let errs = vector(2)
 let skews = vector(2)
 let oks = vector(2)
+let tks = vector(2)
 let k = 0
 while k < 2
   let fv = fins[k]
   let t0 = tws[k]
+  let t1w = t0 + 8/fv
+  let vck = v(ck_p) - v(ck_n)
+  meas tran tkmax max vck from=$&t0 to=$&t1w
+  let tks[k] = tkmax
   * output period over four cycles at the I lane
   meas tran ta when v(xll_i.far)=$&vh rise=1 td=$&t0
   meas tran tb when v(xll_i.far)=$&vh rise=5 td=$&t0
@@ -179,6 +220,10 @@ let k0 = skews[0]
 let k1 = skews[1]
 let ok0 = oks[0]
 let ok1 = oks[1]
+let tk0 = tks[0]
+let tk1 = tks[1]
+echo "tank_swing_v_at_4800 = $&tk0"
+echo "tank_swing_v_at_5000 = $&tk1"
 echo "divides_4800 = $&ok0"
 echo "divides_5000 = $&ok1"
 echo "spacing_error_ps_at_4800 = $&e0"

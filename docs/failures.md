@@ -507,6 +507,19 @@ ngspice runs of its sample decks with extra measures (the run folders' decks, si
   `set ngbehavior=hsa`, under which the kit's mismatch parameters are read). Fix: each hand rerun folder gets the
   same .spiceinit as sim/gielo_sim.py writes; with it a rerun reproduced signoff's figure to the last digit.
 
+### the divider's clock through the tank (design review CR-8)
+- **The divider and quad benches drove div2q's clock from ideal sines**, so div2q's kickback on the tank was not
+  simulated. Fix: both decks drive the coil's pi model (spice/coil.spice) with a differential sine current, the
+  tank tuned by a capacitance and its common mode held at 0.4 vdd through 5 kOhm a side; two .ac runs at the
+  input frequency, with div2q on the tank, tune that capacitance and set the current for 0.82 V of differential
+  peak (the decks print the swing: 0.819 to 0.821 V). The quad deck tunes its tank to 4.9 GHz and sets one current
+  for 4.8 GHz and another for 5.0 GHz. Figures, ideal sines against the tank, at commit f85e848: iq_error 0.220 to
+  0.193 ps at tt, 0.279 to 0.258 at ss_hot, 0.174 to 0.156 at ff_cold (`signoff run signoff/div2q.toml --only
+  spec`, each deck); at ss_cold with 30 samples (`signoff sim signoff/gielo.toml quad --corner ss_cold`, against
+  the clean-clone sign-off of bebe1ed) quadrature 3.31 to 3.29 ps, iq_skew 0.014 to 0.014 ps and the buffers' delay
+  sigma 0.93/0.87/0.97/0.99 to 0.93/0.87/0.97/0.99 ps (I, Ib, Q, Qb). The tank's impedance hardly moves the
+  spacings; the kickback does not reach the lanes.
+
 ### benches, seen in the clean-clone sign-off of the drawn divider
 - **The first clean-clone `.ci/run` with the extracted div2q lost three blocks runs (tt, ss_cold, ff_hot) to the
   kernel's out-of-memory killer ("ngspice exit code -9").** Cause: each VCO staircase run (sim/vco_slice.sp, 2 us
