@@ -42,7 +42,7 @@ document a user of the block reads first. What is not met or not built yet is li
 | `tb/` | the logic's self-checking Verilator bench (`tb/gielo_tb.sv`, 17 scenarios) |
 | `flow/` | the logic's OpenROAD flow on sky130hd: `config.mk`, `constraint.sdc` and the flow's Tcl hooks, `activity_tb.v` (the routed netlist's start-up in Icarus, the activity for power) and `flow.py`, the bench that runs the flow and then timing at the slow and fast corners, DRC in KLayout and Magic, LVS in Magic and Netgen, antennas and power |
 | `layout/` | `div2q.tcl`: the one drawn block, a Magic Tcl script that draws div2q from the kit's devices and paints its wiring (the floorplan's reasons in its comments); `merge_parallel.py`, which writes the extracted netlist with each device's parallel fingers as one instance for simulation |
-| `tests/faults/` | planted faults: each a deliberate test bug that signoff applies to a copy; each must make the logic bench fail |
+| `tests/faults/` | planted faults, each a deliberate test bug that signoff applies to a copy: four must make the logic bench fail, one (the lane buffer's tail mirror) the row outbuf_sigma, and one (div2q's tail fingers in `layout/div2q.tcl`) the drawn divider's LVS |
 | `model/` | `pll.py` (the linear loop and the logic's band search, read like their equations), `test_pll.py` (DR-7's closed form), `budget.py` (noise budget), `rnm/` (the real-number loop with the logic's RTL, cold start), `check/` (the model check against transistors, and `pump_charge.py`, the bias-fed PFD and pump's charge per reference cycle against the phase offset, which sets the loop's gain) |
 | `sim/` | benches: plain ngspice decks (`*_tb.sp` of each block, `vco_slice.sp`, `loop_settle.sp`, `loop_lock.sp`, `startup.sp`, `startup_vco.sp`, `top_tb.sp`, `spur_tb.sp`, `divider_tb.sp` (the drawn divider), `quad_tb.sp` (quadrature at the lane loads), the `ripple_*.sp` decks, the noise and mismatch decks, and `cp_pulse_tb.sp` and `pfd_pump_tb.sp`, the pump from ideal pulses and the PFD's pulses at the pump's switch gates, kept for the pump-charge diagnosis) and the scripts that run them (`blocks.py`, `loop.py`, `drift.py`, `ripple.py`, `logic.py`, `vco_bench.py`, `vco_sweep.py`, `spur.py`); `sim/cosim/` builds the logic for d_cosim |
 | `signoff/` | `gielo.toml` (the loop's configuration), `div2q.toml` (the drawn divider's, kind analog), `gielo.limits.toml` and `div2q.limits.toml` (the locked limits, equal copies), `pending` |
