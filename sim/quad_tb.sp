@@ -83,7 +83,8 @@ Ikq q_p 0 pulse(0 1m 20p 10p 10p 60p 1)
 Ik2i xd2.a_p 0 pulse(0 200u 50p 10p 10p 100p 1)
 Ik2q xd2q.a_p 0 pulse(0 200u 50p 10p 10p 100p 1)
 
-.tran 1p 25.5n 0 1p
+* 2 ps, 200 steps an output cycle: at 1 ps the worst spacing moved 0.001 ps and iq_skew 0.003 ps (ss_cold, 30 samples)
+.tran 2p 25.5n 0 2p
 
 .control
 * tune the tank to 4.9 GHz with div2q's input on it, then the drive at each input; values cross the analyses'
