@@ -306,13 +306,16 @@ T_BAND = 15e-9          # the first level after a band switch in a chained run: 
 
 
 def curves(setup, pairs, vctrls, chains, temp=None, vdd=None):
-    """Tuning curves of several (band, tail) pairs in `chains` swept runs side by side: each run starts once
+    """Tuning curves of several (band, tail) pairs in swept runs, `chains` of them side by side: each run starts once
     (T_START) and goes through its pairs in turn, vctrl up for one and down for the next, so that no step is
     larger than a level; the first level after a band switch is held T_BAND.  {(band, tail): list of point
     dicts, in the order of vctrls}."""
     pairs = list(pairs)
-    chains = max(1, min(chains, len(pairs)))
-    size = -(-len(pairs) // chains)
+    # the partition is fixed, whatever the cores: the figures stay the same on any machine, and no chain holds
+    # more than eight bands (one chain of all 16 stopped at ss_cold with "timestep too small" at the switch from
+    # band 7 to band 8, where all four bank bits move at once)
+    nchain = min(len(pairs), max(2, -(-len(pairs) // 8)))
+    size = -(-len(pairs) // nchain)
     groups = [pairs[k:k + size] for k in range(0, len(pairs), size)]
 
     def one(group):
@@ -326,7 +329,7 @@ def curves(setup, pairs, vctrls, chains, temp=None, vdd=None):
         return stair(setup, levels, holds, name, temp, vdd)
 
     out = {}
-    with ThreadPoolExecutor(max_workers=len(groups)) as ex:
+    with ThreadPoolExecutor(max_workers=max(1, min(chains, len(groups)))) as ex:
         for rows in ex.map(one, groups):
             for r in rows:
                 out.setdefault((r["band"], r["tail"]), []).append(r)

@@ -985,9 +985,12 @@ vco_bench_core_min 23.65.
 - **With one worker the VCO bench stops at ss_cold** (`GIELO_WORKERS=1 signoff sim signoff/gielo.toml blocks
   --corner ss_cold` on 9b09913): "Timestep too small" at 2.053 us in the single chain of all 16 bands. That is the
   switch from band 7 to band 8, the one step where all four band bits move at once. With two workers the
-  bands 0 to 7 and 8 to 15 are separate chains and the step never occurs. Not fixed here. Under signoff a machine
+  bands 0 to 7 and 8 to 15 are separate chains and the step never occurs. Under signoff a machine
   of fewer than eight cores runs one worker, and one of twelve to fifteen three (bands 6 to 11 in one chain), so
-  both would meet that step.
+  both would meet that step. A 1 ns ramp on the band bits in place of 0.2 ns stopped the same chain at the same
+  instant (design run, ss_cold, trouble with a node of pkdet). Fix: the chains are cut the same way on every machine,
+  at most eight bands each (bands 0 to 7 and 8 to 15), as on eight cores, and the worker count only sets how many
+  run at once; the figures no longer depend on the machine's cores.
 
 ### The blocks bench's short decks
 
