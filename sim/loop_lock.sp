@@ -28,7 +28,7 @@
 .csparam tstop={tstop}
 * the tank's own common mode at the operating point (from an op of this deck without the tank's .ic)
 .param tcm=0.75
-.option method=trap
+.option method=trap klu
 vdd vdd18 0 {vdd}
 vref refclk 0 pulse(0 {vdd} {tref1-15p} 30p 30p {0.5/fref-30p} {1/fref})
 vb3 b3 0 {band3*vdd}
@@ -45,6 +45,11 @@ xtop vdd18 0 refclk ph_i ph_q ph_ib ph_qb perr amp_ok fb b3 b2 b1 b0 t1 t0 on of
 + v(xtop.i_p)={vdd} v(xtop.i_n)={vdd-0.4} v(xtop.o_p)={vdd} v(xtop.o_n)={vdd-0.4}
 + v(xtop.od_p)={vdd} v(xtop.od_n)={vdd-0.4} v(xtop.up)=0 v(xtop.dn)=0
 .ic v(xtop.tank_p)={tcm+0.025} v(xtop.tank_n)={tcm-0.025}
+* only what the bench reads
+.save v(refclk) v(fb) v(xtop.vctrl) i(vdd)
++ i(v.xtop.vpw_bias) i(v.xtop.vpw_ldo) i(v.xtop.vpw_pfd) i(v.xtop.vpw_cp) i(v.xtop.vpw_pkdet)
++ i(v.xtop.vpw_div2q) i(v.xtop.vpw_div2) i(v.xtop.vpw_fbbuf) i(v.xtop.vpw_tspc8)
++ i(v.xtop.vpw_outbuf_i) i(v.xtop.vpw_outbuf_ib) i(v.xtop.vpw_outbuf_q) i(v.xtop.vpw_outbuf_qb)
 .tran 4p {tstop} 0 4p
 .control
 run
