@@ -150,9 +150,6 @@ def settle(setup, c, vstart, fref, tstop, band, tail):
 
 
 TPRE = 40e-9          # pre-roll with the pump off: oscillator, LDO and dividers settle
-TREAD = TPRE - 12e-9  # a probe's window: the feedback edges from here
-TPROBE = TPRE + 25e-9  # to here
-FTOL = 2e-4           # lock start: feedback frequency within 0.02 % of fref
 
 
 def lock_deck(**kw):
@@ -172,50 +169,34 @@ def tank_cm(setup, common):
     return f["tank_cm"]
 
 
-def probe(setup, common, fref, vc, tag, whole):
-    """Reference and pump off: the feedback edges of the transistor loop started at vctrl = vc from TREAD,
-    and the mean period of the window TREAD to TPROBE.  A short probe stops after three edges of the window
-    and extrapolates that period along a line through the two periods it has."""
+def probe(setup, common, vc, tag):
+    """Reference and pump off: the feedback edges of the transistor loop started at vctrl = vc."""
     folder = setup.provision(setup.dir / f"lock_probe{tag}")
-    tstop = TPROBE if whole else TREAD + 3 / fref + 0.5e-9
-    g.run_ngspice(lock_deck(tref1=1, ten=1, vc=f"{vc:.6f}", vz=f"{vc:.6f}", tstop=f"{tstop:.4e}",
+    g.run_ngspice(lock_deck(tref1=1, ten=1, vc=f"{vc:.6f}", vz=f"{vc:.6f}", tstop=f"{TPRE + 25e-9:.4e}",
                             **common), folder, "loop_lock", timeout=6000)
     t, (vr, vf, vcw, idd) = read_wrdata(folder / "lock_wave.txt", 4)
-    if t[-1] < tstop * (1 - 1e-6):
-        raise g.BenchError(f"{folder}: the probe run stopped at {t[-1] * 1e9:.3f} ns")
     tf = edges(t, vf, setup.vdd / 2)
-    late = tf[tf > TREAD]
+    late = tf[tf > TPRE - 12e-9]
     if len(late) < 3:
         raise g.DesignMiss(f"{folder}: {len(tf)} feedback edges in the probe run, too few after the "
                            "pre-roll: the transistor oscillator or divider chain does not run")
-    if whole:
-        return late, float(np.mean(np.diff(late)))
-    mid, per = (late[1:] + late[:-1]) / 2, np.diff(late)
-    slope, p0 = np.polyfit(mid[:2], per[:2], 1)
-    last = late[0] + np.floor((TPROBE - late[0]) / per[0]) * per[0]
-    return late, float(p0 + slope * (late[0] + last) / 2)
+    return late, float(np.mean(np.diff(late)))
 
 
 def lock_runs(setup, band, tail, fref, vset, lag, kvco_mhz):
     """Start the transistor loop in lock: Newton steps on vctrl until the probe's feedback frequency is
-    32 fref within 0.02 %, then the lock run with the reference aligned to the probe's edges.  A probe runs
-    short while its extrapolated error lies beyond three times the tolerance (it can only give a step), and
-    whole once it may pass."""
+    32 fref within 0.02 %, then the lock run with the reference aligned to the probe's edges."""
     b, tl = vco_sweep.bits(band, 4), vco_sweep.bits(tail, 2)
     common = dict(fref=fref, band3=b["3"], band2=b["2"], band1=b["1"], band0=b["0"],
                   tail1=tl["1"], tail0=tl["0"])
     common["tcm"] = f"{tank_cm(setup, dict(common, vc=vset, vz=vset)):.5f}"
-    vc, steps, whole = vset, [], False
-    for k in range(5):
-        late, per = probe(setup, common, fref, vc, k, whole)
+    vc, steps = vset, []
+    for k in range(4):
+        late, per = probe(setup, common, vc, k)
         err = 1 / per - fref                                 # feedback frequency error, Hz
-        steps.append((vc, err, whole))
-        if whole and abs(err) < FTOL * fref:
+        steps.append((vc, err))
+        if abs(err) / fref < 2e-4:
             break
-        if not whole and abs(err) < 3 * FTOL * fref:
-            whole = True                                     # near enough to pass: read it whole
-            continue
-        whole = True
         vc -= 32 * err / (kvco_mhz * 1e6)
         if not 0.3 <= vc <= 1.4:
             raise g.DesignMiss(f"lock start: vctrl {vc:.3f} V leaves 0.3 to 1.4 V (probe steps {steps})")

@@ -886,39 +886,42 @@ The sign-off's figures at every corner are in the README.
 
 ### The loop bench's lock start
 
-At tt the lock start ran two probes of 65 ns (vctrl 0.6537 V read 0.133 % fast, 0.6196 V read -0.015 %) and a
-lock run of 106 ns, each saving every node on the default solver. Its pre-roll was not shortened, because that
-moves the lock row. In the probe window (28 to 65 ns) the feedback period still grows by about
-0.6 ps a cycle, because the varactor gates relax towards vbv through their 55 kOhm resistors (about 45 ns after the
-oscillation starts). The lock run's offsets carry the same drift (0.4 to 34.9 ps over the ten cycles). A lock run
-resumed from a snapshot at the end of the second probe (65 ns, same vctrl, a hand-started variant of the deck that
-saves and loads ngspice snapshots) read 53.3 ps. Every run therefore still starts from the deck's .ic lines, and
-the lock run repeats the last probe's history.
+At tt the lock start ran two probes of 65 ns (vctrl 0.6537 V read 0.133 % fast, 0.6196 V read -0.015 %) and a lock
+run of 106 ns, each saving every node on the default solver. The lock row is set by how the start settles, so
+neither the pre-roll nor the probes were shortened. In the probe window (28 to 65 ns) the feedback period still
+grows by about 0.6 ps a cycle, because the varactor gates relax towards vbv through their 55 kOhm resistors (about
+45 ns after the oscillation starts), and the lock run's offsets carry the same drift (0.4 to 34.9 ps over the ten
+cycles). Two hand-started variants moved lock_phase_error_ps by more than a tenth of its margin:
 
-Fix: the lock deck saves only the vectors that the bench reads and uses KLU (the feedback edges of a 30 ns probe
-moved by 1 fs or less against the default solver). A probe whose error, extrapolated over the window from its first
-two periods, lies beyond three times the 0.02 % tolerance stops after three edges of the window (48 ns), because
-it can only give a Newton step. At tt the first probe's extrapolated error was 0.1335 %, against 0.1329 % over
-the whole window, and the Newton step lands 0.15 mV lower.
+| variant | corner | before | variant |
+|---|---|---|---|
+| lock run resumed from an ngspice snapshot at the end of the second probe (65 ns, same vctrl) | tt | 34.85 | 53.31 |
+| first probe stopped at 48 ns, its window's period extrapolated from its first two periods | ss_hot | 14.28 | 20.61 |
 
-The figures below come from a driver that ran presets, the curve and fit and the settling run once at tt and then
-`loop.lock_runs`, on main's code (0711382) and on this change, started together so that both ran under the same
-load. They are hand-started runs, not sign-off figures.
+The extrapolation read the first probe's error 0.0006 % high at tt but 0.0098 % high at ss_hot, so the second
+probe landed at -0.0197 % instead of -0.0086 %. Where the last probe lands inside the 0.02 % tolerance moves the
+lock row by several ps. Every run therefore starts from the deck's .ic lines, and the Newton steps are those of
+whole probes.
 
-| figure | before | after |
-|---|---|---|
-| probes (Newton steps) | 2 | 2, the first one short |
-| lock start vctrl (V) | 0.619586 | 0.619432 |
-| lock_cycle0 to 4_offset_ps | -0.63, 0.43, 2.21, 4.75, 7.83 | -0.60, 0.50, 2.32, 4.90, 8.04 |
-| lock_cycle5 to 9_offset_ps | 11.49, 15.75, 20.97, 27.38, 34.85 | 11.74, 16.03, 21.32, 27.75, 35.26 |
-| lock_phase_error_ps | 34.85 | 35.26 |
-| power_mw (every block within 0.001 mW) | 35.79 | 35.79 |
-| CPU of the op, probes and lock run (s) | 4, 296, 277, 396 | 4, 176, 235, 345 |
-| CPU of the lock start (s) | 974 | 760 |
+Fix: the lock deck saves only the vectors that the bench reads and uses KLU. Over a 30 ns probe the feedback edges
+moved by 1 fs or less against the default solver. The figures below come from a driver that ran presets, the curve
+and fit and the settling run once per corner and then `loop.lock_runs`, on main's code (0711382) and on this
+change. They are hand-started runs, not sign-off figures. The machine was shared with other runs, and one deck's
+CPU varied by up to a quarter between runs, so the CPU figures are rough.
 
-The lock start's CPU falls by 22 %, short of the half that was aimed at. With every run starting from the .ic
-lines, the short first probe and the lock run alone take 525 s, 0.54 of before. The rest needs a settled start
-(for example the varactor gates started at their bias under oscillation), which moves the lock row by more than a
-tenth of its margin and is the designers' decision. Note that ngspice-45 crashes (signal 11) on snload of a
-snapshot saved under KLU. A lock run resumed from a probe's snapshot must keep the default solver, so it saves
-about as much as KLU does.
+| figure | tt before | tt after | ss_hot before | ss_hot after |
+|---|---|---|---|---|
+| lock start vctrl (V) | 0.619586 | 0.619582 | 0.668664 | 0.668664 |
+| lock_cycle0 to 4_offset_ps | -0.63, 0.43, 2.21, 4.75, 7.83 | -0.62, 0.44, 2.22, 4.75, 7.84 | -10.47, -9.89, -8.83, -7.19, -5.09 | same |
+| lock_cycle5 to 9_offset_ps | 11.49, 15.75, 20.97, 27.38, 34.85 | 11.50, 15.76, 20.98, 27.39, 34.86 | -2.42, 0.72, 4.40, 8.90, 14.28 | same |
+| lock_phase_error_ps | 34.85 | 34.86 | 14.28 | 14.28 |
+| power_mw (every block within 0.001 mW) | 35.79 | 35.79 | 29.67 | 29.67 |
+| CPU of the op, probes and lock run (s) | 4, 296, 277, 396 | 3, 187, 195, 447 | 4, 228, 278, 444 | 3, 195, 189, 420 |
+| CPU of the lock start (s) | 974 | 832 | 954 | 807 |
+
+The probes take about a third less CPU, and the lock run, on which KLU and the shorter save list act least, about
+the same (345 to 447 s on this change in three runs at tt, against 386 and 396 s before). The half that was aimed
+at is not reached. It needs a settled start (for example the varactor gates started at their bias under
+oscillation) and a lock start that does not depend on where the last probe lands, which moves the lock row and is
+the designers' decision. Note that ngspice-45 crashes (signal 11) on snload of a snapshot saved under KLU, so a
+lock run resumed from a probe's snapshot must keep the default solver.
