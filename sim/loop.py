@@ -161,7 +161,7 @@ def tank_cm(setup, common):
     text = lock_deck(tref1=1, ten=1, tstop="1n", **common)
     lines = [l for l in text.splitlines() if not l.startswith(".ic v(xtop.tank_p)")]
     text = "\n".join(lines)
-    text = text[:text.index(".tran")] + ".control\nop\nlet tank_cm = v(xtop.tank_p)\nprint tank_cm\n.endc\n.end\n"
+    text = text[:text.index(".save")] + ".control\nop\nlet tank_cm = v(xtop.tank_p)\nprint tank_cm\n.endc\n.end\n"
     folder = setup.provision(setup.dir / "lock_op")
     f = g.run_ngspice(text, folder, "loop_lock_op")
     if "tank_cm" not in f:
