@@ -22,9 +22,9 @@ step's at a 5 ps maximum step (its offsets stay near lock, where 25 ps misreads 
 model/rnm/rnm_loop.sv under model/rnm/check_tb.sv, the same cubic as its VCO table, the same start (vctrl and
 the filter's inner node at vlock, fb its lock offset after the reference) and the same step at the same
 reference edge.  The reference steps at edge kstep: 16 (0.1 us) for the frequency step and 40 (0.26 us) for the
-phase step, since both sides start settled at their own lock offsets.  vctrl is averaged over each reference
-period on both sides (the pump's per-cycle ripple and glitches out), from the step's edge on, as the change
-from the period before.  Figures of the frequency step:
+phase step, since both sides start settled at their own lock offsets.  The frequency step's response is compared
+over 1.2 us, the phase step's over 0.4 us.  vctrl is averaged over each reference period on both sides (the
+pump's per-cycle ripple and glitches out), from the step's edge on, as the change from the period before.  Figures of the frequency step:
 
     model_error_pct   worst |model - transistor| over the response, as a share of the transistor's peak
     step_peak_mv      the transistor response's peak (and model_peak_mv, the model's)
@@ -215,9 +215,12 @@ def main():
     ap.add_argument("--phase-kstep", type=int, default=40,
                     help="the reference edge of the phase step (later: the transistor side's slow drift of 0.1 mV "
                          "from its start is 3 %% of this step's peak and 0.1 %% of the frequency step's)")
-    ap.add_argument("--window", type=float, default=2.5e-6, help="s of response after the frequency step")
-    ap.add_argument("--phase-window", type=float, default=0.5e-6,
-                    help="s after the phase step, where the response is within 1 %% of its peak of zero")
+    ap.add_argument("--window", type=float, default=1.2e-6,
+                    help="s of response after the frequency step (settled within 1.5 %% of its final value)")
+    ap.add_argument("--phase-window", type=float, default=0.4e-6,
+                    help="s after the phase step, where the response is within 5 %% of its peak of zero")
+    ap.add_argument("--tmax-ps", type=float, default=25.0, help="maximum step of the frequency step's run")
+    ap.add_argument("--phase-tmax-ps", type=float, default=5.0, help="maximum step of the phase step's run")
     ap.add_argument("--model-only", action="store_true",
                     help="reuse the pump-charge table and the transistor runs in --dir")
     a = ap.parse_args()
@@ -228,9 +231,9 @@ def main():
     params = json.loads(Path(a.params).read_text())
     fref = float(fit["fref"])
     cases = {"step": {"fref2": fref * (1 + a.step_pct / 100), "tlead": 0.0, "kstep": a.kstep,
-                      "tstop": 2e-9 + a.kstep / fref + a.window, "tmax": 25e-12},
+                      "tstop": 2e-9 + a.kstep / fref + a.window, "tmax": a.tmax_ps * 1e-12},
              "phase": {"fref2": fref, "tlead": a.phase_ps * 1e-12, "kstep": a.phase_kstep,
-                       "tstop": 2e-9 + a.phase_kstep / fref + a.phase_window, "tmax": 5e-12}}
+                       "tstop": 2e-9 + a.phase_kstep / fref + a.phase_window, "tmax": a.phase_tmax_ps * 1e-12}}
     print(f"# model check at corner {setup.name}: fref {fref / 1e6:.4f} MHz, a {a.step_pct:g} % frequency step "
           f"at edge {a.kstep} and a {a.phase_ps:g} ps phase step at edge {a.phase_kstep}, "
           f"vlock {fit['vlock']:.4f} V", flush=True)
@@ -267,9 +270,11 @@ def main():
             return read_wave(tdir / "step_wave.txt", setup.vdd)
         return transistor(setup, fit, cases[name], cases[name]["kstep"], lag_tr, tdir)
 
+    t2, c2 = time.time(), os.times()
     with ThreadPoolExecutor(max_workers=2) as ex:
         runs = dict(zip(cases, ex.map(run, cases)))
-    print(f"# transistor runs {time.time() - t1:.0f} s", flush=True)
+    print(f"model_check_transistor_wall_s = {time.time() - t2:.4g}")
+    print(f"model_check_transistor_cpu_s = {sum(os.times()[2:4]) - sum(c2[2:4]):.4g}", flush=True)
 
     exe, tabfile = build_model(fit, params, setup.dir / "rnm", setup.vdd)
     out = {}

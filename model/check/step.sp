@@ -55,6 +55,7 @@ cfb fb 0 20f
 * the phase step runs at 5 ps (tmax): its offsets stay within 30 ps of lock, where at 25 ps the charge per cycle
 * moved by up to 0.6 fC against the pump-charge bench's 2.5 ps, and ss_cold's phase_step_error_pct read 21.3 %
 * against 7.7 % at 5 ps
+.save v(refclk) v(fb) v(vctrl) v(xlf.nz)
 .tran 5p {tstop} 0 {tmax}
 .control
 run

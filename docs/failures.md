@@ -883,3 +883,39 @@ The sign-off's figures at every corner are in the README.
   not have shortened the run. Fix so far: the model check's lead-ins cut once both sides start settled (the pump's gain, the
   model check's start), 270 CPU seconds a corner at tt. The rest (each corner's VCO work once, settled starts in
   the VCO, drift and loop benches) is still to do, so the run stays over the 100 minutes a run may take.
+
+### The model check's transistor runs
+
+The two transistor runs of the model check cost about 15 CPU minutes each in the sign-off. The frequency step
+simulated 2.5 µs of response at a 25 ps maximum step, although at tt its worst difference comes 0.26 µs after the
+step and the response has settled within 1.5 % of its final value by 1.2 µs. The phase step ran 0.5 µs after
+its step at 5 ps, and its response is within 5 % of its peak of zero by 0.4 µs. The windows are now 1.2 µs and
+0.4 µs, the deck saves only the four vectors it writes, and run.py prints the runs' own CPU time
+(`model_check_transistor_cpu_s`). At tt both figures are unchanged.
+
+| run at tt | model_error_pct | phase_step_error_pct | CPU of both runs (s) |
+|---|---|---|---|
+| 2.5 µs and 0.5 µs windows (`make model-check CORNER=tt`, 0711382, machine load about 16) | 3.029 | 4.034 | about 2100 |
+| 1.2 µs and 0.4 µs windows | 3.029 | 4.034 | 1207 |
+| the same, frequency step at 12.5 ps | 2.945 | | 792 (that run alone) |
+| phase step at edge 16, not adopted | | 3.915 | |
+| phase step at edge 16 and 2.5 ps | | 4.331 | 1379 (that run alone) |
+
+The first row's CPU is the check's 3447 s less the pump table's 1167 s and its four step-edge runs, on a machine
+with four times the load of the later rows. The later rows were run by model/check/run.py with --model-only on
+that run's pump table, at commit 0711382 with this change. The check is still about two thirds of its former
+cost, not the third it should be. Starting the phase step at edge 16 would save a quarter of that run, but it
+moves the step and was not run at ss_cold. A 50 ps maximum step for the frequency step read 3.199 % and took as
+long as 25 ps (7 minutes of wall time each, side by side), because the step control already sets most of its steps.
+
+Two ways to give ngspice fb's edge as a breakpoint failed. An XSPICE d_osc integrates its frequency only from one
+output event to the next: in a test deck a 0.2 % step of its control put every later edge 4 ps early, so it
+cannot stand for the oscillator's phase. An XSPICE one-shot that draws fb's low half and ends it where the phase
+and frequency predict the next edge kept the edges within 0.2 ps of the phase. Its predicted edge had to be rounded
+to 1 fs, because Newton iterations moved it by 1e-22 s and ngspice stopped with "timestep too small". At a 100 ps
+maximum step both runs took 1074 CPU seconds at tt, but the phase step read 15.4 % against 4.03 %. The edge is not
+what needs the small step. Near lock the charge per cycle depends on the whole PFD reset and pump pulse, and in
+55 ns runs of a 20 ps step at edge 2 the 100 ps run read the first cycle's change of vctrl 20 % low against 5 ps.
+Extra breakpoints every 10 ps from 60 ps before to 700 ps after each reference edge brought that within 0.7 % at
+46 % of the 5 ps run's CPU. The full phase run with them stopped at 0.616 µs with "timestep too small", so
+neither deck was kept.
