@@ -85,7 +85,8 @@ def transistor(setup, fit, case, kstep, lag, folder):
     text = deck_text(fref=f"{fit['fref']:.6f}", fref2=f"{case['fref2']:.6f}", t0="2n", kstep=kstep,
                      c0=fit["c"][0], c1=fit["c"][1], c2=fit["c"][2], c3=fit["c"][3],
                      vstart=f"{fit['vlock']:.6f}", tlag=f"{lag:.4e}", tlead=f"{case['tlead']:.4e}",
-                     tstop=f"{case['tstop']:.4e}", tmax=f"{case['tmax']:.3e}")
+                     tstop=f"{case['tstop']:.4e}", tmax=f"{case['tmax']:.3e}",
+                     tquiet=f"{case['tquiet']:.3e}")
     folder = setup.provision(folder)
     g.run_ngspice(text, folder, "step", timeout=5400)
     return read_wave(folder / "step_wave.txt", setup.vdd)
@@ -219,8 +220,10 @@ def main():
                     help="s of response after the frequency step (settled within 1.5 %% of its final value)")
     ap.add_argument("--phase-window", type=float, default=0.4e-6,
                     help="s after the phase step, where the response is within 5 %% of its peak of zero")
-    ap.add_argument("--tmax-ps", type=float, default=25.0, help="maximum step of the frequency step's run")
-    ap.add_argument("--phase-tmax-ps", type=float, default=5.0, help="maximum step of the phase step's run")
+    ap.add_argument("--tmax-ps", type=float, default=10.0, help="step of the frequency step's run over the reference edges")
+    ap.add_argument("--quiet-ps", type=float, default=50.0, help="maximum step of the frequency step's run elsewhere")
+    ap.add_argument("--phase-quiet-ps", type=float, default=25.0, help="maximum step of the phase step's run elsewhere")
+    ap.add_argument("--phase-tmax-ps", type=float, default=5.0, help="step of the phase step's run over the reference edges")
     ap.add_argument("--model-only", action="store_true",
                     help="reuse the pump-charge table and the transistor runs in --dir")
     a = ap.parse_args()
@@ -231,9 +234,9 @@ def main():
     params = json.loads(Path(a.params).read_text())
     fref = float(fit["fref"])
     cases = {"step": {"fref2": fref * (1 + a.step_pct / 100), "tlead": 0.0, "kstep": a.kstep,
-                      "tstop": 2e-9 + a.kstep / fref + a.window, "tmax": a.tmax_ps * 1e-12},
+                      "tstop": 2e-9 + a.kstep / fref + a.window, "tmax": a.tmax_ps * 1e-12, "tquiet": a.quiet_ps * 1e-12},
              "phase": {"fref2": fref, "tlead": a.phase_ps * 1e-12, "kstep": a.phase_kstep,
-                       "tstop": 2e-9 + a.phase_kstep / fref + a.phase_window, "tmax": a.phase_tmax_ps * 1e-12}}
+                       "tstop": 2e-9 + a.phase_kstep / fref + a.phase_window, "tmax": a.phase_tmax_ps * 1e-12, "tquiet": a.phase_quiet_ps * 1e-12}}
     print(f"# model check at corner {setup.name}: fref {fref / 1e6:.4f} MHz, a {a.step_pct:g} % frequency step "
           f"at edge {a.kstep} and a {a.phase_ps:g} ps phase step at edge {a.phase_kstep}, "
           f"vlock {fit['vlock']:.4f} V", flush=True)

@@ -21,6 +21,7 @@
 .param tlead=0
 .param tstop=3u
 .param tmax=25p
+.param tquiet=25p
 .param tstep={t0 + kstep/fref}
 .option method=trap
 vdd vdd18 0 {vdd}
@@ -55,8 +56,17 @@ cfb fb 0 20f
 * the phase step runs at 5 ps (tmax): its offsets stay within 30 ps of lock, where at 25 ps the charge per cycle
 * moved by up to 0.6 fC against the pump-charge bench's 2.5 ps, and ss_cold's phase_step_error_pct read 21.3 %
 * against 7.7 % at 5 ps
+* step pacing over each reference edge: ngspice keeps one maximum step a run, so two 10 fF dummies driven by a
+* sine and a cosine hold the step near tmax from 300 ps before each reference edge to 800 ps after it, where the
+* PFD and pump switch, through their truncation error (as in model/check/pump_charge.py); tquiet elsewhere
+bpr pr 0 v={time < tstep - 0.5/fref ? fref*(time - t0) : fref2*(time - tstep + tlead)}
+bpw pw 0 v={(v(pr) - floor(v(pr) + 0.5))/(time < tstep - 0.5/fref ? fref : fref2)}
+bps ps 0 v={0.25*(1+tanh((v(pw)+300p)/10p))*(1-tanh((v(pw)-800p)/10p))*sin(2*pi*time/(13.6*tmax))}
+cps ps 0 10f
+bpc pc 0 v={0.25*(1+tanh((v(pw)+300p)/10p))*(1-tanh((v(pw)-800p)/10p))*cos(2*pi*time/(13.6*tmax))}
+cpc pc 0 10f
 .save v(refclk) v(fb) v(vctrl) v(xlf.nz)
-.tran 5p {tstop} 0 {tmax}
+.tran 5p {tstop} 0 {tquiet}
 .control
 run
 wrdata step_wave.txt v(refclk) v(fb) v(vctrl) v(xlf.nz)

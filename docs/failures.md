@@ -1115,3 +1115,13 @@ what needs the small step. Near lock the charge per cycle depends on the whole P
 Extra breakpoints every 10 ps from 60 ps before to 700 ps after each reference edge brought that within 0.7 % at
 46 % of the 5 ps run's CPU. The full phase run with them stopped at 0.616 µs with "timestep too small", so
 neither deck was kept.
+
+### The model check's steps paced over the edges
+- **The transistor runs held their maximum step (25 ps, 5 ps for the phase step) over the whole cycle**, while the
+  PFD and pump switch only near each reference edge. Fix: model/check/step.sp paces the step with the pump-charge
+  deck's dummies from 300 ps before each reference edge to 800 ps after it, at 10 ps for the frequency step and
+  5 ps for the phase step, with 50 and 25 ps elsewhere. Figures at tt (model/check/run.py --model-only on one pump
+  table, design runs): 25 ps uniform and 5 ps uniform gave model_error_pct 3.029 and phase_step_error_pct 4.034;
+  the paced runs 3.010 (10/50 ps) and 4.053 (5/25 ps); halved (2.5/12.5 ps, both) 2.985 and 4.174, so halving
+  moves them 0.03 and 0.12 points against a tenth of the margin, 0.6. The frequency step's run took 386 CPU s
+  paced, and both runs together 990 s at 5/25 ps, against about 1207 s with the shorter windows alone.
