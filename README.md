@@ -91,16 +91,18 @@ comes from a failed run.
 ## Results
 
 Figures of the sign-off, `signoff run signoff/gielo.toml` as `.ci/run` runs it on a clean clone with CI=true and
-an empty HOME: commit bebe1ed, 2026-12-23. Every command-bench run finished (bench.status ok, 22 runs), the drawn
-divider's verdict was SIGNOFF PASS div2q and the loop's SIGNOFF OPEN, every miss being a row of
-`signoff/pending`; `.ci/run` exited 0. The whole `.ci/run` took 119.7 minutes on 8 cores (928 CPU minutes of user
-time, from `time` around it). That is over the 100 minutes that a run may take and at the 120 at which CI stops,
-so the sign-off's time (design review CR-7, the plan's 45 minutes and 200 CPU minutes) is the next work; see
-"Sign-off time" below. Against the run of 8f16c35 the model rows moved with the loop's gain (the pump's gain
-below): loop_bw_max 2.22 to 2.44 MHz, phase_margin 59.9 to 60.98° at worst, model_check 12.21 to 3.79 % at
-ss_cold, and the spur −90.2 to −78.6 dBc at worst; no row that was met is missed. The table is written by
-`docs/results_table.py` from that run's `values.csv` (signoff's figures: for a row with samples its worst sample,
-for a sigma row its sigma), each figure against its limit; a row marked unmet or not built stands in
+an empty HOME: commit caa701a, 2026-12-24. Every command-bench run finished (bench.status ok, 17 runs: blocks, loop
+and ripple at five corners, logic and flow once), the drawn divider's verdict was SIGNOFF PASS div2q with its
+layout fault caught, and the loop's SIGNOFF OPEN, every miss being a row of `signoff/pending`, with all five of its
+planted faults caught; `.ci/run` exited 0. The whole `.ci/run` took 102 minutes on 8 cores and 756 CPU minutes of
+user time (from `time` around it), against 119.7 minutes and 928 CPU minutes for bebe1ed: still over the 100
+minutes that a run may take and far over the plan's 45 minutes and 200 CPU minutes (see "Sign-off time" below).
+Against the run of bebe1ed no row that was met is missed; the model rows moved by at most 0.11 MHz and 0.4 of
+a degree (ff_hot, where the pump's slope fell from a noisy 88.3 to 84 µA with the paced step), model_check by up to
+0.26 points (the model check's paced step), and the quad rows by up to 0.09 ps (div2q's clock now through the
+tank, the quad deck at 2 ps). The table is
+written by `docs/results_table.py` from that run's `values.csv` (signoff's figures: for a row with samples its
+worst sample, for a sigma row its sigma), each figure against its limit; a row marked unmet or not built stands in
 `signoff/pending`. power, lock_typical, pkdet_sigma, the logic, flow, reset and top_readback rows are judged at tt
 only. jitter is an estimate from the noise budget (`make budget`), since ngspice has no periodic noise analysis.
 The goal total_power_mw, the loop's power and the logic's, reads 37.50 mW against 60 mW.
@@ -115,20 +117,20 @@ The margin column gives the distance of the worst corner's figure from its limit
 | band_overlap (%) | ≥ 30 | 57.5 | 49.66 | 51.61 | 64.33 | 63.07 | 19.66 at ss_hot (66 %) | met |
 | swing_min (V) | ≥ 0.7 | 0.8447 | 0.7615 | 0.8735 | 0.9909 | 0.8583 | 0.0615 at ss_hot (9 %) | met |
 | swing_max (V) | ≤ 1.2 | 0.9242 | 0.852 | 0.963 | 1.052 | 0.918 | 0.148 at ff_cold (12 %) | met |
-| loop_bw_min (MHz) | ≥ 1.2 | 1.797 | 1.599 | 1.81 | 2.009 | 1.777 | 0.3993 at ss_hot (33 %) | met |
-| loop_bw_max (MHz) | ≤ 3.5 | 2.232 | 2.159 | 2.341 | 2.409 | 2.438 | 1.062 at ff_hot (30 %) | met |
-| phase_margin (deg) | ≥ 55 | 62.64 | 63.02 | 62.92 | 61.25 | 60.98 | 5.975 at ff_hot (11 %) | met |
-| jitter (ps) | ≤ 1.5 | 0.4173 | 0.4994 | 0.4367 | 0.3382 | 0.3665 | 1.001 at ss_hot (67 %) | met |
-| ref_spur (dBc) | ≤ -40 | -82.05 | -80.82 | -78.57 | -82.13 | -81.79 | 38.57 at ss_cold | met |
-| quadrature (ps) | ≤ 6 | 2.416 (worst of 30) | 2.717 (worst of 30) | 3.308 (worst of 30) | 2.826 (worst of 30) | 2.541 (worst of 30) | 2.692 at ss_cold (45 %) | met |
+| loop_bw_min (MHz) | ≥ 1.2 | 1.79 | 1.6 | 1.817 | 2.034 | 1.705 | 0.4002 at ss_hot (33 %) | met |
+| loop_bw_max (MHz) | ≤ 3.5 | 2.223 | 2.161 | 2.35 | 2.441 | 2.329 | 1.059 at ff_cold (30 %) | met |
+| phase_margin (deg) | ≥ 55 | 62.63 | 63.02 | 62.9 | 61.34 | 60.6 | 5.597 at ff_hot (10 %) | met |
+| jitter (ps) | ≤ 1.5 | 0.4179 | 0.4982 | 0.4361 | 0.337 | 0.3735 | 1.002 at ss_hot (67 %) | met |
+| ref_spur (dBc) | ≤ -40 | -81.81 | -80.74 | -78.48 | -81.4 | -81.67 | 38.48 at ss_cold | met |
+| quadrature (ps) | ≤ 6 | 2.491 (worst of 30) | 2.716 (worst of 30) | 3.284 (worst of 30) | 2.853 (worst of 30) | 2.451 (worst of 30) | 2.716 at ss_cold (45 %) | met |
 | power (mW) | ≤ 60 | 35.79 |  |  |  |  | 24.21 (40 %) | met |
 | cold_start (us) | ≤ 30 | 28.18 | 28.26 | 28.1 | 27.72 | 28.13 | 1.74 at ss_hot (6 %) | met |
 | supply_jitter (ps) | ≤ 1.0 | 14.88 | 27.12 | 57.49 | 10.82 | 10.12 | -56.49 at ss_cold (-5649 %) | unmet at tt, ss_hot, ss_cold, ff_cold, ff_hot |
 | pkdet_sigma (V) | ≤ 0.01 | 0.008203 (sigma of 30) |  |  |  |  | 0.001797 (18 %) | met |
 | settle (ps) | ≤ 30 | 0.02393 | 9.924 | 12.1 | 5.699 | 10.73 | 17.9 at ss_cold (60 %) | met |
-| lock (ps) | ≤ 100 | 34.85 | 14.28 | 48.61 | 38.47 | 47.97 | 51.39 at ss_cold (51 %) | met |
-| lock_typical (ps) | ≤ 100 | 34.85 |  |  |  |  | 65.15 (65 %) | met |
-| model_check (%) | ≤ 10 | 3.029 | 2.758 | 3.788 | 2.848 | 2.561 | 6.212 at ss_cold (62 %) | met |
+| lock (ps) | ≤ 100 | 34.86 | 14.28 | 48.61 | 38.47 | 47.97 | 51.39 at ss_cold (51 %) | met |
+| lock_typical (ps) | ≤ 100 | 34.86 |  |  |  |  | 65.14 (65 %) | met |
+| model_check (%) | ≤ 10 | 3.018 | 3.017 | 3.712 | 2.832 | 2.57 | 6.288 at ss_cold (63 %) | met |
 | logic_failures | ≤ 0 | 0 |  |  |  |  | 0 | met |
 | logic_scenarios | ≥ 6 | 17 |  |  |  |  | 11 | met |
 | reset_unknown | ≤ 0 |  |  |  |  |  |  | not built |
@@ -140,18 +142,18 @@ The margin column gives the distance of the worst corner's figure from its limit
 | flow_antenna | ≤ 0 | 0 |  |  |  |  | 0 | met |
 | own: vbv2_headroom (V) | ≥ 0.1 | 0.2847 | 0.2503 | 0.1473 | 0.3285 | 0.4334 | 0.0473 at ss_cold (47 %) | met |
 | own: perr_caught | ≥ 0.5 | 1 | 1 | 1 | 1 | 1 | 0.5 at tt | met |
-| own: perr_quiet | ≤ 0.5 | 9.6e-06 | 1.089e-05 | 5.687e-06 | 1.371e-05 | 1.666e-05 | 0.5 at ff_hot | met |
+| own: perr_quiet | ≤ 0.5 | 2.045e-05 | 1.438e-05 | 9.312e-06 | 9.37e-06 | 1.782e-05 | 0.5 at tt | met |
 | own: startup_refs (%) | ≤ 0.5 | 0.01627 | 0.07596 | 0.08048 | 0.004045 | 0.002904 | 0.4195 at ss_cold (84 %) | met |
 | own: startup_vdd_vco (%) | ≤ 1.0 | 0.01916 | 0.09813 | 0.1 | 0.004702 | 0.003723 | 0.9 at ss_cold (90 %) | met |
 | own: hold_from_0v (ns) | ≤ 1000 | 415.1 | 559.6 | 500.1 | 300.6 | 337.4 | 440.4 at ss_hot (44 %) | met |
 | own: hold_from_1v4 (ns) | ≤ 1000 | 563 | 805.5 | 895.4 | 378.3 | 393.6 | 104.6 at ss_cold (10 %) | met |
-| own: pump_slope_ratio | ≥ 0.85 ≤ 1.15 | 0.8802 | 0.9209 | 0.9161 | 0.8971 | 1.128 | 0.022 at ff_hot | met |
+| own: pump_slope_ratio | ≥ 0.85 ≤ 1.15 | 0.8815 | 1.071 | 0.9081 | 0.8933 | 0.9046 | 0.0315 at tt | met |
 | own: outbuf_sigma (ps) | ≤ 0.8 | 0.4299 (sigma of 30) | 0.5292 (sigma of 30) | 0.6868 (sigma of 30) | 0.3602 (sigma of 30) | 0.3324 (sigma of 30) | 0.1132 at ss_cold (14 %) | met |
-| own: iq_skew (ps) | ≤ 1.0 | 0.008125 | 0.009375 | 0.01375 | 0.006875 | 0.005625 | 0.9862 at ss_cold (99 %) | met |
-| own: quad_delay_sigma_i (ps) | ≤ 0.8 | 0.8033 (sigma of 30) | 1.158 (sigma of 30) | 0.9327 (sigma of 30) | 0.6567 (sigma of 30) | 1.382 (sigma of 30) | -0.5818 at ff_hot (-73 %) | unmet at tt, ss_hot, ss_cold, ff_hot |
-| own: quad_delay_sigma_ib (ps) | ≤ 0.8 | 0.7539 (sigma of 30) | 1.044 (sigma of 30) | 0.8703 (sigma of 30) | 0.5958 (sigma of 30) | 1.601 (sigma of 30) | -0.8015 at ff_hot (-100 %) | unmet at ss_hot, ss_cold, ff_hot |
-| own: quad_delay_sigma_q (ps) | ≤ 0.8 | 0.7756 (sigma of 30) | 0.9165 (sigma of 30) | 0.9744 (sigma of 30) | 0.6884 (sigma of 30) | 1.339 (sigma of 30) | -0.5385 at ff_hot (-67 %) | unmet at ss_hot, ss_cold, ff_hot |
-| own: quad_delay_sigma_qb (ps) | ≤ 0.8 | 0.7553 (sigma of 30) | 1.116 (sigma of 30) | 0.9937 (sigma of 30) | 0.5639 (sigma of 30) | 1.445 (sigma of 30) | -0.6446 at ff_hot (-81 %) | unmet at ss_hot, ss_cold, ff_hot |
+| own: iq_skew (ps) | ≤ 1.0 | 0.01063 | 0.009375 | 0.01688 | 0.01188 | 0.00125 | 0.9831 at ss_cold (98 %) | met |
+| own: quad_delay_sigma_i (ps) | ≤ 0.8 | 0.8026 (sigma of 30) | 1.146 (sigma of 30) | 0.931 (sigma of 30) | 0.6545 (sigma of 30) | 1.386 (sigma of 30) | -0.5856 at ff_hot (-73 %) | unmet at tt, ss_hot, ss_cold, ff_hot |
+| own: quad_delay_sigma_ib (ps) | ≤ 0.8 | 0.752 (sigma of 30) | 1.029 (sigma of 30) | 0.8684 (sigma of 30) | 0.5956 (sigma of 30) | 1.614 (sigma of 30) | -0.8141 at ff_hot (-102 %) | unmet at ss_hot, ss_cold, ff_hot |
+| own: quad_delay_sigma_q (ps) | ≤ 0.8 | 0.777 (sigma of 30) | 0.9026 (sigma of 30) | 0.9743 (sigma of 30) | 0.6893 (sigma of 30) | 1.306 (sigma of 30) | -0.5055 at ff_hot (-63 %) | unmet at ss_hot, ss_cold, ff_hot |
+| own: quad_delay_sigma_qb (ps) | ≤ 0.8 | 0.752 (sigma of 30) | 1.093 (sigma of 30) | 0.989 (sigma of 30) | 0.5608 (sigma of 30) | 1.444 (sigma of 30) | -0.6438 at ff_hot (-80 %) | unmet at ss_hot, ss_cold, ff_hot |
 | own: pkdet_trip (%) | ≤ 3 | 0.2275 | 0.04046 | 0.1345 | 0.7734 | 1.866 | 1.134 at ff_hot (38 %) | met |
 | own: startup_vco_freq (MHz) | ≤ 5 | 1.547 | 1.639 | 2.466 | 1.283 | 2.791 | 2.209 at ff_hot (44 %) | met |
 | own: ldo_noise (nV/rtHz) | ≤ 40 | 31.79 | 39.25 | 28.45 | 24.73 | 35.02 | 0.75 at ss_hot (2 %) | met |
@@ -160,9 +162,9 @@ The margin column gives the distance of the worst corner's figure from its limit
 | own: drift_swing_min (V) | ≥ 0.7 | 0.7307 | 0.7724 | 0.7049 | 0.7477 | 0.8565 | 0.0049 at ss_cold (1 %) | met |
 | own: drift_swing_max (V) | ≤ 1.2 | 1.1 | 1.031 | 0.9522 | 1.032 | 1.187 | 0.013 at ff_hot (1 %) | met |
 
-Wall time of the command benches in that run, least to most over the corners: blocks.block_decks_wall_s 8 to 11 min; blocks.blocks_wall_s 58 to 69 min; blocks.budget_wall_s 4 to 7 min; blocks.pump_charge_wall_s 14 to 24 min; blocks.rnm_wall_s 1 to 1 min; blocks.spur_wall_s 2 to 3 min; blocks.startup_vco_wall_s 6 to 8 min; blocks.startup_wall_s 0 to 0 min; blocks.transistor_wall_s 4 to 7 min; blocks.vco_bench_wall_s 17 to 40 min; drift.drift_wall_s 12 to 32 min; flow.flow_wall_s 9 to 9 min; loop.calibration_wall_s 5 to 13 min; loop.lock_wall_s 20 to 30 min; loop.loop_wall_s 49 to 55 min; loop.model_check_wall_s 41 to 48 min; loop.pump_charge_wall_s 16 to 20 min; loop.settle_wall_s 14 to 17 min; loop.top_wall_s 43 to 43 min; ripple.lock_wall_s 5 to 13 min; ripple.ripple_wall_s 15 to 24 min.
+Wall time of the command benches in that run, least to most over the corners: blocks.block_decks_wall_s 4 to 7 min; blocks.blocks_wall_s 56 to 75 min; blocks.budget_wall_s 3 to 3 min; blocks.drift_wall_s 3 to 31 min; blocks.pump_charge_wall_s 5 to 10 min; blocks.rnm_wall_s 1 to 1 min; blocks.spur_wall_s 1 to 2 min; blocks.startup_vco_wall_s 5 to 8 min; blocks.startup_wall_s 0 to 1 min; blocks.transistor_wall_s 3 to 3 min; blocks.vco_bench_wall_s 28 to 54 min; flow.flow_wall_s 10 to 10 min; loop.calibration_wall_s 5 to 12 min; loop.lock_wall_s 12 to 20 min; loop.loop_wall_s 31 to 48 min; loop.model_check_transistor_wall_s 10 to 20 min; loop.model_check_wall_s 21 to 41 min; loop.pump_charge_wall_s 4 to 9 min; loop.settle_wall_s 9 to 21 min; loop.top_wall_s 41 to 41 min; ripple.lock_wall_s 7 to 17 min; ripple.ripple_wall_s 16 to 29 min.
 
-CPU time of their simulations where a bench prints it, least to most over the corners and the sum: blocks.blocks_cpu_s 63 to 77 min, 341 in all; blocks.pump_charge_cpu_s 16 to 23 min, 104 in all; blocks.vco_bench_core_min 21 to 41 min, 135 in all; drift.drift_core_min 8 to 25 min, 72 in all; flow.flow_cpu_s 9 to 9 min, 9 in all; loop.loop_cpu_s 77 to 82 min, 397 in all; loop.model_check_cpu_s 48 to 53 min, 252 in all; loop.pump_charge_cpu_s 16 to 19 min, 88 in all; ripple.ripple_cpu_min 9 to 13 min, 56 in all.
+CPU time of their simulations where a bench prints it, least to most over the corners and the sum: blocks.blocks_cpu_s 62 to 83 min, 360 in all; blocks.drift_core_min 4 to 28 min, 45 in all; blocks.pump_charge_cpu_s 11 to 14 min, 61 in all; blocks.vco_bench_core_min 32 to 58 min, 201 in all; flow.flow_cpu_s 11 to 11 min, 11 in all; loop.loop_cpu_s 47 to 68 min, 263 in all; loop.model_check_cpu_s 23 to 29 min, 122 in all; loop.model_check_transistor_cpu_s 16 to 19 min, 83 in all; loop.pump_charge_cpu_s 5 to 9 min, 32 in all; ripple.ripple_cpu_min 12 to 17 min, 70 in all.
 <!-- end of results table -->
 
 ## The pump's gain
@@ -206,11 +208,12 @@ phase step that is printed and not a row):
 mirrored about the I/Q axis, each a column of tails, clock pair, data and cross pairs and loads; the tank enters
 at the bottom through mirrored couplers, the clock gate lines cross at the axis, and the four outputs leave as
 equal metal 2 lines with a vss shield between each two (`docs/div2q_layout.png`, drawn from the GDS by
-`docs/div2q_layout.py`). Figures of `signoff run signoff/div2q.toml` in the clean-clone `.ci/run` of commit
-f500919 (2026-12-23; the same as in those of 89c5c5a and 377ea4f, before the fingers were merged): DRC clean in the KLayout and Magic decks, LVS 25 devices and 9 ports matched, area
-2576.6 µm², 254.2 fF of extracted wiring (capacitance only), and the row iq_error (the extracted block with the
-loads it drives, worst of 4.2, 4.9 and 5.7 GHz): 0.220 ps at tt, 0.279 ps at ss_hot, 0.174 ps at ff_cold against
-1 ps (SIGNOFF PASS div2q). On the schematic the same bench gives 0.053 / 0.074 / 0.032 ps (`signoff sim signoff/div2q.toml divider --schematic`, during design): the drawn block's
+`docs/div2q_layout.py`). Figures of `signoff run signoff/div2q.toml` in the clean-clone `.ci/run` named in Results (caa701a): DRC clean in
+the KLayout and Magic decks, LVS matched, area 2576.6 µm², and the row iq_error (the extracted block with the loads
+it drives, its clock through the coil's pi model tuned and driven for 0.82 V, worst of 4.2, 4.9 and 5.7 GHz): 0.193
+ps at tt, 0.258 ps at ss_hot, 0.156 ps at ff_cold against 1 ps (SIGNOFF PASS div2q); with ideal sines the same
+bench gave 0.220, 0.279 and 0.174 ps. The planted layout fault (each tail drawn with 14 fingers) fails its LVS, as
+it must. On the schematic the same bench gives 0.053 / 0.074 / 0.032 ps (`signoff sim signoff/div2q.toml divider --schematic`, during design): the drawn block's
 extra error is coupling between the latches' wires (docs/failures.md, the drawn divider).
 
 The drawn ring is slower than its schematic: the highest input at which the extracted div2q still divides is
@@ -230,7 +233,8 @@ figures (docs/failures.md, the drawn divider).
 ## Quadrature at the lane loads
 
 The quad bench (`sim/quad_tb.sp`, DR-8) takes the extracted div2q with div2 on I and its identical dummy on Q, the
-equal routes and the four lane buffers on their lane loads, and reads the four rising-edge spacings I→Q→Ib→Qb→I
+equal routes and the four lane buffers on their lane loads, its clock driven through the coil's pi model (a sine
+current into the tuned tank, set for 0.82 V of differential peak by two .ac runs with div2q on it, design review CR-8), and reads the four rising-edge spacings I→Q→Ib→Qb→I
 at the far ends of the loads, at 4.8 and 5.0 GHz in one run (the tank source steps phase-continuously between
 them), each window after 16 ns, once the buffers' AC-coupled stages have settled (docs/failures.md, quad bench). Each
 corner runs once with mismatch off and 30 times with it (fixed seeds): 155 runs, each about 16 CPU seconds at
@@ -273,17 +277,28 @@ in `signoff/pending`.
 
 ## Sign-off time
 
-The clean-clone `.ci/run` named in Results took 119.7 minutes on 8 cores, for 928 CPU minutes. The benches' own
-CPU figures are in the line under the results table: blocks 341 CPU minutes over the five corners, the loop 397
-(its model check 252), drift 72 and ripple 56. The two pump-charge measurements take 192 of them (104 in blocks,
-88 in the model check). Under the full load each run took 1.2 to 1.6 times the CPU that it takes alone: the blocks
-bench at tt took 53 CPU minutes alone (`signoff sim signoff/gielo.toml blocks --corner tt`) and 64 in the
-sign-off. In that run signoff started the runs in the order of the rows in the locked limits, as the running
-processes showed. The loop's first row is judged at tt only, so the loop at the other four corners started 64
-minutes into the run, after the blocks, quadrature,
-ripple and detector runs, and took 49 to 55 minutes from there. The machine was busy throughout, so only less CPU shortens the run. The
-cuts at the cause (each corner's VCO work done
-once, settled starts in place of lead-ins) are the next work (design review CR-7).
+The clean-clone `.ci/run` named in Results took 102 minutes on 8 cores for 756 CPU minutes, against 119.7 minutes
+and 928 CPU minutes for bebe1ed. The cuts, each shown at one or two corners in `docs/failures.md` (sign-off time):
+
+| part | cause | fix | CPU minutes over five corners, bebe1ed to caa701a |
+|---|---|---|---|
+| pump-charge tables (blocks and model check) | the 2.5 ps maximum step over the whole 6.4 ns cycle | the step paced to about 2.5 ps over the edges only, 25 ps elsewhere | 192 to about 93 |
+| model check's transistor runs | 2.5 µs and 0.5 µs windows at 25 and 5 ps over the whole cycle | windows of 1.2 and 0.4 µs, the step paced over the edges (10 and 5 ps) | 157 to 83 |
+| drift | the calibration at the corner's own condition done again in its own process | the drift cases inside the blocks bench, on the VCO bench's calibration | 72 to 45 |
+| blocks' short decks | sparse solver, steps finer than convergence needs, runs past their figure | KLU, converged steps, early stops, saved vectors only | about 100 to about 55 (design runs) |
+| lock start | every node saved, sparse solver | save list and KLU | 70 to about 60 (design runs) |
+| quad bench | a 1 ps step | 2 ps, 200 steps an output cycle | about 41 to about 23 (ss_cold, design runs) |
+
+The blocks bench now takes 360 CPU minutes over the five corners (its VCO bench 201 of them, the drift cases 45),
+the loop 263 (its model check 122) and ripple 70. Under the full load each run takes more CPU than alone: the VCO
+bench took 24 to 27 CPU minutes alone at ss_cold (design runs) and 32 to 58 in the sign-off, whose load average
+stood at 12 to 17 on 8 cores. The machine was busy throughout (756 of the 816 CPU minutes that the run had), so the run is set
+by its CPU, and signoff again started the loop at four corners as the blocks runs ended, 66 minutes in. What
+stays is mostly transistor VCO time (the VCO bench, the drift cases, and the calibrations that the loop and
+ripple benches need of their own): a swept tuning curve needs two 5 ns windows a control level at a 4 ps step.
+The next cuts are fewer simulations at once (the benches' workers), the control levels of the bands that no lock
+point uses, and a short bench for the model rows; until then the row signoff_time stays pending (design review
+CR-7).
 
 ## Limits still missed
 
@@ -294,6 +309,7 @@ Each row that the sign-off still misses, with its best figure and the attempts r
 | drift_kvco (≥ 60 MHz/V) | 56.64 MHz/V at ss_cold (92.6 with div2q's schematic) | none yet, beyond the three on the drift swing rows | the varactor bias follows vdd18 and the search point ignores temperature (CR-3); vbv and vmid from the bandgap |
 | quad_delay_sigma_* (≤ 0.8 ps) | attempt 1: 0.74 ps at ff_hot, 0.88 at ss_hot, 1.07 at ss_cold | 1 of 3: div2q's data and cross pairs doubled in width, backed out until a full sign-off judges its tank load | div2q's duty error, which each buffer's duty correction turns into delay spread |
 | supply_jitter (stretch, ≤ 1 ps) | 10.12 ps at ff_hot (14.88 at tt, 57.49 at ss_cold) | none yet | the feedback chain's supply sensitivity, then the regulator's rejection (CR-2) |
+| signoff_time (45 minutes, 200 CPU minutes) | 102 minutes, 756 CPU minutes (caa701a) | 1: the pump-charge and model-check steps paced, drift inside blocks, the short decks, the lock start and the quad step cut | transistor VCO time, the load of many simulations at once (README, Sign-off time) |
 
 ## Documents
 

@@ -897,6 +897,14 @@ The sign-off's figures at every corner are in the README.
   model check's start), 270 CPU seconds a corner at tt. The rest (each corner's VCO work once, settled starts in
   the VCO, drift and loop benches) is still to do, so the run stays over the 100 minutes a run may take.
 
+- **Attempt 1 at the sign-off's time: the clean-clone `.ci/run` of caa701a took 102 minutes on 8 cores and 756
+  CPU minutes**, against 119.7 and 928 for bebe1ed. Fixes in it, each below: the pump-charge and model-check steps
+  paced over the edges, the model check's windows, the drift cases inside the blocks bench, the blocks bench's
+  short decks, the lock start's save list and KLU, the quad deck at 2 ps. Still over the 100 minutes a run may take:
+  under a load average of 12 to 17 on 8 cores each run took more CPU than alone (the VCO bench 32 to 58 CPU
+  minutes a corner against 24 to 27 alone at ss_cold), and the transistor VCO time that remains (the VCO bench 201
+  CPU minutes, the drift cases 45) is set by two 5 ns windows a control level at a 4 ps step.
+
 ### Pump-charge tables (model/check/pump_charge.py)
 
 - **Every offset's run stepped at 2.5 ps over the whole of its two cycles.** At tt one run took 23 s and 5137
