@@ -181,7 +181,7 @@ that deck with its own fb edge (docs/failures.md, the model check's start).
 
 The earlier pump gave two to three times its DC current near lock (design review CR-1). Its switch pairs are now
 timed from up and dn alone, and the PFD's outputs carry no pass-gate complement (docs/failures.md, pump charge
-against phase offset). Figures of the sign-off named in Results (blocks bench):
+against phase offset). Figures of the clean-clone sign-off of bebe1ed (blocks bench), before the step was paced over the edges:
 
 | corner | vctrl (V) | DC current (µA) | slope at lock (µA) | lock offset (ps) | pump_slope_ratio, worst chord / DC |
 |---|---|---|---|---|---|
@@ -237,12 +237,12 @@ equal routes and the four lane buffers on their lane loads, its clock driven thr
 current into the tuned tank, set for 0.82 V of differential peak by two .ac runs with div2q on it, design review CR-8), and reads the four rising-edge spacings I→Q→Ib→Qb→I
 at the far ends of the loads, at 4.8 and 5.0 GHz in one run (the tank source steps phase-continuously between
 them), each window after 16 ns, once the buffers' AC-coupled stages have settled (docs/failures.md, quad bench). Each
-corner runs once with mismatch off and 30 times with it (fixed seeds): 155 runs, each about 16 CPU seconds at
-ss_cold (31 runs in 8.2 CPU minutes, `signoff sim signoff/gielo.toml quad --corner ss_cold` during design). Figures of the
+corner runs once with mismatch off and 30 times with it (fixed seeds): 155 runs at a 2 ps step (31 runs in 6.0 CPU minutes at
+ss_cold, `signoff sim signoff/gielo.toml quad --corner ss_cold` during design). Figures of the
 clean-clone sign-off named in Results: the row quadrature (worst deviation from a quarter period over both inputs
-and the 30 samples) 2.42 ps at tt, 2.72 at ss_hot, 3.31 at ss_cold, 2.83 at ff_cold and 2.54 at ff_hot against
-6 ps; with mismatch off the I-to-Q skew (row iq_skew) is 0.006 to 0.014 ps and the worst spacing 0.05 to 0.16 ps.
-Each buffer's delay σ in place (rows quad_delay_sigma_*) reads 0.56 to 1.60 ps against the 0.8 ps of DR-8's
+and the 30 samples) 2.49 ps at tt, 2.72 at ss_hot, 3.28 at ss_cold, 2.85 at ff_cold and 2.45 at ff_hot against
+6 ps; with mismatch off the I-to-Q skew (row iq_skew) is 0.001 to 0.017 ps.
+Each buffer's delay σ in place (rows quad_delay_sigma_*) reads 0.56 to 1.61 ps against the 0.8 ps of DR-8's
 budget and stands in `signoff/pending`: measured from the buffer's own input crossing, it counts the buffers'
 correction of div2q's duty error (a duty error of σ 2.5 ps at ff_hot, which the delay difference of the I and Ib
 buffers follows with correlation −0.96, from ngspice runs of the ff_hot sample decks of 89c5c5a, before the
