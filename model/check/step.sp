@@ -46,7 +46,7 @@ bfb fbi 0 v={vdd*0.5*(1+tanh(30*sin(2*pi*(fref*time + v(ph)))))}
 rfb fbi fb 1k
 cfb fb 0 20f
 .ic v(ph)={-fref*(t0+tlag)} v(vctrl)={vstart} v(xlf.nz)={vstart} v(up)=0 v(dn)=0
-* maximum step 25 ps with trtol 1: with 100 ps ngspice stepped straight through the PFD's and the pump's edges
+* history of the uniform maximum step, before the pacing below: 25 ps with trtol 1: with 100 ps ngspice stepped straight through the PFD's and the pump's edges
 * (UP 0.38 to 1.59 V in one 92 ps step at ss_cold), the charge per cycle jumped from cycle to cycle and the
 * response carried 15 to 33 mV steps; 25 ps alone still moved ss_cold's figure by 0.9 points against 10 ps, and
 * 10 ps took about 21 minutes.  trtol 1 makes the step control itself shorten the step at those edges: at

@@ -280,14 +280,14 @@ in `signoff/pending`.
 The clean-clone `.ci/run` named in Results took 102 minutes on 8 cores for 756 CPU minutes, against 119.7 minutes
 and 928 CPU minutes for bebe1ed. The cuts, each shown at one or two corners in `docs/failures.md` (sign-off time):
 
-| part | cause | fix | CPU minutes over five corners, bebe1ed to caa701a |
+| part | cause | fix | CPU minutes over five corners, bebe1ed to caa701a, or the share measured at one corner |
 |---|---|---|---|
 | pump-charge tables (blocks and model check) | the 2.5 ps maximum step over the whole 6.4 ns cycle | the step paced to about 2.5 ps over the edges only, 25 ps elsewhere | 192 to about 93 |
 | model check's transistor runs | 2.5 µs and 0.5 µs windows at 25 and 5 ps over the whole cycle | windows of 1.2 and 0.4 µs, the step paced over the edges (10 and 5 ps) | 157 to 83 |
 | drift | the calibration at the corner's own condition done again in its own process | the drift cases inside the blocks bench, on the VCO bench's calibration | 72 to 45 |
-| blocks' short decks | sparse solver, steps finer than convergence needs, runs past their figure | KLU, converged steps, early stops, saved vectors only | about 100 to about 55 (design runs) |
-| lock start | every node saved, sparse solver | save list and KLU | 70 to about 60 (design runs) |
-| quad bench | a 1 ps step | 2 ps, 200 steps an output cycle | about 41 to about 23 (ss_cold, design runs) |
+| blocks' short decks | sparse solver, steps finer than convergence needs, runs past their figure | KLU, converged steps, early stops, saved vectors only | about 100 before; 0.54 and 0.56 of their CPU at tt and ss_cold in design runs |
+| lock start | every node saved, sparse solver | save list and KLU | 70 before; 0.85 of its CPU at tt and ss_hot in design runs |
+| quad bench | a 1 ps step | 2 ps, 200 steps an output cycle | 0.56 of its CPU at ss_cold in design runs (30 samples) |
 
 The blocks bench now takes 360 CPU minutes over the five corners (its VCO bench 201 of them, the drift cases 45),
 the loop 263 (its model check 122) and ripple 70. Under the full load each run takes more CPU than alone: the VCO
