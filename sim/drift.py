@@ -53,6 +53,9 @@ FREFS = (150e6, 153.125e6, 156.25e6)
 V_LOCK = [round(0.30 + 1.10 * k / 7, 4) for k in range(8)]  # 0.30 .. 1.40 V in 157 mV steps
 T_SEARCH = 20e-9                        # each band after the first in the search's swept run
 T_BAND = 30e-9                          # the first level after a band switch in a moved condition's run
+T_LEVEL = 10.5e-9                       # each later level: the swept curves' 5.5 ns moved the lock Kvco at
+                                        # ss_cold from 56.6 to 59.4 MHz/V, since the first band still relaxes
+                                        # from the start there and the lock sits where the curve flattens
 
 
 def calibrate_at(setup, temp, vdd, nw, own=None):
@@ -88,7 +91,7 @@ def moved_run(setup, frozen, temp, vdd, tag):
         vv = V_LOCK if k % 2 == 0 else V_LOCK[::-1]
         for j, v in enumerate(vv):
             levels.append({"band": b, "tail": t, "vctrl": v})
-            holds.append(vs.T_START if not holds else (T_BAND if j == 0 else vs.T_LEVEL))
+            holds.append(vs.T_START if not holds else (T_BAND if j == 0 else T_LEVEL))
     rows = vs.stair(setup, levels, holds, f"drift_{tag}", temp=temp, vdd=vdd)
     out = {}
     for lv, r in zip(levels, rows):

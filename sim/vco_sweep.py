@@ -2,13 +2,13 @@
 
 Used by the VCO bench (sim/vco_bench.py), the drift bench (sim/drift.py) and the loop bench (the preset band).
 
-A reading counts only once settled (Gielo design review, LR-3): frequency within 1 MHz and swing within 1 %
-between the last two 5 ns windows of the point; otherwise the point runs on, a bounded count of windows, and a
-point still unsettled gives no figure (state "unsettled").  Every reading carries the change between its last
-two windows (df_mhz, dswing_pct).
+A reading counts only once settled (Gielo design review, LR-3): frequency within 0.5 MHz and swing within
+0.5 % between the last two 2.5 ns windows of the point, the review's 1 MHz and 1 % per 5 ns at the same rate;
+otherwise the point runs on, a bounded count of windows, and a point still unsettled gives no figure (state
+"unsettled").  Every reading carries the change between its last two windows (df_mhz, dswing_pct).
 
 Cost (LR-5): a tuning curve is one swept transient (`curve`): the oscillator starts once from its operating
-point, then vctrl steps through its levels, each held for one settling nanosecond and two 5 ns windows; a
+point, then vctrl steps through its levels, each held for 0.5 ns and two 2.5 ns windows; a
 level that fails the test is rerun alone (`point`), which runs on.  The bias cell's outputs enter as sources at
 their DC values (`bias_op`, one operating point a condition), since in lock they sit there and a transient on
 the bias cell reads a VCO whose varactor bias relaxes for about 30 us (LR-1).
@@ -25,20 +25,21 @@ import gielo_sim as g
 VCTRL = [round(0.30 + 0.05 * k, 2) for k in range(23)]          # 0.30 to 1.40 V in 50 mV steps
 VCTRL_FIT = [round(0.30 + 0.10 * k, 2) for k in range(12)]      # 0.30 to 1.40 V in 100 mV steps
 
-WIN = 5e-9              # a reading window
-F_TOL_MHZ = 1.0         # settled: frequency within 1 MHz between the last two windows
-SW_TOL = 0.01           # and swing within 1 %
+WIN = 2.5e-9            # a reading window.  It holds 10 zero crossings down to 4.0 GHz (the dead test's
+                        # count), and the slowest band reads 4.26 GHz (ss_hot)
+F_TOL_MHZ = 0.5         # settled: frequency within 0.5 MHz between the last two windows
+SW_TOL = 0.005          # and swing within 0.5 %
 T_START = 100e-9        # a run's first level: the start from a 10 fC kick.  Once the oscillator runs, the
                         # tank's common mode has moved, and the varactor gates (AC-coupled through 0.5 pF
                         # MIMs, biased through 61 kOhm) relax back with tau about 33 ns: at tt band 8 a point
                         # reads 6 MHz high at 20 ns, 1.7 at 60, 0.45 at 100 and 0.05 at 150 ns, while the
                         # two-window test already passes at 30 to 40 ns.  3 tau leaves about 0.4 MHz
-T_LEVEL = 10.5e-9       # each later level of a swept run: 0.5 ns for the step, then two windows
+T_LEVEL = 5.5e-9        # each later level of a swept run: 0.5 ns for the step, then two windows
 T_EDGE = 0.2e-9         # a vctrl step's ramp
-T_RUNON = 30e-9         # a point unsettled at its end runs on by up to six more windows
+T_RUNON = 30e-9         # a point unsettled at its end runs on by up to twelve more windows
 DEAD_V = 0.05           # under 50 mV of differential swing, or under 10 zero crossings a window: dead
 KICK_LEVEL = 10e-6      # 1 fC kick (10 uA, 100 ps) at each later level: restarts a level after a dead one,
-                        # and moves a running tank by about 0.2 % (0.53 pF), well inside the 1 % test
+                        # and moves a running tank by about 0.2 % (0.53 pF), inside the 0.5 % test
 BIAS_OUTS = ["vref_ldo", "vref_pk", "vbv0", "vbv1", "vbv2", "vbn_cml", "vmid", "icp_ref"]
 
 
@@ -212,7 +213,7 @@ def window(t, vd, iv, a, b):
 
 
 def reading(t, vd, iv, end):
-    """The LR-3 test on the two 5 ns windows that end at `end`: a result dict (freq_ghz nan unless "ok")."""
+    """The LR-3 test on the two windows that end at `end`: a result dict (freq_ghz nan unless "ok")."""
     w1 = window(t, vd, iv, end - 2 * WIN, end - WIN)
     w2 = window(t, vd, iv, end - WIN, end)
     out = {"freq_ghz": w2["freq_ghz"], "swing_v": w2["swing_v"], "ivco_ma": w2["ivco_ma"],
@@ -245,7 +246,7 @@ def _folder(setup, c, name):
 
 def point(setup, band, tail, vctrl, tstop="100n", temp=None, vdd=None):
     """One operating point from the slice's own start: the two windows ending at tstop (at least T_START);
-    if they fail the LR-3 test, the point runs on by up to six windows (a rerun T_RUNON longer), and reads the
+    if they fail the LR-3 test, the point runs on by up to twelve windows (a rerun T_RUNON longer), and reads the
     first window pair there that passes; still unsettled, it gives no frequency (state "unsettled").
     Returns {band, tail, vctrl, freq_ghz (nan unless settled), swing_v, ivco_ma, df_mhz, dswing_pct, state,
     t_read_ns}."""
@@ -300,9 +301,10 @@ def curve(setup, band, tail, vctrls, temp=None, vdd=None):
     return stair(setup, levels, holds, name, temp, vdd)
 
 
-T_BAND = 15e-9          # the first level after a band switch in a chained run: the switch moves the tank's
-                        # common mode far less than a start does (tt, band 8 to 9: 0.02 MHz between the
-                        # windows of a 30 ns hold)
+T_BAND = 17.5e-9        # the first level after a band switch in a chained run.  The switch moves the tank's
+                        # common mode far less than a start does, and its transient decays with about 1.5 ns:
+                        # at ss_cold, bands 3 to 4 (three bits move), 1.3 MHz between the windows ending at
+                        # 12.5 ns and 0.4 MHz at 15 ns
 
 
 def curves(setup, pairs, vctrls, chains, temp=None, vdd=None):

@@ -38,7 +38,7 @@ Each case was read against the circuits as built; where a short simulation shows
 |---|---|---|
 | LR-1 the VCO's start knocks vbv | the sequencer holds bias_fast through LDO start, vco_en and each amplitude calibration and drops it a settling time before the first search window (rtl/gielo_seq.sv); logic bench checks the order in every scenario, scenarios `vbv_code0` and `vbv_code1` (a varactor bias knocked at vco_en must be within 5 MHz at the first search window) and `amp_slow_200` (a detector settling in 200 ns is read settled), and the planted fault `bias_fast_early` must fail it; blocks runs sim/startup_vco.sp (bias, LDO and the VCO on vbv in the sequencer's order) at every corner: own row startup_vco_freq (frequency at the first search window within 5 MHz of the settled one) | see the README's results and `signoff/pending` |
 | LR-2 tuning reserve | the VCO and bias reworked (xschem/vco.sch, xschem/bias.sch, docs/failures.md); blocks prints `reserve_below_min_mhz`, `reserve_above_min_mhz` (usable tuning with Kvco ≥ 60 MHz/V each side of the worst lock point) and `tail_pull_mhz_*` at every corner; the drift bench (sim/drift.py) calibrates at each temperature extreme, freezes band and tail, moves to the other extreme and to vdd18 ±5 %: own rows drift_kvco, drift_swing_min, drift_swing_max | see the README's results and `signoff/pending` |
-| LR-3 unsettled VCO points | every VCO point is read from its last two 5 ns windows and counts only when frequency moved under 1 MHz and swing under 1 % (sim/vco_sweep.py); a point still unsettled after its run-on gives no figure; blocks prints the change per point in vco_table.json and the tail code is the one the transistor detector trips on when stepped as the sequencer steps it (`vco_sweep.calibrate`) | built |
+| LR-3 unsettled VCO points | every VCO point is read from its last two 2.5 ns windows and counts only when frequency moved under 0.5 MHz and swing under 0.5 % (sim/vco_sweep.py), the review's 1 MHz and 1 % per 5 ns at the same rate; a point still unsettled after its run-on gives no figure; blocks prints the change per point in vco_table.json and the tail code is the one the transistor detector trips on when stepped as the sequencer steps it (`vco_sweep.calibrate`) | built |
 | LR-4 outbuf and fbbuf tails on vdd18 | tails mirrored from vbn_cml (xschem/outbuf.sch, xschem/fbbuf.sch); outbuf_mc, 30 samples at each corner: own row outbuf_sigma ≤ 0.8 ps; quad: the row quadrature on the extracted divider with the four buffers, 30 samples at each corner, and each buffer's σ in place (rows quad_delay_sigma_*); the supply path: the ripple bench (sim/ripple.py) prints the feedback chain's and the lane buffers' shares of supply_jitter at every corner | see the README |
 | LR-5 CI time | each bench prints its wall time (`*_wall_s`); the tuning curves are swept transients (one run for several bands and controls, sim/vco_sweep.py `curves`), mismatch rows on short decks of their own (outbuf_mc, detector); the README lists each bench's wall time from the clean-clone run | see the README |
 | LR-6 the transistor loop faster than its linear loop | loop: the model check on a 0.5 % reference step (row model_check, model/check/run.py: the real-number loop against the transistor PFD, pump, filter and bias), which also prints the linear loop's error; cause and fix in docs/failures.md | see the README and `signoff/pending` |
