@@ -1133,3 +1133,83 @@ neither deck was kept.
   the paced runs 3.010 (10/50 ps) and 4.053 (5/25 ps); halved (2.5/12.5 ps, both) 2.985 and 4.174, so halving
   moves them 0.03 and 0.12 points against a tenth of the margin, 0.6. The frequency step's run took 386 CPU s
   paced, and both runs together 990 s at 5/25 ps, against about 1207 s with the shorter windows alone.
+
+### The VCO slice's reading windows
+- **Every level of a swept tuning curve held 10.5 ns, two 5 ns windows at a 4 ps step**, so each of the VCO
+  bench's two chains ran 2053 ns at ss_cold, and the bench took 20.9 CPU minutes there. Fix (6f12f0f): the
+  windows are 2.5 ns and a level holds 5.5 ns (0.5 ns for the step, then two windows). The settled-point test of
+  LR-3 bounds a drift rate, so its tolerances halve with the window, to 0.5 MHz and 0.5 % between the last two
+  windows. A window still holds 10 zero crossings, the dead test's count, down to 4.0 GHz, and the slowest band
+  reads 4.26 GHz (ss_hot). The first level after a band switch holds 17.5 ns in place of 15 ns. At ss_cold the
+  switch from band 3 to band 4, where three bank bits move, left 1.3 MHz between the windows ending 12.5 ns after
+  it and 0.4 MHz at 15 ns, and a level that fails is rerun alone for 100 ns or more.
+- **The start (100 ns) and the tail steps' 80 ns holds stay.** At ss_cold the frequency still moved 0.35 to
+  0.5 MHz every 10 ns at their ends (the start relaxes with 45 to 85 ns there), so a shorter hold would read
+  another point. The calibration holds are the sequencer's own (24 ref/2 cycles) and stay too.
+- **The shorter window reads the same frequency.** On the waveforms of the run before (kept with
+  `GIELO_KEEP_WAVES=1`), the 2.5 ns and the 5 ns readings that end at the same instant agree within 0.067 MHz on
+  all 352 swept levels, within 0.125 MHz on the drift cases' 42 levels and within 0.092 MHz on the tail steps.
+- **The shorter level makes the curves lag more.** Each vctrl step couples into the varactor gates, which relax
+  through 61 kOhm with about 33 ns, and the staircase now climbs twice as fast. In the run after, the points
+  moved by up to 1.15 MHz (0.41 MHz rms), the bands swept upwards lower and those swept downwards higher, most
+  where the curve is steepest. Every figure stays within a tenth of its margin (table below).
+- **The drift cases keep 10.5 ns levels.** At 105 °C the ss_cold lock point of band 5 lies where the curve
+  flattens, and its Kvco moves about 5 MHz/V for each MHz of reading there. With 5.5 ns levels the drift row read
+  59.4 MHz/V against 56.64 (drift.run on the VCO bench's calibration, design run), so the drift cases take the
+  new windows at the end of 10.5 ns levels, which gives 56.61. Their decks stay the same.
+- **The two points that reran before now pass in the chain** (bands 4 and 12 at 0.30 V, the first levels after
+  the switches where three bits move), and read 2.5 and 2.7 MHz above their reruns. A rerun starts from its own
+  kick, and at 100 ns it was still rising 0.2 MHz every 5 ns (band 4: 4.97131 GHz at 25 ns, 4.97897 GHz at
+  100 ns), so the chain's reading is the nearer to the settled one.
+
+Before is 0897511 and after is 6f12f0f, each `GIELO_WORKERS=2 make drift CORNER=...` in this worktree (the VCO
+bench, then the drift cases). At tt the before run used 0897511's sim/vco_sweep.py and sim/drift.py on the same
+tree. The ss_cold runs kept their waveforms (`GIELO_KEEP_WAVES=1`). Other helpers' simulations shared the
+8 cores throughout, so the CPU figures carry some of their load. The tenth of the margin is that at ss_cold.
+
+| figure | tenth of the margin | ss_cold, before | ss_cold, after | tt, before | tt, after |
+|---|---|---|---|---|---|
+| vco_fmin_ghz (row vco_fmin, ≤ 4.8 GHz) | 0.050 | 4.30077 | 4.30119 | 4.47491 | 4.47515 |
+| vco_fmax_ghz (row vco_fmax, ≥ 5.0 GHz) | 0.052 | 5.51603 | 5.51621 | 5.57899 | 5.57918 |
+| band_overlap_min_pct (row band_overlap, ≥ 30 %) | 2.16 | 51.61 | 51.2 | 57.5 | 57.87 |
+| swing_min_v (row swing_min, 0.7 to 1.2 V) | 0.017 | 0.8735 | 0.8735 | 0.8447 | 0.8448 |
+| swing_max_v (row swing_max, 0.7 to 1.2 V) | 0.024 | 0.963 | 0.963 | 0.9242 | 0.9242 |
+| tail_cal |  | 0 | 0 | 0 | 0 |
+| tail_cal_band04 |  | 0 | 0 |  |  |
+| tail_cal_band05 |  | 0 | 0 |  |  |
+| tail_cal_band06 |  | 0 | 0 | 0 | 0 |
+| tail_cal_band07 |  | 0 | 0 | 0 | 0 |
+| tail_cal_band08 |  | 0 | 0 | 0 | 0 |
+| tail_cal_band09 |  |  |  | 0 | 0 |
+| tail_cal_band10 |  |  |  | 0 | 0 |
+| tail_cal_band11 |  |  |  | 0 | 0 |
+| kvco_lock_min_mhz_per_v |  | 184.9 | 183.5 | 184.3 | 184.3 |
+| kvco_lock_max_mhz_per_v |  | 235.4 | 235.3 | 216.3 | 215.5 |
+| reserve_below_min_mhz |  | 22.46 | 22.13 | 30.66 | 30.71 |
+| reserve_below_worst_fref_mhz |  | 151.8 | 151.8 | 152.2 | 152.2 |
+| reserve_below_worst_band |  | 6 | 6 | 8 | 8 |
+| reserve_above_min_mhz |  | 52.15 | 51.83 | 43.27 | 42.99 |
+| reserve_above_worst_fref_mhz |  | 154 | 154 | 150.3 | 150.3 |
+| reserve_above_worst_band |  | 6 | 6 | 10 | 10 |
+| lock_points_unreachable |  | 0 | 0 | 0 | 0 |
+| drift_lock_kvco_min_mhz_per_v (row drift_kvco, ≥ 60 MHz/V, unmet at ss_cold) | about 0.5 | 56.64 | 56.61 | 151.1 | 151.1 |
+| drift_swing_min_v (row drift_swing_min, ≥ 0.7 V) | 0.0005 | 0.7049 | 0.7049 | 0.7307 | 0.7307 |
+| drift_swing_max_v (row drift_swing_max, ≤ 1.2 V) | 0.025 | 0.9522 | 0.9521 | 1.1 | 1.1 |
+| settle_df_max_mhz (tolerance 1 MHz before, 0.5 after) |  | 0.359 | 0.216 | 0.627 | 0.243 |
+| settle_dswing_max_pct (tolerance 1 % before, 0.5 after) |  | 0.0657 | 0.13 | 0.207 | 0.0835 |
+| unsettled_points |  | 0 | 0 | 0 | 0 |
+| rerun_points |  | 2 | 0 | 1 | 0 |
+| dead_points |  | 0 | 0 | 0 | 0 |
+| vco_bench_core_min |  | 20.94 | 13.35 | 22.16 | 14.22 |
+| vco_bench_wall_s |  | 656.9 | 430.4 | 721.8 | 469.7 |
+| drift_core_min |  | 2.785 | 3.001 | 22.09 | 24.16 |
+| drift_wall_s |  | 85.22 | 93.09 | 835.7 | 912.3 |
+| `make drift` wall (minutes) |  | 12.38 | 8.74 | 25.97 | 23.04 |
+| `make drift` user CPU (minutes) |  | 23.67 | 16.32 | 44.11 | 38.25 |
+
+The VCO bench fell from 20.9 to 13.4 CPU minutes at ss_cold and from 22.2 to 14.2 at tt, and no point became
+unsettled or reran. The drift cases' decks are the same before and after, so their CPU time moved only with the
+load. At tt they take 22 to 24 CPU minutes, because tt calibrates at both temperature extremes, and the
+calibrations, the two search runs and the six moved runs cost about 100 CPU seconds each.
+The loop bench's calibration and curve and the ripple bench's short curve take the same windows and levels
+from sim/vco_sweep.py, and were not rerun here.
