@@ -10,8 +10,11 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
+import time
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "gielo.limits.toml"
@@ -217,6 +220,37 @@ BAD = re.compile(r"(error|cannot|could not|failed|aborted|singular|timestep too 
                  r"no convergence|unknown|undefined)", re.I)
 
 
+# every ngspice run of this process: (deck, wall s, CPU s of that child alone)
+RUNS = []
+
+
+def _ngspice(deck, timeout):
+    """ngspice -b on one deck; reaped with wait4, so that each run's own CPU time is known even when several
+    run side by side from threads (RUSAGE_CHILDREN sums them all)."""
+    t0 = time.time()
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        try:
+            proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=err,
+                                    text=True)
+        except FileNotFoundError:
+            raise BenchError("ngspice is not on PATH")
+        while True:
+            pid, status, ru = os.wait4(proc.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.time() - t0 > timeout:
+                proc.kill()
+                os.wait4(proc.pid, 0)
+                proc.returncode = -9
+                raise BenchError(f"{deck}: ngspice ran past {timeout} s")
+            time.sleep(0.2)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        RUNS.append((str(deck), time.time() - t0, ru.ru_utime + ru.ru_stime))
+        out.seek(0)
+        err.seek(0)
+        return SimpleNamespace(returncode=proc.returncode, stdout=out.read(), stderr=err.read())
+
+
 def run_ngspice(deck_text, folder, name, timeout=3000, allow_failed_meas=()):
     """Run one deck in its own folder, one thread; return {figure: value} of its 'name = number' lines.
 
@@ -228,13 +262,7 @@ def run_ngspice(deck_text, folder, name, timeout=3000, allow_failed_meas=()):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck}: ngspice ran past {timeout} s")
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH")
+    proc = _ngspice(deck, timeout)
     log.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     text = proc.stdout + proc.stderr
     errs = []
