@@ -13,8 +13,9 @@ through the loop's transfer at 1 MHz:
    quadratic through them: the lock voltage and Kvco there.
 2. The bias taps' ripple: an .ac run at 1 MHz of the whole core from vdd18 (sim/ripple_bias.sp).
 3. The oscillator path, open loop: the VCO slice at the lock point, vctrl held, with the ripple on vdd18 and on
-   every bias tap (sim/ripple_osc.sp).  The tank's zero crossings over one ripple period after 150 ns of
-   settling, fitted against a straight line (plus a slow drift term) and a 1 MHz sine: the frequency modulation.
+   every bias tap (sim/ripple_osc.sp).  The tank's zero crossings over one ripple period after 600 ns of
+   settling, fitted against a straight line and a 1 MHz sine (with its 2 and 3 MHz harmonics): the frequency
+   modulation.
 4. The feedback and lane delays: div2q, routes, div2, fbbuf and tspc8 to fb, and the outbufs on their lane
    loads, driven by an ideal tank at 32 fref, at vdd18 +20 mV and -20 mV with vbn_cml moved by its in-phase
    ripple (sim/ripple_delay.sp); half the difference of the edge times is each path's delay ripple.
@@ -57,17 +58,28 @@ ARIP = 20e-3             # ripple amplitude (a sine of 20 mV: 40 mV peak to peak
 TAPS = ["vref_ldo", "vref_pk", "vbv0", "vbv1", "vbv2", "vbn_cml"]
 K_GUESS = 100e6          # Hz/V, the architecture's Kvco at lock, to place the short curve
 CURVE_SPAN = 0.1         # the short curve's levels lie within +-100 mV of the guess
-OSC_SETTLE = 150e-9      # the slice's settling before the read (varactor gates relax with about 33 ns)
-DELAY_READ = 18e-9       # the delay deck's read starts after the outbufs' AC coupling settles
+OSC_SETTLE = 600e-9      # the slice's start before the read: its frequency relaxes with about 50 ns at tt and
+                         # more slowly at ss_cold, where a read from 400 ns put the oscillator's share 3 % low
+                         # and one from 150 ns (with a quadratic drift term) 36 % high
+OSC_HARMONICS = 3        # the displacement carries 2 and 3 MHz terms of about 70 fs: fitted with a quadratic
+                         # drift in their place, the figure moved by up to 0.4 ps with the window's start
+OSC_TAUS = (25e-9, 50e-9, 100e-9)   # relaxation terms of the settling check only
+DELAY_READ = 18e-9       # the lanes' read starts after the outbufs' AC coupling settles (within 0.006 ps)
+FB_READ = 8e-9           # fb has no coupling to settle: its edge at 4 ns already reads within 0.005 ps
+DELAY_STOP = 28e-9       # at least 20 lane edges after 18 ns and two fb edges after 8 ns
+DELAY_END = 0.5e-9       # an edge this near the end may have no partner in the other run
 LOOP_STOP = 3e-6
 LANES = ["i", "ib", "q", "qb"]
 
 
-def sine_fit(t, y, drift=1):
-    """Least squares y = sum p_k u^k (k up to drift, u = (t - mean) / span) + a sin(w t) + b cos(w t);
-    returns (a, b, residual rms, p)."""
+def sine_fit(t, y, drift=1, harmonics=1, taus=()):
+    """Least squares y = sum p_k u^k (k up to drift, u = (t - mean) / span) + sum c_tau exp(-(t - t0) / tau)
+    + the harmonics 2..harmonics of FM + a sin(w t) + b cos(w t); returns (a, b, residual rms, p)."""
     u = (t - t.mean()) / (t.max() - t.min())
-    cols = [u ** k for k in range(drift + 1)] + [np.sin(2 * np.pi * FM * t), np.cos(2 * np.pi * FM * t)]
+    cols = [u ** k for k in range(drift + 1)] + [np.exp(-(t - t.min()) / tau) for tau in taus]
+    for h in range(2, harmonics + 1):
+        cols += [np.sin(2 * np.pi * h * FM * t), np.cos(2 * np.pi * h * FM * t)]
+    cols += [np.sin(2 * np.pi * FM * t), np.cos(2 * np.pi * FM * t)]
     A = np.column_stack(cols)
     p, *_ = np.linalg.lstsq(A, y, rcond=None)
     return p[-2], p[-1], float(np.sqrt(np.mean((y - A @ p) ** 2))), p[:-2]
@@ -144,24 +156,26 @@ def osc_path(setup, band, tail, vlock, ripple):
     wave.unlink()
     t, vd, vv = d[:, 0], d[:, 1], d[:, 2]
     tc = edges(t, vd, 0.0)
-    tc = tc[tc >= OSC_SETTLE]
+    tc = tc[(tc >= OSC_SETTLE) & (tc <= OSC_SETTLE + 1 / FM)]
     if len(tc) < 1000:
         raise g.DesignMiss(f"{folder}: {len(tc)} tank crossings in the read window: the oscillator does not run")
     k = np.arange(len(tc), dtype=float)
     period = np.polyfit(k, tc, 1)[0]
-    # residual against the line, then a 1 MHz sine with a slow drift term (the varactor gates' last relaxation)
+    # residual against the line, then the 1 MHz sine over exactly one ripple period
     x = tc - np.polyval(np.polyfit(k, tc, 1), k)
-    a, b, rms, poly = sine_fit(tc, x, drift=2)
+    a, b, rms, _ = sine_fit(tc, x, harmonics=OSC_HARMONICS)
     f0 = 1 / period
     # displacement x = a sin + b cos: phase excess -f0 x, frequency -f0 w (a cos - b sin)
     w = 2 * np.pi * FM
     fa, fb = f0 * w * b, -f0 * w * a            # df = fa sin(wt) + fb cos(wt)
-    # the drift term's frequency change across the window
-    drift_mhz = float(-f0 * 2 * poly[2] / (tc.max() - tc.min()) / 1e6)
+
+    # settling check: the same fit with the start's relaxation terms added
+    a2, b2, _, _ = sine_fit(tc, x, harmonics=OSC_HARMONICS, taus=OSC_TAUS)
+    settle = abs(complex(a2, b2) - complex(a, b)) / abs(complex(a, b))
     sel = t >= OSC_SETTLE
     va, vb, _, _ = sine_fit(t[sel], vv[sel], drift=1)
     return {"f0": f0, "df_amp": math.hypot(fa, fb), "df_phase": math.atan2(fb, fa), "x": complex(a, b),
-            "fit_rms": rms, "drift_mhz": drift_mhz, "vdd_vco_amp": math.hypot(va, vb)}
+            "fit_rms": rms, "settle_pct": 100 * settle, "vdd_vco_amp": math.hypot(va, vb)}
 
 
 def delay_path(setup, vbn0, hvbn, nw):
@@ -169,7 +183,7 @@ def delay_path(setup, vbn0, hvbn, nw):
     def one(sign):
         folder = setup.provision(setup.dir / f"delay_{'p' if sign > 0 else 'm'}")
         text = g.deck("ripple_delay.sp", f0=f"{N_DIV * FREF:.6e}", dv=f"{sign * ARIP:.6e}",
-                      vbn=f"{vbn0 + sign * ARIP * hvbn.real:.6f}")
+                      vbn=f"{vbn0 + sign * ARIP * hvbn.real:.6f}", tstop=f"{DELAY_STOP:.6e}")
         g.run_ngspice(text, folder, "ripple_delay", timeout=3000)
         wave = folder / "ripple_delay.txt"
         try:
@@ -186,9 +200,10 @@ def delay_path(setup, vbn0, hvbn, nw):
         plus, minus = ex.map(one, (1, -1))
     out = {}
     for name, ep, em in zip(["fb"] + LANES, plus, minus):
-        ep = ep[ep > DELAY_READ]
+        start = FB_READ if name == "fb" else DELAY_READ
+        ep = ep[(ep > start) & (ep < DELAY_STOP - DELAY_END)]
         if len(ep) < (2 if name == "fb" else 20):
-            raise g.DesignMiss(f"the delay deck gives {len(ep)} {name} edges after {DELAY_READ * 1e9:.0f} ns: "
+            raise g.DesignMiss(f"the delay deck gives {len(ep)} {name} edges after {start * 1e9:.0f} ns: "
                                "the divider chain does not run")
         shift = ep - np.array([em[np.argmin(np.abs(em - e))] for e in ep])
         # another divider state moves the edges by whole tank periods (204 ps); a delay change moves them less
@@ -267,7 +282,7 @@ def run(setup, closed=False):
     say("osc_df_khz", osc["df_amp"] / 1e3, ".4g")
     say("osc_df_phase_deg", math.degrees(osc["df_phase"]), ".4g")
     say("osc_fit_rms_fs", osc["fit_rms"] * 1e15, ".3g")
-    say("osc_drift_mhz", osc["drift_mhz"], ".3g")
+    say("osc_settle_change_pct", osc["settle_pct"], ".3g")
     say("osc_vdd_vco_ripple_mv", osc["vdd_vco_amp"] * 1e3, ".4g")
 
     # the loop's transfer at 1 MHz; a displacement a sin(wt) + b cos(wt) is the phasor a + jb
@@ -292,8 +307,23 @@ def run(setup, closed=False):
     if closed:
         closed_loop(setup, lock, osc, delay, say, nw)
     ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run_times(setup, say)
     say("ripple_wall_s", time.time() - t_wall, ".4g")
     say("ripple_cpu_min", ((ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)) / 60, ".4g")
+
+
+def run_times(setup, say):
+    """Each ngspice run's own wall and CPU time, and the CPU of each part of the bench."""
+    parts = {"lock": 0.0, "bias": 0.0, "delay": 0.0, "osc": 0.0, "pump_filter": 0.0, "loop": 0.0}
+    for deck, wall, cpu in g.RUNS:
+        rel = Path(deck).relative_to(setup.dir)
+        print(f"# run {rel}: {wall:.1f} s wall, {cpu:.1f} s CPU", flush=True)
+        top = rel.parts[0]
+        part = {"vco": "lock", "bias_ac": "bias", "osc": "osc", "cp_bias_tb": "pump_filter",
+                "lf_tb": "pump_filter"}.get(top, top.split("_")[0])
+        parts[part] = parts.get(part, 0.0) + cpu
+    for k, v in parts.items():
+        say(f"ripple_{k}_cpu_s", v, ".4g")
 
 
 def closed_loop(setup, lock, osc, delay, say, nw):

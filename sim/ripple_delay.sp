@@ -4,7 +4,7 @@
 * loads, as in spice/gielo_pll.spice.  vdd18 sits dv from the corner's supply and vbn_cml at vbn; sim/ripple.py
 * runs the deck at +20 mV and -20 mV (with vbn_cml moved by its own ripple) and takes half the difference of
 * the edge times as each path's delay ripple.  At 1 MHz these paths are quasi-static.
-* The outbufs' AC coupling settles in about 16 ns (sim/quad_tb.sp), so the read starts at 18 ns.
+* The outbufs' AC coupling settles in about 16 ns (sim/quad_tb.sp), so the lanes are read from 18 ns; fb from 8 ns.
 .include header.spice
 .include cells.spice
 .include routes.spice
@@ -12,8 +12,8 @@
 .param f0=4.9e9
 .param dv=0
 .param vbn=0.95
-.param tstop=40n
-.option method=trap
+.param tstop=28n
+.option method=trap klu
 vdd vdd18 0 {vdd+dv}
 vbn vbn 0 {vbn}
 bckp ck_p 0 v={0.4*vdd} + 0.41*sin(2*pi*{f0}*time)
@@ -47,7 +47,8 @@ xll_qb ph_qb 0 lane_load
 ikq q_p 0 pulse(0 1m 20p 10p 10p 60p 1)
 ik2i xd2.a_p 0 pulse(0 200u 50p 10p 10p 100p 1)
 ik2q xd2q.a_p 0 pulse(0 200u 50p 10p 10p 100p 1)
-.tran 1p {tstop} 0 1p
+* 4 ps steps: at tt the delay ripples moved under 0.006 ps against 2 ps, and KLU left them unchanged
+.tran 4p {tstop} 0 4p
 .save v(fb) v(xll_i.far) v(xll_ib.far) v(xll_q.far) v(xll_qb.far)
 .control
 set wr_singlescale

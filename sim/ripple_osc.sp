@@ -5,13 +5,14 @@
 * for the reason given in sim/vco_slice.sp: a bias cell started from an operating point knocks its filtered taps
 * for about 30 us.
 * The ripple is a sine of arip amplitude (20 mV: 40 mV peak to peak, the stricter reading of 20 mV of ripple).
-* trap, 4 ps steps (50 a cycle): the deck gives a frequency modulation, and the tank's phase is read as zero
-* crossings fitted against a straight line, which averages the per-cycle interpolation error.
+* The tank's phase is read as zero crossings fitted against a straight line, which averages the per-cycle
+* interpolation error.  trap at 8 ps steps: the tank runs 23 MHz slow against 2 ps, but the 1 MHz phasor that the
+* bench reads agrees with 2 ps within 1.5 % (4 ps read it 5 % high).
 .include header.spice
 .include cells.spice
 .include coil.spice
 .include routes.spice
-.param tstop=1.15u
+.param tstop=1.6u
 .param arip=20m
 .param fm=1e6
 .option method=trap klu
@@ -41,7 +42,7 @@ cl4 rq_n 0 30f
 * start-up kick
 ikick tank_p tank_n pulse(0 100u 10p 10p 10p 100p 1)
 .ic v(i_p)={vdd} v(i_n)={vdd-0.4} v(o_p)={vdd} v(o_n)={vdd-0.4} v(od_p)={vdd} v(od_n)={vdd-0.4}
-.tran 4p {tstop} 0 4p
+.tran 8p {tstop} 0 8p
 .save v(tank_p) v(tank_n) v(vdd_vco)
 .control
 set wr_singlescale

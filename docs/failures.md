@@ -1133,3 +1133,103 @@ neither deck was kept.
   the paced runs 3.010 (10/50 ps) and 4.053 (5/25 ps); halved (2.5/12.5 ps, both) 2.985 and 4.174, so halving
   moves them 0.03 and 0.12 points against a tenth of the margin, 0.6. The frequency step's run took 386 CPU s
   paced, and both runs together 990 s at 5/25 ps, against about 1207 s with the shorter windows alone.
+
+### The ripple bench's oscillator and delay runs
+
+At tt the bench took 8.24 CPU minutes and 419 s of wall time on 0897511 (`GIELO_WORKERS=2 signoff sim
+signoff/gielo.toml ripple --corner tt`, with each run's CPU added). The oscillator run took 255 s of it (1.15 µs
+of the slice at a 4 ps step), the lock point 162 s (the calibration, four band-search points and the short curve,
+all runs of sim/vco_sweep.py), the two delay runs 70 s (40 ns each at 1 ps on the default solver), the taps' .ac
+5 s and the pump and filter 2 s. Each ngspice run's own CPU time now comes from its rusage (`gielo_sim.RUNS`), and
+the bench prints it by part (`ripple_osc_cpu_s`, `ripple_lock_cpu_s` and so on) with a line for every run.
+
+- **The oscillator's read started before the slice had settled.** After the start from the operating point the
+  tank's frequency relaxes with about 50 ns at tt (0.36 MHz high at 150 ns, 20 kHz at 300 ns, 4 kHz at 400 ns)
+  and more slowly at ss_cold, and the fit's quadratic drift term does not take that up. Over a settled period the
+  quadratic term took up part of the displacement's 2 and 3 MHz terms (about 70 fs) instead, so the figure moved
+  by up to 0.4 ps with the window's start. Holding every AC-coupled gate of the VCO (varactors and both pairs) at
+  its bias through 2 kΩ for the first 40 ns did not shorten the relaxation. At 100 ns the tank, those gates,
+  pkdet's inputs and the divider loads still carry a differential offset of 6 to 14 mV from the start, and its
+  source was not isolated. Fix: the read starts at 600 ns and covers exactly one ripple period, and the fit takes
+  a line, the 1 MHz sine and its 2 and 3 MHz harmonics. The bench prints `osc_settle_change_pct`, the phasor's
+  change when relaxation terms of 25, 50 and 100 ns are added to the fit.
+- **The 4 ps step read the phasor 5 % high.** Against 2 ps, 4 ps read the open-loop share 4.6 % high while 6 and
+  8 ps read it 1.3 % low. The step slows the tank (23 MHz at 8 ps), which enters the modulation only through the
+  mean frequency, by 0.5 %. The deck now steps at 8 ps. Halving it moves supply_jitter by 0.16 ps at tt, 1.1 % of
+  its value (a tenth of its distance to the limit is 1.4 ps), and 8 ps lies within 0.02 ps of 2 ps. At ss_cold,
+  read from 1000 or 1400 ns in 2.4 µs runs, 4 ps against 8 ps moves supply_jitter by under 0.1 ps and the
+  open-loop share by 4.7 % (23.30 against 22.25 ps), as at tt, and leaves three times the fit residual (50 against
+  17 fs). No 2 ps run was made at ss_cold.
+- **The delay runs were longer and finer than their reading needs.** The lanes' edge shifts settle within
+  0.006 ps by 18 ns and fb's first edge at 4 ns already reads within 0.005 ps, while both runs went on to 40 ns at
+  1 ps. Fix: fb is read from 8 ns, the lanes from 18 ns, and the runs stop at 28 ns (23 lane edges and at least two
+  fb edges). An edge within 0.5 ns of the end is left out, because its partner in the other run can fall past the
+  end (a first try at 27 ns stopped on that). The deck uses KLU and a 4 ps step.
+
+Step at tt, read from 400 to 1400 ns with the new fit. supply_jitter is recombined with that run's delay ripples
+and loop transfer. CPU is of one run alone, on a shared machine.
+
+| step | tank frequency (GHz) | oscillator, open loop (ps pp) | modulation (kHz) | supply_jitter (ps) | fit residual (fs) | CPU (s/µs) |
+|---|---|---|---|---|---|---|
+| 2 ps | 4.9042 | 16.31 | 251.3 | 14.65 | 4.4 | 421 |
+| 4 ps | 4.8991 | 17.06 | 262.6 | 14.48 | 11.5 | 216 |
+| 6 ps | 4.8920 | 16.11 | 247.6 | 14.63 | 10.5 | 166 |
+| 8 ps | 4.8817 | 16.10 | 246.9 | 14.64 | 15.9 | 120 |
+| 12 ps | 4.8516 | 15.97 | 243.3 | 14.44 | 37.6 | 101 |
+
+The phasor against the read's start, one ripple period each, as the open-loop share and supply_jitter in ps. The
+old fit is the quadratic drift term without harmonics. The 8 ps runs at ss_cold lasted 2.4 µs, the others 2.15 µs.
+
+| read from | tt 4 ps, old fit | tt 4 ps, new fit | tt 8 ps, new fit | ss_cold 8 ps, old fit | ss_cold 8 ps, new fit |
+|---|---|---|---|---|---|
+| 150 ns | 13.30, 14.87 | 16.42, 11.80 | 15.37, 12.38 | 29.42, 57.92 | 22.96, 64.20 |
+| 400 ns | 16.95, 14.25 | 17.06, 14.48 | 16.10, 14.64 | 21.74, 59.67 | 21.53, 59.94 |
+| 600 ns | 16.94, 14.30 | 16.93, 14.49 | 16.06, 14.64 | 21.70, 59.85 | 22.13, 59.75 |
+| 1000 ns | | | | 22.32, 60.71 | 22.24, 59.74 |
+| 1150 ns (tt), 1400 ns (ss_cold) | 17.04, 14.54 | 16.92, 14.50 | 16.06, 14.64 | 22.04, 59.22 | 22.27, 59.76 |
+
+The delay deck at tt, 40 ns runs alone, half the difference of the +20 and −20 mV runs.
+
+| solver, step | fb delay ripple (ps) | lane i delay ripple (ps) | CPU of a run (s) |
+|---|---|---|---|
+| default, 1 ps (before) | −10.4627 | −3.4465 | 35 |
+| KLU, 1 ps | −10.4627 | −3.4465 | 31 |
+| KLU, 0.5 ps | −10.4630 | −3.4466 | 62 |
+| KLU, 2 ps | −10.4615 | −3.4462 | 16 |
+| KLU, 4 ps | −10.4557 | −3.4455 | 9 |
+
+Before and after. Before is 0897511 with each run's CPU added (`GIELO_WORKERS=2 signoff sim signoff/gielo.toml
+ripple --corner tt`, and the same with `GIELO_WORKERS=1 ... --corner ss_cold` from a copy of that commit). After
+is this change (`GIELO_WORKERS=1 python3 sim/ripple.py --corner tt`, the Makefile's path, and `GIELO_WORKERS=1
+signoff sim signoff/gielo.toml ripple --corner ss_cold`). The after runs shared the machine at a load of about 8
+on 8 cores, where the lock point's unchanged runs took up to 3 % more CPU at tt than in the before run. With one
+worker the lock point and the other parts run one after the other, so the wall times are not comparable at tt.
+
+| figure | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| supply_jitter_pp_ps | 14.88 | 14.64 | 57.49 | 59.75 |
+| ripple_osc_open_pp_ps | 13.30 | 16.06 | 30.25 | 22.13 |
+| ripple_osc_pp_ps (through the loop) | 10.64 | 12.85 | 22.81 | 16.69 |
+| ripple_fb_delay_pp_ps | 20.93 | 20.91 | 69.88 | 69.85 |
+| ripple_fb_pp_ps (through the loop) | 22.87 | 22.85 | 75.77 | 75.74 |
+| ripple_lane_pp_ps | 6.894 | 6.894 | 10.35 | 10.35 |
+| osc_df_khz | 204.7 | 246.3 | 465.9 | 339.6 |
+| osc_settle_change_pct | | 0.043 | | 1.54 |
+| ripple_osc_cpu_s | 254.9 | 226.5 | 279.3 | 222.1 |
+| ripple_lock_cpu_s | 162.4 | 166.6 | 211.3 | 210.2 |
+| ripple_delay_cpu_s | 70.4 | 17.5 | 69.6 | 14.3 |
+| ripple_bias_cpu_s and ripple_pump_filter_cpu_s | 6.9 | 5.6 | 6.2 | 8.4 |
+| ripple_cpu_min | 8.24 | 6.94 | 9.44 | 7.58 |
+| ripple_wall_s | 419 (two workers) | 419 (one worker) | 569 | 458 |
+
+The bench takes 16 % less CPU at tt and 20 % less at ss_cold, well short of the cut the plan needs. The delay runs
+fell to a quarter or a fifth. The oscillator run fell by a tenth to a fifth only, because the settled read needs 1.6 µs of the
+slice in place of 1.15 µs, and the coarser step pays for most of that. The lock point (sim/vco_sweep.py's
+calibration, band search and short curve, unchanged here) is now the largest part, at 166 s of 416 s at tt.
+supply_jitter moves by −0.24 ps at tt and +2.26 ps at ss_cold, which is the correction of the oscillator's read,
+not an effect of the cut. The old read from 150 ns gave the oscillator's share 17 % lower at tt and 37 % higher
+at ss_cold than the new one, so the oscillator shares in the supply-ripple note above and the supply_jitter
+figures of the clean-clone sign-offs came from the old read. The feedback and lane shares, which decide the
+figure, moved by at most 0.03 ps. At ss_cold osc_settle_change_pct is still 1.5 %, and the share read from 1400 ns
+is 0.6 % above the bench's, so the slice's start is the open item. A settled start for it (the source of the
+relaxation found, then set by .ic) would shorten the run by the 600 ns lead-in.
