@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -217,6 +218,17 @@ BAD = re.compile(r"(error|cannot|could not|failed|aborted|singular|timestep too 
                  r"no convergence|unknown|undefined)", re.I)
 
 
+CPU_RUNS = []          # (folder, deck name, CPU s) of every ngspice run of this process
+CPU_LOCK = threading.Lock()
+
+
+def cpu_under(*folders):
+    """CPU seconds of this process's ngspice runs in these folders or below them."""
+    roots = [Path(f).resolve() for f in folders]
+    with CPU_LOCK:
+        return sum(c for f, _, c in CPU_RUNS if any(f == r or r in f.parents for r in roots))
+
+
 def run_ngspice(deck_text, folder, name, timeout=3000, allow_failed_meas=()):
     """Run one deck in its own folder, one thread; return {figure: value} of its 'name = number' lines.
 
@@ -228,14 +240,32 @@ def run_ngspice(deck_text, folder, name, timeout=3000, allow_failed_meas=()):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
+    out, err = folder / f"{name}.stdout", folder / f"{name}.stderr"
     try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck}: ngspice ran past {timeout} s")
+        with open(out, "w") as fo, open(err, "w") as fe:
+            proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=fo, stderr=fe)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH")
-    log.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+
+    # wait4, not wait: its rusage gives this run's own CPU time while other threads run theirs
+    timer = threading.Timer(timeout, proc.kill)
+    timer.start()
+    try:
+        _, status, usage = os.wait4(proc.pid, 0)
+    finally:
+        expired = not timer.is_alive()
+        timer.cancel()
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    with CPU_LOCK:
+        CPU_RUNS.append((folder.resolve(), name, cpu))
+    stdout, stderr = out.read_text(errors="replace"), err.read_text(errors="replace")
+    out.unlink()
+    err.unlink()
+    log.write_text(stdout + "\n--- stderr ---\n" + stderr + f"\n--- cpu_s {cpu:.2f} ---\n")
+    if expired:
+        raise BenchError(f"{deck}: ngspice ran past {timeout} s")
+    proc.stdout, proc.stderr = stdout, stderr
     text = proc.stdout + proc.stderr
     errs = []
     for line in text.splitlines():

@@ -21,7 +21,8 @@
    a 0.5 % reference frequency step and on a 20 ps phase step (the filter's R, C1, C2 from sim/lf_tb.sp).
 Prints settle_phase_error_ps, lock_phase_error_ps, power_mw and model_error_pct as the specification defines
 them, each block's share of power_mw over the same window (power_<block>_mw, through the 0 V source on its
-supply in gielo_core), each stage's wall time (LR-5) and the bench's wall and CPU time.
+supply in gielo_core), each stage's wall time (LR-5) and CPU time (from its own ngspice runs, the model check's from
+run.py) and the bench's wall and CPU time.
 """
 import argparse
 import json
@@ -289,6 +290,7 @@ def run(a, setup, fref, say):
     (setup.dir / "fit.json").write_text(json.dumps({"c": [float(x) for x in c], "vlock": vlock, "fref": fref,
                                                      "band": band, "tail": tail}))
     say("calibration_wall_s", time.time() - t0, ".4g")
+    say("calibration_cpu_s", g.cpu_under(setup.dir), ".4g")
     t0 = time.time()
     if a.model_check_only:
         print(model_check(setup), flush=True)
@@ -310,6 +312,7 @@ def run(a, setup, fref, say):
             if k in s["figs"]:
                 say(k, s["figs"][k], ".5g")
         say("settle_wall_s", time.time() - t0, ".4g")
+        say("settle_cpu_s", g.cpu_under(setup.dir / "settle"), ".4g")
         t0 = time.time()
         L = lock_runs(setup, band, tail, fref, s["vctrl"], lag, kvco)
         say("lock_start_vctrl_v", L["vstart"])
@@ -322,6 +325,8 @@ def run(a, setup, fref, say):
         for b, p in L["blocks_mw"].items():
             say(f"power_{b}_mw", p, ".4g")
         say("lock_wall_s", time.time() - t0, ".4g")
+        runs = ["lock_op", "lock"] + [f"lock_probe{k}" for k in range(4)]
+        say("lock_cpu_s", g.cpu_under(*(setup.dir / r for r in runs)), ".4g")
         np.savez(setup.dir / "loop_result.npz", settle_t=s["t"], settle_vc=s["vc"], settle_off=s["offsets"],
                  settle_tr=s["tr"], lock_t=L["t"], lock_vc=L["vc"], lock_off=L["offsets"],
                  curve_v=[r["vctrl"] for r in curve], curve_f=[r["freq_ghz"] for r in curve])
@@ -331,6 +336,7 @@ def run(a, setup, fref, say):
         if fut_top is not None:
             print(fut_top.result(), flush=True)
             say("top_wall_s", time.time() - tmc, ".4g")
+            say("top_cpu_s", g.cpu_under(setup.dir / "top"), ".4g")
         ex.shutdown()
 
 

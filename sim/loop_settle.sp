@@ -67,6 +67,8 @@ alogic [d_ref d_fb d_rst_n d_amp_ok d_perr d_regclk d_we d_a3 d_a2 d_a1 d_a0
 + d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0] logic
 .model logic d_cosim (simulation="./gielo_cosim.so" delay=1p)
 .ic v(ph)={-fref*(2n+tlag)} v(vctrl)={vstart} v(xlf.nz)={vstart} v(up)=0 v(dn)=0
+* only what the bench reads
+.save v(refclk) v(fb) v(vctrl) v(xlf.nz) v(pump_en) v(cp_en) v(hold) v(lock)
 .tran 10p {tstop} 0 100p
 .control
 * build the logic (about 10 s) and its stimulus here, at run time; a failed build leaves no library to load

@@ -67,7 +67,9 @@ def deck(vctrl, x, step, fref, edge="pulse"):
     return "\n".join([
         f"* pump_charge: bias-fed PFD and pump, fb {x} ps after ref, vctrl {vctrl:.4f} V",
         ".include header.spice", ".include cells.spice",
-        ".option method=trap trtol=1",
+        # KLU and the one saved current: the charges agree to all ten printed digits with the default solver and
+        # every node saved, at 0.73 of the CPU
+        ".option method=trap trtol=1 klu",
         f".param fref={fref}", f".param vst={vctrl}",
         "vdd vdd18 0 {vdd}", "von on 0 {vdd}", "voff off 0 0",
         "xbias on off vdd18 vref_ldo vref_pk ir vbv0 vbv1 vbv2 vmid vbn_cml 0 bias",
@@ -86,6 +88,7 @@ def deck(vctrl, x, step, fref, edge="pulse"):
         f"bps ps 0 v={{0.25*({windows})*sin(2*pi*time/{PACE * step:g}p)}}", "cps ps 0 10f",
         f"bpc pc 0 v={{0.25*({windows})*cos(2*pi*time/{PACE * step:g}p)}}", "cpc pc 0 10f",
         "* charge into vctrl over whole cycles, each from 1 ns before its reference edge",
+        ".save i(vm)",
         f".tran {step / 2:g}p {tb + 0.2e-9:.5e} 0 {QUIET_PS * step / STEP_PS:g}p",
         ".control", "run",
         f"meas tran q integ i(vm) from={ta:.6e} to={tb:.6e}",
@@ -132,9 +135,9 @@ def slopes(xs, qs, x0, dense_step_ps=DENSE_STEP_PS):
     return out, small
 
 
-def measure(setup, vctrl, fref, folder, workers=2, say=print, dense_step_ps=DENSE_STEP_PS):
-    """Charge table, lock offset and slopes at vctrl and fref, dense_step_ps apart within +-WINDOW_PS of the lock
-    offset.  Returns a dict (see the figures printed)."""
+def measure(setup, vctrl, fref, folder, workers=2, say=print, dense_step_ps=DENSE_STEP_PS, coarse_ps=COARSE_PS):
+    """Charge table, lock offset and slopes at vctrl and fref: the coarse offsets, and dense_step_ps apart within
+    +-WINDOW_PS of the lock offset.  Returns a dict (see the figures printed)."""
     folder = Path(folder)
     t0, c0 = time.time(), os.times()
     with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
@@ -143,9 +146,9 @@ def measure(setup, vctrl, fref, folder, workers=2, say=print, dense_step_ps=DENS
             return {j: f.result() for j, f in futs.items()}
 
         # coarse grid and the step check, then 10 ps around the lock offset
-        got = batch([(x, STEP_PS) for x in COARSE_PS] + [(x, STEP_PS / 2) for x in CHECK_PS])
+        got = batch([(x, STEP_PS) for x in coarse_ps] + [(x, STEP_PS / 2) for x in CHECK_PS])
         icp = icp_dc(setup, folder)
-        x0 = crossing(COARSE_PS, [got[(x, STEP_PS)] for x in COARSE_PS])
+        x0 = crossing(coarse_ps, [got[(x, STEP_PS)] for x in coarse_ps])
         centre = dense_step_ps * round(x0 / dense_step_ps)
         dense = [centre + k * dense_step_ps for k in range(-WINDOW_PS // dense_step_ps - 1,
                                                              WINDOW_PS // dense_step_ps + 2)]
@@ -182,11 +185,15 @@ def measure(setup, vctrl, fref, folder, workers=2, say=print, dense_step_ps=DENS
 
 
 def step_edge_offset(setup, vctrl, fref, x0, folder, workers=2, say=print):
-    """The lock offset for model/check/step.sp's fb edge [s]: that edge 30, 20, 10 and 0 ps before the pulse's
-    lock offset x0 [s], then further out 10 ps at a time until the charge changes sign; zero by interpolation."""
+    """The lock offset for model/check/step.sp's fb edge [s]: that edge 30 and 20 ps before the pulse's lock
+    offset x0 [s], then further out 10 ps at a time until the charge changes sign; zero by interpolation between
+    the two offsets that bracket it."""
     folder = Path(folder)
     c = int(round(x0 * 1e12))
-    xs = [c - 30, c - 20, c - 10, c]
+
+    # the zero lay 16 to 25 ps before x0 over the corners in the sign-off of bebe1ed: start at the bracket of
+    # tt, ss_hot and ss_cold and widen from there, since only the bracket is read
+    xs = [c - 30, c - 20]
     with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
         got = dict(zip(xs, ex.map(lambda x: run_one(setup, folder, vctrl, fref, x, STEP_PS, "step"), xs)))
         for _ in range(8):

@@ -220,8 +220,11 @@ def main():
                     help="s of response after the frequency step (settled within 1.5 %% of its final value)")
     ap.add_argument("--phase-window", type=float, default=0.4e-6,
                     help="s after the phase step, where the response is within 5 %% of its peak of zero")
-    ap.add_argument("--tmax-ps", type=float, default=10.0, help="step of the frequency step's run over the reference edges")
-    ap.add_argument("--quiet-ps", type=float, default=50.0, help="maximum step of the frequency step's run elsewhere")
+    # the frequency step at 20 and 100 ps: halving both moved model_error_pct 0.22 points at tt (3.24 to 3.02), a
+    # third of a tenth of its margin.  The phase step keeps 5 and 25 ps, since at 10 and 50 its figure read 7.57 %
+    # against 3.79 %.
+    ap.add_argument("--tmax-ps", type=float, default=20.0, help="step of the frequency step's run over the reference edges")
+    ap.add_argument("--quiet-ps", type=float, default=100.0, help="maximum step of the frequency step's run elsewhere")
     ap.add_argument("--phase-quiet-ps", type=float, default=25.0, help="maximum step of the phase step's run elsewhere")
     ap.add_argument("--phase-tmax-ps", type=float, default=5.0, help="step of the phase step's run over the reference edges")
     ap.add_argument("--model-only", action="store_true",
@@ -252,15 +255,19 @@ def main():
                 say=lambda line: print(line, flush=True))
             pfile.write_text(json.dumps(pc, indent=1))
     else:
-        # 20 ps apart near lock: the table feeds the loops, the 10 ps slope row is the blocks bench's
+        # 20 ps apart near lock: the table feeds the loops, the 10 ps slope row is the blocks bench's.  No coarse
+        # offset below -100 ps: both steps move fb late (at tt the offsets ran from 6 to 527 ps on the frequency
+        # step and from 3 to 27 ps on the phase step), so the loops never read the table there.
         pc = pump_charge.measure(setup, fit["vlock"], fref, setup.dir / "pump_charge", workers=2,
-                                 say=lambda line: print(line, flush=True), dense_step_ps=20)
+                                 say=lambda line: print(line, flush=True), dense_step_ps=20,
+                                 coarse_ps=[x for x in pump_charge.COARSE_PS if x >= -100])
         # the transistor side's own lock offset: its fb edge (tanh through 20 ps of RC) is slower than the 30 ps
         # ramp of the table's runs, and at tt its charge crosses zero about 20 ps earlier
         pc["lock_offset_step_edge_s"] = pump_charge.step_edge_offset(
             setup, fit["vlock"], fref, pc["lock_offset_s"], setup.dir / "pump_charge", workers=2,
             say=lambda line: print(line, flush=True))
         pfile.write_text(json.dumps(pc, indent=1))
+    print(f"model_check_pump_cpu_s = {g.cpu_under(setup.dir / 'pump_charge'):.4g}", flush=True)
     params = dict(params, icp_a=pc["slope_a"], icp_dc_a=pc["icp_dc_a"],
                   pump_charge={"offset_s": pc["offset_s"], "charge_c": pc["charge_c"]})
     lag = pc["lock_offset_s"]                   # the real-number loop's start (its table's zero)

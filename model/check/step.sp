@@ -23,7 +23,7 @@
 .param tmax=25p
 .param tquiet=25p
 .param tstep={t0 + kstep/fref}
-.option method=trap
+.option method=trap klu
 vdd vdd18 0 {vdd}
 von on 0 {vdd}
 voff off 0 0

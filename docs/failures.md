@@ -1133,3 +1133,86 @@ neither deck was kept.
   the paced runs 3.010 (10/50 ps) and 4.053 (5/25 ps); halved (2.5/12.5 ps, both) 2.985 and 4.174, so halving
   moves them 0.03 and 0.12 points against a tenth of the margin, 0.6. The frequency step's run took 386 CPU s
   paced, and both runs together 990 s at 5/25 ps, against about 1207 s with the shorter windows alone.
+
+### The loop bench's stages at tt
+- **The loop bench took 2507 CPU seconds at tt, 1104 of them in the model check.** Each stage's CPU is now
+  printed from the rusage of its own ngspice runs (`run_ngspice` waits on each run with wait4, and the bench sums
+  the runs under a stage's folders): calibration 173 s, settling run 382 s, lock start 432 s, top deck 416 s and
+  model check 1104 s. Of the model check, the pump-charge table with the step deck's edge took 397 s and the two
+  step runs 681 s (frequency step 383 s, phase step 298 s). Causes, from those runs:
+  - The model check's table ran the coarse offsets −500, −300, −200 and −150 ps, which neither loop reads. Both
+    steps move fb late, and at tt the offsets ran from 6 to 527 ps on the frequency step and from 3 to 27 ps on
+    the phase step.
+  - The search for the step deck's own zero ran four offsets, while only the two that bracket the zero are read.
+  - The pump-charge runs solved with the default solver, and they and the settling run saved every node.
+  - The frequency step's run (10 ps over the edges, 50 ps elsewhere) was finer than its figure needs.
+- **Fix.** The model check's table keeps its coarse offsets from −100 ps up (the blocks bench's table is
+  unchanged). The step deck's zero is searched from x0 − 30 and x0 − 20 ps outwards. In the sign-off of bebe1ed it
+  lay 16 to 25 ps before x0, so two runs bracket it at tt, ss_hot and ss_cold and three at ff_cold and ff_hot,
+  against four or more before. The pump-charge deck uses KLU and saves only its meter's current, and the settling
+  run saves only what the bench reads. The frequency step runs at 20 ps over the edges and 100 ps elsewhere.
+  Halving that step moves model_error_pct from 3.24 to 3.02 %, a third of a tenth of its margin.
+- **Not kept.** The phase step at 10 and 50 ps read 7.57 % against 3.79 %, so it keeps 5 and 25 ps. KLU in the
+  settling run moved settle_phase_error_ps from 0.024 to 0.32 ps and the lock start's vctrl by 0.06 mV, and
+  lock_phase_error_ps from 34.86 to 34.56 ps. That is within a tenth of the margins, but it bought only 13 % of a
+  150 ns run, and where the lock start's last probe lands moves the lock row by several ps at other corners
+  (above). KLU in the step deck is kept although it saves nothing (paired 0.3 µs phase-step runs 134.7 and 133.1
+  CPU s), because the runs below were made with it. Its figures are the same to the last printed digit. A save
+  list in the top deck made its paired 400 ns runs 239.5 CPU s against 212.2 s without it, so the deck is
+  unchanged.
+
+Figures from `GIELO_WORKERS=2 taskset -c 6,7 signoff sim signoff/gielo.toml loop --corner tt`, before on 0897511
+with the per-stage CPU added and after on this change, each run alone on two cores while other jobs used the other
+six. The after run still had KLU in the settling run and the top deck's save list, so its settle and lock figures
+are those of the variant above and its top CPU is that of the save list. The committed settling deck differs from
+the one before only by its save list, and a 150 ns run of both wrote the same waveforms byte for byte, so the lock
+start's inputs and its figures are those of the before run.
+
+| figure (tt) | limit | a tenth of the margin | before | after |
+|---|---|---|---|---|
+| settle_phase_error_ps | 30 | 3.0 | 0.02393 | 0.02393 (KLU variant 0.3235) |
+| lock_phase_error_ps | 100 | 6.5 | 34.86 | 34.86 (KLU variant 34.56) |
+| power_mw | 60 | 2.4 | 35.79 | 35.79 |
+| model_error_pct | 10 | 0.70 | 3.018 | 3.24 |
+| top_reg_readback_ok | 1 | | 1 | 1 |
+| top_bias_en_ns, top_ldo_en_ns | | | 61.1475, 544.416 | 61.1475, 544.416 |
+| phase_step_error_pct | | 0.62 at 10 % | 3.793 | 3.793 |
+| step_peak_mv, step_peak_us, step_final_mv | | | 156.5, 0.4386, 132.8 | 157.1, 0.4451, 133.3 |
+| model_peak_mv, model_peak_us, model_final_mv | | | 154.9, 0.5036, 134.2 | 154.9, 0.5036, 134.2 |
+| linear_error_pct, model_linear_diff_pct | | | 4.436, 5.449 | 4.686, 5.449 |
+| every phase_* figure | | | | unchanged |
+| pump_lock_offset_ps, pump_slope_ua, pump_slope_ratio (min, max) | | | 19.64, 71.748, 0.9095 (0.9095, 1.054) | unchanged |
+| pump_step_check_pct, pump_lock_offset_step_edge_ps | | | 0.13, −1.058 | unchanged |
+
+Every charge of the table at the offsets it keeps is the same to five digits, and one run at +20 ps gave the same
+charge to ten digits on KLU with the one saved current as on the default solver with every node.
+
+Under the other jobs' load one deck's CPU varied by up to a quarter between runs, more than this cut, and the
+two bench runs came to 2507 and 2555 CPU seconds. The decks that changed were therefore also run in pairs,
+before and after side by side on the same two cores.
+
+| stage, bench run | before: CPU, wall (s) | after: CPU, wall (s) |
+|---|---|---|
+| calibration | 173, 173 | 179, 180 |
+| settling run | 382, 768 | 372, 731 (KLU variant) |
+| lock start (op, two probes, lock run) | 432, 568 | 490, 618 |
+| top deck | 416, 871 | 491, 966 |
+| model check | 1104, 1336 | 1022, 1349 |
+| pump-charge table and the step deck's edge (runs) | 397 (30) | 286 (24) |
+| the two step runs | 681, 702 | 709, 708 |
+| the bench | 2507, 1510 | 2555, 1528 |
+
+| deck, paired runs | before (CPU s) | after (CPU s) |
+|---|---|---|
+| the frequency step's run | 367.6 | 295.5 |
+| the phase step's run, stopped at 0.3 µs | 134.7 | 133.1 |
+| one pump-charge run, +20 ps | 11.53 | 8.46 |
+| the settling run, stopped at 150 ns | 47.2 | 45.3 |
+| the top deck, stopped at 400 ns (save list, not kept) | 212.2 | 239.5 |
+
+The cut comes to about 200 to 250 CPU seconds a corner, 8 to 10 % of the bench: 72 s in the frequency step's run,
+110 s (in the bench runs) to 165 s (from the paired run's 0.73 and 24 runs for 30) in the table, and about 15 s in
+the settling run. That is far from what the plan needs. What remains is set by the phase step's run at 5 ps over
+its edges, the lock start's whole-loop probes and lock run at 4 ps (50 steps a cycle), the settling run's 1.5 µs
+with the logic's breakpoints, and at tt the top deck, where div2 free-runs at about 5.1 GHz from 300 ns. ss_cold
+was not run.
