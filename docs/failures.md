@@ -1214,5 +1214,12 @@ The cut comes to about 200 to 250 CPU seconds a corner, 8 to 10 % of the bench: 
 110 s (in the bench runs) to 165 s (from the paired run's 0.73 and 24 runs for 30) in the table, and about 15 s in
 the settling run. That is far from what the plan needs. What remains is set by the phase step's run at 5 ps over
 its edges, the lock start's whole-loop probes and lock run at 4 ps (50 steps a cycle), the settling run's 1.5 µs
-with the logic's breakpoints, and at tt the top deck, where div2 free-runs at about 5.1 GHz from 300 ns. ss_cold
-was not run.
+with the logic's breakpoints, and at tt the top deck, where div2 free-runs at about 5.1 GHz from 300 ns.
+
+At ss_cold only the model check was run (`GIELO_WORKERS=2 taskset -c 6,7 make model-check CORNER=ss_cold` on
+d239725, 967 CPU s, its model check 718 s), and the frequency step again at 10 and 50 ps on that run's table
+(model/check/run.py --model-only with --tmax-ps 10 --quiet-ps 50). The step deck's zero took two runs (−11 and −1
+ps, zero at −6.445 ps), and the offsets ran from 0.8 to 531 ps on the frequency step and from −1.9 to 21.6 ps on
+the phase step, inside the table's kept offsets. Halving the step moves model_error_pct from 3.627 to 3.712 %,
+against a tenth of its margin of 0.64, and its run took 244 CPU s at 20 and 100 ps and 308 s at 10 and 50 ps. The
+settling run, the lock start and the top deck were not run at ss_cold, and no sign-off was run.
