@@ -10,7 +10,7 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
+import threading
 import time
 import tomllib
 from pathlib import Path
@@ -220,35 +220,16 @@ BAD = re.compile(r"(error|cannot|could not|failed|aborted|singular|timestep too 
                  r"no convergence|unknown|undefined)", re.I)
 
 
-# every ngspice run of this process: (deck, wall s, CPU s of that child alone)
-RUNS = []
+CPU_RUNS = []          # (folder, deck name, CPU s) of every ngspice run of this process
+RUNS = []              # (deck, wall s, CPU s) of the same runs, in the order they ended
+CPU_LOCK = threading.Lock()
 
 
-def _ngspice(deck, timeout):
-    """ngspice -b on one deck; reaped with wait4, so that each run's own CPU time is known even when several
-    run side by side from threads (RUSAGE_CHILDREN sums them all)."""
-    t0 = time.time()
-    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
-        try:
-            proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=err,
-                                    text=True)
-        except FileNotFoundError:
-            raise BenchError("ngspice is not on PATH")
-        while True:
-            pid, status, ru = os.wait4(proc.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.time() - t0 > timeout:
-                proc.kill()
-                os.wait4(proc.pid, 0)
-                proc.returncode = -9
-                raise BenchError(f"{deck}: ngspice ran past {timeout} s")
-            time.sleep(0.2)
-        proc.returncode = os.waitstatus_to_exitcode(status)
-        RUNS.append((str(deck), time.time() - t0, ru.ru_utime + ru.ru_stime))
-        out.seek(0)
-        err.seek(0)
-        return SimpleNamespace(returncode=proc.returncode, stdout=out.read(), stderr=err.read())
+def cpu_under(*folders):
+    """CPU seconds of this process's ngspice runs in these folders or below them."""
+    roots = [Path(f).resolve() for f in folders]
+    with CPU_LOCK:
+        return sum(c for f, _, c in CPU_RUNS if any(f == r or r in f.parents for r in roots))
 
 
 def run_ngspice(deck_text, folder, name, timeout=3000, allow_failed_meas=()):
@@ -262,8 +243,34 @@ def run_ngspice(deck_text, folder, name, timeout=3000, allow_failed_meas=()):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    proc = _ngspice(deck, timeout)
-    log.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+    out, err = folder / f"{name}.stdout", folder / f"{name}.stderr"
+    try:
+        with open(out, "w") as fo, open(err, "w") as fe:
+            proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=fo, stderr=fe)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH")
+
+    # wait4, not wait: its rusage gives this run's own CPU time while other threads run theirs
+    t0 = time.time()
+    timer = threading.Timer(timeout, proc.kill)
+    timer.start()
+    try:
+        _, status, usage = os.wait4(proc.pid, 0)
+    finally:
+        expired = not timer.is_alive()
+        timer.cancel()
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    with CPU_LOCK:
+        CPU_RUNS.append((folder.resolve(), name, cpu))
+        RUNS.append((str(deck), time.time() - t0, cpu))
+    stdout, stderr = out.read_text(errors="replace"), err.read_text(errors="replace")
+    out.unlink()
+    err.unlink()
+    log.write_text(stdout + "\n--- stderr ---\n" + stderr + f"\n--- cpu_s {cpu:.2f} ---\n")
+    if expired:
+        raise BenchError(f"{deck}: ngspice ran past {timeout} s")
+    proc.stdout, proc.stderr = stdout, stderr
     text = proc.stdout + proc.stderr
     errs = []
     for line in text.splitlines():
