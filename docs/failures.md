@@ -1403,3 +1403,42 @@ ps, zero at −6.445 ps), and the offsets ran from 0.8 to 531 ps on the frequenc
 the phase step, inside the table's kept offsets. Halving the step moves model_error_pct from 3.627 to 3.712 %,
 against a tenth of its margin of 0.64, and its run took 244 CPU s at 20 and 100 ps and 308 s at 10 and 50 ps. The
 settling run, the lock start and the top deck were not run at ss_cold, and no sign-off was run.
+
+### The VCO slice on the bias cell (design review CR-8): built on a branch, not taken
+- **The slice takes the bias cell's outputs as ideal sources at their DC values** (sim/vco_sweep.py, `bias_op`),
+  so neither the cell's output impedance nor the ripple that div2q's kickback puts on vbn_cml reaches a VCO
+  figure. Tried: every run of the slice with the bias cell in it, fed from vdd18 as in gielo_core, its outputs on
+  the VCO, pkdet, the LDO and the CML tails (the pump, the only block on icp_ref and vmid, left out since vctrl is
+  a source there), the calibration with fast high as the sequencer holds it.
+- **From the operating point the oscillator's start moves the filtered outputs.** The operating point already
+  sets every bias output (no DC current flows into the varactor gates, the LDO's and pkdet's inputs or the CML
+  tails), so a `.ic` on the cell changes nothing. Running, the tank's common mode sits 6 to 7 mV lower (tt,
+  band 8, vmid), and the charge the varactor MIMs and pkdet's comparator take comes out of the filter capacitors
+  behind 6 MOhm, which need about 20 us to recover: vbv0..2 read 2.4 to 2.8 mV low, vref_pk 2.2 mV high, the
+  point 0.31 MHz high at tt. Holding the five filtered outputs at their operating point through 2 Ohm until the
+  first reading's windows open fixed the first reading (within 0.04 mV); each later level of a swept run still
+  carries the charge of the steps before it (at tt up to 1.34 MHz low by the 19th level, at ss_cold band edges
+  and vmid readings up to 3.3 MHz off), an offset of the bench, since in lock the filters have had tens of us.
+  Holding again at every level stopped both chained runs at ss_cold near 1 us with "timestep too small" (an ideal
+  switch, a ramped conductance, the edges moved 30 ps off the steps).
+- **It costs 2.25 times the CPU**, not the 46 % once estimated from the device count: the cell's kit resistors,
+  bipolars and MIMs add 329 equations to the slice's 754. At ss_cold (`make drift CORNER=ss_cold`, 0897511 on
+  sources against the branch with the cell, before the shorter reading windows):
+
+| ss_cold | sources | bias cell |
+|---|---|---|
+| vco_fmin_ghz / vco_fmax_ghz | 4.30077 / 5.51603 | 4.30055 / 5.51371 |
+| band_overlap_min_pct | 51.61 | 51.89 |
+| swing_min_v / swing_max_v | 0.8735 / 0.963 | 0.8735 / 0.9632 |
+| kvco_lock_min / max (MHz/V) | 184.9 / 235.4 | 175.1 / 234.5 |
+| reserve_below_min / above_min (MHz) | 22.46 / 52.15 | 21.69 / 51.49 |
+| drift_lock_kvco_min (MHz/V) | 56.64 | 56.34 |
+| drift_swing_min_v / max_v | 0.7049 / 0.9522 | 0.7048 / 0.9521 |
+| vco_bench_core_min / drift_core_min | 20.27 / 2.912 | 46.24 / 5.993 |
+
+  Every row stays on the same side of its limit. Not taken: it would add more CPU (about 26 CPU minutes a corner
+  in the VCO bench alone) than the reading windows saved (about 7.5), while the sign-off is still over the
+  minutes a run may take, and its later levels read an offset that the sources do not. What it needs first: a
+  start with the tank's running common mode set, so that the filters start charged as in lock, and a cheaper
+  bias cell netlist for the slice (its start-up and trim parts, which a settled run does not exercise). Stays in
+  the pending list (real_sources_slice).
