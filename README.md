@@ -91,16 +91,19 @@ comes from a failed run.
 ## Results
 
 Figures of the sign-off, `signoff run signoff/gielo.toml` as `.ci/run` runs it on a clean clone with CI=true and
-an empty HOME: commit caa701a, 2026-12-24. Every command-bench run finished (bench.status ok, 17 runs: blocks, loop
+an empty HOME: commit b43d0a7, 2026-12-24. Every command-bench run finished (bench.status ok, 17 runs: blocks, loop
 and ripple at five corners, logic and flow once), the drawn divider's verdict was SIGNOFF PASS div2q with its
 layout fault caught, and the loop's SIGNOFF OPEN, every miss being a row of `signoff/pending`, with all five of its
-planted faults caught; `.ci/run` exited 0. The whole `.ci/run` took 102 minutes on 8 cores and 756 CPU minutes of
-user time (from `time` around it), against 119.7 minutes and 928 CPU minutes for bebe1ed: still over the 100
-minutes that a run may take and far over the plan's 45 minutes and 200 CPU minutes (see "Sign-off time" below).
-Against the run of bebe1ed no row that was met is missed; the model rows moved by at most 0.11 MHz and 0.4 of
-a degree (ff_hot, where the pump's slope fell from a noisy 88.3 to 84 µA with the paced step), model_check by up to
-0.26 points (the model check's paced step), and the quad rows by up to 0.09 ps (div2q's clock now through the
-tank, the quad deck at 2 ps). The table is
+planted faults caught; `.ci/run` exited 0. The whole `.ci/run` took 74.5 minutes on 8 cores and 533 CPU minutes of
+user time (from `time` around it), against 102 minutes and 756 CPU minutes for caa701a: under the 100 minutes that
+a run may take, still over the plan's 45 minutes and 200 CPU minutes (see "Sign-off time" below).
+Against the run of caa701a no row that was met is missed and the quad, buffer and detector rows are the same.
+The VCO rows moved by at most 0.41 points (band_overlap, the shorter reading windows), the settle and lock rows by
+at most 1.2 ps, cold_start by at most 0.4 µs, model_check by up to 0.21 points (the frequency step's run at 20/100 ps), supply_jitter by up to
+2.1 ps (the oscillator's read once settled), and loop_bw_min at ss_cold from 1.817 to 1.655 MHz: there the logic's
+search in the real-number loop took band 5 for 153.8 MHz, where its neighbours take band 6, and locks at 0.397 V
+on band 5's flat foot (Kvco 167 MHz/V); the worst corner, ss_hot, moved from 1.600 to 1.585 MHz (failures notes,
+sign-off time, attempt 2). The table is
 written by `docs/results_table.py` from that run's `values.csv` (signoff's figures: for a row with samples its
 worst sample, for a sigma row its sigma), each figure against its limit; a row marked unmet or not built stands in
 `signoff/pending`. power, lock_typical, pkdet_sigma, the logic, flow, reset and top_readback rows are judged at tt
@@ -112,25 +115,25 @@ The margin column gives the distance of the worst corner's figure from its limit
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | margin | status |
 |---|---|---|---|---|---|---|---|---|
-| vco_fmin (GHz) | ≤ 4.8 | 4.475 | 4.261 | 4.301 | 4.677 | 4.654 | 0.1228 at ff_cold (3 %) | met |
-| vco_fmax (GHz) | ≥ 5.0 | 5.579 | 5.389 | 5.516 | 5.743 | 5.68 | 0.3893 at ss_hot (8 %) | met |
-| band_overlap (%) | ≥ 30 | 57.5 | 49.66 | 51.61 | 64.33 | 63.07 | 19.66 at ss_hot (66 %) | met |
-| swing_min (V) | ≥ 0.7 | 0.8447 | 0.7615 | 0.8735 | 0.9909 | 0.8583 | 0.0615 at ss_hot (9 %) | met |
+| vco_fmin (GHz) | ≤ 4.8 | 4.475 | 4.261 | 4.301 | 4.677 | 4.654 | 0.1227 at ff_cold (3 %) | met |
+| vco_fmax (GHz) | ≥ 5.0 | 5.579 | 5.389 | 5.516 | 5.743 | 5.68 | 0.3895 at ss_hot (8 %) | met |
+| band_overlap (%) | ≥ 30 | 57.87 | 49.9 | 51.2 | 64.5 | 63.31 | 19.9 at ss_hot (66 %) | met |
+| swing_min (V) | ≥ 0.7 | 0.8448 | 0.7615 | 0.8735 | 0.9909 | 0.8583 | 0.0615 at ss_hot (9 %) | met |
 | swing_max (V) | ≤ 1.2 | 0.9242 | 0.852 | 0.963 | 1.052 | 0.918 | 0.148 at ff_cold (12 %) | met |
-| loop_bw_min (MHz) | ≥ 1.2 | 1.79 | 1.6 | 1.817 | 2.034 | 1.705 | 0.4002 at ss_hot (33 %) | met |
-| loop_bw_max (MHz) | ≤ 3.5 | 2.223 | 2.161 | 2.35 | 2.441 | 2.329 | 1.059 at ff_cold (30 %) | met |
-| phase_margin (deg) | ≥ 55 | 62.63 | 63.02 | 62.9 | 61.34 | 60.6 | 5.597 at ff_hot (10 %) | met |
-| jitter (ps) | ≤ 1.5 | 0.4179 | 0.4982 | 0.4361 | 0.337 | 0.3735 | 1.002 at ss_hot (67 %) | met |
-| ref_spur (dBc) | ≤ -40 | -81.81 | -80.74 | -78.48 | -81.4 | -81.67 | 38.48 at ss_cold | met |
+| loop_bw_min (MHz) | ≥ 1.2 | 1.789 | 1.585 | 1.655 | 2.017 | 1.765 | 0.3849 at ss_hot (32 %) | met |
+| loop_bw_max (MHz) | ≤ 3.5 | 2.214 | 2.141 | 2.342 | 2.423 | 2.322 | 1.077 at ff_cold (31 %) | met |
+| phase_margin (deg) | ≥ 55 | 62.63 | 63.05 | 62.92 | 61.28 | 60.92 | 5.923 at ff_hot (11 %) | met |
+| jitter (ps) | ≤ 1.5 | 0.4177 | 0.4981 | 0.4294 | 0.3363 | 0.3772 | 1.002 at ss_hot (67 %) | met |
+| ref_spur (dBc) | ≤ -40 | -81.85 | -80.81 | -78.51 | -81.46 | -81.68 | 38.51 at ss_cold | met |
 | quadrature (ps) | ≤ 6 | 2.491 (worst of 30) | 2.716 (worst of 30) | 3.284 (worst of 30) | 2.853 (worst of 30) | 2.451 (worst of 30) | 2.716 at ss_cold (45 %) | met |
 | power (mW) | ≤ 60 | 35.79 |  |  |  |  | 24.21 (40 %) | met |
-| cold_start (us) | ≤ 30 | 28.18 | 28.26 | 28.1 | 27.72 | 28.13 | 1.74 at ss_hot (6 %) | met |
-| supply_jitter (ps) | ≤ 1.0 | 14.88 | 27.12 | 57.49 | 10.82 | 10.12 | -56.49 at ss_cold (-5649 %) | unmet at tt, ss_hot, ss_cold, ff_cold, ff_hot |
+| cold_start (us) | ≤ 30 | 27.8 | 28.34 | 28.07 | 27.57 | 28.31 | 1.66 at ss_hot (6 %) | met |
+| supply_jitter (ps) | ≤ 1.0 | 14.64 | 26.28 | 59.57 | 10.08 | 7.979 | -58.57 at ss_cold (-5857 %) | unmet at tt, ss_hot, ss_cold, ff_cold, ff_hot |
 | pkdet_sigma (V) | ≤ 0.01 | 0.008203 (sigma of 30) |  |  |  |  | 0.001797 (18 %) | met |
-| settle (ps) | ≤ 30 | 0.02393 | 9.924 | 12.1 | 5.699 | 10.73 | 17.9 at ss_cold (60 %) | met |
-| lock (ps) | ≤ 100 | 34.86 | 14.28 | 48.61 | 38.47 | 47.97 | 51.39 at ss_cold (51 %) | met |
-| lock_typical (ps) | ≤ 100 | 34.86 |  |  |  |  | 65.14 (65 %) | met |
-| model_check (%) | ≤ 10 | 3.018 | 3.017 | 3.712 | 2.832 | 2.57 | 6.288 at ss_cold (63 %) | met |
+| settle (ps) | ≤ 30 | 0.06855 | 10.01 | 11.96 | 5.732 | 10.67 | 18.04 at ss_cold (60 %) | met |
+| lock (ps) | ≤ 100 | 35.5 | 14.45 | 47.48 | 38.93 | 48.25 | 51.75 at ff_hot (52 %) | met |
+| lock_typical (ps) | ≤ 100 | 35.5 |  |  |  |  | 64.5 (64 %) | met |
+| model_check (%) | ≤ 10 | 3.229 | 2.973 | 3.921 | 2.972 | 2.691 | 6.079 at ss_cold (61 %) | met |
 | logic_failures | ≤ 0 | 0 |  |  |  |  | 0 | met |
 | logic_scenarios | ≥ 6 | 17 |  |  |  |  | 11 | met |
 | reset_unknown | ≤ 0 |  |  |  |  |  |  | not built |
@@ -147,7 +150,7 @@ The margin column gives the distance of the worst corner's figure from its limit
 | own: startup_vdd_vco (%) | ≤ 1.0 | 0.01916 | 0.09813 | 0.1 | 0.004702 | 0.003723 | 0.9 at ss_cold (90 %) | met |
 | own: hold_from_0v (ns) | ≤ 1000 | 415.1 | 559.6 | 500.1 | 300.6 | 337.4 | 440.4 at ss_hot (44 %) | met |
 | own: hold_from_1v4 (ns) | ≤ 1000 | 563 | 805.5 | 895.4 | 378.3 | 393.6 | 104.6 at ss_cold (10 %) | met |
-| own: pump_slope_ratio | ≥ 0.85 ≤ 1.15 | 0.8815 | 1.071 | 0.9081 | 0.8933 | 0.9046 | 0.0315 at tt | met |
+| own: pump_slope_ratio | ≥ 0.85 ≤ 1.15 | 0.8816 | 1.071 | 0.9078 | 0.8969 | 0.9045 | 0.0316 at tt | met |
 | own: outbuf_sigma (ps) | ≤ 0.8 | 0.4299 (sigma of 30) | 0.5292 (sigma of 30) | 0.6868 (sigma of 30) | 0.3602 (sigma of 30) | 0.3324 (sigma of 30) | 0.1132 at ss_cold (14 %) | met |
 | own: iq_skew (ps) | ≤ 1.0 | 0.01063 | 0.009375 | 0.01688 | 0.01188 | 0.00125 | 0.9831 at ss_cold (98 %) | met |
 | own: quad_delay_sigma_i (ps) | ≤ 0.8 | 0.8026 (sigma of 30) | 1.146 (sigma of 30) | 0.931 (sigma of 30) | 0.6545 (sigma of 30) | 1.386 (sigma of 30) | -0.5856 at ff_hot (-73 %) | unmet at tt, ss_hot, ss_cold, ff_hot |
@@ -158,13 +161,13 @@ The margin column gives the distance of the worst corner's figure from its limit
 | own: startup_vco_freq (MHz) | ≤ 5 | 1.547 | 1.639 | 2.466 | 1.283 | 2.791 | 2.209 at ff_hot (44 %) | met |
 | own: ldo_noise (nV/rtHz) | ≤ 40 | 31.79 | 39.25 | 28.45 | 24.73 | 35.02 | 0.75 at ss_hot (2 %) | met |
 | own: top_readback | ≥ 1 | 1 |  |  |  |  | 0 | met |
-| own: drift_kvco (MHz/V) | ≥ 60 | 151.1 | 129.8 | 56.64 | 149.8 | 167.1 | -3.36 at ss_cold (-6 %) | unmet at ss_cold |
-| own: drift_swing_min (V) | ≥ 0.7 | 0.7307 | 0.7724 | 0.7049 | 0.7477 | 0.8565 | 0.0049 at ss_cold (1 %) | met |
-| own: drift_swing_max (V) | ≤ 1.2 | 1.1 | 1.031 | 0.9522 | 1.032 | 1.187 | 0.013 at ff_hot (1 %) | met |
+| own: drift_kvco (MHz/V) | ≥ 60 | 151.1 | 130.1 | 56.61 | 149.8 | 167.2 | -3.39 at ss_cold (-6 %) | unmet at ss_cold |
+| own: drift_swing_min (V) | ≥ 0.7 | 0.7307 | 0.7725 | 0.7049 | 0.7477 | 0.8564 | 0.0049 at ss_cold (1 %) | met |
+| own: drift_swing_max (V) | ≤ 1.2 | 1.1 | 1.031 | 0.9521 | 1.032 | 1.187 | 0.013 at ff_hot (1 %) | met |
 
-Wall time of the command benches in that run, least to most over the corners: blocks.block_decks_wall_s 4 to 7 min; blocks.blocks_wall_s 56 to 75 min; blocks.budget_wall_s 3 to 3 min; blocks.drift_wall_s 3 to 31 min; blocks.pump_charge_wall_s 5 to 10 min; blocks.rnm_wall_s 1 to 1 min; blocks.spur_wall_s 1 to 2 min; blocks.startup_vco_wall_s 5 to 8 min; blocks.startup_wall_s 0 to 1 min; blocks.transistor_wall_s 3 to 3 min; blocks.vco_bench_wall_s 28 to 54 min; flow.flow_wall_s 10 to 10 min; loop.calibration_wall_s 5 to 12 min; loop.lock_wall_s 12 to 20 min; loop.loop_wall_s 31 to 48 min; loop.model_check_transistor_wall_s 10 to 20 min; loop.model_check_wall_s 21 to 41 min; loop.pump_charge_wall_s 4 to 9 min; loop.settle_wall_s 9 to 21 min; loop.top_wall_s 41 to 41 min; ripple.lock_wall_s 7 to 17 min; ripple.ripple_wall_s 16 to 29 min.
+Wall time of the command benches in that run, least to most over the corners: blocks.block_decks_wall_s 3 to 5 min; blocks.blocks_wall_s 35 to 53 min; blocks.budget_wall_s 2 to 3 min; blocks.drift_wall_s 2 to 28 min; blocks.pump_charge_wall_s 4 to 7 min; blocks.rnm_wall_s 1 to 1 min; blocks.spur_wall_s 1 to 2 min; blocks.startup_vco_wall_s 5 to 8 min; blocks.startup_wall_s 0 to 0 min; blocks.transistor_wall_s 2 to 3 min; blocks.vco_bench_wall_s 14 to 35 min; flow.flow_wall_s 8 to 8 min; loop.calibration_wall_s 5 to 11 min; loop.lock_wall_s 8 to 15 min; loop.loop_wall_s 22 to 34 min; loop.model_check_transistor_wall_s 5 to 11 min; loop.model_check_wall_s 14 to 29 min; loop.pump_charge_wall_s 2 to 5 min; loop.settle_wall_s 7 to 14 min; loop.top_wall_s 29 to 29 min; ripple.lock_wall_s 5 to 14 min; ripple.ripple_wall_s 12 to 21 min.
 
-CPU time of their simulations where a bench prints it, least to most over the corners and the sum: blocks.blocks_cpu_s 62 to 83 min, 360 in all; blocks.drift_core_min 4 to 28 min, 45 in all; blocks.pump_charge_cpu_s 11 to 14 min, 61 in all; blocks.vco_bench_core_min 32 to 58 min, 201 in all; flow.flow_cpu_s 11 to 11 min, 11 in all; loop.loop_cpu_s 47 to 68 min, 263 in all; loop.model_check_cpu_s 23 to 29 min, 122 in all; loop.model_check_transistor_cpu_s 16 to 19 min, 83 in all; loop.pump_charge_cpu_s 5 to 9 min, 32 in all; ripple.ripple_cpu_min 12 to 17 min, 70 in all.
+CPU time of their simulations where a bench prints it, least to most over the corners and the sum: blocks.blocks_cpu_s 41 to 60 min, 252 in all; blocks.drift_core_min 3 to 26 min, 40 in all; blocks.pump_charge_cpu_s 9 to 11 min, 48 in all; blocks.vco_bench_core_min 17 to 38 min, 117 in all; flow.flow_cpu_s 10 to 10 min, 10 in all; loop.calibration_cpu_s 3 to 8 min, 27 in all; loop.lock_cpu_s 8 to 10 min, 44 in all; loop.loop_cpu_s 31 to 45 min, 177 in all; loop.model_check_cpu_s 13 to 17 min, 70 in all; loop.model_check_pump_cpu_s 3 to 5 min, 19 in all; loop.model_check_transistor_cpu_s 9 to 12 min, 48 in all; loop.pump_charge_cpu_s 3 to 5 min, 18 in all; loop.settle_cpu_s 5 to 7 min, 29 in all; loop.top_cpu_s 8 to 8 min, 8 in all; ripple.ripple_bias_cpu_s 0 to 0 min, 1 in all; ripple.ripple_cpu_min 8 to 13 min, 49 in all; ripple.ripple_delay_cpu_s 0 to 0 min, 1 in all; ripple.ripple_lock_cpu_s 3 to 9 min, 27 in all; ripple.ripple_loop_cpu_s 0 to 0 min, 0 in all; ripple.ripple_osc_cpu_s 4 to 4 min, 20 in all; ripple.ripple_pump_filter_cpu_s 0 to 0 min, 0 in all.
 <!-- end of results table -->
 
 ## The pump's gain
@@ -269,36 +272,37 @@ whole core, the feedback chain's delay and the lane buffers' delays at vdd18 ± 
 comes from the linear loop of `model/pll.py`, because a closed-loop transient of 3 µs on the transistor PFD, pump
 and bias took 610 CPU seconds at tt. In the sign-off named in Results the feedback chain dominates at every
 corner: at tt its delay moves by 10.5 ps for +20 mV and reaches the lanes as 22.9 ps peak to peak (|H| = 1.09 at 1
-MHz), against 10.6 ps from the oscillator path (|1 − H| = 0.80; the regulator passes −25 dB) and 6.9 ps from the
-lane buffers, 14.9 ps in all after the phasors' partial cancellation; at ss_cold the feedback chain's share is
-75.8 ps. div2, fbbuf and tspc8 run straight from vdd18 and vbn_cml carries 8 % of the ripple, so the fix is a
+MHz), against 12.8 ps from the oscillator path (|1 − H| = 0.80; the regulator passes −25 dB) and 6.9 ps from the
+lane buffers, 14.6 ps in all after the phasors' partial cancellation; at ss_cold the feedback chain's share is
+75.5 ps. div2, fbbuf and tspc8 run straight from vdd18 and vbn_cml carries 8 % of the ripple, so the fix is a
 supply of their own with a filtered bias (docs/failures.md, supply ripple). The row is a stretch row and is listed
 in `signoff/pending`.
 
 ## Sign-off time
 
-The clean-clone `.ci/run` named in Results took 102 minutes on 8 cores for 756 CPU minutes, against 119.7 minutes
-and 928 CPU minutes for bebe1ed. The cuts, each shown at one or two corners in `docs/failures.md` (sign-off time):
+The clean-clone `.ci/run` named in Results took 74.5 minutes on 8 cores for 533 CPU minutes, against 102 minutes
+and 756 CPU minutes for caa701a and 119.7 and 928 for bebe1ed. The cuts, each shown at one or two corners in
+`docs/failures.md` (sign-off time):
 
-| part | cause | fix | CPU minutes over five corners, bebe1ed to caa701a, or the share measured at one corner |
+| part | cause | fix | CPU minutes over five corners in the sign-offs, or the share measured at one corner |
 |---|---|---|---|
-| pump-charge tables (blocks and model check) | the 2.5 ps maximum step over the whole 6.4 ns cycle | the step paced to about 2.5 ps over the edges only, 25 ps elsewhere | 192 to about 93 |
-| model check's transistor runs | 2.5 µs and 0.5 µs windows at 25 and 5 ps over the whole cycle | windows of 1.2 and 0.4 µs, the step paced over the edges (10 and 5 ps) | 157 to 83 |
-| drift | the calibration at the corner's own condition done again in its own process | the drift cases inside the blocks bench, on the VCO bench's calibration | 72 to 45 |
+| pump-charge tables (blocks and model check) | the 2.5 ps maximum step over the whole 6.4 ns cycle | the step paced to about 2.5 ps over the edges only, 25 ps elsewhere; the model check's table without the offsets below −100 ps that no loop reads; KLU and the meter alone saved | 192 (bebe1ed), 93 (caa701a), 67 (b43d0a7) |
+| model check's transistor runs | 2.5 µs and 0.5 µs windows at 25 and 5 ps over the whole cycle | windows of 1.2 and 0.4 µs, the step paced over the edges (20/100 ps for the frequency step, 5/25 ps for the phase step) | 157, 83, 48 |
+| VCO bench | two 5 ns reading windows a control level, 10.5 ns a level | 2.5 ns windows, 5.5 ns a level, the settled-point test at the same drift rate (0.5 MHz, 0.5 %) | 201 (caa701a), 117 (b43d0a7) |
+| drift | the calibration at the corner's own condition done again in its own process | the drift cases inside the blocks bench, on the VCO bench's calibration | 72, 45, 40 |
+| ripple | a 4 ps step, a read of an unsettled oscillator, delay runs at 1 ps on the sparse solver | the oscillator read once settled, one ripple period at 8 ps; delay runs 28 ns at 4 ps on KLU | 59, 70, 49 |
 | blocks' short decks | sparse solver, steps finer than convergence needs, runs past their figure | KLU, converged steps, early stops, saved vectors only | about 100 before; 0.54 and 0.56 of their CPU at tt and ss_cold in design runs |
 | lock start | every node saved, sparse solver | save list and KLU | 70 before; 0.85 of its CPU at tt and ss_hot in design runs |
 | quad bench | a 1 ps step | 2 ps, 200 steps an output cycle | 0.56 of its CPU at ss_cold in design runs (30 samples) |
 
-The blocks bench now takes 360 CPU minutes over the five corners (its VCO bench 201 of them, the drift cases 45),
-the loop 263 (its model check 122) and ripple 70. Under the full load each run takes more CPU than alone: the VCO
-bench took 24 to 27 CPU minutes alone at ss_cold (design runs) and 32 to 58 in the sign-off, whose load average
-stood at 12 to 17 on 8 cores. The machine was busy throughout (756 of the 816 CPU minutes that the run had), so the run is set
-by its CPU, and signoff again started the loop at four corners as the blocks runs ended, 66 minutes in. What
-stays is mostly transistor VCO time (the VCO bench, the drift cases, and the calibrations that the loop and
-ripple benches need of their own): a swept tuning curve needs two 5 ns windows a control level at a 4 ps step.
-The next cuts are fewer simulations at once (the benches' workers), the control levels of the bands that no lock
-point uses, and a short bench for the model rows; until then the row signoff_time stays pending (design review
-CR-7).
+The blocks bench now takes 252 CPU minutes over the five corners (its VCO bench 117 of them, the drift cases 40,
+the pump-charge table 48), the loop 177 (its model check 70, settling run 29, lock start 44, calibration 27) and
+ripple 49. signoff started the loop at four corners between 42 and 52 minutes in (its run folders, looked at
+then). What stays is transistor VCO time (the VCO bench, the drift cases with tt's two calibrations, 26 CPU
+minutes there, and the calibrations that the loop and ripple benches need of their own, 54), the pump-charge
+tables, and the loop's transistor runs. The slice on the bias cell itself (design review CR-8) was built and run
+and costs 2.25 times the VCO's CPU, so it waits (failures notes, the VCO slice on the bias cell). The row
+signoff_time stays pending after two attempts (design review CR-7).
 
 ## Limits still missed
 
@@ -306,10 +310,10 @@ Each row that the sign-off still misses, with its best figure and the attempts r
 
 | row | best figure | attempts recorded | where the fix lies |
 |---|---|---|---|
-| drift_kvco (≥ 60 MHz/V) | 56.64 MHz/V at ss_cold (92.6 with div2q's schematic) | none yet, beyond the three on the drift swing rows | the varactor bias follows vdd18 and the search point ignores temperature (CR-3); vbv and vmid from the bandgap |
+| drift_kvco (≥ 60 MHz/V) | 56.61 MHz/V at ss_cold (92.6 with div2q's schematic) | none yet, beyond the three on the drift swing rows | the varactor bias follows vdd18 and the search point ignores temperature (CR-3); vbv and vmid from the bandgap |
 | quad_delay_sigma_* (≤ 0.8 ps) | attempt 1: 0.74 ps at ff_hot, 0.88 at ss_hot, 1.07 at ss_cold | 1 of 3: div2q's data and cross pairs doubled in width, backed out until a full sign-off judges its tank load | div2q's duty error, which each buffer's duty correction turns into delay spread |
-| supply_jitter (stretch, ≤ 1 ps) | 10.12 ps at ff_hot (14.88 at tt, 57.49 at ss_cold) | none yet | the feedback chain's supply sensitivity, then the regulator's rejection (CR-2) |
-| signoff_time (45 minutes, 200 CPU minutes) | 102 minutes, 756 CPU minutes (caa701a) | 1: the pump-charge and model-check steps paced, drift inside blocks, the short decks, the lock start and the quad step cut | transistor VCO time, the load of many simulations at once (README, Sign-off time) |
+| supply_jitter (stretch, ≤ 1 ps) | 7.98 ps at ff_hot (14.64 at tt, 59.57 at ss_cold) | none yet | the feedback chain's supply sensitivity, then the regulator's rejection (CR-2) |
+| signoff_time (45 minutes, 200 CPU minutes) | 74.5 minutes, 533 CPU minutes (b43d0a7) | 2: attempt 1 (the pump-charge and model-check steps paced, drift inside blocks, the short decks, the lock start and the quad step cut; 102 minutes, 756); attempt 2 (the VCO slice's reading windows, the model check's table and frequency step, the ripple bench's reads) | transistor VCO time, the pump-charge tables, the loop's transistor runs (README, Sign-off time) |
 
 ## Documents
 

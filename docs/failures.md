@@ -905,6 +905,36 @@ The sign-off's figures at every corner are in the README.
   minutes a corner against 24 to 27 alone at ss_cold), and the transistor VCO time that remains (the VCO bench 201
   CPU minutes, the drift cases 45) is set by two 5 ns windows a control level at a 4 ps step.
 
+- **Attempt 2 at the sign-off's time: the clean-clone `.ci/run` of b43d0a7 took 74.5 minutes on 8 cores and 533
+  CPU minutes** of user time (exit 0, /tmp on this machine, CI=true, empty HOME), against 102 and 756 for caa701a.
+  Fixes in it, each below: the VCO slice's 2.5 ns reading windows and 5.5 ns levels (VCO bench 201 to 117 CPU
+  minutes over the five corners), the loop bench's stage CPU, the model check's table and frequency step (model
+  check 122 to 70), the ripple bench's settled read and delay runs (70 to 49). Still over the plan's 45 minutes and
+  200 CPU minutes: blocks 252 (VCO bench 117, drift 40, pump-charge table 48), loop 177, ripple 49. Tried and not
+  taken: the slice on the bias cell (below), 2.25 times the VCO's CPU.
+- **In that run loop_bw_min at ss_cold fell from 1.817 to 1.655 MHz** (its margin there from 0.62 to 0.46 MHz; the
+  worst corner, ss_hot, 1.600 to 1.585). The logic's search in the real-number loop took band 5 for 153.8 MHz
+  (`# fref 153.80 MHz: c 5 band 5`), where 153.7 and 153.9 MHz take band 6, and that point locks at 0.397 V on
+  band 5's foot, Kvco 167 MHz/V. It is not the windows' accuracy there. Band 5 at ss_cold from the old staircase
+  (0897511's sim/vco_sweep.py, bands 4 to 7 in one chain, band 5 swept down as in the VCO bench) and from the
+  sign-off's table, against points started alone and read at 400 ns (`vco_sweep.point`, tstop 400 ns):
+
+| vctrl (V) | old staircase (GHz) | new staircase (GHz) | alone, 400 ns (GHz) |
+|---|---|---|---|
+| 0.30 | 4.906911 | 4.907445 | 4.906320 |
+| 0.35 | 4.913649 | 4.914196 | 4.912937 |
+| 0.40 | 4.921520 | 4.922129 | 4.920645 |
+| 0.45 | 4.930455 | 4.931068 | 4.929452 |
+| 0.50 | 4.940396 | 4.941010 | 4.939303 |
+
+  The 50 mV chords there are 134.8, 157.4, 178.7, 198.8 MHz/V (old), 135.0, 158.7, 178.8, 198.8 (new) and 132.3,
+  154.2, 176.1, 197.0 (alone): the new readings lie 0.5 to 0.6 MHz above the old, with the same slope within
+  1.3 MHz/V, and both lie 0.6 to 1.7 MHz above the points read alone. The bench's own search (vco_bench.search)
+  on the old readings at vmid (bands 0 to 7 from the rerun chains, 8 to 15 from the table) and on the new gives the same band for every lock point, band 6 for 153.8 MHz (band 5
+  reads 45 MHz above the target at vmid, band 6 31 MHz under it). So the logic's band 5 there is its own decision
+  on its meter's counts, which the 0.6 MHz shift tipped at one reference; not analysed further here. The
+  logic's meter and search are the subject of the design review's CR-4 and DR-1 checks. The row stays met.
+
 ### Pump-charge tables (model/check/pump_charge.py)
 
 - **Every offset's run stepped at 2.5 ps over the whole of its two cycles.** At tt one run took 23 s and 5137

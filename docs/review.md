@@ -53,6 +53,6 @@ Each case was read against the circuits as built; where a short simulation shows
 | CR-4 a stale count window read as the first band | not yet covered | to build: a logic scenario |
 | CR-5 a loop that never locks is never retried | not yet covered | to build: a logic scenario |
 | CR-6 the plan asked lock to read amp_ok | the RTL leaves amp_ok out of lock and loss of lock; logic bench scenario `amp_drop` and the planted fault `lock_needs_amp_ok` (second review, case 2) | covered |
-| CR-7 the sign-off's CPU time | each command bench prints its wall time and the CPU time of its simulations (blocks, loop, drift, ripple); the README lists both from the clean-clone run, with the cause of the long run (README, Sign-off time) | not met: 102 minutes and 756 CPU minutes in the clean-clone run of caa701a (119.7 and 928 for bebe1ed); the cuts so far in the README (Sign-off time) |
-| CR-8 ideal sources stand in for blocks | the pump-charge runs and the model check feed the pump from the bias cell; the divider bench (`signoff run signoff/div2q.toml`, row iq_error) and the quad bench (rows quadrature, iq_skew, quad_delay_sigma_*) drive div2q's clock through the coil's pi model, tuned and driven for 0.82 V with div2q on the tank | to build: the bias cell in the VCO slice (pending real_sources_slice) and in the LDO bench |
+| CR-7 the sign-off's CPU time | each command bench prints its wall time and the CPU time of its simulations (blocks, loop, drift, ripple); the README lists both from the clean-clone run, with the cause of the long run (README, Sign-off time) | not met after attempt 2: 74.5 minutes and 533 CPU minutes in the clean-clone run of b43d0a7 (102 and 756 for caa701a, 119.7 and 928 for bebe1ed); the cuts so far in the README (Sign-off time) |
+| CR-8 ideal sources stand in for blocks | the pump-charge runs and the model check feed the pump from the bias cell; the divider bench (`signoff run signoff/div2q.toml`, row iq_error) and the quad bench (rows quadrature, iq_skew, quad_delay_sigma_*) drive div2q's clock through the coil's pi model, tuned and driven for 0.82 V with div2q on the tank | to build: the bias cell in the VCO slice (pending real_sources_slice: built and run at ss_cold, every row on the same side of its limit, 2.25 times the VCO's CPU, not taken while the sign-off is over its time; failures notes, the VCO slice on the bias cell) and in the LDO bench |
 | CR-9 what the specification names and the project lacks | `signoff/pending` lists each part not built (reset, fault_pump, measure_tests, design_review); the circuit fault tests/faults/outbuf_tail_units.patch (the lane buffer's tail mirror at half its units) must fail the row outbuf_sigma, and the layout fault tests/faults/div2q_tail_fingers.patch (div2q's tails drawn with 14 fingers) must fail the drawn divider's LVS, each in signoff's faults check | to build: reset, fault_pump, measure_tests, design_review |
