@@ -313,8 +313,9 @@ def run(setup, closed=False):
 
 
 def run_times(setup, say):
-    """Each ngspice run's own wall and CPU time, and the CPU of each part of the bench."""
-    parts = {"lock": 0.0, "bias": 0.0, "delay": 0.0, "osc": 0.0, "pump_filter": 0.0, "loop": 0.0}
+    """Each ngspice run's own wall and CPU time, and the CPU of each part of the bench that ran (the closed
+    loop's only with --closed-loop)."""
+    parts = {}
     for deck, wall, cpu in g.RUNS:
         rel = Path(deck).relative_to(setup.dir)
         print(f"# run {rel}: {wall:.1f} s wall, {cpu:.1f} s CPU", flush=True)
