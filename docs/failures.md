@@ -934,6 +934,16 @@ The sign-off's figures at every corner are in the README.
   reads 45 MHz above the target at vmid, band 6 31 MHz under it). So the logic's band 5 there is its own decision
   on its meter's counts, which the 0.6 MHz shift tipped at one reference; not analysed further here. The
   logic's meter and search are the subject of the design review's CR-4 and DR-1 checks. The row stays met.
+- **The loop and ripple benches took the shorter windows unchecked in design runs.** Their calibrations and
+  curves come from sim/vco_sweep.py, and the design runs of the window cut ran only the VCO bench and the drift
+  cases; the loop cut's design runs used the old windows. In the sign-off of b43d0a7 the loop rows moved against
+  caa701a by at most 1.2 ps (lock at ss_cold 48.61 to 47.48, settle at tt 0.024 to 0.069 ps), model_check by up to
+  0.21 points, each inside a tenth of its margin; the fit's curve moved with the windows, so these moves are the
+  two cuts together, not separated.
+- **The ripple bench's oscillator deck steps at 8 ps, 25 steps a tank cycle**, under the 50 a cycle that this
+  machine's notes ask for frequency. Its figure is a 1 MHz phasor of the zero crossings, not the frequency, and
+  8 ps lies within 0.02 ps of 2 ps at tt (table below); at ss_cold no 2 ps run was made. The row is a stretch row
+  missed by a factor of 8 to 60.
 
 ### Pump-charge tables (model/check/pump_charge.py)
 
