@@ -21,6 +21,8 @@ Xdut tank_p tank_n en vref_pk amp_ok vdd18 0 pkdet
 Cout amp_ok 0 5f
 
 .control
+* the run ends once amp_ok is high after 150 ns: nothing after the trip is read
+stop when time > 150n when v(amp_ok) > 1.5
 tran 5p 590n 0 5p
 meas tran t_trip WHEN v(amp_ok)=0.9 RISE=1 TD=150n
 meas tran trip_v FIND v(amp_c) AT=t_trip
