@@ -7,7 +7,7 @@ CORNER ?= tt
 TEMP ?=
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist layout extracted divider loop blocks drift budget model-check model-test logic flow ripple test plots datasheet clean check-kit
+.PHONY: all netlist layout extracted divider loop blocks drift budget model-check model-test logic reset flow ripple test plots datasheet clean check-kit
 all: netlist
 
 check-kit:
@@ -81,6 +81,10 @@ model-test:
 # The logic's self-checking bench (Verilator), no corners.
 logic:
 	$(PYTHON) sim/logic.py
+
+# The logic's reset test in Icarus: reset low from time 0 and from an unknown level, outputs checked for X or Z.
+reset:
+	$(PYTHON) sim/reset.py
 
 # The logic's OpenROAD flow on sky130hd (flow/config.mk) and its checks: timing at the slow and fast corners,
 # DRC, LVS, antennas and power, into build/flow/.

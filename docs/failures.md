@@ -236,6 +236,12 @@ are in the README.
   edges later. Fix (bench): wait 100 ns.
 - **STATUS read at the lock edge gave 0.** Cause: status crosses to reg_clk by a four-phase handshake. Fix (bench):
   wait 300 ns.
+- **Reset test: a reset held low from time 0 by its declaration alone left the ref/2 domain at X for the whole
+  20 µs** (220,485 output bit samples and read bits, first on tail; a design run of `python3 sim/reset.py` with
+  that start). Cause: in simulation an asynchronous reset acts on its falling edge, and a level set before the
+  processes start makes none. The refclk synchroniser still clears on its clock, but ref/2 then stops, so the
+  ref/2 synchroniser is never clocked, and the fb/2 domain waits for fb. In silicon the flop's reset is a level.
+  Fix (bench): the low start asserts reset at #0, once every process waits on its edge. The RTL is unchanged.
 - **In the settling run, the pump enabled by the logic at 0.18 us pulled vctrl from 0.53 to 0.17 V in 0.3 us.**
   Cause: with en low the pump ties icp_ref to vss and holds its UP source off; icp_ref recovers in about 120 ns,
   but vctrl was still falling 0.3 us after en rose. Fix (deck): the pump's en is the logic's cp_en OR a
