@@ -7,7 +7,7 @@ CORNER ?= tt
 TEMP ?=
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist layout extracted divider loop blocks drift budget model-check model-test logic flow ripple test plots datasheet clean check-kit
+.PHONY: all netlist layout extracted divider loop blocks drift budget model-check model-test measure-test logic flow ripple test plots datasheet clean check-kit
 all: netlist
 
 check-kit:
@@ -78,6 +78,12 @@ model-check: netlist extracted
 model-test:
 	$(PYTHON) model/test_pll.py
 
+# The measurement code's own tests (tests/run.py): signals with known answers through each bench's readings, worst-of
+# picks in both orders, missing and garbled inputs.  A failure fails the target unless tests/run.py lists it as a
+# known miss, which it prints.  One short ngspice run a quad case, no kit.
+measure-test:
+	$(PYTHON) tests/run.py
+
 # The logic's self-checking bench (Verilator), no corners.
 logic:
 	$(PYTHON) sim/logic.py
@@ -87,9 +93,9 @@ logic:
 flow:
 	$(PYTHON) flow/flow.py
 
-# The project's test: the model's own test, the drawn divider (drawn from layout/div2q.tcl, then its own
-# sign-off), the loop's sign-off at every corner, then the list of what is not met yet.
-test: netlist model-test divider
+# The project's test: the model's own test, the measurement tests, the drawn divider (drawn from layout/div2q.tcl,
+# then its own sign-off), the loop's sign-off at every corner, then the list of what is not met yet.
+test: netlist model-test measure-test divider
 	signoff run signoff/gielo.toml
 	@echo "--- signoff/pending: not met or not built yet ---"
 	@cat signoff/pending

@@ -1,0 +1,2 @@
+.subckt lf vctrl hold vss
+.ends

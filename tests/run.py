@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Run the measurement tests (tests/test_*.py) and compare the failures with the known misses below.
+
+    python3 tests/run.py            (make measure-test)
+
+Exit 1 on a failure or error not listed, a listed miss that now passes, a listed test that no longer exists or a
+skipped test; the known misses are printed and do not fail the run.
+"""
+import os
+import shutil
+import sys
+import time
+import unittest
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+# test id: why it fails on today's code
+KNOWN_MISSES = {
+    "test_loop.SettleAndLock.test_no_feedback_edges_fails":
+        "sim/loop.py: a lock run without feedback edges stops in pair_offsets with numpy's ValueError (argmin of "
+        "an empty sequence), not a BenchError; main_guard still fails the bench, so no figure is printed",
+    "test_model_check.ReadWave.test_wrong_shape":
+        "model/check/run.py read_wave: a file of one column, or an empty one, raises IndexError, not a "
+        "BenchError; it checks no shape, so a file with too few columns is not named as the cause",
+    "test_model_check.ModelWave.test_missing_and_garbled":
+        "model/check/run.py model: rnm_wave.txt is read without a guard, so a missing or garbled file raises "
+        "FileNotFoundError, ValueError or IndexError, not a BenchError",
+    "test_spur.LockPoint.test_known_line":
+        "sim/spur.py lock_point unpacks loop.presets() as four values, but presets returns a dict: the lock point "
+        "of a command-line spur or budget run (no table, no --kvco-mhz or --lock) stops with ValueError",
+    "test_spur.Spur.test_ripple_at_any_phase":
+        "sim/spur.py: the straight line is fitted alone before the phasor at fref is taken, so part of the sine "
+        "goes with it over six cycles: vctrl_ripple_fref_uv reads up to 1.7 % low (ref_spur_dbc up to 0.15 dB "
+        "low) and vctrl_ripple_pp_uv up to 7 % high, depending on the ripple's phase",
+    "test_ripple.PeakToPeak.test_sine_on_a_line":
+        "sim/ripple.py pp: over the one ripple period that the closed-loop check reads, the line fitted alone "
+        "takes part of the sine, so the peak to peak of a sine reads 0.95 to 1.14 of its true value with the "
+        "ripple's phase (tran_*_pp_ps, tran_supply_jitter_pp_ps; the sign-off's supply_jitter_pp_ps is a phasor "
+        "and is not affected)",
+    "test_results_table.Cell.test_window_row":
+        "results_table.py cell: a row with both a min and a max limit takes the largest sample as the "
+        "worst, so a sample below the min is not shown (no such row has samples today: pump_slope_ratio has one "
+        "value a corner)",
+    "test_results_table.Values.test_garbled":
+        "results_table.py values: a values.csv without the expected columns, or with a value that is not "
+        "a number, stops with KeyError or ValueError instead of the script's own error message",
+}
+
+
+def outcomes(result):
+    """Test ids (a subtest's parent id) that failed or erred, and those skipped."""
+    bad = {}
+    for test, trace in result.failures + result.errors:
+        case = getattr(test, "test_case", test)
+        bad.setdefault(case.id(), []).append((test, trace))
+    return bad, [t.id() for t, _ in result.skipped]
+
+
+def all_ids(suite):
+    for item in suite:
+        if isinstance(item, unittest.TestSuite):
+            yield from all_ids(item)
+        else:
+            yield item.id()
+
+
+def main():
+    t0, c0 = time.time(), os.times()
+    shutil.rmtree(HERE / "cases" / "out", ignore_errors=True)
+    sys.path.insert(0, str(HERE))
+    suite = unittest.defaultTestLoader.discover(str(HERE), pattern="test_*.py", top_level_dir=str(HERE))
+    ids = set(all_ids(suite))
+    result = unittest.TextTestRunner(stream=sys.stdout, verbosity=1).run(suite)
+    bad, skipped = outcomes(result)
+
+    print("\n--- known misses (listed in tests/run.py; they do not fail the run) ---")
+    for name, why in KNOWN_MISSES.items():
+        state = "fails" if name in bad else ("PASSES NOW" if name in ids else "NOT FOUND")
+        print(f"{state:10s} {name}\n           {why}")
+    errors = []
+    errors += [f"unlisted failure: {name}" for name in bad if name not in KNOWN_MISSES]
+    errors += [f"listed miss passes now (take it off the list): {name}" for name in KNOWN_MISSES
+               if name in ids and name not in bad]
+    errors += [f"listed miss is no test: {name}" for name in KNOWN_MISSES if name not in ids]
+    errors += [f"skipped: {name}" for name in skipped]
+    print(f"\nmeasure_tests = {len(ids)}")
+    print(f"measure_tests_known_misses = {sum(1 for n in KNOWN_MISSES if n in bad)}")
+    print(f"measure_tests_wall_s = {time.time() - t0:.3g}")
+    print(f"measure_tests_cpu_s = {sum(os.times()[:4]) - sum(c0[:4]):.3g}")
+    if errors:
+        print("\n" + "\n".join(f"error: {e}" for e in errors), file=sys.stderr)
+        sys.exit(1)
+    print("measure tests: every failure is a listed miss")
+
+
+if __name__ == "__main__":
+    main()

@@ -42,6 +42,7 @@ document a user of the block reads first. What is not met or not built yet is li
 | `tb/` | the logic's self-checking Verilator bench (`tb/gielo_tb.sv`, 17 scenarios) |
 | `flow/` | the logic's OpenROAD flow on sky130hd: `config.mk`, `constraint.sdc` and the flow's Tcl hooks, `activity_tb.v` (the routed netlist's start-up in Icarus, the activity for power) and `flow.py`, the bench that runs the flow and then timing at the slow and fast corners, DRC in KLayout and Magic, LVS in Magic and Netgen, antennas and power |
 | `layout/` | `div2q.tcl`: the one drawn block, a Magic Tcl script that draws div2q from the kit's devices and paints its wiring (the floorplan's reasons in its comments); `merge_parallel.py`, which writes the extracted netlist with each device's parallel fingers as one instance for simulation |
+| `tests/` | `run.py` and `test_*.py`, the measurement code's own tests (`make measure-test`: known answers, worst-of picks in both orders, missing and garbled inputs, with the list of known misses in `run.py`), and their input files in `tests/cases/` |
 | `tests/faults/` | planted faults, each a deliberate test bug that signoff applies to a copy: four must make the logic bench fail, one (the lane buffer's tail mirror) the row outbuf_sigma, and one (div2q's tail fingers in `layout/div2q.tcl`) the drawn divider's LVS |
 | `model/` | `pll.py` (the linear loop and the logic's band search, read like their equations), `test_pll.py` (DR-7's closed form), `budget.py` (noise budget), `rnm/` (the real-number loop with the logic's RTL, cold start), `check/` (the model check against transistors, and `pump_charge.py`, the bias-fed PFD and pump's charge per reference cycle against the phase offset, which sets the loop's gain) |
 | `sim/` | benches: plain ngspice decks (`*_tb.sp` of each block, `vco_slice.sp`, `loop_settle.sp`, `loop_lock.sp`, `startup.sp`, `startup_vco.sp`, `top_tb.sp`, `spur_tb.sp`, `divider_tb.sp` (the drawn divider), `quad_tb.sp` (quadrature at the lane loads), the `ripple_*.sp` decks, the noise and mismatch decks, and `cp_pulse_tb.sp` and `pfd_pump_tb.sp`, the pump from ideal pulses and the PFD's pulses at the pump's switch gates, kept for the pump-charge diagnosis) and the scripts that run them (`blocks.py`, `loop.py`, `drift.py`, `ripple.py`, `logic.py`, `vco_bench.py`, `vco_sweep.py`, `spur.py`); `sim/cosim/` builds the logic for d_cosim |
@@ -74,14 +75,14 @@ A corner is `CORNER=tt|ss|ff` with `TEMP` (27; 105 or −40), a corner's name (`
   supply (the VCO bench, whose calibration at the corner's own condition the drift cases take, then the drift
   cases that the blocks bench also runs). `make ripple CORNER=…`: the supply-ripple bench. `make logic`: the logic's bench. `make flow`: the
   logic through the OpenROAD flow and its checks (needs `FLOW_HOME`, OpenROAD-flow-scripts). `make model-test`:
-  the linear model's own test. `make datasheet BUILD=DIR RUN="…"`: the plots and `docs/datasheet.md` from the
+  the linear model's own test. `make measure-test`: the measurement code's own tests, which print the known misses. `make datasheet BUILD=DIR RUN="…"`: the plots and `docs/datasheet.md` from the
   sign-off run in DIR (matplotlib needed).
 - `make divider`: draws div2q from `layout/div2q.tcl` into `build/layout/` (GDS, never committed), extracts it
   (`build/extracted/div2q.spice`, which the Makefile's loop, blocks, drift, budget and model-check targets take;
   `make extracted` stops there) and runs `signoff run signoff/div2q.toml`: DRC in the KLayout and Magic decks,
   LVS, extraction and the `divider` bench (the extracted block with the loads it drives, clocked at 4.2, 4.9 and
   5.7 GHz at tt, ss_hot and ff_cold). `JOBS=N` limits it to N cores.
-- The tests, as CI runs them: `make test` (the netlists, the model's test, `make divider`, `signoff run
+- The tests, as CI runs them: `make test` (the netlists, the model's test, the measurement tests, `make divider`, `signoff run
   signoff/gielo.toml` at all five corners with the planted faults, then the print of `signoff/pending`). `.ci/run` installs what it needs
   and calls it.
 
