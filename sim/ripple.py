@@ -234,7 +234,10 @@ def loop_run(setup, name, lock, arip=0.0, aosc=0.0, posc=0.0, afb=0.0):
 
 def pp(t, x):
     """Peak to peak after the mean period (a straight line) is removed."""
-    r = x - np.polyval(np.polyfit(t, x, 1), t)
+    # line and ripple fitted together: over one ripple period a line fitted alone takes part of the sine
+    _, _, _, p = sine_fit(t, x, drift=1, harmonics=OSC_HARMONICS)
+    u = (t - t.mean()) / (t.max() - t.min())
+    r = x - (p[0] + p[1] * u)
     return float(r.max() - r.min())
 
 

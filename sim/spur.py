@@ -88,6 +88,9 @@ def _widths(t, v, level):
     return float(np.mean(w)) if w else float("nan")
 
 
+SPUR_HARMONICS = 40     # the pump's pulses make a spiky ripple; harmonics left out of the fit leak into the line
+
+
 def run(setup, kvco_hz_per_v, fref, vlock=None):
     if not kvco_hz_per_v > 0:
         raise g.BenchError(f"Kvco {kvco_hz_per_v} Hz/V: the spur needs the gain at the lock point")
@@ -110,9 +113,15 @@ def run(setup, kvco_hz_per_v, fref, vlock=None):
     t0 = T_START - 0.5e-9 + 4 * T
     tt = t0 + np.arange(0, 6 * T, T / 2000)
     v = np.interp(tt, w["t"], w["vc"])
-    p = np.polyfit(tt - t0, v, 1)
-    r = v - np.polyval(p, tt - t0)
-    amp = 2 * abs(np.mean(r * np.exp(-2j * np.pi * fref * (tt - t0))))
+    # line and ripple harmonics fitted together: a line fitted alone over six cycles takes part of the ripple
+    x = tt - t0
+    cols = [np.ones_like(x), x / (6 * T)]
+    for h in range(1, SPUR_HARMONICS + 1):
+        cols += [np.cos(2 * np.pi * h * fref * x), np.sin(2 * np.pi * h * fref * x)]
+    c, *_ = np.linalg.lstsq(np.column_stack(cols), v, rcond=None)
+    p = [c[1] / (6 * T), c[0]]
+    r = v - np.polyval(p, x)
+    amp = float(np.hypot(c[2], c[3]))
     if not amp > 0:
         raise g.BenchError("spur: no ripple at fref (a flat vctrl means a broken run)")
     half = setup.vdd / 2
@@ -143,14 +152,17 @@ def lock_point(setup, fref):
     the plan's binary search keeps (sim/loop.py's presets); Kvco from vmid +- 50 mV on that band, and the lock
     voltage where that line meets 32 fref."""
     import loop
-    tail, band, tails, seen = loop.presets(setup, fref)
+    pre = loop.presets(setup, fref)
+    tail, band = pre["tail"], pre["band"]
     vmid = round(0.36 * setup.vdd, 3)
     pts = vco_sweep.sweep(setup, [(band, tail, round(vmid - 0.05, 3)), (band, tail, round(vmid + 0.05, 3))])
     f0, f1 = pts[0]["freq_ghz"] * 1e9, pts[1]["freq_ghz"] * 1e9
     if f0 != f0 or f1 != f1:
         raise g.DesignMiss(f"band {band} tail {tail} does not oscillate at vmid +- 50 mV")
     kvco = (f1 - f0) / 0.1
-    fm = seen[band]
+    fm = pre["seen"].get((band, tail))
+    if fm is None:
+        fm = vco_sweep.point(setup, band, tail, vmid)["freq_ghz"] * 1e9
     vlock = vmid + (32 * fref - fm) / kvco
     if not 0.3 <= vlock <= 1.4:
         raise g.DesignMiss(f"lock voltage {vlock:.3f} V outside 0.3 to 1.4 V (band {band}, tail {tail})")

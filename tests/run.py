@@ -7,6 +7,11 @@ Exit 1 on a failure or error not listed, a listed miss that now passes, a listed
 skipped test; the known misses are printed and do not fail the run.
 """
 import os
+
+# one BLAS thread: the fits are small, and threads only add CPU
+for _k in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_k, "1")
+
 import shutil
 import sys
 import time
@@ -26,18 +31,6 @@ KNOWN_MISSES = {
     "test_model_check.ModelWave.test_missing_and_garbled":
         "model/check/run.py model: rnm_wave.txt is read without a guard, so a missing or garbled file raises "
         "FileNotFoundError, ValueError or IndexError, not a BenchError",
-    "test_spur.LockPoint.test_known_line":
-        "sim/spur.py lock_point unpacks loop.presets() as four values, but presets returns a dict: the lock point "
-        "of a command-line spur or budget run (no table, no --kvco-mhz or --lock) stops with ValueError",
-    "test_spur.Spur.test_ripple_at_any_phase":
-        "sim/spur.py: the straight line is fitted alone before the phasor at fref is taken, so part of the sine "
-        "goes with it over six cycles: vctrl_ripple_fref_uv reads up to 1.7 % low (ref_spur_dbc up to 0.15 dB "
-        "low) and vctrl_ripple_pp_uv up to 7 % high, depending on the ripple's phase",
-    "test_ripple.PeakToPeak.test_sine_on_a_line":
-        "sim/ripple.py pp: over the one ripple period that the closed-loop check reads, the line fitted alone "
-        "takes part of the sine, so the peak to peak of a sine reads 0.95 to 1.14 of its true value with the "
-        "ripple's phase (tran_*_pp_ps, tran_supply_jitter_pp_ps; the sign-off's supply_jitter_pp_ps is a phasor "
-        "and is not affected)",
     "test_results_table.Cell.test_window_row":
         "results_table.py cell: a row with both a min and a max limit takes the largest sample as the "
         "worst, so a sample below the min is not shown (no such row has samples today: pump_slope_ratio has one "

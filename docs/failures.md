@@ -266,6 +266,14 @@ are in the README.
   source had no AC value. Fix: `ac 1` on each input source.
 - **The pump first read 0.92 ps.** Cause: its on-state noise at 1 MHz (56 pA/sqrt(Hz), still flicker) weighted by
   the duty as if white. Fix: the spectrum folded with the reset-pulse train: 0.28 ps with the first-cut VCO.
+- **The spur's ripple at fref depended on the ripple's phase.** The measurement tests (tests/test_spur.py) put a
+  known sine on a line and read it 1.7 % low at some phases. Cause: the line was fitted alone before the phasor at
+  fref was taken, so over six cycles part of the sine went with it. Fix: the line and 40 harmonics of fref fitted
+  together. On the lock runs of the clean-clone sign-off of 511b9e5, refitted by hand, ref_spur_dbc moved from
+  -81.85 to -81.74 dBc at tt, -80.81 to -80.68 at ss_hot and -81.68 to -81.55 at ff_hot. The ripple bench's
+  peak to peak (its closed-loop check only) had the same fault over its one ripple period and got the same fix.
+- **A command-line spur run stopped with ValueError** where it finds its own lock point, since it unpacked the
+  band search's result as four values after that search came to return a dict. Fixed with its test.
 - **With the first-cut VCO the LDO share was 0.78 ps at tt and 1.01 ps at ss_hot, against the plan's 0.4 ps.**
   Cause: supply pushing of -799 and -832 MHz/V. Fix: the reworked VCO (LR-2) pushes about -230 MHz/V.
 - **The noise deck held only the tank nodes, so an AC-coupled core's gates sat at their DC bias.** Fix: the
