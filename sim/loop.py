@@ -128,7 +128,9 @@ def lock_voltage(c, ftarget_ghz):
 
 
 def pair_offsets(tr, tf):
-    """fb edge minus the nearest ref edge, for each ref edge that has an fb edge within half a period."""
+    """For each ref edge, the nearest fb edge minus it."""
+    if len(tf) == 0:
+        raise g.BenchError("no feedback edge in the run: no phase error to read")
     out = []
     for t in tr:
         k = int(np.argmin(np.abs(tf - t)))

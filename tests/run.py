@@ -22,15 +22,6 @@ HERE = Path(__file__).resolve().parent
 
 # test id: why it fails on today's code
 KNOWN_MISSES = {
-    "test_loop.SettleAndLock.test_no_feedback_edges_fails":
-        "sim/loop.py: a lock run without feedback edges stops in pair_offsets with numpy's ValueError (argmin of "
-        "an empty sequence), not a BenchError; main_guard still fails the bench, so no figure is printed",
-    "test_model_check.ReadWave.test_wrong_shape":
-        "model/check/run.py read_wave: a file of one column, or an empty one, raises IndexError, not a "
-        "BenchError; it checks no shape, so a file with too few columns is not named as the cause",
-    "test_model_check.ModelWave.test_missing_and_garbled":
-        "model/check/run.py model: rnm_wave.txt is read without a guard, so a missing or garbled file raises "
-        "FileNotFoundError, ValueError or IndexError, not a BenchError",
     "test_results_table.Cell.test_window_row":
         "results_table.py cell: a row with both a min and a max limit takes the largest sample as the "
         "worst, so a sample below the min is not shown (no such row has samples today: pump_slope_ratio has one "

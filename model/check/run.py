@@ -97,6 +97,8 @@ def read_wave(path, vdd):
         d = np.loadtxt(path)
     except (OSError, ValueError) as e:
         raise g.BenchError(f"cannot read {path}: {e}")
+    if d.ndim != 2 or d.shape[1] < 6 or len(d) < 10:
+        raise g.BenchError(f"{path}: unexpected shape {d.shape}, six columns expected")
     t = d[:, 0]
     return t, rising(t, d[:, 1], vdd / 2), d[:, 5]
 
@@ -142,7 +144,12 @@ def model(exe, tabfile, fit, case, kstep, lag, folder):
     r = subprocess.run(args, cwd=folder, capture_output=True, text=True)
     if r.returncode != 0 or "ERROR" in r.stdout + r.stderr:
         raise g.BenchError(f"the real-number check run failed:\n{(r.stdout + r.stderr)[-2000:]}")
-    d = np.loadtxt(folder / "rnm_wave.txt")
+    try:
+        d = np.loadtxt(folder / "rnm_wave.txt")
+    except (OSError, ValueError) as e:
+        raise g.BenchError(f"cannot read {folder / 'rnm_wave.txt'}: {e}")
+    if d.ndim != 2 or d.shape[1] < 2 or len(d) < 10:
+        raise g.BenchError(f"{folder / 'rnm_wave.txt'}: unexpected shape {d.shape}")
     return d[:, 0], d[:, 1]
 
 
