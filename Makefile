@@ -94,14 +94,14 @@ test: netlist model-test divider
 	@echo "--- signoff/pending: not met or not built yet ---"
 	@cat signoff/pending
 
-# The committed plots in docs/ (each names its run): from the benches of the last `make test`, or of another
+# The committed plots in doc/ (each names its run): from the benches of the last `make test`, or of another
 # checkout's build folder with BUILD=DIR; RUN="..." names the run in each plot.
 plots:
-	$(PYTHON) docs/plots.py $(if $(BUILD),--build $(BUILD)) $(if $(RUN),--run "$(RUN)")
+	$(PYTHON) doc/plots.py $(if $(BUILD),--build $(BUILD)) $(if $(RUN),--run "$(RUN)")
 
-# docs/datasheet.md from the same sign-off run as the plots.
+# doc/datasheet.md from the same sign-off run as the plots.
 datasheet: plots
-	$(PYTHON) docs/datasheet.py $(if $(BUILD),--build $(BUILD)) $(if $(RUN),--run "$(RUN)")
+	$(PYTHON) doc/datasheet.py $(if $(BUILD),--build $(BUILD)) $(if $(RUN),--run "$(RUN)")
 
 clean:
 	rm -rf build

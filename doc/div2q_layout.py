@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Makes docs/div2q_layout.png, the drawn divider, from build/layout/div2q.gds (`make divider` draws it from
+"""Makes doc/div2q_layout.png, the drawn divider, from build/layout/div2q.gds (`make divider` draws it from
 layout/div2q.tcl) with KLayout's Python module and the kit's layer colours.  Run it with $PYTHON_EXE, the
-Python that has the klayout module:  $PYTHON_EXE docs/div2q_layout.py.  The picture names its generator."""
+Python that has the klayout module:  $PYTHON_EXE doc/div2q_layout.py.  The picture names its generator."""
 import os
 import sys
 from pathlib import Path
@@ -11,11 +11,11 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "div2q.gds"
-PNG = ROOT / "docs" / "div2q_layout.png"
+PNG = ROOT / "doc" / "div2q_layout.png"
 LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 CAPTION = ["div2q on sky130A, drawn by layout/div2q.tcl",
            "(Magic, the kit's device generators)",
-           "plot: docs/div2q_layout.py from build/layout/div2q.gds"]
+           "plot: doc/div2q_layout.py from build/layout/div2q.gds"]
 
 
 def main():

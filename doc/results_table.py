@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write the README's results table from a sign-off run of signoff/gielo.toml.
 
-    python3 docs/results_table.py [RUN] [--readme README.md]
+    python3 doc/results_table.py [RUN] [--readme README.md]
 
 RUN is the run's folder (default build/signoff/gielo).  The rows and limits come from signoff/gielo.limits.toml
 and signoff/gielo.toml; the figures from signoff's own RUN/spec/values.csv, one column a corner: for a row with
@@ -21,7 +21,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
-BEGIN = "<!-- results table: written by docs/results_table.py from the run named above -->"
+BEGIN = "<!-- results table: written by doc/results_table.py from the run named above -->"
 END = "<!-- end of results table -->"
 
 

@@ -2,7 +2,7 @@
 """Gielo's noise budget: integrated phase jitter, 10 kHz to 75 MHz offset, at the worst lock point (an estimate).
 
     python3 model/budget.py --corner tt [--table vco_table.json | --lock BAND,TAIL,VCTRL,KVCO_MHZ]
-                            [--params loop.json] [--plot docs/phase_noise_tt.png]
+                            [--params loop.json] [--plot doc/phase_noise_tt.png]
     from a bench:  budget.run(setup, loop, table) -> dict     (loop: a pll.Loop; table: a pll.Table or None)
 
 ngspice has no periodic noise analysis, so this is an estimate (Gielo specification, jitter row).  Each source

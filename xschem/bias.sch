@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 1220 130 0 0 {name=l17 lab=vsw}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l18 lab=enb}
 C {devices/lab_pin.sym} 1220 70 0 0 {name=l19 lab=vdd18}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l20 lab=vdd18}
-T {MSW: string top switch, hvt W 20 (about 1.2 % of vdd18; RS1 and RS5 trimmed with both switches in): the same device as the booster's MSWF, so both strings drop the same fraction at every corner (a standard pfet here against the booster's four hvt units dropped 1.0 % against 0.3 % and lifted vmid 0.5 % while fast was high, docs/failures.md)} 1140 145 0 0 0.12 0.12 {}
+T {MSW: string top switch, hvt W 20 (about 1.2 % of vdd18; RS1 and RS5 trimmed with both switches in): the same device as the booster's MSWF, so both strings drop the same fraction at every corner (a standard pfet here against the booster's four hvt units dropped 1.0 % against 0.3 % and lifted vmid 0.5 % while fast was high, doc/failures.md)} 1140 145 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=MSW2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 130 0 0 {name=l21 lab=vsw2}
 C {devices/lab_pin.sym} 1480 100 0 0 {name=l22 lab=enb}

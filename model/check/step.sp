@@ -51,7 +51,7 @@ cfb fb 0 20f
 * response carried 15 to 33 mV steps; 25 ps alone still moved ss_cold's figure by 0.9 points against 10 ps, and
 * 10 ps took about 21 minutes.  trtol 1 makes the step control itself shorten the step at those edges: at
 * ss_cold 25 ps with it gives 9.53 % against 9.65 % at 10 ps, 100 ps with it 8.40 % (not converged) (LR-6, LR-5,
-* docs/failures.md)
+* doc/failures.md)
 .option trtol=1
 * the phase step runs at 5 ps (tmax): its offsets stay within 30 ps of lock, where at 25 ps the charge per cycle
 * moved by up to 0.6 fC against the pump-charge bench's 2.5 ps, and ss_cold's phase_step_error_pct read 21.3 %

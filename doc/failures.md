@@ -599,7 +599,7 @@ ngspice runs of its sample decks with extra measures (the run folders' decks, si
 - **The sign-off's run folders held no phase-noise spectra**, so the datasheet's plot by source could not be
   drawn from the run. Cause: `model/budget.py` kept the spectra for its own `--plot` only. Fix: `budget.run`
   writes `phase_noise.json` (each source's L(f) at the worst lock point, every tenth point of its grid) beside
-  its figures, which do not change. Until a sign-off carries the file, `docs/phase_noise_tt.png` comes from a
+  its figures, which do not change. Until a sign-off carries the file, `doc/phase_noise_tt.png` comes from a
   design run named in the plot.
 
 ## Supply ripple
