@@ -27,7 +27,7 @@ run with `python3 sim/run_deck.py sim/<deck> --corner <c> --cells <cells>`.
 - **A tail step pulls the frequency by more than a band step:** 81, 38 and 32 MHz for codes 0 to 3 at tt band 8,
   up to 210 MHz over codes 0 to 3 at ss_cold, against the 10 to 30 MHz that DR-9 assumed. Cause: the large,
   non-linear capacitance of the core devices, mostly the 180 µm low-Vt pfets. Open: the one-band correction of
-  DR-9 may not be enough (logic and model issues).
+  DR-9 may not be enough (the logic's check window and the model's tail-code table).
 - **Kvco about 125 MHz/V at vmid on the bands in use** (162 at ss_cold), against 100. Cause: the tank swing smears
   the three varactor sections into one bump, so their spacing barely shapes the curve. Open.
 
