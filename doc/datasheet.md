@@ -233,7 +233,15 @@ The skewed corners sf and fs are outside the sign-off, which covers five corners
 | reset | not built: the logic's reset test in Icarus, the bench that prints reset.unknown_outputs |
 | fault_pump | not built: the specification's circuit fault in the pump or PFD that moves a model row (loop_bw_min, loop_bw_max or phase_margin) at some corner; those rows are printed by the blocks bench (the locked figures blocks.loop_bw_*, blocks.phase_margin_min_deg), which a fault reruns whole at every corner (252 CPU minutes in the clean-clone sign-off of b43d0a7), so it waits for that bench to be short or for the model rows to get a short bench of their own |
 | measure_tests | not built: short tests of the project's own measurement code in tests/ (known answers, both orders of a worst-of pick, garbled input) |
-| design_review | not built: the review table as doc/design_review.rst with each finding's severity (doc/review.md stands today) |
+| ldo_room | not built: own rows on the oscillator regulator's room, its pass device's saturation margin and its rejection at 1 MHz, with the LDO fed by the bias cell at every corner (design review CR-2: 0.195 V of room and -20 dB at 1 MHz at ss_cold in the review's run) |
+| vbv_rows | not built: own rows on the varactor bias's supply sensitivity and on Kvco at lock within 70 to 140 MHz/V (design review CR-3) |
+| stale_window | not built: the logic scenario that stops the reference at each meter phase around the window's end, and the meter's start clearing any earlier result (design review CR-4) |
+| lock_retry | not built: no lock within 4 windows of hold release as a loss of lock, a third in a row ending in FAIL, the running sum kept from hold release, and a logic scenario for each (design review CR-5) |
+| drift_loop_rows | not built: own rows on the least and greatest loop bandwidth and the least phase margin at every drifted lock point (design review TR-1: 0.644 MHz and 53.0 deg at ss, calibrated at -40 C and run at 105 C and 1.71 V) |
+| drift_cases_rows | not built: own rows on the drift cases that cannot reach lock (zero) and on the number of cases run, and the combined cases hot at 1.71 V and cold at 1.89 V (design review TR-2); drift_unreachable_cases reads 2 at ss_hot in the clean-clone sign-off of b43d0a7 |
+| settle_step | not built: the settle row's offset read at a time step shown converged by halving (design review TR-3) |
+| flow_derate | not built: the logic's timing and the flow's repair with late delays derated by 1.05 and early ones by 0.95 at both corners (design review TR-4: setup -0.129 ns at the slow corner in the review's run) |
+| jitter_all_sources | not built: the row jitter over every source, the dividers, PFD and lane buffers included (design review TR-5: 0.595 ps at tt with their allocation, against the row's 0.418) |
 | real_sources_slice | not built: the VCO slice (VCO bench, drift, the loop's calibration) still takes the bias cell's outputs as sources at their DC values (design review CR-8); the slice with the bias cell was built and run at ss_cold (every row on the same side of its limit, drift_kvco 56.34 against 56.64) and costs 2.25 times the CPU (VCO bench 46.2 against 20.3 CPU minutes), more than the shorter reading windows saved, and its later levels read the charge of the steps before them (up to 3.3 MHz at ss_cold); not taken while the sign-off is over its time (doc/failures.md, the VCO slice on the bias cell); the divider and quad benches drive div2q's clock through the coil's pi model |
 
 ## Plots
