@@ -302,7 +302,8 @@ the README's results name, unless it names another run.
        them.
      - medium
      - Built: the circuit fault outbuf_tail_units, the layout fault div2q_tail_fingers (each tail drawn with 14
-       fingers) and this table. No file names an issue.
+       fingers), this table, and the jitter row of the README's results labelled an estimate
+       (``doc/results_table.py``). No file names an issue.
      - signoff's faults check, in which each fault must fail its row (outbuf_sigma, and the drawn divider's
        LVS).
      - open: the reset test, the fault that moves a model row and the measurement tests (pending reset,

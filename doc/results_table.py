@@ -1,17 +1,4 @@
 #!/usr/bin/env python3
-"""Write the README's results table from a sign-off run of signoff/gielo.toml.
-
-    python3 doc/results_table.py [RUN] [--readme README.md]
-
-RUN is the run's folder (default build/signoff/gielo).  The rows and limits come from signoff/gielo.limits.toml
-and signoff/gielo.toml; the figures from signoff's own RUN/spec/values.csv, one column a corner: for a row with
-samples and no statistic the worst sample, for a sigma row its sigma; the margin, the worst corner's distance from
-the limit (as a share of the limit where that is a nonzero level in a linear unit); the status from those
-figures, "not built" for a row with no figure that signoff/pending lists as not built (or a stretch row with no
-figure).  The benches' wall times (figures *_wall_s) and CPU times (*_cpu_s) come from each corner's
-RUN/spec/BENCH/CORNER/command.log.  With --readme the table and the time lines
-replace what stands between the README's two marker lines; otherwise they are printed.
-"""
 import argparse
 import csv
 import re
@@ -107,6 +94,8 @@ def table(run):
             status = "met" if not bad else "unmet at " + ", ".join(bad)
         unit = spec.get("unit", "")
         label = ("own: " if own else "") + name + (f" ({unit})" if unit else "")
+        if "estimate" in spec.get("about", ""):
+            label += ", an estimate"
         lines.append(f"| {label} | {lim} | " + " | ".join(texts) + f" | {margin(spec, figures)} | {status} |")
     return "\n".join(lines)
 
@@ -133,9 +122,10 @@ def wall_times(run):
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("run", nargs="?", default=str(ROOT / "build/signoff/gielo"))
-    ap.add_argument("--readme", default=None)
+    ap = argparse.ArgumentParser(description="The README's results table from a sign-off run of "
+                                 "signoff/gielo.toml, printed or written between the README's marker lines.")
+    ap.add_argument("run", nargs="?", default=str(ROOT / "build/signoff/gielo"), help="the run's folder")
+    ap.add_argument("--readme", default=None, help="the README to write it into")
     a = ap.parse_args()
     run = Path(a.run)
     text = table(run) + "\n\n" + wall_times(run)

@@ -123,7 +123,7 @@ The margin column gives the distance of the worst corner's figure from its limit
 | loop_bw_min (MHz) | ≥ 1.2 | 1.789 | 1.585 | 1.655 | 2.017 | 1.765 | 0.3849 at ss_hot (32 %) | met |
 | loop_bw_max (MHz) | ≤ 3.5 | 2.214 | 2.141 | 2.342 | 2.423 | 2.322 | 1.077 at ff_cold (31 %) | met |
 | phase_margin (deg) | ≥ 55 | 62.63 | 63.05 | 62.92 | 61.28 | 60.92 | 5.923 at ff_hot (11 %) | met |
-| jitter (ps) | ≤ 1.5 | 0.4177 | 0.4981 | 0.4294 | 0.3363 | 0.3772 | 1.002 at ss_hot (67 %) | met |
+| jitter (ps), an estimate | ≤ 1.5 | 0.4177 | 0.4981 | 0.4294 | 0.3363 | 0.3772 | 1.002 at ss_hot (67 %) | met |
 | ref_spur (dBc) | ≤ -40 | -81.85 | -80.81 | -78.51 | -81.46 | -81.68 | 38.51 at ss_cold | met |
 | quadrature (ps) | ≤ 6 | 2.491 (worst of 30) | 2.716 (worst of 30) | 3.284 (worst of 30) | 2.853 (worst of 30) | 2.451 (worst of 30) | 2.716 at ss_cold (45 %) | met |
 | power (mW) | ≤ 60 | 35.79 |  |  |  |  | 24.21 (40 %) | met |
