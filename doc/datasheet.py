@@ -1,16 +1,8 @@
 #!/usr/bin/env python3
-"""Write doc/datasheet.md from a sign-off run of signoff/gielo.toml and signoff/div2q.toml.
-
-    python3 doc/datasheet.py [--build DIR] [--run TEXT] [--power FILE --power-run TEXT] [--out FILE]
-
-DIR is a build folder holding signoff/gielo and signoff/div2q (default ./build); TEXT names that run in the
-datasheet.  Ports come from spice/gielo_pll.spice, modes and registers from rtl/, rows and limits from the
-signoff configurations, every figure from the run.  --power takes the per-block power figures (power_*_mw lines)
-from another log, for a run whose loop bench did not print them; --power-run then names that run.
-"""
 import argparse
 import csv
 import json
+import math
 import re
 import sys
 import tomllib
@@ -174,11 +166,15 @@ def condition(spec, found):
     return where
 
 
-def status(spec, item, pending):
+def status(spec, item, pending, found):
     if item is None:
-        if spec.get("stretch"):
+        if not spec.get("stretch"):
+            fail(f"the run's report has no verdict for the row {spec['name']}")
+        if not found:
             return "not built (stretch row)"
-        fail(f"the run's report has no verdict for the row {spec['name']}")
+        vals = [v for _, _, v in found]
+        missed = ("max" in spec and max(vals) > spec["max"]) or ("min" in spec and min(vals) < spec["min"])
+        return "unmet, stretch row, pending" if missed else "met (stretch row)"
     if item["status"] == "pass":
         return "met"
     listed = re.search(rf"^gielo:spec:{spec['name']}\s+(\S+ \S+)", pending, re.M)
@@ -201,7 +197,7 @@ def char_table(specs, got, items, pending):
             spec.get("about", spec["name"]).replace("|", "/") + f" ({spec['name']})",
             condition(spec, found) if found else "",
             fmt(min(vals)) if len(vals) > 1 else "", fmt(typ), fmt(max(vals)) if len(vals) > 1 else "",
-            spec.get("unit", ""), limit(spec), status(spec, items.get(spec["name"]), pending)]) + " |")
+            spec.get("unit", ""), limit(spec), status(spec, items.get(spec["name"]), pending, found)]) + " |")
     return "\n".join(lines)
 
 
@@ -267,6 +263,158 @@ def jitter_section(run):
     return "\n".join(lines)
 
 
+
+# the published 65 nm design, typed in from its report ("A Low Power VCO for Bluetooth Frequency Synthesizer",
+# M.Tech report, IIT Madras, 2016), each with its chapter
+PUBLISHED = {
+    "coil": "2 nH, Q 21 at 5 GHz. Tank Q about 19 with the bank, Rp about 1.19 kΩ (chapter 2).",
+    "bank": "4 bits of MOM, 40 to 320 fF a bit single-ended (chapter 2).",
+    "supply": "1 V from an LDO on 1.2 V (chapters 2 and 3).",
+    "loop": "The detector gives a one-bit flag, tripping at 1 V differential peak to peak. The tail bank is set "
+            "from outside, from tables of the codes per corner (chapters 4 and 6).",
+    "range": "4.8 to 4.97 GHz (abstract). The appendix's tables list bands from 4.66 GHz at ff to 5.16 GHz at ss, "
+             "post-layout (chapters 5 and 6).",
+    "pn1": "Not given as a number. Chapters 2 and 5 show it only as plots (figures 2.14 and 5.7).",
+    "pn2": "−115.8 to −119.7 dBc/Hz on the codes that meet the Bluetooth limit (−116.5 to −118.6 at tt), "
+           "−112.5 dBc/Hz at worst, at 4.66 to 5.16 GHz, post-layout (chapter 6).",
+    "current": "VCO about 550 µA, LDO 360 µA, 1.2 mA with the detector (chapter 7). The VCO takes 226 to 613 µW "
+               "at 1 V in the appendix's tables (chapter 6).",
+    "swing": "0.5 to 1.48 V differential peak to peak over the appendix's tables (chapter 6).",
+}
+
+
+def log_interp(x, xs, ys):
+    """ys at x, linear in log10 of the grid xs (ascending)."""
+    for i in range(len(xs) - 1):
+        if xs[i] <= x <= xs[i + 1]:
+            a = (math.log10(x) - math.log10(xs[i])) / (math.log10(xs[i + 1]) - math.log10(xs[i]))
+            return ys[i] + a * (ys[i + 1] - ys[i])
+    fail(f"{x:g} Hz lies outside the noise budget's grid")
+
+
+def num(x, form=".4g"):
+    return format(x, form).replace("-", "−")
+
+
+def span(per, unit="", form=".4g"):
+    """'a to b' over the corners, with the corner of each end."""
+    lo = min(per, key=per.get)
+    hi = max(per, key=per.get)
+    return f"{num(per[lo], form)} ({lo}) to {num(per[hi], form)}{unit} ({hi})"
+
+
+def published_section(run, got, run_name):
+    coil = (ROOT / "spice/coil.spice").read_text()
+    m = re.search(r"lcoil=([\d.]+)n rs_coil=\{2\*3\.14159265\*([\d.]+)e9\*lcoil/(\d+)\}", coil)
+    if not m:
+        fail("spice/coil.spice: no .param lcoil and rs_coil of the form the datasheet reads")
+    lcoil, fq, q = float(m.group(1)), float(m.group(2)), int(m.group(3))
+    rp = q * 2 * 3.14159265 * fq * lcoil
+
+    vco = (ROOT / "xschem/vco.sch").read_text()
+    units = [int(u) for u in re.findall(r"name=CBP\d model=cap_mim_m3_1 W=[\d.]+ L=[\d.]+ MF=(\d+)", vco)]
+    unit = re.search(r"1 unit MIM of ([\d.]+) um square \(([\d.]+) fF\)", vco)
+    if units != [1, 2, 4, 8] or not unit:
+        fail("xschem/vco.sch: the bank is not four binary bits of one cap_mim_m3_1 unit as the datasheet says")
+    side, cunit = float(unit.group(1)), float(unit.group(2))
+
+    vdd_vco, fmin, fmax, pn_free, pn_lock, ivco, carrier = {}, {}, {}, {}, {}, {}, {}
+    for c in CORNERS:
+        folder = run / "spec/blocks" / c
+        figs = figures(folder / "command.log")
+        if "vdd_vco_v" not in figs:
+            fail(f"{folder}/command.log has no vdd_vco_v")
+        vdd_vco[c] = figs["vdd_vco_v"]
+        noise = json.loads(read(folder / "phase_noise.json"))
+        f = noise["offset_hz"]
+        pn_free[c] = [log_interp(x, f, noise["l_dbc_hz"]["vco_free_running"]) for x in (1e6, 2e6)]
+        pn_lock[c] = [log_interp(x, f, noise["l_dbc_hz"]["total"]) for x in (1e6, 2e6)]
+        carrier[c] = 32 * noise["fref_mhz"] / 1e3
+        table = json.loads(read(folder / "vco_table.json"))
+        used = [int(b) for b in table["tail_per_band"]]
+        amps = [x for b in used for x in table["ivco_ma"][b] if x is not None]
+        if not amps:
+            fail(f"{folder}/vco_table.json has no VCO current on the bands in use")
+        ivco[c] = (min(amps), max(amps))
+    for name, into in (("vco_fmin", fmin), ("vco_fmax", fmax)):
+        for c, _, v in got.get(name, []):
+            into[c] = v
+    swing = {c: v for c, _, v in got.get("swing_min", [])}, {c: v for c, _, v in got.get("swing_max", [])}
+    if set(fmin) != set(CORNERS) or set(fmax) != set(CORNERS) or any(set(s) != set(CORNERS) for s in swing):
+        fail(f"{run}/spec/values.csv lacks vco_fmin, vco_fmax, swing_min or swing_max at some corner")
+    covered = all(fmin[c] <= 4.8 and fmax[c] >= 5.0 for c in CORNERS)
+    swing_lo, swing_hi = min(swing[0].values()), max(swing[1].values())
+    amp_lo, amp_hi = min(a for a, _ in ivco.values()), max(b for _, b in ivco.values())
+
+    def pn(per, k):
+        return (f"{num(per['tt'][k], '.1f')} dBc/Hz at tt, "
+                f"{span({c: v[k] for c, v in per.items()}, ' dBc/Hz', '.1f')} over the corners")
+
+    rows = [
+        ("coil", PUBLISHED["coil"],
+         f"{lcoil:g} nH pi model, Q {q} at {fq:g} GHz, Rp {rp:.0f} Ω differential (`spice/coil.spice`)."),
+        ("bank capacitors", PUBLISHED["bank"],
+         f"4 binary bits of cap_mim_m3_1 (MIM), 1, 2, 4 and 8 units of {side:g} µm square, {cunit:g} to "
+         f"{8 * cunit:.0f} fF a bit on each tank node (`xschem/vco.sch`)."),
+        ("supply", PUBLISHED["supply"],
+         f"vdd_vco {span(vdd_vco, ' V', '.3g')} from an LDO on vdd18, 1.8 V ±5 % (blocks bench)."),
+        ("amplitude loop", PUBLISHED["loop"],
+         "The sequencer steps the tail code until the detector trips at 0.82 V differential peak, at start-up and "
+         "again on the chosen band (Operation)."),
+        ("tuning range", PUBLISHED["range"],
+         f"{fmin['tt']:.3f} to {fmax['tt']:.3f} GHz at tt. Over the corners the bottom lies at "
+         f"{span(fmin, ' GHz')} and the top at {span(fmax, ' GHz')}"
+         + (", so 4.8 to 5.0 GHz is covered at every corner" if covered else "") + " (rows vco_fmin, vco_fmax)."),
+        ("phase noise at 1 MHz", PUBLISHED["pn1"],
+         f"Free-running VCO {pn(pn_free, 0)}. In lock, from the budget's sources, {pn(pn_lock, 0)}. Estimates."),
+        ("phase noise at 2 MHz", PUBLISHED["pn2"],
+         f"Free-running VCO {pn(pn_free, 1)}. In lock, from the budget's sources, {pn(pn_lock, 1)}. Estimates."),
+        ("current", PUBLISHED["current"],
+         f"VCO core {ivco['tt'][0]:.2f} to {ivco['tt'][1]:.2f} mA at tt, {amp_lo:.2f} to {amp_hi:.2f} mA over "
+         "the corners, at the calibrated tail code on the bands in use (VCO bench). The LDO and the detector "
+         "are in Power by block."),
+        ("swing", PUBLISHED["swing"],
+         f"{swing[0]['tt']:.3f} to {swing[1]['tt']:.3f} V differential peak at tt, {swing_lo:.3f} to "
+         f"{swing_hi:.3f} V over the corners, or {2 * swing_lo:.2f} to {2 * swing_hi:.2f} V peak to peak (rows "
+         "swing_min, swing_max)."),
+    ]
+    lines = ["| | published 65 nm design | Gielo on sky130A |", "|---|---|---|"]
+    lines += [f"| {a} | {b} | {c} |" for a, b, c in rows]
+    text = [
+        "Gielo's VCO carries the design of \"A Low Power VCO for Bluetooth Frequency Synthesizer\" (M.Tech report, "
+        "IIT Madras, 2016) from 65 nm CMOS to sky130A. The topology is the report's: a complementary "
+        "cross-coupled pair, voltage-biased behind its own LDO (chapters 2 and 3), a 4-bit switched bank with a "
+        "MOS varactor, and a 2-bit tail resistor bank set from a peak detector (chapter 4). The published "
+        "figures below are typed in from the report, each with its chapter. Gielo's figures come from the run "
+        f"named at the top ({run_name}) or from the source file named beside them.",
+        "\n".join(lines),
+        f"The coil is the specification's pi model of Q {q}, against the report's library inductor of Q 21. With "
+        f"the same 2 nH the tank's parallel resistance falls from about 1.19 kΩ to {rp:.0f} Ω, so a given swing "
+        "takes about twice the current. Gielo also calibrates to a larger swing (a trip at 0.82 V differential "
+        "peak, 1.64 V peak to peak, against the report's 1 V peak to peak), and its core draws "
+        f"{amp_lo / 0.55:.1f} to {amp_hi / 0.55:.1f} times the report's 550 µA.",
+        "The bank is built of cap_mim_m3_1, the kit's MIM capacitor, as the specification asks, where the report "
+        "chose MOM for its density and Q. The MIM's capacitance moves by about ±11.5 % over corners (Gielo "
+        "architecture, Budgets), so the bank's step and overlap are measured at every corner (rows band_overlap, "
+        "vco_fmin, vco_fmax) and not assumed.",
+        "The report runs its VCO from 1 V through an LDO on 1.2 V. Gielo has one 1.8 V rail and the kit's 1.8 V "
+        "devices, whose thresholds lie near 0.5 V, so the complementary core needs more headroom, and its LDO "
+        "gives vdd_vco of about 1.5 V. At the slow corners that leaves the regulator too little room (design "
+        "review CR-2, listed under Not signed off).",
+        "The report's detector gives a one-bit flag, and its tail bank is set from outside, from tables of the "
+        "codes per corner. In Gielo the sequencer reads the detector and steps the tail code itself, so current "
+        "and swing follow the corner on chip. This amplitude calibration is the technique that the "
+        "specification names.",
+        "The report gives phase noise at 2 MHz in its tables and at 1 MHz only in plots, so the table has no "
+        "published figure at 1 MHz. Gielo's phase noise is the noise budget's estimate at the worst lock point of "
+        f"each corner ({carrier['tt']:.3f} GHz at tt), read from the blocks bench's `phase_noise.json` and "
+        "interpolated on its grid, not a periodic-noise simulation. The free-running figure is the VCO alone "
+        "(its devices, the coil and the varactor bias, without the LDO), the figure to set beside the report's. "
+        "The figure in lock counts every source that the budget simulates.",
+    ]
+    return "\n\n".join(text)
+
+
 def divider_section(build):
     run = build / "signoff/div2q"
     rep = json.loads(read(run / "report.json"))
@@ -283,8 +431,10 @@ def divider_section(build):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--build", default=str(ROOT / "build"))
+    ap = argparse.ArgumentParser(description="Write the datasheet from a sign-off run of signoff/gielo.toml and "
+                                 "signoff/div2q.toml.")
+    ap.add_argument("--build", default=str(ROOT / "build"),
+                    help="a build folder that holds signoff/gielo and signoff/div2q")
     ap.add_argument("--run", default=None, help="the run's name, e.g. 'clean-clone .ci/run of commit X, DATE'")
     ap.add_argument("--power", default=None, help="a log with the power_*_mw figures of another run")
     ap.add_argument("--power-run", default=None)
@@ -470,11 +620,18 @@ def main():
     w(div_table)
     w("")
 
+    w("## The VCO against its published design")
+    w("")
+    w(published_section(run, got, run_name))
+    w("")
+
     w("## Not signed off")
     w("")
     w("The skewed corners sf and fs are outside the sign-off, which covers five corners, and no bench of this "
-      "run simulates them. The stretch row supply_jitter (20 mV of 1 MHz ripple on vdd18) has no bench yet. "
-      "Every other row or part that is unmet or not built is listed in `signoff/pending`, as follows.")
+      "run simulates them. "
+      + ("The stretch row supply_jitter (20 mV of 1 MHz ripple on vdd18) is measured by the ripple bench. "
+         if got.get("supply_jitter") else "The stretch row supply_jitter has no figure in this run. ")
+      + "Every row or part that is unmet or not built is listed in `signoff/pending`, as follows.")
     w("")
     w("| item | reason |")
     w("|---|---|")

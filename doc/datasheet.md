@@ -123,7 +123,7 @@ Each row below is a row of the specification as signoff judges it. Min and max a
 | Quadrature spacing error, worst over corners and mismatch (extracted divider and buffer bench) (quadrature) | every corner, 30 mismatch samples each | 0.1837 | 2.491 | 3.284 | ps | ≤ 6 | met |
 | Total power at typical, driving all lane loads (transistors) (power) | tt |  | 35.79 |  | mW | ≤ 60 | met |
 | Cold-start lock after reset release, amplitude and band calibration included (model) (cold_start) | every corner | 27.57 | 27.8 | 28.34 | us | ≤ 30 | met |
-| Supply-induced jitter, peak-to-peak, 20 mV of 1 MHz ripple on the 1.8 V rail (transistors) (supply_jitter) | every corner | 7.979 | 14.64 | 59.57 | ps | ≤ 1 | not built (stretch row) |
+| Supply-induced jitter, peak-to-peak, 20 mV of 1 MHz ripple on the 1.8 V rail (transistors) (supply_jitter) | every corner | 7.979 | 14.64 | 59.57 | ps | ≤ 1 | unmet, stretch row, pending |
 | Spread (sigma) of the detector's trip amplitude, differential peak, under mismatch (pkdet_sigma) | tt, sigma of 30 mismatch samples |  | 0.008203 |  | V | ≤ 0.01 | met |
 | Reference-to-feedback edge offset at the end of the settling run from preset codes (behavioural oscillator and dividers) (settle) | every corner | 0.06855 | 0.06855 | 11.96 | ps | ≤ 30 | met |
 | Largest reference-to-feedback edge offset over the last five of ten reference cycles, whole loop on transistors, started in lock (lock) | every corner | 14.45 | 35.5 | 48.25 | ps | ≤ 100 | met |
@@ -216,9 +216,35 @@ div2q is the one drawn block (`layout/div2q.tcl`). Every bench of the loop's sig
 | row iq_error | pass: 0.258219 ps (at most 1) at ss_hot; 3 values from 0.15578 to 0.25822 |
 | row corners | pass: tt, ss_hot, ff_cold |
 
+## The VCO against its published design
+
+Gielo's VCO carries the design of "A Low Power VCO for Bluetooth Frequency Synthesizer" (M.Tech report, IIT Madras, 2016) from 65 nm CMOS to sky130A. The topology is the report's: a complementary cross-coupled pair, voltage-biased behind its own LDO (chapters 2 and 3), a 4-bit switched bank with a MOS varactor, and a 2-bit tail resistor bank set from a peak detector (chapter 4). The published figures below are typed in from the report, each with its chapter. Gielo's figures come from the run named at the top (clean-clone sign-off of b43d0a7, 2026-12-24) or from the source file named beside them.
+
+| | published 65 nm design | Gielo on sky130A |
+|---|---|---|
+| coil | 2 nH, Q 21 at 5 GHz. Tank Q about 19 with the bank, Rp about 1.19 kΩ (chapter 2). | 2 nH pi model, Q 10 at 4.9 GHz, Rp 616 Ω differential (`spice/coil.spice`). |
+| bank capacitors | 4 bits of MOM, 40 to 320 fF a bit single-ended (chapter 2). | 4 binary bits of cap_mim_m3_1 (MIM), 1, 2, 4 and 8 units of 3.92 µm square, 31.7 to 254 fF a bit on each tank node (`xschem/vco.sch`). |
+| supply | 1 V from an LDO on 1.2 V (chapters 2 and 3). | vdd_vco 1.44 (ff_hot) to 1.52 V (ss_cold) from an LDO on vdd18, 1.8 V ±5 % (blocks bench). |
+| amplitude loop | The detector gives a one-bit flag, tripping at 1 V differential peak to peak. The tail bank is set from outside, from tables of the codes per corner (chapters 4 and 6). | The sequencer steps the tail code until the detector trips at 0.82 V differential peak, at start-up and again on the chosen band (Operation). |
+| tuning range | 4.8 to 4.97 GHz (abstract). The appendix's tables list bands from 4.66 GHz at ff to 5.16 GHz at ss, post-layout (chapters 5 and 6). | 4.475 to 5.579 GHz at tt. Over the corners the bottom lies at 4.261 (ss_hot) to 4.677 GHz (ff_cold) and the top at 5.389 (ss_hot) to 5.743 GHz (ff_cold), so 4.8 to 5.0 GHz is covered at every corner (rows vco_fmin, vco_fmax). |
+| phase noise at 1 MHz | Not given as a number. Chapters 2 and 5 show it only as plots (figures 2.14 and 5.7). | Free-running VCO −113.3 dBc/Hz at tt, −115.2 (ff_cold) to −111.5 dBc/Hz (ss_hot) over the corners. In lock, from the budget's sources, −104.5 dBc/Hz at tt, −106.5 (ff_cold) to −103.0 dBc/Hz (ss_hot) over the corners. Estimates. |
+| phase noise at 2 MHz | −115.8 to −119.7 dBc/Hz on the codes that meet the Bluetooth limit (−116.5 to −118.6 at tt), −112.5 dBc/Hz at worst, at 4.66 to 5.16 GHz, post-layout (chapter 6). | Free-running VCO −119.5 dBc/Hz at tt, −121.4 (ff_cold) to −117.7 dBc/Hz (ss_hot) over the corners. In lock, from the budget's sources, −108.8 dBc/Hz at tt, −110.6 (ff_cold) to −107.1 dBc/Hz (ss_hot) over the corners. Estimates. |
+| current | VCO about 550 µA, LDO 360 µA, 1.2 mA with the detector (chapter 7). The VCO takes 226 to 613 µW at 1 V in the appendix's tables (chapter 6). | VCO core 1.83 to 1.90 mA at tt, 1.57 to 2.81 mA over the corners, at the calibrated tail code on the bands in use (VCO bench). The LDO and the detector are in Power by block. |
+| swing | 0.5 to 1.48 V differential peak to peak over the appendix's tables (chapter 6). | 0.845 to 0.924 V differential peak at tt, 0.761 to 1.052 V over the corners, or 1.52 to 2.10 V peak to peak (rows swing_min, swing_max). |
+
+The coil is the specification's pi model of Q 10, against the report's library inductor of Q 21. With the same 2 nH the tank's parallel resistance falls from about 1.19 kΩ to 616 Ω, so a given swing takes about twice the current. Gielo also calibrates to a larger swing (a trip at 0.82 V differential peak, 1.64 V peak to peak, against the report's 1 V peak to peak), and its core draws 2.8 to 5.1 times the report's 550 µA.
+
+The bank is built of cap_mim_m3_1, the kit's MIM capacitor, as the specification asks, where the report chose MOM for its density and Q. The MIM's capacitance moves by about ±11.5 % over corners (Gielo architecture, Budgets), so the bank's step and overlap are measured at every corner (rows band_overlap, vco_fmin, vco_fmax) and not assumed.
+
+The report runs its VCO from 1 V through an LDO on 1.2 V. Gielo has one 1.8 V rail and the kit's 1.8 V devices, whose thresholds lie near 0.5 V, so the complementary core needs more headroom, and its LDO gives vdd_vco of about 1.5 V. At the slow corners that leaves the regulator too little room (design review CR-2, listed under Not signed off).
+
+The report's detector gives a one-bit flag, and its tail bank is set from outside, from tables of the codes per corner. In Gielo the sequencer reads the detector and steps the tail code itself, so current and swing follow the corner on chip. This amplitude calibration is the technique that the specification names.
+
+The report gives phase noise at 2 MHz in its tables and at 1 MHz only in plots, so the table has no published figure at 1 MHz. Gielo's phase noise is the noise budget's estimate at the worst lock point of each corner (4.806 GHz at tt), read from the blocks bench's `phase_noise.json` and interpolated on its grid, not a periodic-noise simulation. The free-running figure is the VCO alone (its devices, the coil and the varactor bias, without the LDO), the figure to set beside the report's. The figure in lock counts every source that the budget simulates.
+
 ## Not signed off
 
-The skewed corners sf and fs are outside the sign-off, which covers five corners, and no bench of this run simulates them. The stretch row supply_jitter (20 mV of 1 MHz ripple on vdd18) has no bench yet. Every other row or part that is unmet or not built is listed in `signoff/pending`, as follows.
+The skewed corners sf and fs are outside the sign-off, which covers five corners, and no bench of this run simulates them. The stretch row supply_jitter (20 mV of 1 MHz ripple on vdd18) is measured by the ripple bench. Every row or part that is unmet or not built is listed in `signoff/pending`, as follows.
 
 | item | reason |
 |---|---|
