@@ -7,12 +7,19 @@ CORNER ?= tt
 TEMP ?=
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist layout extracted divider loop blocks drift budget model-check model-test logic flow ripple test plots datasheet clean check-kit
+.PHONY: all netlist layout extracted divider loop blocks drift budget model-check model-test logic flow ripple test plots datasheet clean check-kit check-python
 all: netlist
 
 check-kit:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set; Gielo needs the sky130A kit" >&2; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "error: no sky130A kit under PDK_ROOT=$(PDK_ROOT) ($(XSCHEMRC) missing)" >&2; exit 1; }
+
+# Python packages that the scripts import (.ci/run installs the same)
+PY_PACKAGES := numpy matplotlib
+check-python:
+	@$(PYTHON) -c 'import importlib.util, sys; missing = [p for p in sys.argv[1:] if not importlib.util.find_spec(p)]; \
+	  missing and sys.exit("error: " + " and ".join(missing) + (" are" if missing[1:] else " is") \
+	  + " not installed for $(PYTHON): $(PYTHON) -m pip install $(PY_PACKAGES)")' $(PY_PACKAGES)
 
 # Leaf cells: xschem in batch, top level as a .subckt, into build/xschem (not committed).
 netlist: check-kit $(NETLISTS)
@@ -56,26 +63,26 @@ define each_corner
 	@set -e; for c in $(CORNERS); do echo "== $(1) at $$c"; $(PYTHON) $(2) --corner $$c; done
 endef
 
-loop: netlist extracted
+loop: check-python netlist extracted
 	$(call each_corner,loop,sim/loop.py $(if $(FREF),--fref $(FREF)))
 
-blocks: netlist extracted
+blocks: check-python netlist extracted
 	$(call each_corner,blocks,sim/blocks.py)
 
-drift: netlist extracted
+drift: check-python netlist extracted
 	$(call each_corner,drift,sim/drift.py)
 
-ripple: netlist extracted
+ripple: check-python netlist extracted
 	$(call each_corner,ripple,sim/ripple.py)
 
-budget: netlist extracted
+budget: check-python netlist extracted
 	$(call each_corner,budget,model/budget.py)
 
-model-check: netlist extracted
+model-check: check-python netlist extracted
 	$(call each_corner,model-check,sim/loop.py --model-check-only)
 
 # The linear loop model's own test (DR-7's closed-form case, the search's c / c+1 rule).
-model-test:
+model-test: check-python
 	$(PYTHON) model/test_pll.py
 
 # The logic's self-checking bench (Verilator), no corners.
@@ -95,13 +102,17 @@ test: netlist model-test divider
 	@cat signoff/pending
 
 # The committed plots in doc/ (each names its run): from the benches of the last `make test`, or of another
-# checkout's build folder with BUILD=DIR; RUN="..." names the run in each plot.
-plots:
-	$(PYTHON) doc/plots.py $(if $(BUILD),--build $(BUILD)) $(if $(RUN),--run "$(RUN)")
+# checkout's build folder with BUILD=DIR; RUN="..." names the run in each plot.  OUT=DIR writes the plots and
+# the datasheet there instead, and leaves doc/ as it is.
+plots: check-python
+	$(PYTHON) doc/plots.py $(if $(BUILD),--build $(BUILD)) $(if $(RUN),--run "$(RUN)") $(if $(OUT),--out $(OUT))
 
-# doc/datasheet.md from the same sign-off run as the plots.
+# doc/datasheet.md from the same sign-off run as the plots.  The layout picture needs KLayout's Python
+# ($$PYTHON_EXE doc/div2q_layout.py), so OUT gets a copy of the committed one.
 datasheet: plots
-	$(PYTHON) doc/datasheet.py $(if $(BUILD),--build $(BUILD)) $(if $(RUN),--run "$(RUN)")
+	$(if $(OUT),cp doc/div2q_layout.png $(OUT)/)
+	$(PYTHON) doc/datasheet.py $(if $(BUILD),--build $(BUILD)) $(if $(RUN),--run "$(RUN)") \
+	  $(if $(OUT),--out $(OUT)/datasheet.md)
 
 clean:
 	rm -rf build

@@ -438,7 +438,7 @@ def main():
     ap.add_argument("--run", default=None, help="the run's name, e.g. 'clean-clone .ci/run of commit X, DATE'")
     ap.add_argument("--power", default=None, help="a log with the power_*_mw figures of another run")
     ap.add_argument("--power-run", default=None)
-    ap.add_argument("--out", default=str(ROOT / "doc/datasheet.md"))
+    ap.add_argument("--out", default=str(ROOT / "doc/datasheet.md"), help="the datasheet, with its plots beside it")
     args = ap.parse_args()
     build = Path(args.build)
     run = build / "signoff/gielo"
@@ -446,8 +446,8 @@ def main():
     read(run / "spec/values.csv")
     run_name = args.run or f"the sign-off run in {build}"
     for png in PLOTS:
-        if not (ROOT / "doc" / png).is_file():
-            fail(f"doc/{png} is missing: make plots first")
+        if not (Path(args.out).parent / png).is_file():
+            fail(f"{png} is missing beside {args.out}: make plots first")
 
     ports = top_ports()
     p = rtl_params()

@@ -1,45 +1,42 @@
 #!/usr/bin/env python3
-"""Makes the committed plots of doc/ from the benches blocks (tuning curves at every corner, phase noise by
-source at tt) and loop (settling and lock at tt): by default those of `signoff run signoff/gielo.toml`
-(build/signoff/gielo/spec/<bench>/<corner>), or with --make those of `make blocks` and `make loop`
-(build/<bench>/<corner>).  Each plot names its generator and its run.
-
-    python3 doc/plots.py [--build DIR] [--run TEXT] [--make] [--noise FILE --noise-run TEXT]
-
---build takes another checkout's build folder (a clean clone's CI run), --run names that run in the plots.
---noise takes the phase-noise spectra (phase_noise.json, written by model/budget.py) from elsewhere, for a run
-whose blocks bench did not leave them; --noise-run then names where they came from.
-"""
 import argparse
 import json
 import sys
 from pathlib import Path
 
-import matplotlib
+try:
+    import matplotlib
+    import numpy as np
+    from PIL import Image
+except ModuleNotFoundError as missing:
+    package = {"PIL": "Pillow"}.get(missing.name, missing.name)
+    sys.exit(f"error: doc/plots.py needs the Python package {package}: python3 -m pip install numpy matplotlib")
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-DOCS = ROOT / "doc"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 LABELS = {"tt": "tt, 1.80 V, 27 C", "ss_hot": "ss, 1.71 V, 105 C", "ss_cold": "ss, 1.71 V, -40 C",
           "ff_cold": "ff, 1.89 V, -40 C", "ff_hot": "ff, 1.89 V, 105 C"}
 
-ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-ap.add_argument("--build", default=str(ROOT / "build"))
+ap = argparse.ArgumentParser(description="The datasheet's plots (tuning curves at every corner, lock at tt, phase "
+                             "noise by source at tt) from the benches blocks and loop of a sign-off run.")
+ap.add_argument("--build", default=str(ROOT / "build"), help="a build folder, another checkout's too")
 ap.add_argument("--make", action="store_true", help="the runs of make blocks / make loop, not the sign-off's")
 ap.add_argument("--run", default=None, help="the run's name as the plots give it")
 ap.add_argument("--noise", default=None, help="phase_noise.json to plot instead of the run's own")
 ap.add_argument("--noise-run", default=None, help="the name of the run that wrote --noise")
+ap.add_argument("--out", default=str(ROOT / "doc"), help="the folder to write the plots into")
 ARGS = ap.parse_args()
 BUILD = Path(ARGS.build)
+OUT = Path(ARGS.out)
 RUN = ARGS.run or ("make blocks / make loop" if ARGS.make else "signoff run signoff/gielo.toml")
 
 
 def need(path):
     if not path.is_file():
-        sys.exit(f"error: {path} is missing: run the make target named in doc/plots.py first")
+        sys.exit(f"error: {path} is missing: no blocks and loop runs there (`make test`, or `make blocks` and "
+                 "`make loop` for --make)")
     return json.loads(path.read_text()) if path.suffix == ".json" else np.load(path)
 
 
@@ -54,8 +51,8 @@ def stamp(fig, run=None):
 
 def save(fig, name):
     """PNG of 64 colours: the plots stay a few tens of kB in the repository."""
-    from PIL import Image
-    path = DOCS / name
+    OUT.mkdir(parents=True, exist_ok=True)
+    path = OUT / name
     fig.savefig(path)
     plt.close(fig)
     Image.open(path).convert("RGB").quantize(colors=64).save(path, optimize=True)

@@ -494,7 +494,10 @@ def write_spectra(path, res, lo, sp, fr):
 
 
 def plot(path, res, corner, cmd):
-    import matplotlib
+    try:
+        import matplotlib
+    except ModuleNotFoundError:
+        sys.exit("error: --plot needs the Python package matplotlib: python3 -m pip install numpy matplotlib")
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     lo, sp, m, fr, w0 = res["_plot"]

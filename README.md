@@ -52,9 +52,18 @@ document a user of the block reads first. What is not met or not built yet is li
 ## Set-up and the commands
 
 Gielo needs the sky130A kit under `$PDK_ROOT`, and on `PATH`: ngspice (with XSPICE's d_cosim and vlnggen),
-xschem, Verilator 5, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (the logic's flow), Magic, Netgen and KLayout, g++, GNU make, Python 3.11 with numpy (matplotlib for the plots), and `signoff`, the
-machine's sign-off command, a tool the project needs and does not carry. `signoff` is the project's sign-off: only
-a last line `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every miss is on the pending list).
+xschem, Verilator 5, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (the logic's
+flow), Magic, Netgen and KLayout, g++, GNU make, Python 3.11, and `signoff`, the machine's sign-off command, a tool
+the project needs and does not carry. The Python packages that the project imports are installed by one command,
+the same that `.ci/run` runs:
+
+```
+python3 -m pip install numpy matplotlib
+```
+
+A make target or plot script that lacks one of them stops with a one-line error that names the package and
+gives this command. `signoff` is the project's sign-off: only a last line `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means
+every miss is on the pending list).
 
 A corner is `CORNER=tt|ss|ff` with `TEMP` (27; 105 or −40), a corner's name (`CORNER=ss_cold`), or a process alone
 (`CORNER=ff`: both ff corners).
@@ -75,7 +84,8 @@ A corner is `CORNER=tt|ss|ff` with `TEMP` (27; 105 or −40), a corner's name (`
   cases that the blocks bench also runs). `make ripple CORNER=…`: the supply-ripple bench. `make logic`: the logic's bench. `make flow`: the
   logic through the OpenROAD flow and its checks (needs `FLOW_HOME`, OpenROAD-flow-scripts). `make model-test`:
   the linear model's own test. `make datasheet BUILD=DIR RUN="…"`: the plots and `doc/datasheet.md` from the
-  sign-off run in DIR (matplotlib needed).
+  sign-off run in the build folder DIR (default `build/`), named RUN. With `OUT=DIR` they are written to that
+  folder instead, and `doc/` stays as it is.
 - `make divider`: draws div2q from `layout/div2q.tcl` into `build/layout/` (GDS, never committed), extracts it
   (`build/extracted/div2q.spice`, which the Makefile's loop, blocks, drift, budget and model-check targets take;
   `make extracted` stops there) and runs `signoff run signoff/div2q.toml`: DRC in the KLayout and Magic decks,
@@ -83,7 +93,8 @@ A corner is `CORNER=tt|ss|ff` with `TEMP` (27; 105 or −40), a corner's name (`
   5.7 GHz at tt, ss_hot and ff_cold). `JOBS=N` limits it to N cores.
 - The tests, as CI runs them: `make test` (the netlists, the model's test, `make divider`, `signoff run
   signoff/gielo.toml` at all five corners with the planted faults, then the print of `signoff/pending`). `.ci/run` installs what it needs
-  and calls it.
+  and calls it, checks that every bench run finished, and then writes the plots and the datasheet of its own run
+  into `build/datasheet` (`make datasheet OUT=build/datasheet`).
 
 A wrong corner, a missing kit or a failed simulation stops with a clear error and a non-zero exit; no figure
 comes from a failed run.
