@@ -264,7 +264,7 @@ The skewed corners sf and fs are outside the sign-off, which covers five corners
 | stale_window | not built: the logic scenario that stops the reference at each meter phase around the window's end, and the meter's start clearing any earlier result (design review CR-4) |
 | lock_retry | not built: no lock within 4 windows of hold release as a loss of lock, a third in a row ending in FAIL, the running sum kept from hold release, and a logic scenario for each (design review CR-5) |
 | drift_loop_rows | not built: own rows on the least and greatest loop bandwidth and the least phase margin at every drifted lock point (design review TR-1: 0.644 MHz and 53.0 deg at ss, calibrated at -40 C and run at 105 C and 1.71 V) |
-| drift_cases_rows | not built: own rows on the drift cases that cannot reach lock (zero) and on the number of cases run, and the combined cases hot at 1.71 V and cold at 1.89 V (design review TR-2); drift_unreachable_cases reads 2 at ss_hot in the clean-clone sign-off of b43d0a7 |
+| drift_cases_rows | not built: own rows on the drift cases that cannot reach lock (zero) and on the number of cases run, and the combined cases hot at 1.71 V and cold at 1.89 V (design review TR-2: drift_unreachable_cases reads 2 at ss_hot in the clean-clone sign-off of b43d0a7) |
 | settle_step | not built: the settle row's offset read at a time step shown converged by halving (design review TR-3) |
 | flow_derate | not built: the logic's timing and the flow's repair with late delays derated by 1.05 and early ones by 0.95 at both corners (design review TR-4: setup -0.129 ns at the slow corner in the review's run) |
 | jitter_all_sources | not built: the row jitter over every source, the dividers, PFD and lane buffers included (design review TR-5: 0.595 ps at tt with their allocation, against the row's 0.418) |
