@@ -27,7 +27,7 @@ run with `python3 sim/run_deck.py sim/<deck> --corner <c> --cells <cells>`.
 - **A tail step pulls the frequency by more than a band step:** 81, 38 and 32 MHz for codes 0 to 3 at tt band 8,
   up to 210 MHz over codes 0 to 3 at ss_cold, against the 10 to 30 MHz that DR-9 assumed. Cause: the large,
   non-linear capacitance of the core devices, mostly the 180 µm low-Vt pfets. Open: the one-band correction of
-  DR-9 may not be enough (logic and model issues).
+  DR-9 may not be enough (the logic's check window and the model's tail-code table).
 - **Kvco about 125 MHz/V at vmid on the bands in use** (162 at ss_cold), against 100. Cause: the tank swing smears
   the three varactor sections into one bump, so their spacing barely shapes the curve. Open.
 
@@ -613,7 +613,7 @@ ngspice runs of its sample decks with extra measures (the run folders' decks, si
 - **The sign-off's run folders held no phase-noise spectra**, so the datasheet's plot by source could not be
   drawn from the run. Cause: `model/budget.py` kept the spectra for its own `--plot` only. Fix: `budget.run`
   writes `phase_noise.json` (each source's L(f) at the worst lock point, every tenth point of its grid) beside
-  its figures, which do not change. Until a sign-off carries the file, `docs/phase_noise_tt.png` comes from a
+  its figures, which do not change. Until a sign-off carries the file, `doc/phase_noise_tt.png` comes from a
   design run named in the plot.
 
 ## Supply ripple
