@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 OUT = CASES / "out"
-RESULTS_TABLE = ROOT / "docs" / "results_table.py"
+RESULTS_TABLE = ROOT / "doc" / "results_table.py"
 
 for sub in ("sim", "model", "model/check"):
     if str(ROOT / sub) not in sys.path:
