@@ -25,10 +25,14 @@ def values(run):
     out = {}
     with path.open() as f:
         for r in csv.DictReader(f):
-            corner = r["where"].split(",")[0].split(" sample")[0].strip()
+            try:
+                where, row, value = r["where"], r["row"], float(r["value"])
+            except (KeyError, TypeError, ValueError):
+                sys.exit(f"error: {path}: unreadable line {r}")
+            corner = where.split(",")[0].split(" sample")[0].strip()
             if corner not in CORNERS:
-                sys.exit(f"error: {path}: unknown corner in '{r['where']}'")
-            out.setdefault((r["row"], corner), []).append((r["where"], float(r["value"])))
+                sys.exit(f"error: {path}: unknown corner in '{where}'")
+            out.setdefault((row, corner), []).append((where, value))
     return out
 
 
@@ -41,7 +45,11 @@ def cell(spec, found):
         n = re.search(r"of (\d+) samples", where)
         return v, f"{v:.4g} ({spec['statistic']} of {n.group(1) if n else '?'})"
     vals = [v for _, v in found]
-    v = max(vals) if "max" in spec else min(vals)
+    if "min" in spec and "max" in spec:
+        # a window: the sample farthest outside it, or nearest its edge
+        v = min(vals, key=lambda x: min(x - spec["min"], spec["max"] - x))
+    else:
+        v = max(vals) if "max" in spec else min(vals)
     return v, f"{v:.4g}" + (f" (worst of {len(vals)})" if len(vals) > 1 else "")
 
 

@@ -22,13 +22,6 @@ HERE = Path(__file__).resolve().parent
 
 # test id: why it fails on today's code
 KNOWN_MISSES = {
-    "test_results_table.Cell.test_window_row":
-        "results_table.py cell: a row with both a min and a max limit takes the largest sample as the "
-        "worst, so a sample below the min is not shown (no such row has samples today: pump_slope_ratio has one "
-        "value a corner)",
-    "test_results_table.Values.test_garbled":
-        "results_table.py values: a values.csv without the expected columns, or with a value that is not "
-        "a number, stops with KeyError or ValueError instead of the script's own error message",
 }
 
 
