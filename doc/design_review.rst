@@ -302,12 +302,13 @@ the README's results name, unless it names another run.
        them.
      - medium
      - Built: the circuit fault outbuf_tail_units, the layout fault div2q_tail_fingers (each tail drawn with 14
-       fingers), this table, and the jitter row of the README's results labelled an estimate
-       (``doc/results_table.py``). No file names an issue.
+       fingers), this table, the jitter row of the README's results labelled an estimate
+       (``doc/results_table.py``), the reset test in Icarus (``tb/gielo_reset_tb.sv``, bench reset) and the
+       measurement tests (``tests/``, ``make measure-test``). No file names an issue.
      - signoff's faults check, in which each fault must fail its row (outbuf_sigma, and the drawn divider's
-       LVS).
-     - open: the reset test, the fault that moves a model row and the measurement tests (pending reset,
-       gielo:spec:reset_unknown, fault_pump and measure_tests)
+       LVS); the bench reset (row reset_unknown: 0 at tt in ``signoff sim``); ``make measure-test`` before the
+       sign-off in ``make test``
+     - open: the fault that moves a model row (pending fault_pump)
    * - TR-1
      - After a cold calibration the warm loop misses both loop rows
      - ss calibrated at −40 °C for 156.25 MHz (band 5), then run at 105 °C and 1.71 V at frozen codes, locks at
