@@ -2,8 +2,9 @@
 //
 // Around the logic, behavioural models stand in for the analog loop:
 //   reference   refclk at fref (150.00 to 156.25 MHz), which a scenario may step or stop;
-//   oscillator  f = fband[band] + TAIL_PULL * tail + KV * (vz - VMID) + f_off, zero while vco_en is low; its
-//               amplitude rises with the tail code (amp_base * 1.25^code), and the detector trips at 0.82 V;
+//   oscillator  f = fband[band] + TAIL_PULL * tail + KV * (vz - VMID) + f_off (+ f_run while hold is low),
+//               zero while vco_en is low; its amplitude rises with the tail code (amp_base * 1.25^code), and
+//               the detector trips at 0.82 V;
 //   detector    amp_ok reads the amplitude 140 ns after vco_en or a tail change, and pulses high from 20 to
 //               110 ns after it, as the transistor detector does at start-up (so a reading in the blanking
 //               time picks a wrong code); or (pk_slow) as the plan's slowest detector: it keeps the previous
@@ -74,6 +75,8 @@ module gielo_tb;
   int     fb_mode = 0;          // 0 oscillator / 32, 1 stuck low, 2 free-running at f_free
   real    f_free = 0.0;
   real    f_off = 0.0;
+  real    f_run = 0.0;          // a further offset while hold is low (the pump running)
+  bit     reg_on = 1'b1;        // reg_clk running
   bit     perr_dead = 1'b0;     // the PFD's flag tied low
   bit     amp_force0 = 1'b0;    // the tank's amplitude drops after calibration
   real    pfd_fb_dly = 0.0;     // ns, extra delay of fb at the PFD
@@ -107,7 +110,8 @@ module gielo_tb;
 
   function automatic real fosc();
     if (!vco_en) return 0.0;
-    return fband[band] + TAIL_PULL * real'(tail) + KV * (vz - VMID) + f_off - K_VBV * vbv_err;
+    return fband[band] + TAIL_PULL * real'(tail) + KV * (vz - VMID) + f_off + (hold ? 0.0 : f_run)
+           - K_VBV * vbv_err;
   endfunction
 
   function automatic real amplitude(int code);
@@ -121,7 +125,7 @@ module gielo_tb;
   endtask
 
   // ---- clocks ----
-  always #10 reg_clk = ~reg_clk;                       // 50 MHz register clock
+  always #10 if (reg_on) reg_clk = ~reg_clk;            // 50 MHz register clock
 
   initial forever begin
     if (ref_on) begin
@@ -243,26 +247,26 @@ module gielo_tb;
     if (!bias_en || !ldo_en) fail("vco_en rose before bias_en and ldo_en");
   end
   always @(negedge bias_fast) t_fast_fell = $realtime;
-  always @(tail) if (mon_on && vco_en && !bias_fast && dut.u_seq.state == 4'd3)
+  always @(tail) if (mon_on && vco_en && !bias_fast && dut.u_seq.state == dut.u_seq.S_AMP)
     fail("a tail code changed during calibration with bias_fast low (LR-1)");
   always @(posedge dut.ref2) if (mon_on) begin
-    if (dut.u_seq.state == 4'd3 && !bias_fast) fail("amplitude calibration with bias_fast low (LR-1)");
-    if ((dut.u_seq.state == 4'd6 || dut.u_seq.state == 4'd7) && bias_fast)
+    if (dut.u_seq.state == dut.u_seq.S_AMP && !bias_fast) fail("amplitude calibration with bias_fast low (LR-1)");
+    if ((dut.u_seq.state == dut.u_seq.S_SWIN || dut.u_seq.state == dut.u_seq.S_CHKW) && bias_fast)
       fail("a count window with bias_fast high (LR-1)");
   end
   always @(dut.u_seq.state) if (mon_on) begin
-    if (dut.u_seq.state == 4'd6 || dut.u_seq.state == 4'd7) begin
+    if (dut.u_seq.state == dut.u_seq.S_SWIN || dut.u_seq.state == dut.u_seq.S_CHKW) begin
       n_windows++;
       if (n_windows == 1) vbv_err_win = -K_VBV * vbv_err;
       if (bias_fast || $realtime - t_fast_fell < 150.0)
         fail($sformatf("a window opened %0.0f ns after bias_fast fell (LR-1: a settling time first)",
                        $realtime - t_fast_fell));
     end
-    if (dut.u_seq.state == 4'd4 && tail_cal1 < 0) tail_cal1 = int'(tail);
+    if (dut.u_seq.state == dut.u_seq.S_REL && tail_cal1 < 0) tail_cal1 = int'(tail);
   end
 
   // the band as the second calibration runs (two ref/2 cycles after its start, once the output follows)
-  always @(dut.u_seq.state) if (mon_on && dut.u_seq.state == 4'd3 && dut.u_seq.pass2 && band_cal2 < 0) begin
+  always @(dut.u_seq.state) if (mon_on && dut.u_seq.state == dut.u_seq.S_AMP && dut.u_seq.pass2 && band_cal2 < 0) begin
     #30;
     band_cal2 = int'(band);
   end
@@ -292,7 +296,7 @@ module gielo_tb;
     return -1;
   endfunction
 
-  task automatic start(string name, real f, real ab, bit keep_errs = 1'b0);
+  task automatic start(string name, real f, real ab, bit keep_errs = 1'b0, bit reg_run = 1'b1);
     $display("scenario %s: fref %0.3f MHz", name, f / 1e6);
     mon_on = 1'b0;
     rst_n = 1'b0;
@@ -301,7 +305,8 @@ module gielo_tb;
       first_err = "";
     end
     band_cal2 = -1; tail_cal1 = -1; n_windows = 0;
-    fref = f; ref_on = 1'b1; amp_base = ab; fb_mode = 0; f_free = 0.0; f_off = 0.0;
+    fref = f; ref_on = 1'b1; amp_base = ab; fb_mode = 0; f_free = 0.0; f_off = 0.0; f_run = 0.0;
+    reg_on = reg_run;
     perr_dead = 1'b0; amp_force0 = 1'b0; pfd_fb_dly = 0.0; vz = 0.0;
     pk_slow = 1'b0; amp_held = 1'b0; vbv_on = 1'b0; vbv_err = 0.0; vbv_err_win = 0.0;
     for (int b = 0; b < 16; b++) fband[b] = FC0 - STEP * real'(b);
@@ -352,7 +357,7 @@ module gielo_tb;
   // the search kept a band within half a step and one count of the target (DR-1)
   task automatic check_band(string what);
     real err;
-    err = fband[band] + TAIL_PULL * real'(tail) - target();
+    err = fband[band] + TAIL_PULL * real'(tail) + f_off - target();
     if (err < 0) err = -err;
     if (err > STEP / 2.0 + target() / 256.0)
       fail($sformatf("%s: band %0d lies %0.1f MHz from the target at vmid", what, band, err / 1e6));
@@ -363,7 +368,7 @@ module gielo_tb;
     logic [7:0] r;
     wait_lock(1'b1, 30000.0 - ($realtime - t_rel), tl);
     if (tl < 0) begin
-      fail($sformatf("%s: no lock within 30 us of reset release (state %0d)", what, dut.u_seq.state));
+      fail($sformatf("%s: no lock within 30 us of reset release (state %s)", what, dut.u_seq.state.name()));
       return;
     end
     tl = $realtime - t_rel;
@@ -377,7 +382,7 @@ module gielo_tb;
     reg_rd(4'h4, r);
     if (r[0] !== 1'b1 || r[2] || r[3]) fail($sformatf("%s: STATUS reads %02h in lock", what, r));
     reg_rd(4'h5, r);
-    if (r[3:0] != 4'd8) fail($sformatf("%s: STATE reads %0d in lock, 8 expected", what, r[3:0]));
+    if (r[3:0] != dut.u_seq.S_RUN) fail($sformatf("%s: STATE reads %0d in lock, S_RUN expected", what, r[3:0]));
     reg_rd(4'h6, r);
     if (r[3:0] != band || r[5:4] != tail) fail($sformatf("%s: CODES reads %02h", what, r));
   endtask
@@ -417,7 +422,7 @@ module gielo_tb;
     if (!r[2]) fail($sformatf("STATUS %02h: amp_fail not set", r));
     if (r[0]) fail("STATUS reads lock");
     reg_rd(4'h5, r);
-    if (r[3:0] != 4'd9) fail($sformatf("STATE %0d, FAIL (9) expected", r[3:0]));
+    if (r[3:0] != dut.u_seq.S_FAIL) fail($sformatf("STATE %0d, S_FAIL expected", r[3:0]));
     if (!hold) fail("hold low in FAIL");
     if (n_windows != 0) fail($sformatf("%0d count windows after amp_fail (no search expected)", n_windows));
     finish(name);
@@ -439,7 +444,7 @@ module gielo_tb;
     reg_rd(4'h4, r);
     if (!r[3]) fail($sformatf("STATUS %02h: fb_dead not set", r));
     reg_rd(4'h5, r);
-    if (r[3:0] != 4'd9) fail($sformatf("STATE %0d, FAIL (9) expected", r[3:0]));
+    if (r[3:0] != dut.u_seq.S_FAIL) fail($sformatf("STATE %0d, S_FAIL expected", r[3:0]));
     if (!hold) fail("hold low in FAIL");
     // the divider mended, FAIL holds until a restart from the register port, which then locks
     fb_mode = 0;
@@ -502,7 +507,7 @@ module gielo_tb;
       if (!r[1]) fail("loss of lock not flagged after the reference step");
       wait_lock(1'b1, 30000.0, t);
       if (t < 0) begin
-        fail($sformatf("no relock within 30 us at %0.2f MHz (state %0d)", fref / 1e6, dut.u_seq.state));
+        fail($sformatf("no relock within 30 us at %0.2f MHz (state %s)", fref / 1e6, dut.u_seq.state.name()));
         break;
       end
       $display("  relock at %0.2f MHz after %0.2f us, band %0d", fref / 1e6, t / 1000.0, band);
@@ -558,17 +563,16 @@ module gielo_tb;
     finish(name);
   endtask
 
-  // DR-1: the target lies 5 MHz above band c + 1 (at vmid and the calibrated tail): the search keeps c + 1
-  task automatic sc_dr1(string name);
+  // DR-1: the target lies 5 MHz above band k, which reads slow and is c + 1 (slow_k), or 5 MHz below it, which
+  // reads fast and is c; either way the search keeps k, the nearer of c and c + 1
+  task automatic sc_dr1(string name, int k, bit slow_k);
     real tl;
-    int k;
     start(name, 153.125e6, 0.70);
-    k = 9;
     for (int b = 0; b < 16; b++)
-      fband[b] = target() - 5e6 + STEP * real'(k - b) - TAIL_PULL * real'(expected_tail());
+      fband[b] = target() + (slow_k ? -5e6 : 5e6) + STEP * real'(k - b) - TAIL_PULL * real'(expected_tail());
     cold_lock(name, tl);
-    $display("  band at the second calibration %0d (c + 1 = %0d expected)", band_cal2, k);
-    if (band_cal2 != k) fail($sformatf("the search kept band %0d, c + 1 = %0d expected (DR-1)", band_cal2, k));
+    $display("  band at the second calibration %0d (%0d expected)", band_cal2, k);
+    if (band_cal2 != k) fail($sformatf("the search kept band %0d, %0d expected (DR-1)", band_cal2, k));
     if (tl >= 0 && int'(band) != k) fail($sformatf("locked on band %0d, %0d expected", band, k));
     finish(name);
   endtask
@@ -643,15 +647,15 @@ module gielo_tb;
       for (int b = 0; b < 16; b++)
         fband[b] = target() + STEP * real'(k - b) - TAIL_PULL * real'(expected_tail());
       t0 = $realtime;
-      while (!(dut.u_seq.state == 4'd3 && dut.u_seq.pass2) && $realtime - t0 < 30000.0) #5;
+      while (!(dut.u_seq.state == dut.u_seq.S_AMP && dut.u_seq.pass2) && $realtime - t0 < 30000.0) #5;
       f_off = offs[i] * target() / 256.0;
-      while (dut.u_seq.state != 4'd8 && $realtime - t0 < 40000.0) #5;
+      while (dut.u_seq.state != dut.u_seq.S_RUN && $realtime - t0 < 40000.0) #5;
       #30;
       want = (offs[i] > 1.5) ? k + 1 : ((offs[i] < -1.5) ? k - 1 : k);
       $display("  fref %0.3f MHz, off %0.1f counts (%0.1f MHz): search band %0d, then %0d (%0d expected), %0d %s",
                fref / 1e6, offs[i], f_off / 1e6, band_cal2, band, want, dut.u_seq.chk_n,
                dut.u_seq.chk_n == 2'd1 ? "window" : "windows");
-      if (dut.u_seq.state != 4'd8) fail($sformatf("off %0.1f counts: no run state within 40 us", offs[i]));
+      if (dut.u_seq.state != dut.u_seq.S_RUN) fail($sformatf("off %0.1f counts: no run state within 40 us", offs[i]));
       else if (band_cal2 != k) fail($sformatf("off %0.1f counts: the search kept band %0d, %0d expected",
                                               offs[i], band_cal2, k));
       else if (int'(band) != want) fail($sformatf("off %0.1f counts: the check left band %0d, %0d expected",
@@ -677,6 +681,348 @@ module gielo_tb;
     finish(name);
   endtask
 
+  // CR-4: lock on band 4 (the table 250 MHz low), then the reference stopped for 5 us at each meter phase
+  // around a window's end; after each return the loop relocks on a good band.  A phase that fails is
+  // restarted from the register port, so that every phase is tried.
+  task automatic sc_stale(string name);
+    real tl, t;
+    int bad[$];
+    start(name, 153.125e6, 0.70);
+    for (int b = 0; b < 16; b++) fband[b] = FC0 - 250e6 - STEP * real'(b);
+    cold_lock(name, tl);
+    for (int i = 0; i < 64 && tl >= 0; i++) begin
+      int p, e0;
+      p = (208 + i) % 256;
+      e0 = errs;
+      do begin
+        @(posedge dut.ref2);
+        #0.1;
+      end while (dut.u_seq.u_meter.tmr != 8'(p) || !dut.u_seq.u_meter.armed);
+      ref_on = 1'b0;
+      #5000;
+      ref_on = 1'b1;
+      wait_lock(1'b1, 30000.0, t);
+      if (t < 0)
+        fail($sformatf("stopped at meter timer %0d: no relock within 30 us (state %s, band %0d, vctrl %0.2f V)",
+                       p, dut.u_seq.state.name(), band, vz));
+      else check_band($sformatf("stopped at meter timer %0d", p));
+      if (errs != e0) begin
+        bad.push_back(p);
+        reg_wr(4'h0, 8'h03);
+        wait_lock(1'b1, 30000.0, t);
+        if (t < 0) begin
+          fail("no lock after the restart");
+          break;
+        end
+      end
+      #2000;
+    end
+    $display("  %0d of 64 meter phases failed %p", bad.size(), bad);
+    finish(name);
+  endtask
+
+  // CR-5: the oscillator 80 MHz off once the pump runs, beyond the loop's 65 MHz of range.  once: the first
+  // hold release only, so that the loss (4 windows, 13.4 us) restarts the search, which then locks.  Otherwise
+  // at every hold release: the third loss without lock ends in FAIL, with or without restart-on-loss.
+  task automatic sc_nolock(string name, bit once, bit rol);
+    real t0, t_loss, tl;
+    int n_rel;
+    logic [7:0] r;
+    start(name, 153.125e6, 0.70);
+    if (!rol) reg_wr(4'h0, 8'h00);
+    t0 = $realtime;
+    while (dut.u_seq.state != dut.u_seq.S_RUN && $realtime - t0 < 30000.0) #5;
+    if (dut.u_seq.state != dut.u_seq.S_RUN) begin
+      fail("no run state within 30 us");
+      finish(name);
+      return;
+    end
+    if (once) f_off = 80e6;
+    else f_run = 80e6;
+    t0 = $realtime;
+    t_loss = -1.0;
+    n_rel = 1;
+    tl = -1.0;
+    while ($realtime - t0 < 120000.0 && dut.u_seq.state != dut.u_seq.S_FAIL) begin
+      if (t_loss < 0 && dut.u_seq.loss) t_loss = $realtime - t0;
+      if (lock && tl < 0) tl = $realtime - t0;
+      if (dut.u_seq.state == dut.u_seq.S_REL) begin
+        while (dut.u_seq.state != dut.u_seq.S_RUN && dut.u_seq.state != dut.u_seq.S_FAIL) #5;
+        if (dut.u_seq.state == dut.u_seq.S_RUN) n_rel++;
+      end
+      if (once && tl >= 0) break;
+      #5;
+    end
+    $display("  loss flagged %0.2f us after hold release, lock %0.2f us, %0d hold releases, state %s",
+             t_loss / 1000.0, tl / 1000.0, n_rel, dut.u_seq.state.name());
+    if (t_loss < 0 || t_loss > 4.2 * 512.0e9 / fref)
+      fail($sformatf("no loss of lock within 4 windows of hold release (state %s after %0.0f us)",
+                     dut.u_seq.state.name(), ($realtime - t0) / 1000.0));
+    else if (once) begin
+      if (tl < 0) fail("no lock after the search restarted");
+      else check_band("after the loss");
+    end else begin
+      if (dut.u_seq.state != dut.u_seq.S_FAIL) fail("no FAIL after three losses without lock");
+      else if (n_rel != (rol ? 3 : 1))
+        fail($sformatf("FAIL after %0d hold releases, %0d expected", n_rel, rol ? 3 : 1));
+      #300;
+      reg_rd(4'h4, r);
+      if (!r[1] || r[0] || r[2] || r[3]) fail($sformatf("STATUS %02h in FAIL: loss of lock alone expected", r));
+      reg_rd(4'h5, r);
+      if (r[3:0] != dut.u_seq.S_FAIL) fail($sformatf("STATE %0d, S_FAIL expected", r[3:0]));
+      if (!hold) fail("hold low in FAIL");
+    end
+    finish(name);
+  endtask
+
+  // CR-5: the oscillator railed 2 MHz fast with perr live and no restart on loss.  Lock may rise in the
+  // phase error's quiet stretches only while the running sum from hold release stays within +-2; once the
+  // slip has left it, lock never rises and the third loss in a row ends in FAIL.
+  task automatic sc_slip(string name);
+    real tl, t0, t_last;
+    int rises;
+    bit was;
+    logic [7:0] r;
+    start(name, 153.125e6, 0.70);
+    reg_wr(4'h0, 8'h00);
+    cold_lock(name, tl);
+    if (tl >= 0) begin
+      #2000;
+      f_off = target() + 2e6 - (fband[band] + TAIL_PULL * real'(tail) + KV * (0.0 - VMID));
+      t0 = $realtime;
+      rises = 0;
+      t_last = 0.0;
+      was = 1'b1;
+      while ($realtime - t0 < 200000.0 && dut.u_seq.state != dut.u_seq.S_FAIL) begin
+        if (lock && !was) begin
+          rises++;
+          t_last = $realtime - t0;
+          if (dut.u_seq.sum > 2 || dut.u_seq.sum < -2)
+            fail($sformatf("lock rose %0.1f us into the slip with the running sum at %0d", t_last / 1000.0,
+                           dut.u_seq.sum));
+        end
+        was = lock;
+        #5;
+      end
+      $display("  lock rose %0d times in the slip, last at %0.1f us; state %s at %0.1f us", rises,
+               t_last / 1000.0, dut.u_seq.state.name(), ($realtime - t0) / 1000.0);
+      if (dut.u_seq.state != dut.u_seq.S_FAIL)
+        fail($sformatf("state %s 200 us into a 2 MHz slip (lock rose %0d times), S_FAIL expected",
+                       dut.u_seq.state.name(), rises));
+      #300;
+      reg_rd(4'h4, r);
+      if (!r[1] || r[0]) fail($sformatf("STATUS %02h after the slip: loss of lock, no lock expected", r));
+    end
+    finish(name);
+  endtask
+
+  // the two halves of the count, read across a refresh that changes its high bits, come from one window (the
+  // reader steps to STATUS between pairs, as the register map asks)
+  task automatic sc_count_torn(string name);
+    logic [7:0] lo, hi;
+    logic [11:0] was, now, seen;
+    int n;
+    real t0;
+    start(name, 153.125e6, 0.70);
+    reg_rd(4'h4, lo);
+    n = 0;
+    t0 = $realtime;
+    while ($realtime - t0 < 40000.0 && n < 3) begin
+      @(posedge dut.ref2);
+      if (dut.u_seq.m_valid && dut.u_seq.m_count[11:8] != dut.u_seq.last_count[11:8]) begin
+        was = dut.u_seq.last_count;
+        now = dut.u_seq.m_count;
+        reg_rd(4'h7, lo);       // before the new count reaches reg_clk
+        #400;
+        reg_rd(4'h8, hi);       // after it
+        seen = {hi[3:0], lo};
+        $display("  window %0d -> %0d: COUNT reads %0d", was, now, seen);
+        if (seen != was && seen != now)
+          fail($sformatf("COUNT_HI and COUNT_LO read %0d across %0d -> %0d", seen, was, now));
+        reg_rd(4'h4, lo);
+        reg_rd(4'h7, lo);
+        reg_rd(4'h8, hi);
+        if ({hi[3:0], lo} != now)
+          fail($sformatf("COUNT reads %0d after the refresh, %0d expected", {hi[3:0], lo}, now));
+        reg_rd(4'h4, lo);
+        n++;
+      end
+    end
+    if (n == 0) fail("no refresh changed the count's high bits");
+    finish(name);
+  endtask
+
+  // without reg_clk the sequencer keeps the registers' reset values: restart-on-loss (1) re-searches after a
+  // reference step
+  task automatic sc_rol_reset(string name);
+    real t;
+    start(name, 150e6, 0.70, 1'b0, 1'b0);
+    wait_lock(1'b1, 30000.0, t);
+    if (t < 0) fail("no lock within 30 us without reg_clk");
+    else begin
+      #2000;
+      fref = 156.25e6;
+      wait_lock(1'b0, 2000.0, t);
+      if (t < 0) fail("lock held 2 us after the step to 156.25 MHz");
+      wait_lock(1'b1, 30000.0, t);
+      if (t < 0) fail($sformatf("no relock within 30 us at 156.25 MHz (state %s, restart-on-loss %0d)",
+                                dut.u_seq.state.name(), dut.u_seq.c_rol));
+      else check_band("after the step");
+    end
+    reg_on = 1'b1;
+    finish(name);
+  endtask
+
+  // two restart writes 40 ns apart, both just after the control bundle has taken a word, so that both fall
+  // inside one handshake: at least one restart
+  task automatic sc_restart_twice(string name);
+    real tl, t0, t;
+    bit seen;
+    start(name, 153.125e6, 0.70);
+    cold_lock(name, tl);
+    if (tl >= 0) begin
+      #2000;
+      @(posedge dut.u_ctl.req);
+      fork
+        begin
+          reg_wr(4'h0, 8'h03);
+          reg_wr(4'h0, 8'h03);
+        end
+      join_none
+      t0 = $realtime;
+      seen = 1'b0;
+      while ($realtime - t0 < 2000.0) begin
+        if (dut.u_seq.state == dut.u_seq.S_BIAS) seen = 1'b1;
+        #5;
+      end
+      if (!seen) fail("no restart within 2 us of two restart writes");
+      wait_lock(1'b1, 30000.0, t);
+      if (t < 0) fail("no lock within 30 us of the restart");
+    end
+    finish(name);
+  endtask
+
+  // LR-1: the reference lost for 0.6 us a few cycles into the first calibration; on its return the
+  // calibration runs again, with bias_fast high its full time, before the search
+  task automatic sc_ref_lost_cal(string name);
+    real tl, t0;
+    start(name, 151.3e6, 0.70);
+    vbv_on = 1'b1;
+    t0 = $realtime;
+    while (!vco_en && $realtime - t0 < 5000.0) #1;
+    repeat (6) @(posedge dut.ref2);
+    ref_on = 1'b0;
+    #600;
+    ref_on = 1'b1;
+    cold_lock(name, tl);
+    $display("  tail %0d: vbv error at the first search window %0.2f MHz", tail_cal1, vbv_err_win / 1e6);
+    if (vbv_err_win > 5e6 || vbv_err_win < -5e6)
+      fail($sformatf("the oscillator lies %0.2f MHz off its settled frequency at the first search window (LR-1)",
+                     vbv_err_win / 1e6));
+    finish(name);
+  endtask
+
+  // the search at the ends of the bank: the target 10 MHz beyond band 0 or band 15 keeps the end band
+  task automatic sc_band_end(string name, int k);
+    real tl;
+    start(name, 153.125e6, 0.70);
+    for (int b = 0; b < 16; b++)
+      fband[b] = target() + (k == 0 ? -10e6 : 10e6) + STEP * real'(k - b) - TAIL_PULL * real'(expected_tail());
+    cold_lock(name, tl);
+    if (tl >= 0 && int'(band) != k) fail($sformatf("locked on band %0d, %0d expected", band, k));
+    finish(name);
+  endtask
+
+  // in lock, the tail override moves the oscillator 8 MHz; the loop follows it and holds lock with it, and
+  // CODES reads the override
+  task automatic sc_tail_ovr(string name);
+    real tl, t;
+    logic [7:0] r;
+    int t0, t1;
+    start(name, 153.125e6, 0.70);
+    reg_wr(4'h0, 8'h00);      // no restart on loss: the band stays
+    cold_lock(name, tl);
+    if (tl >= 0) begin
+      #2000;
+      t0 = int'(tail);
+      t1 = (t0 == 3) ? 2 : t0 + 1;
+      reg_wr(4'h2, 8'h80 | 8'(t1));
+      #1000;                  // control and status each cross through a handshake
+      if (int'(tail) != t1) fail($sformatf("tail %0d with the override at %0d", tail, t1));
+      reg_rd(4'h2, r);
+      if (r != (8'h80 | 8'(t1))) fail($sformatf("TAIL_OVR reads %02h", r));
+      reg_rd(4'h6, r);
+      if (r[5:4] != 2'(t1)) fail($sformatf("CODES reads %02h with the tail override", r));
+      #5000;
+      wait_lock(1'b1, 10000.0, t);
+      if (t < 0) fail("no lock 15 us after the tail override");
+      else hold_lock(1'b1, 5000.0, "with the tail override");
+      reg_wr(4'h2, 8'h00);
+      #300;
+      if (int'(tail) != t0) fail($sformatf("tail %0d after the override, %0d expected", tail, t0));
+      #5000;
+      wait_lock(1'b1, 10000.0, t);
+      if (t < 0) fail("no lock 15 us after the tail override was released");
+    end
+    finish(name);
+  endtask
+
+  // in lock, the hold override pulls vctrl to vmid and clears lock (no loss); on release the loop relocks on
+  // the same band without a search
+  task automatic sc_hold_ovr(string name);
+    real tl, t;
+    logic [7:0] r;
+    int b0;
+    start(name, 153.125e6, 0.70);
+    cold_lock(name, tl);
+    if (tl >= 0) begin
+      #2000;
+      b0 = int'(band);
+      reg_wr(4'h3, 8'h81);
+      wait_lock(1'b0, 1000.0, t);
+      if (t < 0) fail("lock held with the hold override");
+      #3000;
+      if (!hold) fail("hold low with the hold override");
+      if (vz < VMID - 0.02 || vz > VMID + 0.02) fail($sformatf("vctrl %0.3f V under the hold override", vz));
+      reg_rd(4'h3, r);
+      if (r != 8'h81) fail($sformatf("HOLD_OVR reads %02h", r));
+      reg_rd(4'h4, r);
+      if (r[1]) fail("the hold override flagged a loss of lock");
+      reg_wr(4'h3, 8'h00);
+      wait_lock(1'b1, 10000.0, t);
+      if (t < 0) fail("no lock 10 us after the hold override was released");
+      else if (int'(band) != b0 || dut.u_seq.state != dut.u_seq.S_RUN)
+        fail($sformatf("band %0d, state %s after the hold override", band, dut.u_seq.state.name()));
+      else hold_lock(1'b1, 15000.0, "after the hold override");
+    end
+    finish(name);
+  endtask
+
+  // every writable field reads back what was written; the override values act only with their enables
+  task automatic sc_readback(string name);
+    logic [7:0] r;
+    logic [7:0] wr[4] = '{8'h02, 8'h0a, 8'h03, 8'h01};
+    logic [7:0] rd[4];
+    real tl;
+    start(name, 153.125e6, 0.70);
+    for (int a = 0; a < 4; a++) reg_wr(4'(a), wr[a]);
+    for (int a = 0; a < 4; a++) begin
+      reg_rd(4'(a), rd[a]);
+      if (rd[a] != wr[a]) fail($sformatf("register %0h reads %02h after %02h", a, rd[a], wr[a]));
+    end
+    reg_wr(4'h0, 8'h01);      // restart, restart-on-loss off
+    reg_rd(4'h0, r);
+    if (r != 8'h00) fail($sformatf("CTRL reads %02h after a restart with restart-on-loss off", r));
+    reg_wr(4'h0, 8'h02);
+    for (int a = 9; a < 16; a++) begin
+      reg_rd(4'(a), r);
+      if (r != 8'h00) fail($sformatf("unused address %0h reads %02h", a, r));
+    end
+    t_rel = $realtime;
+    cold_lock(name, tl);
+    finish(name);
+  endtask
+
   initial begin
     string only;
     if (!$value$plusargs("only=%s", only)) only = "";
@@ -691,13 +1037,29 @@ module gielo_tb;
     if (only == "" || only == "railed_fast")    sc_railed("railed_fast", 1'b0);
     if (only == "" || only == "railed_quiet")   sc_railed("railed_quiet", 1'b1);
     if (only == "" || only == "band_override")  sc_band_ovr("band_override");
-    if (only == "" || only == "dr1_c_plus_1")   sc_dr1("dr1_c_plus_1");
+    if (only == "" || only == "dr1_c_plus_1")   sc_dr1("dr1_c_plus_1", 9, 1'b1);
     if (only == "" || only == "perr_dirs")      sc_perr_dirs("perr_dirs");
     if (only == "" || only == "amp_drop")       sc_amp_drop("amp_drop");
     if (only == "" || only == "amp_slow_200")   sc_amp_slow("amp_slow_200", 156.25e6, 0.60);
     if (only == "" || only == "check_noise")    sc_check("check_noise");
     if (only == "" || only == "vbv_code0")      sc_vbv("vbv_code0", 0.85);
     if (only == "" || only == "vbv_code1")      sc_vbv("vbv_code1", 0.70);
+    if (only == "" || only == "stale_window")   sc_stale("stale_window");
+    if (only == "" || only == "nolock_retry")   sc_nolock("nolock_retry", 1'b1, 1'b1);
+    if (only == "" || only == "nolock_fail")    sc_nolock("nolock_fail", 1'b0, 1'b1);
+    if (only == "" || only == "nolock_fail_hold") sc_nolock("nolock_fail_hold", 1'b0, 1'b0);
+    if (only == "" || only == "slip_2mhz")      sc_slip("slip_2mhz");
+    if (only == "" || only == "count_torn")     sc_count_torn("count_torn");
+    if (only == "" || only == "rol_reset")      sc_rol_reset("rol_reset");
+    if (only == "" || only == "restart_twice")  sc_restart_twice("restart_twice");
+    if (only == "" || only == "ref_lost_cal1")  sc_ref_lost_cal("ref_lost_cal1");
+    if (only == "" || only == "band_end_0")     sc_band_end("band_end_0", 0);
+    if (only == "" || only == "band_end_15")    sc_band_end("band_end_15", 15);
+    if (only == "" || only == "dr1_b3")         sc_dr1("dr1_b3", 3, 1'b1);
+    if (only == "" || only == "dr1_b12")        sc_dr1("dr1_b12", 12, 1'b0);
+    if (only == "" || only == "tail_override")  sc_tail_ovr("tail_override");
+    if (only == "" || only == "hold_override")  sc_hold_ovr("hold_override");
+    if (only == "" || only == "reg_readback")   sc_readback("reg_readback");
     $display("DONE %0d %0d", n_run, n_fail);
     $finish;
   end
