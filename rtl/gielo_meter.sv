@@ -16,7 +16,7 @@ module gielo_meter #(
   output logic        dead,
   output logic [11:0] count
 );
-  logic              want, armed, a_wait, ack_d;
+  logic              want, armed, a_wait, ack_d, valid_r, dead_r;
   logic [W_LOG2-1:0] tmr;
   logic [W_LOG2:0]   pend;
   logic [11:0]       prev;
@@ -28,42 +28,47 @@ module gielo_meter #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       req <= 1'b0; want <= 1'b0; armed <= 1'b0; a_wait <= 1'b0; ack_d <= 1'b0;
-      tmr <= '0; pend <= '0; prev <= '0; count <= '0; valid <= 1'b0; dead <= 1'b0;
+      tmr <= '0; pend <= '0; prev <= '0; count <= '0; valid_r <= 1'b0; dead_r <= 1'b0;
     end else begin
-      ack_d <= ack_s;
-      valid <= 1'b0;
-      dead  <= 1'b0;
-      pend  <= pending ? pend + 1'b1 : '0;
-      if (ack_now) begin
-        if (a_wait) begin
-          prev   <= snap;
-          a_wait <= 1'b0;
-        end else if (armed) begin
-          count  <= snap - prev;
-          prev   <= snap;
-          valid  <= 1'b1;
-        end
-      end
+      ack_d   <= ack_s;
+      valid_r <= 1'b0;
+      dead_r  <= 1'b0;
+      pend    <= pending ? pend + 1'b1 : '0;
       if (start) begin
-        want  <= 1'b1;
-        armed <= 1'b0;
+        want   <= 1'b1;
+        armed  <= 1'b0;
         a_wait <= 1'b0;
-      end else if (pending && pend == {1'b0, {W_LOG2{1'b1}}}) begin
-        dead  <= 1'b1;            // a whole window without an answer
-        want  <= 1'b0;
-        armed <= 1'b0;
-        a_wait <= 1'b0;
-      end else if (want) begin
-        if (!pending) begin       // an older request answered (and ignored): open the first window
-          req    <= ~req;
-          want   <= 1'b0;
-          armed  <= 1'b1;
-          a_wait <= 1'b1;
-          tmr    <= '0;
+      end else begin
+        if (ack_now) begin
+          if (a_wait) begin
+            prev    <= snap;
+            a_wait  <= 1'b0;
+          end else if (armed) begin
+            count   <= snap - prev;
+            prev    <= snap;
+            valid_r <= 1'b1;
+          end
         end
-      end else if (armed) begin
-        tmr <= tmr + 1'b1;
-        if (&tmr && !pending) req <= ~req;   // close this window and open the next
+        if (pending && pend == {1'b0, {W_LOG2{1'b1}}}) begin
+          dead_r <= 1'b1;         // a whole window without an answer
+          want   <= 1'b0;
+          armed  <= 1'b0;
+          a_wait <= 1'b0;
+        end else if (want) begin
+          if (!pending) begin     // an older request answered (and ignored): open the first window
+            req    <= ~req;
+            want   <= 1'b0;
+            armed  <= 1'b1;
+            a_wait <= 1'b1;
+            tmr    <= '0;
+          end
+        end else if (armed) begin
+          tmr <= tmr + 1'b1;
+          if (&tmr && !pending) req <= ~req;   // close this window and open the next
+        end
       end
     end
+
+  assign valid = valid_r && !start;
+  assign dead  = dead_r && !start;
 endmodule
