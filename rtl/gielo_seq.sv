@@ -1,7 +1,7 @@
 // The ref/2 domain: start-up sequencer, amplitude calibration, band search with its check window, lock and
-// loss of lock (Gielo architecture, Logic, with LR-1, DR-1, DR-4, DR-5 and DR-9).  Cycle counts are ref/2
-// cycles of 12.8 to 13.3 ns.  Inputs from other domains arrive here through the synchronisers listed in
-// gielo_logic.sv; every output is a flop.
+// loss of lock (Gielo architecture, Logic, with LR-1, DR-1, DR-4, DR-5, DR-9, CR-4 and CR-5).  Cycle counts
+// are ref/2 cycles of 12.8 to 13.3 ns.  Inputs from other domains arrive here through the synchronisers
+// listed in gielo_logic.sv; every output is a flop.
 module gielo_seq #(
   parameter int P_BIAS    = 38,   // bias_en with bias_fast before ldo_en: 0.5 us
   parameter int P_LDO     = 75,   // LDO soft start before vco_en: 1.0 us (1.5 us in all); hold settles vctrl
@@ -26,6 +26,8 @@ module gielo_seq #(
   parameter int LOL_HITS  = 4,    // loss of lock: perr in 4 ...
   parameter int LOL_WIN   = 16,   // ... of the last 16 cycles
   parameter int SUM_LIM   = 2,    // or the running sum of (count - 256) leaving +-2
+  parameter int NOLOCK_WIN = 4,   // no lock within 4 windows of hold release is a loss of lock too
+  parameter int LOSS_MAX  = 3,    // and the third loss in a row without lock ends in FAIL
   parameter int P_ALIVE   = 16    // fb alive: its activity bit changed within 16 cycles
 ) (
   input  logic        clk,          // ref/2
@@ -74,7 +76,7 @@ module gielo_seq #(
   logic        hold_s, cp_en_s;
   logic [11:0] cnt_fast, cnt_slow, last_count;
   logic        have_fast, have_slow;
-  logic        amp_fail, fb_dead, loss, ref_seen;
+  logic        amp_fail, fb_dead, loss, ref_seen, cal_redo;
   logic        restart_d, ref_lost_d, fba_d;
   logic [4:0]  alive_tmr;
   logic        fb_alive;
@@ -82,6 +84,9 @@ module gielo_seq #(
   logic [LOL_WIN-2:0] perr_hist;     // the last 15 readings; with perr_s, 16
   logic signed [13:0] sum, sum_next;
   localparam logic signed [13:0] LIM = 14'(SUM_LIM);
+  logic [2:0]  nl_win;               // windows without lock since hold release or the last loss
+  logic [1:0]  loss_n;               // losses in a row without lock
+  logic        run_closed, run_closed_d, nolock, lost;
   logic [1:0]  rc;
   logic        m_start, m_valid, m_dead;
   logic [11:0] m_count;
@@ -90,6 +95,11 @@ module gielo_seq #(
   gielo_meter #(.W_LOG2(W_LOG2)) u_meter (
     .clk(clk), .rst_n(rst_n), .start(m_start), .snap(snap), .ack_s(meas_ack_s),
     .req(meas_req), .valid(m_valid), .dead(m_dead), .count(m_count));
+
+  // the run's windows, its running sum and the wait for lock all start when the loop closes in RUN
+  assign run_closed = state == S_RUN && closed;
+  assign nolock     = run_closed && m_valid && !lock && nl_win == 3'(NOLOCK_WIN - 1);
+  assign lost       = lol || nolock;
 
   // fb alive: its activity bit changed within P_ALIVE cycles
   assign fb_alive = alive_tmr < 5'(P_ALIVE);
@@ -110,7 +120,8 @@ module gielo_seq #(
       chk_n <= '0; chk_sum <= '0;
       code <= '0; bitm <= 4'b1000; band_s <= 4'b1000; tail_s <= '0; hold_s <= 1'b0; cp_en_s <= 1'b0;
       cnt_fast <= '0; cnt_slow <= '0; last_count <= '0; have_fast <= 1'b0; have_slow <= 1'b0;
-      amp_fail <= 1'b0; fb_dead <= 1'b0; loss <= 1'b0; ref_seen <= 1'b0;
+      amp_fail <= 1'b0; fb_dead <= 1'b0; loss <= 1'b0; ref_seen <= 1'b0; cal_redo <= 1'b0;
+      nl_win <= '0; loss_n <= '0; run_closed_d <= 1'b0;
       restart_d <= 1'b0; ref_lost_d <= 1'b0; fba_d <= 1'b0; alive_tmr <= 5'd31;
       lk_cnt <= '0; perr_hist <= '0; sum <= '0; rc <= '0; m_start <= 1'b0;
       bias_en <= 1'b0; bias_fast <= 1'b0; ldo_en <= 1'b0; vco_en <= 1'b0;
@@ -127,25 +138,37 @@ module gielo_seq #(
       tmr        <= tmr + 8'd1;
       if (m_valid) last_count <= m_count;
 
+      // ---- running sum from hold release, kept across lock changes ----
+      run_closed_d <= run_closed;
+      if (run_closed && !run_closed_d) m_start <= 1'b1;
+      if (!run_closed) begin
+        sum    <= '0;
+        nl_win <= '0;
+      end else if (m_valid) begin
+        sum    <= sum_next;
+        nl_win <= (lock || nolock) ? '0 : nl_win + 3'd1;
+      end
+
       // ---- lock and loss of lock (wherever the loop is closed) ----
       perr_hist <= {perr_hist[LOL_WIN-3:0], perr_s};
       if (!lock_active) begin
         lock   <= 1'b0;
         lk_cnt <= '0;
       end else if (!lock) begin
-        lk_cnt <= perr_s ? '0 : lk_cnt + 7'd1;
-        if (!perr_s && lk_cnt == 7'(P_LOCK - 1)) begin
+        if (perr_s) lk_cnt <= '0;
+        else if (lk_cnt != 7'(P_LOCK - 1)) lk_cnt <= lk_cnt + 7'd1;
+        else if (sum <= LIM && sum >= -LIM) begin
           lock      <= 1'b1;
-          sum       <= '0;
           perr_hist <= '0;
+          loss_n    <= '0;
         end
-      end else begin
-        if (m_valid) sum <= sum_next;
-        if (lol) begin
-          lock   <= 1'b0;
-          loss   <= 1'b1;
-          lk_cnt <= '0;
-        end
+      end else if (lol) begin
+        lock   <= 1'b0;
+        lk_cnt <= '0;
+      end
+      if (lost) begin
+        loss <= 1'b1;
+        if (loss_n != 2'(LOSS_MAX - 1)) loss_n <= loss_n + 2'd1;
       end
 
       // ---- sequencer ----
@@ -239,29 +262,35 @@ module gielo_seq #(
             chk_sum <= chk_sum + $signed({3'b000, m_count});
             chk_n   <= chk_n + 2'd1;
             if (chk_n == '0 && CHECK_WIN > 1 && CHK_KEEP1 >= 0 && d1 <= CHK_KEEP1 && d1 >= -CHK_KEEP1) begin
-              state <= S_RUN; hold_s <= 1'b0; m_start <= 1'b1; tmr <= '0;        // on target: keep
+              state <= S_RUN; hold_s <= 1'b0; tmr <= '0;                        // on target: keep
             end else if (chk_n == '0 && CHECK_WIN > 1 && (d1 >= CHK_MOVE1 || d1 <= -CHK_MOVE1)) begin
               if (d1 > 0 && band_s != 4'd15) band_s <= band_s + 4'd1;             // far off: move now
               else if (d1 < 0 && band_s != 4'd0) band_s <= band_s - 4'd1;
-              state <= S_RUN; hold_s <= 1'b0; m_start <= 1'b1; tmr <= '0;
+              state <= S_RUN; hold_s <= 1'b0; tmr <= '0;
             end else if (chk_n == 2'(CHECK_WIN - 1)) begin
               if (chk_sum + $signed({3'b000, m_count}) > CHK_TGT + CHK_TOL && band_s != 4'd15)
                 band_s <= band_s + 4'd1;
               else if (chk_sum + $signed({3'b000, m_count}) < CHK_TGT - CHK_TOL && band_s != 4'd0)
                 band_s <= band_s - 4'd1;
-              state <= S_RUN; hold_s <= 1'b0; m_start <= 1'b1; tmr <= '0;
+              state <= S_RUN; hold_s <= 1'b0; tmr <= '0;
             end
           end
         S_RUN:
           if (m_dead) begin
             state <= S_FAIL; fb_dead <= 1'b1;
-          end else if (lol && c_rol) begin
+          end else if (lost && loss_n == 2'(LOSS_MAX - 1)) begin
+            state <= S_FAIL;                                               // the third loss without lock
+          end else if (lost && c_rol) begin
             state <= S_REL; hold_s <= 1'b1; pass2 <= 1'b0; tmr <= '0;   // restart the search
           end
         S_REFW: begin
           hold_s <= 1'b1;
           if (!ref_lost_s && !ref_lost_d) begin
-            state <= S_REL; pass2 <= 1'b0; tmr <= '0;                     // search again
+            tmr <= '0; pass2 <= 1'b0; cal_redo <= 1'b0;
+            if (cal_redo) begin
+              // lost in the first calibration: run it again, with bias_fast its full time after vco_en (LR-1)
+              state <= S_AMP; ftmr <= '0; cal_ok <= 1'b0; okrun <= '0; tail_s <= '0; bias_fast <= 1'b1;
+            end else state <= S_REL;                                       // search again
           end
         end
         S_FAIL: begin                                                    // until a restart
@@ -273,13 +302,14 @@ module gielo_seq #(
       // a reference that was lost and came back: search again (the fb/2 watchdog already cleared lock)
       if (ref_lost_s && !ref_lost_d && state != S_FAIL && state != S_BIAS && state != S_LDO) begin
         state <= S_REFW; hold_s <= 1'b1; ref_seen <= 1'b1; bias_fast <= 1'b0; tmr <= '0;
+        cal_redo <= state == S_AMP && !pass2;
       end
       // a restart from the registers: the whole sequence again, flags cleared
       if (c_restart != restart_d) begin
         state <= S_BIAS; tmr <= '0; pass2 <= 1'b0; band_s <= 4'b1000; tail_s <= '0;
         hold_s <= 1'b0; cp_en_s <= 1'b0; ldo_en <= 1'b0; vco_en <= 1'b0; bias_fast <= 1'b1;
-        amp_fail <= 1'b0; fb_dead <= 1'b0; loss <= 1'b0; ref_seen <= 1'b0;
-        lock <= 1'b0; lk_cnt <= '0;
+        amp_fail <= 1'b0; fb_dead <= 1'b0; loss <= 1'b0; ref_seen <= 1'b0; cal_redo <= 1'b0;
+        lock <= 1'b0; lk_cnt <= '0; loss_n <= '0;
       end
 
       // outputs, with the register overrides
