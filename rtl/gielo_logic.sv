@@ -12,7 +12,8 @@
 // lock is cleared and hold forced by the fb/2 watchdog while the reference is lost.
 //
 // Register map (reg_clk; 4-bit address, 8-bit data; reset values in brackets):
-//   0x0 CTRL      w bit0: 1 restarts the whole sequence (reads 0); rw bit1 restart-on-loss [1]
+//   0x0 CTRL      w bit0: 1 restarts the whole sequence (reads 0; a second write before the first has crossed
+//                    is merged into it); rw bit1 restart-on-loss [1]
 //   0x1 BAND_OVR  rw bit7 enable [0], bits3:0 band [0]
 //   0x2 TAIL_OVR  rw bit7 enable [0], bits1:0 tail [0]
 //   0x3 HOLD_OVR  rw bit7 enable [0], bit0 hold [0]; enable also forces cp_en high (pump on, by hand)
@@ -21,7 +22,9 @@
 //   0x5 STATE     r  bits3:0 sequencer state: 1 bias, 2 LDO, 3 amplitude, 4 bias settle, 5 band settle,
 //                    6 search window, 7 check window, 8 run, 9 FAIL, 10 waiting for the reference
 //   0x6 CODES     r  bits3:0 band, bits5:4 tail (as driven)
-//   0x7 COUNT_LO  r  last window count bits 7:0 (256 = on target); 0x8 COUNT_HI r bits 3:0 = count 11:8
+//   0x7 COUNT_LO  r  last window count bits 7:0 (256 = on target); 0x8 COUNT_HI r bits 3:0 = count 11:8.
+//                    The count is held while the address is 0x7 or 0x8, so a reader steps to another address
+//                    between two readings of it.
 //
 // Clock-domain crossings (every one; domains refclk, ref/2, fb, fb/2, reg_clk):
 //   signal                     from -> to          scheme
@@ -38,7 +41,8 @@
 //   ref_ack                    ref/2 -> fb/2       two flops
 //   ref_lost                   fb/2 -> pads        gates lock (AND) and hold (OR) at once; both are levels
 //   ref_lost, lock             -> reg_clk          two flops each, read live in STATUS
-//   control bundle [11:0]      reg_clk -> ref/2    four-phase handshake with a holding register (gielo_bundle)
+//   control bundle [11:0]      reg_clk -> ref/2    four-phase handshake with a holding register (gielo_bundle);
+//                                                  it holds the registers' reset values until the first word
 //   status bundle [25:0]       ref/2 -> reg_clk    four-phase handshake with a holding register (gielo_bundle)
 //   refclk -> ref/2, fb -> fb/2                    divide-by-two flops: derived clocks, no crossing
 module gielo_logic #(
@@ -70,7 +74,7 @@ module gielo_logic #(
   logic meas_req, meas_ack, ref_act, ref_ack, fb_act, ref_lost;
   logic [11:0] snap, ctl_r, ctl_s;
   logic [25:0] status_s, status_r;
-  logic hold_s, lock_s, lock_r, ref_lost_r;
+  logic hold_s, lock_s, lock_r, ref_lost_r, ctl_taken;
 
   // ref/2: a flop on refclk
   gielo_rst_sync u_rst_ref (.clk(refclk), .arst_n(rst_n), .rst_n(rst_ref_n));
@@ -104,10 +108,15 @@ module gielo_logic #(
   // register port
   gielo_rst_sync u_rst_r (.clk(reg_clk), .arst_n(rst_n), .rst_n(rst_r_n));
   gielo_sync #(.W(2)) u_sync_r (.clk(reg_clk), .rst_n(rst_r_n), .d({lock, ref_lost}), .q({lock_r, ref_lost_r}));
-  gielo_bundle #(.W(12)) u_ctl (.clk_a(reg_clk), .rst_a_n(rst_r_n), .d_a(ctl_r),
-                                .clk_b(ref2), .rst_b_n(rst_s_n), .d_b(ctl_s));
+  // the control bundle starts from the registers' reset values (restart-on-loss 1), so the sequencer has
+  // them before the first handshake, and for good if reg_clk never runs
+  gielo_bundle #(.W(12), .INIT(12'h400)) u_ctl (.clk_a(reg_clk), .rst_a_n(rst_r_n), .d_a(ctl_r),
+                                               .clk_b(ref2), .rst_b_n(rst_s_n), .d_b(ctl_s), .taken(ctl_taken));
+  /* verilator lint_off PINCONNECTEMPTY */
   gielo_bundle #(.W(26)) u_stat (.clk_a(ref2), .rst_a_n(rst_s_n), .d_a(status_s),
-                                 .clk_b(reg_clk), .rst_b_n(rst_r_n), .d_b(status_r));
+                                 .clk_b(reg_clk), .rst_b_n(rst_r_n), .d_b(status_r), .taken());
+  /* verilator lint_on PINCONNECTEMPTY */
   gielo_regs u_regs (.clk(reg_clk), .rst_n(rst_r_n), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
-                     .rdata(reg_rdata), .status(status_r), .lock_r(lock_r), .ref_lost_r(ref_lost_r), .ctl(ctl_r));
+                     .rdata(reg_rdata), .status(status_r), .lock_r(lock_r), .ref_lost_r(ref_lost_r),
+                     .ctl_taken(ctl_taken), .ctl(ctl_r));
 endmodule
