@@ -1482,3 +1482,68 @@ settling run, the lock start and the top deck were not run at ss_cold, and no si
   start with the tank's running common mode set, so that the filters start charged as in lock, and a cheaper
   bias cell netlist for the slice (its start-up and trim parts, which a settled run does not exercise). Stays in
   the pending list (real_sources_slice).
+
+## The logic's lock faults (design review CR-4, CR-5)
+
+Each fault below was first shown by a new scenario of the logic bench on the RTL of b8b35c5, then fixed. The
+bench (`make logic`, and `signoff sim signoff/gielo.toml logic --corner tt` on the branch logicfix) gave
+failures = 9 of 33 scenarios on that RTL and 0 of 33 after the fixes. The four planted faults, each applied to
+a copy, still fail it: search_keeps_c 4 scenarios, lock_needs_amp_ok 1, loss_ignores_count 1, bias_fast_early 33.
+
+| scenario | b8b35c5's RTL | after the fixes |
+|---|---|---|
+| stale_window | no relock after stops at meter timer 219, 220 and 221 (3 of 64 phases), RUN on band 8 at 1.30 V | 0 of 64 |
+| nolock_retry | no loss and no lock 120 us after hold release | loss at 13.51 us, lock at 37.3 us |
+| nolock_fail | no loss, RUN for 120 us | FAIL after the third hold release |
+| nolock_fail_hold | no loss, RUN for 120 us | FAIL after 12 windows |
+| slip_2mhz | lock rose 12 times in 200 us, RUN | lock rose 6 times, FAIL at 118.8 us |
+| count_torn | 1 read across 257 to 255, 511 across 255 to 256 | one window's count every time |
+| rol_reset | no relock at 156.25 MHz, restart-on-loss 0 | relock |
+| restart_twice | no restart | restart and lock |
+| ref_lost_cal1 | first calibration kept tail 0 (1 trips first), 4.63 MHz off at the first window | tail 1, 0.38 MHz |
+
+- **A stale window was read as the first band of a search (CR-4).** With the table 250 MHz low, so that the
+  loop locks on band 4, the reference was stopped for 5 us at each meter phase from 208 to 15. Cause: the window
+  across the stop closed as the new search's start reached the meter. A snapshot returning in the start's cycle
+  was stored ahead of it, and a result registered one cycle earlier was read in the search window's first cycle.
+  Fix (gielo_meter): start drops the store of its own cycle, and valid and dead read low while start is high.
+  Each half is needed, since without the masking phases 220 and 221 still failed. Scenario stale_window.
+- **A loop that never locked sat in RUN with no flag (CR-5).** The oscillator was set 80 MHz off at hold release,
+  beyond the loop's 65 MHz of range. Cause: loss of lock was gated by lock. Fix (gielo_seq): the fourth window in
+  RUN without lock, counted from hold release or from the last loss, is a loss of lock, and the third loss in a
+  row without lock ends in FAIL (hold on, the sticky loss flag set, amp_fail and fb_dead clear). Scenarios
+  nolock_retry (offset at the first hold release only, restart-on-loss on), nolock_fail (offset at every hold
+  release) and nolock_fail_hold (the same with restart-on-loss off).
+- **The running sum restarted at each lock (CR-5).** With restart-on-loss off and the oscillator railed 2 MHz fast
+  with perr live, lock rose in each quiet stretch of the phase error from a sum of 0. Cause: the sum was cleared
+  at every rise of lock and ran only in lock. Fix (gielo_seq): the sum starts when the loop closes in RUN and is
+  kept across lock changes, and lock rises only with it within ±2. The run's windows start at that moment too,
+  so that no window reaches back into the hold. Scenario slip_2mhz.
+- **COUNT_LO and COUNT_HI read torn across a refresh.** The reader read COUNT_LO before a new count reached
+  reg_clk and COUNT_HI after it. Cause: both halves read the live status word. Fix (gielo_regs): the count is
+  copied only while the address is neither COUNT_LO nor COUNT_HI, so a reader steps to another address between
+  two readings. Scenario count_torn, which also checks the next reading gives the new count.
+- **Restart-on-loss read 0 until the first handshake.** Without reg_clk it read 0 for ever, so a reference step
+  from 150 to 156.25 MHz left the loop in RUN. Cause: the control bundle's receiving register reset to 0. Fix
+  (gielo_bundle, gielo_logic): the bundle resets to the registers' reset values. Scenario rol_reset.
+- **Two restart writes in one handshake cancelled.** Cause: a restart is a toggle, and both toggles fell into one
+  word of the control bundle. Fix (gielo_bundle, gielo_regs): the bundle tells the registers when it takes a
+  word, and a restart written before the last one was taken is merged into it. Scenario restart_twice, whose
+  writes fall 40 ns apart just after the bundle has taken a word.
+- **A reference lost in the first calibration skipped the wait for the varactor bias (LR-1).** The reference
+  was stopped for 0.6 us six ref/2 cycles after vco_en. Cause: on the reference's return the sequencer went to
+  the search, whatever state it was lost in. Fix (gielo_seq): a reference lost in the first calibration runs the
+  calibration again from code 0, with bias_fast high its full 96 cycles after the restart. Scenario
+  ref_lost_cal1.
+- **Bench: CODES read 300 ns after a tail override still gave the old tail.** Cause: the override and the status
+  each cross a four-phase handshake. Fix (bench): read after 1 us. The bench also reaches bands 0 and 15
+  (band_end_0, band_end_15), DR-1 at band 3 as c + 1 and band 12 as c (dr1_b3, dr1_b12), the tail and hold
+  overrides (tail_override, hold_override) and the read-back of every writable register (reg_readback), all of
+  which passed on the old RTL as well, and it names states by the RTL's own enumeration.
+
+The real-number loop at ss_cold (`python3 model/rnm/run.py` on the vco_table.json and loop_params.json of the
+sign-off of 511b9e5, 53 s wall) gave that sign-off's figures exactly with the changed RTL: lock_time_us 28.07 at
+150.1 MHz, lock_time_min_us 22.25, cold_start_no_lock 0 and lock_flag_early_count 15, with the same band and
+tail and the same lock time at all 64 references. A clean cold start meets none of the changed paths. The other
+corners, the co-simulated settling run and the logic's flow were not run (the synthesised logic grew from 1652 to
+1758 generic cells in Yosys).
