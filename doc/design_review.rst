@@ -252,20 +252,34 @@ the README's results name, unless it names another run.
      - With the reference stopped for 5 µs at meter timer 218 or 219, band 8 read 637 (truly 243), and the loop
        sat in RUN with vctrl at 1.3 V and no lock for 100 µs. 2 of 256 meter phases fail this way.
      - high
-     - None yet. The fix is a start that clears any earlier result of the meter, and no result read while a start
-       is pending.
-     - Not built: a logic scenario that stops the reference at each meter phase around the window's end.
-     - open (pending stale_window)
+     - The meter's start drops a result that arrives in its own cycle, and valid and dead read low while start is
+       high (``rtl/gielo_meter.sv``). With the first half alone, phases 220 and 221 still failed.
+     - Logic scenario stale_window: the reference stopped at 64 meter phases, 208 to 15. Before the fix no relock at
+       timer 219, 220 and 221; after it, none of the 64 fails (``python3 sim/logic.py``, 0 failures in 33
+       scenarios).
+     - closed in the logic bench; the sign-off's logic row judges it
    * - CR-5
      - A loop that never locks is never retried, and the running sum restarts at each lock
      - Loss of lock is gated by lock, so CR-4's case, or a VCO 80 MHz off at hold release, sits unlocked in RUN
        with no flag. With the VCO railed 2 MHz fast, lock rises for 0.17 µs every 16 µs, each time from a sum of 0.
      - high
-     - None yet. The fix counts no lock within 4 windows of hold release as a loss of lock, ends a third in a
-       row in FAIL, and keeps the sum from hold release across lock changes.
-     - Not built: a logic scenario for each, and scenarios reaching bands 0 and 15, the tail and hold overrides
-       and the register readback.
-     - open (pending lock_retry)
+     - A fourth window in RUN without lock is a loss of lock, and a third loss in a row without lock ends in FAIL.
+       The running sum starts when the loop closes in RUN and is kept across lock changes, and lock needs the sum
+       within ±2 as the plan asks (``rtl/gielo_seq.sv``). On purpose, against the plan's words: the four-window
+       count restarts at each loss as well as at hold release, since with restart-on-loss off a loop would
+       otherwise never reach its second and third loss; the sum and the run's windows start when the loop closes
+       in RUN, so that releasing the hold override counts as a hold release and no window reaches back into a
+       hold; FAIL after three losses has no flag of its own (STATUS shows FAIL with loss set and amp_fail and
+       fb_dead clear). The smaller findings of the same review: the count is held while the address is COUNT_LO
+       or COUNT_HI, so a reader steps to another address between two readings (the port has no read strobe);
+       the control crossing resets to the registers' reset values, so restart-on-loss reads 1 before reg_clk
+       runs; two restart writes before the first has crossed give one restart; a reference lost in the first
+       calibration reruns it from code 0 with bias_fast high for its 96 cycles.
+     - Logic scenarios nolock_retry, nolock_fail, nolock_fail_hold, slip_2mhz, count_torn, rol_reset,
+       restart_twice and ref_lost_cal1, each failing on the RTL before its fix, and bands 0 and 15, DR-1 at bands 3
+       and 12, the tail and hold overrides and the register readback (33 scenarios, 0 failures). The real-number
+       loop at ss_cold gives the same band, tail and lock time at all 64 references as the sign-off of 511b9e5.
+     - closed in the logic bench; the sign-off's logic row judges it
    * - CR-6
      - The plan asked lock to read amp_ok
      - The plan contradicted the second review's case 2. The RTL already left amp_ok out of lock.

@@ -10,6 +10,7 @@ tb/gielo_tb.sv and prints one line per scenario with its result, then the figure
     failures = N     scenarios that ran to completion and failed a check
     scenarios = N    scenarios that ran to completion
     wall_s = T       wall time of the bench, build included
+    cpu_s = C        its CPU time and its children's (the build and the Verilator run)
 
 A failed build, a crash or a run that does not reach its end is an error (exit 1), never a figure.  The
 bench has no corners: it checks the logic's function, which does not depend on the analog corner.
@@ -45,7 +46,7 @@ def run(cmd, cwd, log, timeout):
 
 
 def main():
-    t0 = time.time()
+    t0, c0 = time.time(), os.times()
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
         netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -85,6 +86,7 @@ def main():
     print(f"scenarios = {len(results)}")
     print(f"build_s = {t_build:.3g}")
     print(f"wall_s = {time.time() - t0:.3g}")
+    print(f"cpu_s = {sum(os.times()[:4]) - sum(c0[:4]):.3g}")
 
 
 if __name__ == "__main__":
