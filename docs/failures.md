@@ -945,6 +945,56 @@ The sign-off's figures at every corner are in the README.
   8 ps lies within 0.02 ps of 2 ps at tt (table below); at ss_cold no 2 ps run was made. The row is a stretch row
   missed by a factor of 8 to 60.
 
+- **Attempt 3 at the sign-off's time, not taken: each pump-charge table as one stepped transient.** In the
+  sign-off of 511b9e5 the pump's charge per cycle took about 68 CPU minutes over the five corners (blocks and the
+  model check). Every offset is its own run of a warm-up cycle and a measured cycle, and loading and the operating
+  point take about 1.5 s of the 6.5 s a run costs at tt. One transient a grid was tried instead, with fb a PWL of
+  the same 30 ps edges moved to the next offset every reference cycle, the same pacing, window, KLU and trtol,
+  and the half-step check and the dense grid in runs of their own. It does not hold, because the charge of a
+  cycle depends on the cycles before it.
+  C2 (1.34 pF) holds a cycle's charge for tens of ns before R passes it to C1, so vctrl moves about 0.63 mV per fC
+  each cycle, and the pump's output capacitance charges through the meter as vctrl moves (vctrl set back to its
+  start inside a measured cycle moved that cycle's charge by 6.7 %). With the offsets in ascending order vctrl
+  drifted by up to 37 mV, and the charge at 0 ps read 0.28 fC (32 %) more negative. Alternating about the lock
+  offset held vctrl within 3 mV on the dense grid and 12 mV on the coarse one, but each charge still read about
+  3 % of the previous cycle's charge off, with the opposite sign. A warm-up cycle at the offset's own value before
+  each measured cycle, with vctrl switched back to the start voltage at the beginning of that warm-up (10 ohm for
+  260 ps, inside the unmeasured cycle), gives the measured cycle the same vctrl as a run of its own (within
+  0.004 mV, the inner node within 0.5 mV). The charges then still moved by 0.4 to 1.1 % with the order of the
+  offsets (+80 ps read 4.059 and 4.094 fC in two orders and 4.082 fC alone), since the pump itself settles over
+  many cycles (below). A 10 ps chord is about 0.65 fC, and at tt a tenth of pump_slope_ratio's margin is
+  0.002 fC of it, so such moves shift the chords by several times that. pump_charge.py stays one run an offset.
+
+  | ss_cold, blocks table (0.7589 V, 156.25 MHz) | lock offset (ps) | slope (uA) | ratio | ratio_min | ratio_max | step check (%) | largest charge move (fC) | CPU (s) |
+  |---|---|---|---|---|---|---|---|---|
+  | one run an offset (b8b35c5) | 13.54 | 63.92 | 0.9078 | 0.9078 | 1.064 | 0.146 | | 366.8 |
+  | stepped, ascending | 17.11 | 62.14 | 0.8877 | 0.8877 | 1.048 | | 0.68 | 135 |
+  | stepped, alternating | 13.46 | 65.47 | 1.101 | 0.9531 | 1.101 | | 1.48 | 135 |
+  | warm-up at each offset | 13.52 | 64.29 | 1.089 | 0.9220 | 1.089 | | 0.52 | 255 |
+  | warm-up and vctrl reset, the dense grid with the coarse offsets | 13.54 | 63.92 | 0.9115 | 0.9115 | 1.070 | | 0.24 | 239 |
+  | warm-up and vctrl reset, as measure() runs it | 13.54 | 63.91 | 0.835 | 0.835 | 1.083 | 0.916 | 0.24 | 278.8 |
+
+  | figure | tt blocks, one run an offset | tt blocks, stepped | ss_cold model check, one run an offset | ss_cold model check, stepped |
+  |---|---|---|---|---|
+  | pump_lock_offset_ps | 22.04 | 22.05 | 18.65 | 18.66 |
+  | pump_slope_ua | 70.85 | 70.30 | 61.47 | 61.50 |
+  | pump_slope_ratio | 0.8816 | 0.8766 | 0.8897 | 0.8772 |
+  | pump_slope_ratio_max | 1.036 | 1.043 | 1.044 | 1.024 |
+  | pump_step_check_pct | 0.130 | 0.317 | 0.174 | 0.364 |
+  | largest charge move (fC) | | 0.168 | | 0.159 |
+  | pump_charge_cpu_s | 273 | 210.2 | 215.3 | 157.5 |
+
+  The stepped columns of the second table are the warm-up and vctrl reset as measure() runs it. The tt tables
+  are at 0.5470 V and 156.25 MHz, the model check's at 0.6685 V and 153.125 MHz, whose coarse offsets stop at
+  -100 ps and whose dense grid is 20 ps; its step_edge_offset stayed one run an offset (-6.634 ps in both, 233.2
+  and 175.5 CPU seconds with it). Each table was made on b8b35c5's netlist by `pump_charge.measure`, called from a
+  driver outside the project with the corner, vctrl and fref of the sign-off's tables, two ngspice runs at a time
+  on an otherwise idle machine. The old code reproduced the sign-off's ss_cold and tt tables exactly. The CPU of
+  the four variants above measure() covers their two grids only, without the half-step check and the DC current.
+  With the warm-ups kept a table costs 23 to 25 % less CPU, but pump_slope_ratio fell under its limit of 0.85 at
+  ss_cold, pump_slope_ua moved 0.8 % at tt and the step check rose two- to sixfold. Without them the grids cost
+  about 60 % less and every slope row moves by more than a tenth of its margin.
+
 ### Pump-charge tables (model/check/pump_charge.py)
 
 - **Every offset's run stepped at 2.5 ps over the whole of its two cycles.** At tt one run took 23 s and 5137
