@@ -25,6 +25,10 @@ if {$tree_built} {
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
+# 5 % on-chip variation, on cell and net delays alike
+set_timing_derate -late -cell_delay -net_delay 1.05
+set_timing_derate -early -cell_delay -net_delay 0.95
+
 # Every crossing between the three domains goes through two flops or a handshake whose word is held (the list
 # in gielo_logic.sv).  The domains are asynchronous, so no hold check applies across them, but each crossing
 # is kept within one period of its destination's slower clock, so that a held word (snap, or a bundle's holding

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The logic's flow bench: rtl/ through OpenROAD-flow-scripts on sky130hd (flow/config.mk), then the routed
-block's timing at the slow and fast corners, DRC in KLayout and Magic, LVS in Magic and Netgen, antennas and
-power.
+block's timing at the slow and fast corners with the constraints' derate, DRC in KLayout and Magic, LVS in Magic
+and Netgen, antennas and power.
 
     python3 flow/flow.py            (runs in build/flow/; under signoff, in $SIGNOFF_DIR)
 
@@ -30,6 +30,7 @@ TOP = "gielo_logic"
 CORES = 2
 CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
 TYPICAL = "tt_025C_1v80"
+DERATE = {"late": 1.05, "early": 0.95}
 PHYSICAL = re.compile(r"sky130_\w+__(fill|tapvpwrvgnd|decap)_\w+")
 
 
@@ -118,9 +119,49 @@ if {{[llength [all_clocks]] != 5}} {{ error "expected 5 clocks, found [llength [
 
 # ---- the checks
 
+def derate(sdc):
+    # the weakest late and early factors on cell and net delays, from the constraints as OpenSTA writes them back
+    factors = {}
+    for line in sdc.read_text().splitlines():
+        words = line.split()
+        if not words or words[0] != "set_timing_derate":
+            continue
+        flags = {word[1:] for word in words[1:] if word.startswith("-")}
+        values = [word for word in words[1:] if not word.startswith("-")]
+        side = flags & {"early", "late"}
+        try:
+            factor = float(values[0])
+        except (IndexError, ValueError):
+            raise g.BenchError(f"{sdc}: can't read '{line}'")
+        if len(side) != 1:
+            raise g.BenchError(f"{sdc}: '{line}' is neither early nor late")
+        side = side.pop()
+        if len(values) > 1:
+            # instances and nets may only be derated further than the whole block
+            if (factor < DERATE["late"]) if side == "late" else (factor > DERATE["early"]):
+                raise g.BenchError(f"{sdc}: '{line}' derates named objects less than {DERATE[side]}")
+            continue
+        kinds = flags & {"cell_delay", "net_delay", "cell_check"} or {"cell_delay", "net_delay"}
+        paths = flags & {"clock", "data"} or {"clock", "data"}
+        edges = flags & {"rise", "fall"} or {"rise", "fall"}
+        for kind in kinds:
+            for path in paths:
+                for edge in edges:
+                    factors[kind, path, edge, side] = factor
+    weakest = {}
+    for side, pick in (("late", min), ("early", max)):
+        weakest[side] = pick(factors.get((kind, path, edge, side), 1.0) for kind in ("cell_delay", "net_delay")
+                             for path in ("clock", "data") for edge in ("rise", "fall"))
+    if weakest["late"] < DERATE["late"] or weakest["early"] > DERATE["early"]:
+        raise g.BenchError(f"{sdc}: cell and net delays are derated late by {weakest['late']:.4f} and early by "
+                           f"{weakest['early']:.4f}, not the specification's {DERATE['late']} and {DERATE['early']}")
+    return weakest
+
+
 def timing(results, folder, corner):
     folder.mkdir()
     script = design_loader(results, CORNERS[corner]) + """
+write_sdc -no_timestamp constraints.sdc
 report_checks -path_delay max -group_path_count 5 -digits 4 > setup.rpt
 report_checks -path_delay min -group_path_count 5 -digits 4 > hold.rpt
 puts "SETUP [format %.4f [worst_slack -max]]"
@@ -128,7 +169,13 @@ puts "HOLD [format %.4f [worst_slack -min]]"
 puts DONE
 """
     out, log = openroad(script, folder, f"sta_{corner}")
-    return marker(out, "SETUP", log), marker(out, "HOLD", log)
+    factors = derate(folder / "constraints.sdc")
+    stated = (f"Derate on cell and net delays, as OpenSTA holds it (constraints.sdc): "
+              f"late {factors['late']:.4f}, early {factors['early']:.4f}")
+    for name in ("setup.rpt", "hold.rpt"):
+        report = folder / name
+        report.write_text(f"{stated}\n\n{report.read_text()}")
+    return marker(out, "SETUP", log), marker(out, "HOLD", log), factors
 
 
 def drc_klayout(results, folder):
@@ -282,7 +329,9 @@ def main():
     antenna, cells, area = found["antenna"]
     power_mw, lock_us = found["power"]
     for corner, name in CORNERS.items():
-        print(f"# {corner} ({name}): setup slack {setup[corner]:.4f} ns, hold slack {hold[corner]:.4f} ns")
+        factors = found[f"sta_{corner}"][2]
+        print(f"# {corner} ({name}): setup slack {setup[corner]:.4f} ns, hold slack {hold[corner]:.4f} ns, "
+              f"derated late {factors['late']:.4f} and early {factors['early']:.4f} on cells and nets")
     print(f"# activity run: lock at {lock_us:.2f} us")
     print(f"setup_slack_ns = {min(setup.values()):.4f}")
     print(f"hold_slack_ns = {min(hold.values()):.4f}")

@@ -257,8 +257,12 @@ every corner (row outbuf_sigma).
 `flow/` takes `rtl/` through OpenROAD-flow-scripts on sky130hd. Timing is repaired at the slow (ss, 100 °C,
 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners, with refclk and fb timed at 6.4 and 5.5 ns (the band search
 visits bands up to 5.75 GHz), reg_clk at 20 ns, and each crossing between the asynchronous domains bounded to one
-period of its destination's divided clock (`flow/constraint.sdc`). The bench `flow` (`flow/flow.py`) runs the flow,
-reads slack with one corner loaded at a time, runs DRC on the GDS in KLayout and in Magic, LVS with Magic's
+period of its destination's divided clock (`flow/constraint.sdc`). The constraints derate late delays by 1.05 and
+early ones by 0.95, on cells and nets, as the specification asks. Every step of the flow reads them (OpenSTA
+writes the derate back into each step's constraints), so the repairs at floorplan, after the clock tree and
+after global routing close on derated delays. The bench `flow` (`flow/flow.py`) runs the flow,
+reads slack with one corner loaded at a time and the derate as OpenSTA holds it (stated at the head of each timing
+report, and the bench stops if it is less than 5 %), runs DRC on the GDS in KLayout and in Magic, LVS with Magic's
 extraction and Netgen, the antenna check, and power at the typical corner with the activity of the routed netlist
 in Icarus through reset, calibration, band search and 12 µs of lock (`flow/activity_tb.v`). Its figures are in
 the results table (rows logic_power and flow_*); the goal total_power_mw adds logic_power to the loop's power.

@@ -671,6 +671,26 @@ slack of 0.124 ns (fast), with no DRC, LVS or antenna errors.
   utilisation and a density of 0.70 (from 40 % and 0.60), which shortens the clock nets. The power went to
   2.18 mW with clkbuf_8 allowed (on an activity run of 32 µs, 40 µs from then on), 2.03 mW with clkbuf_2 and clkbuf_4, and then 1.71 mW, of which the clock
   network is 0.50 mW and the flops 1.15 mW.
+- **The slack was read without the specification's 5 % derate** (Gielo design review, TR-4). Neither the
+  constraints nor the bench set a derate, so the flow repaired and the bench timed underated delays. The routed
+  block of `make flow` on b8b35c5 read 0.350 ns of setup slack (slow) and 0.124 ns of hold slack (fast). Timed
+  again in OpenSTA with late delays derated by 1.05 and early ones by 0.95, the same block read −0.129 ns of
+  setup at the slow corner (u_seq.band_s[3], [0] and [1] in the ref/2 domain at −0.129, −0.037 and −0.011 ns,
+  through the meter's count and the search's comparisons) and 0.097 ns of hold at the fast corner (u_fb.snap[4]).
+  Fix: flow/constraint.sdc sets the derate on cell and net delays. ORFS reads the project's SDC only at
+  synthesis and writes it back through OpenSTA at each step (1_synth.sdc, 2_1_floorplan.sdc, 4_cts.sdc,
+  5_1_grt.sdc), and that writer keeps set_timing_derate, so the repairs at floorplan, after the clock tree
+  (the post-CTS hook reads the SDC itself) and after global routing all work on derated delays. The sky130hd
+  platform has no derate.tcl of its own. flow/flow.py reads the derate back from OpenSTA (write_sdc of the
+  loaded session), states it at the head of each timing report and stops if it is under 5 %. The repair
+  closed the band_s paths without a change to the RTL: `make flow` on the fix read 0.494 ns of setup at the
+  slow corner (u_seq.band_s[3]) and 0.103 ns of hold at the fast one (u_rst_ref.rst_n), both derated, with no
+  DRC, LVS or antenna errors, 1.714 mW against 1.713 and 1,742 cells against 1,729. That run took 385 s of
+  wall time and 627 CPU seconds, against 415 s and 675 s before, and `signoff sim signoff/gielo.toml flow`
+  gave the same figures. Note that the repair after global routing still reports RSZ-0062 (setup not fully
+  repaired). In its own view, with both corners loaded and parasitics estimated from the global routes, it
+  ends at 0.087 ns on u_seq.lk_cnt[6], 13 ps inside its 0.1 ns margin. The flow's final report on the routed
+  block, with both corners and the extracted parasitics, reads 0.49 ns, as the bench does.
 - **The first ss_cold run stopped on its own state check:** the fb edges at +20 and −20 mV lay 69.9 ps apart,
   above the 50 ps that the delay comparison allowed for one divider state. Cause: the bound was too tight, since
   another state moves the edges by whole tank periods (204 ps) and the slow corner's delay ripple is larger.
