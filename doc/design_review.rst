@@ -358,9 +358,13 @@ the README's results name, unless it names another run.
      - ``flow/flow.py`` reads worst_slack with no derate. With late delays derated by 1.05 and early ones by 0.95
        the slow corner's setup slack is −0.129 ns (band_s[3] in the ref/2 domain), against the 0.350 ns printed.
      - high
-     - None yet. The fix is the sign-off's timing and the flow's own repair with the derate at both corners.
-     - Not built: rows flow_setup and flow_hold on the derated figures, with the derate in the timing report.
-     - open (pending flow_derate)
+     - ``flow/constraint.sdc`` derates late delays by 1.05 and early ones by 0.95, cells and nets, so every
+       repair of the flow (floorplan, after the clock tree, after global routing) and the bench's timing at both
+       corners see it; ``flow/flow.py`` reads the derate back from OpenSTA and states it in each timing report.
+     - The flow bench's rows flow_setup and flow_hold on the derated figures: setup 0.494 ns at the slow corner and
+       hold 0.103 ns at the fast one in ``signoff sim signoff/gielo.toml flow`` before the logic's CR-4 and CR-5
+       fixes; the clean-clone sign-off gives the figures with them.
+     - closed
    * - TR-5
      - The jitter row leaves out the dividers and the lane buffers
      - The row counts the VCO, pump, filter, LDO and reference (0.418 ps at tt). The dividers, PFD and lane
