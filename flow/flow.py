@@ -14,7 +14,6 @@ import os
 import re
 import resource
 import shutil
-import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ET
@@ -39,20 +38,6 @@ def cpu_children():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(cmd, cwd, log, timeout, env=None):
-    try:
-        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, env=env,
-                           stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise g.BenchError(f"{cmd[0]} ran past {timeout} s (log {log})")
-    except FileNotFoundError:
-        raise g.BenchError(f"{cmd[0]} is not on PATH")
-    log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
-    if p.returncode != 0:
-        tail = "\n  ".join((p.stdout + p.stderr).strip().splitlines()[-10:])
-        raise g.BenchError(f"{' '.join(str(c) for c in cmd[:3])} failed with exit code {p.returncode} "
-                           f"(log {log}):\n  {tail}")
-    return p.stdout
 
 
 def marker(text, name, log, kind=float):
@@ -69,7 +54,7 @@ def openroad(script, folder, name, timeout=600):
     path = folder / f"{name}.tcl"
     path.write_text(script)
     log = folder / f"{name}.log"
-    out = run(["openroad", "-no_init", "-no_splash", "-exit", str(path)], folder, log, timeout)
+    out = g.run_tool(["openroad", "-no_init", "-no_splash", "-exit", str(path)], folder, log, timeout)
     if "DONE" not in out.split():
         raise g.BenchError(f"openroad stopped before the end of {path} (log {log})")
     return out, log
@@ -80,7 +65,7 @@ def magic(script, folder, name, timeout=900):
     path.write_text(script + 'puts "DONE"\nquit -noprompt\n')
     log = folder / f"{name}.log"
     rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    out = run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(path)], folder, log, timeout)
+    out = g.run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(path)], folder, log, timeout)
     if "DONE" not in out.split():
         raise g.BenchError(f"magic stopped before the end of {path} (log {log})")
     return out, log
@@ -93,8 +78,8 @@ def orfs(work):
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise g.BenchError(f"FLOW_HOME={flow_home!r} holds no OpenROAD-flow-scripts Makefile")
     work.mkdir(parents=True)
-    run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
-         f"NUM_CORES={CORES}", "TMPDIR=/tmp"], work, work / "orfs.log", 1800)
+    g.run_tool(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
+                f"NUM_CORES={CORES}", "TMPDIR=/tmp"], work, work / "orfs.log", 1800)
     results = work / "results" / "sky130hd" / TOP / "base"
     for name in ("6_final.odb", "6_final.gds", "6_final.v", "6_final.spef"):
         if not (results / name).is_file():
@@ -182,7 +167,7 @@ def drc_klayout(results, folder):
     folder.mkdir()
     deck = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
     report = folder / "klayout.lyrdb"
-    run(["klayout", "-b", "-r", str(deck), "-rd", f"input={results / '6_final.gds'}", "-rd", f"top_cell={TOP}",
+    g.run_tool(["klayout", "-b", "-r", str(deck), "-rd", f"input={results / '6_final.gds'}", "-rd", f"top_cell={TOP}",
          "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=1"],
         folder, folder / "klayout.log", 900)
     try:
@@ -237,7 +222,7 @@ set source [readnet spice {pdk / 'libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd
 readnet verilog {folder / 'source.v'} $source
 lvs "$layout {TOP}" "$source {TOP}" {pdk / 'libs.tech/netgen/sky130A_setup.tcl'} {folder / 'lvs.report'}
 """)
-    run(["netgen", "-batch", "source", str(script)], folder, folder / "netgen.log", 600)
+    g.run_tool(["netgen", "-batch", "source", str(script)], folder, folder / "netgen.log", 600)
     report = (folder / "lvs.report").read_text() if (folder / "lvs.report").is_file() else ""
     final = re.findall(r"^Final result:\s*(.*)$", report, re.M)
     if not final:
@@ -275,10 +260,10 @@ def power(results, folder):
     folder.mkdir()
     cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
     # functional cell models with a 0.1 ns clock-to-output, so the flops' outputs never race their clocks
-    run(["iverilog", "-g2005", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-s", "activity_tb", "-o", "activity.vvp",
+    g.run_tool(["iverilog", "-g2005", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-s", "activity_tb", "-o", "activity.vvp",
          str(FLOW / "activity_tb.v"), str(results / "6_final.v"), str(cells / "primitives.v"),
          str(cells / "sky130_fd_sc_hd.v")], folder, folder / "iverilog.log", 600)
-    out = run(["vvp", "-n", "activity.vvp"], folder, folder / "vvp.log", 600)
+    out = g.run_tool(["vvp", "-n", "activity.vvp"], folder, folder / "vvp.log", 600)
     seen = re.search(r"^ACTIVITY band (\d+) tail (\d+) lock (\d+) lock_us (\S+)", out, re.M)
     if not seen or seen.group(3) != "1":
         raise g.BenchError(f"the activity run did not end in lock (log {folder / 'vvp.log'})")

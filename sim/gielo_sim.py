@@ -293,6 +293,24 @@ def run_ngspice(deck_text, folder, name, timeout=3000, allow_failed_meas=()):
     return figs
 
 
+def run_tool(cmd, cwd, log, timeout, env=None):
+    """A tool's run with its output kept in log; a time-out, a missing tool or a non-zero exit is a BenchError.
+    Returns its stdout."""
+    try:
+        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, env=env,
+                           stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{cmd[0]} ran past {timeout} s (log {log})")
+    except FileNotFoundError:
+        raise BenchError(f"{cmd[0]} is not on PATH")
+    Path(log).write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    if p.returncode != 0:
+        tail = "\n  ".join((p.stdout + p.stderr).strip().splitlines()[-10:])
+        raise BenchError(f"{' '.join(str(c) for c in cmd[:3])} failed with exit code {p.returncode} "
+                         f"(log {log}):\n  {tail}")
+    return p.stdout
+
+
 def main_guard(fn):
     """Run a bench's main; turn any failure into one clear line and exit code 1.
 

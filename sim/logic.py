@@ -18,7 +18,6 @@ bench has no corners: it checks the logic's function, which does not depend on t
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -31,18 +30,6 @@ RESULT = re.compile(r"^RESULT (\S+) (PASS|FAIL)(?: (.*))?$")
 DONE = re.compile(r"^DONE (\d+) (\d+)$")
 
 
-def run(cmd, cwd, log, timeout):
-    try:
-        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise g.BenchError(f"{cmd[0]} ran past {timeout} s (log {log})")
-    except FileNotFoundError:
-        raise g.BenchError(f"{cmd[0]} is not on PATH")
-    log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
-    if p.returncode != 0:
-        tail = "\n  ".join((p.stdout + p.stderr).strip().splitlines()[-8:])
-        raise g.BenchError(f"{' '.join(cmd[:2])} failed with exit code {p.returncode} (log {log}):\n  {tail}")
-    return p.stdout
 
 
 def main():
@@ -63,10 +50,10 @@ def main():
         raise g.BenchError(f"missing sources: rtl/*.sv ({len(rtl)} files) or {tb}")
     obj = folder / "obj_logic"
     shutil.rmtree(obj, ignore_errors=True)      # built afresh every run: nothing is kept between benches
-    run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "--top-module", "gielo_tb",
+    g.run_tool(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "--top-module", "gielo_tb",
          "--Mdir", str(obj), "-o", "gielo_tb", str(tb)] + rtl, folder, folder / "logic_build.log", 600)
     t_build = time.time() - t0
-    out = run([str(obj / "gielo_tb")], folder, folder / "logic_run.log", 600)
+    out = g.run_tool([str(obj / "gielo_tb")], folder, folder / "logic_run.log", 600)
     results, done = [], None
     for line in out.splitlines():
         m = RESULT.match(line.strip())

@@ -3,7 +3,6 @@
 signoff as the command bench `reset` in $SIGNOFF_DIR."""
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -19,18 +18,6 @@ INSTANTS = {"low_start": 20000, "unknown_start": 19900}
 READS = 17
 
 
-def run(cmd, cwd, log, timeout):
-    try:
-        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise g.BenchError(f"{cmd[0]} ran past {timeout} s (log {log})")
-    except FileNotFoundError:
-        raise g.BenchError(f"{cmd[0]} is not on PATH")
-    log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
-    if p.returncode != 0:
-        tail = "\n  ".join((p.stdout + p.stderr).strip().splitlines()[-8:])
-        raise g.BenchError(f"{cmd[0]} failed with exit code {p.returncode} (log {log}):\n  {tail}")
-    return p.stdout
 
 
 def main():
@@ -51,15 +38,15 @@ def main():
     tb = ROOT / "tb" / "gielo_reset_tb.sv"
     if not rtl or not tb.is_file():
         raise g.BenchError(f"missing sources: rtl/*.sv ({len(rtl)} files) or {tb}")
-    version = run(["iverilog", "-V"], folder, folder / "reset_version.log", 60).splitlines()
+    version = g.run_tool(["iverilog", "-V"], folder, folder / "reset_version.log", 60).splitlines()
     print(f"# {version[0] if version else 'iverilog printed no version'}", flush=True)
     image = folder / "gielo_reset_tb.vvp"
     image.unlink(missing_ok=True)
-    run(["iverilog", "-g2012", "-s", "gielo_reset_tb", "-o", str(image), str(tb)] + rtl,
+    g.run_tool(["iverilog", "-g2012", "-s", "gielo_reset_tb", "-o", str(image), str(tb)] + rtl,
         folder, folder / "reset_compile.log", 300)
     if not image.is_file():
         raise g.BenchError(f"iverilog wrote no {image}")
-    out = run(["vvp", "-n", str(image)], folder, folder / "reset_run.log", 600)
+    out = g.run_tool(["vvp", "-n", str(image)], folder, folder / "reset_run.log", 600)
 
     cases, total = {}, None
     for line in out.splitlines():

@@ -1029,6 +1029,26 @@ The sign-off's figures at every corner are in the README.
   ss_cold, pump_slope_ua moved 0.8 % at tt and the step check rose two- to sixfold. Without them the grids cost
   about 60 % less and every slope row moves by more than a tenth of its margin.
 
+- **Attempt 3, taken: the detector's samples end at the trip.** Each of the 30 samples of sim/detector_tb.sp ran its
+  whole 590 ns ramp, although the figure is read where amp_ok first rises after 150 ns (0.822 to 0.853 V, 390 to
+  456 ns, in the sign-off of 511b9e5). The run now stops once amp_ok is high after 150 ns, as sim/pkdet_tb.sp's
+  ramp already did. `signoff sim signoff/gielo.toml detector --corner tt --samples 3` gives trip_v 0.85298,
+  0.8357 and 0.8397 V, the sign-off's samples 1 to 3 to every printed digit, in 24 s a sample against 32.
+- **What attempt 3 leaves, and why.** By the run folders of the sign-off of 511b9e5 (ngspice's CPU of each run),
+  the transistor VCO slice takes 194 of the 446 CPU minutes of blocks, loop and ripple: the calibrations 79 (the
+  sequencer's 24 ref/2 cycles a tail code, up to three codes at the hot corners, on every band in use and again
+  in the loop's and ripple's own searches), the 23-level curves of every band 53 (the plan's 50 mV steps), the
+  drift cases 24 and the search points 20. Each runs at the 50 steps a cycle that frequency needs here, and a
+  time step of the slice costs about 1 ms on its 150 devices, the extracted div2q and its loads included (without
+  div2 and its dummy a run took 17 % less, without div2q 36 %; both stay, since they load the tank). The PFD is
+  270 devices of the kit's cells, and every pump-charge, spur, settling and model-check deck carries it with the
+  pump and the bias cell: about 4 ms a time step. The settled start of the slice was tried by hand (the varactor
+  and cross-pair gates switched to their bias through 1 kOhm for the first 25 ns): the frequency drifted on at
+  the same rate from 40 ns, since the tank's common mode and the cross pair's gates keep moving after the
+  release, so the 100 ns start stays. So the remaining time is set by what the plan asks the benches to simulate
+  on transistors, not by a run's settings, and a cut of the size the plan's 200 CPU minutes need would take a
+  change of what is simulated. That is the designers' and the specification's decision, not a bench's.
+
 ### Pump-charge tables (model/check/pump_charge.py)
 
 - **Every offset's run stepped at 2.5 ps over the whole of its two cycles.** At tt one run took 23 s and 5137
