@@ -1039,8 +1039,9 @@ The sign-off's figures at every corner are in the README.
   sequencer's 24 ref/2 cycles a tail code, up to three codes at the hot corners, on every band in use and again
   in the loop's and ripple's own searches), the 23-level curves of every band 53 (the plan's 50 mV steps), the
   drift cases 24 and the search points 20. Each runs at the 50 steps a cycle that frequency needs here, and a
-  time step of the slice costs about 1 ms on its 150 devices, the extracted div2q and its loads included (without
-  div2 and its dummy a run took 17 % less, without div2q 36 %; both stay, since they load the tank). The PFD is
+  time step of the slice costs about 1 ms on its 120 transistors, the extracted div2q and its loads included (a
+  100 ns point at tt took 23.6 s, 19.6 s with div2 and its dummy as capacitors and 15.2 s with div2q as well; both
+  stay, since they load the tank). The PFD is
   270 devices of the kit's cells, and every pump-charge, spur, settling and model-check deck carries it with the
   pump and the bias cell: about 4 ms a time step. The settled start of the slice was tried by hand (the varactor
   and cross-pair gates switched to their bias through 1 kOhm for the first 25 ns): the frequency drifted on at
