@@ -18,8 +18,9 @@ the drift cases of ``sim/drift.py`` inside it, ``sim/loop.py`` and ``sim/ripple.
 logic is the Verilator bench (``tb/gielo_tb.sv``, no corners), and a planted fault is a patch in
 ``tests/faults/`` that signoff applies to a copy and that must fail its row. quad, outbuf_mc and detector are deck
 benches with 30 mismatch samples at each corner, and divider is the bench of ``signoff/div2q.toml``. A failing
-case gives the review's own figures. The test column gives those of the clean-clone sign-off of b43d0a7, which
-the README's results name, unless it names another run.
+case gives the review's own figures. The test column gives those of the clean-clone sign-off of b43d0a7 unless it names another
+run. The README's results name the sign-off of a4db067, whose figures are the same except ref_spur (0.11 to
+0.13 dB higher with the spur's new fit) and the logic, reset and flow rows.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +208,7 @@ the README's results name, unless it names another run.
      - high
      - Each bench prints its wall and CPU time. Tuning curves are swept transients, and mismatch rows run on short
        decks of their own. The rest is CR-7.
-     - The README's wall and CPU times of each bench from the clean-clone run (74.5 minutes for b43d0a7).
+     - The README's wall and CPU times of each bench from the clean-clone run (72.1 minutes for a4db067).
      - closed for CI's 120 minutes. The plan's 45 minutes are CR-7.
    * - LR-6
      - The transistor loop settles faster and less damped than its linear loop
@@ -292,10 +293,12 @@ the README's results name, unless it names another run.
      - The clean-clone ``.ci/run`` took 103 minutes on 8 cores of CI's 120, and a machine of 2 cores would need
        about four times as long.
      - high
-     - Two attempts so far (README, Sign-off time, and failure notes, sign-off time): 74.5 minutes and 533 CPU
-       minutes for b43d0a7, against the plan's 45 minutes and 200 CPU minutes.
+     - Three attempts (README, Sign-off time, and failure notes, sign-off time): 72.1 minutes and 515 CPU minutes
+       for a4db067, against the plan's 45 minutes and 200 CPU minutes. What remains is the transistor VCO slice
+       at 50 steps a cycle (194 of 446 CPU minutes of blocks, loop and ripple) and the PFD in every pump deck,
+       which only a change of what the plan simulates would cut.
      - Each command bench prints its wall and CPU time, and the README gives both from the clean-clone run.
-     - open (pending signoff_time)
+     - open after three attempts (pending signoff_time)
    * - CR-8
      - Ideal sources stand in for blocks in the benches
      - The VCO slice takes the bias cell's outputs as ideal DC sources, the LDO bench took an ideal vref (which
@@ -363,7 +366,7 @@ the README's results name, unless it names another run.
        corners see it; ``flow/flow.py`` reads the derate back from OpenSTA and states it in each timing report.
      - The flow bench's rows flow_setup and flow_hold on the derated figures: setup 0.494 ns at the slow corner and
        hold 0.103 ns at the fast one in ``signoff sim signoff/gielo.toml flow`` before the logic's CR-4 and CR-5
-       fixes; the clean-clone sign-off gives the figures with them.
+       fixes; 0.4971 and 0.1129 ns with them in the clean-clone sign-off of a4db067.
      - closed
    * - TR-5
      - The jitter row leaves out the dividers and the lane buffers

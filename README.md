@@ -39,7 +39,7 @@ document a user of the block reads first. What is not met or not built yet is li
 | `xschem/` | the twelve leaf cells, one block a file, each device's size explained beside it |
 | `spice/` | the levels above: `gielo_pll.spice` (top: `gielo_pll` with the plan's ports and the logic through d_cosim, around `gielo_core`, the analog chain), `coil.spice` (pi model, Q 10), `lane_load.spice`, `routes.spice` (equal I/Q wires) |
 | `rtl/` | the logic, synthesisable SystemVerilog, one module a file; `rtl/gielo_logic.sv` gives the ports, the register map and every clock-domain crossing |
-| `tb/` | the logic's self-checking Verilator bench (`tb/gielo_tb.sv`, 17 scenarios) and its reset test in Icarus (`tb/gielo_reset_tb.sv`: every output bit checked for X or Z each ns for 20 µs, with reset low from time 0 and from an unknown level) |
+| `tb/` | the logic's self-checking Verilator bench (`tb/gielo_tb.sv`, 33 scenarios) and its reset test in Icarus (`tb/gielo_reset_tb.sv`: every output bit checked for X or Z each ns for 20 µs, with reset low from time 0 and from an unknown level) |
 | `flow/` | the logic's OpenROAD flow on sky130hd: `config.mk`, `constraint.sdc` and the flow's Tcl hooks, `activity_tb.v` (the routed netlist's start-up in Icarus, the activity for power) and `flow.py`, the bench that runs the flow and then timing at the slow and fast corners, DRC in KLayout and Magic, LVS in Magic and Netgen, antennas and power |
 | `layout/` | `div2q.tcl`: the one drawn block, a Magic Tcl script that draws div2q from the kit's devices and paints its wiring (the floorplan's reasons in its comments); `merge_parallel.py`, which writes the extracted netlist with each device's parallel fingers as one instance for simulation |
 | `tests/` | `run.py` and `test_*.py`, the measurement code's own tests (`make measure-test`: known answers, worst-of picks in both orders, missing and garbled inputs, with the list of known misses in `run.py`), and their input files in `tests/cases/` |
@@ -103,24 +103,24 @@ comes from a failed run.
 ## Results
 
 Figures of the sign-off, `signoff run signoff/gielo.toml` as `.ci/run` runs it on a clean clone with CI=true and
-an empty HOME: commit b43d0a7, 2026-12-24. Every command-bench run finished (bench.status ok, 17 runs: blocks, loop
-and ripple at five corners, logic and flow once), the drawn divider's verdict was SIGNOFF PASS div2q with its
-layout fault caught, and the loop's SIGNOFF OPEN, every miss being a row of `signoff/pending`, with all five of its
-planted faults caught; `.ci/run` exited 0. The whole `.ci/run` took 74.5 minutes on 8 cores and 533 CPU minutes of
-user time (from `time` around it), against 102 minutes and 756 CPU minutes for caa701a: under the 100 minutes that
-a run may take, still over the plan's 45 minutes and 200 CPU minutes (see "Sign-off time" below).
-Against the run of caa701a no row that was met is missed and the quad, buffer and detector rows are the same.
-The VCO rows moved by at most 0.41 points (band_overlap, the shorter reading windows), the settle and lock rows by
-at most 1.2 ps, cold_start by at most 0.4 µs, model_check by up to 0.21 points (the frequency step's run at 20/100 ps), supply_jitter by up to
-2.1 ps (the oscillator's read once settled), and loop_bw_min at ss_cold from 1.817 to 1.655 MHz: there the logic's
-search in the real-number loop took band 5 for 153.8 MHz, where its neighbours take band 6, and locks at 0.397 V
-on band 5's flat foot (Kvco 167 MHz/V); the worst corner, ss_hot, moved from 1.600 to 1.585 MHz (failures notes,
-sign-off time, attempt 2). The table is
+an empty HOME: commit a4db067, 2026-12-24. Every command-bench run finished (bench.status ok, 18 runs: blocks, loop
+and ripple at five corners, logic, reset and flow once), the measurement tests passed with no known miss, the drawn
+divider's verdict was SIGNOFF PASS div2q with its layout fault caught, and the loop's SIGNOFF OPEN, every miss being
+a row of `signoff/pending`, with all five of its planted faults caught; `.ci/run` exited 0 and wrote the plots and
+the datasheet of its own run into `build/datasheet`. The whole `.ci/run` took 72.1 minutes on 8 cores and 515 CPU
+minutes of user time (from `time` around it), against 74.5 minutes and 533 CPU minutes for b43d0a7: under the 100
+minutes that a run may take, still over the plan's 45 minutes and 200 CPU minutes (see "Sign-off time" below).
+Against the run of b43d0a7 every transistor and model figure is the same except ref_spur, which reads 0.11 to
+0.13 dB higher, since the spur's ripple is now fitted together with the line under it (failures notes, noise
+budget and reference spur). The logic bench runs 33 scenarios (the meter's stale window, CR-4, and the retry of a
+loop that does not lock, CR-5, among them), reset_unknown reads 0, and the flow's slack is read with the 5 %
+derate that its repair also sees (TR-4): setup 0.4971 ns and hold 0.1129 ns, against 0.35 and 0.1236 ns read
+without it. The table is
 written by `doc/results_table.py` from that run's `values.csv` (signoff's figures: for a row with samples its
 worst sample, for a sigma row its sigma), each figure against its limit; a row marked unmet or not built stands in
 `signoff/pending`. power, lock_typical, pkdet_sigma, the logic, flow, reset and top_readback rows are judged at tt
 only. jitter is an estimate from the noise budget (`make budget`), since ngspice has no periodic noise analysis.
-The goal total_power_mw, the loop's power and the logic's, reads 37.50 mW against 60 mW.
+The goal total_power_mw, the loop's power and the logic's, reads 37.57 mW against 60 mW.
 
 <!-- results table: written by doc/results_table.py from the run named above -->
 The margin column gives the distance of the worst corner's figure from its limit, positive inside the limit, in the row's unit and, where the limit is a nonzero level in a linear unit, as a share of the limit.
@@ -136,7 +136,7 @@ The margin column gives the distance of the worst corner's figure from its limit
 | loop_bw_max (MHz) | ≤ 3.5 | 2.214 | 2.141 | 2.342 | 2.423 | 2.322 | 1.077 at ff_cold (31 %) | met |
 | phase_margin (deg) | ≥ 55 | 62.63 | 63.05 | 62.92 | 61.28 | 60.92 | 5.923 at ff_hot (11 %) | met |
 | jitter (ps), an estimate | ≤ 1.5 | 0.4177 | 0.4981 | 0.4294 | 0.3363 | 0.3772 | 1.002 at ss_hot (67 %) | met |
-| ref_spur (dBc) | ≤ -40 | -81.85 | -80.81 | -78.51 | -81.46 | -81.68 | 38.51 at ss_cold | met |
+| ref_spur (dBc) | ≤ -40 | -81.74 | -80.68 | -78.39 | -81.42 | -81.55 | 38.39 at ss_cold | met |
 | quadrature (ps) | ≤ 6 | 2.491 (worst of 30) | 2.716 (worst of 30) | 3.284 (worst of 30) | 2.853 (worst of 30) | 2.451 (worst of 30) | 2.716 at ss_cold (45 %) | met |
 | power (mW) | ≤ 60 | 35.79 |  |  |  |  | 24.21 (40 %) | met |
 | cold_start (us) | ≤ 30 | 27.8 | 28.34 | 28.07 | 27.57 | 28.31 | 1.66 at ss_hot (6 %) | met |
@@ -147,11 +147,11 @@ The margin column gives the distance of the worst corner's figure from its limit
 | lock_typical (ps) | ≤ 100 | 35.5 |  |  |  |  | 64.5 (64 %) | met |
 | model_check (%) | ≤ 10 | 3.229 | 2.973 | 3.921 | 2.972 | 2.691 | 6.079 at ss_cold (61 %) | met |
 | logic_failures | ≤ 0 | 0 |  |  |  |  | 0 | met |
-| logic_scenarios | ≥ 6 | 17 |  |  |  |  | 11 | met |
-| reset_unknown | ≤ 0 |  |  |  |  |  |  | not built |
-| logic_power (mW) | ≤ 2 | 1.713 |  |  |  |  | 0.2871 (14 %) | met |
-| flow_setup (ns) | ≥ 0 | 0.35 |  |  |  |  | 0.35 | met |
-| flow_hold (ns) | ≥ 0 | 0.1236 |  |  |  |  | 0.1236 | met |
+| logic_scenarios | ≥ 6 | 33 |  |  |  |  | 27 | met |
+| reset_unknown | ≤ 0 | 0 |  |  |  |  | 0 | met |
+| logic_power (mW) | ≤ 2 | 1.779 |  |  |  |  | 0.2212 (11 %) | met |
+| flow_setup (ns) | ≥ 0 | 0.4971 |  |  |  |  | 0.4971 | met |
+| flow_hold (ns) | ≥ 0 | 0.1129 |  |  |  |  | 0.1129 | met |
 | flow_drc | ≤ 0 | 0 |  |  |  |  | 0 | met |
 | flow_lvs | ≤ 0 | 0 |  |  |  |  | 0 | met |
 | flow_antenna | ≤ 0 | 0 |  |  |  |  | 0 | met |
@@ -177,9 +177,9 @@ The margin column gives the distance of the worst corner's figure from its limit
 | own: drift_swing_min (V) | ≥ 0.7 | 0.7307 | 0.7725 | 0.7049 | 0.7477 | 0.8564 | 0.0049 at ss_cold (1 %) | met |
 | own: drift_swing_max (V) | ≤ 1.2 | 1.1 | 1.031 | 0.9521 | 1.032 | 1.187 | 0.013 at ff_hot (1 %) | met |
 
-Wall time of the command benches in that run, least to most over the corners: blocks.block_decks_wall_s 3 to 5 min; blocks.blocks_wall_s 35 to 53 min; blocks.budget_wall_s 2 to 3 min; blocks.drift_wall_s 2 to 28 min; blocks.pump_charge_wall_s 4 to 7 min; blocks.rnm_wall_s 1 to 1 min; blocks.spur_wall_s 1 to 2 min; blocks.startup_vco_wall_s 5 to 8 min; blocks.startup_wall_s 0 to 0 min; blocks.transistor_wall_s 2 to 3 min; blocks.vco_bench_wall_s 14 to 35 min; flow.flow_wall_s 8 to 8 min; loop.calibration_wall_s 5 to 11 min; loop.lock_wall_s 8 to 15 min; loop.loop_wall_s 22 to 34 min; loop.model_check_transistor_wall_s 5 to 11 min; loop.model_check_wall_s 14 to 29 min; loop.pump_charge_wall_s 2 to 5 min; loop.settle_wall_s 7 to 14 min; loop.top_wall_s 29 to 29 min; ripple.lock_wall_s 5 to 14 min; ripple.ripple_wall_s 12 to 21 min.
+Wall time of the command benches in that run, least to most over the corners: blocks.block_decks_wall_s 3 to 6 min; blocks.blocks_wall_s 34 to 52 min; blocks.budget_wall_s 2 to 3 min; blocks.drift_wall_s 2 to 27 min; blocks.pump_charge_wall_s 4 to 8 min; blocks.rnm_wall_s 1 to 2 min; blocks.spur_wall_s 1 to 2 min; blocks.startup_vco_wall_s 5 to 9 min; blocks.startup_wall_s 0 to 0 min; blocks.transistor_wall_s 2 to 3 min; blocks.vco_bench_wall_s 12 to 33 min; flow.flow_wall_s 10 to 10 min; loop.calibration_wall_s 5 to 11 min; loop.lock_wall_s 8 to 12 min; loop.loop_wall_s 22 to 32 min; loop.model_check_transistor_wall_s 5 to 11 min; loop.model_check_wall_s 15 to 27 min; loop.pump_charge_wall_s 2 to 5 min; loop.settle_wall_s 7 to 14 min; loop.top_wall_s 27 to 27 min; reset.reset_wall_s 0 to 0 min; ripple.lock_wall_s 4 to 12 min; ripple.ripple_wall_s 12 to 20 min.
 
-CPU time of their simulations where a bench prints it, least to most over the corners and the sum: blocks.blocks_cpu_s 41 to 60 min, 252 in all; blocks.drift_core_min 3 to 26 min, 40 in all; blocks.pump_charge_cpu_s 9 to 11 min, 48 in all; blocks.vco_bench_core_min 17 to 38 min, 117 in all; flow.flow_cpu_s 10 to 10 min, 10 in all; loop.calibration_cpu_s 3 to 8 min, 27 in all; loop.lock_cpu_s 8 to 10 min, 44 in all; loop.loop_cpu_s 31 to 45 min, 177 in all; loop.model_check_cpu_s 13 to 17 min, 70 in all; loop.model_check_pump_cpu_s 3 to 5 min, 19 in all; loop.model_check_transistor_cpu_s 9 to 12 min, 48 in all; loop.pump_charge_cpu_s 3 to 5 min, 18 in all; loop.settle_cpu_s 5 to 7 min, 29 in all; loop.top_cpu_s 8 to 8 min, 8 in all; ripple.ripple_bias_cpu_s 0 to 0 min, 1 in all; ripple.ripple_cpu_min 8 to 13 min, 49 in all; ripple.ripple_delay_cpu_s 0 to 0 min, 1 in all; ripple.ripple_lock_cpu_s 3 to 9 min, 27 in all; ripple.ripple_loop_cpu_s 0 to 0 min, 0 in all; ripple.ripple_osc_cpu_s 4 to 4 min, 20 in all; ripple.ripple_pump_filter_cpu_s 0 to 0 min, 0 in all.
+CPU time of their simulations where a bench prints it, least to most over the corners and the sum: blocks.blocks_cpu_s 39 to 57 min, 240 in all; blocks.drift_core_min 3 to 25 min, 38 in all; blocks.pump_charge_cpu_s 9 to 12 min, 49 in all; blocks.vco_bench_core_min 15 to 36 min, 106 in all; flow.flow_cpu_s 10 to 10 min, 10 in all; loop.calibration_cpu_s 3 to 8 min, 26 in all; loop.lock_cpu_s 8 to 10 min, 43 in all; loop.loop_cpu_s 31 to 44 min, 178 in all; loop.model_check_cpu_s 13 to 17 min, 72 in all; loop.model_check_pump_cpu_s 3 to 5 min, 20 in all; loop.model_check_transistor_cpu_s 9 to 12 min, 50 in all; loop.pump_charge_cpu_s 3 to 5 min, 18 in all; loop.settle_cpu_s 5 to 7 min, 29 in all; loop.top_cpu_s 8 to 8 min, 8 in all; reset.reset_cpu_s 0 to 0 min, 0 in all; ripple.ripple_bias_cpu_s 0 to 0 min, 1 in all; ripple.ripple_cpu_min 7 to 12 min, 47 in all; ripple.ripple_delay_cpu_s 0 to 0 min, 1 in all; ripple.ripple_lock_cpu_s 3 to 9 min, 25 in all; ripple.ripple_osc_cpu_s 4 to 4 min, 20 in all; ripple.ripple_pump_filter_cpu_s 0 to 0 min, 0 in all.
 <!-- end of results table -->
 
 ## The pump's gain
@@ -296,9 +296,10 @@ in `signoff/pending`.
 
 ## Sign-off time
 
-The clean-clone `.ci/run` named in Results took 74.5 minutes on 8 cores for 533 CPU minutes, against 102 minutes
-and 756 CPU minutes for caa701a and 119.7 and 928 for bebe1ed. The cuts, each shown at one or two corners in
-`doc/failures.md` (sign-off time):
+The clean-clone `.ci/run` named in Results took 72.1 minutes on 8 cores for 515 CPU minutes, against 74.5 minutes
+and 533 CPU minutes for b43d0a7, 102 and 756 for caa701a and 119.7 and 928 for bebe1ed. It also runs more than
+those: the reset test, the measurement tests, the logic's 33 scenarios and the plots and datasheet of its own run.
+The cuts, each shown at one or two corners in `doc/failures.md` (sign-off time):
 
 | part | cause | fix | CPU minutes over five corners in the sign-offs, or the share measured at one corner |
 |---|---|---|---|
@@ -310,15 +311,18 @@ and 756 CPU minutes for caa701a and 119.7 and 928 for bebe1ed. The cuts, each sh
 | blocks' short decks | sparse solver, steps finer than convergence needs, runs past their figure | KLU, converged steps, early stops, saved vectors only | about 100 before; 0.54 and 0.56 of their CPU at tt and ss_cold in design runs |
 | lock start | every node saved, sparse solver | save list and KLU | 70 before; 0.85 of its CPU at tt and ss_hot in design runs |
 | quad bench | a 1 ps step | 2 ps, 200 steps an output cycle | 0.56 of its CPU at ss_cold in design runs (30 samples) |
+| detector samples | each of the 30 samples ran its whole 590 ns ramp past the trip | the run ends once amp_ok is high after 150 ns | 0.75 of its CPU at tt in design runs, every figure the same |
 
-The blocks bench now takes 252 CPU minutes over the five corners (its VCO bench 117 of them, the drift cases 40,
-the pump-charge table 48), the loop 177 (its model check 70, settling run 29, lock start 44, calibration 27) and
-ripple 49. signoff started the loop at four corners between 42 and 52 minutes in (its run folders, looked at
-then). What stays is transistor VCO time (the VCO bench, the drift cases with tt's two calibrations, 26 CPU
-minutes there, and the calibrations that the loop and ripple benches need of their own, 54), the pump-charge
-tables, and the loop's transistor runs. The slice on the bias cell itself (design review CR-8) was built and run
-and costs 2.25 times the VCO's CPU, so it waits (failures notes, the VCO slice on the bias cell). The row
-signoff_time stays pending after two attempts (design review CR-7).
+Attempt 3 cut the detector's 30 samples to end at the trip (32 to 24 s a sample, every figure the same) and
+tried one transient a pump-charge table, which was not taken: the charge of a cycle depends on the cycles before
+it, and pump_slope_ratio fell from 0.908 to 0.835 at ss_cold (failures notes, sign-off time, attempt 3). In the
+run of a4db067 the blocks bench took 240 CPU minutes over the five corners (its VCO bench 106, the drift cases 38,
+the pump-charge table 49), the loop 178 and ripple 47. By the run folders of 511b9e5, the transistor VCO slice
+takes 194 of the 446 CPU minutes of those three benches: calibrations stepped as the sequencer steps them 79, the
+23-level curves of every band 53, the drift cases 24, the search points 20, each at the 50 steps a cycle that
+frequency needs. The PFD's 270 transistors ride in every pump, spur, settling and model-check deck. What remains
+is set by what the plan asks to simulate on transistors, so the row signoff_time stays pending after three
+attempts (design review CR-7), with its best figure of 72.1 minutes and 515 CPU minutes.
 
 ## Limits still missed
 
@@ -329,7 +333,7 @@ Each row that the sign-off still misses, with its best figure and the attempts r
 | drift_kvco (≥ 60 MHz/V) | 56.61 MHz/V at ss_cold (92.6 with div2q's schematic) | none yet, beyond the three on the drift swing rows | the varactor bias follows vdd18 and the search point ignores temperature (CR-3); vbv and vmid from the bandgap |
 | quad_delay_sigma_* (≤ 0.8 ps) | attempt 1: 0.74 ps at ff_hot, 0.88 at ss_hot, 1.07 at ss_cold | 1 of 3: div2q's data and cross pairs doubled in width, backed out until a full sign-off judges its tank load | div2q's duty error, which each buffer's duty correction turns into delay spread |
 | supply_jitter (stretch, ≤ 1 ps) | 7.98 ps at ff_hot (14.64 at tt, 59.57 at ss_cold) | none yet | the feedback chain's supply sensitivity, then the regulator's rejection (CR-2) |
-| signoff_time (45 minutes, 200 CPU minutes) | 74.5 minutes, 533 CPU minutes (b43d0a7) | 2: attempt 1 (the pump-charge and model-check steps paced, drift inside blocks, the short decks, the lock start and the quad step cut; 102 minutes, 756); attempt 2 (the VCO slice's reading windows, the model check's table and frequency step, the ripple bench's reads) | transistor VCO time, the pump-charge tables, the loop's transistor runs (README, Sign-off time) |
+| signoff_time (45 minutes, 200 CPU minutes) | 72.1 minutes, 515 CPU minutes (a4db067) | 3: attempt 1 (the pump-charge and model-check steps paced, drift inside blocks, the short decks, the lock start and the quad step cut; 102 minutes, 756); attempt 2 (the VCO slice's reading windows, the model check's table and frequency step, the ripple bench's reads; 74.5 minutes, 533); attempt 3 (the detector's samples ended at the trip; one transient a pump-charge table tried and not taken; 72.1 minutes, 515) | the transistor VCO slice's calibrations and curves at 50 steps a cycle and the PFD's 270 transistors in every pump deck: a change of what the plan simulates (README, Sign-off time) |
 
 ## Documents
 
