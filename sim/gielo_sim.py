@@ -293,6 +293,26 @@ def run_ngspice(deck_text, folder, name, timeout=3000, allow_failed_meas=()):
     return figs
 
 
+def rtl_bench(name, testbench):
+    """The run folder of a bench on the logic's RTL ($SIGNOFF_DIR under signoff, else build/NAME), the RTL's
+    files and the testbench: (folder, [rtl files], testbench path)."""
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not netlist or not Path(netlist).is_file():
+            raise BenchError("SIGNOFF_NETLIST is not set or missing")
+        # signoff asks every command bench to read its netlist; a bench on the RTL needs nothing from it
+        Path(netlist).read_bytes()
+    else:
+        folder = ROOT / "build" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    rtl = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    tb = ROOT / "tb" / testbench
+    if not rtl or not tb.is_file():
+        raise BenchError(f"missing sources: rtl/*.sv ({len(rtl)} files) or {tb}")
+    return folder, rtl, tb
+
+
 def run_tool(cmd, cwd, log, timeout, env=None):
     """A tool's run with its output kept in log; a time-out, a missing tool or a non-zero exit is a BenchError.
     Returns its stdout."""

@@ -34,20 +34,7 @@ DONE = re.compile(r"^DONE (\d+) (\d+)$")
 
 def main():
     t0, c0 = time.time(), os.times()
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not netlist or not Path(netlist).is_file():
-            raise g.BenchError("SIGNOFF_NETLIST is not set or missing")
-        # signoff asks every command bench to read its netlist; the logic bench needs nothing from it
-        Path(netlist).read_bytes()
-    else:
-        folder = ROOT / "build" / "logic"
-    folder.mkdir(parents=True, exist_ok=True)
-    rtl = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
-    tb = ROOT / "tb" / "gielo_tb.sv"
-    if not rtl or not tb.is_file():
-        raise g.BenchError(f"missing sources: rtl/*.sv ({len(rtl)} files) or {tb}")
+    folder, rtl, tb = g.rtl_bench("logic", "gielo_tb.sv")
     obj = folder / "obj_logic"
     shutil.rmtree(obj, ignore_errors=True)      # built afresh every run: nothing is kept between benches
     g.run_tool(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "--top-module", "gielo_tb",

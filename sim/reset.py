@@ -23,21 +23,7 @@ READS = 17
 def main():
     t0 = time.time()
     cpu0 = sum(os.times()[:4])
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not netlist or not Path(netlist).is_file():
-            raise g.BenchError("SIGNOFF_NETLIST is not set or missing")
-        # signoff asks every command bench to read its netlist; the reset test needs nothing from it
-        Path(netlist).read_bytes()
-    else:
-        folder = ROOT / "build" / "reset"
-    folder.mkdir(parents=True, exist_ok=True)
-
-    rtl = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
-    tb = ROOT / "tb" / "gielo_reset_tb.sv"
-    if not rtl or not tb.is_file():
-        raise g.BenchError(f"missing sources: rtl/*.sv ({len(rtl)} files) or {tb}")
+    folder, rtl, tb = g.rtl_bench("reset", "gielo_reset_tb.sv")
     version = g.run_tool(["iverilog", "-V"], folder, folder / "reset_version.log", 60).splitlines()
     print(f"# {version[0] if version else 'iverilog printed no version'}", flush=True)
     image = folder / "gielo_reset_tb.vvp"

@@ -1652,3 +1652,17 @@ sign-off of 511b9e5, 53 s wall) gave that sign-off's figures exactly with the ch
 tail and the same lock time at all 64 references. A clean cold start meets none of the changed paths. The other
 corners, the co-simulated settling run and the logic's flow were not run (the synthesised logic grew from 1652 to
 1758 generic cells in Yosys).
+
+## The measurement code's own tests (design review CR-9)
+
+- **Readers that stopped with a library's error, not the bench's.** tests/ fed each reader a missing, empty,
+  one-column and garbled file. sim/loop.py's phase-error pairing with no feedback edge raised numpy's ValueError,
+  model/check/run.py's transistor wave of the wrong shape an IndexError, its real-number wave a FileNotFoundError
+  or ValueError, and doc/results_table.py a KeyError on a garbled values.csv. main_guard still failed the benches,
+  so no figure came from them, but the message named no cause. Fix: each reader checks its input and raises the
+  bench's error (the results table its own one-line error).
+- **The results table's worst sample of a row with two limits was its largest.** A sample under the lower limit
+  was not shown. No row with samples has two limits today. Fix: the sample nearest or beyond either edge.
+- **A fresh clone's `make datasheet` stopped with a traceback** when matplotlib was missing. Fix: the README's
+  set-up installs numpy and matplotlib, `make check-python` and the plotting code stop with a one-line error
+  naming the install command, and CI builds the datasheet of its own run into build/datasheet.
