@@ -63,23 +63,25 @@ define each_corner
 	@set -e; for c in $(CORNERS); do echo "== $(1) at $$c"; $(PYTHON) $(2) --corner $$c; done
 endef
 
+# The corner's bench (sim/corner.py, signoff's bench loop) at one corner, one part of it: each part runs the VCO
+# bench first, since its calibrations, readings and curves feed every stage.
 loop: check-python netlist extracted
-	$(call each_corner,loop,sim/loop.py $(if $(FREF),--fref $(FREF)))
+	$(call each_corner,loop,sim/corner.py --part loop $(if $(FREF),--fref $(FREF)))
 
 blocks: check-python netlist extracted
-	$(call each_corner,blocks,sim/blocks.py)
+	$(call each_corner,blocks,sim/corner.py --part blocks)
 
 drift: check-python netlist extracted
-	$(call each_corner,drift,sim/drift.py)
+	$(call each_corner,drift,sim/corner.py --part drift)
 
 ripple: check-python netlist extracted
-	$(call each_corner,ripple,sim/ripple.py)
+	$(call each_corner,ripple,sim/corner.py --part ripple)
 
 budget: check-python netlist extracted
 	$(call each_corner,budget,model/budget.py)
 
 model-check: check-python netlist extracted
-	$(call each_corner,model-check,sim/loop.py --model-check-only)
+	$(call each_corner,model-check,sim/corner.py --part model-check)
 
 # The linear loop model's own test (DR-7's closed-form case, the search's c / c+1 rule).
 model-test: check-python

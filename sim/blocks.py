@@ -1,34 +1,20 @@
-#!/usr/bin/env python3
-"""The blocks bench: what the transistor blocks show at one corner, and the loop model built on them.
+"""The blocks' stages of the corner's bench (sim/corner.py): the start-up decks, the block decks and the model.
 
-    python3 sim/blocks.py --corner tt --temp 27     (make blocks CORNER=tt TEMP=27)
-    (under signoff: the bench `blocks`, corner from $SIGNOFF_CORNER)
-
-1. The VCO bench (sim/vco_bench.py): the tail code the transistor detector trips on, every band over vctrl 0.30
-   to 1.40 V in 50 mV steps at that code, settled points only (LR-3), the swing rows, band ends and overlap,
-   tail-step pulls, the tuning reserve (LR-2); it writes vco_table.json for the model.
-   The drift cases follow (sim/drift.py: frozen codes at the other temperature extreme and at vdd18 +-5 %,
-   LR-2 and the second review's case 1), their figures prefixed drift_; a calibration at the corner's own
-   temperature and supply is the VCO bench's, not run again.
-2. The start-up decks: DR-6 (sim/startup.sp: references, vdd_vco, the pump's hold) and LR-1
+1. The start-up decks: DR-6 (sim/startup.sp: references, vdd_vco, the pump's hold) and LR-1
    (sim/startup_vco.sp: the VCO on vbv in the sequencer's order).
-3. The block decks: PFD, pump, LDO, detector trip and the loop filter's R, C1, C2 at this corner.
-4. The pump's charge per reference cycle against the fb - ref offset (model/check/pump_charge.py: the bias-fed
-   PFD and pump at the lock voltage of 156.25 MHz on the band the search picks on this corner's VCO table),
-   beside the LR-1 deck.  Its small-signal slope at the lock offset is the loop's Icp, and its table is the
+2. The block decks: PFD, pump, LDO, detector trip and the loop filter's R, C1, C2 at this corner.
+3. The loop's Icp, R, C1, C2: Icp the small-signal slope at the lock offset of the pump's charge per reference
+   cycle (the corner's one table, model/check/pump_charge.py at the loop fit's lock voltage), which is also the
    real-number loop's pump (design review CR-1).
-5. The model at this corner: the real-number loop with the logic's RTL (model/rnm/run.py, cold start over fref
+4. The model at this corner: the real-number loop with the logic's RTL (model/rnm/run.py, cold start over fref
    150 to 156.25 MHz in 0.1 MHz steps, which also gives the bands the logic's search picks), the linear loop
    over those lock points (model/pll.py: loop bandwidth and phase margin), the reference spur (sim/spur.py: the
    transistor PFD, pump and filter in lock with the gain at the lock point) and the noise budget
    (model/budget.py: the jitter row, an estimate).
-Each part prints its wall time (LR-5), the bench its wall and CPU time.  A design that cannot be calibrated or
-locked leaves the rows that need it unmeasured (a design miss, said plainly); a failed simulation fails the
-bench.
+A design that cannot be calibrated or locked leaves the rows that need it unmeasured (a design miss, said
+plainly); a failed simulation fails the bench.
 """
-import argparse
 import json
-import os
 import subprocess
 import sys
 import time
@@ -40,13 +26,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import gielo_sim as g
-import drift
-import vco_bench
 import spur
 import pll
 import budget
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model" / "check"))
-import pump_charge
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model" / "rnm"))
 import run as rnm_run
 
@@ -159,25 +141,6 @@ def block_decks(setup):
     return got
 
 
-FREF_NOM = 156.25e6          # the nominal reference
-
-
-def pump_gain(setup, table_path):
-    """The bias-fed PFD and pump's charge per cycle at the lock voltage of 156.25 MHz, on the band and tail code
-    the search picks on this corner's VCO table."""
-    table = pll.Table.load(str(table_path))
-    band, tail, _ = pll.search(table, FREF_NOM)
-    lp = pll.lock_point(table, band, tail, pll.N_DIV * FREF_NOM)
-    if lp is None:
-        raise g.DesignMiss(f"band {band} does not reach {pll.N_DIV * FREF_NOM / 1e9:.3f} GHz: no lock voltage for "
-                           "the pump's charge, no loop figure")
-    print(f"pump_charge_band = {band}\npump_charge_vctrl_v = {lp[0]:.4g}", flush=True)
-    res = pump_charge.measure(setup, lp[0], FREF_NOM, setup.dir / "pump_charge", workers=min(2, vco_sweep_workers()),
-                              say=lambda line: print(line, flush=True))
-    (setup.dir / "pump_charge.json").write_text(json.dumps(res, indent=1))
-    return res
-
-
 def loop_params(blk, pc):
     """The loop's Icp, R, C1, C2 at this corner: Icp the small-signal slope of the pump's charge per cycle at
     its lock offset, beside the pump's DC current (its up and down currents with the bias cell's icp_ref at
@@ -251,55 +214,3 @@ def _wave(path):
     except (OSError, ValueError) as e:
         raise g.BenchError(f"cannot read {path}: {e}")
     return d[:, 0], [d[:, 1], d[:, 3]]
-
-
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", default=None)
-    ap.add_argument("--temp", default=None)
-    a = ap.parse_args()
-    corner = None if g.os.environ.get("SIGNOFF_DIR") else g.corner_from_make(a.corner or "tt", a.temp)
-    setup = g.Setup(corner=corner, folder=None if corner is None else
-                    g.ROOT / "build" / "blocks" / corner["name"])
-    print(f"# blocks bench at corner {setup.name}", flush=True)
-    tall, call = time.time(), os.times()
-    table, cal = None, None
-    try:
-        _, cal = vco_bench.run(setup)
-        table = setup.dir / "vco_table.json"
-    except g.DesignMiss as e:          # the VCO rows stay unmeasured; the other decks still run
-        print(f"# VCO rows not measured, a design miss: {e}", flush=True)
-    try:
-        drift.run(setup, cal)
-    except g.DesignMiss as e:
-        print(f"# drift rows not measured, a design miss: {e}", flush=True)
-    t0 = time.time()
-    errs = startup(setup)
-    wall("startup", t0)
-    # the LR-1 deck is the longest single run: it goes side by side with the block decks, then with the pump's
-    # charge (about 35 short runs)
-    ex = ThreadPoolExecutor(max_workers=1)
-    fut = None
-    if table is not None:
-        fut = ex.submit(startup_vco, setup, int(json.loads(table.read_text())["tail_cal"]))
-    else:
-        print("# startup_vco not measured: no calibrated tail code at this corner")
-    try:
-        t0 = time.time()
-        blk = block_decks(setup)
-        wall("block_decks", t0)
-        if table is None:
-            raise g.DesignMiss("no VCO table at this corner: no loop, cold-start, spur or jitter figure")
-        pc = pump_gain(setup, table)
-        model(setup, table, loop_params(blk, pc), errs)
-    finally:
-        if fut is not None:
-            for k, val in fut.result().items():
-                print(f"{k} = {val:.5g}", flush=True)
-        ex.shutdown()
-    wall("blocks", tall)
-    print(f"blocks_cpu_s = {sum(os.times()[:4]) - sum(call[:4]):.4g}", flush=True)
-
-
-if __name__ == "__main__":
-    g.main_guard(main)

@@ -33,7 +33,6 @@ ngspice 45 the later line wins (checked: a 1 kOhm resistor with tc1 = 0.01 gives
 """
 import argparse
 import math
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -124,7 +123,8 @@ def lock_at(rows, target):
 def run(setup, vco_cal=None, share=4):
     """The drift cases at this corner; vco_cal is the VCO bench's calibration (vco_bench.run), or None."""
     t_wall = time.time()
-    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # this stage's own ngspice runs: other stages of the corner's bench run beside it
+    cpu0 = g.stage_cpu()
     nw = vs.workers(share)
     vdd_c = setup.vdd
     out = {}
@@ -220,9 +220,8 @@ def run(setup, vco_cal=None, share=4):
     if sw:
         say("drift_swing_min_v", min(sw), 4)
         say("drift_swing_max_v", max(sw), 4)
-    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     say("drift_wall_s", time.time() - t_wall, 4)
-    say("drift_core_min", ((ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)) / 60, 4)
+    say("drift_core_min", (g.stage_cpu() - cpu0) / 60, 4)
     if ncase == 0:
         raise g.DesignMiss("no calibration gave a frozen band and code: no drift case")
     return out

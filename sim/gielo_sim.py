@@ -6,6 +6,7 @@ targets) this module writes the same header for a corner of the locked limits fi
 netlists that `make netlist` wrote into build/xschem.  Every failure is an exception that the
 caller turns into a clear message and a non-zero exit; no figure comes from a failed run.
 """
+import contextvars
 import os
 import re
 import subprocess
@@ -223,6 +224,28 @@ BAD = re.compile(r"(error|cannot|could not|failed|aborted|singular|timestep too 
 CPU_RUNS = []          # (folder, deck name, CPU s) of every ngspice run of this process
 RUNS = []              # (deck, wall s, CPU s) of the same runs, in the order they ended
 CPU_LOCK = threading.Lock()
+STAGE = contextvars.ContextVar("gielo_stage", default="")
+STAGE_CPU = {}         # CPU s of this process's ngspice runs by the stage that ran them
+
+
+def stage_cpu(name=None):
+    """CPU seconds of the ngspice runs of a stage (default: the calling thread's own)."""
+    with CPU_LOCK:
+        return STAGE_CPU.get(STAGE.get() if name is None else name, 0.0)
+
+
+def carry_stage():
+    """Make every thread pool carry its submitter's stage, so that a stage's runs in its own pools count as its
+    own.  ThreadPoolExecutor starts each job in a bare context otherwise."""
+    from concurrent.futures import ThreadPoolExecutor
+    if getattr(ThreadPoolExecutor.submit, "carries_stage", False):
+        return
+    plain = ThreadPoolExecutor.submit
+
+    def submit(self, fn, /, *args, **kwargs):
+        return plain(self, contextvars.copy_context().run, fn, *args, **kwargs)
+    submit.carries_stage = True
+    ThreadPoolExecutor.submit = submit
 
 
 def cpu_under(*folders):
@@ -264,6 +287,7 @@ def run_ngspice(deck_text, folder, name, timeout=3000, allow_failed_meas=()):
     with CPU_LOCK:
         CPU_RUNS.append((folder.resolve(), name, cpu))
         RUNS.append((str(deck), time.time() - t0, cpu))
+        STAGE_CPU[STAGE.get()] = STAGE_CPU.get(STAGE.get(), 0.0) + cpu
     stdout, stderr = out.read_text(errors="replace"), err.read_text(errors="replace")
     out.unlink()
     err.unlink()

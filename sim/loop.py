@@ -61,13 +61,14 @@ def read_wrdata(path, ncols):
     return d[:, 0], [d[:, 2 * k + 1] for k in range(ncols)]
 
 
-def presets(setup, fref):
+def presets(setup, fref, readings=None):
     """The logic's calibration and search on the transistor slice at vmid (Gielo architecture, Logic): the tail
     code the transistor detector trips on at band 8, the binary search (band 8 first; a band faster than
     32 fref takes more capacitance) keeping whichever of the last fast band c and c+1 lies nearer 32 fref
     (DR-1), the second calibration on the chosen band, then one check window: off by more than half a band
-    step, the band moves one code towards the target, once (DR-9)."""
-    vmid = round(0.36 * setup.vdd, 3)
+    step, the band moves one code towards the target, once (DR-9).  readings: {(band, tail): Hz at vmid} that
+    this corner's VCO bench has already read, used in place of new points."""
+    vmid = round(0.36 * setup.vdd, 4)
     cal8 = vco_sweep.calibrate(setup, 8, vmid, fref)
     if cal8["code"] is None:
         raise g.DesignMiss("the detector trips on no tail code at band 8: swings "
@@ -77,7 +78,10 @@ def presets(setup, fref):
 
     def freq(band, t):
         if (band, t) not in seen:
-            seen[(band, t)] = vco_sweep.point(setup, band, t, vmid)["freq_ghz"] * 1e9
+            if readings is not None and (band, t) in readings:
+                seen[(band, t)] = readings[(band, t)]
+            else:
+                seen[(band, t)] = vco_sweep.point(setup, band, t, vmid)["freq_ghz"] * 1e9
         return seen[(band, t)]
 
     target = 32 * fref
@@ -269,12 +273,24 @@ def main():
     say("loop_cpu_s", sum(os.times()[:4]) - sum(call[:4]), ".4g")
 
 
-def run(a, setup, fref, say):
+def fit_rows(setup, band, tail, curves=None):
+    """The preset band's curve at the fit's levels: from this corner's VCO bench where it has them all, else one
+    swept run."""
+    rows = {round(r["vctrl"], 3): r for r in (curves or {}).get((band, tail), [])}
+    if all(round(v, 3) in rows for v in vco_sweep.VCTRL_FIT):
+        return [rows[round(v, 3)] for v in vco_sweep.VCTRL_FIT]
+    return vco_sweep.curve(setup, band, tail, vco_sweep.VCTRL_FIT)
+
+
+def calibration(setup, fref, say, readings=None, curves=None, echo=True):
+    """Presets, the preset band's curve and its cubic fit (fit.json); prints their figures.  readings and curves:
+    this corner's VCO bench's, where it has run (echo False: its calibration figures are printed already)."""
     t0 = time.time()
-    P = presets(setup, fref)
+    P = presets(setup, fref) if readings is None else presets(setup, fref, readings)
     band, tail = P["band"], P["tail"]
-    for k, r in sorted(P["cal8"]["per_code"].items()):
-        say(f"cal_band08_tail{k}_swing_v", r["swing_v"], ".4g")
+    if echo:
+        for k, r in sorted(P["cal8"]["per_code"].items()):
+            say(f"cal_band08_tail{k}_swing_v", r["swing_v"], ".4g")
     for (b, t), f in sorted(P["seen"].items()):
         if f == f:
             say(f"search_band{b:02d}_tail{t}_ghz", f / 1e9, ".6g")
@@ -282,7 +298,7 @@ def run(a, setup, fref, say):
     say("preset_band", band, "d")
     say("preset_tail", tail, "d")
     say("check_window_moved", P["moved"], "d")
-    curve = vco_sweep.curve(setup, band, tail, vco_sweep.VCTRL_FIT)
+    curve = fit_rows(setup, band, tail, curves)
     c, resid = fit_curve(curve)
     vlock = lock_voltage(c, 32 * fref / 1e9)
     kvco = (np.polyval(np.polyder(c[::-1]), vlock)) * 1e3           # MHz/V
@@ -292,6 +308,44 @@ def run(a, setup, fref, say):
     (setup.dir / "fit.json").write_text(json.dumps({"c": [float(x) for x in c], "vlock": vlock, "fref": fref,
                                                      "band": band, "tail": tail}))
     say("calibration_wall_s", time.time() - t0, ".4g")
+    return {"P": P, "curve": curve, "c": c, "vlock": vlock, "kvco": kvco}
+
+
+def closed(setup, cal, fref, settle_len, say):
+    """The settling run, then the lock start and the ten cycles on transistors; prints their figures."""
+    t0 = time.time()
+    band, tail, c, curve = cal["P"]["band"], cal["P"]["tail"], cal["c"], cal["curve"]
+    s = settle(setup, c, cal["vlock"], fref, settle_len, band, tail)
+    lag = float(np.mean(s["offsets"][-4:]))
+    say("settle_start_phase_error_ps", abs(s["offsets"][0]) * 1e12, ".4g")
+    say("settle_phase_error_ps", abs(s["offsets"][-1]) * 1e12, ".4g")
+    say("settle_end_vctrl_v", s["vctrl"])
+    for k in ("settle_lock_ns", "pump_on_ns"):
+        if k in s["figs"]:
+            say(k, s["figs"][k], ".5g")
+    say("settle_wall_s", time.time() - t0, ".4g")
+    say("settle_cpu_s", g.cpu_under(setup.dir / "settle"), ".4g")
+    t0 = time.time()
+    L = lock_runs(setup, band, tail, fref, s["vctrl"], lag, cal["kvco"])
+    say("lock_start_vctrl_v", L["vstart"])
+    say("lock_start_newton_steps", len(L["probe_steps"]), "d")
+    say("lock_start_correction_mv", (L["vstart"] - s["vctrl"]) * 1e3, ".4g")
+    for k, o in enumerate(L["offsets"]):
+        say(f"lock_cycle{k}_offset_ps", o * 1e12, ".4g")
+    say("lock_phase_error_ps", np.max(np.abs(L["offsets"][5:10])) * 1e12, ".4g")
+    say("power_mw", L["power_mw"], ".4g")
+    for b, p in L["blocks_mw"].items():
+        say(f"power_{b}_mw", p, ".4g")
+    say("lock_wall_s", time.time() - t0, ".4g")
+    runs = ["lock_op", "lock"] + [f"lock_probe{k}" for k in range(4)]
+    say("lock_cpu_s", g.cpu_under(*(setup.dir / r for r in runs)), ".4g")
+    np.savez(setup.dir / "loop_result.npz", settle_t=s["t"], settle_vc=s["vc"], settle_off=s["offsets"],
+             settle_tr=s["tr"], lock_t=L["t"], lock_vc=L["vc"], lock_off=L["offsets"],
+             curve_v=[r["vctrl"] for r in curve], curve_f=[r["freq_ghz"] for r in curve])
+
+
+def run(a, setup, fref, say):
+    cal = calibration(setup, fref, say)
     say("calibration_cpu_s", g.cpu_under(setup.dir), ".4g")
     t0 = time.time()
     if a.model_check_only:
@@ -305,33 +359,7 @@ def run(a, setup, fref, say):
     fut_mc = ex.submit(model_check, setup)
     fut_top = ex.submit(top_check, setup) if setup.name == "tt" else None
     try:
-        s = settle(setup, c, vlock, fref, a.settle, band, tail)
-        lag = float(np.mean(s["offsets"][-4:]))
-        say("settle_start_phase_error_ps", abs(s["offsets"][0]) * 1e12, ".4g")
-        say("settle_phase_error_ps", abs(s["offsets"][-1]) * 1e12, ".4g")
-        say("settle_end_vctrl_v", s["vctrl"])
-        for k in ("settle_lock_ns", "pump_on_ns"):
-            if k in s["figs"]:
-                say(k, s["figs"][k], ".5g")
-        say("settle_wall_s", time.time() - t0, ".4g")
-        say("settle_cpu_s", g.cpu_under(setup.dir / "settle"), ".4g")
-        t0 = time.time()
-        L = lock_runs(setup, band, tail, fref, s["vctrl"], lag, kvco)
-        say("lock_start_vctrl_v", L["vstart"])
-        say("lock_start_newton_steps", len(L["probe_steps"]), "d")
-        say("lock_start_correction_mv", (L["vstart"] - s["vctrl"]) * 1e3, ".4g")
-        for k, o in enumerate(L["offsets"]):
-            say(f"lock_cycle{k}_offset_ps", o * 1e12, ".4g")
-        say("lock_phase_error_ps", np.max(np.abs(L["offsets"][5:10])) * 1e12, ".4g")
-        say("power_mw", L["power_mw"], ".4g")
-        for b, p in L["blocks_mw"].items():
-            say(f"power_{b}_mw", p, ".4g")
-        say("lock_wall_s", time.time() - t0, ".4g")
-        runs = ["lock_op", "lock"] + [f"lock_probe{k}" for k in range(4)]
-        say("lock_cpu_s", g.cpu_under(*(setup.dir / r for r in runs)), ".4g")
-        np.savez(setup.dir / "loop_result.npz", settle_t=s["t"], settle_vc=s["vc"], settle_off=s["offsets"],
-                 settle_tr=s["tr"], lock_t=L["t"], lock_vc=L["vc"], lock_off=L["offsets"],
-                 curve_v=[r["vctrl"] for r in curve], curve_f=[r["freq_ghz"] for r in curve])
+        closed(setup, cal, fref, a.settle, say)
     finally:
         print(fut_mc.result(), flush=True)
         say("model_check_wall_s", time.time() - tmc, ".4g")
@@ -378,17 +406,19 @@ def pump_and_filter(setup):
     return dict(filter_values(setup), icp_a=icp, icp_dc_a=icp)
 
 
-def model_check(setup):
-    """The model check at this corner: the filter's R, C1, C2 from its deck, then model/check/run.py, which
-    measures the bias-fed PFD and pump's charge per cycle at the fit's lock voltage (the real-number loop takes
-    the table, the linear loop its slope at the lock offset) and runs the transistor step runs and the
-    real-number loop from the same state, a frequency step and a phase step."""
-    params = filter_values(setup)
-    ppath = setup.dir / "loop_params.json"
+def model_check(setup, filt=None, pump_table=None):
+    """The model check at this corner: the filter's R, C1, C2 (filt, or its deck), then model/check/run.py, which
+    measures the bias-fed PFD and pump's charge per cycle at the fit's lock voltage (or takes pump_table, this
+    corner's table at that voltage) and runs the transistor step runs and the real-number loop from the same
+    state, a frequency step and a phase step."""
+    params = filt or filter_values(setup)
+    ppath = setup.dir / "model_check_params.json"
     ppath.write_text(json.dumps(params, indent=1))
     cdir = setup.dir / "model_check"
     cmd = [sys.executable, str(g.ROOT / "model" / "check" / "run.py"), "--corner", setup.name,
            "--fit", str(setup.dir / "fit.json"), "--params", str(ppath), "--dir", str(cdir)]
+    if pump_table is not None:
+        cmd += ["--pump-table", str(pump_table)]
     proc = subprocess.run(cmd, capture_output=True, text=True, timeout=5400)
     (setup.dir / "model_check.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     if proc.returncode != 0:

@@ -98,15 +98,20 @@ def bias_ripple(setup):
     return out, f["dc_vbn_cml"]
 
 
-def short_curve(setup, band, tail, fmid, vmid):
+def short_curve(setup, band, tail, fmid, vmid, grid=None):
     """Lock voltage and Kvco from four slice levels around the expected lock point (one swept run); a lock
-    outside the levels moves them once."""
+    outside the levels moves them once.  grid: the band's curve from this corner's VCO bench, whose levels
+    within CURVE_SPAN of the guess are used in place of a run."""
     target = N_DIV * FREF / 1e9
     guess = vmid + (target * 1e9 - fmid) / K_GUESS
     for attempt in range(2):
         guess = min(max(guess, 0.3 + CURVE_SPAN), 1.4 - CURVE_SPAN)
-        levels = [round(guess + CURVE_SPAN * x, 4) for x in (-1, -1 / 3, 1 / 3, 1)]
-        rows = vs.curve(setup, band, tail, levels)
+        near = [r for r in (grid or []) if abs(r["vctrl"] - guess) <= CURVE_SPAN + 1e-9]
+        if len(near) >= 4:
+            rows = near
+        else:
+            levels = [round(guess + CURVE_SPAN * x, 4) for x in (-1, -1 / 3, 1 / 3, 1)]
+            rows = vs.curve(setup, band, tail, levels)
         v = np.array([r["vctrl"] for r in rows])
         f = np.array([r["freq_ghz"] for r in rows])
         if np.isnan(f).any():
@@ -241,6 +246,13 @@ def pp(t, x):
     return float(r.max() - r.min())
 
 
+def side(setup, nw=1):
+    """What needs no lock point: the bias taps' ripple, the delay paths at their ripple, and the pump's current
+    and the filter."""
+    ripple, vbn0 = bias_ripple(setup)
+    return ripple, vbn0, delay_path(setup, vbn0, ripple["vbn_cml"], nw), pump_and_filter(setup)
+
+
 def run(setup, closed=False):
     t_wall = time.time()
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -248,7 +260,7 @@ def run(setup, closed=False):
     say = lambda name, val, fmt=".5g": print(f"{name} = {val:{fmt}}", flush=True)
     print(f"# ripple bench at corner {setup.name}: {ARIP * 1e3:g} mV sine at {FM / 1e6:g} MHz on vdd18 "
           f"({setup.vdd} V), fref {FREF / 1e6:.3f} MHz, {nw} ngspice runs side by side", flush=True)
-    vmid = round(0.36 * setup.vdd, 3)
+    vmid = round(0.36 * setup.vdd, 4)
 
     # lock point, and beside it the taps, the delays and the loop's own elements
     def lock_point():
@@ -259,14 +271,22 @@ def run(setup, closed=False):
             raise g.DesignMiss(f"band {band} tail {tail} gives no settled frequency at vmid")
         return P, short_curve(setup, band, tail, fmid, vmid)
 
-    def side():
-        ripple, vbn0 = bias_ripple(setup)
-        return ripple, vbn0, delay_path(setup, vbn0, ripple["vbn_cml"], 1), pump_and_filter(setup)
-
     with ThreadPoolExecutor(max_workers=nw) as ex:
-        f_lock, f_side = ex.submit(lock_point), ex.submit(side)
-        ripple, vbn0, delay, mp = f_side.result()
+        f_lock, f_side = ex.submit(lock_point), ex.submit(side, setup)
+        paths = f_side.result()
         P, lock = f_lock.result()
+    say("lock_wall_s", time.time() - t_wall, ".4g")
+    report(setup, P, lock, paths, say, closed, nw)
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run_times(setup, say)
+    say("ripple_wall_s", time.time() - t_wall, ".4g")
+    say("ripple_cpu_min", ((ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)) / 60, ".4g")
+
+
+def report(setup, P, lock, paths, say, closed=False, nw=1):
+    """The oscillator path at the lock point, then every share through the loop's transfer at 1 MHz and the
+    worst lane; prints the figures."""
+    ripple, vbn0, delay, mp = paths
     band, tail = P["band"], P["tail"]
     say("preset_band", band, "d")
     say("preset_tail", tail, "d")
@@ -279,7 +299,6 @@ def run(setup, closed=False):
     for ln in LANES:
         say(f"lane_{ln}_delay_ripple_ps", delay[ln] * 1e12, ".4g")
     say("vbn_quadrature_ratio", abs(ripple["vbn_cml"].imag) / abs(ripple["vbn_cml"]), ".3g")
-    say("lock_wall_s", time.time() - t_wall, ".4g")
 
     osc = osc_path(setup, band, tail, lock["vlock"], ripple)
     say("osc_df_khz", osc["df_amp"] / 1e3, ".4g")
@@ -309,10 +328,6 @@ def run(setup, closed=False):
     say("supply_jitter_pp_ps", worst * 1e12, ".4g")
     if closed:
         closed_loop(setup, lock, osc, delay, say, nw)
-    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run_times(setup, say)
-    say("ripple_wall_s", time.time() - t_wall, ".4g")
-    say("ripple_cpu_min", ((ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)) / 60, ".4g")
 
 
 def run_times(setup, say):

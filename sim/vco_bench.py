@@ -29,7 +29,6 @@ each band in use) is the drift cases' own-condition calibration (sim/drift.py).
 import argparse
 import json
 import math
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -109,7 +108,8 @@ def _fmt(x, p=5):
 
 def run(setup, share=4):
     t_wall = time.time()
-    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # this stage's own ngspice runs: other stages of the corner's bench run beside it
+    cpu0 = g.stage_cpu()
     out = {}
 
     def say(name, val, p=5):
@@ -343,11 +343,10 @@ def run(setup, share=4):
              "bias": bias}
     (setup.dir / "vco_table.json").write_text(json.dumps(table, indent=1))
 
-    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     say("vco_bench_wall_s", time.time() - t_wall, 4)
-    say("vco_bench_core_min", ((ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)) / 60, 4)
+    say("vco_bench_core_min", (g.stage_cpu() - cpu0) / 60, 4)
     cal = {"temp": float(setup.corner["temp"]), "vdd": vdd, "vmid": vmid, "tail": tail_cal, "fcal": fcal,
-           "codes": {b: cals[b]["code"] for b in in_use}}
+           "codes": {b: cals[b]["code"] for b in in_use}, "curves": curves}
     return out, cal
 
 

@@ -234,12 +234,19 @@ def main():
     ap.add_argument("--quiet-ps", type=float, default=100.0, help="maximum step of the frequency step's run elsewhere")
     ap.add_argument("--phase-quiet-ps", type=float, default=25.0, help="maximum step of the phase step's run elsewhere")
     ap.add_argument("--phase-tmax-ps", type=float, default=5.0, help="step of the phase step's run over the reference edges")
+    ap.add_argument("--pump-table", default=None,
+                    help="the corner's pump-charge table at the fit's lock voltage (pump_charge.json of the corner's "
+                         "bench), used in place of a table of its own")
     ap.add_argument("--model-only", action="store_true",
                     help="reuse the pump-charge table and the transistor runs in --dir")
     a = ap.parse_args()
     corner = None if os.environ.get("SIGNOFF_DIR") else g.corner_from_make(a.corner or "tt", a.temp)
     folder = Path(a.dir) if a.dir else (ROOT / "build" / "model_check" / (corner["name"] if corner else "signoff"))
     setup = g.Setup(corner=corner, folder=None if corner is None else folder)
+    if a.dir:
+        # under signoff too: the corner's bench runs other stages in $SIGNOFF_DIR beside this one
+        setup.dir = folder
+        setup.dir.mkdir(parents=True, exist_ok=True)
     fit = json.loads(Path(a.fit).read_text())
     params = json.loads(Path(a.params).read_text())
     fref = float(fit["fref"])
@@ -254,7 +261,19 @@ def main():
 
     # the pump's charge per cycle at vlock
     pfile = setup.dir / "pump_charge.json"
-    if a.model_only and pfile.is_file():
+    if a.pump_table:
+        try:
+            pc = json.loads(Path(a.pump_table).read_text())
+        except (OSError, ValueError) as e:
+            raise g.BenchError(f"cannot read the pump-charge table {a.pump_table}: {e}")
+        if abs(pc.get("vctrl", -1) - fit["vlock"]) > 1e-4 or abs(pc.get("fref", -1) - fref) > 1.0:
+            raise g.BenchError(f"{a.pump_table} was measured at {pc.get('vctrl')} V and {pc.get('fref')} Hz, the fit "
+                               f"locks at {fit['vlock']:.5f} V and {fref:.6g} Hz")
+        pc["lock_offset_step_edge_s"] = pump_charge.step_edge_offset(
+            setup, fit["vlock"], fref, pc["lock_offset_s"], setup.dir / "pump_charge", workers=2,
+            say=lambda line: print(line, flush=True))
+        pfile.write_text(json.dumps(pc, indent=1))
+    elif a.model_only and pfile.is_file():
         pc = json.loads(pfile.read_text())
         if "lock_offset_step_edge_s" not in pc:
             pc["lock_offset_step_edge_s"] = pump_charge.step_edge_offset(
