@@ -254,11 +254,11 @@ def jitter_section(run):
             ("jitter_with_allocations_ps", "total with that allocation"),
             ("jitter_worst_fref_mhz", "worst lock point, fref (MHz)"),
             ("jitter_worst_kvco_mhz_per_v", "Kvco there (MHz/V)")]
-    per = {c: figures(run / f"spec/blocks/{c}/command.log") for c in CORNERS}
+    per = {c: figures(run / f"spec/loop/{c}/command.log") for c in CORNERS}
     lines = ["| source (ps rms, 10 kHz to 75 MHz) | " + " | ".join(CORNERS) + " |", "|---" * 6 + "|"]
     for k, name in keys:
         if not all(k in per[c] for c in CORNERS):
-            fail(f"{k} is missing from a blocks bench's command.log in {run}/spec/blocks")
+            fail(f"{k} is missing from a loop bench's command.log in {run}/spec/loop")
         lines.append(f"| {name} | " + " | ".join(fmt(per[c][k]) for c in CORNERS) + " |")
     return "\n".join(lines)
 
@@ -320,7 +320,7 @@ def published_section(run, got, run_name):
 
     vdd_vco, fmin, fmax, pn_free, pn_lock, ivco, carrier = {}, {}, {}, {}, {}, {}, {}
     for c in CORNERS:
-        folder = run / "spec/blocks" / c
+        folder = run / "spec/loop" / c
         figs = figures(folder / "command.log")
         if "vdd_vco_v" not in figs:
             fail(f"{folder}/command.log has no vdd_vco_v")
@@ -357,7 +357,7 @@ def published_section(run, got, run_name):
          f"4 binary bits of cap_mim_m3_1 (MIM), 1, 2, 4 and 8 units of {side:g} µm square, {cunit:g} to "
          f"{8 * cunit:.0f} fF a bit on each tank node (`xschem/vco.sch`)."),
         ("supply", PUBLISHED["supply"],
-         f"vdd_vco {span(vdd_vco, ' V', '.3g')} from an LDO on vdd18, 1.8 V ±5 % (blocks bench)."),
+         f"vdd_vco {span(vdd_vco, ' V', '.3g')} from an LDO on vdd18, 1.8 V ±5 % (the corner's bench)."),
         ("amplitude loop", PUBLISHED["loop"],
          "The sequencer steps the tail code until the detector trips at 0.82 V differential peak, at start-up and "
          "again on the chosen band (Operation)."),
@@ -407,7 +407,7 @@ def published_section(run, got, run_name):
         "specification names.",
         "The report gives phase noise at 2 MHz in its tables and at 1 MHz only in plots, so the table has no "
         "published figure at 1 MHz. Gielo's phase noise is the noise budget's estimate at the worst lock point of "
-        f"each corner ({carrier['tt']:.3f} GHz at tt), read from the blocks bench's `phase_noise.json` and "
+        f"each corner ({carrier['tt']:.3f} GHz at tt), read from the corner's bench's `phase_noise.json` and "
         "interpolated on its grid, not a periodic-noise simulation. The free-running figure is the VCO alone "
         "(its devices, the coil and the varactor bias, without the LDO), the figure to set beside the report's. "
         "The figure in lock counts every source that the budget simulates.",
@@ -629,7 +629,7 @@ def main():
     w("")
     w("The skewed corners sf and fs are outside the sign-off, which covers five corners, and no bench of this "
       "run simulates them. "
-      + ("The stretch row supply_jitter (20 mV of 1 MHz ripple on vdd18) is measured by the ripple bench. "
+      + ("The stretch row supply_jitter (20 mV of 1 MHz ripple on vdd18) is measured by the ripple stage of the corner's bench. "
          if got.get("supply_jitter") else "The stretch row supply_jitter has no figure in this run. ")
       + "Every row or part that is unmet or not built is listed in `signoff/pending`, as follows.")
     w("")

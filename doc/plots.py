@@ -20,7 +20,7 @@ LABELS = {"tt": "tt, 1.80 V, 27 C", "ss_hot": "ss, 1.71 V, 105 C", "ss_cold": "s
           "ff_cold": "ff, 1.89 V, -40 C", "ff_hot": "ff, 1.89 V, 105 C"}
 
 ap = argparse.ArgumentParser(description="The datasheet's plots (tuning curves at every corner, lock at tt, phase "
-                             "noise by source at tt) from the benches blocks and loop of a sign-off run.")
+                             "noise by source at tt) from the bench loop of a sign-off run.")
 ap.add_argument("--build", default=str(ROOT / "build"), help="a build folder, another checkout's too")
 ap.add_argument("--make", action="store_true", help="the runs of make blocks / make loop, not the sign-off's")
 ap.add_argument("--run", default=None, help="the run's name as the plots give it")
@@ -35,13 +35,14 @@ RUN = ARGS.run or ("make blocks / make loop" if ARGS.make else "signoff run sign
 
 def need(path):
     if not path.is_file():
-        sys.exit(f"error: {path} is missing: no blocks and loop runs there (`make test`, or `make blocks` and "
+        sys.exit(f"error: {path} is missing: no loop bench runs there (`make test`, or `make blocks` and "
                  "`make loop` for --make)")
     return json.loads(path.read_text()) if path.suffix == ".json" else np.load(path)
 
 
-def folder(bench, corner="tt"):
-    return BUILD / bench / corner if ARGS.make else BUILD / "signoff/gielo/spec" / bench / corner
+def folder(part, corner="tt"):
+    # a make target's part runs in build/PART; in the sign-off every part is the bench loop's
+    return BUILD / part / corner if ARGS.make else BUILD / "signoff/gielo/spec/loop" / corner
 
 
 def stamp(fig, run=None):
@@ -76,7 +77,7 @@ def tuning():
     ax.set_title(f"VCO tuning, 16 bands at the calibrated tail code (band 8: {d['tail_cal']}), tt 27 C",
                  fontsize=10)
     ax.legend(fontsize=7, loc="upper left")
-    stamp(fig, f"{RUN}, bench blocks at tt")
+    stamp(fig, f"{RUN}, bench loop at tt")
     fig.tight_layout()
     save(fig, "tuning_tt.png")
 
@@ -96,7 +97,7 @@ def tuning_corners():
     axes[0].set_ylabel("f_vco (GHz)", fontsize=8)
     fig.suptitle("VCO tuning at every corner: 16 bands (band 0 dark, 15 light) at each band's calibrated tail "
                  "code; grey: 4.8 to 5.0 GHz", fontsize=9)
-    stamp(fig, f"{RUN}, bench blocks (vco_table.json)")
+    stamp(fig, f"{RUN}, bench loop (vco_table.json)")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     save(fig, "tuning_corners.png")
 
@@ -125,7 +126,7 @@ def phase_noise():
             sys.exit("error: --noise needs --noise-run, the name of the run that wrote it")
         d, run = need(Path(ARGS.noise)), ARGS.noise_run
     else:
-        d, run = need(folder("blocks") / "phase_noise.json"), f"{RUN}, bench blocks at tt"
+        d, run = need(folder("blocks") / "phase_noise.json"), f"{RUN}, bench loop at tt"
     f = np.array(d["offset_hz"])
     spec = d["l_dbc_hz"]
     jit = d["jitter_ps"]

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""The loop bench: Gielo's loop locked, first behavioural, then all on transistors.
+"""The loop's stages: Gielo's loop locked, first behavioural, then all on transistors.
 
-    python3 sim/loop.py --corner tt --temp 27        (make loop CORNER=tt TEMP=27)
-    (under signoff run / signoff sim: the bench `loop`, corner from $SIGNOFF_CORNER)
+    python3 sim/loop.py --corner tt --temp 27        (the loop alone, on a calibration of its own)
+    (make loop and the sign-off's bench loop run these stages in sim/corner.py, on the VCO bench's calibration)
 
 1. The calibration and band search on the transistor VCO slice, in the sequencer's order (Gielo architecture,
    Logic): the tail code the transistor detector trips on at band 8 (vco_sweep.calibrate, stepped as the

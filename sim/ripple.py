@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """The supply-ripple bench: lane-edge displacement for a 1 MHz sine of 20 mV on vdd18, the loop locked.
 
-    python3 sim/ripple.py --corner tt --temp 27             (make ripple CORNER=tt TEMP=27)
-    (under signoff: the bench `ripple`, corner from $SIGNOFF_CORNER)
+    python3 sim/ripple.py --corner tt --temp 27    (alone, on a calibration of its own; --closed-loop)
+    (make ripple and the sign-off's bench loop run it in sim/corner.py, on the VCO bench's calibration and curve,
+    its figures prefixed ripple_ there where the loop's have the same name)
 
 The ripple is a sine of 20 mV amplitude (40 mV peak to peak), the stricter reading of "20 mV of ripple".  A
 whole-transistor loop over a microsecond of ripple is out of reach (ten reference cycles of sim/loop_lock.sp
