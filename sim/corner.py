@@ -9,9 +9,9 @@ Each thing is simulated once and handed to every stage that reads it: the VCO be
 readings and tuning curves feed the drift cases, the loop's presets and fit and the ripple's lock point; the
 block decks' pump current and filter feed the model, the model check and the ripple's loop; the one pump-charge
 table, at the loop fit's lock voltage, feeds the model and the model check.  Stages that do not wait on each
-other run side by side.  Each stage prints its wall time and the CPU of its own ngspice runs
-(stage_NAME_wall_s, stage_NAME_cpu_s; the model check and the real-number loop run as child processes and print
-their own CPU), the bench its wall and CPU time (loop_wall_s, loop_cpu_s).  A design miss leaves the figures
+other run side by side.  Each stage prints when it ended, from the bench's start (stage_NAME_end_s), and
+the CPU of its own ngspice runs (stage_NAME_cpu_s; the model check and the real-number loop run as child
+processes and print their own), the bench its wall and CPU time (loop_wall_s, loop_cpu_s).  A design miss leaves the figures
 that need it unmeasured and says so; a failed simulation in any stage fails the bench, once every stage has
 ended.
 """
@@ -79,7 +79,7 @@ class Stages:
     """Stages in threads of their own; a stage's failure is kept and raised once all have ended."""
 
     def __init__(self, want):
-        self.want, self.errors, self.futs = want, [], {}
+        self.want, self.errors, self.futs, self.t0 = want, [], {}, time.time()
         self.ex = ThreadPoolExecutor(max_workers=16)
 
     def go(self, name, fn, *args):
@@ -96,7 +96,6 @@ class Stages:
 
     def _run(self, name, fn, *args):
         g.STAGE.set(name)
-        t0 = time.time()
         try:
             return True, fn(*args)
         except g.DesignMiss as e:
@@ -108,7 +107,7 @@ class Stages:
                 self.errors.append((name, e))
             print(f"# {name}: failed: {type(e).__name__}: {e}")
         finally:
-            print(f"stage_{name}_wall_s = {time.time() - t0:.4g}")
+            print(f"stage_{name}_end_s = {time.time() - self.t0:.4g}")
             print(f"stage_{name}_cpu_s = {g.stage_cpu(name):.4g}")
         return False, None
 
