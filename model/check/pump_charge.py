@@ -139,7 +139,8 @@ def measure(setup, vctrl, fref, folder, workers=2, say=print, dense_step_ps=DENS
     """Charge table, lock offset and slopes at vctrl and fref: the coarse offsets, and dense_step_ps apart within
     +-WINDOW_PS of the lock offset.  Returns a dict (see the figures printed)."""
     folder = Path(folder)
-    t0, c0 = time.time(), os.times()
+    # this stage's own runs: the corner's bench runs other stages beside it
+    t0, c0 = time.time(), g.stage_cpu()
     with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
         def batch(jobs):
             futs = {j: ex.submit(run_one, setup, folder, vctrl, fref, *j) for j in jobs}
@@ -164,7 +165,7 @@ def measure(setup, vctrl, fref, folder, workers=2, say=print, dense_step_ps=DENS
     chords, small = slopes(xs, qs, x0, dense_step_ps)
     ratios = [s / icp for _, s in chords]
     worst = max(ratios, key=lambda r: abs(r - 1))
-    cpu = sum(os.times()[2:4]) - sum(c0[2:4])
+    cpu = g.stage_cpu() - c0
     res = {"offset_s": xs, "charge_c": qs, "vctrl": vctrl, "fref": fref, "icp_dc_a": icp,
            "lock_offset_s": x0, "slope_a": small, "ratio_worst": worst,
            "ratio_min": min(ratios), "ratio_max": max(ratios), "step_check": drift}
