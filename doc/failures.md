@@ -1666,3 +1666,33 @@ corners, the co-simulated settling run and the logic's flow were not run (the sy
 - **A fresh clone's `make datasheet` stopped with a traceback** when matplotlib was missing. Fix: the README's
   set-up installs numpy and matplotlib, `make check-python` and the plotting code stop with a one-line error
   naming the install command, and CI builds the datasheet of its own run into build/datasheet.
+
+## One bench a corner (design review SR-2)
+
+- **The blocks, loop and ripple benches each calibrated, searched and measured the pump at the same corner.**
+  The loop and ripple benches ran their own calibration, search points and curves, the model check a second
+  pump-charge table, and the loop and ripple benches their own filter and pump decks. Fix: one process a corner
+  (`sim/corner.py`, signoff's bench loop). The VCO bench's calibrations, its readings at vmid and its curves
+  feed the drift cases, the loop's presets and 100 mV fit, and the ripple's lock point (its 50 mV levels within
+  100 mV of the guess). One pump-charge table, at the loop fit's lock voltage, feeds the model and the model
+  check. Stages that do not wait on each other run side by side, and each prints its CPU.
+- **The one table moved pump_slope_ratio by more than a tenth of its margin at tt.** It now reads 0.8952, against
+  0.8816 at the lock voltage of 156.25 MHz, because the table sits at 0.6545 V on band 8, not on band 4. Every
+  other row moved by less than a tenth of its margin.
+
+Before: the README's clean-clone sign-off of a4db067 (blocks, loop and ripple benches at tt). After:
+`signoff sim signoff/gielo.toml loop --corner tt` on fb46ab5, beside three helpers' runs. It took 23.8 minutes
+and 80 CPU minutes (loop_cpu_s 4817 s), its drift cases ending last at 23.8 minutes.
+
+| row (tt) | before | after | row (tt) | before | after |
+|---|---|---|---|---|---|
+| vco_fmin, vco_fmax (GHz) | 4.475, 5.579 | 4.4752, 5.5792 | settle (ps) | 0.06855 | 0.1507 |
+| band_overlap (%) | 57.87 | 57.87 | lock, lock_typical (ps) | 35.5 | 35.24 |
+| swing_min, swing_max (V) | 0.8448, 0.9242 | 0.8448, 0.9242 | model_check (%) | 3.229 | 3.36 |
+| loop_bw_min, loop_bw_max (MHz) | 1.789, 2.214 | 1.7956, 2.223 | pump_slope_ratio | 0.8816 | 0.8952 |
+| phase_margin (deg) | 62.63 | 62.642 | supply_jitter (ps) | 14.64 | 14.74 |
+| jitter (ps) | 0.4177 | 0.41698 | cold_start (us) | 27.8 | 27.79 |
+| ref_spur (dBc) | −81.74 | −81.737 | power (mW) | 35.79 | 35.79 |
+
+The own rows vbv2_headroom, perr_*, startup_*, hold_*, pkdet_trip, ldo_noise, top_readback and drift_* read the
+same to four digits.
