@@ -10,9 +10,11 @@ loads, its LDO, the bias cell's DC outputs):
 1. The first amplitude calibration at band 8 and vmid (0.36 vdd18): the slice with the transistor pkdet, tail
    stepped 0, 1, 2, 3 as the sequencer steps it (Gielo architecture, Logic); tail_cal is the first code whose
    amp_ok reads high.  No code trips: gielo_sim.DesignMiss, with the swings.
-2. All 16 bands at tail_cal, vctrl 0.30 to 1.40 V in 50 mV steps, in swept transients (Gielo design review,
-   LR-5): one a worker, each starting once and going through its share of the bands in turn; every point read
-   once settled (LR-3) and its change between its last two windows printed.
+2. All 16 bands at tail_cal, vctrl 0.30 to 1.40 V, in swept transients (Gielo design review, LR-5): one a
+   worker, each starting once and going through its share of the bands in turn; every point read once settled
+   (LR-3) and its change between its last two windows printed.  A band that may be in use (from band 8 at vmid)
+   has 50 mV levels up to 1.20 V, where lock points, drift cases and the Kvco region lie, and 100 mV above;
+   every other band 100 mV levels and the 50 mV pair about vmid (Gielo architecture, Verification).
 3. The tail code stepped at band 8 and vmid: tail_pull_mhz_<k> (DR-9, LR-2).
 4. The band search for every lock point (32 fref, fref 150 to 156.25 MHz in 0.1 MHz steps; binary from band 8,
    each band read at vmid at tail_cal, then whichever of c and c+1 lies nearer: DR-1); the second calibration on
@@ -44,6 +46,44 @@ import vco_sweep as vs
 KVCO_USABLE = 60.0          # MHz/V (Gielo architecture, Budgets, Tuning reserve)
 F_LO, F_HI = 4.80, 5.00     # GHz, the band the clock must cover
 N_DIV = 32
+FINE_TOP = 1.20             # bands in use: 50 mV levels up to here.  Lock points sit at 0.40 to 0.90 V, drift
+                            # cases take them to 1.18 V and the Kvco region vmid +- 0.35 V starts at 0.27 V
+STEP_MHZ = (40.0, 100.0)    # bank step, any band and corner (48 to 82 MHz at tt, up to 19 % more at ss)
+HALF_SPAN_MHZ = 100.0       # half a band's span over vctrl (98 at band 0, tt)
+
+
+def grids(vmid):
+    """The levels of every band (100 mV, and the 50 mV pair about vmid that the search reads between) and
+    those of a band in use (50 mV from 0.30 V to FINE_TOP, 100 mV above it)."""
+    lo = max(x for x in vs.VCTRL if x <= vmid + 1e-9)
+    pair = {lo, min(x for x in vs.VCTRL if x > lo + 1e-9)}
+    coarse = sorted(set(vs.VCTRL_FIT) | pair)
+    fine = sorted(set(x for x in vs.VCTRL if x <= FINE_TOP + 1e-9) | set(vs.VCTRL_FIT))
+    return coarse, fine
+
+
+def likely_in_use(f8):
+    """Bands that can reach into 4.8 to 5.0 GHz, from band 8 at vmid (f8, GHz) before any curve is read: band b
+    lies 8 - b bank steps from it, each step within STEP_MHZ, and spans HALF_SPAN_MHZ either side."""
+    out = []
+    for b in range(16):
+        ends = [f8 + (8 - b) * s / 1e3 for s in STEP_MHZ]
+        if f8 != f8 or (max(ends) + HALF_SPAN_MHZ / 1e3 >= F_LO and min(ends) - HALF_SPAN_MHZ / 1e3 <= F_HI):
+            out.append(b)
+    return out
+
+
+def on_grid(vr, xr, v):
+    """Readings xr at the levels vr on the levels v: the reading where there is one, else linear between the
+    two about it (nan beside a dead point)."""
+    out = []
+    for x in v:
+        j = int(np.searchsorted(vr, x - 1e-9))
+        if j < len(vr) and abs(vr[j] - x) < 1e-9:
+            out.append(xr[j])
+        else:
+            out.append(xr[j - 1] + (xr[j] - xr[j - 1]) * (x - vr[j - 1]) / (vr[j] - vr[j - 1]))
+    return np.array(out, dtype=float)
 
 
 def lock_frefs():
@@ -72,10 +112,11 @@ def at_v(v, f, x):
 
 
 def reserve(v, f, target):
-    """Usable tuning below and above the lock point (MHz) on one curve f(v) [GHz]: the contiguous run of 50 mV
-    segments whose slope is >= 60 MHz/V that holds the lock point (or, if the lock point lies outside every run,
-    the run nearest it); negative where the target lies outside that run.  Also the lock vctrl (nan if the
-    curve does not reach the target inside 0.30 to 1.40 V) and Kvco there (MHz/V)."""
+    """Usable tuning below and above the lock point (MHz) on one curve f(v) [GHz]: the contiguous run of
+    segments between its levels (50 mV up to 1.20 V) whose slope is >= 60 MHz/V that holds the lock point (or,
+    if the lock point lies outside every run, the run nearest it); negative where the target lies outside that
+    run.  Also the lock vctrl (nan if the curve does not reach the target inside 0.30 to 1.40 V) and Kvco there
+    (MHz/V)."""
     slope = np.diff(f) / np.diff(v) * 1e3
     good = np.where(np.isnan(slope), False, slope >= KVCO_USABLE)
     runs, k = [], 0
@@ -122,6 +163,7 @@ def run(setup, share=4):
     vdd = setup.vdd
     vmid = round(0.36 * vdd, 4)
     v = np.array(vs.VCTRL)
+    coarse, fine = grids(vmid)
     nw = vs.workers(share)
     print(f"# VCO bench at corner {setup.name}: vmid {vmid} V, {nw} ngspice runs side by side", flush=True)
     bias = vs.bias_op(setup)
@@ -134,7 +176,10 @@ def run(setup, share=4):
         fut_tails = ex.submit(vs.tail_steps, setup, 8, vmid)
         cal8 = fut_cal8.result()
         for k, r in sorted(cal8["per_code"].items()):
-            say(f"cal_band08_tail{k}_swing_v", r["swing_v"], 4)
+            if r["state"] == "ok":
+                say(f"cal_band08_tail{k}_swing_v", r["swing_v"], 4)
+            else:
+                print(f"# cal_band08_tail{k}_swing_v: {r['state']} (dswing {r['dswing_pct']:.3g} %), no figure")
         if cal8["code"] is None:
             fut_tails.cancel()
             raise g.DesignMiss("no tail code trips the detector at band 8, vmid: swings "
@@ -143,12 +188,23 @@ def run(setup, share=4):
         tail_cal = cal8["code"]
         say("tail_cal", tail_cal, 1)
         tails8 = fut_tails.result()
-    curves = vs.curves(setup, [(b, tail_cal) for b in range(16)], vs.VCTRL, nw)
+    # 50 mV levels on the bands that may be in use, decided from band 8 at vmid; a band found in use later
+    # without them is read again (step 2)
+    f8 = tails8[tail_cal]["freq_ghz"]
+    if f8 != f8:
+        f8 = cal8["per_code"].get(tail_cal, {}).get("freq_ghz", float("nan"))
+    likely = likely_in_use(f8)
+    print(f"# bands read at 50 mV: {likely}", flush=True)
+    curves = vs.curves(setup, [(b, tail_cal) for b in range(16)],
+                       {(b, tail_cal): fine if b in likely else coarse for b in range(16)}, nw)
 
     def arr(key, b, t):
         return np.array([r[key] for r in curves[(b, t)]], dtype=float)
 
-    fcal = [at_v(v, arr("freq_ghz", b, tail_cal), vmid) for b in range(16)]
+    def grid(b, t):
+        return arr("vctrl", b, t)
+
+    fcal = [at_v(grid(b, tail_cal), arr("freq_ghz", b, tail_cal), vmid) for b in range(16)]
 
     # 2. bands in use: searched for some lock point, or whose span reaches into 4.8 to 5.0 GHz
     span_in = []
@@ -162,8 +218,15 @@ def run(setup, share=4):
     in_use = sorted(set(span_in) | {b for b in picks.values() if b is not None})
     print(f"# bands reaching into 4.8 to 5.0 GHz: {span_in}; searched: "
           f"{sorted({b for b in picks.values() if b is not None})}", flush=True)
+    # a band in use read at 100 mV only gets its 50 mV levels in one more run, beside the calibrations
+    fill = {(b, tail_cal): [x for x in fine if x not in coarse] for b in in_use if b not in likely}
+    if fill:
+        print(f"# bands in use without 50 mV levels: {sorted(b for b, _ in fill)}, read again", flush=True)
     with ThreadPoolExecutor(max_workers=nw) as ex:
+        fut_fill = ex.submit(vs.curves, setup, list(fill), fill, 1, least_runs=1) if fill else None
         cals = dict(zip(in_use, ex.map(lambda b: vs.calibrate(setup, b, vmid), in_use)))
+        for key, rows in (fut_fill.result().items() if fill else []):
+            curves[key] = sorted(curves[key] + rows, key=lambda r: r["vctrl"])
     tail_per_band = {}
     for b in in_use:
         code = cals[b]["code"]
@@ -175,7 +238,7 @@ def run(setup, share=4):
         say(f"tail_cal_band{b:02d}", code, 1)
     need = sorted({(b, t) for b, t in tail_per_band.items() if t != tail_cal})
     if need:
-        curves.update(vs.curves(setup, need, vs.VCTRL, nw))
+        curves.update(vs.curves(setup, need, fine, nw))
 
     # 3. every point's settling, and the tuning figures at tail_cal
     worst_df, worst_dsw, n_dead, n_unset, n_rerun = 0.0, 0.0, 0, 0, 0
@@ -199,8 +262,9 @@ def run(setup, share=4):
     say("unsettled_points", n_unset, 3)
     say("rerun_points", n_rerun, 3)
 
-    F = np.array([arr("freq_ghz", b, tail_cal) for b in range(16)])
-    live = ~np.isnan(F)
+    F = [arr("freq_ghz", b, tail_cal) for b in range(16)]
+    V = [grid(b, tail_cal) for b in range(16)]
+    live = [~np.isnan(f) for f in F]
     lo = np.array([F[b][live[b]].min() if live[b].any() else np.nan for b in range(16)])
     hi = np.array([F[b][live[b]].max() if live[b].any() else np.nan for b in range(16)])
     span = (hi - lo) * 1e3
@@ -221,24 +285,29 @@ def run(setup, share=4):
         common = max(0.0, min(hi[b], hi[b + 1]) - max(lo[b], lo[b + 1])) * 1e3
         pct = 100 * common / min(span[b], span[b + 1])
         ov.append(pct)
-        say(f"pair{b:02d}_{b + 1:02d}_step_mhz", (F[b].mean() - F[b + 1].mean()) * 1e3, 4)
+        # the mean step over the 50 mV levels, a band read at 100 mV taken linear between its levels
+        step = on_grid(V[b], F[b], v).mean() - on_grid(V[b + 1], F[b + 1], v).mean()
+        say(f"pair{b:02d}_{b + 1:02d}_step_mhz", step * 1e3, 4)
         say(f"pair{b:02d}_{b + 1:02d}_overlap_pct", pct, 4)
     if len(ov) == 15:
         say("band_overlap_min_pct", min(ov), 4)
-    say("vco_fmin_ghz", F[15, 0], 6)
-    say("vco_fmax_ghz", F[0, -1], 6)
-    say("fmin_margin_mhz", (F_LO - F[15, 0]) * 1e3, 4)
-    say("fmax_margin_mhz", (F[0, -1] - F_HI) * 1e3, 4)
+    say("vco_fmin_ghz", F[15][0], 6)
+    say("vco_fmax_ghz", F[0][-1], 6)
+    say("fmin_margin_mhz", (F_LO - F[15][0]) * 1e3, 4)
+    say("fmax_margin_mhz", (F[0][-1] - F_HI) * 1e3, 4)
     # Kvco over the lock region vmid +- 0.35 V on the bands reaching into 4.8 to 5.0 GHz (DR-2)
-    sel = (v >= vmid - 0.35 - 1e-9) & (v <= vmid + 0.35 + 1e-9)
-    ks = [np.gradient(F[b], v)[sel] * 1e3 for b in span_in if live[b][sel].all()]
+    ks = []
+    for b in span_in:
+        sel = (V[b] >= vmid - 0.35 - 1e-9) & (V[b] <= vmid + 0.35 + 1e-9)
+        if live[b][sel].all():
+            ks += list(zip(np.gradient(F[b], V[b])[sel] * 1e3, V[b][sel]))
     if ks:
-        ks = np.array(ks)
-        say("kvco_region_min_mhz_per_v", ks.min(), 4)
-        say("kvco_region_max_mhz_per_v", ks.max(), 4)
-        if ks.min() > 0:
-            say("kvco_region_spread", ks.max() / ks.min(), 4)
-        say("kvco_region_peak_vctrl_v", v[sel][np.unravel_index(int(np.argmax(ks)), ks.shape)[1]], 3)
+        kmin, kmax = min(k for k, _ in ks), max(k for k, _ in ks)
+        say("kvco_region_min_mhz_per_v", kmin, 4)
+        say("kvco_region_max_mhz_per_v", kmax, 4)
+        if kmin > 0:
+            say("kvco_region_spread", kmax / kmin, 4)
+        say("kvco_region_peak_vctrl_v", next(x for k, x in ks if k == kmax), 3)
 
     # 4. tail pull at band 8 and vmid (DR-9), and over the bands with two codes measured
     tf = {8: [tails8[k]["freq_ghz"] for k in range(4)]}
@@ -246,7 +315,7 @@ def run(setup, share=4):
         if b in tail_per_band and tail_per_band[b] != tail_cal:
             row = tf.get(b, [float("nan")] * 4)
             row[tail_cal] = fcal[b]
-            row[tail_per_band[b]] = at_v(v, arr("freq_ghz", b, tail_per_band[b]), vmid)
+            row[tail_per_band[b]] = at_v(grid(b, tail_per_band[b]), arr("freq_ghz", b, tail_per_band[b]), vmid)
             tf[b] = row
     for k in range(4):
         say(f"band08_tail{k}_vmid_ghz", tf[8][k], 6)
@@ -297,7 +366,7 @@ def run(setup, share=4):
             no_lock.append(fr)
             continue
         f = arr("freq_ghz", b, tail_per_band[b])
-        rb, ra, vl, kl = reserve(v, f, target)
+        rb, ra, vl, kl = reserve(grid(b, tail_per_band[b]), f, target)
         if vl == vl:
             kl_all.append(kl)
         else:
@@ -324,21 +393,30 @@ def run(setup, share=4):
         if min(kl_all) > 0:
             say("kvco_lock_spread", max(kl_all) / min(kl_all), 4)
 
-    # 7. the table for the loop model (model/pll.py Table): each band's row at its own calibrated code
+    # 7. the table for the loop model (model/pll.py Table): each band's row at its own calibrated code, on the
+    # 50 mV levels, since the real-number loop indexes them as a uniform grid; a level a band was not read at
+    # is linear between its neighbours, as the model reads between levels anyway (vctrl_read lists the reads)
     row_tail = [tail_per_band.get(b, tail_cal) for b in range(16)]
-    def rows_of(key, tails):
-        return [[None if math.isnan(x) else round(float(x), 7) for x in arr(key, b, t)]
-                for b, t in zip(range(16), tails)]
+    def rows_of(key, tails, read_only=False):
+        rows = []
+        for b, t in zip(range(16), tails):
+            x = on_grid(grid(b, t), arr(key, b, t), v)
+            if read_only:
+                x = np.where(np.isin(np.round(v, 4), np.round(grid(b, t), 4)), x, np.nan)
+            rows.append([None if math.isnan(y) else round(float(y), 7) for y in x])
+        return rows
     table = {"corner": setup.name, "vdd": vdd, "temp": float(setup.corner["temp"]), "vmid": vmid,
              "tail_cal": tail_cal, "tail_per_band": {str(b): t for b, t in tail_per_band.items()},
              "vctrl": [float(x) for x in v],
+             "vctrl_read": [[float(x) for x in grid(b, t)] for b, t in zip(range(16), row_tail)],
              "freq_ghz": rows_of("freq_ghz", row_tail), "swing_v": rows_of("swing_v", row_tail),
              "ivco_ma": rows_of("ivco_ma", row_tail), "freq_tail": row_tail,
              "freq_ghz_tail_cal": rows_of("freq_ghz", [tail_cal] * 16),
              "swing_v_tail_cal": rows_of("swing_v", [tail_cal] * 16),
              "ivco_ma_tail_cal": rows_of("ivco_ma", [tail_cal] * 16),
              "tail_freq_ghz": {str(b): [None if x != x else round(x, 7) for x in row] for b, row in tf.items()},
-             "settle_df_mhz": rows_of("df_mhz", row_tail), "settle_dswing_pct": rows_of("dswing_pct", row_tail),
+             "settle_df_mhz": rows_of("df_mhz", row_tail, True),
+             "settle_dswing_pct": rows_of("dswing_pct", row_tail, True),
              "search_band": {f"{fr / 1e6:.2f}": b for fr, b in picks.items()},
              "bias": bias}
     (setup.dir / "vco_table.json").write_text(json.dumps(table, indent=1))

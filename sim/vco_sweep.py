@@ -307,27 +307,28 @@ T_BAND = 17.5e-9        # the first level after a band switch in a chained run. 
                         # 12.5 ns and 0.4 MHz at 15 ns
 
 
-def curves(setup, pairs, vctrls, chains, temp=None, vdd=None):
+def curves(setup, pairs, vctrls, chains, temp=None, vdd=None, least_runs=2):
     """Tuning curves of several (band, tail) pairs in swept runs, `chains` of them side by side: each run starts once
     (T_START) and goes through its pairs in turn, vctrl up for one and down for the next, so that no step is
-    larger than a level; the first level after a band switch is held T_BAND.  {(band, tail): list of point
-    dicts, in the order of vctrls}."""
+    larger than a level; the first level after a band switch is held T_BAND.  vctrls is one list of levels for
+    every pair, or {pair: levels}.  {(band, tail): list of point dicts, in the order of vctrl}."""
     pairs = list(pairs)
+    grid = vctrls if isinstance(vctrls, dict) else {p: vctrls for p in pairs}
     # the partition is fixed, whatever the cores: the figures stay the same on any machine, and no chain holds
     # more than eight bands (one chain of all 16 stopped at ss_cold with "timestep too small" at the switch from
     # band 7 to band 8, where all four bank bits move at once)
-    nchain = min(len(pairs), max(2, -(-len(pairs) // 8)))
+    nchain = min(len(pairs), max(least_runs, -(-len(pairs) // 8)))
     size = -(-len(pairs) // nchain)
     groups = [pairs[k:k + size] for k in range(0, len(pairs), size)]
 
     def one(group):
         levels, holds = [], []
         for k, (b, t) in enumerate(group):
-            vv = list(vctrls) if k % 2 == 0 else list(vctrls)[::-1]
+            vv = sorted(grid[(b, t)], reverse=k % 2 == 1)
             for j, v in enumerate(vv):
                 levels.append({"band": b, "tail": t, "vctrl": v})
                 holds.append(T_START if not holds else (T_BAND if j == 0 else T_LEVEL))
-        name = "chain_" + "_".join(f"b{b:02d}t{t}" for b, t in group) + f"_{len(vctrls)}"
+        name = "chain_" + "_".join(f"b{b:02d}t{t}" for b, t in group) + f"_{len(levels) // len(group)}"
         return stair(setup, levels, holds, name, temp, vdd)
 
     out = {}
@@ -351,10 +352,11 @@ def tail_steps(setup, band, vctrl, codes=(0, 1, 2, 3), hold=80e-9, temp=None, vd
 
 
 def calibrate(setup, band, vctrl, fref=153.125e6, temp=None, vdd=None):
-    """The amplitude calibration as the sequencer steps it (Gielo architecture, Logic): the slice with the
-    transistor pkdet, vco_en and the detector's en at 0, tail 0 then 1, 2, 3, each held 24 ref/2 cycles;
-    amp_ok is read at each ref/2 edge from the first one 150 ns after a change to the end of the hold; the code
-    is the first whose amp_ok reads high.  The run pauses at each read and ends at the first high one.
+    """The amplitude calibration in the sequencer's order (Gielo architecture, Logic): the slice with the
+    transistor pkdet, tail 0 then 1, 2, 3, each held for the detector's own settling, CAL_READS ref/2 cycles at
+    fref; amp_ok is watched from CAL_BLANK after each change and the code is the first whose amp_ok rises in its
+    hold; the run ends there.  The sequencer's full 24 cycles a code run in the start-up deck
+    (sim/startup_vco.sp), whose code the blocks bench holds against this one (startup_cal_code_match).
     Returns {"code": int or None, "per_code": {code: reading of its last two windows}, band, vctrl}."""
     c = cond(setup, temp, vdd)
     key = (str(setup.dir), band, round(vctrl, 6), fref, c)
@@ -368,24 +370,29 @@ def calibrate(setup, band, vctrl, fref=153.125e6, temp=None, vdd=None):
 
 
 _CAL = {}
+CAL_READS = 18          # the hold in ref/2 cycles, 235 ns at 153.125 MHz.  amp_ok rose at most 211 ns after a
+                        # step (ss_hot, band 8, code 1 at 0.769 V, just over its trip; 60 to 64 ns for code 0
+                        # at tt and ss_cold).  The sequencer's verdict reads start at 18 cycles, so a longer hold
+                        # would keep a code that the logic steps past
+CAL_BLANK = 50e-9       # amp_ok is not watched before this.  The trip code's swing needs up to 35 ns after its
+                        # step to pass the LR-3 test
 
 
 def _calibrate(setup, band, vctrl, fref, c):
-    tcyc = 2 / fref
-    hold = 24 * tcyc
-    n0 = int(np.ceil(150e-9 / tcyc - 1e-9))
+    hold = CAL_READS * 2 / fref
     ends = [hold * (k + 1) for k in range(4)]
     levels = [{"band": band, "tail": k, "vctrl": vctrl} for k in range(4)]
     tstop = ends[-1] + 1e-9
     folder = _prepare(setup, c, _srcs(levels, ends, c[1]), _folder(setup, c, f"cal_b{band:02d}_v{vctrl:.4f}"))
     text = g.deck("vco_slice.sp", tstop=f"{tstop:.6e}")
-    # the run pauses at each ref/2 edge where the sequencer reads amp_ok, and ends at the first high read
-    ctl = ["set wr_singlescale", "let code = -1", f"let half = {0.5 * c[1]:.4f}", "let k = 0",
-           "let started = 0", "while k < 4", f"let n = {n0}", "while n < 25", "if code < 0",
-           f"let ts = k * {hold:.6e} + n * {tcyc:.6e}", "if n = 24", f"let ts = ts - 1e-12", "end",
-           "stop when time > $&ts", "if started = 0", "run", "let started = 1", "else", "resume", "end",
-           "delete all", "meas tran okv find v(amp_ok) at=$&ts", "if okv > half", "let code = k", "end",
-           "end", "let n = n + 1", "end", "let k = k + 1", "end"]
+    # each hold pauses where amp_ok rises or at its end, 1 ps before the next step; the first rise ends the run
+    half = 0.5 * c[1]
+    ctl = ["set wr_singlescale", "let code = -1"]
+    for k, e in enumerate(ends):
+        ctl += ["if code < 0", f"stop when time > {e - hold + CAL_BLANK:.6e} when v(amp_ok) > {half:.4f}",
+                f"stop when time > {e - 1e-12:.6e}", "run" if k == 0 else "resume", "delete all",
+                "let okv = v(amp_ok)[length(v(amp_ok)) - 1]", f"if okv > {half:.4f}", f"let code = {k}", "end",
+                "end"]
     ctl += ["print code", "let vd = v(tank_p) - v(tank_n)", "let iv = i(vimeas)",
             "let ok = v(amp_ok)", "wrdata vco_slice.txt vd iv ok"]
     text = text[:text.index(".control")] + ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n"

@@ -182,13 +182,15 @@ class VcoBench(unittest.TestCase):
         def sw(b, v):
             return low_swing[1] if (b, round(v, 2)) == low_swing[0] else 0.80 + 0.02 * (v > 1.0)
 
-        def curves(setup, pairs, vctrls, chains):
+        def curves(setup, pairs, vctrls, chains, least_runs=2):
+            grid = vctrls if isinstance(vctrls, dict) else {p: vctrls for p in pairs}
             return {(b, t): [{"vctrl": v, "freq_ghz": f(b, v), "swing_v": sw(b, v), "ivco_ma": 2.0,
-                              "df_mhz": 0.1, "dswing_pct": 0.1, "state": "ok", "swept": True} for v in vctrls]
+                              "df_mhz": 0.1, "dswing_pct": 0.1, "state": "ok", "swept": True}
+                             for v in sorted(grid[(b, t)])]
                     for b, t in pairs}
 
         def calibrate(setup, band, vctrl, fref=0, temp=None, vdd=None):
-            return {"code": 1, "per_code": {0: {"swing_v": 0.6}, 1: {"swing_v": 0.85}}}
+            return {"code": 1, "per_code": {0: {"swing_v": 0.6, "state": "ok"}, 1: {"swing_v": 0.85, "state": "ok"}}}
 
         def tails(setup, band, vctrl, **k):
             return {c: {"freq_ghz": f(8, vctrl) + 0.015 * (1 - c), "swing_v": 0.7 + 0.05 * c} for c in range(4)}
