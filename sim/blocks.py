@@ -104,21 +104,23 @@ def startup(setup):
 FREF_MID = 153.125e6         # the middle of the reference range, for the sequencer's times
 
 
-def startup_vco(setup, ncode):
+def startup_vco(setup, cal_code):
     """LR-1: the VCO on vbv in the sequencer's order, as the logic times it (rtl/gielo_seq.sv: each tail code
-    held 24 ref/2 cycles up to the code the detector trips on at this corner, bias_fast high for 96 cycles after
-    vco_en, the first search window 16 cycles after it falls); its frequency at the first search window against
-    its settled frequency (sim/startup_vco.sp prints startup_vco_freq_err_mhz)."""
+    held 24 ref/2 cycles until one passes the detector's reads, bias_fast high for 96 cycles after vco_en, the
+    first search window 16 cycles after it falls); its frequency at the first search window against its settled
+    frequency (sim/startup_vco.sp prints startup_vco_freq_err_mhz), and whether the deck's own code is the VCO
+    bench's calibration cal_code (startup_cal_code_match, 1 if so)."""
     cyc = 2 / FREF_MID
     tvco = 1e-9
     folder = setup.provision(setup.dir / "startup_vco")
-    text = g.deck("startup_vco.sp", ncode=ncode, tstep=f"{24 * cyc:.6e}",
-                  tff=f"{tvco + max(96, 24 * (ncode + 1)) * cyc:.6e}",
-                  twin=f"{tvco + (max(96, 24 * (ncode + 1)) + 16) * cyc:.6e}")
+    text = g.deck("startup_vco.sp", tcyc=f"{cyc:.6e}", tstep=f"{24 * cyc:.6e}",
+                  tff=f"{tvco + 96 * cyc:.6e}", twin=f"{tvco + (96 + 16) * cyc:.6e}")
     t0 = time.time()
     f = g.run_ngspice(text, folder, "startup_vco", timeout=3000)
-    if "startup_vco_freq_err_mhz" not in f:
-        raise g.BenchError(f"{folder}: startup_vco.sp printed no startup_vco_freq_err_mhz")
+    for k in ("startup_vco_freq_err_mhz", "startup_vco_code"):
+        if k not in f:
+            raise g.BenchError(f"{folder}: startup_vco.sp printed no {k}")
+    f["startup_cal_code_match"] = int(f["startup_vco_code"] == cal_code)
     f["startup_vco_wall_s"] = time.time() - t0
     return f
 

@@ -1588,6 +1588,68 @@ settling run, the lock start and the top deck were not run at ss_cold, and no si
   bias cell netlist for the slice (its start-up and trim parts, which a settled run does not exercise). Stays in
   the pending list (real_sources_slice).
 
+### The calibration's dwell (SR-2)
+- **The bench's calibration held every tail code for the sequencer's 24 ref/2 cycles** (313 ns, amp_ok read at
+  each edge from 150 ns), although the detector answers sooner. Measured on the slice (band 8 at vmid, codes 0 to
+  3 held 320 ns each, 0a3ff6b, a script of vco_sweep's own runs): the swing settles within 1 % in 8 ns of a step
+  and within 0.5 % in 33 ns, its LR-3 reading passes from 35 ns on, and amp_ok rises 64 ns after the start at tt,
+  60 ns at ss_cold (both code 0) and 211 ns after the step to code 1 at ss_hot (0.769 V, just over the trip).
+- **Fix.** Each code is held 18 ref/2 cycles (235 ns, 24 ns over the slowest rise), amp_ok is watched from 50 ns
+  after the step, and the run ends where it rises (vco_sweep `_calibrate`). The sequencer's verdict reads start
+  at 18 cycles, so a longer hold would keep a code the logic steps past. The LR-1 deck now carries pkdet and finds
+  its own code in the sequencer's timing (24 cycles a code, the four verdict reads 18 to 21 cycles after each
+  step), and blocks prints startup_cal_code_match, an own row at every corner.
+
+| run | tail code, old and new | CPU, old and new |
+|---|---|---|
+| VCO bench at tt, six bands (`GIELO_WORKERS=2 python3 sim/vco_bench.py --corner tt`) | 0, 0 on every band | 212, 87 s |
+| band 8 at ss_hot (vco_sweep.calibrate, a script of its own) | 1, 1 | 135, 90 s |
+| band 8 at ss_cold (the same) | 0, 0 | 48, 18 s |
+
+- **The own row reads 0 at tt and ss_cold, 1 at ss_hot (open).** The deck enables pkdet with vco_en, as
+  gielo_pll does, and loads each
+  tank node with pkdet and 14 fF for div2q (the VCO bench's 35 fF less pkdet's 21). The detector's tail starts
+  from 0 V while the tank builds up and vdd_vco recovers, and crosses vref_pk (0.541 V) only 243 ns after vco_en,
+  7 ns after the first verdict read. So the deck passes code 0 over and ends on code 1 (0.984 V at the first
+  window), while the slice, whose detector is on from its operating point, trips code 0 at 64 ns (0.883 V). The
+  old calibration gave code 0 too, so the row finds a miss that was there already: after its own enable the
+  detector takes longer than the 200 ns of its plan row (187 ns on pkdet_tb's ideal 0.82 V sine). A faster start
+  of its tail, an enable before vco_en or a later first verdict is the designers' choice. At ss_cold amp_ok is
+  still low at all four verdict reads of code 0 (236 to 275 ns), so the deck ends on code 1 there too; at
+  ss_hot, where code 0 does not trip, both end on code 1. The deck's startup_vco_freq_err_mhz reads 0.000 at tt,
+  2.547 at ss_cold and 1.855 at ss_hot on the deck's code, against 1.547 and 1.639 on the old deck at tt and
+  ss_hot at the calibration's (blocks.startup_vco from a script of its own, 197 to 235 CPU s a run against 189).
+
+### The tuning curves' grid (SR-2)
+- **Every band was read over 0.30 to 1.40 V in 50 mV steps**, 23 levels, although no lock point sits outside
+  0.40 to 0.90 V and bands outside 4.8 to 5.0 GHz hold none.
+- **Tried: 100 mV on all 16 bands, then the 50 mV levels of the bands in use in one more swept run.** The two
+  runs disagree by up to 1.9 MHz, mostly on the second run's first band, which still relaxes from its start, so
+  the 50 mV segments zigzag. At tt kvco_lock_max read 226.3 MHz/V against 215.5 and reserve_above_min 42.02 MHz
+  against 42.99. Not kept.
+- **Fix.** Before the curves, band 8's reading at vmid gives the bands that can reach into 4.8 to 5.0 GHz (bank
+  steps of 40 to 100 MHz, half a span under 100 MHz). Those get 50 mV levels up to 1.20 V and 100 mV above, the
+  rest 100 mV and the 50 mV pair about vmid, all in the same two runs. A band in use outside that guess is read
+  again at 50 mV. vco_table.json stays on the uniform 50 mV grid that the real-number loop indexes, a level not
+  read taken linear between its neighbours (vctrl_read lists the reads). At tt ten bands (4 to 13) got 50 mV
+  levels, the six in use among them. `GIELO_WORKERS=2 python3 sim/vco_bench.py --corner tt`, 0a3ff6b against
+  the fix:
+
+| figure at tt | before | after |
+|---|---|---|
+| vco_fmin_ghz / vco_fmax_ghz | 4.47515 / 5.57918 | 4.47535 / 5.57945 |
+| band_overlap_min_pct | 57.87 | 57.91 |
+| swing_min_v / swing_max_v | 0.8448 / 0.9242 | 0.8448 / 0.9242 |
+| kvco_lock_min / max (MHz/V) | 184.3 / 215.5 | 184.4 / 215.3 |
+| reserve_below_min / above_min (MHz) | 30.71 / 42.99 | 30.71 / 43.00 |
+| lock_points_unreachable | 0 | 0 |
+| CPU of the curves | 510 s | 457 s |
+| vco_bench_core_min (both cuts) / wall | 13.22 / 438 s | 10.46 / 362 s |
+
+  Every band end moved by less than 0.6 MHz, every pair's overlap by less than 0.3 points and the Kvco region
+  by 0.3 MHz/V, all far inside a tenth of their margins. The model's 64 lock points on the new table keep their
+  bands, with vctrl within 0.16 mV and Kvco within 0.11 %.
+
 ## The logic's lock faults (design review CR-4, CR-5)
 
 Each fault below was first shown by a new scenario of the logic bench on the RTL of b8b35c5, then fixed. The
