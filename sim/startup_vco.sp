@@ -61,8 +61,8 @@ xldo len vref_ldo vdd18 vdd_vco 0 ldo
 evc vctrl 0 vmid 0 1
 xvco tank_p tank_n vctrl b3 b2 b1 b0 t1 t0 vbv0 vbv1 vbv2 ven_vco vdd_vco 0 vco
 xcoil tank_p tank_n 0 coil
-* pkdet on vco_en as in gielo_pll; div2q's inputs as 14 fF a node, the 35 fF of the VCO bench less pkdet's 21
-xpk tank_p tank_n ven_vco vref_pk amp_ok vdd18 0 pkdet
+* pkdet on ldo_en as in gielo_pll; div2q's inputs as 14 fF a node, the 35 fF of the VCO bench less pkdet's 21
+xpk tank_p tank_n len vref_pk amp_ok vdd18 0 pkdet
 cldp tank_p 0 14f
 cldn tank_n 0 14f
 * start-up kicks: 10 fC differential at vco_en (and at the settled run's start)
