@@ -152,16 +152,32 @@ def settle(setup, c, vstart, fref, tstop, band, tail):
     return {"offsets": off, "vctrl": float(vc[-1]), "vz": float(vz[-1]), "t": t, "vc": vc, "tr": tr, "figs": figs}
 
 
-TPRE = 40e-9          # pre-roll with the pump off: oscillator, LDO and dividers settle
+TPRE = 40e-9          # pre-roll: oscillator, LDO and dividers settle
+BIAS_TOL = 0.05       # the pump's UP and DN currents in the counted cycles against the biased pump's
 
 
-def lock_deck(**kw):
-    return g.deck("loop_lock.sp", **kw)
+def lock_deck(pre=(), **kw):
+    """sim/loop_lock.sp with its parameters set and, given pre-roll reference edges (s), vpre as a pulse at
+    each, shaped like vref's."""
+    text = g.deck("loop_lock.sp", **kw)
+    if len(pre) == 0:
+        return text
+    half = 0.5 / float(kw["fref"])
+    if pre[0] < 20e-12 or np.any(np.diff(pre) < half + 40e-12) or pre[-1] + half + 40e-12 > float(kw["tref1"]):
+        raise g.BenchError(f"lock run: the pre-roll reference edges do not fit one pulse each: {pre}")
+    points = ["0 0"]
+    for r in pre:
+        points.append(f"{r - 15e-12:.6e} 0 {r + 15e-12:.6e} {{vdd}} {r + half - 15e-12:.6e} {{vdd}} "
+                      f"{r + half + 15e-12:.6e} 0")
+    line = "vpre rpre 0 0\n"
+    if line not in text:
+        raise g.BenchError("sim/loop_lock.sp has no line 'vpre rpre 0 0'")
+    return text.replace(line, "vpre rpre 0 pwl(" + "\n+ ".join(points) + ")\n")
 
 
 def tank_cm(setup, common):
     """The tank's own common mode: an operating point of the lock deck without the tank's .ic."""
-    text = lock_deck(tref1=1, ten=1, tstop="1n", **common)
+    text = lock_deck(tref1=1, cpen=0, tstop="1n", **common)
     lines = [l for l in text.splitlines() if not l.startswith(".ic v(xtop.tank_p)")]
     text = "\n".join(lines)
     text = text[:text.index(".save")] + ".control\nop\nlet tank_cm = v(xtop.tank_p)\nprint tank_cm\n.endc\n.end\n"
@@ -173,9 +189,10 @@ def tank_cm(setup, common):
 
 
 def probe(setup, common, vc, tag):
-    """Reference and pump off: the feedback edges of the transistor loop started at vctrl = vc."""
+    """Reference and pump off: the feedback edges of the transistor loop started at vctrl = vc, those after
+    the pre-roll's first 28 ns with their mean period, and all of them."""
     folder = setup.provision(setup.dir / f"lock_probe{tag}")
-    g.run_ngspice(lock_deck(tref1=1, ten=1, vc=f"{vc:.6f}", vz=f"{vc:.6f}", tstop=f"{TPRE + 25e-9:.4e}",
+    g.run_ngspice(lock_deck(tref1=1, cpen=0, vc=f"{vc:.6f}", vz=f"{vc:.6f}", tstop=f"{TPRE + 25e-9:.4e}",
                             **common), folder, "loop_lock", timeout=6000)
     t, (vr, vf, vcw, idd) = read_wrdata(folder / "lock_wave.txt", 4)
     tf = edges(t, vf, setup.vdd / 2)
@@ -183,19 +200,60 @@ def probe(setup, common, vc, tag):
     if len(late) < 3:
         raise g.DesignMiss(f"{folder}: {len(tf)} feedback edges in the probe run, too few after the "
                            "pre-roll: the transistor oscillator or divider chain does not run")
-    return late, float(np.mean(np.diff(late)))
+    return late, float(np.mean(np.diff(late))), tf
+
+
+def biased_pump(setup):
+    """UP and DN currents of the bias-fed pump at this corner (sim/cp_bias_tb.sp), uA."""
+    folder = setup.provision(setup.dir / "lock_cp_bias")
+    got = g.run_ngspice((g.ROOT / "sim" / "cp_bias_tb.sp").read_text(), folder, "cp_bias_tb")
+    miss = [k for k in ("icp_up_bias_ua_0p65", "icp_dn_bias_ua_0p65") if k not in got]
+    if miss:
+        raise g.BenchError(f"cp_bias_tb.sp gave no {miss}")
+    return abs(got["icp_up_bias_ua_0p65"]), abs(got["icp_dn_bias_ua_0p65"])
+
+
+def pump_in_lock(setup, folder, tr, off, lag, window, fref):
+    """The pump's UP and DN currents averaged over the counted window, against the biased pump's, and each
+    counted cycle's net charge into vctrl (from half a period before its reference edge to half after)."""
+    t, (i_up, i_dn, i_sw_up, i_sw_dn) = read_wrdata(folder / "lock_pump.txt", 4)
+    sel = (t >= window[0]) & (t <= window[1])
+    if sel.sum() < 10:
+        raise g.BenchError(f"{folder}: the pump's currents do not cover the counted cycles")
+    span = t[sel][-1] - t[sel][0]
+    up = abs(np.trapezoid(i_up[sel], t[sel])) / span * 1e6
+    dn = abs(np.trapezoid(i_dn[sel], t[sel])) / span * 1e6
+    up_ref, dn_ref = biased_pump(setup)
+    err = max(abs(up - up_ref) / up_ref, abs(dn - dn_ref) / dn_ref)
+    if err > BIAS_TOL:
+        raise g.BenchError(f"lock run: the pump's UP and DN currents over the counted cycles are {up:.4g} and "
+                           f"{dn:.4g} uA, the biased pump's {up_ref:.4g} and {dn_ref:.4g} uA (sim/cp_bias_tb.sp): "
+                           f"{100 * err:.3g} % off, so the loop did not run on its biased pump")
+
+    # the switches' channel currents, by magnitude: ngspice's sign for a pfet's id is not the nfet's
+    charge = []
+    for r in tr:
+        c = (t >= r - 0.5 / fref) & (t <= r + 0.5 / fref)
+        charge.append(np.trapezoid(np.abs(i_sw_up[c]) - np.abs(i_sw_dn[c]), t[c]))
+    charge = np.array(charge)
+
+    # net UP charge speeds the oscillator and moves fb earlier, so it restores an offset above lag
+    restoring = int(np.sum(charge * (off - lag) > 0))
+    return {"up_ua": up, "dn_ua": dn, "up_ref_ua": up_ref, "dn_ref_ua": dn_ref, "bias_err_pct": 100 * err,
+            "charge_c": charge, "restoring": restoring}
 
 
 def lock_runs(setup, band, tail, fref, vset, lag, kvco_mhz):
     """Start the transistor loop in lock: Newton steps on vctrl until the probe's feedback frequency is
-    32 fref within 0.02 %, then the lock run with the reference aligned to the probe's edges."""
+    32 fref within 0.02 %, then the lock run with the pump biased from the start and the reference placed
+    on the probe's feedback edges."""
     b, tl = vco_sweep.bits(band, 4), vco_sweep.bits(tail, 2)
     common = dict(fref=fref, band3=b["3"], band2=b["2"], band1=b["1"], band0=b["0"],
                   tail1=tl["1"], tail0=tl["0"])
     common["tcm"] = f"{tank_cm(setup, dict(common, vc=vset, vz=vset)):.5f}"
     vc, steps = vset, []
     for k in range(4):
-        late, per = probe(setup, common, vc, k)
+        late, per, tf_probe = probe(setup, common, vc, k)
         err = 1 / per - fref                                 # feedback frequency error, Hz
         steps.append((vc, err))
         if abs(err) / fref < 2e-4:
@@ -205,29 +263,34 @@ def lock_runs(setup, band, tail, fref, vset, lag, kvco_mhz):
             raise g.DesignMiss(f"lock start: vctrl {vc:.3f} V leaves 0.3 to 1.4 V (probe steps {steps})")
     else:
         raise g.DesignMiss(f"lock start: the feedback frequency did not converge to fref: {steps}")
+
     # the first counted reference edge: the settled offset before the first feedback edge after the
-    # pre-roll; earlier reference edges run at the same phase while the pump is off
+    # pre-roll; each feedback edge before it gets its own reference edge, so the PFD sees the settled offset
+    # from the first, and the periodic reference takes over at t0
     t0 = float(late[late > TPRE][0] - lag)
-    tref1 = t0 - np.floor((t0 - 0.2e-9) * fref) / fref
-    ten = t0 - 0.5 / fref
+    pre = tf_probe[tf_probe < t0 + lag - 0.5 / fref] - lag
     tstop = t0 + 9.6 / fref
     tpw = t0 + 5 / fref
     folder = setup.provision(setup.dir / "lock")
-    figs = g.run_ngspice(lock_deck(tref1=f"{tref1:.6e}", ten=f"{ten:.6e}", vc=f"{vc:.6f}", vz=f"{vc:.6f}",
+    figs = g.run_ngspice(lock_deck(pre=pre, tref1=f"{t0:.6e}", cpen=1, vc=f"{vc:.6f}", vz=f"{vc:.6f}",
                                    tstop=f"{tstop:.6e}", tpw=f"{tpw:.6e}", **common),
                          folder, "loop_lock", timeout=6000)
     t, (vr, vf, vcl, idd) = read_wrdata(folder / "lock_wave.txt", 4)
     half = setup.vdd / 2
-    tr, tf = edges(t, vr, half), edges(t, vf, half)
-    tr = tr[tr > t0 - 0.1e-9]
+    tr_all, tf = edges(t, vr, half), edges(t, vf, half)
+    tr = tr_all[tr_all > t0 - 0.1e-9]
     if len(tr) < 10:
         raise g.BenchError(f"lock run: {len(tr)} counted reference edges, ten expected")
     off = pair_offsets(tr[:10], tf)
+    tr_pre = tr_all[tr_all <= t0 - 0.1e-9]
+    off_pre = pair_offsets(tr_pre, tf) if len(tr_pre) else np.zeros(0)
+    pump = pump_in_lock(setup, folder, tr[:10], off, lag, (t0 - 0.5 / fref, tstop), fref)
     t5, t10 = tr[5], tr[9] + 1 / fref
     sel = (t >= t5) & (t <= min(t10, t[-1]))
     power = float(-np.trapezoid(idd[sel], t[sel]) / (t[sel][-1] - t[sel][0]) * setup.vdd * 1e3)
     return {"offsets": off, "power_mw": power, "blocks_mw": block_power(setup, figs, power, tpw - t5),
-            "t": t, "vc": vcl, "tr": tr, "vstart": vc, "probe_steps": steps}
+            "t": t, "vc": vcl, "tr": tr, "vstart": vc, "probe_steps": steps,
+            "preroll_offsets": off_pre, "pump": pump}
 
 
 def block_power(setup, figs, total, shift):
@@ -323,11 +386,23 @@ def run(a, setup, fref, say):
         for k, o in enumerate(L["offsets"]):
             say(f"lock_cycle{k}_offset_ps", o * 1e12, ".4g")
         say("lock_phase_error_ps", np.max(np.abs(L["offsets"][5:10])) * 1e12, ".4g")
+        if len(L["preroll_offsets"]):
+            say("lock_preroll_edges", len(L["preroll_offsets"]), "d")
+            say("lock_preroll_offset_err_ps", np.max(np.abs(L["preroll_offsets"] - lag)) * 1e12, ".4g")
+        P = L["pump"]
+        say("lock_pump_up_ua", P["up_ua"], ".5g")
+        say("lock_pump_dn_ua", P["dn_ua"], ".5g")
+        say("lock_pump_up_biased_ua", P["up_ref_ua"], ".5g")
+        say("lock_pump_dn_biased_ua", P["dn_ref_ua"], ".5g")
+        say("lock_pump_bias_err_pct", P["bias_err_pct"], ".3g")
+        for k, q in enumerate(P["charge_c"]):
+            say(f"lock_cycle{k}_pump_fc", q * 1e15, ".4g")
+        say("lock_pump_restoring_cycles", P["restoring"], "d")
         say("power_mw", L["power_mw"], ".4g")
         for b, p in L["blocks_mw"].items():
             say(f"power_{b}_mw", p, ".4g")
         say("lock_wall_s", time.time() - t0, ".4g")
-        runs = ["lock_op", "lock"] + [f"lock_probe{k}" for k in range(4)]
+        runs = ["lock_op", "lock", "lock_cp_bias"] + [f"lock_probe{k}" for k in range(4)]
         say("lock_cpu_s", g.cpu_under(*(setup.dir / r for r in runs)), ".4g")
         np.savez(setup.dir / "loop_result.npz", settle_t=s["t"], settle_vc=s["vc"], settle_off=s["offsets"],
                  settle_tr=s["tr"], lock_t=L["t"], lock_vc=L["vc"], lock_off=L["offsets"],
