@@ -13,14 +13,15 @@
 3. The settling run (sim/loop_settle.sp): transistor PFD, pump, filter and bias, the logic's RTL through d_cosim
    (register overrides set the codes, the logic runs the pump and raises lock), the fitted oscillator and an
    ideal divide-by-32, from the fit's lock voltage with fb 1 ns late.
-4. A probe run of sim/loop_lock.sp with the reference held low gives the first feedback edge; the lock run
-   then places the first reference edge the settled offset before it and runs ten reference cycles, the whole
-   loop on transistors, all four phases on their lane loads.
+4. A probe run of sim/loop_lock.sp with the reference and pump off gives the feedback edges; the lock run, its
+   pump biased from the operating point, places a reference edge the settled offset before each of them and
+   runs ten reference cycles after the pre-roll, the whole loop on transistors, all four phases on their lane
+   loads. The pump's UP and DN currents over those cycles must be sim/cp_bias_tb.sp's within 5 % (SR-1).
 5. The model check (model/check/run.py): the bias-fed PFD and pump's charge per cycle at the fit's lock voltage,
    then the real-number loop against the transistor PFD, pump, filter and bias with the fitted oscillator, on
    a 0.5 % reference frequency step and on a 20 ps phase step (the filter's R, C1, C2 from sim/lf_tb.sp).
 Prints settle_phase_error_ps, lock_phase_error_ps, power_mw and model_error_pct as the specification defines
-them, each block's share of power_mw over the same window (power_<block>_mw, through the 0 V source on its
+them, the pump's currents in the lock run (lock_pump_*), each block's share of power_mw over the same window (power_<block>_mw, through the 0 V source on its
 supply in gielo_core), each stage's wall time (LR-5) and CPU time (from its own ngspice runs, the model check's from
 run.py) and the bench's wall and CPU time.
 """

@@ -46,6 +46,9 @@ xtop vdd18 0 refclk ph_i ph_q ph_ib ph_qb perr amp_ok fb b3 b2 b1 b0 t1 t0 on of
 + v(xtop.i_p)={vdd} v(xtop.i_n)={vdd-0.4} v(xtop.o_p)={vdd} v(xtop.o_n)={vdd-0.4}
 + v(xtop.od_p)={vdd} v(xtop.od_n)={vdd-0.4} v(xtop.up)=0 v(xtop.dn)=0
 .ic v(xtop.tank_p)={tcm+0.025} v(xtop.tank_n)={tcm-0.025}
+* PFD latches as between pulses. fb is high at the operating point, which left DN's latch armed, and with the
+* pump on from there DN ran from 0.15 ns to the first reference edge (265 fC, vctrl 160 mV down at tt).
+.ic v(xtop.xpfd.ua)=0 v(xtop.xpfd.ub)={vdd} v(xtop.xpfd.uc)=0 v(xtop.xpfd.db)=0 v(xtop.xpfd.dc)={vdd}
 * only what the bench reads
 .save v(refclk) v(fb) v(xtop.vctrl) i(vdd)
 + i(v.xtop.vpw_bias) i(v.xtop.vpw_ldo) i(v.xtop.vpw_pfd) i(v.xtop.vpw_cp) i(v.xtop.vpw_pkdet)

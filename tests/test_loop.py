@@ -93,11 +93,14 @@ class LoopBench:
 
     TPRE = loop.TPRE
     IDD = -5.5e-3
+    ICP = 68.7e-6            # the biased pump's UP and DN currents, as sim/cp_bias_tb.sp gives them
 
-    def __init__(self, name, settle_offsets, lock_offsets):
+    def __init__(self, name, settle_offsets, lock_offsets, pump_ua=68.7, charges_fc=None):
         self.setup = FakeSetup(name)
         self.settle_offsets = np.array(settle_offsets)
         self.lock_offsets = np.array(lock_offsets)
+        self.pump = pump_ua * 1e-6
+        self.charges = np.zeros(10) if charges_fc is None else np.array(charges_fc) * 1e-15
 
     def ngspice(self, text, folder, name, timeout=0, allow_failed_meas=()):
         folder.mkdir(parents=True, exist_ok=True)
@@ -108,6 +111,8 @@ class LoopBench:
             return {"settle_lock_ns": 812.0}
         if name == "loop_lock_op":
             return {"tank_cm": 0.74}
+        if name == "cp_bias_tb":
+            return {"icp_up_bias_ua_0p65": self.ICP * 1e6, "icp_dn_bias_ua_0p65": -self.ICP * 1e6}
         tstop = param(text, "tstop")
         if folder.name.startswith("lock_probe"):
             fbs = 3e-9 + T * np.arange(int((tstop - 3e-9) / T))
@@ -115,8 +120,18 @@ class LoopBench:
             return {}
         t0 = param(text, "tpw") - 5 * T
         rises = t0 + T * np.arange(-3, 10)
-        fbs = rises[3:] + self.lock_offsets
+        lag = np.mean(self.settle_offsets[-4:])
+        fbs = np.concatenate([rises[:3] + lag, rises[3:] + self.lock_offsets])
         edge_wave(folder / "lock_wave.txt", rises, fbs, 0.655, tstop, self.IDD)
+
+        # UP or DN switch current in a 200 ps pulse at each counted edge, of the cycle's net charge
+        t = np.arange(0.0, tstop, 5e-12)
+        up, dn = np.zeros_like(t), np.zeros_like(t)
+        for r, q in zip(rises[3:], self.charges):
+            pulse = (t >= r) & (t < r + 200e-12)
+            (up if q > 0 else dn)[pulse] = abs(q) / 200e-12
+        write_wrdata(folder / "lock_pump.txt", t, [np.full_like(t, self.pump), np.full_like(t, self.pump),
+                                                   -up, dn])
         return {f"ipw_{b}": -self.IDD / len(loop.BLOCKS) for b in loop.BLOCKS}
 
     def run(self):
@@ -169,6 +184,57 @@ class SettleAndLock(unittest.TestCase):
         lag = np.mean(self.SETTLE[-4:])
         first = 3e-9 + T * np.ceil((loop.TPRE - 3e-9) / T)
         self.assertAlmostEqual(seen[0], first - lag, delta=0.1e-12)
+
+    def test_pump_figures(self):
+        f = LoopBench("loop_pump", self.SETTLE, np.zeros(10)).run()
+        self.assertAlmostEqual(f["lock_pump_up_ua"], 68.7, delta=1e-3)
+        self.assertAlmostEqual(f["lock_pump_dn_ua"], 68.7, delta=1e-3)
+        self.assertAlmostEqual(f["lock_pump_bias_err_pct"], 0.0, delta=1e-3)
+        self.assertAlmostEqual(f["lock_preroll_offset_err_ps"], 0.0, delta=0.01)
+
+    def test_unbiased_pump_fails(self):
+        # the pump enabled half a period before the first counted edge drew 36.7 of its 198.5 uA at tt
+        for ua in (0.0, 12.0, 64.0, 73.0):
+            with self.subTest(pump_ua=ua), self.assertRaisesRegex(g.BenchError, "biased pump"):
+                LoopBench("loop_unbiased", self.SETTLE, np.zeros(10), pump_ua=ua).run()
+
+    def test_restoring_cycles(self):
+        # an offset above the settled one needs net UP charge, one below it net DN charge
+        lag = np.mean(self.SETTLE[-4:]) * 1e12
+        lock = [lag + x for x in (10, 10, -10, -10, 5, 5, -5, -5, 2, -2)]
+        charges = [1.0, -1.0, -1.0, 1.0, 0.5, 0.5, -0.5, -0.5, -0.2, 0.2]
+        f = LoopBench("loop_restoring", self.SETTLE, np.array(lock) * 1e-12, charges_fc=charges).run()
+        self.assertEqual(f["lock_pump_restoring_cycles"], 6)
+        for k, q in enumerate(charges):
+            self.assertAlmostEqual(f[f"lock_cycle{k}_pump_fc"], q, delta=0.05 * abs(q))
+
+    def test_preroll_reference_on_probe_edges(self):
+        # the pump is on from the operating point in the lock run and off in the probes, and every probe edge
+        # before the first counted one gets a reference pulse the settled offset before it
+        bench = LoopBench("loop_preroll", self.SETTLE, np.zeros(10))
+        decks = {}
+        ngspice = bench.ngspice
+
+        def spy(text, folder, name, **kw):
+            decks[folder.name] = text
+            return ngspice(text, folder, name, **kw)
+        bench.ngspice = spy
+        bench.run()
+        self.assertEqual(param(decks["lock"], "cpen"), 1)
+        self.assertEqual(param(decks["lock_probe0"], "cpen"), 0)
+        self.assertEqual(param(decks["lock_op"], "cpen"), 0)
+        lag = np.mean(self.SETTLE[-4:])
+        t0 = param(decks["lock"], "tpw") - 5 * T
+        self.assertAlmostEqual(param(decks["lock"], "tref1"), t0, delta=0.01e-12)
+        body = decks["lock"].split("vpre rpre 0 pwl(")[1].split(")")[0].replace("+", " ")
+        values = body.split()
+        times = np.array([float(x) for x in values[0::2]])
+        highs = np.array([v == "{vdd}" for v in values[1::2]])
+        rising = times[1:][highs[1:] & ~highs[:-1]] - 15e-12
+        probe = 3e-9 + T * np.arange(7)
+        np.testing.assert_allclose(rising, probe[probe < t0 + lag - 0.5 * T] - lag, atol=0.01e-12)
+        self.assertEqual(len(rising), 6)
+        self.assertIn("vpre rpre 0 0", decks["lock_probe0"])
 
     def test_no_feedback_edges_fails(self):
         bench = LoopBench("loop_no_fb", self.SETTLE, np.zeros(10))
