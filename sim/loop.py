@@ -215,8 +215,10 @@ def biased_pump(setup):
 
 
 def pump_in_lock(setup, folder, tr, off, lag, window, fref):
-    """The pump's UP and DN currents averaged over the counted window, against the biased pump's, and each
-    counted cycle's net charge into vctrl (from half a period before its reference edge to half after)."""
+    """The pump's UP and DN currents averaged over the counted window, against the biased pump's, each counted
+    cycle's net charge into vctrl (from half a period before its reference edge to half after), and the cycles
+    whose charge moves the offset towards the pump's own lock offset (lag where the charge does not rise with
+    the offset)."""
     t, (i_up, i_dn, i_sw_up, i_sw_dn) = read_wrdata(folder / "lock_pump.txt", 4)
     sel = (t >= window[0]) & (t <= window[1])
     if sel.sum() < 10:
@@ -238,10 +240,13 @@ def pump_in_lock(setup, folder, tr, off, lag, window, fref):
         charge.append(np.trapezoid(np.abs(i_sw_up[c]) - np.abs(i_sw_dn[c]), t[c]))
     charge = np.array(charge)
 
-    # net UP charge speeds the oscillator and moves fb earlier, so it restores an offset above lag
-    restoring = int(np.sum(charge * (off - lag) > 0))
+    # the pump's own lock offset: where a line through the cycles' charges against their offsets crosses zero.
+    # Net UP charge speeds the oscillator and moves fb earlier, so it restores an offset above that one
+    slope, q0 = np.polyfit(off, charge, 1) if np.ptp(off) > 0.1e-12 else (0.0, 0.0)
+    lock = -q0 / slope if slope > 0 else lag
+    restoring = int(np.sum(charge * (off - lock) > 0))
     return {"up_ua": up, "dn_ua": dn, "up_ref_ua": up_ref, "dn_ref_ua": dn_ref, "bias_err_pct": 100 * err,
-            "charge_c": charge, "restoring": restoring}
+            "charge_c": charge, "slope_a": slope, "lock_offset_s": lock, "restoring": restoring}
 
 
 def lock_runs(setup, band, tail, fref, vset, lag, kvco_mhz):
@@ -398,6 +403,8 @@ def run(a, setup, fref, say):
         say("lock_pump_bias_err_pct", P["bias_err_pct"], ".3g")
         for k, q in enumerate(P["charge_c"]):
             say(f"lock_cycle{k}_pump_fc", q * 1e15, ".4g")
+        say("lock_pump_slope_ua", P["slope_a"] * 1e6, ".4g")
+        say("lock_pump_lock_offset_ps", P["lock_offset_s"] * 1e12, ".4g")
         say("lock_pump_restoring_cycles", P["restoring"], "d")
         say("power_mw", L["power_mw"], ".4g")
         for b, p in L["blocks_mw"].items():

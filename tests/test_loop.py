@@ -199,12 +199,14 @@ class SettleAndLock(unittest.TestCase):
                 LoopBench("loop_unbiased", self.SETTLE, np.zeros(10), pump_ua=ua).run()
 
     def test_restoring_cycles(self):
-        # an offset above the settled one needs net UP charge, one below it net DN charge
-        lag = np.mean(self.SETTLE[-4:]) * 1e12
-        lock = [lag + x for x in (10, 10, -10, -10, 5, 5, -5, -5, 2, -2)]
-        charges = [1.0, -1.0, -1.0, 1.0, 0.5, 0.5, -0.5, -0.5, -0.2, 0.2]
-        f = LoopBench("loop_restoring", self.SETTLE, np.array(lock) * 1e-12, charges_fc=charges).run()
-        self.assertEqual(f["lock_pump_restoring_cycles"], 6)
+        # 70 uA about a lock offset of 12 ps: net DN charge below it, net UP above it, except a cycle 1 ps above
+        lock = np.array([2, 4, 6, 8, 10, 13, 16, 20, 24, 28]) * 1e-12
+        charges = 70e-6 * (lock - 12e-12) * 1e15
+        charges[5] = -0.02
+        f = LoopBench("loop_restoring", self.SETTLE, lock, charges_fc=charges).run()
+        self.assertEqual(f["lock_pump_restoring_cycles"], 9)
+        self.assertAlmostEqual(f["lock_pump_slope_ua"], 70.0, delta=2.0)
+        self.assertAlmostEqual(f["lock_pump_lock_offset_ps"], 12.0, delta=0.5)
         for k, q in enumerate(charges):
             self.assertAlmostEqual(f[f"lock_cycle{k}_pump_fc"], q, delta=0.05 * abs(q))
 
