@@ -2,10 +2,10 @@ Gielo design review table
 =========================
 
 Every finding of the Gielo design review is listed below with its failing case, its severity, the fix or the
-reason there is none yet, and the test or run that covers it. The review had four rounds: the first review of the
+reason there is none yet, and the test or run that covers it. The review had five rounds: the first review of the
 plan (DR-1 to DR-9) with the second review's cases 1 to 4, the review of the first-cut loop (LR-1 to LR-6), the
-review of the calibrated loop at five corners (CR-1 to CR-9) and the review of the loop on its true gain (TR-1 to
-TR-6). A finding that is still open names its row in ``signoff/pending``.
+review of the calibrated loop at five corners (CR-1 to CR-9), the review of the loop on its true gain (TR-1 to
+TR-6) and the review of the sign-off's speed-up (SR-1 to SR-7). A finding that is still open names its row in ``signoff/pending``.
 
 Severity uses one scale:
 
@@ -388,3 +388,20 @@ run. The README's results name the sign-off of a4db067, whose figures are the sa
        touched.
      - None.
      - open, with no pending row
+   * - SR-1
+     - The ten cycles on transistors run with the pump off
+     - ``sim/loop_lock.sp`` raised cp_en half a reference period before the first counted edge, and the UP
+       source's gate filter (about 1.4 µs) kept vbpm at 1.80 V through all ten cycles. No UP current flowed, the
+       pump drew 36.7 µA against 198.5 µA biased, and lock and lock_typical (35.5 ps at tt) read the oscillator's
+       free drift.
+     - high
+     - The pump is enabled and biased from the operating point, and the PFD's latches start as between pulses.
+       Each feedback edge of the probe run before the first counted one gets a reference pulse the settled
+       offset before it, so the pump stays at its lock offset through the pre-roll. hold is not used, since it
+       ties vctrl to vmid. ``sim/loop.py`` stops with an error unless the pump's UP and DN currents over the
+       counted cycles are within 5 % of ``sim/cp_bias_tb.sp``'s.
+     - The rows lock and lock_typical on the biased pump. The loop bench prints lock_pump_up_ua,
+       lock_pump_dn_ua and lock_pump_bias_err_pct, and lock_pump_restoring_cycles as a figure. At tt, in the lock
+       stage run alone at fd8e7ee, 32.54 ps, the currents 0.24 % from the biased pump's and 10 of 10 cycles
+       restoring (failure notes). The measurement tests fail an unbiased pump.
+     - closed at tt; the other corners wait for the sign-off

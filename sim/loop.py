@@ -21,9 +21,9 @@
    then the real-number loop against the transistor PFD, pump, filter and bias with the fitted oscillator, on
    a 0.5 % reference frequency step and on a 20 ps phase step (the filter's R, C1, C2 from sim/lf_tb.sp).
 Prints settle_phase_error_ps, lock_phase_error_ps, power_mw and model_error_pct as the specification defines
-them, the pump's currents in the lock run (lock_pump_*), each block's share of power_mw over the same window (power_<block>_mw, through the 0 V source on its
-supply in gielo_core), each stage's wall time (LR-5) and CPU time (from its own ngspice runs, the model check's from
-run.py) and the bench's wall and CPU time.
+them, the pump's currents and charges in the lock run (lock_pump_*), each block's share of power_mw over the same
+window (power_<block>_mw, through the 0 V source on its supply in gielo_core), each stage's wall time (LR-5) and
+CPU time (from its own ngspice runs, the model check's from run.py) and the bench's wall and CPU time.
 """
 import argparse
 import json
@@ -233,7 +233,7 @@ def pump_in_lock(setup, folder, tr, off, lag, window, fref):
                            f"{dn:.4g} uA, the biased pump's {up_ref:.4g} and {dn_ref:.4g} uA (sim/cp_bias_tb.sp): "
                            f"{100 * err:.3g} % off, so the loop did not run on its biased pump")
 
-    # the switches' channel currents, by magnitude: ngspice's sign for a pfet's id is not the nfet's
+    # the switches' channel currents by magnitude, whatever sign ngspice gives a device's id
     charge = []
     for r in tr:
         c = (t >= r - 0.5 / fref) & (t <= r + 0.5 / fref)

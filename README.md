@@ -72,7 +72,8 @@ A corner is `CORNER=tt|ss|ff` with `TEMP` (27; 105 or −40), a corner's name (`
 - `make loop CORNER=ss TEMP=105`: the closed loop at one corner: calibration and band search on the transistor
   VCO slice in the sequencer's order, the tuning curve and its fit, the settling run (transistor PFD, pump, filter
   and bias, the logic co-simulated through d_cosim and Verilator, fitted oscillator and dividers) from preset
-  codes with a 1 ns phase error, then ten reference cycles of the whole loop on transistors started in lock, and
+  codes with a 1 ns phase error, then ten reference cycles of the whole loop on transistors started in lock on
+  the biased pump, and
   the model check (`FREF=` picks the reference, default 153.125 MHz).
 - `make blocks CORNER=…`: the VCO bench (every band, settled points, the detector's calibration), the drift
   cases, start-up, block decks, the pump's charge per cycle at the lock voltage (its slope is the loop's gain), and the model at

@@ -1666,3 +1666,35 @@ corners, the co-simulated settling run and the logic's flow were not run (the sy
 - **A fresh clone's `make datasheet` stopped with a traceback** when matplotlib was missing. Fix: the README's
   set-up installs numpy and matplotlib, `make check-python` and the plotting code stop with a one-line error
   naming the install command, and CI builds the datasheet of its own run into build/datasheet.
+
+## The lock run on its biased pump (design review SR-1)
+
+- **The ten counted cycles ran on an unbiased pump.** `sim/loop_lock.sp` raised cp_en half a reference period
+  before the first counted edge, and RF and CF (about 1.4 µs) held the UP source's gate at vdd18 through all ten
+  cycles. The pump drew 36.7 of its 198.5 µA, and lock_phase_error_ps read the oscillator's free drift. Fix: the
+  pump is enabled from the operating point, and each feedback edge of the probe before the first counted one gets
+  a reference pulse the settled offset before it. hold was not used, because it ties vctrl to vmid (0.648 V at
+  tt, against a lock start of 0.619 V). The bench stops with an error unless the pump's UP and DN currents over
+  the counted cycles are within 5 % of `sim/cp_bias_tb.sp`'s.
+- **With the pump on from the operating point, DN ran until the first reference edge.** fb is high at the
+  operating point, and the PFD's DN latch came up armed, so DN conducted from 0.15 to 4.3 ns (265 fC). vctrl fell
+  160 mV, and the counted offsets read 168 to 198 ps (run of 44ee7ad). Fix: `.ic` on the PFD's latches in their
+  state between pulses.
+
+The lock stage at tt was run alone (the script imports `sim/loop.py` and calls `lock_runs`) on the fit and
+settling run of a full `GIELO_WORKERS=2 python3 sim/loop.py --corner tt` at 0a3ff6b. That full run gave the
+figures of a4db067 again. The pump now draws its biased current, but the offsets still follow the oscillator's
+start-up drift (about 0.6 ps a cycle, from the varactor gates), which the 2 MHz loop cannot take out in ten cycles.
+The pump's net charge rises from −0.65 to +1.41 fC over the ten cycles and crosses zero at 11.6 ps, the pump's own
+lock offset with the real feedback edge, so every cycle's charge pushes the offset towards it.
+
+| figure at tt | before (0a3ff6b, as a4db067) | after (lock stage at fd8e7ee) |
+|---|---|---|
+| lock_cycle0 to 9_offset_ps | −0.43, 0.67, 2.48, 5.08, 8.24, 11.96, 16.25, 21.56, 27.97, 35.5 | 2.20, 3.70, 5.84, 8.57, 11.76, 15.36, 19.38, 23.63, 28.03, 32.54 |
+| lock_phase_error_ps | 35.5 | 32.54 |
+| lock_preroll_offset_err_ps (six pre-roll edges against the settled offset) | | 1.78 |
+| lock_pump_up_ua, lock_pump_dn_ua (biased: 68.66, 68.74) | | 68.52, 68.57 |
+| lock_pump_bias_err_pct | | 0.24 |
+| lock_pump_slope_ua, lock_pump_lock_offset_ps (from that run's waves at c94799c) | | 67.8, 11.6 |
+| lock_pump_restoring_cycles (the same) | | 10 of 10 |
+| power_mw, power_cp_mw | 35.79, 0.0661 | 36.12, 0.3952 |
