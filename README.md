@@ -73,8 +73,7 @@ A corner is `CORNER=tt|ss|ff` with `TEMP` (27; 105 or −40), a corner's name (`
   VCO slice in the sequencer's order, the tuning curve and its fit, the settling run (transistor PFD, pump, filter
   and bias, the logic co-simulated through d_cosim and Verilator, fitted oscillator and dividers) from preset
   codes with a 1 ns phase error, then ten reference cycles of the whole loop on transistors started in lock on
-  the biased pump, and
-  the model check (`FREF=` picks the reference, default 153.125 MHz).
+  the biased pump, and the model check (`FREF=` picks the reference, default 153.125 MHz).
 - `make blocks CORNER=…`: the VCO bench (every band, settled points, the detector's calibration), the drift
   cases, start-up, block decks, the pump's charge per cycle at the lock voltage (its slope is the loop's gain), and the model at
   that corner (cold start, loop bandwidth and phase margin, spur, jitter). `python3 model/check/pump_charge.py
