@@ -208,7 +208,11 @@ def main():
         cal = st.need("vco")
         return loop.calibration(setup, a.fref, say, readings(cal), cal["curves"], echo=False)
     st.go("calibration", calibration)
-    st.go("closed", lambda: loop.closed(setup, st.need("calibration"), a.fref, a.settle, say))
+    def closed():
+        blk = st.need("block_decks")
+        ref = (abs(blk["cp_icp_up_bias_ua_0p65"]), abs(blk["cp_icp_dn_bias_ua_0p65"]))
+        loop.closed(setup, st.need("calibration"), a.fref, a.settle, say, pump_ref=ref)
+    st.go("closed", closed)
 
     def ripple_report():
         lc, cal = st.need("calibration"), st.need("vco")
