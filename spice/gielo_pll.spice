@@ -32,7 +32,9 @@ xcp up upb dn dnb cp_en hold vmid icp_ref vctrl vdd_cp vss cp
 xlf vctrl hold vss lf
 xvco tank_p tank_n vctrl band[3] band[2] band[1] band[0] tail[1] tail[0] vbv0 vbv1 vbv2 vco_en vdd_vco vss vco
 xcoil tank_p tank_n vss coil
-xpk tank_p tank_n vco_en vref_pk amp_ok vdd_pkdet vss pkdet
+* pkdet on ldo_en, so that it has settled with the tank at rest before vco_en: enabled with the VCO it first
+* read high 243 ns after vco_en at tt, past the sequencer's first verdict read, and code 0 failed
+xpk tank_p tank_n ldo_en vref_pk amp_ok vdd_pkdet vss pkdet
 xdq tank_p tank_n i_p i_n q_p q_n vbn_cml vdd_div2q vss div2q
 * equal routes on all four wires
 xri_p i_p ri_p vss iq_route

@@ -1606,8 +1606,8 @@ settling run, the lock start and the top deck were not run at ss_cold, and no si
 | band 8 at ss_hot (vco_sweep.calibrate, a script of its own) | 1, 1 | 135, 90 s |
 | band 8 at ss_cold (the same) | 0, 0 | 48, 18 s |
 
-- **The own row reads 0 at tt and ss_cold, 1 at ss_hot (open).** The deck enables pkdet with vco_en, as
-  gielo_pll does, and loads each
+- **The own row read 0 at tt and ss_cold, 1 at ss_hot.** The deck enabled pkdet with vco_en, as
+  gielo_pll did, and loads each
   tank node with pkdet and 14 fF for div2q (the VCO bench's 35 fF less pkdet's 21). The detector's tail starts
   from 0 V while the tank builds up and vdd_vco recovers, and crosses vref_pk (0.541 V) only 243 ns after vco_en,
   7 ns after the first verdict read. So the deck passes code 0 over and ends on code 1 (0.984 V at the first
@@ -1619,6 +1619,10 @@ settling run, the lock start and the top deck were not run at ss_cold, and no si
   ss_hot, where code 0 does not trip, both end on code 1. The deck's startup_vco_freq_err_mhz reads 0.000 at tt,
   2.547 at ss_cold and 1.855 at ss_hot on the deck's code, against 1.547 and 1.639 on the old deck at tt and
   ss_hot at the calibration's (blocks.startup_vco from a script of its own, 197 to 235 CPU s a run against 189).
+- **Fix: pkdet on ldo_en** in gielo_pll and the deck, as the DR-6 start-up deck already had it, so that the
+  detector has settled with the tank at rest before vco_en. The row then reads 1 at tt, ss_cold and ss_hot
+  (codes 0, 0 and 1), and startup_vco_freq_err_mhz 2.262, 2.803 and 1.855 MHz against its 5 MHz
+  (blocks.startup_vco from a script on 993b1a6, 208 to 224 s a run).
 
 ### The tuning curves' grid (SR-2)
 - **Every band was read over 0.30 to 1.40 V in 50 mV steps**, 23 levels, although no lock point sits outside
