@@ -403,5 +403,6 @@ run. The README's results name the sign-off of a4db067, whose figures are the sa
      - The rows lock and lock_typical on the biased pump. The loop bench prints lock_pump_up_ua,
        lock_pump_dn_ua and lock_pump_bias_err_pct, and lock_pump_restoring_cycles as a figure. At tt, in the lock
        stage run alone at fd8e7ee, 32.54 ps, the currents 0.24 % from the biased pump's and 10 of 10 cycles
-       restoring (failure notes). The measurement tests fail an unbiased pump.
-     - closed at tt; the other corners wait for the sign-off
+       restoring. At ss_cold, in a full loop run at c94799c, 33.78 ps, 0.13 % and 10 of 10 (failure notes).
+       The measurement tests fail an unbiased pump.
+     - closed at tt and ss_cold; the other corners wait for the sign-off

@@ -1698,3 +1698,9 @@ lock offset with the real feedback edge, so every cycle's charge pushes the offs
 | lock_pump_slope_ua, lock_pump_lock_offset_ps (from that run's waves at c94799c) | | 67.8, 11.6 |
 | lock_pump_restoring_cycles (the same) | | 10 of 10 |
 | power_mw, power_cp_mw | 35.79, 0.0661 | 36.12, 0.3952 |
+
+At ss_cold a full run at c94799c (`GIELO_WORKERS=2 python3 sim/loop.py --corner ss_cold`) gave
+lock_phase_error_ps 33.78, against 47.48 in the sign-off of a4db067. The offsets ran from −9.43 to −33.78 ps with
+the pre-roll within 2.07 ps of the settled offset, the pump's currents 60.03 and 60.25 µA against 59.95 and
+60.18 µA biased (0.13 %), and all ten charges net DN (−0.54 to −2.31 fC) below the pump's own lock offset of
+−1.86 ps (slope 72.4 µA). power_mw read 30.15 and power_cp_mw 0.326.
