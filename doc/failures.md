@@ -1688,15 +1688,15 @@ start-up drift (about 0.6 ps a cycle, from the varactor gates), which the 2 MHz 
 The pump's net charge rises from −0.65 to +1.41 fC over the ten cycles and crosses zero at 11.6 ps, the pump's own
 lock offset with the real feedback edge, so every cycle's charge pushes the offset towards it.
 
-| figure at tt | before (0a3ff6b, as a4db067) | after (lock stage at fd8e7ee) |
+| figure at tt | before (0a3ff6b, as a4db067) | after (lock stage at fd8e7ee, again at 52b18a2) |
 |---|---|---|
 | lock_cycle0 to 9_offset_ps | −0.43, 0.67, 2.48, 5.08, 8.24, 11.96, 16.25, 21.56, 27.97, 35.5 | 2.20, 3.70, 5.84, 8.57, 11.76, 15.36, 19.38, 23.63, 28.03, 32.54 |
 | lock_phase_error_ps | 35.5 | 32.54 |
 | lock_preroll_offset_err_ps (six pre-roll edges against the settled offset) | | 1.78 |
 | lock_pump_up_ua, lock_pump_dn_ua (biased: 68.66, 68.74) | | 68.52, 68.57 |
 | lock_pump_bias_err_pct | | 0.24 |
-| lock_pump_slope_ua, lock_pump_lock_offset_ps (from that run's waves at c94799c) | | 67.8, 11.6 |
-| lock_pump_restoring_cycles (the same) | | 10 of 10 |
+| lock_pump_slope_ua, lock_pump_lock_offset_ps (from the waves of the run at 52b18a2) | | 67.8, 11.6 |
+| lock_pump_restoring_cycles | | 10 of 10 |
 | power_mw, power_cp_mw | 35.79, 0.0661 | 36.12, 0.3952 |
 
 At ss_cold a full run at c94799c (`GIELO_WORKERS=2 python3 sim/loop.py --corner ss_cold`) gave
