@@ -13,8 +13,10 @@ Severity uses one scale:
 - medium: a figure or a margin is wrong while every row holds
 - low: a document, the plan's wording or a point that moves no row
 
-blocks, loop and ripple are the command benches of ``signoff run signoff/gielo.toml`` (``sim/blocks.py``, with
-the drift cases of ``sim/drift.py`` inside it, ``sim/loop.py`` and ``sim/ripple.py``), run at every corner in CI.
+loop is the command bench of ``signoff run signoff/gielo.toml`` (``sim/corner.py``, one process a corner whose
+stages are the VCO bench, the drift cases of ``sim/drift.py``, the start-up and block decks and the model of
+``sim/blocks.py``, the loop of ``sim/loop.py`` and the supply-ripple paths of ``sim/ripple.py``), run at every
+corner in CI; before SR-2 these were the three benches blocks, loop and ripple.
 logic is the Verilator bench (``tb/gielo_tb.sv``, no corners), and a planted fault is a patch in
 ``tests/faults/`` that signoff applies to a copy and that must fail its row. quad, outbuf_mc and detector are deck
 benches with 30 mismatch samples at each corner, and divider is the bench of ``signoff/div2q.toml``. A failing
@@ -304,13 +306,17 @@ run. The README's results name the sign-off of a4db067, whose figures are the sa
      - The VCO slice takes the bias cell's outputs as ideal DC sources, the LDO bench took an ideal vref (which
        hid CR-2), and the divider and quad benches drove div2q's clock from an ideal sine.
      - medium
-     - The pump-charge runs and the model check feed the pump from the bias cell. The divider and quad benches
-       drive div2q's clock through the coil's pi model, tuned for 0.82 V with div2q on the tank. The slice on
-       the bias cell was built and run at ss_cold, with every row on the same side of its limit, and is not
-       taken while it costs 2.25 times the VCO's CPU.
-     - divider: row iq_error. quad: rows quadrature, iq_skew and quad_delay_sigma_*. The slice on the bias cell
-       is in the failure notes (the VCO slice on the bias cell).
-     - open for the VCO slice and the LDO bench (pending real_sources_slice)
+     - The pump-charge runs and the model check feed the pump from the bias cell, and the pkdet deck takes
+       vref_pk from it (SR-6). The divider and quad benches drive div2q's clock through the coil's pi model,
+       tuned for 0.82 V with div2q on the tank. The slice with the bias cell and the idle pump in every transient
+       was built again: its later levels move by less than a tenth of any row's margin (at ss_cold 0.34 to 2.19
+       MHz, Kvco at vmid 1.3 %), but it costs 3 times the slice's CPU (the cell's 13 res_xhigh_po, whose kit
+       model is a behavioural expression, and the pump's 636 equations), about 270 CPU minutes more a
+       sign-off, so it is not taken.
+     - divider: row iq_error. quad: rows quadrature, iq_skew and quad_delay_sigma_*. The slice on the bias cell:
+       the failure notes (the detector's reference and the VCO slice on the bias cell), band 8 curves and a
+       calibration at tt and ss_cold.
+     - open for the VCO slice, the detector's samples and the LDO bench (pending real_sources_slice)
    * - CR-9
      - What the specification names and the project lacks
      - The logic's reset test in Icarus, the specification's faults (two in circuits, one of which moves a
@@ -406,3 +412,33 @@ run. The README's results name the sign-off of a4db067, whose figures are the sa
        restoring. At ss_cold, in a full loop run at c94799c, 33.78 ps, 0.13 % and 10 of 10 (failure notes).
        The measurement tests fail an unbiased pump.
      - closed at tt and ss_cold; the other corners wait for the sign-off
+   * - SR-2
+     - The plan's CPU budget is out of reach with what the specification asks on transistors
+     - The loop and ripple benches repeated each corner's calibration, search and pump table (about 61 CPU
+       minutes a sign-off), the bench's calibration held each code for the sequencer's 24 cycles, and every
+       band was read in 50 mV steps over the whole control range.
+     - medium
+     - One bench a corner, ``sim/corner.py`` (signoff's loop), simulates each thing once and runs its stages
+       side by side: the VCO bench's calibrations, readings and curves feed the drift cases, the loop's presets
+       and fit and the ripple's lock point, and one pump-charge table at the loop fit's lock voltage feeds the
+       model and the model check. The calibration holds each code 18 cycles (the detector's slowest rise, 211
+       ns at ss_hot, plus 24 ns), and the curves are read at 50 mV only on the bands that can reach 4.8 to 5.0
+       GHz. The LR-1 deck keeps the sequencer's timing and finds its own code (row startup_cal_code), which
+       showed pkdet, enabled with vco_en, reading high only after the first verdict read: pkdet is now on
+       ldo_en.
+     - Every row at tt before and after the merge in the failure notes (one bench a corner), the cuts' figures
+       there too (the calibration's dwell, the tuning curves' grid). Row startup_cal_code at every corner. Each
+       stage prints its CPU; the README gives the bench's wall and CPU time from the clean-clone run.
+     - closed; the plan's 45 minutes and 200 CPU minutes stay unmet (pending signoff_time)
+   * - SR-6
+     - The detector's benches take their reference from an ideal source
+     - ``sim/pkdet_tb.sp`` and ``sim/detector_tb.sp`` fed vref_pk from a 0.30·vdd18 source. With vref_pk one tap
+       low (t30 to t20 in ``xschem/bias.sch``, 0.343 V at ss_hot) pkdet_trip still read 0.04 %.
+     - high
+     - ``sim/pkdet_tb.sp`` takes vref_pk from the bias cell with the idle pump on icp_ref, bias_fast high
+       through the detector's start as the sequencer has it (with fast low the start's charge stayed on CF1 and
+       the trip read 3.69 % at ff_hot). ``sim/detector_tb.sp`` stays on the source: on the cell a sample costs
+       198 s against 24 s, about 100 CPU minutes more for the 30 samples.
+     - pkdet_trip on the cell at every corner (failure notes). With the slip on a copy, 16.6 % at ss_hot, and at
+       tt the trip measure fails (amp_ok high before the ramp).
+     - open for the detector's samples (pending real_sources_slice)

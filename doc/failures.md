@@ -1800,3 +1800,39 @@ lock_phase_error_ps 33.78, against 47.48 in the sign-off of a4db067. The offsets
 the pre-roll within 2.07 ps of the settled offset, the pump's currents 60.03 and 60.25 µA against 59.95 and
 60.18 µA biased (0.13 %), and all ten charges net DN (−0.54 to −2.31 fC) below the pump's own lock offset of
 −1.86 ps (slope 72.4 µA). power_mw read 30.15 and power_cp_mw 0.326.
+
+## The detector's reference and the VCO slice on the bias cell (design review SR-6, CR-8)
+
+- **pkdet_trip read 0.04 % at ss_hot with vref_pk one tap low.** pkdet_tb.sp fed vref_pk from 0.30 vdd18, so a
+  slip of RF1 and its fast switches from t30 to t20 in bias.sch (vref_pk 0.345 V at ss_hot) reached no row. Fix:
+  the deck takes vref_pk from the bias cell with the idle pump on icp_ref (with icp_ref open the operating point
+  put vref_pk at 0.19 V). With bias_fast low from the start, the detector's start left 3 to 5 mV on CF1 behind
+  RF1 (24 us) and the trip read 3.69 % at ff_hot. The sequencer holds bias_fast high through the detector's
+  start (pkdet on ldo_en), so the deck does too, until 150 ns. With the slip on a copy the deck reads 16.6 % at
+  ss_hot and stops on its failed trip measure at tt (amp_ok high before the ramp).
+
+| pkdet_trip_err_abs_pct | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.30 vdd18 source (0a3ff6b) | 0.23 | 0.04 | 0.13 | 0.77 | 1.87 |
+| bias cell, fast low (3b81bb9) | 1.62 | 1.47 | 0.83 | 1.75 | 3.69 |
+| bias cell, fast high to 150 ns | 1.04 | 1.16 | 0.61 | 0.82 | 2.71 |
+
+  Runs: `python3 sim/run_deck.py sim/pkdet_tb.sp --cells pkdet,bias,cp`, 485 to 668 CPU s a corner on the cell
+  against about 67 on the source.
+- **Not taken: detector_tb.sp and the VCO slice on the cell, for their CPU.** A detector sample costs 198 s on
+  the cell against 24 s (about 100 CPU minutes more for pkdet_sigma's 30). The slice with the cell and the idle
+  pump in every transient costs 3 times as much: steps (5014 in 20 ns at tt) and iterations stay, but the
+  equations grow from 752 to 1719 (cell 331, pump 636) and the device load from 3.3 to 10.5 s. Of the cell, a
+  res_xhigh_po costs 8.3 us a load (the kit's body resistance is an expression), a kit MOSFET 1.7 us and a
+  res_high_po 0.06 us. Its 13 res_xhigh_po are single resistors, so no string could be drawn shorter. The later
+  levels of a swept run carry the charge of the steps before them (the start pulls vbv0..2 7.5 mV low), but
+  every offset stays under a tenth of a margin:
+
+| band 8, tail 1 | sources | bias cell |
+|---|---|---|
+| tt, 23-level curve: CPU (s), offset (MHz) | 56.9 | 167.1; +0.09 first, −0.29 to +0.20 later |
+| ss_cold, the same | 50.8 | 172.2; −0.86 first, −2.19 to −0.34 later |
+| tt calibration: CPU (s), code, frequency, swing | 33.2; 0, 4.89913 GHz, 0.88344 V | 105.9; 0, 4.90030 GHz, 0.88361 V |
+
+  Kvco at vmid moves 1.3 % at ss_cold (199.1 to 196.5 MHz/V). Runs: vco_sweep `curve` and `calibrate` on
+  0a3ff6b against 3b81bb9 (branch realsources, not merged).
