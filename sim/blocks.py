@@ -33,11 +33,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model" / "rnm")
 import run as rnm_run
 
 
-def vco_sweep_workers():
-    import vco_sweep
-    return vco_sweep.workers()
-
-
 def wall(name, t0):
     print(f"{name}_wall_s = {time.time() - t0:.4g}", flush=True)
 
@@ -123,8 +118,9 @@ def block_decks(setup):
             raise g.BenchError(f"{folder}: {name} printed no figure")
         return f
 
-    # the decks are independent: side by side, a run folder each, figures printed in a fixed order
-    with ThreadPoolExecutor(max_workers=vco_sweep_workers()) as ex:
+    # the decks are independent: all side by side, a run folder each, figures printed in a fixed order.  The
+    # pkdet deck on the bias cell is the longest (about 10 CPU minutes), so none waits for a free worker
+    with ThreadPoolExecutor(max_workers=len(BLOCK_DECKS)) as ex:
         results = list(ex.map(one, [deck for _, deck in BLOCK_DECKS]))
     for (cell, _), f in zip(BLOCK_DECKS, results):
         for k, val in f.items():

@@ -209,8 +209,11 @@ def main():
         return loop.calibration(setup, a.fref, say, readings(cal), cal["curves"], echo=False)
     st.go("calibration", calibration)
     def closed():
-        blk = st.need("block_decks")
-        ref = (abs(blk["cp_icp_up_bias_ua_0p65"]), abs(blk["cp_icp_dn_bias_ua_0p65"]))
+        # the block decks' biased pump, read only once the lock run has ended: the settling and lock runs need
+        # nothing of them, and the pkdet deck on the bias cell is the slowest of the block decks
+        def ref():
+            blk = st.need("block_decks")
+            return abs(blk["cp_icp_up_bias_ua_0p65"]), abs(blk["cp_icp_dn_bias_ua_0p65"])
         loop.closed(setup, st.need("calibration"), a.fref, a.settle, say, pump_ref=ref)
     st.go("closed", closed)
 

@@ -161,19 +161,26 @@ TPRE = 40e-9          # pre-roll: oscillator, LDO and dividers settle
 BIAS_TOL = 0.05       # the pump's UP and DN currents in the counted cycles against the biased pump's
 
 
+PULSE_MIN = 200e-12   # the narrowest pre-roll reference pulse; the PFD's reset pulse is 120 to 250 ps
+
+
 def lock_deck(pre=(), **kw):
     """sim/loop_lock.sp with its parameters set and, given pre-roll reference edges (s), vpre as a pulse at
-    each, shaped like vref's."""
+    each, shaped like vref's.  A pulse is half a period long, or half the time to the next edge where the
+    dividers' start puts two feedback edges closer (at ff_hot the first two came 3.26 ns apart)."""
     text = g.deck("loop_lock.sp", **kw)
     if len(pre) == 0:
         return text
     half = 0.5 / float(kw["fref"])
-    if pre[0] < 20e-12 or np.any(np.diff(pre) < half + 40e-12) or pre[-1] + half + 40e-12 > float(kw["tref1"]):
+    pre = np.asarray(pre, dtype=float)
+    nxt = np.append(pre[1:], float(kw["tref1"]))
+    width = np.minimum(half, 0.5 * (nxt - pre))
+    if pre[0] < 20e-12 or np.any(width < PULSE_MIN):
         raise g.BenchError(f"lock run: the pre-roll reference edges do not fit one pulse each: {pre}")
     points = ["0 0"]
-    for r in pre:
-        points.append(f"{r - 15e-12:.6e} 0 {r + 15e-12:.6e} {{vdd}} {r + half - 15e-12:.6e} {{vdd}} "
-                      f"{r + half + 15e-12:.6e} 0")
+    for r, w in zip(pre, width):
+        points.append(f"{r - 15e-12:.6e} 0 {r + 15e-12:.6e} {{vdd}} {r + w - 15e-12:.6e} {{vdd}} "
+                      f"{r + w + 15e-12:.6e} 0")
     line = "vpre rpre 0 0\n"
     if line not in text:
         raise g.BenchError("sim/loop_lock.sp has no line 'vpre rpre 0 0'")
@@ -230,7 +237,7 @@ def pump_in_lock(setup, folder, tr, off, lag, window, fref, pump_ref=None):
     span = t[sel][-1] - t[sel][0]
     up = abs(np.trapezoid(i_up[sel], t[sel])) / span * 1e6
     dn = abs(np.trapezoid(i_dn[sel], t[sel])) / span * 1e6
-    up_ref, dn_ref = pump_ref or biased_pump(setup)
+    up_ref, dn_ref = (pump_ref() if callable(pump_ref) else pump_ref) or biased_pump(setup)
     err = max(abs(up - up_ref) / up_ref, abs(dn - dn_ref) / dn_ref)
     if err > BIAS_TOL:
         raise g.BenchError(f"lock run: the pump's UP and DN currents over the counted cycles are {up:.4g} and "
@@ -257,7 +264,7 @@ def lock_runs(setup, band, tail, fref, vset, lag, kvco_mhz, pump_ref=None):
     """Start the transistor loop in lock: Newton steps on vctrl until the probe's feedback frequency is
     32 fref within 0.02 %, then the lock run with the pump biased from the start and the reference placed
     on the probe's feedback edges.  pump_ref: the biased pump's UP and DN currents (uA) where the corner's block
-    decks have measured them."""
+    decks have measured them, or a function that returns them once the lock run has ended."""
     b, tl = vco_sweep.bits(band, 4), vco_sweep.bits(tail, 2)
     common = dict(fref=fref, band3=b["3"], band2=b["2"], band1=b["1"], band0=b["0"],
                   tail1=tl["1"], tail0=tl["0"])

@@ -1836,3 +1836,13 @@ the pre-roll within 2.07 ps of the settled offset, the pump's currents 60.03 and
 
   Kvco at vmid moves 1.3 % at ss_cold (199.1 to 196.5 MHz/V). Runs: vco_sweep `curve` and `calibrate` on
   0a3ff6b against 3b81bb9 (branch realsources, not merged).
+
+### The pre-roll's reference pulses at ff_hot (SR-1)
+- **The lock run stopped at ff_hot in the clean-clone run of 1a3224b**: "the pre-roll reference edges do not fit
+  one pulse each". The dividers' start put the probe's first two feedback edges 3.26 ns apart, under the half
+  period of a pre-roll pulse. Fix: a pulse is half a period long, or half the time to the next edge, at least
+  200 ps. The lock stage alone at ff_hot, on that run's fit and settling run, then read 16.50 ps, the pump's
+  currents 0.35 % from the biased pump's and 10 of 10 cycles restoring.
+- **The lock stage waited for the block decks** for the biased pump's currents, which it reads only after its
+  run, and the pkdet deck on the bias cell (about 10 CPU minutes) ended last among them. Fix: the stage reads them
+  when its lock run has ended, and the block decks all run side by side.
