@@ -411,7 +411,8 @@ run. The README's results name the sign-off of a4db067, whose figures are the sa
        stage run alone at fd8e7ee, 32.54 ps, the currents 0.24 % from the biased pump's and 10 of 10 cycles
        restoring. At ss_cold, in a full loop run at c94799c, 33.78 ps, 0.13 % and 10 of 10 (failure notes).
        The measurement tests fail an unbiased pump.
-     - closed at tt and ss_cold; the other corners wait for the sign-off
+     - closed: in the clean-clone sign-off of fc42d21 lock reads 4.72 to 37.15 ps and lock_pump_bias_err_pct 0.08 to
+       0.70 % at the five corners
    * - SR-2
      - The plan's CPU budget is out of reach with what the specification asks on transistors
      - The loop and ripple benches repeated each corner's calibration, search and pump table (about 61 CPU

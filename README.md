@@ -13,9 +13,10 @@ loss of lock, watchdog, registers) with a self-checking Verilator bench, placed 
 OpenROAD flow in `flow/`; the loop model (`model/pll.py`), the real-number loop with the logic's RTL
 (`model/rnm/`), the model check against transistors and the noise budget are built; the top level takes the plan's
 ports with the logic inside through d_cosim. The quadrature divider div2q is drawn (`layout/div2q.tcl`), checked,
-extracted and signed off on its own, and every bench of the loop's sign-off simulates its extracted layout. The
-supply-ripple bench measures the stretch row supply_jitter, and `doc/datasheet.md` (`make datasheet`) is the
-document a user of the block reads first. What is not met or not built yet is listed in `signoff/pending`.
+extracted and signed off on its own, and every bench of the loop's sign-off simulates its extracted layout. One
+bench a corner (`sim/corner.py`, signoff's bench loop) simulates each thing once, from the VCO bench to the ten
+cycles on transistors and the supply-ripple paths of the stretch row supply_jitter, and `doc/datasheet.md`
+(`make datasheet`) is the document a user of the block reads first. What is not met or not built yet is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -110,49 +111,50 @@ comes from a failed run.
 ## Results
 
 Figures of the sign-off, `signoff run signoff/gielo.toml` as `.ci/run` runs it on a clean clone with CI=true and
-an empty HOME: commit a4db067, 2026-12-24. Every command-bench run finished (bench.status ok, 18 runs: blocks, loop
-and ripple at five corners, logic, reset and flow once), the measurement tests passed with no known miss, the drawn
-divider's verdict was SIGNOFF PASS div2q with its layout fault caught, and the loop's SIGNOFF OPEN, every miss being
-a row of `signoff/pending`, with all five of its planted faults caught; `.ci/run` exited 0 and wrote the plots and
-the datasheet of its own run into `build/datasheet`. The whole `.ci/run` took 72.1 minutes on 8 cores and 515 CPU
-minutes of user time (from `time` around it), against 74.5 minutes and 533 CPU minutes for b43d0a7: under the 100
-minutes that a run may take, still over the plan's 45 minutes and 200 CPU minutes (see "Sign-off time" below).
-Against the run of b43d0a7 every transistor and model figure is the same except ref_spur, which reads 0.11 to
-0.13 dB higher, since the spur's ripple is now fitted together with the line under it (failures notes, noise
-budget and reference spur). The logic bench runs 33 scenarios (the meter's stale window, CR-4, and the retry of a
-loop that does not lock, CR-5, among them), reset_unknown reads 0, and the flow's slack is read with the 5 %
-derate that its repair also sees (TR-4): setup 0.4971 ns and hold 0.1129 ns, against 0.35 and 0.1236 ns read
-without it. The table is
-written by `doc/results_table.py` from that run's `values.csv` (signoff's figures: for a row with samples its
-worst sample, for a sigma row its sigma), each figure against its limit; a row marked unmet or not built stands in
-`signoff/pending`. power, lock_typical, pkdet_sigma, the logic, flow, reset and top_readback rows are judged at tt
-only. jitter is an estimate from the noise budget (`make budget`), since ngspice has no periodic noise analysis.
-The goal total_power_mw, the loop's power and the logic's, reads 37.57 mW against 60 mW.
+an empty HOME: commit fc42d21, 2026-12-25. Every command-bench run finished (bench.status ok, 8 runs: loop at five
+corners, logic, reset and flow once), the measurement tests passed with no known miss, the drawn divider's verdict
+was SIGNOFF PASS div2q with its layout fault caught, and the loop's SIGNOFF OPEN, every miss being a row of
+`signoff/pending`, with all five of its planted faults caught; `.ci/run` exited 0 and wrote the plots and the
+datasheet of its own run into `build/datasheet`. The whole `.ci/run` took 58.5 minutes on 8 cores and 431 CPU
+minutes of user time (from `time` around it), against 72.1 minutes and 515 CPU minutes for a4db067.
+
+Against the run of a4db067 the transistor and model figures moved in three ways. The ten cycles now run on the
+biased pump (design review SR-1), so lock reads 4.7 to 37.2 ps instead of 14.5 to 48.3 ps and power 36.12 mW at tt
+instead of 35.79 (the pump draws its biased current). The one pump-charge table a corner sits at the loop fit's
+lock voltage, not at that of 156.25 MHz, so pump_slope_ratio reads 0.873 to 1.116 (0.882 to 1.071 before) and the
+loop bandwidths move by up to 3.5 %. pkdet_trip reads its trip against the bias cell's vref_pk (SR-6), 0.61 to
+2.71 %, and the new own row startup_cal_code reads 1 at every corner. Every other row moved by less than a tenth of
+its margin. The table is written by `doc/results_table.py` from that run's `values.csv` (signoff's figures: for a
+row with samples its worst sample, for a sigma row its sigma), each figure against its limit; a row marked unmet
+or not built stands in `signoff/pending`. power, lock_typical, pkdet_sigma, the logic, flow, reset and
+top_readback rows are judged at tt only. jitter is an estimate from the noise budget (`make budget`), since
+ngspice has no periodic noise analysis. The goal total_power_mw, the loop's power and the logic's, reads 37.90 mW
+against 60 mW.
 
 <!-- results table: written by doc/results_table.py from the run named above -->
 The margin column gives the distance of the worst corner's figure from its limit, positive inside the limit, in the row's unit and, where the limit is a nonzero level in a linear unit, as a share of the limit.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | margin | status |
 |---|---|---|---|---|---|---|---|---|
-| vco_fmin (GHz) | ≤ 4.8 | 4.475 | 4.261 | 4.301 | 4.677 | 4.654 | 0.1227 at ff_cold (3 %) | met |
-| vco_fmax (GHz) | ≥ 5.0 | 5.579 | 5.389 | 5.516 | 5.743 | 5.68 | 0.3895 at ss_hot (8 %) | met |
-| band_overlap (%) | ≥ 30 | 57.87 | 49.9 | 51.2 | 64.5 | 63.31 | 19.9 at ss_hot (66 %) | met |
+| vco_fmin (GHz) | ≤ 4.8 | 4.475 | 4.262 | 4.302 | 4.677 | 4.654 | 0.1227 at ff_cold (3 %) | met |
+| vco_fmax (GHz) | ≥ 5.0 | 5.579 | 5.389 | 5.516 | 5.744 | 5.68 | 0.3894 at ss_hot (8 %) | met |
+| band_overlap (%) | ≥ 30 | 57.91 | 49.89 | 51.17 | 64.53 | 63.09 | 19.89 at ss_hot (66 %) | met |
 | swing_min (V) | ≥ 0.7 | 0.8448 | 0.7615 | 0.8735 | 0.9909 | 0.8583 | 0.0615 at ss_hot (9 %) | met |
 | swing_max (V) | ≤ 1.2 | 0.9242 | 0.852 | 0.963 | 1.052 | 0.918 | 0.148 at ff_cold (12 %) | met |
-| loop_bw_min (MHz) | ≥ 1.2 | 1.789 | 1.585 | 1.655 | 2.017 | 1.765 | 0.3849 at ss_hot (32 %) | met |
-| loop_bw_max (MHz) | ≤ 3.5 | 2.214 | 2.141 | 2.342 | 2.423 | 2.322 | 1.077 at ff_cold (31 %) | met |
-| phase_margin (deg) | ≥ 55 | 62.63 | 63.05 | 62.92 | 61.28 | 60.92 | 5.923 at ff_hot (11 %) | met |
-| jitter (ps), an estimate | ≤ 1.5 | 0.4177 | 0.4981 | 0.4294 | 0.3363 | 0.3772 | 1.002 at ss_hot (67 %) | met |
-| ref_spur (dBc) | ≤ -40 | -81.74 | -80.68 | -78.39 | -81.42 | -81.55 | 38.39 at ss_cold | met |
+| loop_bw_min (MHz) | ≥ 1.2 | 1.795 | 1.567 | 1.601 | 2.06 | 1.785 | 0.3665 at ss_hot (31 %) | met |
+| loop_bw_max (MHz) | ≤ 3.5 | 2.223 | 2.115 | 2.259 | 2.463 | 2.347 | 1.037 at ff_cold (30 %) | met |
+| phase_margin (deg) | ≥ 55 | 62.64 | 63.1 | 63.05 | 61.42 | 61.02 | 6.016 at ff_hot (11 %) | met |
+| jitter (ps), an estimate | ≤ 1.5 | 0.4169 | 0.5011 | 0.4366 | 0.3336 | 0.3717 | 0.9989 at ss_hot (67 %) | met |
+| ref_spur (dBc) | ≤ -40 | -81.74 | -80.68 | -78.41 | -81.42 | -81.55 | 38.41 at ss_cold | met |
 | quadrature (ps) | ≤ 6 | 2.491 (worst of 30) | 2.716 (worst of 30) | 3.284 (worst of 30) | 2.853 (worst of 30) | 2.451 (worst of 30) | 2.716 at ss_cold (45 %) | met |
-| power (mW) | ≤ 60 | 35.79 |  |  |  |  | 24.21 (40 %) | met |
-| cold_start (us) | ≤ 30 | 27.8 | 28.34 | 28.07 | 27.57 | 28.31 | 1.66 at ss_hot (6 %) | met |
-| supply_jitter (ps) | ≤ 1.0 | 14.64 | 26.28 | 59.57 | 10.08 | 7.979 | -58.57 at ss_cold (-5857 %) | unmet at tt, ss_hot, ss_cold, ff_cold, ff_hot |
+| power (mW) | ≤ 60 | 36.12 |  |  |  |  | 23.88 (40 %) | met |
+| cold_start (us) | ≤ 30 | 27.79 | 28.33 | 28.07 | 27.57 | 28.3 | 1.67 at ss_hot (6 %) | met |
+| supply_jitter (ps) | ≤ 1.0 | 14.74 | 26.3 | 59.46 | 10.1 | 8.012 | -58.46 at ss_cold (-5846 %) | unmet at tt, ss_hot, ss_cold, ff_cold, ff_hot |
 | pkdet_sigma (V) | ≤ 0.01 | 0.008203 (sigma of 30) |  |  |  |  | 0.001797 (18 %) | met |
-| settle (ps) | ≤ 30 | 0.06855 | 10.01 | 11.96 | 5.732 | 10.67 | 18.04 at ss_cold (60 %) | met |
-| lock (ps) | ≤ 100 | 35.5 | 14.45 | 47.48 | 38.93 | 48.25 | 51.75 at ff_hot (52 %) | met |
-| lock_typical (ps) | ≤ 100 | 35.5 |  |  |  |  | 64.5 (64 %) | met |
-| model_check (%) | ≤ 10 | 3.229 | 2.973 | 3.921 | 2.972 | 2.691 | 6.079 at ss_cold (61 %) | met |
+| settle (ps) | ≤ 30 | 0.03264 | 10.01 | 11.58 | 5.705 | 10.82 | 18.42 at ss_cold (61 %) | met |
+| lock (ps) | ≤ 100 | 32.29 | 4.723 | 37.15 | 31.18 | 16.5 | 62.85 at ss_cold (63 %) | met |
+| lock_typical (ps) | ≤ 100 | 32.29 |  |  |  |  | 67.71 (68 %) | met |
+| model_check (%) | ≤ 10 | 3.298 | 2.949 | 3.88 | 2.902 | 2.663 | 6.12 at ss_cold (61 %) | met |
 | logic_failures | ≤ 0 | 0 |  |  |  |  | 0 | met |
 | logic_scenarios | ≥ 6 | 33 |  |  |  |  | 27 | met |
 | reset_unknown | ≤ 0 | 0 |  |  |  |  | 0 | met |
@@ -169,24 +171,25 @@ The margin column gives the distance of the worst corner's figure from its limit
 | own: startup_vdd_vco (%) | ≤ 1.0 | 0.01916 | 0.09813 | 0.1 | 0.004702 | 0.003723 | 0.9 at ss_cold (90 %) | met |
 | own: hold_from_0v (ns) | ≤ 1000 | 415.1 | 559.6 | 500.1 | 300.6 | 337.4 | 440.4 at ss_hot (44 %) | met |
 | own: hold_from_1v4 (ns) | ≤ 1000 | 563 | 805.5 | 895.4 | 378.3 | 393.6 | 104.6 at ss_cold (10 %) | met |
-| own: pump_slope_ratio | ≥ 0.85 ≤ 1.15 | 0.8816 | 1.071 | 0.9078 | 0.8969 | 0.9045 | 0.0316 at tt | met |
+| own: pump_slope_ratio | ≥ 0.85 ≤ 1.15 | 0.8952 | 0.932 | 0.8728 | 1.116 | 0.9078 | 0.0228 at ss_cold | met |
 | own: outbuf_sigma (ps) | ≤ 0.8 | 0.4299 (sigma of 30) | 0.5292 (sigma of 30) | 0.6868 (sigma of 30) | 0.3602 (sigma of 30) | 0.3324 (sigma of 30) | 0.1132 at ss_cold (14 %) | met |
 | own: iq_skew (ps) | ≤ 1.0 | 0.01063 | 0.009375 | 0.01688 | 0.01188 | 0.00125 | 0.9831 at ss_cold (98 %) | met |
 | own: quad_delay_sigma_i (ps) | ≤ 0.8 | 0.8026 (sigma of 30) | 1.146 (sigma of 30) | 0.931 (sigma of 30) | 0.6545 (sigma of 30) | 1.386 (sigma of 30) | -0.5856 at ff_hot (-73 %) | unmet at tt, ss_hot, ss_cold, ff_hot |
 | own: quad_delay_sigma_ib (ps) | ≤ 0.8 | 0.752 (sigma of 30) | 1.029 (sigma of 30) | 0.8684 (sigma of 30) | 0.5956 (sigma of 30) | 1.614 (sigma of 30) | -0.8141 at ff_hot (-102 %) | unmet at ss_hot, ss_cold, ff_hot |
 | own: quad_delay_sigma_q (ps) | ≤ 0.8 | 0.777 (sigma of 30) | 0.9026 (sigma of 30) | 0.9743 (sigma of 30) | 0.6893 (sigma of 30) | 1.306 (sigma of 30) | -0.5055 at ff_hot (-63 %) | unmet at ss_hot, ss_cold, ff_hot |
 | own: quad_delay_sigma_qb (ps) | ≤ 0.8 | 0.752 (sigma of 30) | 1.093 (sigma of 30) | 0.989 (sigma of 30) | 0.5608 (sigma of 30) | 1.444 (sigma of 30) | -0.6438 at ff_hot (-80 %) | unmet at ss_hot, ss_cold, ff_hot |
-| own: pkdet_trip (%) | ≤ 3 | 0.2275 | 0.04046 | 0.1345 | 0.7734 | 1.866 | 1.134 at ff_hot (38 %) | met |
-| own: startup_vco_freq (MHz) | ≤ 5 | 1.547 | 1.639 | 2.466 | 1.283 | 2.791 | 2.209 at ff_hot (44 %) | met |
+| own: pkdet_trip (%) | ≤ 3 | 1.042 | 1.164 | 0.613 | 0.8221 | 2.708 | 0.292 at ff_hot (10 %) | met |
+| own: startup_vco_freq (MHz) | ≤ 5 | 2.262 | 1.855 | 2.803 | 1.028 | 2.663 | 2.197 at ss_cold (44 %) | met |
+| own: startup_cal_code | ≥ 1 | 1 | 1 | 1 | 1 | 1 | 0 at tt | met |
 | own: ldo_noise (nV/rtHz) | ≤ 40 | 31.79 | 39.25 | 28.45 | 24.73 | 35.02 | 0.75 at ss_hot (2 %) | met |
 | own: top_readback | ≥ 1 | 1 |  |  |  |  | 0 | met |
 | own: drift_kvco (MHz/V) | ≥ 60 | 151.1 | 130.1 | 56.61 | 149.8 | 167.2 | -3.39 at ss_cold (-6 %) | unmet at ss_cold |
 | own: drift_swing_min (V) | ≥ 0.7 | 0.7307 | 0.7725 | 0.7049 | 0.7477 | 0.8564 | 0.0049 at ss_cold (1 %) | met |
 | own: drift_swing_max (V) | ≤ 1.2 | 1.1 | 1.031 | 0.9521 | 1.032 | 1.187 | 0.013 at ff_hot (1 %) | met |
 
-Wall time of the command benches in that run, least to most over the corners: blocks.block_decks_wall_s 3 to 6 min; blocks.blocks_wall_s 34 to 52 min; blocks.budget_wall_s 2 to 3 min; blocks.drift_wall_s 2 to 27 min; blocks.pump_charge_wall_s 4 to 8 min; blocks.rnm_wall_s 1 to 2 min; blocks.spur_wall_s 1 to 2 min; blocks.startup_vco_wall_s 5 to 9 min; blocks.startup_wall_s 0 to 0 min; blocks.transistor_wall_s 2 to 3 min; blocks.vco_bench_wall_s 12 to 33 min; flow.flow_wall_s 10 to 10 min; loop.calibration_wall_s 5 to 11 min; loop.lock_wall_s 8 to 12 min; loop.loop_wall_s 22 to 32 min; loop.model_check_transistor_wall_s 5 to 11 min; loop.model_check_wall_s 15 to 27 min; loop.pump_charge_wall_s 2 to 5 min; loop.settle_wall_s 7 to 14 min; loop.top_wall_s 27 to 27 min; reset.reset_wall_s 0 to 0 min; ripple.lock_wall_s 4 to 12 min; ripple.ripple_wall_s 12 to 20 min.
+Wall time of the command benches in that run, least to most over the corners: flow.flow_wall_s 17 to 17 min; loop.budget_wall_s 1 to 5 min; loop.calibration_wall_s 0 to 0 min; loop.drift_wall_s 4 to 34 min; loop.lock_wall_s 6 to 18 min; loop.loop_wall_s 53 to 56 min; loop.model_check_transistor_wall_s 5 to 16 min; loop.pump_charge_wall_s 8 to 11 min; loop.rnm_wall_s 1 to 2 min; loop.settle_wall_s 12 to 20 min; loop.spur_wall_s 2 to 3 min; loop.startup_vco_wall_s 10 to 14 min; loop.transistor_wall_s 1 to 5 min; loop.vco_bench_wall_s 16 to 38 min; reset.reset_wall_s 0 to 0 min.
 
-CPU time of their simulations where a bench prints it, least to most over the corners and the sum: blocks.blocks_cpu_s 39 to 57 min, 240 in all; blocks.drift_core_min 3 to 25 min, 38 in all; blocks.pump_charge_cpu_s 9 to 12 min, 49 in all; blocks.vco_bench_core_min 15 to 36 min, 106 in all; flow.flow_cpu_s 10 to 10 min, 10 in all; loop.calibration_cpu_s 3 to 8 min, 26 in all; loop.lock_cpu_s 8 to 10 min, 43 in all; loop.loop_cpu_s 31 to 44 min, 178 in all; loop.model_check_cpu_s 13 to 17 min, 72 in all; loop.model_check_pump_cpu_s 3 to 5 min, 20 in all; loop.model_check_transistor_cpu_s 9 to 12 min, 50 in all; loop.pump_charge_cpu_s 3 to 5 min, 18 in all; loop.settle_cpu_s 5 to 7 min, 29 in all; loop.top_cpu_s 8 to 8 min, 8 in all; reset.reset_cpu_s 0 to 0 min, 0 in all; ripple.ripple_bias_cpu_s 0 to 0 min, 1 in all; ripple.ripple_cpu_min 7 to 12 min, 47 in all; ripple.ripple_delay_cpu_s 0 to 0 min, 1 in all; ripple.ripple_lock_cpu_s 3 to 9 min, 25 in all; ripple.ripple_osc_cpu_s 4 to 4 min, 20 in all; ripple.ripple_pump_filter_cpu_s 0 to 0 min, 0 in all.
+CPU time of their simulations where a bench prints it, least to most over the corners and the sum: flow.flow_cpu_s 9 to 9 min, 9 in all; loop.drift_core_min 3 to 17 min, 29 in all; loop.lock_cpu_s 6 to 8 min, 35 in all; loop.loop_cpu_s 69 to 92 min, 383 in all; loop.model_check_cpu_s 8 to 10 min, 46 in all; loop.model_check_pump_cpu_s 0 to 0 min, 2 in all; loop.model_check_transistor_cpu_s 7 to 9 min, 42 in all; loop.pump_charge_cpu_s 5 to 6 min, 29 in all; loop.settle_cpu_s 5 to 6 min, 29 in all; loop.stage_block_decks_cpu_s 12 to 16 min, 69 in all; loop.stage_calibration_cpu_s 0 to 0 min, 0 in all; loop.stage_closed_cpu_s 10 to 14 min, 64 in all; loop.stage_drift_cpu_s 3 to 17 min, 29 in all; loop.stage_model_check_cpu_s 0 to 0 min, 0 in all; loop.stage_model_cpu_s 3 to 4 min, 19 in all; loop.stage_pump_cpu_s 5 to 6 min, 29 in all; loop.stage_ripple_cpu_s 3 to 3 min, 16 in all; loop.stage_ripple_side_cpu_s 0 to 1 min, 2 in all; loop.stage_startup_cpu_s 0 to 0 min, 1 in all; loop.stage_startup_vco_cpu_s 4 to 4 min, 20 in all; loop.stage_top_cpu_s 7 to 7 min, 7 in all; loop.stage_vco_cpu_s 11 to 25 min, 77 in all; loop.vco_bench_core_min 11 to 25 min, 77 in all; reset.reset_cpu_s 0 to 0 min, 0 in all.
 <!-- end of results table -->
 
 ## The pump's gain
@@ -195,11 +198,12 @@ The loop's gain is the slope of the charge that the PFD and pump deliver per ref
 offset, at the offset where the loop locks. `model/check/pump_charge.py` measures it on transistors, with the bias
 cell feeding the pump and the loop filter on its output, one two-cycle run an offset (the first cycle warms up the
 pump's nodes). The maximum step is 2.5 ps, and halving it moved the charge by 0.02 to 0.26 % in the sign-off.
-The offsets run out to ±500 ps, and 10 ps apart within ±100 ps of the lock offset. The blocks bench measures it
-at the lock voltage of 156.25 MHz on the band the search picks, and its slope at the lock offset is the Icp of
-every model row (loop_bw_*, phase_margin, jitter, cold_start and the noise budget). The real-number loop takes the whole table.
-The model check measures its own table at the loop's lock voltage and starts the transistor side at the zero of
-that deck with its own fb edge (doc/failures.md, the model check's start).
+The offsets run out to ±500 ps, and 10 ps apart within ±100 ps of the lock offset. The corner's bench measures
+it once, at the loop fit's lock voltage at 153.125 MHz on the preset band, and its slope at the lock offset is the
+Icp of every model row (loop_bw_*, phase_margin, jitter, cold_start and the noise budget). The real-number loop
+takes the whole table, and so does the model check, which starts the transistor side at the zero of its own
+deck with its own fb edge (doc/failures.md, the model check's start). Until the one bench a corner, the blocks
+bench measured the table at the lock voltage of 156.25 MHz and the model check a second one of its own.
 
 The earlier pump gave two to three times its DC current near lock (design review CR-1). Its switch pairs are now
 timed from up and dn alone, and the PFD's outputs carry no pass-gate complement (doc/failures.md, pump charge
@@ -288,12 +292,12 @@ the results table (rows logic_power and flow_*); the goal total_power_mw adds lo
 
 ## Supply ripple
 
-The ripple bench (`sim/ripple.py`) applies a 1 MHz sine of 20 mV amplitude to vdd18 (the stricter reading of the
+The ripple stage of the corner's bench (`sim/ripple.py`) applies a 1 MHz sine of 20 mV amplitude to vdd18 (the stricter reading of the
 specification's 20 mV) at the lock point that the logic's calibration and search find at 153.125 MHz. Each path is
 measured on transistors at the corner: the oscillator with its LDO and the bias taps' ripple from an .ac of the
 whole core, the feedback chain's delay and the lane buffers' delays at vdd18 ± 20 mV. The loop's transfer at 1 MHz
 comes from the linear loop of `model/pll.py`, because a closed-loop transient of 3 µs on the transistor PFD, pump
-and bias took 610 CPU seconds at tt. In the sign-off named in Results the feedback chain dominates at every
+and bias took 610 CPU seconds at tt. In the sign-off of a4db067 the feedback chain dominates at every
 corner: at tt its delay moves by 10.5 ps for +20 mV and reaches the lanes as 22.9 ps peak to peak (|H| = 1.09 at 1
 MHz), against 12.8 ps from the oscillator path (|1 − H| = 0.80; the regulator passes −25 dB) and 6.9 ps from the
 lane buffers, 14.6 ps in all after the phasors' partial cancellation; at ss_cold the feedback chain's share is
@@ -303,7 +307,29 @@ in `signoff/pending`.
 
 ## Sign-off time
 
-The clean-clone `.ci/run` named in Results took 72.1 minutes on 8 cores for 515 CPU minutes, against 74.5 minutes
+The clean-clone `.ci/run` named in Results took 58.5 minutes on 8 cores for 431 CPU minutes. Its one bench a
+corner, loop (`sim/corner.py`), took 383 CPU minutes over the five corners, against 465 for the three benches
+blocks, loop and ripple in the run of a4db067, and ran 52.7 to 56.2 minutes a corner with all five side by side
+(the blocks bench alone ran 34 to 52 minutes there). Each stage prints the CPU of its own ngspice runs; over the
+five corners, in CPU minutes:
+
+| stage | what | CPU minutes |
+|---|---|---|
+| vco | the VCO bench: calibrations, band curves (50 mV only where a lock point can sit), the model's table | 76.5 |
+| block_decks | PFD, pump, LDO, filter and pkdet decks (the pkdet deck on the bias cell, about 10 minutes a corner) | 69.4 |
+| closed | the settling run, the lock start and the ten cycles on the biased pump | 63.8 |
+| model_check | the step runs (a child process, its own figure model_check_cpu_s) | 46.0 |
+| pump | the one pump-charge table | 29.3 |
+| drift | the drift cases | 28.9 |
+| startup_vco | the LR-1 deck in the sequencer's timing | 19.5 |
+| model | spur and noise budget decks | 19.0 |
+| ripple | the oscillator's ripple run | 16.4 |
+| top, ripple_side, startup | the top deck at tt, the bias .ac and delay runs, the DR-6 decks | 10.0 |
+
+The VCO slice and the detector's 30 samples on the bias cell (design review CR-8) would cost about 270 and 100
+CPU minutes more, which the 80 minutes that a run may take do not hold (pending real_sources_slice).
+
+Before, the clean-clone `.ci/run` of a4db067 took 72.1 minutes on 8 cores for 515 CPU minutes, against 74.5 minutes
 and 533 CPU minutes for b43d0a7, 102 and 756 for caa701a and 119.7 and 928 for bebe1ed. It also runs more than
 those: the reset test, the measurement tests, the logic's 33 scenarios and the plots and datasheet of its own run.
 The cuts, each shown at one or two corners in `doc/failures.md` (sign-off time):
@@ -339,8 +365,8 @@ Each row that the sign-off still misses, with its best figure and the attempts r
 |---|---|---|---|
 | drift_kvco (≥ 60 MHz/V) | 56.61 MHz/V at ss_cold (92.6 with div2q's schematic) | none yet, beyond the three on the drift swing rows | the varactor bias follows vdd18 and the search point ignores temperature (CR-3); vbv and vmid from the bandgap |
 | quad_delay_sigma_* (≤ 0.8 ps) | attempt 1: 0.74 ps at ff_hot, 0.88 at ss_hot, 1.07 at ss_cold | 1 of 3: div2q's data and cross pairs doubled in width, backed out until a full sign-off judges its tank load | div2q's duty error, which each buffer's duty correction turns into delay spread |
-| supply_jitter (stretch, ≤ 1 ps) | 7.98 ps at ff_hot (14.64 at tt, 59.57 at ss_cold) | none yet | the feedback chain's supply sensitivity, then the regulator's rejection (CR-2) |
-| signoff_time (45 minutes, 200 CPU minutes) | 72.1 minutes, 515 CPU minutes (a4db067) | 3: attempt 1 (the pump-charge and model-check steps paced, drift inside blocks, the short decks, the lock start and the quad step cut; 102 minutes, 756); attempt 2 (the VCO slice's reading windows, the model check's table and frequency step, the ripple bench's reads; 74.5 minutes, 533); attempt 3 (the detector's samples ended at the trip; one transient a pump-charge table tried and not taken; 72.1 minutes, 515) | the transistor VCO slice's calibrations and curves at 50 steps a cycle and the PFD's 270 transistors in every pump deck: a change of what the plan simulates (README, Sign-off time) |
+| supply_jitter (stretch, ≤ 1 ps) | 8.01 ps at ff_hot (14.74 at tt, 59.46 at ss_cold; fc42d21) | none yet | the feedback chain's supply sensitivity, then the regulator's rejection (CR-2) |
+| signoff_time (45 minutes, 200 CPU minutes) | 58.5 minutes, 431 CPU minutes (fc42d21) | 3: attempt 1 (the pump-charge and model-check steps paced, drift inside blocks, the short decks, the lock start and the quad step cut; 102 minutes, 756); attempt 2 (the VCO slice's reading windows, the model check's table and frequency step, the ripple bench's reads; 74.5 minutes, 533); attempt 3 (the detector's samples ended at the trip; one transient a pump-charge table tried and not taken; 72.1 minutes, 515); since then one bench a corner and the plan's cuts (58.5 minutes, 431) | the transistor VCO slice's calibrations and curves at 50 steps a cycle and the PFD's 270 transistors in every pump deck: a change of what the plan simulates (README, Sign-off time) |
 
 ## Documents
 
