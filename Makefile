@@ -7,7 +7,7 @@ CORNER ?= tt
 TEMP ?=
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist layout extracted divider loop blocks drift budget model-check model-test measure-test logic reset flow ripple test plots datasheet clean check-kit check-python
+.PHONY: all netlist layout extracted divider loop blocks pfd gain drift budget model-check model-test measure-test logic reset flow ripple test plots datasheet clean check-kit check-python
 all: netlist
 
 check-kit:
@@ -76,6 +76,15 @@ drift: check-python netlist extracted
 
 ripple: check-python netlist extracted
 	$(call each_corner,ripple,sim/corner.py --part ripple)
+
+# The model rows' own bench (sim/gain.py, signoff's bench gain, at tt in the sign-off): the loop's gain at the
+# reference's ends and middle.
+gain: check-python netlist extracted
+	$(call each_corner,gain,sim/gain.py)
+
+# The PFD's deck (sim/pfd.py, signoff's bench pfd): reset pulse and perr cases.
+pfd: check-python netlist extracted
+	$(call each_corner,pfd,sim/pfd.py)
 
 budget: check-python netlist extracted
 	$(call each_corner,budget,model/budget.py)

@@ -77,7 +77,7 @@ run. The README's results name the sign-off of a4db067, whose figures are the sa
      - perr from the PFD (an UP or DN pulse over 0.4 ns). Lock after 64 clean cycles, loss of lock on perr in 4
        of 16 cycles or the running sum leaving ±2 (``xschem/pfd.sch``, ``rtl/``).
      - logic: scenarios railed_fast, railed_quiet, ref_step, band_override, perr_dirs and amp_drop, and the
-       planted fault loss_ignores_count. blocks: ``sim/pfd_tb.sp`` at every corner (own rows perr_caught and
+       planted fault loss_ignores_count. pfd: ``sim/pfd_tb.sp`` at every corner (own rows perr_caught and
        perr_quiet).
      - closed
    * - DR-5
@@ -160,7 +160,7 @@ run. The README's results name the sign-off of a4db067, whose figures are the sa
      - high
      - perr is sticky, flags UP without DN or DN without UP, and is held two reference cycles
        (``xschem/pfd.sch``).
-     - blocks: ``sim/pfd_tb.sp``, own rows perr_caught and perr_quiet. logic: scenario perr_dirs.
+     - pfd: ``sim/pfd_tb.sp``, own rows perr_caught and perr_quiet. logic: scenario perr_dirs.
      - closed
    * - LR-1
      - The VCO's start knocks the varactor bias
@@ -431,15 +431,70 @@ run. The README's results name the sign-off of a4db067, whose figures are the sa
        there too (the calibration's dwell, the tuning curves' grid). Row startup_cal_code at every corner. Each
        stage prints its CPU; the README gives the bench's wall and CPU time from the clean-clone run.
      - closed; the plan's 45 minutes and 200 CPU minutes stay unmet (pending signoff_time)
+   * - SR-3
+     - A short bench at the reference ends does not stand for the loop rows
+     - At tt the least bandwidth over lock points is 1.789 MHz (150.2 MHz, band 9) while the reference's ends
+       give 1.945 and 2.127 MHz, and a pump slope 25 to 41 % low fails loop_bw_min at ss_hot while a bench at tt
+       would pass. A pump fault had no row of its own short enough to rerun.
+     - medium
+     - The bench ``gain`` (``sim/gain.py``) calibrates and searches the slice at 150, 153.125 and 156.25 MHz at
+       tt, reads Kvco at lock from the band's curve and the pump's charge slope at that lock voltage, and puts them
+       through the model (rows gain_bw_min, gain_bw_max, gain_phase_margin). It stands for a pump or PFD fault
+       only; the loop rows over every lock point and corner stay on the corner's bench. The three references share
+       their search's oscillator runs.
+     - At tt (``make gain CORNER=tt``, 293 s wall, 821 CPU s) 1.9707, 2.1365 and 2.0794 MHz and 62.94 to 63.10
+       degrees, within 0.9, 0.1 and 2.5 % of the model of the corner's bench at the same reference, band and lock
+       voltage in the clean-clone run of fc42d21 (1.9532, 2.1343 and 2.1332 MHz). The planted fault
+       ``tests/faults/pump_diode_two_units.patch`` (the pump's reference diode drawn with two units, half the
+       current) reads 1.0556 to 1.1528 MHz and fails gain_bw_min (failure notes).
+     - closed
+   * - SR-4
+     - The cold-start timeline of the plan is not the logic's
+     - The sequencer reads up to two 256-cycle check windows and waits twice in S_REL, 26.7 µs before the loop
+       settles against the plan's 25 µs. The real-number loop gives 28.34 µs at ss_hot, 6 % inside the row.
+     - medium
+     - Not built. Windows of 64, 64, 128 and 256 cycles for the search's steps would give back about 6.8 µs,
+       but they change the meter and the sequencer, the logic scenarios at band edges, the flow and the
+       real-number cold start at every corner, which waits for its own change.
+     - Row cold_start at every corner holds (28.33 µs at ss_hot in the clean-clone run of fc42d21).
+     - open (pending search_windows)
+   * - SR-5
+     - The tuning reserve is printed on the old threshold, and ss_hot's search disagrees with the logic's
+     - ``sim/vco_bench.py`` counted usable tuning where Kvco is at least 60 MHz/V and no row read it. At ss_hot the
+       bench's own search left three lock points unreachable where the logic's search picks band 4.
+     - medium
+     - The model counts the reserve where the loop rows still hold, on the Kvco of each 50 mV segment of the
+       band's table and the pump's slope, below and above every lock point of 150 to 156.25 MHz in 0.1 MHz steps
+       on the band and code that the logic's search picks in the real-number loop. Own rows tuning_reserve (at
+       least 45 MHz) and lock_points_unreachable (zero). The VCO bench prints its own search's unreachable points
+       as a figure. The drift cases still calibrate on the bench's own search.
+     - Rows tuning_reserve and lock_points_unreachable at every corner. Recomputed from the clean-clone run of
+       fc42d21: 9.94 MHz at ss_hot (below 153.7 MHz, band 4) to 33.08 at ff_cold, no lock point unreachable.
+     - open (pending tuning_reserve)
    * - SR-6
      - The detector's benches take their reference from an ideal source
      - ``sim/pkdet_tb.sp`` and ``sim/detector_tb.sp`` fed vref_pk from a 0.30·vdd18 source. With vref_pk one tap
        low (t30 to t20 in ``xschem/bias.sch``, 0.343 V at ss_hot) pkdet_trip still read 0.04 %.
      - high
-     - ``sim/pkdet_tb.sp`` takes vref_pk from the bias cell with the idle pump on icp_ref, bias_fast high
-       through the detector's start as the sequencer has it (with fast low the start's charge stayed on CF1 and
-       the trip read 3.69 % at ff_hot). ``sim/detector_tb.sp`` stays on the source: on the cell a sample costs
-       198 s against 24 s, about 100 CPU minutes more for the 30 samples.
+     - ``sim/pkdet_tb.sp`` takes vref_pk from the bias cell, bias_fast high through the detector's start as the
+       sequencer has it (with fast low the start's charge stayed on CF1 and the trip read 3.69 % at ff_hot). The
+       idle pump on the cell's icp_ref and vmid moved the trip by under 0.0001 % and cost half the deck's CPU, so
+       it is left off. ``sim/detector_tb.sp`` stays on the source: on the cell a sample costs 198 s against 24 s,
+       about 100 CPU minutes more for the 30 samples.
      - pkdet_trip on the cell at every corner (failure notes). With the slip on a copy, 16.6 % at ss_hot, and at
        tt the trip measure fails (amp_ok high before the ramp).
      - open for the detector's samples (pending real_sources_slice)
+   * - SR-7
+     - The PFD's reset pulse has a budget but no row
+     - The plan gives the reset pulse 120 to 250 ps at every corner and ``sim/pfd_tb.sp`` printed it (248.5 ps at
+       ss_cold), but no row read it.
+     - medium
+     - Own row pfd_reset_pulse (120 to 250 ps) at every corner. The PFD's deck leaves the loop bench for a bench
+       of its own, ``pfd`` (``sim/pfd.py``, with the rows perr_caught and perr_quiet), so that a slip in the PFD
+       reruns about two CPU minutes a corner, not the corner's whole bench. The delay is not re-centred: 1.5 ps
+       of margin at ss_cold stays, since any change to the reset moves the pump's charge table and every loop
+       row, which only a run of the whole loop can judge.
+     - Row pfd_reset_pulse at every corner. The planted fault ``tests/faults/pfd_reset_lowpower_inverter.patch``
+       (the reset's last inverter drawn as clkinvlp_2) reads 403.2 ps at ss_cold (``python3 sim/pfd.py`` on a
+       patched copy).
+     - closed

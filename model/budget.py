@@ -163,7 +163,7 @@ def _run_isf(setup, tag, lp, vddv, qkick, dvdd, tsup, tstop, dtk, gates=()):
         if line not in text:
             raise g.BenchError(f"sim/vco_isf.sp has no line '{line}'")
         text = text.replace(line, line + extra)
-    g.run_ngspice(text, folder, "vco_isf", timeout=3000)
+    g.run_ngspice(text, folder, "vco_isf")
     try:
         d = np.loadtxt(folder / "isf_wave.txt")
     except (OSError, ValueError) as e:
@@ -260,7 +260,7 @@ def run_vco_noise(setup, lp, vddv, vp, vn, vcm, vg):
                   f"wrdata vco_pt{k}.txt onoise_spectrum", "setplot const"]
     text = head + "\n".join(block) + "\n" + tail[tail.index(".endc"):]
     folder = setup.provision(setup.dir / "budget" / "noise_vco")
-    g.run_ngspice(text, folder, "noise_vco", timeout=3000)
+    g.run_ngspice(text, folder, "noise_vco")
     fg, sg = _spectrum(folder / "vco_gate_noise.txt")
     pts = [_spectrum(folder / f"vco_pt{k}.txt") for k in range(len(vp))]
     return {"fg": fg, "sg": sg, "f": pts[0][0], "s": np.array([p[1] for p in pts])}

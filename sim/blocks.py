@@ -8,7 +8,8 @@
    real-number loop's pump (design review CR-1).
 4. The model at this corner: the real-number loop with the logic's RTL (model/rnm/run.py, cold start over fref
    150 to 156.25 MHz in 0.1 MHz steps, which also gives the bands the logic's search picks), the linear loop
-   over those lock points (model/pll.py: loop bandwidth and phase margin), the reference spur (sim/spur.py: the
+   over those lock points (model/pll.py: loop bandwidth and phase margin), the tuning reserve where the loop
+   rows hold (design review SR-5), the reference spur (sim/spur.py: the
    transistor PFD, pump and filter in lock with the gain at the lock point) and the noise budget
    (model/budget.py: the jitter row, an estimate).
 A design that cannot be calibrated or locked leaves the rows that need it unmeasured (a design miss, said
@@ -28,6 +29,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import gielo_sim as g
 import spur
 import pll
+import vco_bench
 import budget
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model" / "rnm"))
 import run as rnm_run
@@ -93,7 +95,7 @@ def startup_vco(setup, cal_code):
     text = g.deck("startup_vco.sp", tcyc=f"{cyc:.6e}", tstep=f"{24 * cyc:.6e}",
                   tff=f"{tvco + 96 * cyc:.6e}", twin=f"{tvco + (96 + 16) * cyc:.6e}")
     t0 = time.time()
-    f = g.run_ngspice(text, folder, "startup_vco", timeout=3000)
+    f = g.run_ngspice(text, folder, "startup_vco")
     for k in ("startup_vco_freq_err_mhz", "startup_vco_code"):
         if k not in f:
             raise g.BenchError(f"{folder}: startup_vco.sp printed no {k}")
@@ -102,33 +104,48 @@ def startup_vco(setup, cal_code):
     return f
 
 
-BLOCK_DECKS = [("pfd", "pfd_tb.sp"), ("cp", "cp_tb.sp"), ("cp", "cp_bias_tb.sp"), ("ldo", "ldo_tb.sp"),
-               ("pkdet", "pkdet_tb.sp"), ("lf", "lf_tb.sp")]
+# the PFD's deck is a bench of its own (sim/pfd.py)
+BLOCK_DECKS = [("cp", "cp_tb.sp"), ("cp", "cp_bias_tb.sp"), ("ldo", "ldo_tb.sp"), ("pkdet", "pkdet_tb.sp"),
+               ("lf", "lf_tb.sp")]
+
+
+def block_deck(setup, name):
+    """One block deck in its own run folder: its figures."""
+    folder = setup.provision(setup.dir / Path(name).stem)
+    f = g.run_ngspice((g.ROOT / "sim" / name).read_text(), folder, Path(name).stem)
+    if not f:
+        raise g.BenchError(f"{folder}: {name} printed no figure")
+    return f
+
+
+def cell_figures(cell, figs):
+    """A deck's figures under its cell's prefix, printed."""
+    out = {}
+    for k, val in figs.items():
+        key = k if k.startswith(cell + "_") else f"{cell}_{k}"
+        out[key] = val
+        print(f"{key} = {val:.5g}")
+    return out
 
 
 def block_decks(setup):
-    """The PFD, pump, LDO, detector and filter benches at this corner (the decks their designers wrote),
-    figures prefixed by the cell; and the second review's cases 3 and 4 as figures of their own."""
+    """The pump, LDO, detector and filter benches at this corner (the decks their designers wrote), figures
+    prefixed by the cell."""
     got = {}
 
-    def one(name):
-        folder = setup.provision(setup.dir / Path(name).stem)
-        f = g.run_ngspice((g.ROOT / "sim" / name).read_text(), folder, Path(name).stem)
-        if not f:
-            raise g.BenchError(f"{folder}: {name} printed no figure")
-        return f
-
     # the decks are independent: all side by side, a run folder each, figures printed in a fixed order.  The
-    # pkdet deck on the bias cell is the longest (about 10 CPU minutes), so none waits for a free worker
+    # pkdet deck on the bias cell is the longest (about 6 CPU minutes), so none waits for a free worker
     with ThreadPoolExecutor(max_workers=len(BLOCK_DECKS)) as ex:
-        results = list(ex.map(one, [deck for _, deck in BLOCK_DECKS]))
+        results = list(ex.map(lambda deck: block_deck(setup, deck), [deck for _, deck in BLOCK_DECKS]))
     for (cell, _), f in zip(BLOCK_DECKS, results):
-        for k, val in f.items():
-            key = k if k.startswith(cell + "_") else f"{cell}_{k}"
-            got[key] = val
-            print(f"{key} = {val:.5g}")
-    # case 4: a single error cycle of either direction is still flagged at the first two reference rising
-    # edges after it, so logic reading perr at every other edge (ref/2) sees it whatever its phase
+        got.update(cell_figures(cell, f))
+    return got
+
+
+def pfd_cases(got):
+    """The second review's case 4 and DR-4 from the PFD deck's figures: a single error cycle of either direction
+    is still flagged at the first two reference rising edges after it, so logic reading perr at every other
+    edge (ref/2) sees it whatever its phase; a steady 0.3 ns error never raises perr."""
     need = ["pfd_perr_up1_edge1", "pfd_perr_up1_edge2", "pfd_perr_dn1_edge1", "pfd_perr_dn1_edge2",
             "pfd_perr_p0p3ns_max", "pfd_perr_m0p3ns_max"]
     miss = [k for k in need if k not in got]
@@ -136,7 +153,6 @@ def block_decks(setup):
         raise g.BenchError(f"pfd_tb.sp gave no {miss}")
     print(f"perr_caught_min = {min(got[k] for k in need[:4]):.4g}")
     print(f"perr_quiet_max = {max(got[k] for k in need[4:]):.4g}")
-    return got
 
 
 def loop_params(blk, pc):
@@ -149,6 +165,45 @@ def loop_params(blk, pc):
         raise g.BenchError(f"the block decks gave no {miss}")
     return {"icp_a": pc["slope_a"], "icp_dc_a": pc["icp_dc_a"], "r_ohm": blk["lf_r_ohm"], "c1_f": blk["lf_c1_f"],
             "c2_f": blk["lf_c2_f"], "pump_charge": {"offset_s": pc["offset_s"], "charge_c": pc["charge_c"]}}
+
+
+# the loop rows that bound usable tuning (specification: loop_bw_min, loop_bw_max, phase_margin)
+BW_MIN_HZ, BW_MAX_HZ, PM_MIN_DEG = 1.2e6, 3.5e6, 55.0
+
+
+def tuning_reserve(table, params, points):
+    """The tuning reserve (design review SR-5): at each lock point, on the band and code the logic picked, the
+    tuning below and above it over which the loop, with the Kvco of each 50 mV segment and the pump's slope,
+    still meets the loop rows; the least below and above over every lock point, as (MHz, fref, band)."""
+    worst = {}
+    for p in points:
+        if p["vctrl"] is None:
+            continue
+
+        def usable(slopes, fref=p["fref"]):
+            ok = []
+            for s in slopes:
+                if not s > 0:
+                    ok.append(False)
+                    continue
+                lo = pll.Loop(params["icp_a"], params["r_ohm"], params["c1_f"], params["c2_f"], s * 1e6, fref)
+                try:
+                    bw = lo.bw3db()
+                except ValueError:                  # no -3 dB point below fref/2: far past the rows
+                    ok.append(False)
+                    continue
+                ok.append(BW_MIN_HZ <= bw <= BW_MAX_HZ and lo.phase_margin() >= PM_MIN_DEG)
+            return np.array(ok, dtype=bool)
+
+        f = table.curve(p["band"], p["tail"]) / 1e9
+        below, above, _, _ = vco_bench.reserve(table.v, f, pll.N_DIV * p["fref"] / 1e9, usable)
+        for side, r in (("below", below), ("above", above)):
+            if r != r:
+                raise g.DesignMiss(f"no tuning on band {p['band']} meets the loop rows (fref "
+                                   f"{p['fref'] / 1e6:.2f} MHz): no tuning reserve")
+            if side not in worst or r < worst[side][0]:
+                worst[side] = (r, p["fref"], p["band"])
+    return worst
 
 
 def model(setup, table_path, params, startup_errs):
@@ -167,7 +222,7 @@ def model(setup, table_path, params, startup_errs):
     rdir = setup.dir / "rnm"
     proc = subprocess.run([sys.executable, str(g.ROOT / "model" / "rnm" / "run.py"), "--table", str(table_path),
                            "--params", str(ppath), "--dir", str(rdir)], capture_output=True, text=True,
-                          timeout=3000)
+                          timeout=g.HANG_S)
     (setup.dir / "rnm.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     if proc.returncode not in (0, 2):
         raise g.BenchError(f"model/rnm/run.py failed (exit {proc.returncode}, log {setup.dir / 'rnm.log'}):\n"
@@ -186,6 +241,17 @@ def model(setup, table_path, params, startup_errs):
         raise g.DesignMiss("the search's band does not reach 32 fref at fref "
                            + ", ".join(f"{f / 1e6:.2f}" for f in res["no_lock"]) + " MHz: no loop, spur or "
                            "jitter figure")
+    try:
+        worst = tuning_reserve(table, params, res["points"])
+    except g.DesignMiss as e:
+        print(f"# tuning reserve: not measured, a design miss: {e}")
+    else:
+        for side in ("below", "above"):
+            r, fref, band = worst[side]
+            print(f"reserve_{side}_min_mhz = {r:.4g}")
+            print(f"reserve_{side}_worst_fref_mhz = {fref / 1e6:.6g}")
+            print(f"reserve_{side}_worst_band = {band}")
+        print(f"tuning_reserve_min_mhz = {min(worst['below'][0], worst['above'][0]):.4g}")
     # the spur at the lock point of the largest gain (the largest spur)
     t0 = time.time()
     pts = [p for p in res["points"] if p.get("kvco_hz_per_v")]

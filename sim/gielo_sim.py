@@ -6,6 +6,7 @@ targets) this module writes the same header for a corner of the locked limits fi
 netlists that `make netlist` wrote into build/xschem.  Every failure is an exception that the
 caller turns into a clear message and a non-zero exit; no figure comes from a failed run.
 """
+import argparse
 import contextvars
 import os
 import re
@@ -195,6 +196,23 @@ class Setup:
         return folder
 
 
+def bench_setup(bench, description):
+    """The corner's Setup of a short bench: signoff's run folder under signoff, else build/BENCH/CORNER from
+    --corner and --temp."""
+    ap = argparse.ArgumentParser(description=description)
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--temp", default=None)
+    a = ap.parse_args()
+    corner = None if os.environ.get("SIGNOFF_DIR") else corner_from_make(a.corner, a.temp)
+    return Setup(corner=corner, folder=None if corner is None else ROOT / "build" / bench / corner["name"])
+
+
+def print_time(bench, t0, c0):
+    """A bench's wall and CPU time since t0 and os.times() c0, its own and its children's."""
+    print(f"{bench}_wall_s = {time.time() - t0:.4g}")
+    print(f"{bench}_cpu_s = {sum(os.times()[:4]) - sum(c0[:4]):.4g}")
+
+
 def deck(name, **params):
     """A bench deck of sim/ with its `.param NAME=value` lines set (each named parameter must be there)."""
     path = ROOT / "sim" / name
@@ -220,6 +238,10 @@ FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[
 BAD = re.compile(r"(error|cannot|could not|failed|aborted|singular|timestep too small|"
                  r"no convergence|unknown|undefined)", re.I)
 
+
+# hang guard of every ngspice run and model process.  A run's length is set by its stop time, steps and samples;
+# this only ends a hung process, and lies past CI's own stop so that a loaded machine never trips it
+HANG_S = 7200
 
 CPU_RUNS = []          # (folder, deck name, CPU s) of every ngspice run of this process
 RUNS = []              # (deck, wall s, CPU s) of the same runs, in the order they ended
@@ -255,10 +277,10 @@ def cpu_under(*folders):
         return sum(c for f, _, c in CPU_RUNS if any(f == r or r in f.parents for r in roots))
 
 
-def run_ngspice(deck_text, folder, name, timeout=3000, allow_failed_meas=()):
+def run_ngspice(deck_text, folder, name, allow_failed_meas=()):
     """Run one deck in its own folder, one thread; return {figure: value} of its 'name = number' lines.
 
-    Raises BenchError on any ngspice error, a failed measure, a missing log or a time-out."""
+    Raises BenchError on any ngspice error, a failed measure, a missing log or a hang past HANG_S."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not (folder / ".spiceinit").is_file():
@@ -275,7 +297,7 @@ def run_ngspice(deck_text, folder, name, timeout=3000, allow_failed_meas=()):
 
     # wait4, not wait: its rusage gives this run's own CPU time while other threads run theirs
     t0 = time.time()
-    timer = threading.Timer(timeout, proc.kill)
+    timer = threading.Timer(HANG_S, proc.kill)
     timer.start()
     try:
         _, status, usage = os.wait4(proc.pid, 0)
@@ -293,7 +315,7 @@ def run_ngspice(deck_text, folder, name, timeout=3000, allow_failed_meas=()):
     err.unlink()
     log.write_text(stdout + "\n--- stderr ---\n" + stderr + f"\n--- cpu_s {cpu:.2f} ---\n")
     if expired:
-        raise BenchError(f"{deck}: ngspice ran past {timeout} s")
+        raise BenchError(f"{deck}: ngspice ran past the hang guard, {HANG_S} s")
     proc.stdout, proc.stderr = stdout, stderr
     text = proc.stdout + proc.stderr
     errs = []

@@ -62,13 +62,14 @@ def read_wrdata(path, ncols):
     return d[:, 0], [d[:, 2 * k + 1] for k in range(ncols)]
 
 
-def presets(setup, fref, readings=None):
+def presets(setup, fref, readings=None, read=None):
     """The logic's calibration and search on the transistor slice at vmid (Gielo architecture, Logic): the tail
     code the transistor detector trips on at band 8, the binary search (band 8 first; a band faster than
     32 fref takes more capacitance) keeping whichever of the last fast band c and c+1 lies nearer 32 fref
     (DR-1), the second calibration on the chosen band, then one check window: off by more than half a band
     step, the band moves one code towards the target, once (DR-9).  readings: {(band, tail): Hz at vmid} that
-    this corner's VCO bench has already read, used in place of new points."""
+    this corner's VCO bench has already read, used in place of new points.  read: a function (band, tail) -> Hz at
+    vmid that reads the other points, in place of a run of the slice in this setup's folder."""
     vmid = round(0.36 * setup.vdd, 4)
     cal8 = vco_sweep.calibrate(setup, 8, vmid, fref)
     if cal8["code"] is None:
@@ -81,6 +82,8 @@ def presets(setup, fref, readings=None):
         if (band, t) not in seen:
             if readings is not None and (band, t) in readings:
                 seen[(band, t)] = readings[(band, t)]
+            elif read is not None:
+                seen[(band, t)] = read(band, t)
             else:
                 seen[(band, t)] = vco_sweep.point(setup, band, t, vmid)["freq_ghz"] * 1e9
         return seen[(band, t)]
@@ -147,7 +150,7 @@ def settle(setup, c, vstart, fref, tstop, band, tail):
     text = g.deck("loop_settle.sp", fref=fref, c0=c[0], c1=c[1], c2=c[2], c3=c[3], vstart=vstart,
                   tlag="1n", tstop=tstop, band=band, tail=tail)
     folder = setup.provision(setup.dir / "settle")
-    figs = g.run_ngspice(text, folder, "loop_settle", timeout=3000)
+    figs = g.run_ngspice(text, folder, "loop_settle")
     t, (vr, vf, vc, vz) = read_wrdata(folder / "settle_edges.txt", 4)
     half = setup.vdd / 2
     tr, tf = edges(t, vr, half), edges(t, vf, half)
@@ -205,7 +208,7 @@ def probe(setup, common, vc, tag):
     the pre-roll's first 28 ns with their mean period, and all of them."""
     folder = setup.provision(setup.dir / f"lock_probe{tag}")
     g.run_ngspice(lock_deck(tref1=1, cpen=0, vc=f"{vc:.6f}", vz=f"{vc:.6f}", tstop=f"{TPRE + 25e-9:.4e}",
-                            **common), folder, "loop_lock", timeout=6000)
+                            **common), folder, "loop_lock")
     t, (vr, vf, vcw, idd) = read_wrdata(folder / "lock_wave.txt", 4)
     tf = edges(t, vf, setup.vdd / 2)
     late = tf[tf > TPRE - 12e-9]
@@ -292,7 +295,7 @@ def lock_runs(setup, band, tail, fref, vset, lag, kvco_mhz, pump_ref=None):
     folder = setup.provision(setup.dir / "lock")
     figs = g.run_ngspice(lock_deck(pre=pre, tref1=f"{t0:.6e}", cpen=1, vc=f"{vc:.6f}", vz=f"{vc:.6f}",
                                    tstop=f"{tstop:.6e}", tpw=f"{tpw:.6e}", **common),
-                         folder, "loop_lock", timeout=6000)
+                         folder, "loop_lock")
     t, (vr, vf, vcl, idd) = read_wrdata(folder / "lock_wave.txt", 4)
     half = setup.vdd / 2
     tr_all, tf = edges(t, vr, half), edges(t, vf, half)
@@ -466,7 +469,7 @@ def top_check(setup):
     reset release, the first steps of the start-up and a register write read back (sim/top_tb.sp).  Returns
     its figure lines."""
     folder = setup.provision(setup.dir / "top")
-    f = g.run_ngspice((g.ROOT / "sim" / "top_tb.sp").read_text(), folder, "top_tb", timeout=3000)
+    f = g.run_ngspice((g.ROOT / "sim" / "top_tb.sp").read_text(), folder, "top_tb")
     for k in ("top_reg_readback_ok", "top_bias_en_ns", "top_ldo_en_ns"):
         if k not in f:
             raise g.BenchError(f"{folder}: top_tb.sp printed no {k}")
@@ -510,7 +513,7 @@ def model_check(setup, filt=None, pump_table=None):
            "--fit", str(setup.dir / "fit.json"), "--params", str(ppath), "--dir", str(cdir)]
     if pump_table is not None:
         cmd += ["--pump-table", str(pump_table)]
-    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=5400)
+    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=g.HANG_S)
     (setup.dir / "model_check.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     if proc.returncode != 0:
         raise g.BenchError(f"model/check/run.py failed (exit {proc.returncode}, log {setup.dir / 'model_check.log'}):"

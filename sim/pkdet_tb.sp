@@ -13,12 +13,10 @@
 Vdd vdd18 0 {vdd}
 * vref_pk from the bias cell, enabled from the operating point with bias_fast high through the detector's own
 * start, as the sequencer has it (pkdet on ldo_en, bias_fast high until after vco_en): with fast low the start
-* left 3 to 5 mV on CF1 behind RF1 (24 us) and the trip read 1.8 % high at ff_hot.  The idle pump loads icp_ref
-* and vmid as in gielo_core
+* left 3 to 5 mV on CF1 behind RF1 (24 us) and the trip read 1.8 % high at ff_hot.  The cell's other outputs
+* are left open: the idle pump on icp_ref and vmid moved vref_pk by 2 uV at tt and cost half of the run's CPU
 Vfast fast 0 PWL(0 {vdd} 150n {vdd} 150.5n 0)
 Xbias vdd18 fast vdd18 vref_ldo vref_pk icp_ref vbv0 vbv1 vbv2 vmid vbn_cml 0 bias
-Xcp 0 vdd18 0 vdd18 0 0 vmid icp_ref vcp vdd18 0 cp
-Cvcp vcp 0 1p
 Ven en 0 PWL(0 0 5n 0 5.1n {vdd})
 * amplitude control: amp (sel=0) or the ramp (sel=1): 0.65 V held to 200 ns, 1.0 V at 1.6 us (0.25 V/us)
 Vramp ramp 0 PWL(0 0.65 200n 0.65 1600n 1.0)

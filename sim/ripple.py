@@ -151,7 +151,7 @@ def osc_path(setup, band, tail, vlock, ripple):
     (folder / "taps.spice").write_text("\n".join(lines) + "\n")
     tstop = OSC_SETTLE + 1 / FM
     g.run_ngspice(g.deck("ripple_osc.sp", tstop=f"{tstop:.6e}", arip=f"{ARIP:g}", fm=f"{FM:g}"),
-                  folder, "ripple_osc", timeout=6000)
+                  folder, "ripple_osc")
     wave = folder / "ripple_osc.txt"
     try:
         d = np.loadtxt(wave)
@@ -190,7 +190,7 @@ def delay_path(setup, vbn0, hvbn, nw):
         folder = setup.provision(setup.dir / f"delay_{'p' if sign > 0 else 'm'}")
         text = g.deck("ripple_delay.sp", f0=f"{N_DIV * FREF:.6e}", dv=f"{sign * ARIP:.6e}",
                       vbn=f"{vbn0 + sign * ARIP * hvbn.real:.6f}", tstop=f"{DELAY_STOP:.6e}")
-        g.run_ngspice(text, folder, "ripple_delay", timeout=3000)
+        g.run_ngspice(text, folder, "ripple_delay")
         wave = folder / "ripple_delay.txt"
         try:
             d = np.loadtxt(wave)
@@ -226,7 +226,7 @@ def loop_run(setup, name, lock, arip=0.0, aosc=0.0, posc=0.0, afb=0.0):
     text = g.deck("ripple_loop.sp", fref=f"{FREF:.6e}", c0=f"{c[0]:.9g}", c1=f"{c[1]:.9g}", c2=f"{c[2]:.9g}",
                   vstart=f"{lock['vlock']:.6f}", tstop=f"{LOOP_STOP:.6e}", fm=f"{FM:g}", arip=f"{arip:.6e}",
                   aosc=f"{aosc:.6e}", posc=f"{posc:.6f}", afb=f"{afb:.6e}")
-    g.run_ngspice(text, folder, "ripple_loop", timeout=6000)
+    g.run_ngspice(text, folder, "ripple_loop")
     wave = folder / "ripple_loop.txt"
     try:
         d = np.loadtxt(wave)

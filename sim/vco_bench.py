@@ -22,9 +22,8 @@ loads, its LDO, the bias cell's DC outputs):
    where it differs from tail_cal.
 5. The swing rows (specification, swing_min, swing_max): every band whose span reaches into 4.8 to 5.0 GHz, at its
    own calibrated code, vctrl 0.30 and 1.40 V.
-6. The tuning reserve (Gielo architecture, Budgets, Tuning reserve): at each lock point, on the band the search
-   picks at its own code, the usable tuning (Kvco >= 60 MHz/V, inside 0.30 to 1.40 V, contiguous with the lock
-   point) below and above it; negative where the lock point lies outside that tuning.
+6. Kvco at each lock point, on the band this bench's search picks at its own code.  The tuning reserve is the
+   model stage's (sim/blocks.py), on the logic's picks and where the loop rows hold (design review SR-5).
 The calibration it returns beside the figures (tail code at band 8, every band's reading at vmid, the code on
 each band in use) is the drift cases' own-condition calibration (sim/drift.py).
 """
@@ -110,14 +109,17 @@ def at_v(v, f, x):
     return float(np.interp(x, v, f)) if not np.isnan(np.interp(x, v, f)) else float("nan")
 
 
-def reserve(v, f, target):
+def reserve(v, f, target, usable=None):
     """Usable tuning below and above the lock point (MHz) on one curve f(v) [GHz]: the contiguous run of
-    segments between its levels (50 mV up to 1.20 V) whose slope is >= 60 MHz/V that holds the lock point (or,
-    if the lock point lies outside every run, the run nearest it); negative where the target lies outside that
-    run.  Also the lock vctrl (nan if the curve does not reach the target inside 0.30 to 1.40 V) and Kvco there
-    (MHz/V)."""
+    segments between its levels whose slope is usable that holds the lock point (or, if the lock point lies
+    outside every run, the run nearest it); negative where the target lies outside that run.  usable maps the
+    segments' slopes (MHz/V, nan on a dead point) to a mask; by default a slope of at least 60 MHz/V.  Also the
+    lock vctrl (nan if the curve does not reach the target inside 0.30 to 1.40 V) and Kvco there (MHz/V)."""
     slope = np.diff(f) / np.diff(v) * 1e3
-    good = np.where(np.isnan(slope), False, slope >= KVCO_USABLE)
+    if usable is None:
+        good = np.where(np.isnan(slope), False, slope >= KVCO_USABLE)
+    else:
+        good = np.where(np.isnan(slope), False, usable(np.nan_to_num(slope)))
     runs, k = [], 0
     while k < len(good):
         if good[k]:
@@ -358,35 +360,25 @@ def run(setup, share=4):
         say("swing_min_v", min(sws), 4)
         say("swing_max_v", max(sws), 4)
 
-    # 6. tuning reserve at every lock point
-    worst_b, worst_a, kl_all, no_lock = None, None, [], []
+    # 6. Kvco at every lock point of this bench's own search.  The tuning reserve is the model stage's, on the
+    # logic's picks and where the loop rows hold (sim/blocks.py, design review SR-5)
+    kl_all, no_lock = [], []
     for fr, b in picks.items():
         target = N_DIV * fr / 1e9
         if b is None or b not in tail_per_band:
             no_lock.append(fr)
             continue
         f = arr("freq_ghz", b, tail_per_band[b])
-        rb, ra, vl, kl = reserve(grid(b, tail_per_band[b]), f, target)
+        _, _, vl, kl = reserve(grid(b, tail_per_band[b]), f, target)
         if vl == vl:
             kl_all.append(kl)
         else:
             no_lock.append(fr)
-        if rb == rb and (worst_b is None or rb < worst_b[0]):
-            worst_b = (rb, fr, b, vl)
-        if ra == ra and (worst_a is None or ra < worst_a[0]):
-            worst_a = (ra, fr, b, vl)
     if no_lock:
-        print(f"# {len(no_lock)} lock points without a lock vctrl on their band inside 0.30 to 1.40 V: "
-              + ", ".join(f"{x / 1e6:.2f}" for x in no_lock[:10]) + (" ..." if len(no_lock) > 10 else ""))
-    say("lock_points_unreachable", len(no_lock), 3)
-    if worst_b and not no_lock:
-        say("reserve_below_min_mhz", worst_b[0], 4)
-        say("reserve_below_worst_fref_mhz", worst_b[1] / 1e6, 6)
-        say("reserve_below_worst_band", worst_b[2], 2)
-    if worst_a and not no_lock:
-        say("reserve_above_min_mhz", worst_a[0], 4)
-        say("reserve_above_worst_fref_mhz", worst_a[1] / 1e6, 6)
-        say("reserve_above_worst_band", worst_a[2], 2)
+        print(f"# {len(no_lock)} lock points of this bench's search without a lock vctrl on their band inside "
+              "0.30 to 1.40 V: " + ", ".join(f"{x / 1e6:.2f}" for x in no_lock[:10])
+              + (" ..." if len(no_lock) > 10 else ""))
+    say("search_points_unreachable", len(no_lock), 3)
     if kl_all:
         say("kvco_lock_min_mhz_per_v", min(kl_all), 4)
         say("kvco_lock_max_mhz_per_v", max(kl_all), 4)

@@ -187,7 +187,7 @@ def _run(setup, c, stim, tstop, folder):
     """One transient of the slice; returns the waveform (t, vd, iv, ok)."""
     folder = _prepare(setup, c, stim, folder)
     text = g.deck("vco_slice.sp", tstop=f"{tstop:.6e}")
-    g.run_ngspice(text, folder, "vco_slice", timeout=6000)
+    g.run_ngspice(text, folder, "vco_slice")
     return _wave(folder, tstop)
 
 
@@ -396,7 +396,7 @@ def _calibrate(setup, band, vctrl, fref, c):
     ctl += ["print code", "let vd = v(tank_p) - v(tank_n)", "let iv = i(vimeas)",
             "let ok = v(amp_ok)", "wrdata vco_slice.txt vd iv ok"]
     text = text[:text.index(".control")] + ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
-    f = g.run_ngspice(text, folder, "vco_cal", timeout=6000)
+    f = g.run_ngspice(text, folder, "vco_cal")
     if "code" not in f:
         raise g.BenchError(f"{folder}: the calibration run printed no code")
     t, vd, iv, _ = _wave(folder)

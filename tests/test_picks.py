@@ -1,5 +1,5 @@
 """The worst-of picks: the loop rows over lock points (model/pll.py), the drift cases (sim/drift.py), the VCO
-bench's search, reserve and rows (sim/vco_bench.py)."""
+bench's search, reserve and rows (sim/vco_bench.py), the tuning reserve where the loop rows hold (sim/blocks.py)."""
 import contextlib
 import io
 import unittest
@@ -7,6 +7,7 @@ import unittest
 import numpy as np
 
 from common import FakeSetup, figures, g, patched
+import blocks
 import drift
 import pll
 import vco_bench
@@ -160,11 +161,46 @@ class Reserve(unittest.TestCase):
         self.assertAlmostEqual(below, 50.0, delta=1e-6)
         self.assertAlmostEqual(above, (f[-1] - 4.9) * 1e3, delta=1e-6)
 
+    def test_usable_mask_sets_the_run(self):
+        # the loop rows' mask in place of the 60 MHz/V threshold: a 30 MHz/V part below 0.6 V ends the run there
+        f = 4.85 + np.where(self.V < 0.6, 0.03 * (self.V - 0.6), 0.1 * (self.V - 0.6))
+        below, above, vl, kl = vco_bench.reserve(self.V, f, 4.9, usable=lambda s: s >= 90.0)
+        self.assertAlmostEqual(below, 50.0, delta=1e-6)
+        below, above, vl, kl = vco_bench.reserve(self.V, f, 4.9, usable=lambda s: s >= 20.0)
+        self.assertAlmostEqual(below, (4.9 - f[0]) * 1e3, delta=1e-6)
+
     def test_outside_the_run_is_negative(self):
         f = 4.85 + np.where(self.V < 0.6, 0.1 * (self.V - 0.6), 0.03 * (self.V - 0.6))
         below, above, vl, kl = vco_bench.reserve(self.V, f, 4.9)
         self.assertLess(above, 0)
         self.assertAlmostEqual(above, -50.0, delta=1e-6)
+
+
+class TuningReserve(unittest.TestCase):
+    """Usable tuning where the loop with each segment's Kvco meets the loop rows, worst over lock points."""
+
+    def setUp(self):
+        self.table = pll.Table(pll.synthetic_table())
+        self.points = pll.lock_points(self.table, [150e6, 153.125e6, 156.25e6])
+
+    def test_the_worst_side_over_points(self):
+        worst = blocks.tuning_reserve(self.table, PARAMS, self.points)
+        for side in ("below", "above"):
+            r, fref, band = worst[side]
+            got = []
+            for p in self.points:
+                usable = lambda s, fr=p["fref"]: np.array(
+                    [x > 0 and 1.2e6 <= pll.Loop(140e-6, 20e3, 23e-12, 1.15e-12, x * 1e6, fr).bw3db() <= 3.5e6
+                     and pll.Loop(140e-6, 20e3, 23e-12, 1.15e-12, x * 1e6, fr).phase_margin() >= 55 for x in s])
+                b, a, _, _ = vco_bench.reserve(self.table.v, self.table.curve(p["band"], p["tail"]) / 1e9,
+                                               32 * p["fref"] / 1e9, usable)
+                got.append(b if side == "below" else a)
+            self.assertAlmostEqual(r, min(got), delta=1e-9)
+
+    def test_a_weak_pump_leaves_no_tuning(self):
+        weak = dict(PARAMS, icp_a=1e-6)
+        with self.assertRaises(g.DesignMiss):
+            blocks.tuning_reserve(self.table, weak, self.points)
 
 
 class VcoBench(unittest.TestCase):

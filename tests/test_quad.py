@@ -65,7 +65,7 @@ def deck(errors, swap=False):
 
 
 def run(name, errors, swap=False):
-    return g.run_ngspice(deck(errors, swap), scratch(name), "quad_ideal", timeout=120)
+    return g.run_ngspice(deck(errors, swap), scratch(name), "quad_ideal")
 
 
 class Quad(unittest.TestCase):

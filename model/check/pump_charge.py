@@ -98,7 +98,7 @@ def deck(vctrl, x, step, fref, edge="pulse"):
 
 def run_one(setup, folder, vctrl, fref, x, step, edge="pulse"):
     name = f"q_{tag(x, step)}" + ("" if edge == "pulse" else "_stepedge")
-    f = g.run_ngspice(deck(vctrl, x, step, fref, edge), setup.provision(folder / name), name, timeout=1800)
+    f = g.run_ngspice(deck(vctrl, x, step, fref, edge), setup.provision(folder / name), name)
     if "pump_q_fc" not in f:
         raise g.BenchError(f"{folder / name}: the pump-charge deck printed no pump_q_fc")
     return f["pump_q_fc"] * 1e-15
@@ -123,21 +123,22 @@ def crossing(xs, qs):
     return xs[i] - qs[i] * (xs[i + 1] - xs[i]) / (qs[i + 1] - qs[i])
 
 
-def slopes(xs, qs, x0, dense_step_ps=DENSE_STEP_PS):
-    """Slopes between neighbouring offsets within +-WINDOW_PS of x0, and the small-signal slope at x0."""
+def slopes(xs, qs, x0, dense_step_ps=DENSE_STEP_PS, window_ps=WINDOW_PS):
+    """Slopes between neighbouring offsets within +-window_ps of x0, and the small-signal slope at x0."""
     out = []
     for a, b in zip(xs[:-1], xs[1:]):
         mid = 0.5 * (a + b)
-        if abs(mid - x0) <= WINDOW_PS * 1e-12 and b - a <= 1.05e-12 * dense_step_ps:
+        if abs(mid - x0) <= window_ps * 1e-12 and b - a <= 1.05e-12 * dense_step_ps:
             out.append((mid, (qs[xs.index(b)] - qs[xs.index(a)]) / (b - a)))
     i = int(np.searchsorted(xs, x0))
     small = (qs[i] - qs[i - 1]) / (xs[i] - xs[i - 1])
     return out, small
 
 
-def measure(setup, vctrl, fref, folder, workers=2, say=print, dense_step_ps=DENSE_STEP_PS, coarse_ps=COARSE_PS):
+def measure(setup, vctrl, fref, folder, workers=2, say=print, dense_step_ps=DENSE_STEP_PS, coarse_ps=COARSE_PS,
+            window_ps=WINDOW_PS):
     """Charge table, lock offset and slopes at vctrl and fref: the coarse offsets, and dense_step_ps apart within
-    +-WINDOW_PS of the lock offset.  Returns a dict (see the figures printed)."""
+    +-window_ps of the lock offset.  Returns a dict (see the figures printed)."""
     folder = Path(folder)
     # this stage's own runs: the corner's bench runs other stages beside it
     t0, c0 = time.time(), g.stage_cpu()
@@ -151,8 +152,8 @@ def measure(setup, vctrl, fref, folder, workers=2, say=print, dense_step_ps=DENS
         icp = icp_dc(setup, folder)
         x0 = crossing(coarse_ps, [got[(x, STEP_PS)] for x in coarse_ps])
         centre = dense_step_ps * round(x0 / dense_step_ps)
-        dense = [centre + k * dense_step_ps for k in range(-WINDOW_PS // dense_step_ps - 1,
-                                                             WINDOW_PS // dense_step_ps + 2)]
+        dense = [centre + k * dense_step_ps for k in range(-window_ps // dense_step_ps - 1,
+                                                             window_ps // dense_step_ps + 2)]
         got.update(batch([(x, STEP_PS) for x in dense if (x, STEP_PS) not in got]))
     offsets = sorted(x for x, step in got if step == STEP_PS)
     xs = [x * 1e-12 for x in offsets]
@@ -162,7 +163,7 @@ def measure(setup, vctrl, fref, folder, workers=2, say=print, dense_step_ps=DENS
         raise g.BenchError(f"the pump charge moved {100 * drift:.2f} % on halving the {STEP_PS:g} ps step: "
                            "not converged")
     x0 = crossing(xs, qs)
-    chords, small = slopes(xs, qs, x0, dense_step_ps)
+    chords, small = slopes(xs, qs, x0, dense_step_ps, window_ps)
     ratios = [s / icp for _, s in chords]
     worst = max(ratios, key=lambda r: abs(r - 1))
     cpu = g.stage_cpu() - c0

@@ -88,7 +88,7 @@ def transistor(setup, fit, case, kstep, lag, folder):
                      tstop=f"{case['tstop']:.4e}", tmax=f"{case['tmax']:.3e}",
                      tquiet=f"{case['tquiet']:.3e}")
     folder = setup.provision(folder)
-    g.run_ngspice(text, folder, "step", timeout=5400)
+    g.run_ngspice(text, folder, "step")
     return read_wave(folder / "step_wave.txt", setup.vdd)
 
 

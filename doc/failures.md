@@ -1846,3 +1846,52 @@ the pre-roll within 2.07 ps of the settled offset, the pump's currents 60.03 and
 - **The lock stage waited for the block decks** for the biased pump's currents, which it reads only after its
   run, and the pkdet deck on the bias cell (about 10 CPU minutes) ended last among them. Fix: the stage reads them
   when its lock run has ended, and the block decks all run side by side.
+
+## The sign-off on CI's machine (d7363b2)
+- **CI failed on d7363b2 (the code of fc42d21) after 5183 s: SIGNOFF FAIL gielo, failed: spec.** Here the
+  clean-clone run of fc42d21 had passed in 3510 s. The part of CI's output on record names no row. Every ngspice
+  run had a wall-clock time-out, 3000 s for most decks, and with five corners side by side on 8 cores the pkdet
+  deck on the bias cell ran 1648 to 2282 s of wall time for 589 to 797 CPU s. At CI's pace that run passes 3000
+  s. Fix: one hang guard of 7200 s for every ngspice run and model process (`gielo_sim.HANG_S`), past CI's own
+  stop, and a run's length set by its stop time and steps alone. The pkdet deck leaves the idle pump off the bias
+  cell's icp_ref and vmid. That moved no figure and halved its CPU:
+
+| pkdet_trip_err_pct | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| cell with the idle pump, CPU s (clean-clone run of fc42d21) | 1.0424, 691 | 1.1636, 614 | 0.6130, 589 | 0.8221, 769 | 2.7080, 797 |
+| cell alone, CPU s | 1.0424, 341 | 1.1637, 322 | 0.6130, 300 | 0.8220, 381 | 2.7079, 407 |
+
+  Runs: `python3 sim/run_deck.py sim/pkdet_tb.sp --corner C`. vref_pk at 280 to 300 ns moved by under 2 uV.
+- **Not taken: vref_pk replayed from a run of the cell alone.** The cell at its own time scale (6 s) and the
+  detector on its waveform (80 s) read the trip 0.37 % low at tt and 0.31 % low at ff_hot. The detector's
+  comparator input (MP5, 32/2) puts its start's charge on CF1, and a replay leaves that out.
+
+## The PFD's reset pulse (design review SR-7)
+- **No row read the reset pulse.** pfd_tb.sp printed 145.6 (ff_cold) to 248.5 ps (ss_cold) in the clean-clone run
+  of fc42d21, against the plan's 120 to 250 ps. Fix: own row pfd_reset_pulse on the bench `pfd`, the PFD's deck
+  moved out of the loop bench with the rows perr_caught and perr_quiet (136 CPU s at ss_cold). The planted slip,
+  xrd3 drawn as clkinvlp_2, reads 403.2 ps at ss_cold (`python3 sim/pfd.py --corner ss_cold` on a patched
+  copy). The 1.5 ps of margin at ss_cold stays until the loop can be rerun whole on a re-centred delay.
+
+## The model rows' own bench (design review SR-3)
+- **A pump fault could only be caught by the corner's whole bench** (about 70 CPU minutes a corner). Fix: the
+  bench `gain` at tt, 150, 153.125 and 156.25 MHz on the slice's own search, Kvco at lock and the pump's slope.
+  Against the model of the corner's bench at the same reference, band and lock voltage (clean-clone run of
+  fc42d21), run with `make gain CORNER=tt`:
+
+| loop bandwidth (MHz), phase margin (deg) | 150 MHz, band 10 | 153.125 MHz, band 8 | 156.25 MHz, band 6 |
+|---|---|---|---|
+| corner's bench, fc42d21 | 1.9532, 62.92 | 2.1343, 63.09 | 2.1332, 63.12 |
+| gain bench | 1.9707, 62.94 | 2.1365, 63.09 | 2.0794, 63.10 |
+| gain bench, pump diode of two units | 1.0765, 57.59 | 1.1528, 58.64 | 1.0556, 57.32 |
+
+  The fault halves the pump's slope (72.5 to 37.3 µA at 150 MHz) and doubles the lock offset (17.4 to 34.8 ps).
+  The first cut took 898 CPU s. With the pump's coarse offsets at -60, 0, 50 and 100 ps and the three
+  references sharing their search's oscillator runs it takes 821 CPU s (293 s wall), with the same figures.
+
+## The tuning reserve (design review SR-5)
+- **The reserve was counted where Kvco is at least 60 MHz/V, on the bench's own search.** Fix: the reserve
+  where the loop rows still hold, on each 50 mV segment's Kvco and the pump's slope, on the logic's picks in the
+  real-number loop. From the VCO tables and picks of the clean-clone run of fc42d21: 25.00 MHz at tt, 9.94 at
+  ss_hot (below 153.7 MHz, band 4), 14.17 at ss_cold, 33.08 at ff_cold, 23.37 at ff_hot, against 45. No lock
+  point is unreachable on the logic's picks. The row stays unmet (pending tuning_reserve); no attempt yet.
