@@ -446,7 +446,8 @@ run. The README's results name the sign-off of a4db067, whose figures are the sa
        degrees, within 0.9, 0.1 and 2.5 % of the model of the corner's bench at the same reference, band and lock
        voltage in the clean-clone run of fc42d21 (1.9532, 2.1343 and 2.1332 MHz). The planted fault
        ``tests/faults/pump_diode_two_units.patch`` (the pump's reference diode drawn with two units, half the
-       current) reads 1.0556 to 1.1528 MHz and fails gain_bw_min (failure notes).
+       current) reads 1.0556 to 1.1528 MHz and fails gain_bw_min, and on the corner's bench at ss_hot it takes
+       loop_bw_min to 0.8439 MHz (failure notes).
      - closed
    * - SR-4
      - The cold-start timeline of the plan is not the logic's

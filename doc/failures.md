@@ -1888,6 +1888,9 @@ the pre-roll within 2.07 ps of the settled offset, the pump's currents 60.03 and
   The fault halves the pump's slope (72.5 to 37.3 µA at 150 MHz) and doubles the lock offset (17.4 to 34.8 ps).
   The first cut took 898 CPU s. With the pump's coarse offsets at -60, 0, 50 and 100 ps and the three
   references sharing their search's oscillator runs it takes 821 CPU s (293 s wall), with the same figures.
+  On the corner's bench at ss_hot (`python3 sim/corner.py --part blocks --corner ss_hot` on a patched copy,
+  2202 CPU s) the fault takes loop_bw_min from 1.567 MHz (clean-clone run of fc42d21) to 0.8439 MHz at
+  153.7 MHz, band 4, and the pump's slope to 30.4 µA, so the locked row fails there too.
 
 ## The tuning reserve (design review SR-5)
 - **The reserve was counted where Kvco is at least 60 MHz/V, on the bench's own search.** Fix: the reserve
