@@ -48,7 +48,7 @@ REGISTERS = [
     ("0x5", "STATE", "r", "3:0", "-", "sequencer state (table below)"),
     ("0x6", "CODES", "r", "3:0", "-", "band code as driven"),
     ("0x6", "CODES", "r", "5:4", "-", "tail code as driven"),
-    ("0x7", "COUNT_LO", "r", "7:0", "-", "last window count, bits 7:0 (256 is on target)"),
+    ("0x7", "COUNT_LO", "r", "7:0", "-", "last window count, bits 7:0 (256 is on target on a 256-cycle window)"),
     ("0x8", "COUNT_HI", "r", "3:0", "-", "last window count, bits 11:8"),
 ]
 
@@ -116,7 +116,7 @@ def rtl_params():
         out.update({k: int(v) for k, v in
                     re.findall(r"parameter int (\w+)\s*=\s*(\d+)", (ROOT / "rtl" / f).read_text())})
     need = ["P_BIAS", "P_LDO", "P_CODE", "P_BLANK", "P_OKRUN", "P_SETTLE", "W_LOG2", "P_LOCK", "LOL_HITS", "LOL_WIN",
-            "SUM_LIM", "P_WD", "CHECK_WIN", "CHECK_TOL"]
+            "SUM_LIM", "P_WD", "CHECK_WIN", "CHECK_TOL", "W_SRCH1", "W_SRCH2", "W_SRCH3"]
     lacking = [k for k in need if k not in out]
     if lacking:
         fail(f"rtl/ lacks the parameters {', '.join(lacking)}")
@@ -526,14 +526,19 @@ def main():
     w("")
     w("### Band search")
     w("")
+    wins = [2 ** p[k] for k in ("W_SRCH1", "W_SRCH2", "W_SRCH3", "W_LOG2")]
     w(f"With vctrl held at vmid the search starts at band 8 and takes four binary steps. Each step settles for "
       f"{p['P_SETTLE']} cycles and then counts the feedback clock divided by two over a window of "
-      f"{2 ** p['W_LOG2']} cycles of ref/2, so a count of {2 ** p['W_LOG2']} is on target and a higher count "
-      "means the VCO is fast and needs more capacitance. The search ends on the last band that read fast (c), "
-      "and keeps c or c+1, whichever read nearer the target. The amplitude calibration then runs again on that "
-      f"band, and a check over up to {p['CHECK_WIN']} windows moves the band one code towards the target, once, "
-      f"if the summed count is off by more than {p['CHECK_TOL']}. Hold is then released and the loop closes. A "
-      "window with no feedback edge sets fb_dead and FAIL.")
+      f"{wins[0]}, {wins[1]}, {wins[2]} and {wins[3]} cycles of ref/2 in turn, so a count equal to the window's "
+      "length is on target and a higher count means the VCO is fast and needs more capacitance. The first steps "
+      "split 8, 4 and 2 bands, so their shorter windows take a wrong bit only when the target lies within a "
+      "count of the band read. The search ends on the last band that read fast (c), and keeps c or c+1, "
+      f"whichever read nearer the target on counts scaled to {wins[3]} cycles. The amplitude calibration then "
+      f"runs again on that band, and a check over up to {p['CHECK_WIN']} windows of {2 ** p['W_LOG2']} cycles "
+      f"moves the band one code towards the target, once, if the summed count is off by more than "
+      f"{p['CHECK_TOL']}; it also mends a wrong early bit. Hold is then released and the loop closes. A window "
+      "with no feedback edge sets fb_dead and FAIL. COUNT_LO and COUNT_HI read the last window's count "
+      "unscaled.")
     w("")
     w("### Lock and loss of lock")
     w("")

@@ -454,11 +454,16 @@ run. The README's results name the sign-off of a4db067, whose figures are the sa
      - The sequencer reads up to two 256-cycle check windows and waits twice in S_REL, 26.7 µs before the loop
        settles against the plan's 25 µs. The real-number loop gives 28.34 µs at ss_hot, 6 % inside the row.
      - medium
-     - Not built. Windows of 64, 64, 128 and 256 cycles for the search's steps would give back about 6.8 µs,
-       but they change the meter and the sequencer, the logic scenarios at band edges, the flow and the
-       real-number cold start at every corner, which waits for its own change.
-     - Row cold_start at every corner holds (28.33 µs at ss_hot in the clean-clone run of fc42d21).
-     - open (pending search_windows)
+     - The search's first three steps count 128 cycles, the last 256 (``W_SRCH1..3`` in
+       ``rtl/gielo_seq.sv``); the meter takes each run's window length at its start, and the c/c+1 choice
+       compares counts scaled to 256. A wrong early bit needs the target within a count of the band read, and the
+       check mends it. 64-cycle steps, the plan's example, failed one of DR-1's three scenarios in each order
+       tried, since a count scaled from 64 cycles is ±4 of 256 and the band read early can be c or c+1.
+     - Logic scenarios search_step1 to 3 (112 searches with the target 0.15 to 1.2 band steps from each band a
+       shortened step reads: all on the nearest band after the check, 14 mended by it); the DR-1 scenarios as
+       before; row cold_start at every corner. On the VCO tables of the clean-clone run of 14141bb the
+       real-number cold start reads 22.55 to 23.47 µs against 27.57 to 28.33 (failure notes).
+     - closed; the plan's goal of 22 µs stays unmet (pending cold_start_goal)
    * - SR-5
      - The tuning reserve is printed on the old threshold, and ss_hot's search disagrees with the logic's
      - ``sim/vco_bench.py`` counted usable tuning where Kvco is at least 60 MHz/V and no row read it. At ss_hot the

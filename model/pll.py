@@ -26,7 +26,8 @@ import sys
 import numpy as np
 
 N_DIV = 32
-WINDOW = 256            # ref/2 cycles of a search window; the count is fb/2 edges in it (256 when on target)
+WINDOW = 256            # ref/2 cycles of a check window; the count is fb/2 edges in it (256 when on target)
+SEARCH_WINDOWS = (128, 128, 128, 256)   # the band search's four steps (rtl/gielo_seq.sv W_SRCH1..3, W_LOG2)
 FREF_MIN, FREF_MAX = 150.0e6, 156.25e6
 
 
@@ -234,25 +235,27 @@ class Table:
         return float(np.interp(v, self.v, np.gradient(c, self.v)))
 
 
-def count(f_vco, fref, phase=0.5):
-    """fb/2 edges in a 256-cycle ref/2 window: 256 f_vco / (N fref), quantised (phase 0.5: rounded)."""
-    return int(math.floor(WINDOW * f_vco / (N_DIV * fref) + phase))
+def count(f_vco, fref, phase=0.5, window=WINDOW):
+    """fb/2 edges in a window of `window` ref/2 cycles: window f_vco / (N fref), quantised (phase 0.5:
+    rounded)."""
+    return int(math.floor(window * f_vco / (N_DIV * fref) + phase))
 
 
 def search(table, fref, check_counts=1, phase=0.5):
     """The logic's band search (Gielo architecture, Logic): returns (band, tail, trace).
 
-    Binary from band 8 at vmid with the first calibration's tail code (tail_cal): a count above 256 reads
-    fast, so the band (capacitance) bit stays set.  The search ends on the last band that read fast (c); it
-    has counted c+1 too and keeps whichever of c and c+1 read nearer 256 (c on a tie; the end band at the ends
-    of the bank).  The second amplitude calibration sets tail_per_band[band]; one check window there moves the
+    Binary from band 8 at vmid with the first calibration's tail code (tail_cal), its steps counting
+    SEARCH_WINDOWS cycles (SR-4): a count above the window's length reads fast, so the band (capacitance) bit
+    stays set.  The search ends on the last band that read fast (c); it has counted c+1 too and keeps whichever
+    of c and c+1 read nearer, their counts scaled to 256 cycles (c on a tie; the end band at the ends of the
+    bank).  The second amplitude calibration sets tail_per_band[band]; one check window there moves the
     band one code towards the target if |count - 256| > check_counts (half a band step, about 1.5 counts)."""
     t = table.tail_cal
     counts = {}
     code = 0
-    for bit in (8, 4, 2, 1):
+    for bit, window in zip((8, 4, 2, 1), SEARCH_WINDOWS):
         trial = code | bit
-        n = count(table.f_at(trial, t, table.vmid), fref, phase)
+        n = count(table.f_at(trial, t, table.vmid), fref, phase, window) * (WINDOW // window)
         counts[trial] = n
         if n > WINDOW:
             code = trial

@@ -74,12 +74,19 @@ def search_rules():
     band, tail, tr = pll.search(t, fref)
     check("search c when target 5 MHz above c+1", tr["c"], 8)
     check("search keeps c+1 (nearer 256)", band, 9)
-    # target 15 MHz below band 8: band 8 reads 257 (fast), band 9 254: keep c = 8
+    # target 15 MHz below band 8 (0.28 %): the first step's 128-cycle window reads band 8 on target (128, 256
+    # scaled), a wrong bit (SR-4); bands 4, 6 and 7 read fast, so c = 7 (260 on its 256-cycle window) and
+    # c + 1 = 8 is kept, the nearer
     fref = (fv(8) - 15e6) / 32
     band, tail, tr = pll.search(t, fref)
-    check("search counts c", tr["counts"].get(8), 257)
-    check("search counts c+1", tr["counts"].get(9), 254)
-    check("search keeps c (nearer 256)", band, 8)
+    check("search counts band 8 on 128 cycles, scaled", tr["counts"].get(8), 256)
+    check("search counts c = 7 on 256 cycles", (tr["c"], tr["counts"].get(7)), (7, 260))
+    check("search keeps c+1 = 8 (nearer 256)", band, 8)
+    # target 15 MHz below band 12 (four bands from band 8, read fast): band 12 on its 128-cycle window reads
+    # 128, band 10 fast, band 11 fast on 256 cycles: c = 11, c + 1 = 12 kept
+    fref = (fv(12) - 15e6) / 32
+    band, tail, tr = pll.search(t, fref)
+    check("search keeps band 12 after a wrong second bit", (tr["c"], band), (11, 12))
     # every band fast (target below band 15): the end band
     band, _, _ = pll.search(t, (fv(15) - 100e6) / 32)
     check("search ends on band 15 when all read fast", band, 15)

@@ -22,7 +22,8 @@
 //   0x5 STATE     r  bits3:0 sequencer state: 1 bias, 2 LDO, 3 amplitude, 4 bias settle, 5 band settle,
 //                    6 search window, 7 check window, 8 run, 9 FAIL, 10 waiting for the reference
 //   0x6 CODES     r  bits3:0 band, bits5:4 tail (as driven)
-//   0x7 COUNT_LO  r  last window count bits 7:0 (256 = on target); 0x8 COUNT_HI r bits 3:0 = count 11:8.
+//   0x7 COUNT_LO  r  last window count bits 7:0 (256 = on target on a 256-cycle window; the search's first
+//                    three steps count 128 cycles); 0x8 COUNT_HI r bits 3:0 = count 11:8.
 //                    The count is held while the address is 0x7 or 0x8, so a reader steps to another address
 //                    between two readings of it.
 //
@@ -55,6 +56,9 @@ module gielo_logic #(
   parameter int P_REL     = 16,
   parameter int P_SETTLE  = 16,
   parameter int W_LOG2    = 8,
+  parameter int W_SRCH1   = 7,
+  parameter int W_SRCH2   = 7,
+  parameter int W_SRCH3   = 7,
   parameter int CHECK_WIN = 2,
   parameter int CHECK_TOL = 3,
   parameter int P_LOCK    = 64,
@@ -94,6 +98,7 @@ module gielo_logic #(
 
   gielo_seq #(.P_BIAS(P_BIAS), .P_LDO(P_LDO), .P_CODE(P_CODE), .P_BLANK(P_BLANK), .P_OKRUN(P_OKRUN),
               .P_FAST(P_FAST), .P_REL(P_REL), .P_SETTLE(P_SETTLE), .W_LOG2(W_LOG2),
+              .W_SRCH1(W_SRCH1), .W_SRCH2(W_SRCH2), .W_SRCH3(W_SRCH3),
               .CHECK_WIN(CHECK_WIN), .CHECK_TOL(CHECK_TOL), .P_LOCK(P_LOCK)) u_seq (
     .clk(ref2), .rst_n(rst_s_n), .amp_ok_s(amp_ok_s), .perr_s(perr_s), .fb_act_s(fb_act_s),
     .ref_lost_s(ref_lost_s), .snap(snap), .meas_ack_s(meas_ack_s), .ctl(ctl_s),

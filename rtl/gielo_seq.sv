@@ -18,6 +18,14 @@ module gielo_seq #(
   parameter int P_REL     = 16,   // bias_fast low this long before a window opens: the release step (LR-1)
   parameter int P_SETTLE  = 16,   // after each band step, before its window
   parameter int W_LOG2    = 8,    // window of 256 cycles; a count of 256 is on target
+  parameter int W_SRCH1   = 7,    // the search's first three steps count 128 cycles (SR-4): they split 8, 4
+  parameter int W_SRCH2   = 7,    // and 2 bands (about 9, 4.5 and 2.2 %), and a count of 128 reads +-0.8 %, so
+  parameter int W_SRCH3   = 7,    // a wrong bit needs the target within a count of the band read, which the
+                                  // c/c+1 choice and the check then mend; the last step counts 256.  Not 64:
+                                  // a band read early can be c or c+1 of the c/c+1 choice, and its count, +-4
+                                  // of 256 scaled from 64 cycles, then loses DR-1's case (a target 5 MHz
+                                  // from c+1 or c, the other about 1 % off).  Each is at least 6 (the scaled
+                                  // counts below are 14 bits)
   parameter int CHECK_WIN = 2,    // the check reads up to two contiguous windows (512 cycles, +-1 in 512)
   parameter int CHECK_TOL = 3,    // and moves the band one code, once, if their sum is off 512 by more than 3,
                                   // i.e. by more than 1.5 counts of 256 (28.7 MHz at 4.9 GHz, half a band
@@ -47,6 +55,7 @@ module gielo_seq #(
     S_CHKW = 4'd7, S_RUN = 4'd8, S_FAIL = 4'd9, S_REFW = 4'd10
   } state_t;
   localparam logic [11:0] TARGET = 12'd1 << W_LOG2;
+  localparam logic [13:0] TARGET14 = 14'd1 << W_LOG2;
   // the verdict reads: the last P_OKRUN cycles of each hold, never before the P_BLANK minimum
   localparam int P_RD = (P_CODE - P_OKRUN > P_BLANK + 1) ? P_CODE - P_OKRUN : P_BLANK + 1;
   localparam logic signed [14:0] CHK_TGT = 15'(CHECK_WIN) * 15'(1 << W_LOG2);
@@ -74,7 +83,11 @@ module gielo_seq #(
   logic [3:0]  code, bitm, band_s;
   logic [1:0]  tail_s;
   logic        hold_s, cp_en_s;
-  logic [11:0] cnt_fast, cnt_slow, last_count;
+  logic [11:0] last_count;
+  logic [13:0] cnt_fast, cnt_slow;  // the search's counts scaled to a 2^W_LOG2 window
+  logic [3:0]  w_srch, w_now;       // log2 of this search step's window, and of the window the meter opens
+  logic [13:0] n_count;             // the window's count scaled to a 2^W_LOG2 window
+  logic        s_fast;              // the search window read fast: its count above the window's length
   logic        have_fast, have_slow;
   logic        amp_fail, fb_dead, loss, ref_seen, cal_redo;
   logic        restart_d, ref_lost_d, fba_d;
@@ -92,8 +105,21 @@ module gielo_seq #(
   logic [11:0] m_count;
   logic        closed, lock_active, lol_perr, lol_sum, lol;
 
+  // the search step's window by the bit it decides; check and run windows are 2^W_LOG2 long
+  always_comb
+    case (bitm)
+      4'b1000: w_srch = 4'(W_SRCH1);
+      4'b0100: w_srch = 4'(W_SRCH2);
+      4'b0010: w_srch = 4'(W_SRCH3);
+      default: w_srch = 4'(W_LOG2);
+    endcase
+  assign w_now   = (state == S_SSET || state == S_SWIN) ? w_srch : 4'(W_LOG2);
+  assign n_count = 14'(m_count) << (4'(W_LOG2) - w_now);
+  assign s_fast  = n_count > TARGET14;
+
   gielo_meter #(.W_LOG2(W_LOG2)) u_meter (
-    .clk(clk), .rst_n(rst_n), .start(m_start), .snap(snap), .ack_s(meas_ack_s),
+    .clk(clk), .rst_n(rst_n), .start(m_start), .len_m1(W_LOG2'((1 << w_now) - 1)),
+    .snap(snap), .ack_s(meas_ack_s),
     .req(meas_req), .valid(m_valid), .dead(m_dead), .count(m_count));
 
   // the run's windows, its running sum and the wait for lock all start when the loop closes in RUN
@@ -229,27 +255,28 @@ module gielo_seq #(
           if (m_dead) begin
             state <= S_FAIL; fb_dead <= 1'b1;
           end else if (m_valid) begin
-            // a count above 256 reads fast: more capacitance, keep the bit
-            if (m_count > TARGET) begin
-              code <= code | bitm; cnt_fast <= m_count; have_fast <= 1'b1;
+            // a count above the window's length reads fast: more capacitance, keep the bit
+            if (s_fast) begin
+              code <= code | bitm; cnt_fast <= n_count; have_fast <= 1'b1;
             end else begin
-              cnt_slow <= m_count; have_slow <= 1'b1;
+              cnt_slow <= n_count; have_slow <= 1'b1;
             end
             tmr <= '0;
             if (bitm == 4'b0001) begin
-              // c is the last band that read fast, c + 1 the last that read slow: keep the nearer (DR-1)
+              // c is the last band that read fast, c + 1 the last that read slow: keep the nearer (DR-1), on
+              // counts scaled to one window length (an earlier step's count of 64 reads +-4 of 256)
               state <= S_AMP; pass2 <= 1'b1; okrun <= '0; tail_s <= '0; bias_fast <= 1'b1;
               cal_ok <= 1'b0; ftmr <= 8'hff;                        // no vco_en knock: no wait (LR-1)
-              if (m_count > TARGET) begin
+              if (s_fast) begin
                 band_s <= code | bitm;                              // c = 15 or c + 1 read slow earlier
-                if (have_slow && (TARGET - cnt_slow) < (m_count - TARGET)) band_s <= (code | bitm) + 4'd1;
+                if (have_slow && (TARGET14 - cnt_slow) < (n_count - TARGET14)) band_s <= (code | bitm) + 4'd1;
               end else begin
                 band_s <= code;                                     // c + 1 = code | 1 read slow just now
-                if (have_fast && (TARGET - m_count) < (cnt_fast - TARGET)) band_s <= code | bitm;
+                if (have_fast && (TARGET14 - n_count) < (cnt_fast - TARGET14)) band_s <= code | bitm;
               end
             end else begin
               state <= S_SSET; bitm <= bitm >> 1;
-              band_s <= (m_count > TARGET ? (code | bitm) : code) | (bitm >> 1);
+              band_s <= (s_fast ? (code | bitm) : code) | (bitm >> 1);
             end
           end
         S_CHKW:

@@ -97,7 +97,7 @@ def point(setup, fref, filt, shared):
     vlock = lock_at(rows, 32 * fref / 1e9)
     kvco = kvco_at(rows, vlock)
     lines = []
-    pc = pump_charge.measure(setup, vlock, fref, setup.dir / "pump", workers=2, say=lines.append,
+    pc = pump_charge.measure(setup, vlock, fref, setup.dir / "pump", workers=4, say=lines.append,
                              coarse_ps=PUMP_COARSE_PS, window_ps=PUMP_WINDOW_PS)
     (setup.dir / "pump" / "table.txt").write_text("\n".join(lines) + "\n")
     lo = pll.Loop(pc["slope_a"], filt["r_ohm"], filt["c1_f"], filt["c2_f"], kvco, fref)

@@ -7,11 +7,15 @@ netlists that `make netlist` wrote into build/xschem.  Every failure is an excep
 caller turns into a clear message and a non-zero exit; no figure comes from a failed run.
 """
 import argparse
+import contextlib
 import contextvars
+import fcntl
 import os
+import random
 import re
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 import tomllib
@@ -243,6 +247,36 @@ BAD = re.compile(r"(error|cannot|could not|failed|aborted|singular|timestep too 
 # this only ends a hung process, and lies past CI's own stop so that a loaded machine never trips it
 HANG_S = 7200
 
+# The sign-off runs every bench, corner and fault side by side.  Unbounded, their ngspice runs outnumbered the
+# cores (load 19 on 8 cores in the clean-clone run of 14141bb), and a run's CPU grew with it: a pump-charge deck
+# took 9.7 CPU s alone, 8.9 s eight at once and 12.8 s sixteen at once (14.5 s in that sign-off).  So every
+# ngspice run of the project holds one of as many slots as this process may use cores, a lock file each in one
+# folder that every bench, corner and fault copy shares; the lock goes with the process that holds it.
+SLOTS = Path(tempfile.gettempdir()) / f"gielo-ngspice-slots-{os.getuid()}"
+
+
+@contextlib.contextmanager
+def core_slot():
+    """Hold one of the machine's core slots (see SLOTS) while the block runs; wait while all are held."""
+    n = len(os.sched_getaffinity(0))
+    SLOTS.mkdir(mode=0o700, parents=True, exist_ok=True)
+    while True:
+        for k in random.sample(range(n), n):
+            fd = os.open(SLOTS / f"slot{k}", os.O_RDWR | os.O_CREAT, 0o600)
+            try:
+                fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                os.close(fd)
+                continue
+            try:
+                yield k
+            finally:
+                fcntl.flock(fd, fcntl.LOCK_UN)
+                os.close(fd)
+            return
+        time.sleep(0.05 + 0.1 * random.random())
+
+
 CPU_RUNS = []          # (folder, deck name, CPU s) of every ngspice run of this process
 RUNS = []              # (deck, wall s, CPU s) of the same runs, in the order they ended
 CPU_LOCK = threading.Lock()
@@ -289,21 +323,22 @@ def run_ngspice(deck_text, folder, name, allow_failed_meas=()):
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     out, err = folder / f"{name}.stdout", folder / f"{name}.stderr"
-    try:
-        with open(out, "w") as fo, open(err, "w") as fe:
-            proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=fo, stderr=fe)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH")
+    with core_slot():
+        try:
+            with open(out, "w") as fo, open(err, "w") as fe:
+                proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=fo, stderr=fe)
+        except FileNotFoundError:
+            raise BenchError("ngspice is not on PATH")
 
-    # wait4, not wait: its rusage gives this run's own CPU time while other threads run theirs
-    t0 = time.time()
-    timer = threading.Timer(HANG_S, proc.kill)
-    timer.start()
-    try:
-        _, status, usage = os.wait4(proc.pid, 0)
-    finally:
-        expired = not timer.is_alive()
-        timer.cancel()
+        # wait4, not wait: its rusage gives this run's own CPU time while other threads run theirs
+        t0 = time.time()
+        timer = threading.Timer(HANG_S, proc.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            expired = not timer.is_alive()
+            timer.cancel()
     proc.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     with CPU_LOCK:

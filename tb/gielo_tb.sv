@@ -577,6 +577,49 @@ module gielo_tb;
     finish(name);
   endtask
 
+  // SR-4: the search's first three steps count 128 cycles, the last 256, so a step can take the wrong bit when
+  // the target lies within a count of its window (0.8 %) of the band it reads.  For step s, the target lies 0.15 to 1.2 band steps above or below each band that step reads
+  // on the way to it (8; 4 and 12; 2, 6, 10 and 14), at two references, so the window's phase varies.  The
+  // search's c/c+1 choice and the check end on the nearest band; where the target lies 0.45 steps from a band,
+  // within a count of 256 of the midpoint, either of the two nearest passes (check_band).  Cases whose search
+  // picked another band than the nearest, mended by the check, are counted.
+  task automatic sc_search_step(string name, int s);
+    real ds[8] = '{-1.2, -0.8, -0.45, -0.15, 0.15, 0.45, 0.8, 1.2};
+    real frs[2] = '{150.7e6, 155.3e6};
+    int reads[4];
+    int nr, want, ncase, nmend, nwrong;
+    real t0;
+    nr = (s == 1) ? 1 : ((s == 2) ? 2 : 4);
+    for (int i = 0; i < nr; i++) reads[i] = (s == 1) ? 8 : ((s == 2) ? 4 + 8 * i : 2 + 4 * i);
+    ncase = 0; nmend = 0; nwrong = 0;
+    for (int i = 0; i < nr; i++)
+      for (int j = 0; j < 8; j++)
+        for (int f = 0; f < 2; f++) begin
+          start(name, frs[f], 0.70, ncase != 0);
+          for (int b = 0; b < 16; b++)
+            fband[b] = target() + STEP * (real'(reads[i] - b) - ds[j]) - TAIL_PULL * real'(expected_tail());
+          want = reads[i] - int'(ds[j]);
+          t0 = $realtime;
+          while (dut.u_seq.state != dut.u_seq.S_RUN && $realtime - t0 < 40000.0) #5;
+          #30;
+          ncase++;
+          if (dut.u_seq.state != dut.u_seq.S_RUN) begin
+            fail($sformatf("band %0d, %0.2f steps: no run state within 40 us", reads[i], ds[j]));
+            continue;
+          end
+          if (band_cal2 != want) nmend++;
+          if (ds[j] == 0.45 || ds[j] == -0.45) check_band($sformatf("band %0d, %0.2f steps", reads[i], ds[j]));
+          else if (int'(band) != want) begin
+            nwrong++;
+            fail($sformatf("band %0d, target %0.2f steps off it, fref %0.1f MHz: search %0d, check %0d, %0d expected",
+                           reads[i], ds[j], fref / 1e6, band_cal2, band, want));
+          end
+        end
+    $display("  step %0d: %0d cases, %0d whose search picked another band than the nearest, %0d not on it after the check",
+             s, ncase, nmend, nwrong);
+    finish(name);
+  endtask
+
   // perr in each direction: the PFD's fb delayed by 1.5 ns (UP pulses), then back (DN); a 0.2 ns step is quiet
   task automatic sc_perr_dirs(string name);
     real tl, t;
@@ -1060,6 +1103,9 @@ module gielo_tb;
     if (only == "" || only == "tail_override")  sc_tail_ovr("tail_override");
     if (only == "" || only == "hold_override")  sc_hold_ovr("hold_override");
     if (only == "" || only == "reg_readback")   sc_readback("reg_readback");
+    if (only == "" || only == "search_step1")   sc_search_step("search_step1", 1);
+    if (only == "" || only == "search_step2")   sc_search_step("search_step2", 2);
+    if (only == "" || only == "search_step3")   sc_search_step("search_step3", 3);
     $display("DONE %0d %0d", n_run, n_fail);
     $finish;
   end

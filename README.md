@@ -40,7 +40,7 @@ cycles on transistors and the supply-ripple paths of the stretch row supply_jitt
 | `xschem/` | the twelve leaf cells, one block a file, each device's size explained beside it |
 | `spice/` | the levels above: `gielo_pll.spice` (top: `gielo_pll` with the plan's ports and the logic through d_cosim, around `gielo_core`, the analog chain), `coil.spice` (pi model, Q 10), `lane_load.spice`, `routes.spice` (equal I/Q wires) |
 | `rtl/` | the logic, synthesisable SystemVerilog, one module a file; `rtl/gielo_logic.sv` gives the ports, the register map and every clock-domain crossing |
-| `tb/` | the logic's self-checking Verilator bench (`tb/gielo_tb.sv`, 33 scenarios) and its reset test in Icarus (`tb/gielo_reset_tb.sv`: every output bit checked for X or Z each ns for 20 µs, with reset low from time 0 and from an unknown level) |
+| `tb/` | the logic's self-checking Verilator bench (`tb/gielo_tb.sv`, 36 scenarios) and its reset test in Icarus (`tb/gielo_reset_tb.sv`: every output bit checked for X or Z each ns for 20 µs, with reset low from time 0 and from an unknown level) |
 | `flow/` | the logic's OpenROAD flow on sky130hd: `config.mk`, `constraint.sdc` and the flow's Tcl hooks, `activity_tb.v` (the routed netlist's start-up in Icarus, the activity for power) and `flow.py`, the bench that runs the flow and then timing at the slow and fast corners, DRC in KLayout and Magic, LVS in Magic and Netgen, antennas and power |
 | `layout/` | `div2q.tcl`: the one drawn block, a Magic Tcl script that draws div2q from the kit's devices and paints its wiring (the floorplan's reasons in its comments); `merge_parallel.py`, which writes the extracted netlist with each device's parallel fingers as one instance for simulation |
 | `tests/` | `run.py` and `test_*.py`, the measurement code's own tests (`make measure-test`: known answers, worst-of picks in both orders, missing and garbled inputs, with the list of known misses in `run.py`), and their input files in `tests/cases/` |

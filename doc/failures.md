@@ -1898,3 +1898,37 @@ the pre-roll within 2.07 ps of the settled offset, the pump's currents 60.03 and
   real-number loop. From the VCO tables and picks of the clean-clone run of fc42d21: 25.00 MHz at tt, 9.94 at
   ss_hot (below 153.7 MHz, band 4), 14.17 at ss_cold, 33.08 at ff_cold, 23.37 at ff_hot, against 45. No lock
   point is unreachable on the logic's picks. The row stays unmet (pending tuning_reserve); no attempt yet.
+
+## The band search's windows (design review SR-4)
+- **The cold start took 28.33 µs at ss_hot, 6 % inside 30 µs** (clean-clone run of 14141bb): each of the four
+  search steps counted 256 cycles. Fix: the first three count 128 (`W_SRCH1..3`, rtl/gielo_seq.sv); the meter
+  takes each run's length at its start; the c/c+1 choice compares counts scaled to 256; the check, two windows
+  of 256, mends a wrong early bit. Real-number cold start on each corner's VCO table, loop and pump table of
+  that run (`model/rnm/run.py`), lock_time_us at its worst reference:
+
+| lock_time_us | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 256, 256, 256, 256 (14141bb) | 27.79 | 28.33 | 28.07 | 27.57 | 28.30 |
+| 128, 128, 128, 256 | 22.91 | 23.47 | 22.80 | 22.55 | 22.99 |
+
+  The logic's picks moved at 1 (ss_hot) to 9 (ff_hot) of the 64 references, each between two bands read about
+  equally near. On those picks the model's loop_bw_min reads 1.831, 1.644, 1.742, 2.000 and 1.785 MHz (1.795,
+  1.567, 1.602, 2.060 and 1.785 before) and no lock point is unreachable.
+- **Attempt 1, not taken: 64-cycle steps.** The plan's 64, 64, 128 failed dr1_c_plus_1 (band 8, c, lies 0.96 %
+  fast; 64 cycles read it 64, so the search kept 8 and the check moved it to 9); 128, 64, 64 failed dr1_b3 and
+  128, 64, 128 failed dr1_b12 (band 12 read 65, 260 scaled, lost to band 13 at 1 %). A count scaled from 64
+  cycles is ±4 of 256, and the band a step reads can be c or c+1. The DR-1 scenarios stay as they are, so the
+  plan's goal of 22 µs stays unmet: 23.47 µs at ss_hot (pending cold_start_goal).
+- New logic scenarios search_step1 to 3: 112 searches with the target 0.15 to 1.2 band steps from each band a
+  shortened step reads, at two references. 14 searches picked another band than the nearest; after the check
+  all 112 sat on it (or, 0.45 steps off, within half a step and a count). search_keeps_c still fails 4 scenarios.
+
+## The sign-off's cores (clean-clone run of 14141bb)
+- **`.ci/run` took 98.9 minutes and 638 CPU minutes** against 58.5 and 431 for fc42d21, and the flow bench was
+  stopped at signoff's default 30 minutes in its LVS (about 17 minutes alone). The load average reached 19 on 8
+  cores: every bench, corner and fault runs side by side and each corner's stages run their own workers. A run's
+  CPU grows with the load: the same pump-charge deck (tt, q_m030) took 9.67 CPU s alone, 8.93 eight at once,
+  12.77 sixteen at once and 14.47 in that sign-off; the PFD bench at tt 126.6 alone against 154 to 212 there.
+  Fix: every ngspice run of the project holds one of as many core slots as the machine has cores
+  (`gielo_sim.core_slot`, lock files that benches, corners and fault copies share); the flow bench gets 60
+  minutes; the gain bench's pump tables run four workers each. Figures: Results in the README.
