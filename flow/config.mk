@@ -26,6 +26,9 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__a2111
 # dense, so that the clock nets stay short
 export CORE_UTILIZATION = 55
 export PLACE_DENSITY = 0.70
+# 4 um between core and die: with 1 um the kit's met4 stripe at the core's edge put its met3 via pads under the
+# right-hand pins' tracks, and the router left 19 met3 spacing errors there (doc/failures.md, the logic's flow).
+export CORE_MARGIN = 4
 
 # The ports' budgets follow the built tree, so timing is repaired after the tree with the SDC read again.
 export SKIP_CTS_REPAIR_TIMING = 1

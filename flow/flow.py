@@ -73,13 +73,34 @@ def magic(script, folder, name, timeout=900):
 
 # ---- the flow
 
+# The block's pins on each routing layer, also written as that layer's drawing (datatype 20) in the GDS.
+PIN_DRAWING = {"li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
+
+
+def pin_tech(flow_home, out):
+    """The platform's KLayout tech with each pin shape also on its layer's drawing.  The router counts a pin as
+    metal, so a via dropped on a met3 pin leaves a pad under met3's least area (m3.6) unless the pin is drawn."""
+    template = Path(flow_home) / "platforms" / "sky130hd" / "sky130hd.lyt"
+    try:
+        text = template.read_text()
+    except OSError as e:
+        raise g.BenchError(f"the platform's KLayout tech can't be read: {e}")
+    last = "'via.pin : 68/58'"
+    if text.count(last) != 1:
+        raise g.BenchError(f"{template}: expected one layer-map entry {last}, found {text.count(last)}")
+    extra = "".join(f";'+{name}.pin : {layer}/20'" for name, layer in PIN_DRAWING.items())
+    out.write_text(text.replace(last, last + extra))
+    return out
+
+
 def orfs(work):
     flow_home = os.environ.get("FLOW_HOME", "")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise g.BenchError(f"FLOW_HOME={flow_home!r} holds no OpenROAD-flow-scripts Makefile")
     work.mkdir(parents=True)
+    tech = pin_tech(flow_home, work / "sky130hd_pins_drawn.lyt")
     g.run_tool(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
-                f"NUM_CORES={CORES}", "TMPDIR=/tmp"], work, work / "orfs.log", 1800)
+                f"NUM_CORES={CORES}", f"KLAYOUT_TECH_FILE={tech}", "TMPDIR=/tmp"], work, work / "orfs.log", 1800)
     results = work / "results" / "sky130hd" / TOP / "base"
     for name in ("6_final.odb", "6_final.gds", "6_final.v", "6_final.spef"):
         if not (results / name).is_file():

@@ -705,6 +705,13 @@ slack of 0.124 ns (fast), with no DRC, LVS or antenna errors.
   repaired). In its own view, with both corners loaded and parasitics estimated from the global routes, it
   ends at 0.087 ns on u_seq.lk_cnt[6], 13 ps inside its 0.1 ns margin. The flow's final report on the routed
   block, with both corners and the extracted parasitics, reads 0.49 ns, as the bench does.
+- **The flow bench of 3fc8a0f stopped at ORFS's 30 minutes in detail routing** (clean-clone run of 3fc8a0f):
+  19 met3 spacing errors stayed through 21 iterations, each between a right-hand pin's wire and the met3 via pads
+  of the VDD met4 stripe at the core's edge (190.56 to 192.16 µm on a 192.92 µm die, 1 µm core margin). Fix:
+  a core margin of 4 µm. The route then ended clean, but KLayout read 7 m3.6 (met3 least area): the router took
+  seven pins from a met4 wire in the margin, and ORFS wrote the pins only on met3.pin (70/16), so each via left
+  a 0.13 µm² met3.drawing pad. Fix: the bench's KLayout tech writes every pin on its layer's drawing as well.
+  `make flow`: 0 DRC, LVS and antenna errors, setup 0.658 ns, hold 0.091 ns, 1.806 mW, 394 s wall, 557 CPU s.
 - **The first ss_cold run stopped on its own state check:** the fb edges at +20 and −20 mV lay 69.9 ps apart,
   above the 50 ps that the delay comparison allowed for one divider state. Cause: the bound was too tight, since
   another state moves the edges by whole tank periods (204 ps) and the slow corner's delay ripple is larger.
