@@ -117,25 +117,28 @@ comes from a failed run.
 ## Results
 
 Figures of the sign-off, `signoff run signoff/gielo.toml` as `.ci/run` runs it on a clean clone with CI=true and
-an empty HOME: commit fc42d21, 2026-12-25. Every command-bench run finished (bench.status ok, 8 runs: loop at five
-corners, logic, reset and flow once), the measurement tests passed with no known miss, the drawn divider's verdict
-was SIGNOFF PASS div2q with its layout fault caught, and the loop's SIGNOFF OPEN, every miss being a row of
-`signoff/pending`, with all five of its planted faults caught; `.ci/run` exited 0 and wrote the plots and the
-datasheet of its own run into `build/datasheet`. The whole `.ci/run` took 58.5 minutes on 8 cores and 431 CPU
-minutes of user time (from `time` around it), against 72.1 minutes and 515 CPU minutes for a4db067.
+an empty HOME: commit 22c5cfd, 2026-12-25. Every command-bench run finished (bench.status ok, 14 runs: loop and
+pfd at five corners, gain at tt, logic, reset and flow once), the measurement tests passed (115, no known miss),
+the drawn divider's verdict was SIGNOFF PASS div2q with its layout fault caught, and the loop's SIGNOFF OPEN, every
+miss being a row of `signoff/pending`, with all seven of its planted faults caught in 671 s; `.ci/run` exited 0
+and wrote the plots and the datasheet of its own run into `build/datasheet`. The whole `.ci/run` took 63.2
+minutes on 8 cores and 385 CPU minutes of user and system time (from `time` around it), against 58.5 minutes and
+431 CPU minutes for fc42d21, which ran 8 command-bench runs and five faults.
 
-Against the run of a4db067 the transistor and model figures moved in three ways. The ten cycles now run on the
-biased pump (design review SR-1), so lock reads 4.7 to 37.2 ps instead of 14.5 to 48.3 ps and power 36.12 mW at tt
-instead of 35.79 (the pump draws its biased current). The one pump-charge table a corner sits at the loop fit's
-lock voltage, not at that of 156.25 MHz, so pump_slope_ratio reads 0.873 to 1.116 (0.882 to 1.071 before) and the
-loop bandwidths move by up to 3.5 %. pkdet_trip reads its trip against the bias cell's vref_pk (SR-6), 0.61 to
-2.71 %, and the new own row startup_cal_code reads 1 at every corner. Every other row moved by less than a tenth of
-its margin. The table is written by `doc/results_table.py` from that run's `values.csv` (signoff's figures: for a
-row with samples its worst sample, for a sigma row its sigma), each figure against its limit; a row marked unmet
-or not built stands in `signoff/pending`. power, lock_typical, pkdet_sigma, the logic, flow, reset and
-top_readback rows are judged at tt only. jitter is an estimate from the noise budget (`make budget`), since
-ngspice has no periodic noise analysis. The goal total_power_mw, the loop's power and the logic's, reads 37.90 mW
-against 60 mW.
+Against the run of fc42d21 the figures moved in four ways. The band search's first three steps count 128
+cycles (design review SR-4), so cold_start reads 22.55 to 23.47 µs instead of 27.57 to 28.33, and the logic's
+picks moved at a few references, so loop_bw_min reads 1.644 MHz at ss_hot instead of 1.567 (jitter and
+phase_margin move with it). The logic runs 36 scenarios (the search's shortened steps at the band edges). The
+logic's block is placed with a 4 µm core margin and its pins drawn in the GDS (failure notes, the logic's flow):
+1.806 mW, 0.658 ns of setup and 0.091 ns of hold. New own rows: gain_bw_min, gain_bw_max and gain_phase_margin
+(the gain bench, SR-3), pfd_reset_pulse (SR-7), tuning_reserve, unmet at every corner, and
+lock_points_unreachable (SR-5). Every other row read as in that run. The table is written by
+`doc/results_table.py` from that run's `values.csv` (signoff's figures: for a row with samples its worst sample,
+for a sigma row its sigma), each figure against its limit; a row marked unmet or not built stands in
+`signoff/pending`. power, lock_typical, pkdet_sigma, the gain rows, the logic, flow, reset and top_readback rows
+are judged at tt only. jitter is an estimate from the noise budget (`make budget`), since ngspice has no
+periodic noise analysis. The goal total_power_mw, the loop's power and the logic's, reads 37.93 mW against
+60 mW.
 
 <!-- results table: written by doc/results_table.py from the run named above -->
 The margin column gives the distance of the worst corner's figure from its limit, positive inside the limit, in the row's unit and, where the limit is a nonzero level in a linear unit, as a share of the limit.
@@ -147,14 +150,14 @@ The margin column gives the distance of the worst corner's figure from its limit
 | band_overlap (%) | ≥ 30 | 57.91 | 49.89 | 51.17 | 64.53 | 63.09 | 19.89 at ss_hot (66 %) | met |
 | swing_min (V) | ≥ 0.7 | 0.8448 | 0.7615 | 0.8735 | 0.9909 | 0.8583 | 0.0615 at ss_hot (9 %) | met |
 | swing_max (V) | ≤ 1.2 | 0.9242 | 0.852 | 0.963 | 1.052 | 0.918 | 0.148 at ff_cold (12 %) | met |
-| loop_bw_min (MHz) | ≥ 1.2 | 1.795 | 1.567 | 1.601 | 2.06 | 1.785 | 0.3665 at ss_hot (31 %) | met |
+| loop_bw_min (MHz) | ≥ 1.2 | 1.831 | 1.644 | 1.742 | 2 | 1.785 | 0.4437 at ss_hot (37 %) | met |
 | loop_bw_max (MHz) | ≤ 3.5 | 2.223 | 2.115 | 2.259 | 2.463 | 2.347 | 1.037 at ff_cold (30 %) | met |
-| phase_margin (deg) | ≥ 55 | 62.64 | 63.1 | 63.05 | 61.42 | 61.02 | 6.016 at ff_hot (11 %) | met |
-| jitter (ps), an estimate | ≤ 1.5 | 0.4169 | 0.5011 | 0.4366 | 0.3336 | 0.3717 | 0.9989 at ss_hot (67 %) | met |
+| phase_margin (deg) | ≥ 55 | 62.74 | 63.1 | 63.05 | 61.23 | 61.02 | 6.016 at ff_hot (11 %) | met |
+| jitter (ps), an estimate | ≤ 1.5 | 0.4242 | 0.5062 | 0.4436 | 0.3373 | 0.3717 | 0.9938 at ss_hot (66 %) | met |
 | ref_spur (dBc) | ≤ -40 | -81.74 | -80.68 | -78.41 | -81.42 | -81.55 | 38.41 at ss_cold | met |
 | quadrature (ps) | ≤ 6 | 2.491 (worst of 30) | 2.716 (worst of 30) | 3.284 (worst of 30) | 2.853 (worst of 30) | 2.451 (worst of 30) | 2.716 at ss_cold (45 %) | met |
 | power (mW) | ≤ 60 | 36.12 |  |  |  |  | 23.88 (40 %) | met |
-| cold_start (us) | ≤ 30 | 27.79 | 28.33 | 28.07 | 27.57 | 28.3 | 1.67 at ss_hot (6 %) | met |
+| cold_start (us) | ≤ 30 | 22.91 | 23.47 | 22.8 | 22.55 | 22.99 | 6.53 at ss_hot (22 %) | met |
 | supply_jitter (ps) | ≤ 1.0 | 14.74 | 26.3 | 59.46 | 10.1 | 8.012 | -58.46 at ss_cold (-5846 %) | unmet at tt, ss_hot, ss_cold, ff_cold, ff_hot |
 | pkdet_sigma (V) | ≤ 0.01 | 0.008203 (sigma of 30) |  |  |  |  | 0.001797 (18 %) | met |
 | settle (ps) | ≤ 30 | 0.03264 | 10.01 | 11.58 | 5.705 | 10.82 | 18.42 at ss_cold (61 %) | met |
@@ -162,11 +165,11 @@ The margin column gives the distance of the worst corner's figure from its limit
 | lock_typical (ps) | ≤ 100 | 32.29 |  |  |  |  | 67.71 (68 %) | met |
 | model_check (%) | ≤ 10 | 3.298 | 2.949 | 3.88 | 2.902 | 2.663 | 6.12 at ss_cold (61 %) | met |
 | logic_failures | ≤ 0 | 0 |  |  |  |  | 0 | met |
-| logic_scenarios | ≥ 6 | 33 |  |  |  |  | 27 | met |
+| logic_scenarios | ≥ 6 | 36 |  |  |  |  | 30 | met |
 | reset_unknown | ≤ 0 | 0 |  |  |  |  | 0 | met |
-| logic_power (mW) | ≤ 2 | 1.779 |  |  |  |  | 0.2212 (11 %) | met |
-| flow_setup (ns) | ≥ 0 | 0.4971 |  |  |  |  | 0.4971 | met |
-| flow_hold (ns) | ≥ 0 | 0.1129 |  |  |  |  | 0.1129 | met |
+| logic_power (mW) | ≤ 2 | 1.806 |  |  |  |  | 0.194 (10 %) | met |
+| flow_setup (ns) | ≥ 0 | 0.6581 |  |  |  |  | 0.6581 | met |
+| flow_hold (ns) | ≥ 0 | 0.0911 |  |  |  |  | 0.0911 | met |
 | flow_drc | ≤ 0 | 0 |  |  |  |  | 0 | met |
 | flow_lvs | ≤ 0 | 0 |  |  |  |  | 0 | met |
 | flow_antenna | ≤ 0 | 0 |  |  |  |  | 0 | met |
@@ -178,24 +181,30 @@ The margin column gives the distance of the worst corner's figure from its limit
 | own: hold_from_0v (ns) | ≤ 1000 | 415.1 | 559.6 | 500.1 | 300.6 | 337.4 | 440.4 at ss_hot (44 %) | met |
 | own: hold_from_1v4 (ns) | ≤ 1000 | 563 | 805.5 | 895.4 | 378.3 | 393.6 | 104.6 at ss_cold (10 %) | met |
 | own: pump_slope_ratio | ≥ 0.85 ≤ 1.15 | 0.8952 | 0.932 | 0.8728 | 1.116 | 0.9078 | 0.0228 at ss_cold | met |
+| own: gain_bw_min (MHz) | ≥ 1.2 | 1.971 |  |  |  |  | 0.7707 (64 %) | met |
+| own: gain_bw_max (MHz) | ≤ 3.5 | 2.136 |  |  |  |  | 1.364 (39 %) | met |
+| own: gain_phase_margin (deg) | ≥ 55 | 62.94 |  |  |  |  | 7.94 (14 %) | met |
+| own: pfd_reset_pulse (ps) | ≥ 120 ≤ 250 | 183.8 | 245.9 | 248.5 | 145.6 | 147.8 | 1.52 at ss_cold (1 %) | met |
 | own: outbuf_sigma (ps) | ≤ 0.8 | 0.4299 (sigma of 30) | 0.5292 (sigma of 30) | 0.6868 (sigma of 30) | 0.3602 (sigma of 30) | 0.3324 (sigma of 30) | 0.1132 at ss_cold (14 %) | met |
 | own: iq_skew (ps) | ≤ 1.0 | 0.01063 | 0.009375 | 0.01688 | 0.01188 | 0.00125 | 0.9831 at ss_cold (98 %) | met |
 | own: quad_delay_sigma_i (ps) | ≤ 0.8 | 0.8026 (sigma of 30) | 1.146 (sigma of 30) | 0.931 (sigma of 30) | 0.6545 (sigma of 30) | 1.386 (sigma of 30) | -0.5856 at ff_hot (-73 %) | unmet at tt, ss_hot, ss_cold, ff_hot |
 | own: quad_delay_sigma_ib (ps) | ≤ 0.8 | 0.752 (sigma of 30) | 1.029 (sigma of 30) | 0.8684 (sigma of 30) | 0.5956 (sigma of 30) | 1.614 (sigma of 30) | -0.8141 at ff_hot (-102 %) | unmet at ss_hot, ss_cold, ff_hot |
 | own: quad_delay_sigma_q (ps) | ≤ 0.8 | 0.777 (sigma of 30) | 0.9026 (sigma of 30) | 0.9743 (sigma of 30) | 0.6893 (sigma of 30) | 1.306 (sigma of 30) | -0.5055 at ff_hot (-63 %) | unmet at ss_hot, ss_cold, ff_hot |
 | own: quad_delay_sigma_qb (ps) | ≤ 0.8 | 0.752 (sigma of 30) | 1.093 (sigma of 30) | 0.989 (sigma of 30) | 0.5608 (sigma of 30) | 1.444 (sigma of 30) | -0.6438 at ff_hot (-80 %) | unmet at ss_hot, ss_cold, ff_hot |
-| own: pkdet_trip (%) | ≤ 3 | 1.042 | 1.164 | 0.613 | 0.8221 | 2.708 | 0.292 at ff_hot (10 %) | met |
+| own: pkdet_trip (%) | ≤ 3 | 1.042 | 1.164 | 0.613 | 0.822 | 2.708 | 0.2921 at ff_hot (10 %) | met |
 | own: startup_vco_freq (MHz) | ≤ 5 | 2.262 | 1.855 | 2.803 | 1.028 | 2.663 | 2.197 at ss_cold (44 %) | met |
 | own: startup_cal_code | ≥ 1 | 1 | 1 | 1 | 1 | 1 | 0 at tt | met |
+| own: tuning_reserve (MHz) | ≥ 45 | 27.07 | 13.14 | 23.77 | 31.36 | 24.56 | -31.86 at ss_hot (-71 %) | unmet at tt, ss_hot, ss_cold, ff_cold, ff_hot |
+| own: lock_points_unreachable | ≤ 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt | met |
 | own: ldo_noise (nV/rtHz) | ≤ 40 | 31.79 | 39.25 | 28.45 | 24.73 | 35.02 | 0.75 at ss_hot (2 %) | met |
 | own: top_readback | ≥ 1 | 1 |  |  |  |  | 0 | met |
 | own: drift_kvco (MHz/V) | ≥ 60 | 151.1 | 130.1 | 56.61 | 149.8 | 167.2 | -3.39 at ss_cold (-6 %) | unmet at ss_cold |
 | own: drift_swing_min (V) | ≥ 0.7 | 0.7307 | 0.7725 | 0.7049 | 0.7477 | 0.8564 | 0.0049 at ss_cold (1 %) | met |
 | own: drift_swing_max (V) | ≤ 1.2 | 1.1 | 1.031 | 0.9521 | 1.032 | 1.187 | 0.013 at ff_hot (1 %) | met |
 
-Wall time of the command benches in that run, least to most over the corners: flow.flow_wall_s 17 to 17 min; loop.budget_wall_s 1 to 5 min; loop.calibration_wall_s 0 to 0 min; loop.drift_wall_s 4 to 34 min; loop.lock_wall_s 6 to 18 min; loop.loop_wall_s 53 to 56 min; loop.model_check_transistor_wall_s 5 to 16 min; loop.pump_charge_wall_s 8 to 11 min; loop.rnm_wall_s 1 to 2 min; loop.settle_wall_s 12 to 20 min; loop.spur_wall_s 2 to 3 min; loop.startup_vco_wall_s 10 to 14 min; loop.transistor_wall_s 1 to 5 min; loop.vco_bench_wall_s 16 to 38 min; reset.reset_wall_s 0 to 0 min.
+Wall time of the command benches in that run, least to most over the corners: flow.flow_wall_s 8 to 8 min; gain.gain_wall_s 23 to 23 min; loop.budget_wall_s 2 to 9 min; loop.calibration_wall_s 0 to 0 min; loop.drift_wall_s 2 to 32 min; loop.lock_wall_s 13 to 22 min; loop.loop_wall_s 44 to 51 min; loop.model_check_transistor_wall_s 4 to 7 min; loop.pump_charge_wall_s 11 to 22 min; loop.rnm_wall_s 1 to 1 min; loop.settle_wall_s 8 to 10 min; loop.spur_wall_s 2 to 7 min; loop.startup_vco_wall_s 4 to 8 min; loop.transistor_wall_s 2 to 9 min; loop.vco_bench_wall_s 14 to 26 min; pfd.pfd_wall_s 2 to 8 min; reset.reset_wall_s 0 to 0 min.
 
-CPU time of their simulations where a bench prints it, least to most over the corners and the sum: flow.flow_cpu_s 9 to 9 min, 9 in all; loop.drift_core_min 3 to 17 min, 29 in all; loop.lock_cpu_s 6 to 8 min, 35 in all; loop.loop_cpu_s 69 to 92 min, 383 in all; loop.model_check_cpu_s 8 to 10 min, 46 in all; loop.model_check_pump_cpu_s 0 to 0 min, 2 in all; loop.model_check_transistor_cpu_s 7 to 9 min, 42 in all; loop.pump_charge_cpu_s 5 to 6 min, 29 in all; loop.settle_cpu_s 5 to 6 min, 29 in all; loop.stage_block_decks_cpu_s 12 to 16 min, 69 in all; loop.stage_calibration_cpu_s 0 to 0 min, 0 in all; loop.stage_closed_cpu_s 10 to 14 min, 64 in all; loop.stage_drift_cpu_s 3 to 17 min, 29 in all; loop.stage_model_check_cpu_s 0 to 0 min, 0 in all; loop.stage_model_cpu_s 3 to 4 min, 19 in all; loop.stage_pump_cpu_s 5 to 6 min, 29 in all; loop.stage_ripple_cpu_s 3 to 3 min, 16 in all; loop.stage_ripple_side_cpu_s 0 to 1 min, 2 in all; loop.stage_startup_cpu_s 0 to 0 min, 1 in all; loop.stage_startup_vco_cpu_s 4 to 4 min, 20 in all; loop.stage_top_cpu_s 7 to 7 min, 7 in all; loop.stage_vco_cpu_s 11 to 25 min, 77 in all; loop.vco_bench_core_min 11 to 25 min, 77 in all; reset.reset_cpu_s 0 to 0 min, 0 in all.
+CPU time of their simulations where a bench prints it, least to most over the corners and the sum: flow.flow_cpu_s 9 to 9 min, 9 in all; gain.gain_cpu_s 10 to 10 min, 10 in all; loop.drift_core_min 2 to 14 min, 24 in all; loop.lock_cpu_s 8 to 12 min, 49 in all; loop.loop_cpu_s 51 to 72 min, 300 in all; loop.model_check_cpu_s 7 to 10 min, 42 in all; loop.model_check_pump_cpu_s 0 to 0 min, 1 in all; loop.model_check_transistor_cpu_s 7 to 9 min, 38 in all; loop.pump_charge_cpu_s 4 to 5 min, 23 in all; loop.settle_cpu_s 4 to 5 min, 23 in all; loop.stage_block_decks_cpu_s 4 to 6 min, 24 in all; loop.stage_calibration_cpu_s 0 to 0 min, 0 in all; loop.stage_closed_cpu_s 12 to 16 min, 72 in all; loop.stage_drift_cpu_s 2 to 14 min, 24 in all; loop.stage_model_check_cpu_s 0 to 0 min, 0 in all; loop.stage_model_cpu_s 3 to 3 min, 15 in all; loop.stage_pump_cpu_s 4 to 5 min, 23 in all; loop.stage_ripple_cpu_s 3 to 3 min, 14 in all; loop.stage_ripple_side_cpu_s 0 to 1 min, 2 in all; loop.stage_startup_cpu_s 0 to 0 min, 1 in all; loop.stage_startup_vco_cpu_s 3 to 3 min, 14 in all; loop.stage_top_cpu_s 7 to 7 min, 7 in all; loop.stage_vco_cpu_s 8 to 20 min, 58 in all; loop.vco_bench_core_min 8 to 20 min, 58 in all; pfd.pfd_cpu_s 2 to 3 min, 11 in all; reset.reset_cpu_s 0 to 0 min, 0 in all.
 <!-- end of results table -->
 
 ## The pump's gain
@@ -239,8 +248,10 @@ without the corner's whole bench. At tt it calibrates and searches the slice at 
 reads Kvco at lock from the band's curve and the pump's slope at that lock voltage, and puts them through the
 model (rows gain_bw_min, gain_bw_max and gain_phase_margin). With `make gain CORNER=tt` it read 1.9707, 2.1365
 and 2.0794 MHz and 62.94 to 63.10 degrees in 293 s of wall time and 821 CPU s, within 2.5 % of the corner's
-bench at the same reference and band. The planted pump fault halves the pump's slope and reads 1.0556 MHz
-(doc/failures.md, the model rows' own bench).
+bench at the same reference and band. In the clean-clone run of 22c5cfd it read the same figures in 571 CPU s;
+its 1397 s of wall time there are mostly waits for a core slot beside the five corners' benches. The planted pump
+fault halves the pump's slope and reads 1.0556 MHz (doc/failures.md, the model rows' own bench); in that run's
+faults stage its gain bench took 224 s of wall time and 583 CPU s.
 
 ## The drawn divider (div2q)
 
@@ -303,6 +314,8 @@ report, and the bench stops if it is less than 5 %), runs DRC on the GDS in KLay
 extraction and Netgen, the antenna check, and power at the typical corner with the activity of the routed netlist
 in Icarus through reset, calibration, band search and 12 µs of lock (`flow/activity_tb.v`). Its figures are in
 the results table (rows logic_power and flow_*); the goal total_power_mw adds logic_power to the loop's power.
+The core has 4 µm of margin to the die's edge, and the bench's GDS writes each pin on its layer's drawing as well
+as its pin layer (failure notes, the logic's flow). In the clean-clone run of 22c5cfd the bench took 7.8 minutes.
 
 ## Supply ripple
 
@@ -321,24 +334,30 @@ in `signoff/pending`.
 
 ## Sign-off time
 
-The clean-clone `.ci/run` named in Results took 58.5 minutes on 8 cores for 431 CPU minutes. Its one bench a
-corner, loop (`sim/corner.py`), took 383 CPU minutes over the five corners, against 465 for the three benches
-blocks, loop and ripple in the run of a4db067, and ran 52.7 to 56.2 minutes a corner with all five side by side
-(the blocks bench alone ran 34 to 52 minutes there). Each stage prints the CPU of its own ngspice runs; over the
-five corners, in CPU minutes:
+The clean-clone `.ci/run` named in Results took 63.2 minutes on 8 cores for 385 CPU minutes. Its one bench a
+corner, loop (`sim/corner.py`), took 300 CPU minutes over the five corners (383 in the run of fc42d21) and ran
+44.1 to 51.4 minutes a corner with all five side by side; the spec stage took 51.5 minutes and the faults 11.2,
+set by the PFD fault's five corners, which signoff runs one after another (2 to 2.7 minutes each). Every ngspice
+run of the project's benches holds one of 8 core slots (`gielo_sim.core_slot`): in the run of 14141bb, without
+them, benches, corners and faults ran side by side at a load of 19, and the same deck's CPU grew by half
+(failure notes, the sign-off's cores). signoff's own sample decks (quad, outbuf_mc, detector) take no slot.
+Each stage prints the CPU of its own ngspice runs; over the five corners, in CPU minutes:
 
 | stage | what | CPU minutes |
 |---|---|---|
-| vco | the VCO bench: calibrations, band curves (50 mV only where a lock point can sit), the model's table | 76.5 |
-| block_decks | PFD, pump, LDO, filter and pkdet decks (the pkdet deck on the bias cell, about 10 minutes a corner) | 69.4 |
-| closed | the settling run, the lock start and the ten cycles on the biased pump | 63.8 |
-| model_check | the step runs (a child process, its own figure model_check_cpu_s) | 46.0 |
-| pump | the one pump-charge table | 29.3 |
-| drift | the drift cases | 28.9 |
-| startup_vco | the LR-1 deck in the sequencer's timing | 19.5 |
-| model | spur and noise budget decks | 19.0 |
-| ripple | the oscillator's ripple run | 16.4 |
-| top, ripple_side, startup | the top deck at tt, the bias .ac and delay runs, the DR-6 decks | 10.0 |
+| closed | the settling run, the lock start and the ten cycles on the biased pump | 71.9 |
+| vco | the VCO bench: calibrations, band curves (50 mV only where a lock point can sit), the model's table | 58.2 |
+| model_check | the step runs (a child process, its own figure model_check_cpu_s) | 42.0 |
+| drift | the drift cases | 23.8 |
+| block_decks | pump, LDO, filter and pkdet decks (the pkdet deck on the bias cell without the idle pump) | 23.7 |
+| pump | the one pump-charge table | 22.7 |
+| model | spur and noise budget decks | 15.3 |
+| startup_vco | the LR-1 deck in the sequencer's timing | 14.3 |
+| ripple | the oscillator's ripple run | 13.6 |
+| top, ripple_side, startup | the top deck at tt, the bias .ac and delay runs, the DR-6 decks | 9.3 |
+
+Beside the loop, the PFD bench took 11 CPU minutes over five corners, the gain bench 9.5 at tt and the flow 9.2.
+In the run of fc42d21 the block decks took 69.4 CPU minutes with the idle pump on the pkdet deck.
 
 The VCO slice and the detector's 30 samples on the bias cell (design review CR-8) would cost about 270 and 100
 CPU minutes more, which the 80 minutes that a run may take do not hold (pending real_sources_slice).
@@ -369,7 +388,7 @@ takes 194 of the 446 CPU minutes of those three benches: calibrations stepped as
 23-level curves of every band 53, the drift cases 24, the search points 20, each at the 50 steps a cycle that
 frequency needs. The PFD's 270 transistors ride in every pump, spur, settling and model-check deck. What remains
 is set by what the plan asks to simulate on transistors, so the row signoff_time stays pending after three
-attempts (design review CR-7), with its best figure of 72.1 minutes and 515 CPU minutes.
+attempts (design review CR-7), with its best figures of 58.5 minutes (fc42d21) and 385 CPU minutes (22c5cfd).
 
 ## Limits still missed
 
@@ -379,8 +398,10 @@ Each row that the sign-off still misses, with its best figure and the attempts r
 |---|---|---|---|
 | drift_kvco (≥ 60 MHz/V) | 56.61 MHz/V at ss_cold (92.6 with div2q's schematic) | none yet, beyond the three on the drift swing rows | the varactor bias follows vdd18 and the search point ignores temperature (CR-3); vbv and vmid from the bandgap |
 | quad_delay_sigma_* (≤ 0.8 ps) | attempt 1: 0.74 ps at ff_hot, 0.88 at ss_hot, 1.07 at ss_cold | 1 of 3: div2q's data and cross pairs doubled in width, backed out until a full sign-off judges its tank load | div2q's duty error, which each buffer's duty correction turns into delay spread |
-| supply_jitter (stretch, ≤ 1 ps) | 8.01 ps at ff_hot (14.74 at tt, 59.46 at ss_cold; fc42d21) | none yet | the feedback chain's supply sensitivity, then the regulator's rejection (CR-2) |
-| signoff_time (45 minutes, 200 CPU minutes) | 58.5 minutes, 431 CPU minutes (fc42d21) | 3: attempt 1 (the pump-charge and model-check steps paced, drift inside blocks, the short decks, the lock start and the quad step cut; 102 minutes, 756); attempt 2 (the VCO slice's reading windows, the model check's table and frequency step, the ripple bench's reads; 74.5 minutes, 533); attempt 3 (the detector's samples ended at the trip; one transient a pump-charge table tried and not taken; 72.1 minutes, 515); since then one bench a corner and the plan's cuts (58.5 minutes, 431) | the transistor VCO slice's calibrations and curves at 50 steps a cycle and the PFD's 270 transistors in every pump deck: a change of what the plan simulates (README, Sign-off time) |
+| supply_jitter (stretch, ≤ 1 ps) | 8.01 ps at ff_hot (14.74 at tt, 59.46 at ss_cold; fc42d21 and 22c5cfd) | none yet | the feedback chain's supply sensitivity, then the regulator's rejection (CR-2) |
+| signoff_time (45 minutes, 200 CPU minutes) | 58.5 minutes, 431 CPU minutes (fc42d21); 63.2 minutes, 385 CPU minutes (22c5cfd, 14 bench runs and seven faults) | 3: attempt 1 (the pump-charge and model-check steps paced, drift inside blocks, the short decks, the lock start and the quad step cut; 102 minutes, 756); attempt 2 (the VCO slice's reading windows, the model check's table and frequency step, the ripple bench's reads; 74.5 minutes, 533); attempt 3 (the detector's samples ended at the trip; one transient a pump-charge table tried and not taken; 72.1 minutes, 515); since then one bench a corner and the plan's cuts (58.5 minutes, 431) | the transistor VCO slice's calibrations and curves at 50 steps a cycle and the PFD's 270 transistors in every pump deck: a change of what the plan simulates (README, Sign-off time) |
+| tuning_reserve (≥ 45 MHz) | 13.14 MHz at ss_hot (23.77 at ss_cold, 24.56 at ff_hot, 27.07 at tt, 31.36 at ff_cold; 22c5cfd) | none yet | the varactor bias and search point from the bandgap and the loop at every lock point (design review SR-5, CR-3, TR-1) |
+| cold_start_goal (the plan's 22 µs) | 23.47 µs at ss_hot, 22.55 to 22.99 elsewhere (row cold_start, 30 µs, met; 22c5cfd) | 1 of 3: 64-cycle search steps failed DR-1's logic scenarios | a count scaled from 64 cycles is ±4 of 256; the check's two 256-cycle windows and the two releases of bias_fast stay |
 
 ## Documents
 

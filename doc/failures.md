@@ -1905,6 +1905,8 @@ the pre-roll within 2.07 ps of the settled offset, the pump's currents 60.03 and
   real-number loop. From the VCO tables and picks of the clean-clone run of fc42d21: 25.00 MHz at tt, 9.94 at
   ss_hot (below 153.7 MHz, band 4), 14.17 at ss_cold, 33.08 at ff_cold, 23.37 at ff_hot, against 45. No lock
   point is unreachable on the logic's picks. The row stays unmet (pending tuning_reserve); no attempt yet.
+  The row in the clean-clone run of 22c5cfd, on the picks of the 128-cycle search: 13.14 MHz at ss_hot, 23.77
+  at ss_cold, 24.56 at ff_hot, 27.07 at tt, 31.36 at ff_cold.
 
 ## The band search's windows (design review SR-4)
 - **The cold start took 28.33 µs at ss_hot, 6 % inside 30 µs** (clean-clone run of 14141bb): each of the four
@@ -1939,3 +1941,6 @@ the pre-roll within 2.07 ps of the settled offset, the pump's currents 60.03 and
   Fix: every ngspice run of the project holds one of as many core slots as the machine has cores
   (`gielo_sim.core_slot`, lock files that benches, corners and fault copies share); the flow bench gets 60
   minutes; the gain bench's pump tables run four workers each. Figures: Results in the README.
+  After (clean-clone run of 22c5cfd): 63.2 minutes and 385 CPU minutes, the loop bench 300 CPU minutes over the
+  five corners (383 for fc42d21), 14 bench runs and seven faults (11.2 minutes, set by the PFD fault's five
+  corners one after another).
