@@ -341,7 +341,10 @@ set by the PFD fault's five corners, which signoff runs one after another (2 to 
 run of the project's benches holds one of 8 core slots (`gielo_sim.core_slot`): in the run of 14141bb, without
 them, benches, corners and faults ran side by side at a load of 19, and the same deck's CPU grew by half
 (failure notes, the sign-off's cores). signoff's own sample decks (quad, outbuf_mc, detector) take no slot.
-Each stage prints the CPU of its own ngspice runs; over the five corners, in CPU minutes:
+CI's own run of d7363b2, the code of fc42d21, ended after 86.4 minutes with SIGNOFF FAIL on spec (the part of its
+output on record names no row), where that code took 58.5 minutes here; if CI's machine runs at that pace, this
+run would take about 93 minutes there, over the 80 that a run may take (not measured). Each stage prints the CPU
+of its own ngspice runs; over the five corners, in CPU minutes:
 
 | stage | what | CPU minutes |
 |---|---|---|
