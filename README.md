@@ -132,7 +132,9 @@ phase_margin move with it). The logic runs 36 scenarios (the search's shortened 
 logic's block is placed with a 4 µm core margin and its pins drawn in the GDS (failure notes, the logic's flow):
 1.806 mW, 0.658 ns of setup and 0.091 ns of hold. New own rows: gain_bw_min, gain_bw_max and gain_phase_margin
 (the gain bench, SR-3), pfd_reset_pulse (SR-7), tuning_reserve, unmet at every corner, and
-lock_points_unreachable (SR-5). Every other row read as in that run. The table is written by
+lock_points_unreachable (SR-5). Every other row read as in that run, but for pkdet_trip at ff_cold, 0.8220 %
+against 0.8221, since the pkdet deck leaves the idle pump off the bias cell (failure notes, the sign-off on CI's
+machine). The table is written by
 `doc/results_table.py` from that run's `values.csv` (signoff's figures: for a row with samples its worst sample,
 for a sigma row its sigma), each figure against its limit; a row marked unmet or not built stands in
 `signoff/pending`. power, lock_typical, pkdet_sigma, the gain rows, the logic, flow, reset and top_readback rows

@@ -711,7 +711,8 @@ slack of 0.124 ns (fast), with no DRC, LVS or antenna errors.
   a core margin of 4 µm. The route then ended clean, but KLayout read 7 m3.6 (met3 least area): the router took
   seven pins from a met4 wire in the margin, and ORFS wrote the pins only on met3.pin (70/16), so each via left
   a 0.13 µm² met3.drawing pad. Fix: the bench's KLayout tech writes every pin on its layer's drawing as well.
-  `make flow`: 0 DRC, LVS and antenna errors, setup 0.658 ns, hold 0.091 ns, 1.806 mW, 394 s wall, 557 CPU s.
+  `make flow` on the flow of 22c5cfd: 0 DRC, LVS and antenna errors, setup 0.658 ns, hold 0.091 ns, 1.806 mW,
+  394 s wall, 557 CPU s; the clean-clone run of 22c5cfd read the same figures in 469 s and 553 CPU s.
 - **The first ss_cold run stopped on its own state check:** the fb edges at +20 and −20 mV lay 69.9 ps apart,
   above the 50 ps that the delay comparison allowed for one divider state. Cause: the bound was too tight, since
   another state moves the edges by whole tank periods (204 ps) and the slow corner's delay ripple is larger.
