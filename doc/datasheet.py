@@ -543,7 +543,10 @@ def main():
     w("### Lock and loss of lock")
     w("")
     w(f"lock rises after {p['P_LOCK']} successive ref/2 cycles with perr low and the feedback alive. perr is the "
-      "PFD's flag for an UP or DN pulse longer than 0.4 ns. In lock the band and tail stay frozen. Lock is lost "
+      "PFD's flag for an UP or DN pulse longer than its threshold delay, which is longer than 0.4 ns. With the "
+      "pump as load, a steady 1 ns phase error at ss_hot does not raise perr, so lock can rise with such an "
+      "error, and loss of lock then rests on the window counts. In lock the band and tail stay frozen. "
+      "Lock is lost "
       f"when perr is seen in {p['LOL_HITS']} of the last {p['LOL_WIN']} cycles, or when the running sum of the "
       f"window counts' error leaves ±{p['SUM_LIM']}, so a slow slip is caught even while perr pulses. amp_ok "
       "is never read for lock. With CTRL bit 1 set (the default) a loss of lock restarts the search. The "
@@ -600,6 +603,9 @@ def main():
     w("The project's own rows check the review's findings and the blocks' own budgets.")
     w("")
     w(char_table(own, got, items, pending))
+    w("")
+    w("The row perr_caught is read on the PFD bench's 10 fF loads; with the pump as load, a steady 1 ns error "
+      "at ss_hot is not flagged.")
     w("")
 
     w("## Power by block")

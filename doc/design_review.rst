@@ -74,8 +74,8 @@ run. The README's results name the sign-off of a4db067, whose figures are the sa
      - A count within ±1 of target accepted 76 MHz, more than a band, so a loop railed 9 MHz fast read locked,
        and a reference step from 150 to 156.25 MHz never raised loss of lock.
      - high
-     - perr from the PFD (an UP or DN pulse over 0.4 ns). Lock after 64 clean cycles, loss of lock on perr in 4
-       of 16 cycles or the running sum leaving ±2 (``xschem/pfd.sch``, ``rtl/``).
+     - perr from the PFD (an UP or DN pulse over the PFD's threshold delay). Lock after 64 clean cycles, loss
+       of lock on perr in 4 of 16 cycles or the running sum leaving ±2 (``xschem/pfd.sch``, ``rtl/``).
      - logic: scenarios railed_fast, railed_quiet, ref_step, band_override, perr_dirs and amp_drop, and the
        planted fault loss_ignores_count. pfd: ``sim/pfd_tb.sp`` at every corner (own rows perr_caught and
        perr_quiet).

@@ -45,7 +45,7 @@ With vctrl held at vmid the search starts at band 8 and takes four binary steps.
 
 ### Lock and loss of lock
 
-lock rises after 64 successive ref/2 cycles with perr low and the feedback alive. perr is the PFD's flag for an UP or DN pulse longer than 0.4 ns. In lock the band and tail stay frozen. Lock is lost when perr is seen in 4 of the last 16 cycles, or when the running sum of the window counts' error leaves ±2, so a slow slip is caught even while perr pulses. amp_ok is never read for lock. With CTRL bit 1 set (the default) a loss of lock restarts the search. The cold-start time from reset release to lock, calibration and search included, is 22.55 to 23.47 µs over the corners (row cold_start).
+lock rises after 64 successive ref/2 cycles with perr low and the feedback alive. perr is the PFD's flag for an UP or DN pulse longer than its threshold delay, which is longer than 0.4 ns. With the pump as load, a steady 1 ns phase error at ss_hot does not raise perr, so lock can rise with such an error, and loss of lock then rests on the window counts. In lock the band and tail stay frozen. Lock is lost when perr is seen in 4 of the last 16 cycles, or when the running sum of the window counts' error leaves ±2, so a slow slip is caught even while perr pulses. amp_ok is never read for lock. With CTRL bit 1 set (the default) a loss of lock restarts the search. The cold-start time from reset release to lock, calibration and search included, is 22.55 to 23.47 µs over the corners (row cold_start).
 
 ### Reference loss
 
@@ -171,6 +171,8 @@ The project's own rows check the review's findings and the blocks' own budgets.
 | LR-2, second review case 1: at frozen codes, after the other temperature extreme or vdd18 +-5 %, vctrl at lock stays where Kvco >= 60 MHz/V (drift cases in loop) (drift_kvco) | every corner | 56.61 | 151.1 | 167.2 | MHz/V | ≥ 60 | unmet, pending |
 | LR-2, second review case 1: the tank swing at those lock points stays at least 0.7 V (drift cases in loop) (drift_swing_min) | every corner | 0.7049 | 0.7307 | 0.8564 | V | ≥ 0.7 | met |
 | LR-2, second review case 1: the tank swing at those lock points stays at most 1.2 V (drift cases in loop) (drift_swing_max) | every corner | 0.9521 | 1.1 | 1.187 | V | ≤ 1.2 | met |
+
+The row perr_caught is read on the PFD bench's 10 fF loads; with the pump as load, a steady 1 ns error at ss_hot is not flagged.
 
 ## Power by block
 
