@@ -45,7 +45,7 @@ With vctrl held at vmid the search starts at band 8 and takes four binary steps.
 
 ### Lock and loss of lock
 
-lock rises after 64 successive ref/2 cycles with perr low and the feedback alive. perr is the PFD's flag for an UP or DN pulse longer than its threshold delay, which is longer than 0.4 ns. With the pump as load, a steady 1 ns phase error at ss_hot does not raise perr, so lock can rise with such an error, and loss of lock then rests on the window counts. In lock the band and tail stay frozen. Lock is lost when perr is seen in 4 of the last 16 cycles, or when the running sum of the window counts' error leaves ±2, so a slow slip is caught even while perr pulses. amp_ok is never read for lock. With CTRL bit 1 set (the default) a loss of lock restarts the search. The cold-start time from reset release to lock, calibration and search included, is 22.55 to 23.47 µs over the corners (row cold_start).
+lock rises after 64 successive ref/2 cycles with perr low and the feedback alive. perr is the PFD's flag for an UP or DN pulse longer than its threshold delay, which is longer than 0.4 ns. With the pump as load, a steady 1 ns phase error at ss_hot does not raise perr, so lock can rise with such an error, and loss of lock then rests on the window counts. That figure comes from a deck outside the sign-off and the Makefile (the PFD in gielo_core's load, the kit's cells extracted). In lock the band and tail stay frozen. Lock is lost when perr is seen in 4 of the last 16 cycles, or when the running sum of the window counts' error leaves ±2, so a slow slip is caught even while perr pulses. amp_ok is never read for lock. With CTRL bit 1 set (the default) a loss of lock restarts the search. The cold-start time from reset release to lock, calibration and search included, is 22.55 to 23.47 µs over the corners (row cold_start).
 
 ### Reference loss
 
